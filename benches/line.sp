@@ -1,0 +1,68 @@
+* framebias output current over the 1.08 to 1.32 V supply, outputs held at 0.2, 0.45 and 0.7 V, both ranges
+.include ../spice/fb_core.spice
+.include ../spice/framebias.spice
+.include fixture.spice
+
+.param high_range=1
+vdd vdd 0 1.32
+vref vref_src 0 0.6
+rref vref_src vref 2k
+vpd pd_in 0 0
+xpd pd_in pd vdd fb_drive
+* RANGE follows the swept supply
+brange range_in 0 v = {high_range}*v(vdd)
+xrange range_in range vdd fb_drive
+xdut vdd 0 vref pd range out1 out2 out3 out4 framebias
+vhold hold 0 0.45
+vout1 out1 hold 0
+vout2 out2 hold 0
+vout3 out3 hold 0
+vout4 out4 hold 0
+
+.control
+set num_threads=1
+save i(vout1) i(vout2) i(vout3) i(vout4) @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids]
+let worst = vector(2)
+let started = vector(2)
+
+* run 0 high range, run 1 low range; 13 supply points at each held voltage, 1.2 V is the seventh
+let run = 0
+while run < 2
+  if run = 1
+    alterparam high_range=0
+    reset
+  end
+  dc vdd 1.32 1.08 -0.02 vhold 0.2 0.7 0.25
+  let tail = @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids]
+  let started[run] = vecmin(tail)/vecmax(tail)
+  let largest = 0
+  foreach name vout1 vout2 vout3 vout4
+    let current = i($name)
+    let held = 0
+    while held < 3
+      let first = held*13
+      let last = first + 12
+      let part = current[first,last]
+      let change = (vecmax(part) - vecmin(part))/part[6]*100
+      if change > largest
+        let largest = change
+      end
+      let held = held + 1
+    end
+  end
+  let worst[run] = largest
+  let run = run + 1
+end
+
+* a sweep that fell into the zero-current state reads as a failed figure
+if started[0] < 0.3 or started[1] < 0.3
+  echo "bias not started over the whole sweep"
+  let worst[0] = 100
+  let worst[1] = 100
+end
+let line_high = worst[0]
+let line_low = worst[1]
+echo "line_high_pct = $&line_high"
+echo "line_low_pct = $&line_low"
+.endc
+.end

@@ -1,0 +1,55 @@
+* framebias loop gain at vsense by Tian's two injections, both ranges
+.include ../spice/fb_core.spice
+.include ../spice/framebias.spice
+.include fixture.spice
+
+vdd vdd 0 {vdd}
+vdrv vdrv 0 {vdd}
+vref vref_src 0 0.6
+rref vref_src vref 2k
+vpd pd_in 0 0
+xpd pd_in pd vdrv fb_drive
+vrange range_in 0 {vdd}
+xrange range_in range vdrv fb_drive
+xdut vdd 0 vref pd range out1 out2 out3 out4 vsense vfb framebias_open
+vm1 out1 load1 0
+vm2 out2 load2 0
+vm3 out3 load3 0
+vm4 out4 load4 0
+xload1 load1 fb_load
+xload2 load2 fb_load
+xload3 load3 fb_load
+xload4 load4 fb_load
+
+* loop break between the set-resistor tap and the OTA feedback input
+vi vfb vsense dc 0 ac 1
+ii 0 vfb dc 0 ac 0
+
+.control
+set num_threads=1
+let supply = @vdd[dc]
+
+* high range
+op
+print v(vsense) i(vm1)
+ac dec 20 10 1g
+alter vi acmag = 0
+alter ii acmag = 1
+ac dec 20 10 1g
+wrdata loop_high_v.txt ac1.v(vfb) ac1.i(vi)
+wrdata loop_high_i.txt ac2.v(vfb) ac2.i(vi)
+
+* low range
+alter vi acmag = 1
+alter ii acmag = 0
+alter vrange dc = 0
+op
+print v(vsense) i(vm1)
+ac dec 20 10 1g
+alter vi acmag = 0
+alter ii acmag = 1
+ac dec 20 10 1g
+wrdata loop_low_v.txt ac3.v(vfb) ac3.i(vi)
+wrdata loop_low_i.txt ac4.v(vfb) ac4.i(vi)
+.endc
+.end

@@ -1,0 +1,48 @@
+* framebias output-to-output mismatch, 5 uA range, outputs held at 0.45 V
+.include ../spice/fb_core.spice
+.include ../spice/framebias.spice
+.include fixture.spice
+
+vdd vdd 0 {vdd}
+vdrv vdrv 0 {vdd}
+vref vref_src 0 0.6
+rref vref_src vref 2k
+vpd pd_in 0 0
+xpd pd_in pd vdrv fb_drive
+vrange range_in 0 {vdd}
+xrange range_in range vdrv fb_drive
+xdut vdd 0 vref pd range out1 out2 out3 out4 framebias
+vhold hold 0 0.45
+vout1 out1 hold 0
+vout2 out2 hold 0
+vout3 out3 hold 0
+vout4 out4 hold 0
+
+.control
+set num_threads=1
+op
+let current1 = i(vout1)
+let current2 = i(vout2)
+let current3 = i(vout3)
+let current4 = i(vout4)
+let tail = @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids]
+
+* signed difference of the fixed pair IOUT1 and IOUT2 over their mean
+let mismatch = (current1 - current2)/((current1 + current2)/2)*100
+if tail < 0.5*0.2*current1
+  echo "bias not started: tail $&tail A"
+  let mismatch = 100
+end
+echo "pair_mismatch_pct = $&mismatch"
+let iout1_ua = current1*1e6
+let iout2_ua = current2*1e6
+let iout3_ua = current3*1e6
+let iout4_ua = current4*1e6
+let tail_ua = tail*1e6
+echo "iout1_ua = $&iout1_ua"
+echo "iout2_ua = $&iout2_ua"
+echo "iout3_ua = $&iout3_ua"
+echo "iout4_ua = $&iout4_ua"
+echo "tail_ua = $&tail_ua"
+.endc
+.end

@@ -1,0 +1,53 @@
+* framebias supply current awake (5 uA range, outputs loaded) and in power-down
+.include ../spice/fb_core.spice
+.include ../spice/framebias.spice
+.include fixture.spice
+
+.param supply={vdd}
+vdd vdd 0 {vdd}
+vdrv vdrv 0 {vdd}
+vref vref_src 0 0.6
+rref vref_src vref 2k
+
+* asleep to 0.5 us, awake to 10 us, asleep after
+vpd pd_in 0 pwl(0 {supply} 0.5u {supply} 0.501u 0 10u 0 10.001u {supply})
+xpd pd_in pd vdrv fb_drive
+vrange range_in 0 {vdd}
+xrange range_in range vdrv fb_drive
+xdut vdd 0 vref pd range out1 out2 out3 out4 framebias
+vm1 out1 load1 0
+vm2 out2 load2 0
+vm3 out3 load3 0
+vm4 out4 load4 0
+xload1 load1 fb_load
+xload2 load2 fb_load
+xload3 load3 fb_load
+xload4 load4 fb_load
+
+.control
+set num_threads=1
+save i(vdd) i(vdrv) i(vm1) @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids]
+tran 5n 20u
+let supply_current = -i(vdd)
+let tail = @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids]
+meas tran idd avg supply_current from=8u to=10u
+meas tran ipd avg supply_current from=18u to=20u
+meas tran awake_tail avg tail from=8u to=10u
+meas tran awake_output avg i(vm1) from=8u to=10u
+meas tran driver_pd avg i(vdrv) from=18u to=20u
+let idd_ua = idd*1e6
+let ipd_na = ipd*1e9
+let iout1_ua = awake_output*1e6
+let driver_na = -driver_pd*1e9
+
+* a dead loop draws little current, so it must not read as a pass
+if awake_tail < 0.5*0.2*awake_output
+  echo "bias not started: tail $&awake_tail A"
+  let idd_ua = 1000
+end
+echo "idd_high_ua = $&idd_ua"
+echo "ipd_na = $&ipd_na"
+echo "iout1_awake_ua = $&iout1_ua"
+echo "driver_supply_pd_na = $&driver_na"
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Measurement package for the framebias benches."""

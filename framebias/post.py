@@ -1,0 +1,201 @@
+"""Bench figures from ngspice wrdata files: python3 -m framebias.post."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from framebias import measure
+
+
+# files
+
+def find_file(name):
+    """Path of name, looked up here and then, if relative, under SIGNOFF_DIR."""
+    path = Path(name)
+    if path.is_file():
+        return path
+    run_folder = os.environ.get("SIGNOFF_DIR")
+    if run_folder and not path.is_absolute():
+        candidate = Path(run_folder) / path
+        if candidate.is_file():
+            return candidate
+        raise ValueError(f"no file {name} here or in SIGNOFF_DIR ({run_folder})")
+    raise ValueError(f"no file {name}")
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def read_wrdata(path, complex_values=False):
+    """Scale and list of vectors from an ngspice wrdata file.
+
+    Real data have the columns scale v1 scale v2 ..., complex data
+    scale re1 im1 scale re2 im2 .... A first line of vector names, as written
+    with wr_vecnames set, is skipped.
+    """
+    width = 3 if complex_values else 2
+    try:
+        with open(path) as file:
+            rows = [(number, line.split()) for number, line in enumerate(file, 1) if line.strip()]
+    except UnicodeDecodeError:
+        raise ValueError(f"{path}: not a text file") from None
+    if rows and not any(_is_number(field) for field in rows[0][1]):
+        rows = rows[1:]
+    if not rows:
+        raise ValueError(f"{path}: no data")
+
+    # numbers
+    columns = len(rows[0][1])
+    table = []
+    for number, fields in rows:
+        if len(fields) != columns:
+            raise ValueError(f"{path}: line {number} has {len(fields)} columns, the first data line {columns}")
+        try:
+            table.append([float(field) for field in fields])
+        except ValueError:
+            raise ValueError(f"{path}: line {number} is not numeric") from None
+    data = np.array(table)
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: NaN or infinite values")
+
+    # layout
+    kind = "complex" if complex_values else "real"
+    if columns % width:
+        raise ValueError(f"{path}: {columns} columns do not make {kind} wrdata vectors of {width} columns")
+    scale = data[:, 0]
+    for column in range(width, columns, width):
+        if not np.array_equal(data[:, column], scale):
+            raise ValueError(f"{path}: column {column + 1} does not repeat the scale, "
+                             f"so this is not {kind} wrdata output")
+    if complex_values:
+        return scale, [data[:, k + 1] + 1j * data[:, k + 2] for k in range(0, columns, 3)]
+    return scale, [data[:, k + 1] for k in range(0, columns, 2)]
+
+
+# figures
+
+def _labels(text, count):
+    if text is None:
+        return [f"out{k}" for k in range(1, count + 1)]
+    labels = [label.strip() for label in text.split(",")]
+    if len(labels) != count:
+        raise ValueError(f"{len(labels)} labels given for {count} vectors")
+    if not all(labels) or len(set(labels)) != count:
+        raise ValueError(f"labels must be distinct and not empty: {text}")
+    return labels
+
+
+def _each(labels, vectors, figure):
+    values = {}
+    for label, vector in zip(labels, vectors):
+        try:
+            values[label] = figure(vector)
+        except ValueError as error:
+            raise ValueError(f"{label}: {error}") from None
+    return values
+
+
+def _worst_and_each(name, values, scale=1.0):
+    worst, _ = measure.largest(values)
+    return [(name, worst * scale)] + [(f"{name}_{label}", value * scale) for label, value in values.items()]
+
+
+def settle(arguments):
+    time, vectors = read_wrdata(find_file(arguments.file))
+    labels = _labels(arguments.labels, len(vectors))
+    times = _each(labels, vectors,
+                  lambda y: measure.settling_time(time, y, arguments.start, arguments.band))
+    figures = _worst_and_each(arguments.name, times, arguments.scale)
+
+    if arguments.peak_name:
+        peaks = _each(labels, vectors, lambda y: measure.peak_value(time, y, arguments.start))
+        figures += _worst_and_each(arguments.peak_name, peaks, arguments.peak_scale)
+    return figures
+
+
+def overshoot(arguments):
+    time, vectors = read_wrdata(find_file(arguments.file))
+    labels = _labels(arguments.labels, len(vectors))
+    overshoots = _each(labels, vectors,
+                       lambda y: measure.overshoot_pct(time, y, arguments.start, arguments.initial))
+    return _worst_and_each(arguments.name, overshoots)
+
+
+def _tian_run(name):
+    path = find_file(name)
+    frequency, vectors = read_wrdata(path, complex_values=True)
+    if len(vectors) != 2:
+        raise ValueError(f"{path}: {len(vectors)} vectors, expected v(b) and i(Vi)")
+    return frequency, vectors
+
+
+def pm(arguments):
+    frequency, (v1, i1) = _tian_run(arguments.voltage_run)
+    frequency_current_run, (v2, i2) = _tian_run(arguments.current_run)
+    if not np.array_equal(frequency, frequency_current_run):
+        raise ValueError("the voltage and current injection runs have different frequencies")
+
+    loop_gain = measure.tian_loop_gain(v1, i1, v2, i2)
+    margin, unity_gain_frequency = measure.phase_margin(frequency, loop_gain)
+    return [(arguments.name, margin),
+            (arguments.ugf_name or f"{arguments.name}_ugf_hz", unity_gain_frequency)]
+
+
+# command line
+
+def _parser():
+    parser = argparse.ArgumentParser(prog="python3 -m framebias.post",
+                                     description="Print bench figures as 'name = value'.")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    settle_command = commands.add_parser("settle", help="worst settling time over the vectors of a tran file")
+    settle_command.add_argument("file", help="wrdata file: t v1 t v2 ...")
+    settle_command.add_argument("--start", type=float, required=True, help="time of the step (s)")
+    settle_command.add_argument("--band", type=float, default=0.01, help="band relative to the final value")
+    settle_command.add_argument("--name", required=True, help="figure name")
+    settle_command.add_argument("--labels", help="comma-separated vector labels (default out1, out2, ...)")
+    settle_command.add_argument("--scale", type=float, default=1.0, help="factor on the printed times")
+    settle_command.add_argument("--peak-name", help="also print the peak value after start under this name")
+    settle_command.add_argument("--peak-scale", type=float, default=1.0, help="factor on the printed peaks")
+    settle_command.set_defaults(measure=settle)
+
+    overshoot_command = commands.add_parser("overshoot", help="worst overshoot in percent over the vectors of a tran file")
+    overshoot_command.add_argument("file", help="wrdata file: t v1 t v2 ...")
+    overshoot_command.add_argument("--start", type=float, required=True, help="time of the step (s)")
+    overshoot_command.add_argument("--name", required=True, help="figure name")
+    overshoot_command.add_argument("--labels", help="comma-separated vector labels (default out1, out2, ...)")
+    overshoot_command.add_argument("--initial", type=float,
+                                   help="level before the step (default the last sample at or before start)")
+    overshoot_command.set_defaults(measure=overshoot)
+
+    pm_command = commands.add_parser("pm", help="phase margin from Tian's two ac runs")
+    pm_command.add_argument("voltage_run", help="wrdata file of the voltage injection run: v(b) i(Vi)")
+    pm_command.add_argument("current_run", help="wrdata file of the current injection run: v(b) i(Vi)")
+    pm_command.add_argument("--name", required=True, help="figure name of the phase margin (degrees)")
+    pm_command.add_argument("--ugf-name", help="figure name of the unity-gain frequency (default <name>_ugf_hz)")
+    pm_command.set_defaults(measure=pm)
+    return parser
+
+
+def main(argv=None):
+    arguments = _parser().parse_args(argv)
+    try:
+        figures = arguments.measure(arguments)
+    except (ValueError, OSError) as error:
+        print(f"framebias.post {arguments.command}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

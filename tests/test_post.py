@@ -1,0 +1,384 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from framebias import post
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
+
+# step_tran.cir: rc outputs 0.5 V to 5 V at 200 ns, and rlc outputs 5 V to 0.5 V
+RC_TAUS = {"iout1": 100e-9, "iout2": 200e-9, "iout3": 150e-9, "iout4": 120e-9}
+RLC_ZETAS = {"out1": 0.3, "out2": 0.5}
+STEP_START = 200e-9
+
+
+# helpers
+
+def write_wrdata(path, scale, vectors, complex_values=False):
+    columns = []
+    for vector in vectors:
+        columns.append(scale)
+        if complex_values:
+            columns += [np.real(vector), np.imag(vector)]
+        else:
+            columns.append(vector)
+    np.savetxt(path, np.column_stack(columns), fmt=" %.8e")
+    return path
+
+
+def run(capsys, *argv):
+    code = post.main([str(argument) for argument in argv])
+    output = capsys.readouterr()
+    figures = {}
+    for line in output.out.splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line)
+        assert match, f"not a figure line: {line!r}"
+        figures[match.group(1)] = float(match.group(2))
+    return code, figures, output.err
+
+
+def step_waveform(t, tau, start=1e-6, initial=0.5, final=5.0):
+    return np.where(t < start, initial, final + (initial - final) * np.exp(-(t - start) / tau))
+
+
+def ringing_waveform(t, zeta, start=1e-6, initial=0.5, final=5.0, natural_frequency=2 * np.pi * 10e6):
+    decay = zeta * natural_frequency
+    damped = natural_frequency * np.sqrt(1 - zeta**2)
+    elapsed = np.clip(t - start, 0, None)
+    response = 1 - np.exp(-decay * elapsed) * (np.cos(damped * elapsed)
+                                              + decay / damped * np.sin(damped * elapsed))
+    return initial + (final - initial) * response
+
+
+def overshoot_pct(zeta):
+    return 100 * np.exp(-np.pi * zeta / np.sqrt(1 - zeta**2))
+
+
+# reading wrdata files
+
+def test_read_real_layout(tmp_path):
+    t = np.linspace(0, 1e-6, 11)
+    path = write_wrdata(tmp_path / "tran.txt", t, [t * 2, t * 3])
+    scale, vectors = post.read_wrdata(path)
+    np.testing.assert_allclose(scale, t, rtol=1e-8)
+    np.testing.assert_allclose(vectors[0], t * 2, rtol=1e-8)
+    np.testing.assert_allclose(vectors[1], t * 3, rtol=1e-8)
+
+
+def test_read_complex_layout(tmp_path):
+    f = np.logspace(1, 3, 5)
+    path = write_wrdata(tmp_path / "ac.txt", f, [1 + 2j * f, 3 - 1j * f], complex_values=True)
+    scale, vectors = post.read_wrdata(path, complex_values=True)
+    np.testing.assert_allclose(scale, f, rtol=1e-8)
+    np.testing.assert_allclose(vectors[0], 1 + 2j * f, rtol=1e-8)
+    np.testing.assert_allclose(vectors[1], 3 - 1j * f, rtol=1e-8)
+
+
+def test_read_skips_vector_name_line(tmp_path):
+    path = tmp_path / "named.txt"
+    path.write_text(" time            v(out1)         time            v(out2)\n"
+                    " 0.0e+00  1.0e+00  0.0e+00  2.0e+00\n"
+                    " 1.0e-09  1.5e+00  1.0e-09  2.5e+00\n")
+    scale, vectors = post.read_wrdata(path)
+    np.testing.assert_allclose(vectors[1], [2.0, 2.5])
+
+
+def test_read_ngspice_cases():
+    scale, vectors = post.read_wrdata(CASES / "rc_rise_tran.txt")
+    assert len(vectors) == 4 and scale.size == vectors[0].size
+    frequency, vectors = post.read_wrdata(CASES / "tian_vrun.txt", complex_values=True)
+    assert len(vectors) == 2 and np.iscomplexobj(vectors[0])
+
+
+# garbled input
+
+GARBLED = {
+    "empty": "",
+    "blank": "\n  \n",
+    "text": "simulation failed\n",
+    "text_in_data": " 0.0 1.0 0.0 2.0\n 1.0 abc 1.0 2.0\n",
+    "nan": " 0.0 1.0 0.0 2.0\n 1.0 nan 1.0 2.0\n 2.0 1.0 2.0 2.0\n",
+    "odd_columns": " 0.0 1.0 2.0\n 1.0 1.0 2.0\n",
+    "ragged": " 0.0 1.0 0.0 2.0\n 1.0 1.0 1.0\n",
+    "single_scale": " 0.0 1.0 2.0 3.0\n 1.0 1.0 2.0 3.0\n",
+    "complex_layout": " 1.0 0.5 -0.1 1.0 0.2 0.3\n 2.0 0.4 -0.2 2.0 0.2 0.3\n",
+}
+
+
+@pytest.mark.parametrize("content", GARBLED.values(), ids=GARBLED.keys())
+def test_settle_garbled_file_fails(tmp_path, capsys, content):
+    path = tmp_path / "garbled.txt"
+    path.write_text(content)
+    code, figures, error = run(capsys, "settle", path, "--start", 0.5, "--name", "wake_high_us")
+    assert code != 0
+    assert figures == {}
+    assert "garbled.txt" in error
+
+
+@pytest.mark.parametrize("content", GARBLED.values(), ids=GARBLED.keys())
+def test_overshoot_garbled_file_fails(tmp_path, capsys, content):
+    path = tmp_path / "garbled.txt"
+    path.write_text(content)
+    code, figures, error = run(capsys, "overshoot", path, "--start", 0.5, "--name", "overshoot_high_pct")
+    assert code != 0
+    assert figures == {}
+    assert error
+
+
+def test_binary_file_fails(tmp_path, capsys):
+    path = tmp_path / "tran.raw"
+    path.write_bytes(bytes(range(256)))
+    code, figures, error = run(capsys, "settle", path, "--start", 0.5, "--name", "wake_high_us")
+    assert code != 0 and figures == {} and "tran.raw" in error
+
+
+def test_missing_file_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    code, figures, error = run(capsys, "settle", tmp_path / "absent.txt", "--start", 0.5, "--name", "x")
+    assert code != 0 and figures == {} and "absent.txt" in error
+
+
+def test_missing_option_fails(capsys):
+    with pytest.raises(SystemExit) as exit_info:
+        post.main(["settle", str(CASES / "rc_rise_tran.txt"), "--start", "2e-7"])
+    assert exit_info.value.code != 0
+
+
+# settle
+
+def test_settle_ngspice_rc_case(capsys):
+    code, figures, _ = run(capsys, "settle", CASES / "rc_rise_tran.txt", "--start", STEP_START,
+                           "--name", "wake_high_us", "--scale", 1e6, "--labels", ",".join(RC_TAUS))
+    assert code == 0
+    # error 4.5 V exp(-t/tau) reaches 1% of 5 V
+    for label, tau in RC_TAUS.items():
+        assert figures[f"wake_high_us_{label}"] == pytest.approx(1e6 * tau * np.log(90), rel=0.01)
+    assert figures["wake_high_us"] == figures["wake_high_us_iout2"]
+    assert set(figures) == {"wake_high_us"} | {f"wake_high_us_{label}" for label in RC_TAUS}
+
+
+def test_settle_band_option(capsys):
+    code, figures, _ = run(capsys, "settle", CASES / "rc_rise_tran.txt", "--start", STEP_START,
+                           "--band", 0.05, "--name", "wake_high_s")
+    assert code == 0
+    assert figures["wake_high_s_out1"] == pytest.approx(100e-9 * np.log(18), rel=0.01)
+    assert figures["wake_high_s"] == pytest.approx(200e-9 * np.log(18), rel=0.01)
+
+
+@pytest.mark.parametrize("taus", [(100e-9, 300e-9), (300e-9, 100e-9)])
+def test_settle_worst_in_either_order(tmp_path, capsys, taus):
+    t = np.linspace(0, 6e-6, 4001)
+    path = write_wrdata(tmp_path / "tran.txt", t, [step_waveform(t, tau) for tau in taus])
+    code, figures, _ = run(capsys, "settle", path, "--start", 1e-6, "--name", "wake_low_us",
+                           "--scale", 1e6, "--labels", "iout1,iout2")
+    assert code == 0
+    assert figures["wake_low_us"] == pytest.approx(0.3 * np.log(90), rel=0.01)
+    assert figures["wake_low_us_iout1"] == pytest.approx(1e6 * taus[0] * np.log(90), rel=0.01)
+    assert figures["wake_low_us_iout2"] == pytest.approx(1e6 * taus[1] * np.log(90), rel=0.01)
+
+
+def test_settle_peak_figures(tmp_path, capsys):
+    t = np.linspace(0, 3e-6, 6001)
+    path = write_wrdata(tmp_path / "tran.txt", t, [ringing_waveform(t, 0.5, final=5e-6, initial=0),
+                                                   step_waveform(t, 100e-9, final=5e-6, initial=0)])
+    code, figures, _ = run(capsys, "settle", path, "--start", 1e-6, "--name", "wake_high_us",
+                           "--scale", 1e6, "--peak-name", "wake_high_peak_ua", "--peak-scale", 1e6)
+    assert code == 0
+    expected_peak = 5 * (1 + overshoot_pct(0.5) / 100)
+    assert figures["wake_high_peak_ua"] == pytest.approx(expected_peak, rel=1e-3)
+    assert figures["wake_high_peak_ua_out1"] == pytest.approx(expected_peak, rel=1e-3)
+    assert figures["wake_high_peak_ua_out2"] == pytest.approx(5.0, rel=1e-4)
+
+
+def test_settle_never_settling_output_fails(tmp_path, capsys):
+    t = np.linspace(0, 3e-6, 3001)
+    runaway = 1 + np.exp((t - t[-1]) / 50e-9)
+    path = write_wrdata(tmp_path / "tran.txt", t, [step_waveform(t, 100e-9), runaway])
+    code, figures, error = run(capsys, "settle", path, "--start", 1e-6, "--name", "wake_high_us",
+                               "--labels", "iout1,iout2")
+    assert code != 0
+    assert figures == {}
+    assert "iout2" in error and "settle" in error
+
+
+@pytest.mark.parametrize("labels", ["iout1,iout2,iout3", "iout1,iout2,iout3,iout4,iout5", "a,a,b,c", "a,,b,c"])
+def test_settle_bad_labels_fail(capsys, labels):
+    code, figures, error = run(capsys, "settle", CASES / "rc_rise_tran.txt", "--start", STEP_START,
+                               "--name", "wake_high_us", "--labels", labels)
+    assert code != 0 and figures == {} and "labels" in error
+
+
+@pytest.mark.parametrize("start", [-1.0, 1.0, "nan"])
+def test_settle_start_outside_fails(capsys, start):
+    code, figures, error = run(capsys, "settle", CASES / "rc_rise_tran.txt", "--start", start,
+                               "--name", "wake_high_us")
+    assert code != 0 and figures == {} and "start" in error
+
+
+# overshoot
+
+def test_overshoot_ngspice_rlc_falling_case(capsys):
+    code, figures, _ = run(capsys, "overshoot", CASES / "rlc_fall_tran.txt", "--start", STEP_START,
+                           "--name", "overshoot_low_pct")
+    assert code == 0
+    for label, zeta in RLC_ZETAS.items():
+        assert figures[f"overshoot_low_pct_{label}"] == pytest.approx(overshoot_pct(zeta), rel=0.01)
+    assert figures["overshoot_low_pct"] == figures["overshoot_low_pct_out1"]
+
+
+def test_overshoot_ngspice_rc_case_is_zero(capsys):
+    code, figures, _ = run(capsys, "overshoot", CASES / "rc_rise_tran.txt", "--start", STEP_START,
+                           "--name", "overshoot_high_pct")
+    assert code == 0
+    assert figures["overshoot_high_pct"] == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("zetas", [(0.7, 0.3), (0.3, 0.7)])
+def test_overshoot_worst_in_either_order(tmp_path, capsys, zetas):
+    t = np.linspace(0, 2e-6, 8001)
+    path = write_wrdata(tmp_path / "tran.txt", t, [ringing_waveform(t, zeta) for zeta in zetas])
+    code, figures, _ = run(capsys, "overshoot", path, "--start", 1e-6, "--name", "overshoot_high_pct",
+                           "--labels", "iout1,iout2")
+    assert code == 0
+    assert figures["overshoot_high_pct"] == pytest.approx(overshoot_pct(0.3), rel=0.01)
+    assert figures["overshoot_high_pct_iout1"] == pytest.approx(overshoot_pct(zetas[0]), rel=0.01)
+    assert figures["overshoot_high_pct_iout2"] == pytest.approx(overshoot_pct(zetas[1]), rel=0.01)
+
+
+def test_overshoot_initial_option(tmp_path, capsys):
+    t = np.linspace(0, 2e-6, 8001)
+    path = write_wrdata(tmp_path / "tran.txt", t, [ringing_waveform(t, 0.5, initial=0.5, final=5.0)])
+    code, figures, _ = run(capsys, "overshoot", path, "--start", 1e-6, "--name", "overshoot_high_pct",
+                           "--initial", 0.0)
+    assert code == 0
+    # the same excursion against a 5 V step instead of 4.5 V
+    assert figures["overshoot_high_pct"] == pytest.approx(overshoot_pct(0.5) * 4.5 / 5.0, rel=0.01)
+
+
+def test_overshoot_flat_waveform_fails(tmp_path, capsys):
+    t = np.linspace(0, 2e-6, 101)
+    path = write_wrdata(tmp_path / "tran.txt", t, [np.full_like(t, 5e-6)])
+    code, figures, error = run(capsys, "overshoot", path, "--start", 1e-6, "--name", "overshoot_high_pct")
+    assert code != 0 and figures == {} and "too small" in error
+
+
+# phase margin
+
+def tian_case_margin():
+    # tian_loop.cir: T(s) = 500 / ((1 + s / (2 pi 1 kHz)) (1 + s / (2 pi 1 MHz)))
+    pole1, pole2, dc_gain = 1e3, 1e6, 500.0
+    a = 1 / (pole1 * pole2) ** 2
+    b = 1 / pole1**2 + 1 / pole2**2
+    c = 1 - dc_gain**2
+    unity = np.sqrt((-b + np.sqrt(b * b - 4 * a * c)) / (2 * a))
+    return 180 - np.degrees(np.arctan(unity / pole1) + np.arctan(unity / pole2)), unity
+
+
+def test_pm_ngspice_tian_case(capsys):
+    code, figures, _ = run(capsys, "pm", CASES / "tian_vrun.txt", CASES / "tian_irun.txt",
+                           "--name", "pm_high_deg")
+    assert code == 0
+    margin, unity = tian_case_margin()
+    assert figures["pm_high_deg"] == pytest.approx(margin, abs=0.2)
+    assert figures["pm_high_deg_ugf_hz"] == pytest.approx(unity, rel=0.005)
+    assert set(figures) == {"pm_high_deg", "pm_high_deg_ugf_hz"}
+
+
+def test_pm_ugf_name_option(capsys):
+    code, figures, _ = run(capsys, "pm", CASES / "tian_vrun.txt", CASES / "tian_irun.txt",
+                           "--name", "pm_low_deg", "--ugf-name", "ugf_low_hz")
+    assert code == 0
+    assert set(figures) == {"pm_low_deg", "ugf_low_hz"}
+
+
+def test_pm_never_crossing_fails(tmp_path, capsys):
+    f = np.logspace(1, 8, 15)
+    ones = np.ones_like(f, dtype=complex)
+    # D = v1 = 0.1, so T = 1/9 everywhere
+    voltage_run = write_wrdata(tmp_path / "vrun.txt", f, [0.1 * ones, 0 * ones], complex_values=True)
+    current_run = write_wrdata(tmp_path / "irun.txt", f, [0 * ones, 0 * ones], complex_values=True)
+    code, figures, error = run(capsys, "pm", voltage_run, current_run, "--name", "pm_high_deg")
+    assert code != 0 and figures == {} and "never crosses" in error
+
+
+def test_pm_different_frequencies_fail(tmp_path, capsys):
+    frequency, vectors = post.read_wrdata(CASES / "tian_irun.txt", complex_values=True)
+    current_run = write_wrdata(tmp_path / "irun.txt", frequency * 1.01, vectors, complex_values=True)
+    code, figures, error = run(capsys, "pm", CASES / "tian_vrun.txt", current_run, "--name", "pm_high_deg")
+    assert code != 0 and figures == {} and "frequencies" in error
+
+
+def test_pm_wrong_vector_count_fails(tmp_path, capsys):
+    frequency, vectors = post.read_wrdata(CASES / "tian_irun.txt", complex_values=True)
+    current_run = write_wrdata(tmp_path / "irun.txt", frequency, vectors + vectors[:1], complex_values=True)
+    code, figures, error = run(capsys, "pm", CASES / "tian_vrun.txt", current_run, "--name", "pm_high_deg")
+    assert code != 0 and figures == {} and "3 vectors" in error
+
+
+def test_pm_real_file_fails(capsys):
+    code, figures, error = run(capsys, "pm", CASES / "rc_rise_tran.txt", CASES / "tian_irun.txt",
+                               "--name", "pm_high_deg")
+    assert code != 0 and figures == {} and "complex" in error
+
+
+def test_pm_missing_current_run_fails(tmp_path, capsys):
+    code, figures, error = run(capsys, "pm", CASES / "tian_vrun.txt", tmp_path / "irun.txt",
+                               "--name", "pm_high_deg")
+    assert code != 0 and figures == {} and "irun.txt" in error
+
+
+# file lookup
+
+def test_relative_file_found_under_signoff_dir(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
+    code, figures, _ = run(capsys, "pm", "tian_vrun.txt", "tian_irun.txt", "--name", "pm_high_deg")
+    assert code == 0 and "pm_high_deg" in figures
+
+
+def test_current_directory_comes_first(tmp_path, capsys, monkeypatch):
+    t = np.linspace(0, 6e-6, 4001)
+    write_wrdata(tmp_path / "rc_rise_tran.txt", t, [step_waveform(t, 300e-9)])
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
+    code, figures, _ = run(capsys, "settle", "rc_rise_tran.txt", "--start", 1e-6, "--name", "wake_us",
+                           "--scale", 1e6)
+    assert code == 0
+    assert figures["wake_us"] == pytest.approx(0.3 * np.log(90), rel=0.01)
+    assert set(figures) == {"wake_us", "wake_us_out1"}
+
+
+def test_file_missing_here_and_under_signoff_dir_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    code, figures, error = run(capsys, "settle", "absent.txt", "--start", 0.5, "--name", "x")
+    assert code != 0 and figures == {} and "SIGNOFF_DIR" in error
+
+
+# command line
+
+def run_module(*argv):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    return subprocess.run([sys.executable, "-m", "framebias.post", *map(str, argv)], cwd=ROOT,
+                          env=environment, capture_output=True, text=True, timeout=60)
+
+
+def test_module_prints_figures():
+    result = run_module("settle", CASES / "rc_rise_tran.txt", "--start", STEP_START, "--name", "wake_high_us",
+                        "--scale", 1e6)
+    assert result.returncode == 0, result.stderr
+    assert re.match(r"wake_high_us = [0-9.]+\n", result.stdout)
+    assert len(result.stdout.splitlines()) == 5
+
+
+def test_module_fails_with_message():
+    result = run_module("pm", CASES / "tian_vrun.txt", CASES / "absent.txt", "--name", "pm_high_deg")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "absent.txt" in result.stderr

@@ -1,0 +1,388 @@
+v {xschem version=3.4.7 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -300 -420 0 0 {name=p1 lab=gp}
+C {iopin.sym} 2760 -260 0 0 {name=p2 lab=pc}
+C {iopin.sym} 2760 -230 0 0 {name=p3 lab=nb}
+C {iopin.sym} 2760 -200 0 0 {name=p4 lab=nsu}
+C {iopin.sym} 2760 -170 0 0 {name=p5 lab=y}
+C {ipin.sym} -300 -60 0 0 {name=p6 lab=vsense}
+C {ipin.sym} -300 -30 0 0 {name=p7 lab=VREF}
+C {ipin.sym} -300 20 0 0 {name=p8 lab=rng}
+C {ipin.sym} -300 50 0 0 {name=p9 lab=rng_b}
+C {ipin.sym} -300 80 0 0 {name=p10 lab=pd}
+C {ipin.sym} -300 110 0 0 {name=p11 lab=pd_b}
+C {iopin.sym} -300 -640 0 0 {name=p12 lab=VDD}
+C {iopin.sym} -300 540 0 0 {name=p13 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -420 0 0 {name=MTAP
+l=3.2u
+w=2.8u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=0.952e-12
+ad=0.952e-12
+ps=6.28e-6
+pd=6.28e-6}
+N 20 -390 20 -370 {lab=nb}
+C {lab_pin.sym} 20 -370 0 1 {name=l14 sig_type=std_logic lab=nb}
+C {lab_pin.sym} -20 -420 0 0 {name=l15 sig_type=std_logic lab=gp}
+N 20 -450 20 -470 {lab=VDD}
+C {lab_pin.sym} 20 -470 0 1 {name=l16 sig_type=std_logic lab=VDD}
+N 20 -420 100 -420 {lab=VDD}
+C {lab_pin.sym} 100 -420 0 1 {name=l17 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=MND
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68e-12
+ad=0.68e-12
+ps=4.68e-6
+pd=4.68e-6}
+N 20 90 20 70 {lab=nb}
+C {lab_pin.sym} 20 70 0 1 {name=l18 sig_type=std_logic lab=nb}
+C {lab_pin.sym} -20 120 0 0 {name=l19 sig_type=std_logic lab=nb}
+N 20 150 20 170 {lab=VSS}
+C {lab_pin.sym} 20 170 0 1 {name=l20 sig_type=std_logic lab=VSS}
+N 20 120 100 120 {lab=VSS}
+C {lab_pin.sym} 100 120 0 1 {name=l21 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 40 0 0 {name=MNR
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68e-12
+ad=0.68e-12
+ps=4.68e-6
+pd=4.68e-6}
+N 400 10 400 -10 {lab=pc}
+C {lab_pin.sym} 400 -10 0 1 {name=l22 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 360 40 0 0 {name=l23 sig_type=std_logic lab=nb}
+N 400 70 400 90 {lab=rf}
+C {lab_pin.sym} 400 90 0 1 {name=l24 sig_type=std_logic lab=rf}
+N 400 40 480 40 {lab=VSS}
+C {lab_pin.sym} 480 40 0 1 {name=l25 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 240 0 0 {name=MNRF
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34e-12
+ad=0.34e-12
+ps=2.68e-6
+pd=2.68e-6}
+N 400 210 400 190 {lab=rf}
+C {lab_pin.sym} 400 190 0 1 {name=l26 sig_type=std_logic lab=rf}
+C {lab_pin.sym} 360 240 0 0 {name=l27 sig_type=std_logic lab=pd_b}
+N 400 270 400 290 {lab=VSS}
+C {lab_pin.sym} 400 290 0 1 {name=l28 sig_type=std_logic lab=VSS}
+N 400 240 480 240 {lab=VSS}
+C {lab_pin.sym} 480 240 0 1 {name=l29 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 -220 0 0 {name=MPRC
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36e-12
+ad=1.36e-12
+ps=8.68e-6
+pd=8.68e-6}
+N 400 -190 400 -170 {lab=pc}
+C {lab_pin.sym} 400 -170 0 1 {name=l30 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 360 -220 0 0 {name=l31 sig_type=std_logic lab=pc}
+N 400 -250 400 -270 {lab=rx}
+C {lab_pin.sym} 400 -270 0 1 {name=l32 sig_type=std_logic lab=rx}
+N 400 -220 480 -220 {lab=VDD}
+C {lab_pin.sym} 480 -220 0 1 {name=l33 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 -420 0 0 {name=MPRM
+l=3.2u
+w=0.7u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=0.238e-12
+ad=0.238e-12
+ps=2.08e-6
+pd=2.08e-6}
+N 400 -390 400 -370 {lab=rx}
+C {lab_pin.sym} 400 -370 0 1 {name=l34 sig_type=std_logic lab=rx}
+C {lab_pin.sym} 360 -420 0 0 {name=l35 sig_type=std_logic lab=pc}
+N 400 -450 400 -470 {lab=VDD}
+C {lab_pin.sym} 400 -470 0 1 {name=l36 sig_type=std_logic lab=VDD}
+N 400 -420 480 -420 {lab=VDD}
+C {lab_pin.sym} 480 -420 0 1 {name=l37 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -420 0 0 {name=MPSW
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34e-12
+ad=0.34e-12
+ps=2.68e-6
+pd=2.68e-6}
+N 820 -390 820 -370 {lab=b1}
+C {lab_pin.sym} 820 -370 0 1 {name=l38 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 780 -420 0 0 {name=l39 sig_type=std_logic lab=y}
+N 820 -450 820 -470 {lab=VDD}
+C {lab_pin.sym} 820 -470 0 1 {name=l40 sig_type=std_logic lab=VDD}
+N 820 -420 900 -420 {lab=VDD}
+C {lab_pin.sym} 900 -420 0 1 {name=l41 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/rhigh.sym} 780 -230 0 0 {name=RB1
+w=0.5e-6
+l=27e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 780 -260 0 0 {name=l42 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 780 -200 0 0 {name=l43 sig_type=std_logic lab=b2}
+C {sg13g2_pr/rhigh.sym} 780 -60 0 0 {name=RB2
+w=0.5e-6
+l=108e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 780 -90 0 0 {name=l44 sig_type=std_logic lab=b2}
+C {lab_pin.sym} 780 -30 0 0 {name=l45 sig_type=std_logic lab=nb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 160 0 0 {name=MRBBYPN
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34e-12
+ad=0.34e-12
+ps=2.68e-6
+pd=2.68e-6}
+N 860 130 860 110 {lab=b2}
+C {lab_pin.sym} 860 110 0 1 {name=l46 sig_type=std_logic lab=b2}
+C {lab_pin.sym} 820 160 0 0 {name=l47 sig_type=std_logic lab=rng}
+N 860 190 860 210 {lab=nb}
+C {lab_pin.sym} 860 210 0 1 {name=l48 sig_type=std_logic lab=nb}
+N 860 160 940 160 {lab=VSS}
+C {lab_pin.sym} 940 160 0 1 {name=l49 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 160 0 0 {name=MRBBYPP
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68e-12
+ad=0.68e-12
+ps=4.68e-6
+pd=4.68e-6}
+N 1100 190 1100 210 {lab=b2}
+C {lab_pin.sym} 1100 210 0 1 {name=l50 sig_type=std_logic lab=b2}
+C {lab_pin.sym} 1060 160 0 0 {name=l51 sig_type=std_logic lab=rng_b}
+N 1100 130 1100 110 {lab=nb}
+C {lab_pin.sym} 1100 110 0 1 {name=l52 sig_type=std_logic lab=nb}
+N 1100 160 1180 160 {lab=VDD}
+C {lab_pin.sym} 1180 160 0 1 {name=l53 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -420 0 0 {name=MPH
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34e-12
+ad=0.34e-12
+ps=2.68e-6
+pd=2.68e-6}
+N 1520 -390 1520 -370 {lab=l1}
+C {lab_pin.sym} 1520 -370 0 1 {name=l54 sig_type=std_logic lab=l1}
+C {lab_pin.sym} 1480 -420 0 0 {name=l55 sig_type=std_logic lab=pd}
+N 1520 -450 1520 -470 {lab=VDD}
+C {lab_pin.sym} 1520 -470 0 1 {name=l56 sig_type=std_logic lab=VDD}
+N 1520 -420 1600 -420 {lab=VDD}
+C {lab_pin.sym} 1600 -420 0 1 {name=l57 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/rhigh.sym} 1480 -200 0 0 {name=RL
+w=0.5e-6
+l=270e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1480 -230 0 0 {name=l58 sig_type=std_logic lab=l1}
+C {lab_pin.sym} 1480 -170 0 0 {name=l59 sig_type=std_logic lab=nsu}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 120 0 0 {name=MNS
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68e-12
+ad=0.68e-12
+ps=4.68e-6
+pd=4.68e-6}
+N 1520 90 1520 70 {lab=nsu}
+C {lab_pin.sym} 1520 70 0 1 {name=l60 sig_type=std_logic lab=nsu}
+C {lab_pin.sym} 1480 120 0 0 {name=l61 sig_type=std_logic lab=nsu}
+N 1520 150 1520 170 {lab=VSS}
+C {lab_pin.sym} 1520 170 0 1 {name=l62 sig_type=std_logic lab=VSS}
+N 1520 120 1600 120 {lab=VSS}
+C {lab_pin.sym} 1600 120 0 1 {name=l63 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2140 240 0 0 {name=MNCT
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68e-12
+ad=0.68e-12
+ps=4.68e-6
+pd=4.68e-6}
+N 2160 210 2160 190 {lab=ct}
+C {lab_pin.sym} 2160 190 0 1 {name=l64 sig_type=std_logic lab=ct}
+C {lab_pin.sym} 2120 240 0 0 {name=l65 sig_type=std_logic lab=nsu}
+N 2160 270 2160 290 {lab=VSS}
+C {lab_pin.sym} 2160 290 0 1 {name=l66 sig_type=std_logic lab=VSS}
+N 2160 240 2240 240 {lab=VSS}
+C {lab_pin.sym} 2240 240 0 1 {name=l67 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1860 0 0 0 {name=MA
+l=1u
+w=8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=2.72e-12
+ad=2.72e-12
+ps=16.68e-6
+pd=16.68e-6}
+N 1880 -30 1880 -50 {lab=ca}
+C {lab_pin.sym} 1880 -50 0 1 {name=l68 sig_type=std_logic lab=ca}
+C {lab_pin.sym} 1840 0 0 0 {name=l69 sig_type=std_logic lab=vsense}
+N 1880 30 1880 50 {lab=ct}
+C {lab_pin.sym} 1880 50 0 1 {name=l70 sig_type=std_logic lab=ct}
+N 1880 0 1960 0 {lab=VSS}
+C {lab_pin.sym} 1960 0 0 1 {name=l71 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2420 0 0 0 {name=MB
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34e-12
+ad=0.34e-12
+ps=2.68e-6
+pd=2.68e-6}
+N 2440 -30 2440 -50 {lab=y}
+C {lab_pin.sym} 2440 -50 0 1 {name=l72 sig_type=std_logic lab=y}
+C {lab_pin.sym} 2400 0 0 0 {name=l73 sig_type=std_logic lab=VREF}
+N 2440 30 2440 50 {lab=ct}
+C {lab_pin.sym} 2440 50 0 1 {name=l74 sig_type=std_logic lab=ct}
+N 2440 0 2520 0 {lab=VSS}
+C {lab_pin.sym} 2520 0 0 1 {name=l75 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1860 -420 0 0 {name=MPCA
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34e-12
+ad=0.34e-12
+ps=2.68e-6
+pd=2.68e-6}
+N 1880 -390 1880 -370 {lab=ca}
+C {lab_pin.sym} 1880 -370 0 1 {name=l76 sig_type=std_logic lab=ca}
+C {lab_pin.sym} 1840 -420 0 0 {name=l77 sig_type=std_logic lab=ca}
+N 1880 -450 1880 -470 {lab=VDD}
+C {lab_pin.sym} 1880 -470 0 1 {name=l78 sig_type=std_logic lab=VDD}
+N 1880 -420 1960 -420 {lab=VDD}
+C {lab_pin.sym} 1960 -420 0 1 {name=l79 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2420 -420 0 0 {name=MPCB
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34e-12
+ad=0.34e-12
+ps=2.68e-6
+pd=2.68e-6}
+N 2440 -390 2440 -370 {lab=y}
+C {lab_pin.sym} 2440 -370 0 1 {name=l80 sig_type=std_logic lab=y}
+C {lab_pin.sym} 2400 -420 0 0 {name=l81 sig_type=std_logic lab=ca}
+N 2440 -450 2440 -470 {lab=VDD}
+C {lab_pin.sym} 2440 -470 0 1 {name=l82 sig_type=std_logic lab=VDD}
+N 2440 -420 2520 -420 {lab=VDD}
+C {lab_pin.sym} 2520 -420 0 1 {name=l83 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/cap_cpara.sym} 820 380 0 0 {name=CW1
+model=cparasitic
+C=10f
+spiceprefix=X}
+C {lab_pin.sym} 820 350 0 0 {name=l84 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 820 410 0 0 {name=l85 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1000 380 0 0 {name=CW2
+model=cparasitic
+C=5f
+spiceprefix=X}
+C {lab_pin.sym} 1000 350 0 0 {name=l86 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 1000 410 0 0 {name=l87 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1180 380 0 0 {name=CW3
+model=cparasitic
+C=5f
+spiceprefix=X}
+C {lab_pin.sym} 1180 350 0 0 {name=l88 sig_type=std_logic lab=y}
+C {lab_pin.sym} 1180 410 0 0 {name=l89 sig_type=std_logic lab=VSS}
+T {Tap W 2.8u L 3.2u: 1/5 of an array unit} -120 -560 0 0 0.3 0.3 {}
+T {1 uA or 0.1 uA} -120 -530 0 0 0.3 0.3 {}
+T {nb diode W 2u L 2u} -120 220 0 0 0.3 0.3 {}
+T {Copied 1:1 by tail and replica sink} -120 245 0 0 0.3 0.3 {}
+T {Replica sink as nb diode, short-L footer} 300 330 0 0 0.3 0.3 {}
+T {pc replica: 1/5 cascode over 1/20 main} 300 -560 0 0 0.3 0.3 {}
+T {Sets the array main-device V_SD near 0.25 V} 300 -530 0 0 0.3 0.3 {}
+T {Boost leg: on while vsense is below trip} 720 -560 0 0 0.3 0.3 {}
+T {RB1 87k, RB2 350k in low range} 720 -530 0 0 0.3 0.3 {}
+T {Bypass of RB2 in high range} 740 40 0 0 0.3 0.3 {}
+T {Comparator bias: rhigh leg, about 1 uA} 1420 -560 0 0 0.3 0.3 {}
+T {Loop-independent, so boost starts from zero current} 1420 -530 0 0 0.3 0.3 {}
+T {8:1 pair in weak inversion} 1780 -120 0 0 0.3 0.3 {}
+T {Trips near vsense = 0.87 VREF} 1780 -95 0 0 0.3 0.3 {}
+T {Tail copies the bias leg} 2060 340 0 0 0.3 0.3 {}
+T {Wire load estimates} 760 460 0 0 0.3 0.3 {}

@@ -1,0 +1,55 @@
+v {xschem version=3.4.7 file_version=1.2
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -100 80 -100 {}
+L 4 80 -100 80 80 {}
+L 4 80 80 -80 80 {}
+L 4 -80 80 -80 -100 {}
+L 7 -100 -80 -80 -80 {}
+T {gp} -75 -86 0 0 0.2 0.2 {}
+B 5 -102.5 -82.5 -97.5 -77.5 {name=gp dir=in}
+L 7 80 -80 100 -80 {}
+T {pc} 75 -86 0 1 0.2 0.2 {}
+B 5 97.5 -82.5 102.5 -77.5 {name=pc dir=inout}
+L 7 80 -60 100 -60 {}
+T {nb} 75 -66 0 1 0.2 0.2 {}
+B 5 97.5 -62.5 102.5 -57.5 {name=nb dir=inout}
+L 7 80 -40 100 -40 {}
+T {nsu} 75 -46 0 1 0.2 0.2 {}
+B 5 97.5 -42.5 102.5 -37.5 {name=nsu dir=inout}
+L 7 80 -20 100 -20 {}
+T {y} 75 -26 0 1 0.2 0.2 {}
+B 5 97.5 -22.5 102.5 -17.5 {name=y dir=inout}
+L 7 -100 -60 -80 -60 {}
+T {vsense} -75 -66 0 0 0.2 0.2 {}
+B 5 -102.5 -62.5 -97.5 -57.5 {name=vsense dir=in}
+L 7 -100 -40 -80 -40 {}
+T {VREF} -75 -46 0 0 0.2 0.2 {}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=VREF dir=in}
+L 7 -100 -20 -80 -20 {}
+T {rng} -75 -26 0 0 0.2 0.2 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=rng dir=in}
+L 7 -100 0 -80 0 {}
+T {rng_b} -75 -6 0 0 0.2 0.2 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=rng_b dir=in}
+L 7 -100 20 -80 20 {}
+T {pd} -75 14 0 0 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=pd dir=in}
+L 7 -100 40 -80 40 {}
+T {pd_b} -75 34 0 0 0.2 0.2 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=pd_b dir=in}
+L 7 0 -120 0 -100 {}
+T {VDD} 5 -98 0 0 0.2 0.2 {}
+B 5 -2.5 -122.5 2.5 -117.5 {name=VDD dir=inout}
+L 7 0 80 0 100 {}
+T {VSS} 5 66 0 0 0.2 0.2 {}
+B 5 -2.5 97.5 2.5 102.5 {name=VSS dir=inout}
+T {@symname} -80 85 0 0 0.25 0.25 {}
+T {@name} -80 -120 0 0 0.25 0.25 {}

@@ -19,6 +19,9 @@ vout2 out2 hold 0
 vout3 out3 hold 0
 vout4 out4 hold 0
 
+* the loop holds these at VREF; without the hint the low-range operating point fails at ff_hot
+.nodeset v(xdut.vsense)=0.6 v(xdut.xtop.xcore.dref)=0.6 v(xdut.xtop.xcore.xota.vref_f)=0.6
+
 .control
 set num_threads=1
 save i(vout1) i(vout2) i(vout3) i(vout4) @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids]

@@ -25,6 +25,9 @@ xload4 load4 fb_load
 vi vfb vsense dc 0 ac 1
 ii 0 vfb dc 0 ac 0
 
+* the loop holds these at VREF; the hint keeps the operating point out of ngspice's transient fallback
+.nodeset v(vsense)=0.6 v(vfb)=0.6 v(xdut.xcore.dref)=0.6 v(xdut.xcore.xota.vref_f)=0.6
+
 .control
 set num_threads=1
 let supply = @vdd[dc]

@@ -1,4 +1,6 @@
 * framebias output-to-output mismatch, 5 uA range, outputs held at 0.45 V
+* The currents are read from a settled transient after PD release: some mismatch samples give an
+* operating point that ngspice can only reach by its transient fallback, which leaves it unsettled.
 .include ../spice/fb_core.spice
 .include ../spice/framebias.spice
 .include fixture.spice
@@ -7,7 +9,8 @@ vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 vref vref_src 0 0.6
 rref vref_src vref 2k
-vpd pd_in 0 0
+.param supply={vdd}
+vpd pd_in 0 pwl(0 {supply} 0.5u {supply} 0.501u 0)
 xpd pd_in pd vdrv fb_drive
 vrange range_in 0 {vdd}
 xrange range_in range vdrv fb_drive
@@ -20,12 +23,13 @@ vout4 out4 hold 0
 
 .control
 set num_threads=1
-op
-let current1 = i(vout1)
-let current2 = i(vout2)
-let current3 = i(vout3)
-let current4 = i(vout4)
-let tail = @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids]
+save i(vout1) i(vout2) i(vout3) i(vout4) @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids]
+tran 5n 8u
+meas tran current1 avg i(vout1) from=7.5u to=8u
+meas tran current2 avg i(vout2) from=7.5u to=8u
+meas tran current3 avg i(vout3) from=7.5u to=8u
+meas tran current4 avg i(vout4) from=7.5u to=8u
+meas tran tail avg @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids] from=7.5u to=8u
 
 * signed difference of the fixed pair IOUT1 and IOUT2 over their mean
 let mismatch = (current1 - current2)/((current1 + current2)/2)*100

@@ -26,7 +26,7 @@ xload4 load4 fb_load
 
 .control
 set num_threads=1
-save i(vdd) i(vdrv) i(vm1) @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids]
+save i(vdd) i(vdrv) i(vm1) @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids] @n.xdut.xtop.xcore.xarray.xmr1.nsg13_lv_pmos[ids] @n.xdut.xtop.xcore.xota.xmft.nsg13_lv_nmos[ids] @n.xdut.xtop.xbias.xmnrf.nsg13_lv_nmos[ids] @n.xdut.xtop.xbias.xmph.nsg13_lv_pmos[ids] @n.xdut.xtop.xbias.xmpsw.nsg13_lv_pmos[ids] @n.xdut.xtop.xbias.xmtap.nsg13_lv_pmos[ids]
 tran 5n 20u
 let supply_current = -i(vdd)
 let tail = @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids]
@@ -49,5 +49,31 @@ echo "idd_high_ua = $&idd_ua"
 echo "ipd_na = $&ipd_na"
 echo "iout1_awake_ua = $&iout1_ua"
 echo "driver_supply_pd_na = $&driver_na"
+
+* power-down current of each leg that could see VDD (the array reference unit stands for each of its five units)
+let leg = abs(@n.xdut.xtop.xcore.xarray.xmr1.nsg13_lv_pmos[ids])
+meas tran leg_array_ref avg leg from=18u to=20u
+let leg_array_ref_na = leg_array_ref*1e9
+echo "leg_array_ref_na = $&leg_array_ref_na"
+let leg = abs(@n.xdut.xtop.xcore.xota.xmft.nsg13_lv_nmos[ids])
+meas tran leg_tail avg leg from=18u to=20u
+let leg_tail_na = leg_tail*1e9
+echo "leg_tail_na = $&leg_tail_na"
+let leg = abs(@n.xdut.xtop.xbias.xmnrf.nsg13_lv_nmos[ids])
+meas tran leg_replica avg leg from=18u to=20u
+let leg_replica_na = leg_replica*1e9
+echo "leg_replica_na = $&leg_replica_na"
+let leg = abs(@n.xdut.xtop.xbias.xmph.nsg13_lv_pmos[ids])
+meas tran leg_comparator avg leg from=18u to=20u
+let leg_comparator_na = leg_comparator*1e9
+echo "leg_comparator_na = $&leg_comparator_na"
+let leg = abs(@n.xdut.xtop.xbias.xmpsw.nsg13_lv_pmos[ids])
+meas tran leg_boost avg leg from=18u to=20u
+let leg_boost_na = leg_boost*1e9
+echo "leg_boost_na = $&leg_boost_na"
+let leg = abs(@n.xdut.xtop.xbias.xmtap.nsg13_lv_pmos[ids])
+meas tran leg_tap avg leg from=18u to=20u
+let leg_tap_na = leg_tap*1e9
+echo "leg_tap_na = $&leg_tap_na"
 .endc
 .end

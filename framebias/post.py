@@ -145,8 +145,11 @@ def pm(arguments):
 
     loop_gain = measure.tian_loop_gain(v1, i1, v2, i2)
     margin, unity_gain_frequency = measure.phase_margin(frequency, loop_gain)
-    return [(arguments.name, margin),
-            (arguments.ugf_name or f"{arguments.name}_ugf_hz", unity_gain_frequency)]
+    figures = [(arguments.name, margin),
+               (arguments.ugf_name or f"{arguments.name}_ugf_hz", unity_gain_frequency)]
+    if arguments.gain_name:
+        figures.append((arguments.gain_name, 20 * np.log10(abs(loop_gain[0]))))
+    return figures
 
 
 # command line
@@ -181,6 +184,7 @@ def _parser():
     pm_command.add_argument("current_run", help="wrdata file of the current injection run: v(b) i(Vi)")
     pm_command.add_argument("--name", required=True, help="figure name of the phase margin (degrees)")
     pm_command.add_argument("--ugf-name", help="figure name of the unity-gain frequency (default <name>_ugf_hz)")
+    pm_command.add_argument("--gain-name", help="also print the loop gain at the lowest frequency (dB) under this name")
     pm_command.set_defaults(measure=pm)
     return parser
 

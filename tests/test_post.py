@@ -297,6 +297,14 @@ def test_pm_ugf_name_option(capsys):
     assert set(figures) == {"pm_low_deg", "ugf_low_hz"}
 
 
+def test_pm_gain_name_option(capsys):
+    code, figures, _ = run(capsys, "pm", CASES / "tian_vrun.txt", CASES / "tian_irun.txt",
+                           "--name", "pm_high_deg", "--gain-name", "loop_gain_high_db")
+    assert code == 0
+    # lowest frequency of the case is far below its 1 kHz pole, so the gain is 500 (54.0 dB)
+    assert figures["loop_gain_high_db"] == pytest.approx(20 * np.log10(500.0), abs=0.05)
+
+
 def test_pm_never_crossing_fails(tmp_path, capsys):
     f = np.logspace(1, 8, 15)
     ones = np.ones_like(f, dtype=complex)

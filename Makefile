@@ -5,7 +5,7 @@ LEAVES := fb_ota fb_array fb_rset fb_bias fb_pd
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test signoff clean
+.PHONY: all setup test signoff clean
 
 all: $(NETLISTS)
 
@@ -15,6 +15,9 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+setup:
+	python3 -m pip install -q --disable-pip-version-check pytest numpy
 
 test:
 	python3 -m pytest -q tests

@@ -1,0 +1,90 @@
+# framebias
+
+framebias is a two-range, duty-cycled bias current generator for a biopotential front end on IHP SG13G2. It sources four equal currents of 5 uA (RANGE high) or 0.5 uA (RANGE low) and parks every gate at its rail when PD is high, so the front end can sleep between samples. Its main figure is wake-up: after PD falls, every output is within 1% of its final value in 2 us in the 5 uA range and in 10 us in the 0.5 uA range. All devices are sg13_lv, on a 1.08 to 1.32 V supply over -20 to 85 C, with a 0.6 V reference from the front end.
+
+A two-stage Miller OTA forces VREF across an rhigh resistor of 120 kOhm or 1.2 MOhm. Its second stage is the reference unit of a cascoded PMOS array whose other four units are the outputs. The Miller capacitor is switched with the range, so that the loop keeps its damping in both ranges. The OTA tail is a copy of a small tap on the array gate, so the ratio g_md/g_mo holds over the corners. A start-up leg boosts the tail after PD release until vsense passes about 0.87 VREF.
+
+```
+                             VDD
+        +---------------------+--------------------------------+
+        | fb_array   reference unit  IOUT1  IOUT2  IOUT3  IOUT4 |----> IOUT1..4
+        +-----gp--------pc---------dref-------------------------+
+              |  ^       ^          |
+ VREF --> Rf/Cf  |       |          v
+        fb_ota --+       |       fb_rset   ten 120 kOhm rhigh units,
+  NMOS pair, PMOS load,  |  <--  vsense    Kelvin sense switches,
+  tail from nb, Miller   |                 bypass in the 5 uA range
+  bank switched by RANGE |
+              ^ nb       | pc
+        fb_bias   tap on gp, nb diode, pc replica, boost leg and its comparator
+        fb_pd     PD and RANGE inverters, park switches
+```
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| VREF | input | 0.6 V reference, gate and filter load only |
+| PD | input | power-down, active high, CMOS level |
+| RANGE | input | 1 selects 5 uA, 0 selects 0.5 uA |
+| IOUT1 to IOUT4 | output | sourced current, compliance 0.2 to 0.7 V |
+
+## Results
+
+The figures below are the worst over the corners tt, ss_cold (ss, 1.08 V, -20 C) and ff_hot (ff, 1.32 V, 85 C), from `signoff run signoff/framebias.toml` on the schematic netlists (xschem leaves with estimated wire loads). Nothing is extracted yet, so the wake rows, which the specification holds on the extracted core, are met on the schematic only. The model rows have no model yet.
+
+| Row | Limit | Worst | Corner | Status |
+|---|---|---|---|---|
+| Whole sequence, worst output error (tt) | at most 2% | 0.32% | tt | met, schematic |
+| Whole sequence, worst output error | at most 2% | 0.52% | ff_hot | met, schematic |
+| Accuracy against VREF/R, 5 uA | at most 2% | 0.11% | ss_cold | met, schematic |
+| Accuracy against VREF/R, 0.5 uA | at most 2% | 0.52% | ff_hot | met, schematic |
+| Range ratio | 9.85 to 10.15 | 9.945 | ff_hot | met, schematic |
+| Pair mismatch sigma, 30 samples, 5 uA | at most 1% | 0.50% | ss_cold | met, schematic |
+| Wake-up, 5 uA | at most 2 us | 1.62 us | ss_cold | met, schematic only |
+| Wake-up, 0.5 uA | at most 10 us | 5.01 us | ss_cold | met, schematic only |
+| Phase margin, 5 uA | at least 60 deg | 62.7 deg | ss_cold | met, schematic |
+| Phase margin, 0.5 uA | at least 60 deg | 54.6 deg | ff_hot | missed, schematic |
+| Step overshoot, 5 uA | at most 5% | 0.007% | ss_cold | met, schematic |
+| Step overshoot, 0.5 uA | at most 5% | 6.07% | ff_hot | missed, schematic |
+| Line, 5 uA | at most 0.5% | 0.18% | ff_hot | met, schematic |
+| Line, 0.5 uA | at most 0.5% | 0.20% | ff_hot | met, schematic |
+| Supply current, 5 uA, outputs loaded | at most 60 uA | 30.5 uA | tt | met, schematic |
+| Power-down current | at most 200 nA | 34.9 nA | ff_hot | met, schematic |
+| Bias start-up | at most 1 us | 0.11 us | ss_cold | met, schematic |
+| Model wake-up against transistors | at most 20% | none | | no model yet |
+| Wake-up, 5 uA, stretch | at most 1 us | 1.62 us | ss_cold | missed, schematic (stretch) |
+| Output noise, 1 Hz to 1 MHz, 5 uA, stretch | printed | 2.63 nA rms | ff_hot | schematic (stretch) |
+
+What is still open, with its figure and reason, stands in signoff/pending, and doc/failures.md records the failures met on the way.
+
+## Sign-off
+
+The project is judged by `signoff`, the machine's sign-off command, which the project needs and does not contain. It simulates every bench at every corner of signoff/framebias.limits.toml (a copy of the locked specification) and holds each figure to its limit. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+
+## Commands
+
+Set up and run the main job:
+
+    make setup signoff
+
+Run the tests:
+
+    make test
+
+`make` alone netlists the five leaf schematics with xschem into build/xschem/. `bash .ci/run` does all of it from a clean tree and prints signoff/pending.
+
+## Tree
+
+| Folder | Holds |
+|---|---|
+| xschem/ | leaf schematics fb_ota, fb_array, fb_rset, fb_bias and fb_pd, with their symbols |
+| spice/ | fb_core.spice (OTA, array and set resistor, the core to be drawn) and framebias.spice (the top level), both hand-written |
+| benches/ | one ngspice deck a bench, and fixture.spice with the drivers, loads and the VREF/R replica |
+| framebias/ | the Python measurement code that the benches call as post scripts |
+| signoff/ | the configuration, the copy of the locked limits and the pending list |
+| tests/ | pytest files, and in tests/cases/ the small ngspice decks and waveforms that they use |
+| doc/ | design review, failures |
+
+The benches feed VREF through 2 kOhm and PD and RANGE through two sg13g2_inv_1 on their own supply. Each output is loaded by a diode-connected sg13_lv_nmos (W 2u L 2u) with 0.5 pF of cap_cmim, except where a bench holds the outputs by sources. Each DC figure is checked against a tail current that shows the bias has started, and a dead bias reads as a failed figure.
+
+Tools: ngspice, xschem and the IHP SG13G2 PDK under $PDK_ROOT, `signoff`, and Python 3 with numpy and pytest (`make setup` installs both).

@@ -18,6 +18,17 @@ RLC_ZETAS = {"out1": 0.3, "out2": 0.5}
 STEP_START = 200e-9
 
 
+# ngspice waveforms of the two case decks, made afresh for each session
+
+@pytest.fixture(scope="session")
+def waveforms(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("cases")
+    for deck in ("step_tran.cir", "tian_loop.cir"):
+        (folder / deck).write_text((CASES / deck).read_text())
+        subprocess.run(["ngspice", "-b", deck], cwd=folder, check=True, capture_output=True)
+    return folder
+
+
 # helpers
 
 def write_wrdata(path, scale, vectors, complex_values=False):
@@ -89,10 +100,10 @@ def test_read_skips_vector_name_line(tmp_path):
     np.testing.assert_allclose(vectors[1], [2.0, 2.5])
 
 
-def test_read_ngspice_cases():
-    scale, vectors = post.read_wrdata(CASES / "rc_rise_tran.txt")
+def test_read_ngspice_cases(waveforms):
+    scale, vectors = post.read_wrdata(waveforms / "rc_rise_tran.txt")
     assert len(vectors) == 4 and scale.size == vectors[0].size
-    frequency, vectors = post.read_wrdata(CASES / "tian_vrun.txt", complex_values=True)
+    frequency, vectors = post.read_wrdata(waveforms / "tian_vrun.txt", complex_values=True)
     assert len(vectors) == 2 and np.iscomplexobj(vectors[0])
 
 
@@ -144,16 +155,16 @@ def test_missing_file_fails(tmp_path, capsys, monkeypatch):
     assert code != 0 and figures == {} and "absent.txt" in error
 
 
-def test_missing_option_fails(capsys):
+def test_missing_option_fails(capsys, waveforms):
     with pytest.raises(SystemExit) as exit_info:
-        post.main(["settle", str(CASES / "rc_rise_tran.txt"), "--start", "2e-7"])
+        post.main(["settle", str(waveforms / "rc_rise_tran.txt"), "--start", "2e-7"])
     assert exit_info.value.code != 0
 
 
 # settle
 
-def test_settle_ngspice_rc_case(capsys):
-    code, figures, _ = run(capsys, "settle", CASES / "rc_rise_tran.txt", "--start", STEP_START,
+def test_settle_ngspice_rc_case(capsys, waveforms):
+    code, figures, _ = run(capsys, "settle", waveforms / "rc_rise_tran.txt", "--start", STEP_START,
                            "--name", "wake_high_us", "--scale", 1e6, "--labels", ",".join(RC_TAUS))
     assert code == 0
     # error 4.5 V exp(-t/tau) reaches 1% of 5 V
@@ -163,8 +174,8 @@ def test_settle_ngspice_rc_case(capsys):
     assert set(figures) == {"wake_high_us"} | {f"wake_high_us_{label}" for label in RC_TAUS}
 
 
-def test_settle_band_option(capsys):
-    code, figures, _ = run(capsys, "settle", CASES / "rc_rise_tran.txt", "--start", STEP_START,
+def test_settle_band_option(capsys, waveforms):
+    code, figures, _ = run(capsys, "settle", waveforms / "rc_rise_tran.txt", "--start", STEP_START,
                            "--band", 0.05, "--name", "wake_high_s")
     assert code == 0
     assert figures["wake_high_s_out1"] == pytest.approx(100e-9 * np.log(18), rel=0.01)
@@ -208,23 +219,23 @@ def test_settle_never_settling_output_fails(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("labels", ["iout1,iout2,iout3", "iout1,iout2,iout3,iout4,iout5", "a,a,b,c", "a,,b,c"])
-def test_settle_bad_labels_fail(capsys, labels):
-    code, figures, error = run(capsys, "settle", CASES / "rc_rise_tran.txt", "--start", STEP_START,
+def test_settle_bad_labels_fail(capsys, labels, waveforms):
+    code, figures, error = run(capsys, "settle", waveforms / "rc_rise_tran.txt", "--start", STEP_START,
                                "--name", "wake_high_us", "--labels", labels)
     assert code != 0 and figures == {} and "labels" in error
 
 
 @pytest.mark.parametrize("start", [-1.0, 1.0, "nan"])
-def test_settle_start_outside_fails(capsys, start):
-    code, figures, error = run(capsys, "settle", CASES / "rc_rise_tran.txt", "--start", start,
+def test_settle_start_outside_fails(capsys, start, waveforms):
+    code, figures, error = run(capsys, "settle", waveforms / "rc_rise_tran.txt", "--start", start,
                                "--name", "wake_high_us")
     assert code != 0 and figures == {} and "start" in error
 
 
 # overshoot
 
-def test_overshoot_ngspice_rlc_falling_case(capsys):
-    code, figures, _ = run(capsys, "overshoot", CASES / "rlc_fall_tran.txt", "--start", STEP_START,
+def test_overshoot_ngspice_rlc_falling_case(capsys, waveforms):
+    code, figures, _ = run(capsys, "overshoot", waveforms / "rlc_fall_tran.txt", "--start", STEP_START,
                            "--name", "overshoot_low_pct")
     assert code == 0
     for label, zeta in RLC_ZETAS.items():
@@ -232,8 +243,8 @@ def test_overshoot_ngspice_rlc_falling_case(capsys):
     assert figures["overshoot_low_pct"] == figures["overshoot_low_pct_out1"]
 
 
-def test_overshoot_ngspice_rc_case_is_zero(capsys):
-    code, figures, _ = run(capsys, "overshoot", CASES / "rc_rise_tran.txt", "--start", STEP_START,
+def test_overshoot_ngspice_rc_case_is_zero(capsys, waveforms):
+    code, figures, _ = run(capsys, "overshoot", waveforms / "rc_rise_tran.txt", "--start", STEP_START,
                            "--name", "overshoot_high_pct")
     assert code == 0
     assert figures["overshoot_high_pct"] == pytest.approx(0.0, abs=0.01)
@@ -280,8 +291,8 @@ def tian_case_margin():
     return 180 - np.degrees(np.arctan(unity / pole1) + np.arctan(unity / pole2)), unity
 
 
-def test_pm_ngspice_tian_case(capsys):
-    code, figures, _ = run(capsys, "pm", CASES / "tian_vrun.txt", CASES / "tian_irun.txt",
+def test_pm_ngspice_tian_case(capsys, waveforms):
+    code, figures, _ = run(capsys, "pm", waveforms / "tian_vrun.txt", waveforms / "tian_irun.txt",
                            "--name", "pm_high_deg")
     assert code == 0
     margin, unity = tian_case_margin()
@@ -290,15 +301,15 @@ def test_pm_ngspice_tian_case(capsys):
     assert set(figures) == {"pm_high_deg", "pm_high_deg_ugf_hz"}
 
 
-def test_pm_ugf_name_option(capsys):
-    code, figures, _ = run(capsys, "pm", CASES / "tian_vrun.txt", CASES / "tian_irun.txt",
+def test_pm_ugf_name_option(capsys, waveforms):
+    code, figures, _ = run(capsys, "pm", waveforms / "tian_vrun.txt", waveforms / "tian_irun.txt",
                            "--name", "pm_low_deg", "--ugf-name", "ugf_low_hz")
     assert code == 0
     assert set(figures) == {"pm_low_deg", "ugf_low_hz"}
 
 
-def test_pm_gain_name_option(capsys):
-    code, figures, _ = run(capsys, "pm", CASES / "tian_vrun.txt", CASES / "tian_irun.txt",
+def test_pm_gain_name_option(capsys, waveforms):
+    code, figures, _ = run(capsys, "pm", waveforms / "tian_vrun.txt", waveforms / "tian_irun.txt",
                            "--name", "pm_high_deg", "--gain-name", "loop_gain_high_db")
     assert code == 0
     # lowest frequency of the case is far below its 1 kHz pole, so the gain is 500 (54.0 dB)
@@ -315,46 +326,46 @@ def test_pm_never_crossing_fails(tmp_path, capsys):
     assert code != 0 and figures == {} and "never crosses" in error
 
 
-def test_pm_different_frequencies_fail(tmp_path, capsys):
-    frequency, vectors = post.read_wrdata(CASES / "tian_irun.txt", complex_values=True)
+def test_pm_different_frequencies_fail(tmp_path, capsys, waveforms):
+    frequency, vectors = post.read_wrdata(waveforms / "tian_irun.txt", complex_values=True)
     current_run = write_wrdata(tmp_path / "irun.txt", frequency * 1.01, vectors, complex_values=True)
-    code, figures, error = run(capsys, "pm", CASES / "tian_vrun.txt", current_run, "--name", "pm_high_deg")
+    code, figures, error = run(capsys, "pm", waveforms / "tian_vrun.txt", current_run, "--name", "pm_high_deg")
     assert code != 0 and figures == {} and "frequencies" in error
 
 
-def test_pm_wrong_vector_count_fails(tmp_path, capsys):
-    frequency, vectors = post.read_wrdata(CASES / "tian_irun.txt", complex_values=True)
+def test_pm_wrong_vector_count_fails(tmp_path, capsys, waveforms):
+    frequency, vectors = post.read_wrdata(waveforms / "tian_irun.txt", complex_values=True)
     current_run = write_wrdata(tmp_path / "irun.txt", frequency, vectors + vectors[:1], complex_values=True)
-    code, figures, error = run(capsys, "pm", CASES / "tian_vrun.txt", current_run, "--name", "pm_high_deg")
+    code, figures, error = run(capsys, "pm", waveforms / "tian_vrun.txt", current_run, "--name", "pm_high_deg")
     assert code != 0 and figures == {} and "3 vectors" in error
 
 
-def test_pm_real_file_fails(capsys):
-    code, figures, error = run(capsys, "pm", CASES / "rc_rise_tran.txt", CASES / "tian_irun.txt",
+def test_pm_real_file_fails(capsys, waveforms):
+    code, figures, error = run(capsys, "pm", waveforms / "rc_rise_tran.txt", waveforms / "tian_irun.txt",
                                "--name", "pm_high_deg")
     assert code != 0 and figures == {} and "complex" in error
 
 
-def test_pm_missing_current_run_fails(tmp_path, capsys):
-    code, figures, error = run(capsys, "pm", CASES / "tian_vrun.txt", tmp_path / "irun.txt",
+def test_pm_missing_current_run_fails(tmp_path, capsys, waveforms):
+    code, figures, error = run(capsys, "pm", waveforms / "tian_vrun.txt", tmp_path / "irun.txt",
                                "--name", "pm_high_deg")
     assert code != 0 and figures == {} and "irun.txt" in error
 
 
 # file lookup
 
-def test_relative_file_found_under_signoff_dir(tmp_path, capsys, monkeypatch):
+def test_relative_file_found_under_signoff_dir(tmp_path, capsys, monkeypatch, waveforms):
     monkeypatch.chdir(tmp_path)
-    monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
+    monkeypatch.setenv("SIGNOFF_DIR", str(waveforms))
     code, figures, _ = run(capsys, "pm", "tian_vrun.txt", "tian_irun.txt", "--name", "pm_high_deg")
     assert code == 0 and "pm_high_deg" in figures
 
 
-def test_current_directory_comes_first(tmp_path, capsys, monkeypatch):
+def test_current_directory_comes_first(tmp_path, capsys, monkeypatch, waveforms):
     t = np.linspace(0, 6e-6, 4001)
     write_wrdata(tmp_path / "rc_rise_tran.txt", t, [step_waveform(t, 300e-9)])
     monkeypatch.chdir(tmp_path)
-    monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
+    monkeypatch.setenv("SIGNOFF_DIR", str(waveforms))
     code, figures, _ = run(capsys, "settle", "rc_rise_tran.txt", "--start", 1e-6, "--name", "wake_us",
                            "--scale", 1e6)
     assert code == 0
@@ -377,16 +388,16 @@ def run_module(*argv):
                           env=environment, capture_output=True, text=True, timeout=60)
 
 
-def test_module_prints_figures():
-    result = run_module("settle", CASES / "rc_rise_tran.txt", "--start", STEP_START, "--name", "wake_high_us",
+def test_module_prints_figures(waveforms):
+    result = run_module("settle", waveforms / "rc_rise_tran.txt", "--start", STEP_START, "--name", "wake_high_us",
                         "--scale", 1e6)
     assert result.returncode == 0, result.stderr
     assert re.match(r"wake_high_us = [0-9.]+\n", result.stdout)
     assert len(result.stdout.splitlines()) == 5
 
 
-def test_module_fails_with_message():
-    result = run_module("pm", CASES / "tian_vrun.txt", CASES / "absent.txt", "--name", "pm_high_deg")
+def test_module_fails_with_message(waveforms):
+    result = run_module("pm", waveforms / "tian_vrun.txt", waveforms / "absent.txt", "--name", "pm_high_deg")
     assert result.returncode != 0
     assert result.stdout == ""
     assert "absent.txt" in result.stderr

@@ -85,6 +85,6 @@ Run the tests:
 | tests/ | pytest files, and in tests/cases/ the small ngspice decks and waveforms that they use |
 | doc/ | design review, failures |
 
-The benches feed VREF through 2 kOhm and PD and RANGE through two sg13g2_inv_1 on their own supply. Each output is loaded by a diode-connected sg13_lv_nmos (W 2u L 2u) with 0.5 pF of cap_cmim, except where a bench holds the outputs by sources. Each DC figure is checked against a tail current that shows the bias has started, and a dead bias reads as a failed figure.
+The benches feed VREF through 2 kOhm and PD and RANGE through two sg13g2_inv_1 on their own supply. Each output is loaded by a diode-connected sg13_lv_nmos (W 2u L 2u) with 0.5 pF of cap_cmim, except where a bench holds the outputs by sources. Each DC figure is checked against a tail current that shows the bias has started, and a dead bias reads as a failed figure. The rhigh bench prints one set-resistor unit at each corner (120.0, 166.8 and 78.7 kOhm at tt, ss_cold and ff_hot) and the ratio of its unbiased noise to 4kT/R, which is 1.00 at all three.
 
 Tools: ngspice, xschem and the IHP SG13G2 PDK under $PDK_ROOT, `signoff`, and Python 3 with numpy and pytest (`make setup` installs both).

@@ -19,8 +19,11 @@ vout2 out2 hold 0
 vout3 out3 hold 0
 vout4 out4 hold 0
 
-* the loop holds these at VREF; without the hint the low-range operating point fails at ff_hot
-.nodeset v(xdut.vsense)=0.6 v(xdut.xtop.xcore.dref)=0.6 v(xdut.xtop.xcore.xota.vref_f)=0.6
+* the loop holds these at VREF with the boost off; without the hint the low-range operating point fails at ff_hot
+* KLU reaches these operating points where Sparse needs its transient fallback at ss_cold;
+* it is kept out of the transient benches, where it is many times slower here
+.option klu
+.nodeset v(xdut.vsense)=0.6 v(xdut.xtop.xcore.dref)=0.6 v(xdut.xtop.xcore.xota.vref_f)=0.6 v(xdut.xtop.y)={vdd} v(xdut.xtop.yb)=0
 
 .control
 set num_threads=1

@@ -25,8 +25,11 @@ xload4 load4 fb_load
 vi vfb vsense dc 0 ac 1
 ii 0 vfb dc 0 ac 0
 
-* the loop holds these at VREF; the hint keeps the operating point out of ngspice's transient fallback
-.nodeset v(vsense)=0.6 v(vfb)=0.6 v(xdut.xcore.dref)=0.6 v(xdut.xcore.xota.vref_f)=0.6
+* the loop holds these at VREF with the boost off; the hint keeps the operating point out of ngspice's transient fallback
+* KLU reaches these operating points where Sparse needs its transient fallback at ss_cold;
+* it is kept out of the transient benches, where it is many times slower here
+.option klu
+.nodeset v(vsense)=0.6 v(vfb)=0.6 v(xdut.xcore.dref)=0.6 v(xdut.xcore.xota.vref_f)=0.6 v(xdut.y)={vdd} v(xdut.yb)=0
 
 .control
 set num_threads=1

@@ -10,8 +10,6 @@ rideal ref_top ref_bottom 120k
 vmr ref_bottom 0 0
 hideal ideal 0 vmr 1
 
-* ngspice has no noise analysis under KLU
-.option sparse
 
 .control
 set num_threads=1

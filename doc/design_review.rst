@@ -31,7 +31,7 @@ The plan was reviewed before any design work by readers who had only the specifi
      - A beta-multiplier tail makes g_md go as 1/R_B while g_mo goes as 1/(R T), so g_md/g_mo runs from 0.20 at ss_cold to above 0.31 at ff_hot, where the low range has Q up to 0.80 and 57 to 61 degrees of margin.
      - blocks pm_low, overshoot_low
      - The tail is a copy of a tap on gp (1/5 of an array unit), with its ratio switched by RANGE (1 and 1.9 times the nb diode).
-     - loop and step benches, both ranges, three corners. The first cut still misses pm_low and overshoot_low at ff_hot (signoff/pending).
+     - loop and step benches, both ranges, three corners. The first cut still misses pm_low at ff_hot (signoff/pending).
    * - 5
      - The plan's first C_C values came from the full denominator while the text quoted the rule with the effective load, and C_1 was underestimated from the gate area.
      - costs margin on pm and wake rows
@@ -45,7 +45,7 @@ The plan was reviewed before any design work by readers who had only the specifi
    * - 7
      - In power-down the start-up leg kept driving a clamped bias node, and parking the bias gates at VSS would turn their PMOS mirror fully on.
      - blocks pd_current
-     - PD cuts the comparator leg (PMOS header) and the boost (its switch gate y parks at VDD). Every PMOS gate parks at VDD and every NMOS gate at VSS, node by node in fb_pd.
+     - PD cuts the comparator leg and its load, and the boost, each by a PMOS header on pd. The boost switch gate y parks at VSS, so the boost is on at release. Every PMOS gate parks at VDD and every NMOS gate at VSS, node by node in fb_pd.
      - power bench at ff_hot, which prints the power-down current of each leg beside ipd_na
    * - 8
      - Long-L NMOS have the kit's lowest Vth and leak 25 to 40 nA per square at Vgs = 0 at ff, 85 C. The tail alone leaks 50 to 90 nA in power-down.
@@ -67,3 +67,28 @@ The plan was reviewed before any design work by readers who had only the specifi
      - could hide a mismatch_high miss
      - pair_mismatch_pct is the signed difference of the fixed pair IOUT1 and IOUT2 over their mean, in percent. The bench prints the four currents beside it.
      - match bench, 30 samples, three corners
+
+The tail limiter
+----------------
+
+The limiter that removed the second DC state (doc/failures.md) changed the OTA's bias, so it was reviewed in the same way. The two cases below were found and fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - With the limiter at 10 times the comparator leg, the latch state (gp low, vsense at VDD) is still stable in the low range at ff, 85 C and 1.08 V. A transient started there settles with a 6343% output error.
+     - blocks accuracy_low and function at the crossing
+     - The limiter is 5 times the leg at all times. The latch bench starts from the latch state at the corner's supply and at 1.08 V.
+     - latch bench and the project row no_latch_low, three corners, each at its own supply and at 1.08 V
+   * - 13
+     - The limiter is in series with the tail while the boost runs, so it caps the boosted tail and slows the wake at ss_cold.
+     - costs margin on wake_high, wake_low
+     - A second limiter finger of 20 times the leg is switched in by yb while the boost runs, and y parks low in power-down so that the finger is on at release.
+     - wake bench, both ranges, three corners; the ss -20 C 1.08 V bcs crossing is not run yet

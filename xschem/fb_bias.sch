@@ -10,6 +10,7 @@ C {iopin.sym} 2760 -260 0 0 {name=p2 lab=pc}
 C {iopin.sym} 2760 -230 0 0 {name=p3 lab=nb}
 C {iopin.sym} 2760 -200 0 0 {name=p4 lab=nsu}
 C {iopin.sym} 2760 -170 0 0 {name=p5 lab=y}
+C {opin.sym} 2760 -140 0 0 {name=p14 lab=yb}
 C {ipin.sym} -300 -60 0 0 {name=p6 lab=vsense}
 C {ipin.sym} -300 -30 0 0 {name=p7 lab=VREF}
 C {ipin.sym} -300 20 0 0 {name=p8 lab=rng}
@@ -147,8 +148,8 @@ pd=2.68e-6}
 N 820 -390 820 -370 {lab=b1}
 C {lab_pin.sym} 820 -370 0 1 {name=l38 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 780 -420 0 0 {name=l39 sig_type=std_logic lab=y}
-N 820 -450 820 -470 {lab=VDD}
-C {lab_pin.sym} 820 -470 0 1 {name=l40 sig_type=std_logic lab=VDD}
+N 820 -450 820 -470 {lab=b0}
+C {lab_pin.sym} 820 -470 0 1 {name=l40 sig_type=std_logic lab=b0}
 N 820 -420 900 -420 {lab=VDD}
 C {lab_pin.sym} 900 -420 0 1 {name=l41 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/rhigh.sym} 780 -230 0 0 {name=RB1
@@ -329,8 +330,8 @@ pd=2.68e-6}
 N 1880 -390 1880 -370 {lab=ca}
 C {lab_pin.sym} 1880 -370 0 1 {name=l76 sig_type=std_logic lab=ca}
 C {lab_pin.sym} 1840 -420 0 0 {name=l77 sig_type=std_logic lab=ca}
-N 1880 -450 1880 -470 {lab=VDD}
-C {lab_pin.sym} 1880 -470 0 1 {name=l78 sig_type=std_logic lab=VDD}
+N 1880 -450 1880 -470 {lab=vc}
+C {lab_pin.sym} 1880 -470 0 1 {name=l78 sig_type=std_logic lab=vc}
 N 1880 -420 1960 -420 {lab=VDD}
 C {lab_pin.sym} 1960 -420 0 1 {name=l79 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2420 -420 0 0 {name=MPCB
@@ -348,8 +349,8 @@ pd=2.68e-6}
 N 2440 -390 2440 -370 {lab=y}
 C {lab_pin.sym} 2440 -370 0 1 {name=l80 sig_type=std_logic lab=y}
 C {lab_pin.sym} 2400 -420 0 0 {name=l81 sig_type=std_logic lab=ca}
-N 2440 -450 2440 -470 {lab=VDD}
-C {lab_pin.sym} 2440 -470 0 1 {name=l82 sig_type=std_logic lab=VDD}
+N 2440 -450 2440 -470 {lab=vc}
+C {lab_pin.sym} 2440 -470 0 1 {name=l82 sig_type=std_logic lab=vc}
 N 2440 -420 2520 -420 {lab=VDD}
 C {lab_pin.sym} 2520 -420 0 1 {name=l83 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/cap_cpara.sym} 820 380 0 0 {name=CW1
@@ -386,3 +387,84 @@ T {8:1 pair in weak inversion} 1780 -120 0 0 0.3 0.3 {}
 T {Trips near vsense = 0.87 VREF} 1780 -95 0 0 0.3 0.3 {}
 T {Tail copies the bias leg} 2060 340 0 0 0.3 0.3 {}
 T {Wire load estimates} 760 460 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 240 0 0 {name=MYP
+l=0.3u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4e-13
+ad=3.4e-13
+ps=2.68e-06
+pd=2.68e-06}
+N 3220 210 3220 190 {lab=VDD}
+C {lab_pin.sym} 3220 190 0 1 {name=le9 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3180 240 0 0 {name=le10 sig_type=std_logic lab=y}
+N 3220 270 3220 290 {lab=yb}
+C {lab_pin.sym} 3220 290 0 1 {name=le11 sig_type=std_logic lab=yb}
+N 3220 240 3300 240 {lab=VDD}
+C {lab_pin.sym} 3300 240 0 1 {name=le12 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 380 0 0 {name=MYN
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=1.7e-13
+ad=1.7e-13
+ps=1.68e-06
+pd=1.68e-06}
+N 3220 350 3220 330 {lab=yb}
+C {lab_pin.sym} 3220 330 0 1 {name=le13 sig_type=std_logic lab=yb}
+C {lab_pin.sym} 3180 380 0 0 {name=le14 sig_type=std_logic lab=y}
+N 3220 410 3220 430 {lab=VSS}
+C {lab_pin.sym} 3220 430 0 1 {name=le15 sig_type=std_logic lab=VSS}
+N 3220 380 3300 380 {lab=VSS}
+C {lab_pin.sym} 3300 380 0 1 {name=le16 sig_type=std_logic lab=VSS}
+T {yb: the boost-time tail limit in fb_ota} 3080 470 0 0 0.3 0.3 {}
+T {Long Lp: off leak at ff} 3080 495 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -700 0 0 {name=MPBH
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=6.8e-13
+ad=6.8e-13
+ps=4.68e-06
+pd=4.68e-06}
+N 820 -730 820 -750 {lab=VDD}
+C {lab_pin.sym} 820 -750 0 1 {name=le5 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 780 -700 0 0 {name=le6 sig_type=std_logic lab=pd}
+N 820 -670 820 -650 {lab=b0}
+C {lab_pin.sym} 820 -650 0 1 {name=le7 sig_type=std_logic lab=b0}
+N 820 -700 900 -700 {lab=VDD}
+C {lab_pin.sym} 900 -700 0 1 {name=le8 sig_type=std_logic lab=VDD}
+T {Boost header: PD cuts the leg while y parks low} 600 -800 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2140 -700 0 0 {name=MPCH
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=6.8e-13
+ad=6.8e-13
+ps=4.68e-06
+pd=4.68e-06}
+N 2160 -730 2160 -750 {lab=VDD}
+C {lab_pin.sym} 2160 -750 0 1 {name=le1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2120 -700 0 0 {name=le2 sig_type=std_logic lab=pd}
+N 2160 -670 2160 -650 {lab=vc}
+C {lab_pin.sym} 2160 -650 0 1 {name=le3 sig_type=std_logic lab=vc}
+N 2160 -700 2240 -700 {lab=VDD}
+C {lab_pin.sym} 2240 -700 0 1 {name=le4 sig_type=std_logic lab=VDD}
+T {Comparator load header: PD cuts the path} 2000 -820 0 0 0.3 0.3 {}
+T {from VDD into y while y parks low} 2000 -795 0 0 0.3 0.3 {}

@@ -27,6 +27,9 @@ B 5 97.5 -42.5 102.5 -37.5 {name=nsu dir=inout}
 L 7 80 -20 100 -20 {}
 T {y} 75 -26 0 1 0.2 0.2 {}
 B 5 97.5 -22.5 102.5 -17.5 {name=y dir=inout}
+L 7 80 0 100 0 {}
+T {yb} 75 -6 0 1 0.2 0.2 {}
+B 5 97.5 -2.5 102.5 2.5 {name=yb dir=out}
 L 7 -100 -60 -80 -60 {}
 T {vsense} -75 -66 0 0 0.2 0.2 {}
 B 5 -102.5 -62.5 -97.5 -57.5 {name=vsense dir=in}

@@ -12,6 +12,7 @@ C {iopin.sym} 3500 -290 0 0 {name=p4 lab=dref}
 C {iopin.sym} 3500 -260 0 0 {name=p5 lab=nd}
 C {ipin.sym} -300 -170 0 0 {name=p6 lab=nb}
 C {ipin.sym} -300 -140 0 0 {name=p9 lab=nsu}
+C {ipin.sym} -300 -110 0 0 {name=p13 lab=yb}
 C {ipin.sym} -300 -120 0 0 {name=p7 lab=rng}
 C {ipin.sym} -300 -90 0 0 {name=p8 lab=rng_b}
 C {ipin.sym} -300 -30 0 0 {name=p10 lab=pd_b}
@@ -402,16 +403,16 @@ N 2540 120 2620 120 {lab=VSS}
 C {lab_pin.sym} 2620 120 0 1 {name=l92 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2160 160 0 0 {name=MLIM
 l=2u
-w=20u
+w=10u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
-as=6.8e-12
-ad=6.8e-12
-ps=40.68e-6
-pd=40.68e-6}
+as=3.4e-12
+ad=3.4e-12
+ps=20.68e-6
+pd=20.68e-6}
 N 2180 130 2180 110 {lab=ft}
 C {lab_pin.sym} 2180 110 0 1 {name=l200 sig_type=std_logic lab=ft}
 C {lab_pin.sym} 2140 160 0 0 {name=l201 sig_type=std_logic lab=nsu}
@@ -573,10 +574,49 @@ T {MT1 copies nb 1:1, 0.2 of I_ref} 1980 -230 0 0 0.3 0.3 {}
 T {MT2 adds 0.9 in low range, 0.38 in all} 1980 -205 0 0 0.3 0.3 {}
 T {MT2 switch, on in low range} 2660 60 0 0 0.3 0.3 {}
 T {Short-L footer cuts the tail in power-down} 1980 380 0 0 0.3 0.3 {}
-T {Tail limit: 10x the comparator leg (nsu)} 1700 120 0 0 0.3 0.3 {}
+T {Tail limit: 5x the comparator leg (nsu)} 1700 120 0 0 0.3 0.3 {}
 T {removes the DC state with the pair in triode} 1700 145 0 0 0.3 0.3 {}
+T {20x more while the boost runs (yb high)} 1460 500 0 0 0.3 0.3 {}
 T {Miller bank: C_CH always in} 2900 -710 0 0 0.3 0.3 {}
 T {C_CL added in low range} 2900 -685 0 0 0.3 0.3 {}
 T {C_CL plate to dref in low range} 2900 -470 0 0 0.3 0.3 {}
 T {C_CL held at vref_f in high range} 2900 -230 0 0 0.3 0.3 {}
 T {Wire load estimates} 60 120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 420 0 0 {name=MLIM2
+l=2u
+w=30u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=1.02e-11
+ad=1.02e-11
+ps=6.068e-05
+pd=6.068e-05}
+N 1580 390 1580 370 {lab=ft}
+C {lab_pin.sym} 1580 370 0 1 {name=le1 sig_type=std_logic lab=ft}
+C {lab_pin.sym} 1540 420 0 0 {name=le2 sig_type=std_logic lab=nsu}
+N 1580 450 1580 470 {lab=fl2}
+C {lab_pin.sym} 1580 470 0 1 {name=le3 sig_type=std_logic lab=fl2}
+N 1580 420 1660 420 {lab=VSS}
+C {lab_pin.sym} 1660 420 0 1 {name=le4 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 560 0 0 {name=MLSW
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36e-12
+ad=1.36e-12
+ps=8.68e-06
+pd=8.68e-06}
+N 1580 530 1580 510 {lab=fl2}
+C {lab_pin.sym} 1580 510 0 1 {name=le5 sig_type=std_logic lab=fl2}
+C {lab_pin.sym} 1540 560 0 0 {name=le6 sig_type=std_logic lab=yb}
+N 1580 590 1580 610 {lab=fl}
+C {lab_pin.sym} 1580 610 0 1 {name=le7 sig_type=std_logic lab=fl}
+N 1580 560 1660 560 {lab=VSS}
+C {lab_pin.sym} 1660 560 0 1 {name=le8 sig_type=std_logic lab=VSS}

@@ -33,6 +33,9 @@ B 5 -102.5 -42.5 -97.5 -37.5 {name=nb dir=in}
 L 7 -100 20 -80 20 {}
 T {nsu} -75 14 0 0 0.2 0.2 {}
 B 5 -102.5 17.5 -97.5 22.5 {name=nsu dir=in}
+L 7 -100 60 -80 60 {}
+T {yb} -75 54 0 0 0.2 0.2 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=yb dir=in}
 L 7 -100 -20 -80 -20 {}
 T {rng} -75 -26 0 0 0.2 0.2 {}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=rng dir=in}

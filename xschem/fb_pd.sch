@@ -286,27 +286,26 @@ C {lab_pin.sym} 750 520 0 0 {name=l53 sig_type=std_logic lab=pd_b}
 N 820 520 930 520 {lab=VDD}
 C {lab_pin.sym} 930 520 0 1 {name=l54 sig_type=std_logic lab=VDD}
 T {W 1u L 0.3u: off leak 0.5 nA} 740 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 520 0 0 {name=MP8
-l=0.3u
-w=1u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 520 0 0 {name=MN8
+l=0.13u
+w=0.5u
 ng=1
 m=1
-model=sg13_lv_pmos
+model=sg13_lv_nmos
 spiceprefix=X
-as=0.34p
-ad=0.34p
-ps=2.68u
-pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-N 1220 490 1220 460 {lab=VDD}
-C {lab_pin.sym} 1220 460 1 0 {name=l55 sig_type=std_logic lab=VDD}
-N 1220 550 1220 580 {lab=y}
-C {lab_pin.sym} 1220 580 3 0 {name=l56 sig_type=std_logic lab=y}
-N 1180 520 1150 520 {lab=pd_b}
-C {lab_pin.sym} 1150 520 0 0 {name=l57 sig_type=std_logic lab=pd_b}
-N 1220 520 1330 520 {lab=VDD}
-C {lab_pin.sym} 1330 520 0 1 {name=l58 sig_type=std_logic lab=VDD}
-T {W 1u L 0.3u: off leak 0.5 nA} 1140 640 0 0 0.2 0.2 {}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=1.7e-13
+ad=1.7e-13
+ps=1.68e-06
+pd=1.68e-06}
+N 1220 490 1220 470 {lab=y}
+C {lab_pin.sym} 1220 470 0 1 {name=le1 sig_type=std_logic lab=y}
+C {lab_pin.sym} 1180 520 0 0 {name=le2 sig_type=std_logic lab=pdi}
+N 1220 550 1220 570 {lab=VSS}
+C {lab_pin.sym} 1220 570 0 1 {name=le3 sig_type=std_logic lab=VSS}
+N 1220 520 1300 520 {lab=VSS}
+C {lab_pin.sym} 1300 520 0 1 {name=le4 sig_type=std_logic lab=VSS}
+T {y parks low: boost ready at release} 1140 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 520 0 0 {name=MN9
 l=0.13u
 w=0.5u

@@ -2,7 +2,7 @@
 
 framebias is a two-range, duty-cycled bias current generator for a biopotential front end on IHP SG13G2. It sources four equal currents of 5 uA (RANGE high) or 0.5 uA (RANGE low) and parks every gate at its rail when PD is high, so the front end can sleep between samples. Its main figure is wake-up: after PD falls, every output is within 1% of its final value in 2 us in the 5 uA range and in 10 us in the 0.5 uA range. All devices are sg13_lv, on a 1.08 to 1.32 V supply over -20 to 85 C, with a 0.6 V reference from the front end.
 
-A two-stage Miller OTA forces VREF across an rhigh resistor of 120 kOhm or 1.2 MOhm. Its second stage is the reference unit of a cascoded PMOS array whose other four units are the outputs. The Miller capacitor is switched with the range, so that the loop keeps its damping in both ranges. The OTA tail is a copy of a small tap on the array gate, so the ratio g_md/g_mo holds over the corners. A start-up leg boosts the tail after PD release until vsense passes about 0.87 VREF.
+A two-stage Miller OTA forces VREF across an rhigh resistor of 120 kOhm or 1.2 MOhm. Its second stage is the reference unit of a cascoded PMOS array whose other four units are the outputs. The Miller capacitor is switched with the range, so that the loop keeps its damping in both ranges. The OTA tail is a copy of a small tap on the array gate, so the ratio g_md/g_mo holds over the corners. A start-up leg boosts the tail after PD release until vsense passes about 0.87 VREF, and an unbalanced comparator pair on vsense ends it. A limiter in series with the tail, biased from the comparator's rhigh-defined leg, caps the tail at about 5 times that leg, which removes a second DC state with the OTA pair in triode. While the boost runs, a second limiter finger allows 20 times the leg, so the limiter does not slow the wake.
 
 ```
                              VDD
@@ -34,26 +34,28 @@ The figures below are the worst over the corners tt, ss_cold (ss, 1.08 V, -20 C)
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| Whole sequence, worst output error (tt) | at most 2% | 0.32% | tt | met, schematic |
-| Whole sequence, worst output error | at most 2% | 0.52% | ff_hot | met, schematic |
-| Accuracy against VREF/R, 5 uA | at most 2% | 0.11% | ss_cold | met, schematic |
-| Accuracy against VREF/R, 0.5 uA | at most 2% | 0.52% | ff_hot | met, schematic |
-| Range ratio | 9.85 to 10.15 | 9.945 | ff_hot | met, schematic |
-| Pair mismatch sigma, 30 samples, 5 uA | at most 1% | 0.50% | ss_cold | met, schematic |
-| Wake-up, 5 uA | at most 2 us | 1.62 us | ss_cold | met, schematic only |
-| Wake-up, 0.5 uA | at most 10 us | 5.01 us | ss_cold | met, schematic only |
-| Phase margin, 5 uA | at least 60 deg | 62.7 deg | ss_cold | met, schematic |
-| Phase margin, 0.5 uA | at least 60 deg | 54.6 deg | ff_hot | missed, schematic |
+| Whole sequence, worst output error (tt) | at most 2% | 0.31% | tt | met, schematic |
+| Whole sequence, worst output error | at most 2% | 0.50% | ff_hot | met, schematic |
+| Accuracy against VREF/R, 5 uA | at most 2% | 0.17% | ss_cold | met, schematic |
+| Accuracy against VREF/R, 0.5 uA | at most 2% | 0.50% | ff_hot | met, schematic |
+| Range ratio | 9.85 to 10.15 | 9.937 | ff_hot | met, schematic |
+| Pair mismatch sigma, 30 samples, 5 uA | at most 1% | 0.47% | ss_cold | met, schematic |
+| Wake-up, 5 uA | at most 2 us | 1.64 us | ss_cold | met, schematic only |
+| Wake-up, 0.5 uA | at most 10 us | 5.20 us | ss_cold | met, schematic only |
+| Phase margin, 5 uA | at least 60 deg | 64.7 deg | ss_cold | met, schematic |
+| Phase margin, 0.5 uA | at least 60 deg | 55.8 deg | ff_hot | missed, schematic |
 | Step overshoot, 5 uA | at most 5% | 0.007% | ss_cold | met, schematic |
-| Step overshoot, 0.5 uA | at most 5% | 6.07% | ff_hot | missed, schematic |
-| Line, 5 uA | at most 0.5% | 0.18% | ff_hot | met, schematic |
-| Line, 0.5 uA | at most 0.5% | 0.20% | ff_hot | met, schematic |
-| Supply current, 5 uA, outputs loaded | at most 60 uA | 30.5 uA | tt | met, schematic |
-| Power-down current | at most 200 nA | 34.9 nA | ff_hot | met, schematic |
-| Bias start-up | at most 1 us | 0.11 us | ss_cold | met, schematic |
+| Step overshoot, 0.5 uA | at most 5% | 4.79% | ff_hot | met, schematic |
+| Line, 5 uA | at most 0.5% | 0.24% | ff_hot | met, schematic |
+| Line, 0.5 uA | at most 0.5% | 0.19% | ff_hot | met, schematic |
+| Supply current, 5 uA, outputs loaded | at most 60 uA | 30.4 uA | tt | met, schematic |
+| Power-down current | at most 200 nA | 31.9 nA | ff_hot | met, schematic |
+| Bias start-up | at most 1 us | 0.07 us | ss_cold | met, schematic |
 | Model wake-up against transistors | at most 20% | none | | no model yet |
-| Wake-up, 5 uA, stretch | at most 1 us | 1.62 us | ss_cold | missed, schematic (stretch) |
+| Wake-up, 5 uA, stretch | at most 1 us | 1.64 us | ss_cold | missed, schematic (stretch) |
 | Output noise, 1 Hz to 1 MHz, 5 uA, stretch | printed | 2.63 nA rms | ff_hot | schematic (stretch) |
+| No latch, 0.5 uA, from the latch state (project row) | at most 2% | 0.68% | ff_hot | met, schematic |
+| rhigh unit noise against 4kT/R (project row) | 0.98 to 1.02 | 1.00 | all | met, schematic |
 
 What is still open, with its figure and reason, stands in signoff/pending, and doc/failures.md records the failures met on the way.
 
@@ -85,6 +87,6 @@ Run the tests:
 | tests/ | pytest files, and in tests/cases/ the small ngspice decks and waveforms that they use |
 | doc/ | design review, failures |
 
-The benches feed VREF through 2 kOhm and PD and RANGE through two sg13g2_inv_1 on their own supply. Each output is loaded by a diode-connected sg13_lv_nmos (W 2u L 2u) with 0.5 pF of cap_cmim, except where a bench holds the outputs by sources. Each DC figure is checked against a tail current that shows the bias has started, and a dead bias reads as a failed figure. The rhigh bench prints one set-resistor unit at each corner (120.0, 166.8 and 78.7 kOhm at tt, ss_cold and ff_hot) and the ratio of its unbiased noise to 4kT/R, which is 1.00 at all three.
+The benches feed VREF through 2 kOhm and PD and RANGE through two sg13g2_inv_1 on their own supply. Each output is loaded by a diode-connected sg13_lv_nmos (W 2u L 2u) with 0.5 pF of cap_cmim, except where a bench holds the outputs by sources. Each DC figure is checked against a tail current that shows the bias has started, and a dead bias reads as a failed figure. The latch bench starts the low range from that second state (gp low, vsense at VDD) at the corner's supply and at 1.08 V, and prints the output error it settles to. The rhigh bench prints one set-resistor unit at each corner (120.0, 166.8 and 78.7 kOhm at tt, ss_cold and ff_hot) and the ratio of its unbiased noise to 4kT/R, which is 1.00 at all three.
 
 Tools: ngspice, xschem and the IHP SG13G2 PDK under $PDK_ROOT, `signoff`, and Python 3 with numpy and pytest (`make setup` installs both).

@@ -16,12 +16,24 @@ An operating point of the whole circuit in the low range at ss_cold and ff_hot c
 
 ## Operating points that ngspice could only reach by its transient fallback
 
-With Sparse and default iteration limits, gmin and source stepping failed for the low range at ss_cold and ff_hot. The fallback left slow nodes unsettled, for example vref_f at 0.545 V behind the 1.2 MOhm filter, and the dc bench read a 5.6% error at ss_cold. The project options are now `method=gear reltol=1e-4 itl1=2000 klu`. The dc and match benches read their currents from a settled transient after PD release. The loop, line and noise benches give a `.nodeset` of 0.6 V on vsense, dref and vref_f. The noise bench runs on Sparse, because ngspice has no noise analysis under KLU, and at ss_cold its operating point still takes the transient fallback. Its output current there agrees with the dc bench.
+With Sparse and default iteration limits, gmin and source stepping failed for the low range at ss_cold and ff_hot. The fallback left slow nodes unsettled, for example vref_f at 0.545 V behind the 1.2 MOhm filter, and the dc bench read a 5.6% error at ss_cold. The project options are now `method=gear reltol=1e-4 itl1=2000`. The dc, match and latch benches read their currents from a settled transient. The loop, line and noise benches give a `.nodeset` of 0.6 V on vsense, dref and vref_f, with y at VDD and yb at 0 V (the boost ended), and the loop and line benches solve with KLU, which reaches their operating points at every corner. The noise bench stays on Sparse, because ngspice has no noise analysis under KLU, and at ss_cold its operating point still takes the transient fallback. Its output current there agrees with the dc bench.
+
+## KLU made the transient benches about 20 times slower
+
+KLU was first set for every bench in the project options. The wake, sequence and match transients then ran about 20 times slower than under Sparse. KLU is now set only in the two benches that need it for their operating point (loop and line), and a full `signoff run` takes under two minutes on 8 cores.
 
 ## First-cut loop misses in the low range at ff_hot
 
-The first cut has C_CH = 1.8 pF and C_CL = 0.3 pF from the plan's first estimate. At ff_hot the low range has a phase margin of 54.6 degrees and a step overshoot of 6.07% (loop and step benches, schematic), against limits of 60 degrees and 5%. Both rows are met at tt and ss_cold. The low range loses margin at ff_hot as g_md/g_mo rises there. The low-range tail is 1.49 times its design value at ff_hot against 1.31 at tt (dc bench). The two rows stay in signoff/pending, and the Miller bank is sized at every corner with the corners.
+The first cut has C_CH = 1.8 pF and C_CL = 0.3 pF from the plan's first estimate. At ff_hot the low range had a phase margin of 54.6 degrees and a step overshoot of 6.07% (loop and step benches, schematic), against limits of 60 degrees and 5%. Both rows were met at tt and ss_cold. The low range loses margin at ff_hot as g_md/g_mo rises there. The low-range tail is 1.49 times its design value at ff_hot against 1.31 at tt (dc bench). With the tail limiter of the next entries the low range reads 55.8 degrees and 4.79% at ff_hot (62.1 and 66.4 degrees at tt and ss_cold), so the overshoot row is met and pm_low stays in signoff/pending. The Miller bank is sized at every corner with the corners.
 
 ## Loop gain under the plan's budget of 1000
 
-The DC loop gain is 58.2 dB at tt and 55.1 dB at ff_hot in the high range (loop bench, schematic), against the 60 dB that the plan's accuracy budget assumes. The input pair at L = 0.35 um has a low output resistance. The accuracy rows are still met, with the worst error 0.52% at ff_hot in the low range (dc bench). A longer load or a cascoded first stage is left for the corner work.
+The DC loop gain in the high range is 54.1 dB at tt, 56.3 dB at ss_cold and 51.2 dB at ff_hot (loop bench, schematic, with the tail limiter), against the 60 dB that the plan's accuracy budget assumes. The low range has 67 to 75 dB. The input pair at L = 0.35 um has a low output resistance. The accuracy rows are still met, with the worst error 0.50% at ff_hot in the low range (dc bench). A longer load or a cascoded first stage is left for the corner work.
+
+## The 10x tail limiter left the latch at 85 C and 1.08 V, and capped the boost
+
+The first limiter (W 20u L 2u on nsu, about 10 times the comparator leg) removed the latch at the three corners' own supplies, but a latch bench started from the latch state (gp low, vsense at VDD) in the low range at ff, 85 C and 1.08 V still settled there, with a 6343% output error. The limiter also sat in series with the tail while the boost ran, and held the boosted tail below its unlimited value, which slowed the wake. The fix has two parts in fb_ota. MLIM (W 10u L 2u) caps the tail near 5 times the leg at all times, which removes the latch state at every corner and at 1.08 V (latch bench, 0.20 to 0.68% error). A parallel finger MLIM2 (W 30u L 2u) in series with the switch MLSW (gate yb) adds 20 times the leg only while the boost runs. In fb_bias, an inverter makes yb from the boost switch gate y, and fb_pd now parks y low in power-down, so the boost and the wide limiter are both on at PD release. The wake figures at ss_cold are 1.64 us and 5.20 us (wake bench, schematic). The latch bench and the project row no_latch_low keep the case.
+
+## Power-down current of 313 nA after y was parked low
+
+With y parked at VSS in power-down, the comparator's PMOS load still had its source on VDD and its drain on y, and the power-down current at ff_hot was 313 nA, most of it from VDD through that load into the park switch on y (power bench, schematic). A PMOS header MPCH (W 2u L 0.13u, gate pd) now cuts the comparator load from VDD in power-down, and a header MPBH does the same for the boost switch. The power-down current is 31.9 nA at ff_hot (power bench, schematic).

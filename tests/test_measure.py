@@ -42,6 +42,12 @@ def two_pole_margin(dc_gain, pole1, pole2):
     return 180 - np.degrees(np.arctan(unity / pole1) + np.arctan(unity / pole2)), unity
 
 
+def pole_chain(f, dc_gain, pole1, pole2, count):
+    """Loop gain with one pole at pole1 and count equal poles at pole2 (Hz)."""
+    s = 2j * np.pi * f
+    return dc_gain / ((1 + s / (2 * np.pi * pole1)) * (1 + s / (2 * np.pi * pole2)) ** count)
+
+
 def unity_crossing(loop_gain, low, high):
     for _ in range(200):
         middle = np.sqrt(low * high)
@@ -376,8 +382,7 @@ def test_phase_margin_coarse_sweep_interpolates():
 
 def test_phase_margin_unstable_three_pole_is_negative():
     def loop_gain(f):
-        s = 2j * np.pi * f
-        return 1000 / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * 100e3)) ** 2)
+        return pole_chain(f, 1000.0, 1e3, 100e3, 2)
 
     f = np.logspace(0, 9, 451)
     unity = unity_crossing(loop_gain, 1e3, 1e9)
@@ -390,8 +395,7 @@ def test_phase_margin_unstable_three_pole_is_negative():
 
 def test_phase_margin_keeps_phase_beyond_a_full_turn():
     def loop_gain(f):
-        s = 2j * np.pi * f
-        return 1000 / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * 20e3)) ** 5)
+        return pole_chain(f, 1000.0, 1e3, 20e3, 5)
 
     f = np.logspace(0, 8, 401)
     unity = unity_crossing(loop_gain, 1e3, 1e8)

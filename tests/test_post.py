@@ -122,24 +122,15 @@ GARBLED = {
 }
 
 
+@pytest.mark.parametrize("command,name", [("settle", "wake_high_us"), ("overshoot", "overshoot_high_pct")])
 @pytest.mark.parametrize("content", GARBLED.values(), ids=GARBLED.keys())
-def test_settle_garbled_file_fails(tmp_path, capsys, content):
+def test_garbled_file_fails(tmp_path, capsys, content, command, name):
     path = tmp_path / "garbled.txt"
     path.write_text(content)
-    code, figures, error = run(capsys, "settle", path, "--start", 0.5, "--name", "wake_high_us")
+    code, figures, error = run(capsys, command, path, "--start", 0.5, "--name", name)
     assert code != 0
     assert figures == {}
     assert "garbled.txt" in error
-
-
-@pytest.mark.parametrize("content", GARBLED.values(), ids=GARBLED.keys())
-def test_overshoot_garbled_file_fails(tmp_path, capsys, content):
-    path = tmp_path / "garbled.txt"
-    path.write_text(content)
-    code, figures, error = run(capsys, "overshoot", path, "--start", 0.5, "--name", "overshoot_high_pct")
-    assert code != 0
-    assert figures == {}
-    assert error
 
 
 def test_binary_file_fails(tmp_path, capsys):

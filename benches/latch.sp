@@ -1,7 +1,7 @@
 * framebias low range released from its latch candidate: gp low, vsense at VDD, OTA pair and load in triode
 * The initial state is the second DC solution that the first cut had at ff, 85 C, 1.08 V (tail limit of 10x
 * the comparator leg). The operating point is held there, and the transient from it must reach regulation
-* at the corner's supply and at 1.08 V.
+* at both ends of the supply range.
 .include ../spice/fb_core.spice
 .include ../spice/framebias.spice
 .include fixture.spice
@@ -33,8 +33,7 @@ xrep rep_high rep_low fb_replica
 set num_threads=1
 save i(vout1) i(vout2) i(vout3) i(vout4) i(vrep_low)
 let worst = 0
-let nominal = @vdd[dc]
-foreach level $&nominal 1.08
+foreach level 1.08 1.32
   alterparam supply=$level
   reset
   save i(vout1) i(vout2) i(vout3) i(vout4) i(vrep_low)

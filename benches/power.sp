@@ -26,7 +26,7 @@ xload4 load4 fb_load
 
 .control
 set num_threads=1
-save i(vdd) i(vdrv) i(vm1) @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids] @n.xdut.xtop.xcore.xarray.xmr1.nsg13_lv_pmos[ids] @n.xdut.xtop.xcore.xota.xmft.nsg13_lv_nmos[ids] @n.xdut.xtop.xbias.xmnrf.nsg13_lv_nmos[ids] @n.xdut.xtop.xbias.xmph.nsg13_lv_pmos[ids] @n.xdut.xtop.xbias.xmpsw.nsg13_lv_pmos[ids] @n.xdut.xtop.xbias.xmtap.nsg13_lv_pmos[ids]
+save i(vdd) i(vdrv) i(vm1) @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids] @n.xdut.xtop.xcore.xarray.xmr1.nsg13_lv_pmos[ids] @n.xdut.xtop.xcore.xota.xmft.nsg13_lv_nmos[ids] @n.xdut.xtop.xbias.xmnrf.nsg13_lv_nmos[ids] @n.xdut.xtop.xbias.xmph.nsg13_lv_pmos[ids] @n.xdut.xtop.xbias.xmpsw.nsg13_lv_pmos[ids] @n.xdut.xtop.xbias.xmpch.nsg13_lv_pmos[ids] @n.xdut.xtop.xbias.xmtap.nsg13_lv_pmos[ids]
 tran 5n 20u
 let supply_current = -i(vdd)
 let tail = @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids]
@@ -71,6 +71,10 @@ let leg = abs(@n.xdut.xtop.xbias.xmpsw.nsg13_lv_pmos[ids])
 meas tran leg_boost avg leg from=18u to=20u
 let leg_boost_na = leg_boost*1e9
 echo "leg_boost_na = $&leg_boost_na"
+let leg = abs(@n.xdut.xtop.xbias.xmpch.nsg13_lv_pmos[ids])
+meas tran leg_comparator_load avg leg from=18u to=20u
+let leg_comparator_load_na = leg_comparator_load*1e9
+echo "leg_comparator_load_na = $&leg_comparator_load_na"
 let leg = abs(@n.xdut.xtop.xbias.xmtap.nsg13_lv_pmos[ids])
 meas tran leg_tap avg leg from=18u to=20u
 let leg_tap_na = leg_tap*1e9

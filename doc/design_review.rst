@@ -45,8 +45,8 @@ The plan was reviewed before any design work by readers who had only the specifi
    * - 7
      - In power-down the start-up leg kept driving a clamped bias node, and parking the bias gates at VSS would turn their PMOS mirror fully on.
      - blocks pd_current
-     - PD cuts the comparator leg and its load, and the boost, each by a PMOS header on pd. The boost switch gate y parks at VSS, so the boost is on at release. Every PMOS gate parks at VDD and every NMOS gate at VSS, node by node in fb_pd.
-     - power bench at ff_hot, which prints the power-down current of each leg beside ipd_na
+     - PD cuts the comparator leg and its load, and the boost, each by a PMOS header on pd. The boost switch gate y parks at VSS, so the boost is on at release. Every other PMOS gate parks at VDD and every NMOS gate at VSS, node by node in fb_pd.
+     - power bench at ff_hot, which prints the power-down current of each leg, the comparator load header included, beside ipd_na
    * - 8
      - Long-L NMOS have the kit's lowest Vth and leak 25 to 40 nA per square at Vgs = 0 at ff, 85 C. The tail alone leaks 50 to 90 nA in power-down.
      - blocks pd_current
@@ -71,7 +71,7 @@ The plan was reviewed before any design work by readers who had only the specifi
 The tail limiter
 ----------------
 
-The limiter that removed the second DC state (doc/failures.md) changed the OTA's bias, so it was reviewed in the same way. The two cases below were found and fixed.
+The limiter that removed the second DC state (doc/failures.md) changed the OTA's bias, so it was reviewed in the same way. Cases 12, 13 and 14 were found and fixed. Case 15 holds with margin and has no fix.
 
 .. list-table::
    :header-rows: 1
@@ -85,10 +85,20 @@ The limiter that removed the second DC state (doc/failures.md) changed the OTA's
    * - 12
      - With the limiter at 10 times the comparator leg, the latch state (gp low, vsense at VDD) is still stable in the low range at ff, 85 C and 1.08 V. A transient started there settles with a 6343% output error.
      - blocks accuracy_low and function at the crossing
-     - The limiter is 5 times the leg at all times. The latch bench starts from the latch state at the corner's supply and at 1.08 V.
-     - latch bench and the project row no_latch_low, three corners, each at its own supply and at 1.08 V
+     - The limiter is 5 times the leg at all times. The latch bench starts from the latch state at 1.08 V and at 1.32 V.
+     - latch bench and the project row no_latch_low, three corners, each at 1.08 V and 1.32 V
    * - 13
      - The limiter is in series with the tail while the boost runs, so it caps the boosted tail and slows the wake at ss_cold.
      - costs margin on wake_high, wake_low
-     - A second limiter finger of 20 times the leg is switched in by yb while the boost runs, and y parks low in power-down so that the finger is on at release.
+     - A second limiter finger of 15 times the leg (20 times in all) is switched in by yb while the boost runs, and y parks low in power-down so that the finger is on at release.
      - wake bench, both ranges, three corners; the ss -20 C 1.08 V bcs crossing is not run yet
+   * - 14
+     - The boost lifts the tail at once after PD release, so the tail reaches 90% of its final current within a few nanoseconds whether or not the loop takes over. A start-up bench on the tail alone would pass a loop that never regulates.
+     - could hide a bias_startup miss
+     - Each start-up run also checks at its end that vsense is within 2% of VREF and the boost is off, and reports the run's whole length as its figure where either fails.
+     - startup bench, three corners
+   * - 15
+     - In power-down the comparator gate ca is not parked and sits near 0 V. At release the load header lifts vc while ca is still low, so y kicks up before the comparator has tail current. If y rose far enough, yb would fall and end the boost and the wide limiter early.
+     - margin only, on wake_high and wake_low
+     - No fix. The kick peaks at 0.31 V (ss_cold) to 0.50 V (ss, -20 C, 1.32 V), and yb stays above 0.96 V, in a PD-release transient run once at tt, ss_cold, ff_hot and two 1.32 V cases (not a project bench). Parking ca at VDD would remove it.
+     - wake bench, three corners

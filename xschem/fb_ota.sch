@@ -576,7 +576,7 @@ T {MT2 switch, on in low range} 2660 60 0 0 0.3 0.3 {}
 T {Short-L footer cuts the tail in power-down} 1980 380 0 0 0.3 0.3 {}
 T {Tail limit: 5x the comparator leg (nsu)} 1700 120 0 0 0.3 0.3 {}
 T {removes the DC state with the pair in triode} 1700 145 0 0 0.3 0.3 {}
-T {20x more while the boost runs (yb high)} 1460 500 0 0 0.3 0.3 {}
+T {15x more while the boost runs (yb high), 20x in all} 1460 500 0 0 0.3 0.3 {}
 T {Miller bank: C_CH always in} 2900 -710 0 0 0.3 0.3 {}
 T {C_CL added in low range} 2900 -685 0 0 0.3 0.3 {}
 T {C_CL plate to dref in low range} 2900 -470 0 0 0.3 0.3 {}

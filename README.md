@@ -2,7 +2,7 @@
 
 framebias is a two-range, duty-cycled bias current generator for a biopotential front end on IHP SG13G2. It sources four equal currents of 5 uA (RANGE high) or 0.5 uA (RANGE low) and parks every gate at its rail when PD is high, so the front end can sleep between samples. Its main figure is wake-up: after PD falls, every output is within 1% of its final value in 2 us in the 5 uA range and in 10 us in the 0.5 uA range. All devices are sg13_lv, on a 1.08 to 1.32 V supply over -20 to 85 C, with a 0.6 V reference from the front end.
 
-A two-stage Miller OTA forces VREF across an rhigh resistor of 120 kOhm or 1.2 MOhm. Its second stage is the reference unit of a cascoded PMOS array whose other four units are the outputs. The Miller capacitor is switched with the range, so that the loop keeps its damping in both ranges. The OTA tail is a copy of a small tap on the array gate, so the ratio g_md/g_mo holds over the corners. A start-up leg boosts the tail after PD release until vsense passes about 0.87 VREF, and an unbalanced comparator pair on vsense ends it. A limiter in series with the tail, biased from the comparator's rhigh-defined leg, caps the tail at about 5 times that leg, which removes a second DC state with the OTA pair in triode. While the boost runs, a second limiter finger allows 20 times the leg, so the limiter does not slow the wake.
+A two-stage Miller OTA forces VREF across an rhigh resistor of 120 kOhm or 1.2 MOhm. Its second stage is the reference unit of a cascoded PMOS array whose other four units are the outputs. The Miller capacitor is switched with the range, so that the loop keeps its damping in both ranges. The OTA tail is a copy of a small tap on the array gate, so the ratio g_md/g_mo holds over the corners. A start-up leg boosts the tail after PD release until vsense passes about 0.87 VREF, and an unbalanced comparator pair on vsense ends it. A limiter in series with the tail, biased from the comparator's rhigh-defined leg, caps the tail at about 5 times that leg, which removes a second DC state with the OTA pair in triode. While the boost runs, a second limiter finger adds 15 times the leg (20 times in all), so the limiter does not slow the wake.
 
 ```
                              VDD
@@ -87,6 +87,6 @@ Run the tests:
 | tests/ | pytest files, and in tests/cases/ the small ngspice decks and waveforms that they use |
 | doc/ | design review, failures |
 
-The benches feed VREF through 2 kOhm and PD and RANGE through two sg13g2_inv_1 on their own supply. Each output is loaded by a diode-connected sg13_lv_nmos (W 2u L 2u) with 0.5 pF of cap_cmim, except where a bench holds the outputs by sources. Each DC figure is checked against a tail current that shows the bias has started, and a dead bias reads as a failed figure. The latch bench starts the low range from that second state (gp low, vsense at VDD) at the corner's supply and at 1.08 V, and prints the output error it settles to. The rhigh bench prints one set-resistor unit at each corner (120.0, 166.8 and 78.7 kOhm at tt, ss_cold and ff_hot) and the ratio of its unbiased noise to 4kT/R, which is 1.00 at all three.
+The benches feed VREF through 2 kOhm and PD and RANGE through two sg13g2_inv_1 on their own supply. Each output is loaded by a diode-connected sg13_lv_nmos (W 2u L 2u) with 0.5 pF of cap_cmim, except where a bench holds the outputs by sources. Each DC figure is checked against a tail current that shows the bias has started, and a dead bias reads as a failed figure. The latch bench starts the low range from that second state (gp low, vsense at VDD) at 1.08 V and at 1.32 V, and prints the output error it settles to. The startup bench reads a run as started only when it also ends with vsense within 2% of VREF and the boost off. The rhigh bench prints one set-resistor unit at each corner (120.0, 166.8 and 78.7 kOhm at tt, ss_cold and ff_hot) and the ratio of its unbiased noise to 4kT/R, which is 1.00 at all three.
 
 Tools: ngspice, xschem and the IHP SG13G2 PDK under $PDK_ROOT, `signoff`, and Python 3 with numpy and pytest (`make setup` installs both).

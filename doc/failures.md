@@ -32,7 +32,7 @@ The DC loop gain in the high range is 54.1 dB at tt, 56.3 dB at ss_cold and 51.2
 
 ## The 10x tail limiter left the latch at 85 C and 1.08 V, and capped the boost
 
-The first limiter (W 20u L 2u on nsu, about 10 times the comparator leg) removed the latch at the three corners' own supplies, but a latch bench started from the latch state (gp low, vsense at VDD) in the low range at ff, 85 C and 1.08 V still settled there, with a 6343% output error. The limiter also sat in series with the tail while the boost ran, and held the boosted tail below its unlimited value, which slowed the wake. The fix has two parts in fb_ota. MLIM (W 10u L 2u) caps the tail near 5 times the leg at all times, which removes the latch state at every corner and at 1.08 V (latch bench, 0.20 to 0.68% error). A parallel finger MLIM2 (W 30u L 2u) in series with the switch MLSW (gate yb) adds 20 times the leg only while the boost runs. In fb_bias, an inverter makes yb from the boost switch gate y, and fb_pd now parks y low in power-down, so the boost and the wide limiter are both on at PD release. The wake figures at ss_cold are 1.64 us and 5.20 us (wake bench, schematic). The latch bench and the project row no_latch_low keep the case.
+The first limiter (W 20u L 2u on nsu, about 10 times the comparator leg) removed the latch at the three corners' own supplies, but a latch bench started from the latch state (gp low, vsense at VDD) in the low range at ff, 85 C and 1.08 V still settled there, with a 6343% output error. The limiter also sat in series with the tail while the boost ran, and held the boosted tail below its unlimited value, which slowed the wake. The fix has two parts in fb_ota. MLIM (W 10u L 2u) caps the tail near 5 times the leg at all times, which removes the latch state at every corner and at 1.08 V (latch bench, 0.20 to 0.68% error). A parallel finger MLIM2 (W 30u L 2u) in series with the switch MLSW (gate yb) adds 15 times the leg only while the boost runs, 20 times in all. In fb_bias, an inverter makes yb from the boost switch gate y, and fb_pd now parks y low in power-down, so the boost and the wide limiter are both on at PD release. The wake figures at ss_cold are 1.64 us and 5.20 us (wake bench, schematic). The latch bench, run from the latch state at 1.08 V and 1.32 V, and the project row no_latch_low keep the case.
 
 ## Power-down current of 313 nA after y was parked low
 

@@ -380,29 +380,19 @@ def test_phase_margin_coarse_sweep_interpolates():
     assert unity == pytest.approx(expected_unity, rel=0.02)
 
 
-def test_phase_margin_unstable_three_pole_is_negative():
+# unstable with three poles, and with the phase beyond a full turn
+@pytest.mark.parametrize("pole2,count,stop,below", [(100e3, 2, 1e9, -30), (20e3, 5, 1e8, -180)])
+def test_phase_margin_negative(pole2, count, stop, below):
     def loop_gain(f):
-        return pole_chain(f, 1000.0, 1e3, 100e3, 2)
+        return pole_chain(f, 1000.0, 1e3, pole2, count)
 
-    f = np.logspace(0, 9, 451)
-    unity = unity_crossing(loop_gain, 1e3, 1e9)
-    expected = 180 - np.degrees(np.arctan(unity / 1e3) + 2 * np.arctan(unity / 100e3))
-    assert expected < -30
+    f = np.logspace(0, np.log10(stop), 451)
+    unity = unity_crossing(loop_gain, 1e3, stop)
+    expected = 180 - np.degrees(np.arctan(unity / 1e3) + count * np.arctan(unity / pole2))
+    assert expected < below
     margin, measured_unity = measure.phase_margin(f, loop_gain(f))
     assert margin == pytest.approx(expected, abs=0.2)
     assert measured_unity == pytest.approx(unity, rel=1e-3)
-
-
-def test_phase_margin_keeps_phase_beyond_a_full_turn():
-    def loop_gain(f):
-        return pole_chain(f, 1000.0, 1e3, 20e3, 5)
-
-    f = np.logspace(0, 8, 401)
-    unity = unity_crossing(loop_gain, 1e3, 1e8)
-    expected = 180 - np.degrees(np.arctan(unity / 1e3) + 5 * np.arctan(unity / 20e3))
-    assert expected < -180
-    margin, _ = measure.phase_margin(f, loop_gain(f))
-    assert margin == pytest.approx(expected, abs=0.2)
 
 
 def test_phase_margin_takes_highest_frequency_crossing():

@@ -1,0 +1,470 @@
+# fb_core layout: OTA, mirror array and set resistor of framebias on IHP SG13G2.
+# Run by `make layout` in build/layout; writes fb_core_magic.gds there.
+#
+# Devices come from the kit's Magic generators. They are placed in rows that span the
+# block, and each net runs on its own Metal4 track in the channel between two rows.
+# Pins reach their track on a Metal3 branch; a net that spans several channels gets a
+# Metal3 riser in the left margin.
+
+# Device sizes in um: MOS {w l nf} with w the total width over nf fingers, rhigh {w l},
+# MIM {w l}. The input pair and the load are drawn as two halves each (ABBA).
+set unit   {7 3.2 1}
+set casc   {20 1 2}
+set rhigh  {0.5 36.96}
+set pair   {4 0.35 1}
+set load   {0.7 3.2 1}
+set caps   {CFH {36 36} CFL {14.1 14.1} CCH {34.6 34.6} CCL {14.1 14.1}}
+set ota {
+  MT1 {2 2 1}    MT2 {1.8 2 1}   MT2SW {2 0.13 1} MLIM {10 2 2} MLIM2 {30 2 6}
+  MLSW {4 0.13 1} MFT {4 0.13 1}
+  swn {0.5 0.13 1} swp {1 0.13 1} MCCSWN {1 0.13 1} MCCSWP {2 0.13 1}
+}
+set rset {MN1 {2 0.13 1} MP1 {10 0.2 2} MN2 {0.5 0.13 1} MP2 {1 0.2 1} MN3 {0.5 0.13 1} MP3 {1 0.2 1}}
+
+# pitches and clearances
+set array_pitch 3.0
+set res_pitch 1.5
+set gap 0.9
+set track 0.46
+set lane 0.5
+set gate_reach 0.75
+
+proc s {v} {expr {round($v * 200) / 200.0}}
+
+proc rect {layer x1 y1 x2 y2} {
+  box values [s $x1] [s $y1] [s $x2] [s $y2]
+  paint $layer
+}
+
+# Conflict record: every Metal2 to Metal4 shape that a net adds, checked at the end
+set shapes {}
+proc wire {net layer x1 y1 x2 y2} {
+  rect $layer $x1 $y1 $x2 $y2
+  lappend ::shapes [list $net $layer $x1 $y1 $x2 $y2]
+}
+
+proc via {type x y} {
+  rect $type [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Generated device cells, with their bounding box. The cells are named after their
+# parameters, because the toolkit's short hash gives two of these sizes one name.
+proc devcell {gen args} {
+  set name $gen
+  foreach {key value} $args {
+    if {$key in {w l nf}} {append name _$key[string map {. p} [format %g $value]]}
+  }
+  set params [dict merge [sg13g2::${gen}_defaults] $args]
+  set params [sg13g2::${gen}_check $params]
+  if {![info exists ::bbox($name)]} {
+    load $name -silent
+    box values 0 0 0 0
+    sg13g2::${gen}_draw $params
+    property library sg13g2
+    property gencell $gen
+    property parameters $params
+    select top cell
+    set ::bbox($name) [box values]
+  }
+  return $name
+}
+
+# Row elements: {kind inst cell width half pins}; a pin is {net dir x y type}
+proc mos {inst gen size cols gates} {
+  lassign $size w l nf
+  set wf [expr {double($w) / $nf}]
+  set cell [devcell $gen w $wf l $l nf $nf viasrc 0 viadrn 0 viagate 0]
+  set p [expr {$l + 0.38}]
+  set pins {}
+  set i 0
+  foreach spec $cols {
+    lassign [split $spec :] net dirs
+    if {$dirs eq ""} {set dirs u}
+    foreach dir [split $dirs ""] {
+      lappend pins [list $net $dir [expr {($i - $nf / 2.0) * $p}] 0 m1]
+    }
+    incr i
+  }
+  for {set i 0} {$i < $nf} {incr i} {
+    lassign [split [lindex $gates [expr {min($i, [llength $gates] - 1)}]] :] net dir
+    if {$dir eq ""} {set dir d}
+    set y [expr {$wf / 2 + 0.22 + $::gate_reach}]
+    if {$dir eq "d"} {set y [expr {-$y}]}
+    lappend pins [list $net $dir [expr {($i + 0.5 - $nf / 2.0) * $p}] $y gate]
+  }
+  lassign $::bbox($cell) x1 y1 x2 y2
+  list mos $inst $cell [expr {$x2 - $x1}] [expr {$wf / 2 + 0.22 + $::gate_reach + 0.4}] $pins
+}
+
+proc res {inst top bottom} {
+  lassign $::rhigh w l
+  set cell [devcell rhigh w $w l $l bar 0 guard 0]
+  set y [expr {$l / 2 + 0.28}]
+  set pins [list [list $top u 0 $y m2] [list $bottom d 0 [expr {-$y}] m2]]
+  list res $inst $cell [expr {$w + 0.4}] [expr {$l / 2 + 0.6}] $pins
+}
+
+# MIM pins sit above the plate: the bottom plate through Via4 at its rim, the top plate
+# through a TopMetal1 tab onto a Metal5 island
+proc cap {inst top bottom} {
+  lassign [dict get $::caps $inst] w l
+  set cell [devcell cap_cmim w $w l $l wmax 60 lmax 60]
+  set rim [expr {$l / 2 + 0.6}]
+  set island [expr {$rim + 0.6 + 0.82}]
+  set pins [list [list $bottom u [expr {-$w / 4}] [expr {$rim - 0.3}] plate] \
+                 [list $top u [expr {$w / 4}] $island island]]
+  list cap $inst $cell [expr {$w + 1.2}] [expr {$island + 1.2}] $pins
+}
+
+proc tap {kind net dir {h 2.0}} {
+  list tap $kind {} 0.5 [expr {$h / 2 + 0.3}] [list [list $net $dir 0 0 m1]] $h
+}
+
+proc skip {width} {list skip {} {} $width 0 {}}
+
+proc pmos {args} {mos [lindex $args 0] sg13_lv_pmos {*}[lrange $args 1 end]}
+proc nmos {args} {mos [lindex $args 0] sg13_lv_nmos {*}[lrange $args 1 end]}
+proc ptap {} {tap psubdiff VSS u}
+proc ntap {dir} {tap nsubdiff VDD $dir}
+proc ota {name} {dict get $::ota $name}
+proc rsw {name} {dict get $::rset $name}
+
+# Floor plan, bottom to top: rows of {name well pitch elements}
+set rows {}
+proc row {name well pitch elements} {lappend ::rows [list $name $well $pitch $elements]}
+
+# taps between the array units keep every P+ area close to a well tie
+proc array_row {dir elements} {
+  set row {}
+  foreach element $elements {lappend row [ntap $dir] $element}
+  lappend row [ntap $dir]
+}
+
+# Miller bank and VREF filter capacitors
+row capf {} 0 [list [cap CFH vref_f VSS] [skip 1] [cap CFL cf2 VSS]]
+row capc {} 0 [list [cap CCH dref gp] [skip 1] [cap CCL cc2 gp]]
+
+# OTA and set-resistor NMOS: limiter and tail, input pair ABBA, switches
+row nmos {} 0 [list [ptap] \
+  [nmos XMFT [ota MFT] {fl VSS} {pd_b}] \
+  [nmos XMLSW [ota MLSW] {fl2 fl} {yb}] \
+  [nmos XMLIM2 [ota MLIM2] {ft fl2 ft fl2 ft fl2 ft} {nsu}] \
+  [ptap] \
+  [nmos XMLIM [ota MLIM] {ft fl ft} {nsu}] \
+  [nmos XMT2SW [ota MT2SW] {t2s ft} {rng_b}] \
+  [nmos XMT2 [ota MT2] {tail t2s} {nb}] \
+  [nmos XMT1 [ota MT1] {tail ft} {nb}] \
+  [ptap] \
+  [nmos XM1a $pair {nd tail} {vfb}] \
+  [nmos XM2a $pair {gp tail} {vref_f}] \
+  [nmos XM2b $pair {tail gp} {vref_f}] \
+  [nmos XM1b $pair {tail nd} {vfb}] \
+  [ptap] \
+  [nmos XMFBYPN [ota swn] {f2 vref_f} {rng}] \
+  [nmos XMCFSWN [ota swn] {cf2 vref_f} {rng_b}] \
+  [nmos XMCFHOLDN [ota swn] {cf2 VREF} {rng}] \
+  [nmos XMCCSWN [ota MCCSWN] {cc2 dref} {rng_b}] \
+  [nmos XMCCHOLDN [ota swn] {cc2 vref_f} {rng}] \
+  [ptap] \
+  [nmos XMN1 [rsw MN1] {dref tap1} {rng}] \
+  [nmos XMN2 [rsw MN2] {tap1 vsense} {rng}] \
+  [nmos XMN3 [rsw MN3] {dref vsense} {rng_b}] \
+  [ptap]]
+
+# OTA load ABBA, PMOS halves of the switches
+row pmos nwell 0 [list [ntap u] \
+  [pmos XMP1a $load {nd VDD} {nd}] \
+  [pmos XMP2a $load {gp VDD} {nd}] \
+  [pmos XMP2b $load {VDD gp} {nd}] \
+  [pmos XMP1b $load {VDD nd} {nd}] \
+  [ntap u] \
+  [pmos XMFBYPP [ota swp] {f2 vref_f} {rng_b}] \
+  [pmos XMCFSWP [ota swp] {cf2 vref_f} {rng}] \
+  [pmos XMCFHOLDP [ota swp] {cf2 VREF} {rng_b}] \
+  [pmos XMCCSWP [ota MCCSWP] {cc2 dref} {rng}] \
+  [pmos XMCCHOLDP [ota swp] {cc2 vref_f} {rng_b}] \
+  [ntap u] \
+  [pmos XMP1 [rsw MP1] {tap1 dref tap1} {rng_b}] \
+  [pmos XMP2 [rsw MP2] {vsense tap1} {rng_b}] \
+  [pmos XMP3 [rsw MP3] {vsense dref} {rng}] \
+  [ntap u]]
+
+# VREF filter string in order, then the set resistor with XR1 at its centre
+row res {} 0 [list \
+  [res XRFD1 VSS VSS] [res XRF1 VREF f2] [res XRF2 f3 f2] [res XRF3 f3 f4] [res XRF4 f5 f4] \
+  [res XRF5 f5 f6] [res XRF6 f7 f6] [res XRF7 f7 f8] [res XRF8 f9 f8] [res XRF9 f9 f10] \
+  [res XRF10 vref_f f10] [res XRFD2 VSS VSS] [skip 2] \
+  [res XRD1 VSS VSS] [res XR10 dref tap9] [res XR8 tap8 tap7] [res XR6 tap6 tap5] \
+  [res XR4 tap4 tap3] [res XR2 tap2 tap1] [res XR1 VSS tap1] [res XR3 tap2 tap3] \
+  [res XR5 tap4 tap5] [res XR7 tap6 tap7] [res XR9 tap8 tap9] [res XRD2 VSS VSS]]
+
+# mirror array: unit halves common-centroid in two rows, cascodes between them
+row u2 array $array_pitch [array_row d [list \
+  [pmos XMDM3 $unit {VDD:d VDD:d} {VDD}] \
+  [pmos XM42 $unit {s4 VDD:d} {gp}] [pmos XM32 $unit {s3 VDD:d} {gp}] \
+  [pmos XM22 $unit {s2 VDD:d} {gp}] [pmos XM12 $unit {s1 VDD:d} {gp}] \
+  [pmos XMR2 $unit {sr VDD:d} {gp}] \
+  [pmos XMDM4 $unit {VDD:d VDD:d} {VDD}]]]
+row casc array $array_pitch [array_row u [list \
+  [pmos XMDC1 $casc {VDD VDD VDD} {VDD:u}] \
+  [pmos XMCR $casc {dref:d sr:ud dref:d} {pc}] [pmos XMC1 $casc {iout1:d s1:ud iout1:d} {pc}] \
+  [pmos XMC2 $casc {iout2:d s2:ud iout2:d} {pc}] [pmos XMC3 $casc {iout3:d s3:ud iout3:d} {pc}] \
+  [pmos XMC4 $casc {iout4:d s4:ud iout4:d} {pc}] \
+  [pmos XMDC2 $casc {VDD VDD VDD} {VDD:u}]]]
+row u1 array $array_pitch [array_row u [list \
+  [pmos XMDM1 $unit {VDD VDD} {VDD:u}] \
+  [pmos XMR1 $unit {sr:d VDD} {gp:u}] [pmos XM11 $unit {s1:d VDD} {gp:u}] \
+  [pmos XM21 $unit {s2:d VDD} {gp:u}] [pmos XM31 $unit {s3:d VDD} {gp:u}] \
+  [pmos XM41 $unit {s4:d VDD} {gp:u}] \
+  [pmos XMDM2 $unit {VDD VDD} {VDD:u}]]]
+
+set ports {VREF iout1 iout2 iout3 iout4 gp pc nd nb nsu yb vsense vfb rng rng_b pd_b VDD VSS}
+
+# Placement in x, pins and channels
+set nrows [llength $rows]
+set pins {}
+set r 0
+foreach rw $rows {
+  lassign $rw name well pitch elements
+  set x 0
+  set half($r) 0
+  set placed {}
+  set i 0
+  foreach e $elements {
+    set width [lindex $e 3]
+    if {$pitch > 0} {set cx [expr {$i * $pitch}]} else {set cx [expr {$x + $width / 2}]}
+    set x [expr {$x + $width + $::gap}]
+    set half($r) [expr {max($half($r), [lindex $e 4])}]
+    foreach p [lindex $e 5] {
+      lassign $p net dir px py type
+      set ch [expr {$dir eq "u" ? $r + 1 : $r}]
+      lappend pins [list $net $ch $dir [expr {$cx + $px}] $r $py $type]
+      dict lappend chnets $ch $net
+    }
+    lappend placed [list $cx $e]
+    incr i
+  }
+  set content($r) $placed
+  incr r
+}
+
+# risers for nets in more than one channel
+set risers {}
+foreach p $pins {
+  lassign $p net ch
+  dict set netch $net $ch 1
+}
+foreach net [dict keys $netch] {
+  if {[dict size [dict get $netch $net]] > 1 || $net in $ports} {lappend risers $net}
+}
+set k 0
+foreach net $risers {set laneX($net) [expr {-2.0 - $k * $lane}]; incr k}
+
+# tracks: nets from the row above take the upper tracks, nets from below the lower ones,
+# nets from both sides the middle, so no two branches of one column overlap
+for {set ch 0} {$ch <= $nrows} {incr ch} {
+  set span [dict create]
+  foreach p $pins {
+    lassign $p net c dir x
+    if {$c != $ch} continue
+    set side [expr {$dir eq "d" ? "above" : "below"}]
+    if {[dict exists $span $net]} {
+      lassign [dict get $span $net] lo hi sides
+      if {$side ni $sides} {lappend sides $side}
+      dict set span $net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}] $sides]
+    } else {
+      dict set span $net [list $x $x [list $side]]
+    }
+  }
+  set ntracks 0
+  foreach zone {above both below} {
+    set intervals {}
+    dict for {net v} $span {
+      lassign $v lo hi sides
+      set z [expr {[llength $sides] == 2 ? "both" : [lindex $sides 0]}]
+      if {$z ne $zone} continue
+      if {[info exists laneX($net)]} {set lo $laneX($net)}
+      set lo [expr {$lo - 0.3}]
+      lappend intervals [list $net $lo [expr {max($hi + 0.3, $lo + 1.0)}]]
+    }
+    set ends {}
+    foreach iv [lsort -real -index 1 $intervals] {
+      lassign $iv net lo hi
+      set t 0
+      while {$t < [llength $ends] && [lindex $ends $t] > $lo - 0.5} {incr t}
+      if {$t == [llength $ends]} {lappend ends $hi} else {lset ends $t $hi}
+      set trackof($ch,$net) [expr {$ntracks + $t}]
+      set trunk($ch,$net) [list $lo $hi]
+    }
+    # half a track between zones keeps branch ends of neighbouring columns apart
+    if {[llength $ends]} {set ntracks [expr {$ntracks + [llength $ends] + 0.5}]}
+  }
+  set tracks($ch) $ntracks
+}
+
+# Placement in y
+set margin 0.8
+set y 0
+for {set r 0} {$r <= $nrows} {incr r} {
+  set chbot($r) $y
+  set y [expr {$y + max(2 * $margin, $tracks($r) * $track + 2 * $margin)}]
+  set chtop($r) $y
+  if {$r < $nrows} {
+    set rowy($r) [expr {$y + $half($r)}]
+    set y [expr {$y + 2 * $half($r)}]
+  }
+}
+proc tracky {ch net} {expr {$::chtop($ch) - $::margin - $::track * $::trackof($ch,$net)}}
+
+# Pin stacks, up to Metal3
+proc pinstack {net type x y ybar} {
+  switch $type {
+    gate {
+      rect metal1 [expr {$x - 0.13}] [expr {min($ybar, $y - 0.18)}] [expr {$x + 0.13}] [expr {max($ybar, $y + 0.18)}]
+    }
+    m1 {
+      rect metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    }
+    m2 {
+      via via2 $x $y
+      return
+    }
+    plate {
+      wire $net metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+      via via4 $x $y
+      via via3 $x $y
+      return
+    }
+    island {
+      rect metal5 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
+      rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+      wire $net metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+      via via4 $x $y
+      via via3 $x $y
+      return
+    }
+  }
+  wire $net metal2 [expr {$x - 0.1}] [expr {$y - 0.36}] [expr {$x + 0.1}] [expr {$y + 0.36}]
+  via via1 $x $y
+  via via2 $x $y
+}
+
+load fb_core
+select top cell
+box values 0 0 0 0
+
+# devices, taps and pin stacks
+for {set r 0} {$r < $nrows} {incr r} {
+  foreach pe $content($r) {
+    lassign $pe cx e
+    lassign $e kind inst cell width halfh epins h
+    set cy $rowy($r)
+    switch $kind {
+      tap {
+        set diff $inst
+        rect $diff [expr {$cx - 0.25}] [expr {$cy - $h / 2}] [expr {$cx + 0.25}] [expr {$cy + $h / 2}]
+        rect ${diff}cont [expr {$cx - 0.08}] [expr {$cy - $h / 2 + 0.15}] [expr {$cx + 0.08}] [expr {$cy + $h / 2 - 0.15}]
+        rect metal1 [expr {$cx - 0.13}] [expr {$cy - $h / 2 + 0.1}] [expr {$cx + 0.13}] [expr {$cy + $h / 2 - 0.1}]
+      }
+      skip {}
+      default {
+        lassign $::bbox($cell) x1 y1 x2 y2
+        box values [s [expr {$cx + $x1}]] [s [expr {$cy + $y1}]] [s [expr {$cx + $x1}]] [s [expr {$cy + $y1}]]
+        getcell $cell
+        identify $inst
+      }
+    }
+    if {$kind eq "cap"} {
+      # top plate tab onto its island
+      lassign [dict get $::caps $inst] w l
+      set px [expr {$cx + $w / 4}]
+      lassign [lindex $epins 1] - - - iy
+      rect metal6 [expr {$px - 0.82}] [expr {$cy + $l / 2 - 2.5}] [expr {$px + 0.82}] [expr {$cy + $iy + 0.82}]
+    }
+    foreach p $epins {
+      lassign $p net dir px py type
+      set ybar [expr {$cy + $py + ($py > 0 ? -$::gate_reach : $::gate_reach)}]
+      pinstack $net $type [expr {$cx + $px}] [expr {$cy + $py}] $ybar
+    }
+  }
+}
+
+# branches to the tracks
+foreach p $pins {
+  lassign $p net ch dir x r py
+  set y [expr {$rowy($r) + $py}]
+  set ty [tracky $ch $net]
+  wire $net metal3 [expr {$x - 0.1}] [expr {min($y, $ty) - 0.15}] [expr {$x + 0.1}] [expr {max($y, $ty) + 0.15}]
+  via via3 $x $ty
+}
+
+# tracks and risers
+foreach key [array names trunk] {
+  lassign [split $key ,] ch net
+  lassign $trunk($key) lo hi
+  set ty [tracky $ch $net]
+  wire $net metal4 $lo [expr {$ty - 0.1}] $hi [expr {$ty + 0.1}]
+  if {[info exists laneX($net)]} {
+    via via3 $laneX($net) $ty
+    lappend riserys($net) $ty
+  }
+}
+foreach net $risers {
+  set ys [lsort -real $riserys($net)]
+  set x $laneX($net)
+  wire $net metal3 [expr {$x - 0.1}] [expr {[lindex $ys 0] - 0.15}] [expr {$x + 0.1}] [expr {[lindex $ys end] + 0.15}]
+}
+
+# wells: one NWell over each group of PMOS rows
+set right 0
+foreach r [array names content] {
+  lassign [lindex $content($r) end] cx e
+  set right [expr {max($right, $cx + [lindex $e 3] / 2)}]
+}
+for {set r 0} {$r < $nrows} {incr r} {
+  set well [lindex $rows $r 1]
+  if {$well eq ""} continue
+  set x1 [expr {[lindex $content($r) 0 0] - 0.8}]
+  lassign [lindex $content($r) end] cx e
+  set x2 [expr {$cx + [lindex $e 3] / 2 + 0.8}]
+  set y1 [expr {$rowy($r) - $half($r)}]
+  set y2 [expr {$rowy($r) + $half($r)}]
+  if {[info exists wellbox($well)]} {
+    lassign $wellbox($well) a b c d
+    set wellbox($well) [list [expr {min($a, $x1)}] [expr {min($b, $y1)}] [expr {max($c, $x2)}] [expr {max($d, $y2)}]]
+  } else {
+    set wellbox($well) [list $x1 $y1 $x2 $y2]
+  }
+}
+foreach well [array names wellbox] {rect nwell {*}$wellbox($well)}
+
+# port labels on the risers
+foreach net $ports {
+  set ys [lsort -real $riserys($net)]
+  set x $laneX($net)
+  set y [lindex $ys 0]
+  box values [s [expr {$x - 0.1}]] [s [expr {$y - 0.1}]] [s [expr {$x + 0.1}]] [s [expr {$y + 0.1}]]
+  label $net c metal3
+  port make
+}
+
+# shapes of different nets on one layer must keep 0.21 um apart
+set conflicts 0
+set n [llength $shapes]
+for {set i 0} {$i < $n} {incr i} {
+  lassign [lindex $shapes $i] na la ax1 ay1 ax2 ay2
+  for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+    lassign [lindex $shapes $j] nb lb bx1 by1 bx2 by2
+    if {$na eq $nb || $la ne $lb} continue
+    if {$ax1 < $bx2 + 0.21 && $bx1 < $ax2 + 0.21 && $ay1 < $by2 + 0.21 && $by1 < $ay2 + 0.21} {
+      puts "conflict: $la $na {$ax1 $ay1 $ax2 $ay2} $nb {$bx1 $by1 $bx2 $by2}"
+      incr conflicts
+    }
+  }
+}
+
+select top cell
+puts "size [box values]"
+if {$conflicts == 0} {puts "ROUTE OK"}
+gds write fb_core_magic.gds
+quit -noprompt

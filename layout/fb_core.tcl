@@ -321,11 +321,17 @@ proc pinstack {net type x y ybar} {
   switch $type {
     gate {
       rect metal1 [expr {$x - 0.13}] [expr {min($ybar, $y - 0.18)}] [expr {$x + 0.13}] [expr {max($ybar, $y + 0.18)}]
+      # the contact on the far side is too small for M1.d alone
+      set far [expr {2 * $::cy - $ybar}]
+      set out [expr {$ybar > $::cy ? -1 : 1}]
+      rect metal1 [expr {$x - 0.13}] [expr {min($far - 0.08 * $out, $far + 0.28 * $out)}] [expr {$x + 0.13}] [expr {max($far - 0.08 * $out, $far + 0.28 * $out)}]
     }
     m1 {
       rect metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
     }
     m2 {
+      set out [expr {$y > $ybar ? 0.13 : -0.13}]
+      wire $net metal2 [expr {$x - 0.18}] [expr {min($y - 0.185, $y - 0.185 + $out)}] [expr {$x + 0.18}] [expr {max($y + 0.185, $y + 0.185 + $out)}]
       via via2 $x $y
       return
     }
@@ -381,9 +387,11 @@ for {set r 0} {$r < $nrows} {incr r} {
       lassign [lindex $epins 1] - - - iy
       rect metal6 [expr {$px - 0.82}] [expr {$cy + $l / 2 - 2.5}] [expr {$px + 0.82}] [expr {$cy + $iy + 0.82}]
     }
+    set ::cy $cy
     foreach p $epins {
       lassign $p net dir px py type
       set ybar [expr {$cy + $py + ($py > 0 ? -$::gate_reach : $::gate_reach)}]
+      if {$type eq "m2"} {set ybar $cy}
       pinstack $net $type [expr {$cx + $px}] [expr {$cy + $py}] $ybar
     }
   }
@@ -412,7 +420,8 @@ foreach key [array names trunk] {
 foreach net $risers {
   set ys [lsort -real $riserys($net)]
   set x $laneX($net)
-  wire $net metal3 [expr {$x - 0.1}] [expr {[lindex $ys 0] - 0.15}] [expr {$x + 0.1}] [expr {[lindex $ys end] + 0.15}]
+  set top [expr {max([lindex $ys end] + 0.15, [lindex $ys 0] + 0.85)}]
+  wire $net metal3 [expr {$x - 0.1}] [expr {[lindex $ys 0] - 0.15}] [expr {$x + 0.1}] $top
 }
 
 # wells: one NWell over each group of PMOS rows

@@ -141,8 +141,8 @@ proc array_row {dir elements} {
 }
 
 # Miller bank and VREF filter capacitors
-row capf {} 0 [list [cap CFH vref_f VSS] [skip 1] [cap CFL cf2 VSS]]
-row capc {} 0 [list [cap CCH dref gp] [skip 1] [cap CCL cc2 gp]]
+row capl {} 0 [list [cap CFL cf2 VSS] [skip 1] [cap CCL cc2 gp]]
+row caph {} 0 [list [cap CFH vref_f VSS] [skip 1] [cap CCH dref gp]]
 
 # OTA and set-resistor NMOS: limiter and tail, input pair ABBA, switches
 row nmos {} 0 [list [ptap] \
@@ -198,7 +198,14 @@ row res {} 0 [list \
   [res XR4 tap4 tap3] [res XR2 tap2 tap1] [res XR1 VSS tap1] [res XR3 tap2 tap3] \
   [res XR5 tap4 tap5] [res XR7 tap6 tap7] [res XR9 tap8 tap9] [res XRD2 VSS VSS]]
 
-# mirror array: unit halves common-centroid in two rows, cascodes between them
+# mirror array: unit halves common-centroid in two rows, cascodes between them, and a
+# ring of dummies; LVS drops the dummies beyond the schematic's six, whose every pin is on VDD
+proc dummies {dir} {
+  set row {}
+  for {set i 0} {$i < 7} {incr i} {lappend row [pmos XMDR$dir$i $::unit [list VDD:$dir VDD:$dir] VDD:$dir]}
+  array_row $dir $row
+}
+row u0 array $array_pitch [dummies u]
 row u2 array $array_pitch [array_row d [list \
   [pmos XMDM3 $unit {VDD:d VDD:d} {VDD}] \
   [pmos XM42 $unit {s4 VDD:d} {gp}] [pmos XM32 $unit {s3 VDD:d} {gp}] \
@@ -217,6 +224,7 @@ row u1 array $array_pitch [array_row u [list \
   [pmos XM21 $unit {s2:d VDD} {gp:u}] [pmos XM31 $unit {s3:d VDD} {gp:u}] \
   [pmos XM41 $unit {s4:d VDD} {gp:u}] \
   [pmos XMDM2 $unit {VDD VDD} {VDD:u}]]]
+row u3 array $array_pitch [dummies d]
 
 set ports {VREF iout1 iout2 iout3 iout4 gp pc nd nb nsu yb vsense vfb rng rng_b pd_b VDD VSS}
 

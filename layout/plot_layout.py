@@ -8,7 +8,7 @@ LAYER_PROPERTIES = os.path.join(
     os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
 
-def main(gds, png, width=900):
+def main(gds, png, width=480):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -17,9 +17,9 @@ def main(gds, png, width=900):
     if os.path.exists(LAYER_PROPERTIES):
         view.load_layer_props(LAYER_PROPERTIES)
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
+    box = view.cellview(0).layout().top_cell().dbbox()
     height = int(width * box.height() / box.width())
+    view.zoom_box(box)
     view.save_image(png, width, height)
 
 

@@ -30,12 +30,14 @@ build/core/fb_core.spice: spice/fb_core.spice $(CORE_LEAVES:%=build/xschem/%.spi
 
 layout: build/layout/fb_core.gds
 
-build/layout/fb_core.gds: layout/fb_core.tcl layout/gds_fix.py
+build/layout/fb_core.gds: layout/fb_core.tcl layout/gds_fix.py layout/check_rules.py
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/fb_core.tcl < /dev/null > magic.log 2>&1 \
 	  || { tail -20 magic.log; exit 1; }
 	@grep -q '^ROUTE OK' build/layout/magic.log || { grep -E 'ERROR|conflict' build/layout/magic.log | head -20; exit 1; }
-	$(PYTHON_EXE) layout/gds_fix.py build/layout/fb_core_magic.gds $@
+	$(PYTHON_EXE) layout/gds_fix.py build/layout/fb_core_magic.gds build/layout/fixed.gds
+	$(PYTHON_EXE) layout/check_rules.py build/layout/fixed.gds
+	mv build/layout/fixed.gds $@
 
 plot: doc/fb_core_layout.png
 
@@ -43,7 +45,7 @@ doc/fb_core_layout.png: build/layout/fb_core.gds layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py $< $@
 
 setup:
-	python3 -m pip install -q --disable-pip-version-check pytest numpy
+	python3 -m pip install -q --disable-pip-version-check pytest numpy klayout
 
 test:
 	python3 -m pytest -q tests

@@ -1,0 +1,67 @@
+import importlib.util
+import math
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+SCRIPT = Path(__file__).parent.parent / "layout" / "check_rules.py"
+spec = importlib.util.spec_from_file_location("check_rules", SCRIPT)
+rules = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(rules)
+
+
+def layout_with(shapes):
+    """A one-cell layout from (layer, x1, y1, x2, y2) boxes in um."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("top")
+    for layer, *box in shapes:
+        top.shapes(layout.layer(*layer)).insert(db.DBox(*box))
+    return layout
+
+
+def tie(x):
+    return [(rules.ACTIV, x, 0, x + 1, 1), (rules.PSD, x - 0.2, -0.2, x + 1.2, 1.2)]
+
+
+def nplus(x):
+    return [(rules.ACTIV, x, 0, x + 1, 1)]
+
+
+def test_tie_distance_is_the_gap_to_the_nearest_tie():
+    assert rules.tie_distance(layout_with(tie(0) + nplus(11))) == pytest.approx(10, abs=0.5)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_tie_distance_takes_the_farthest_area(order):
+    areas = [nplus(6), nplus(-26)][::order]
+    distance = rules.tie_distance(layout_with(tie(0) + areas[0] + areas[1]))
+    assert distance == pytest.approx(25, abs=0.5)
+    assert distance > rules.LU_B_UM
+
+
+def test_nplus_inside_nwell_needs_no_tie():
+    layout = layout_with(nplus(40) + [(rules.NWELL, 39, -1, 42, 2)] + tie(0))
+    assert rules.tie_distance(layout) == 0.0
+
+
+def test_no_tie_is_infinitely_far():
+    assert math.isinf(rules.tie_distance(layout_with(nplus(0))))
+
+
+@pytest.mark.parametrize("space, errors", [(0.22, 1), (0.30, 0)])
+def test_wide_line_spacing(space, errors):
+    wide = (rules.METALS["Metal2"], 0, 0, 5, 1)
+    narrow = (rules.METALS["Metal2"], 0, 1 + space, 5, 1.2 + space)
+    assert rules.wide_space_errors(layout_with([wide, narrow]))["Metal2"] == errors
+
+
+def test_narrow_lines_keep_the_plain_spacing():
+    lines = [(rules.METALS["Metal3"], 0, 0, 5, 0.2), (rules.METALS["Metal3"], 0, 0.42, 5, 0.62)]
+    assert rules.wide_space_errors(layout_with(lines))["Metal3"] == 0
+
+
+def test_missing_gds_fails(tmp_path):
+    with pytest.raises(Exception):
+        rules.main(str(tmp_path / "none.gds"))

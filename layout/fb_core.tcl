@@ -26,7 +26,7 @@ set array_pitch 3.0
 set res_pitch 1.5
 set gap 0.9
 set track 0.46
-set lane 0.5
+set lane 0.8
 set gate_reach 0.75
 
 proc s {v} {expr {round($v * 200) / 200.0}}
@@ -263,10 +263,16 @@ foreach p $pins {
   dict set netch $net $ch 1
 }
 foreach net [dict keys $netch] {
-  if {[dict size [dict get $netch $net]] > 1 || $net in $ports} {lappend risers $net}
+  if {[dict size [dict get $netch $net]] > 1} {lappend risers $net}
 }
+# lane order: the analog nets alternate with supplies and static logic, which shield them
+set order {VREF yb vref_f VSS dref rng gp VDD nd pd_b cc2 nb cf2 nsu vsense rng_b tap1 pc}
 set k 0
-foreach net $risers {set laneX($net) [expr {-2.0 - $k * $lane}]; incr k}
+foreach net [concat $order [lsort $risers]] {
+  if {$net ni $risers || [info exists laneX($net)]} continue
+  set laneX($net) [expr {-2.0 - $k * $lane}]
+  incr k
+}
 
 # tracks: nets from the row above take the upper tracks, nets from below the lower ones,
 # nets from both sides the middle, so no two branches of one column overlap
@@ -455,13 +461,20 @@ for {set r 0} {$r < $nrows} {incr r} {
 }
 foreach well [array names wellbox] {rect nwell {*}$wellbox($well)}
 
-# port labels on the risers
+# port labels on the risers, or on the track of a net that has no riser
 foreach net $ports {
-  set ys [lsort -real $riserys($net)]
-  set x $laneX($net)
-  set y [lindex $ys 0]
+  if {[info exists laneX($net)]} {
+    set x $laneX($net)
+    set y [lindex [lsort -real $riserys($net)] 0]
+    set layer metal3
+  } else {
+    set key [lindex [array names trunk *,$net] 0]
+    set x [expr {[lindex $trunk($key) 0] + 0.2}]
+    set y [tracky [lindex [split $key ,] 0] $net]
+    set layer metal4
+  }
   box values [s [expr {$x - 0.1}]] [s [expr {$y - 0.1}]] [s [expr {$x + 0.1}]] [s [expr {$y + 0.1}]]
-  label $net c metal3
+  label $net c $layer
   port make
 }
 

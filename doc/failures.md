@@ -37,3 +37,27 @@ The first limiter (W 20u L 2u on nsu, about 10 times the comparator leg) removed
 ## Power-down current of 313 nA after y was parked low
 
 With y parked at VSS in power-down, the comparator's PMOS load still had its source on VDD and its drain on y, and the power-down current at ff_hot was 313 nA, most of it from VDD through that load into the park switch on y (power bench, schematic). A PMOS header MPCH (W 2u L 0.13u, gate pd) now cuts the comparator load from VDD in power-down, and a header MPBH does the same for the boost switch. The power-down current is 31.9 nA at ff_hot (power bench, schematic).
+
+## Layout of fb_core
+
+The failures below were met while drawing the core with layout/fb_core.tcl, and each was found by `signoff extract` (LVS) or by the sign-off DRC on build/layout/fb_core.gds.
+
+### Two device sizes in one generated cell
+
+Magic's toolkit names a generated cell after a 30-bit hash of its parameters. The set resistor's MP1 (two fingers of 5 um at L 0.2 um) and MP2 (1 um at L 0.2 um) got the same name, so MP2 and MP3 were drawn as copies of MP1, and LVS found four extra PMOS fingers with floating gates. The script now names each device cell after its kind, w, l and nf.
+
+### rhigh with no EXTBlock
+
+Magic writes rhigh without EXTBlock (111/0) and nSD (7/0). The first fix grew the resistor's GatPoly in the top cell, but the body of an rhigh is on PolyRes (128/0) and only its contact heads are GatPoly, so the added layers covered the heads alone and LVS still found no resistor. layout/gds_fix.py now adds both layers inside each resistor cell, 0.18 um around GatPoly and PolyRes together.
+
+### Via stacks of the kit generator on small devices
+
+With its default vias, the generator's NMOS of W 0.5 um at L 0.13 um puts Metal2 on the gate contact 0.12 um from the source and drain Metal2 (M2.b) and leaves Metal2 islands under 0.144 um^2 (M2.d). Every MOS is now generated with Metal1 only. The script adds its own Via1 and Via2 on each source and drain column, and moves each gate's vias 0.75 um out from the gate contact on a Metal1 strip.
+
+### Minimum areas
+
+The first DRC run found 24 M1.d errors on the unused far gate contacts (0.26 x 0.16 um), 48 M2.d errors on the rhigh contact pads (0.36 x 0.37 um) and 10 M3.d errors on risers that reach a single track. Each far gate contact gets a Metal1 pad grown away from the device, each rhigh pad grows 0.13 um away from the body, and a riser is at least 1 um long.
+
+### Branch ends closer than the Metal3 spacing
+
+When a branch from the row above and one from the row below sit on neighbouring tracks in nearly the same column, their ends were 0.16 um apart (three cases). The track assignment now leaves half a track between the nets of the row above, the nets of both rows and the nets of the row below, and the script lists any two Metal2 to Metal4 shapes of different nets that come closer than 0.21 um before it writes the GDS.

@@ -57,6 +57,22 @@ The figures below are the worst over the corners tt, ss_cold (ss, 1.08 V, -20 C)
 | No latch, 0.5 uA, from the latch state (project row) | at most 2% | 0.68% | ff_hot | met, schematic |
 | rhigh unit noise against 4kT/R (project row) | 0.98 to 1.02 | 1.00 | all | met, schematic |
 
+## Layout of the core
+
+The core (fb_ota, fb_array and fb_rset as fb_core) is drawn by layout/fb_core.tcl with the kit's Magic device generators and judged by its own configuration, signoff/framebias_core.toml. Its devices lie in rows, and each net runs on a Metal4 track in the channel between two rows, with Metal3 risers in the left margin for nets that span several channels. From the bottom up, the rows are:
+
+| Row | Contents |
+|---|---|
+| capl, caph | C_FL and C_CL, then C_FH and C_CH (cap_cmim) |
+| nmos | tail limiters and tail, input pair ABBA, NMOS switches of the OTA and of the set resistor, substrate ties |
+| pmos | load ABBA, PMOS switches, NWell ties |
+| res | VREF filter string in order, then the set resistor with XR1 at the centre of its ten units, a dummy at each end of both |
+| u0 to u3 | mirror array: unit halves common-centroid in u2 and u1, cascodes between them, dummies all round |
+
+`signoff run signoff/framebias_core.toml` ends in SIGNOFF PASS: no DRC error, LVS matched, and the core alone regulates within 0.27%, 0.06% and 0.69% of VREF/R at tt, ss_cold and ff_hot (core bench, extracted). The block is 92.5 x 214.4 um (19,830 um^2) with 788 fF of extracted wiring capacitance. The make target also runs layout/check_rules.py, which measures the two kit rules that the sign-off DRC leaves out: every N+ area outside NWell lies within 7 um of a substrate tie (LU.b allows 20 um), and no metal breaks the wide-line spacing.
+
+The sizes sit in variables at the top of the script (`unit`, `casc`, `rhigh`, `pair`, `load`, `caps` and the tables `ota` and `rset`), and the rows, channels, risers and wells follow them.
+
 What is still open, with its figure and reason, stands in signoff/pending, and doc/failures.md records the failures met on the way.
 
 ## Sign-off
@@ -73,7 +89,7 @@ Run the tests:
 
     make test
 
-`make` alone netlists the five leaf schematics with xschem into build/xschem/. `bash .ci/run` does all of it from a clean tree and prints signoff/pending.
+`make` alone netlists the five leaf schematics with xschem into build/xschem/, writes the core's LVS schematic to build/core/fb_core.spice and draws the core into build/layout/fb_core.gds (`make layout`). `make plot` renders doc/fb_core_layout.png from that GDS. `bash .ci/run` does all of it from a clean tree and prints signoff/pending.
 
 ## Tree
 
@@ -83,10 +99,11 @@ Run the tests:
 | spice/ | fb_core.spice (OTA, array and set resistor, the core to be drawn) and framebias.spice (the top level), both hand-written |
 | benches/ | one ngspice deck a bench, and fixture.spice with the drivers, loads and the VREF/R replica |
 | framebias/ | the Python measurement code that the benches call as post scripts |
-| signoff/ | the configuration, the copy of the locked limits and the pending list |
+| layout/ | fb_core.tcl (the core's layout), gds_fix.py (rhigh layers that Magic leaves out), check_rules.py (LU.b and wide-line spacing) and plot_layout.py |
+| signoff/ | the configurations, the copies of the locked limits and the pending list |
 | tests/ | pytest files, and in tests/cases/ the small ngspice decks and waveforms that they use |
-| doc/ | design review, failures |
+| doc/ | design review, failures, layout plot |
 
 The benches feed VREF through 2 kOhm and PD and RANGE through two sg13g2_inv_1 on their own supply. Each output is loaded by a diode-connected sg13_lv_nmos (W 2u L 2u) with 0.5 pF of cap_cmim, except where a bench holds the outputs by sources. Each DC figure is checked against a tail current that shows the bias has started, and a dead bias reads as a failed figure. The latch bench starts the low range from that second state (gp low, vsense at VDD) at 1.08 V and at 1.32 V, and prints the output error it settles to. The startup bench reads a run as started only when it also ends with vsense within 2% of VREF and the boost off. The rhigh bench prints one set-resistor unit at each corner (120.0, 166.8 and 78.7 kOhm at tt, ss_cold and ff_hot) and the ratio of its unbiased noise to 4kT/R, which is 1.00 at all three.
 
-Tools: ngspice, xschem and the IHP SG13G2 PDK under $PDK_ROOT, `signoff`, and Python 3 with numpy and pytest (`make setup` installs both).
+Tools: ngspice, xschem and the IHP SG13G2 PDK under $PDK_ROOT, `signoff`, and Python 3 with numpy, pytest and klayout (`make setup` installs them), and Magic and KLayout for the layout.

@@ -23,10 +23,10 @@ set rset {MN1 {2 0.13 1} MP1 {10 0.2 2} MN2 {0.5 0.13 1} MP2 {1 0.2 1} MN3 {0.5 
 
 # pitches and clearances
 set array_pitch 3.0
-set res_pitch 1.5
 set gap 0.9
 set track 0.46
 set lane 0.8
+set margin 0.8
 set gate_reach 0.75
 
 proc s {v} {expr {round($v * 200) / 200.0}}
@@ -122,8 +122,8 @@ proc tap {kind net dir {h 2.0}} {
 
 proc skip {width} {list skip {} {} $width 0 {}}
 
-proc pmos {args} {mos [lindex $args 0] sg13_lv_pmos {*}[lrange $args 1 end]}
-proc nmos {args} {mos [lindex $args 0] sg13_lv_nmos {*}[lrange $args 1 end]}
+proc pmos {inst args} {mos $inst sg13_lv_pmos {*}$args}
+proc nmos {inst args} {mos $inst sg13_lv_nmos {*}$args}
 proc ptap {} {tap psubdiff VSS u}
 proc ntap {dir} {tap nsubdiff VDD $dir}
 proc ota {name} {dict get $::ota $name}
@@ -133,6 +133,71 @@ proc rsw {name} {dict get $::rset $name}
 set rows {}
 proc row {name well pitch elements} {lappend ::rows [list $name $well $pitch $elements]}
 
+proc cap_rows {} {
+  row capl {} 0 [list [cap CFL cf2 VSS] [skip 1] [cap CCL cc2 gp]]
+  row caph {} 0 [list [cap CFH vref_f VSS] [skip 1] [cap CCH dref gp]]
+}
+
+proc ota_rows {} {
+  global pair load
+
+  # limiter and tail, input pair ABBA, NMOS switches of the OTA and the set resistor
+  row nmos {} 0 [list [ptap] \
+    [nmos XMFT [ota MFT] {fl VSS} {pd_b}] \
+    [nmos XMLSW [ota MLSW] {fl2 fl} {yb}] \
+    [nmos XMLIM2 [ota MLIM2] {ft fl2 ft fl2 ft fl2 ft} {nsu}] \
+    [ptap] \
+    [nmos XMLIM [ota MLIM] {ft fl ft} {nsu}] \
+    [nmos XMT2SW [ota MT2SW] {t2s ft} {rng_b}] \
+    [nmos XMT2 [ota MT2] {tail t2s} {nb}] \
+    [nmos XMT1 [ota MT1] {tail ft} {nb}] \
+    [ptap] \
+    [nmos XM1a $pair {nd tail} {vfb}] \
+    [nmos XM2a $pair {gp tail} {vref_f}] \
+    [nmos XM2b $pair {tail gp} {vref_f}] \
+    [nmos XM1b $pair {tail nd} {vfb}] \
+    [ptap] \
+    [nmos XMFBYPN [ota swn] {f2 vref_f} {rng}] \
+    [nmos XMCFSWN [ota swn] {cf2 vref_f} {rng_b}] \
+    [nmos XMCFHOLDN [ota swn] {cf2 VREF} {rng}] \
+    [nmos XMCCSWN [ota MCCSWN] {cc2 dref} {rng_b}] \
+    [nmos XMCCHOLDN [ota swn] {cc2 vref_f} {rng}] \
+    [ptap] \
+    [nmos XMN1 [rsw MN1] {dref tap1} {rng}] \
+    [nmos XMN2 [rsw MN2] {tap1 vsense} {rng}] \
+    [nmos XMN3 [rsw MN3] {dref vsense} {rng_b}] \
+    [ptap]]
+
+  # load ABBA, PMOS switches
+  row pmos nwell 0 [list [ntap u] \
+    [pmos XMP1a $load {nd VDD} {nd}] \
+    [pmos XMP2a $load {gp VDD} {nd}] \
+    [pmos XMP2b $load {VDD gp} {nd}] \
+    [pmos XMP1b $load {VDD nd} {nd}] \
+    [ntap u] \
+    [pmos XMFBYPP [ota swp] {f2 vref_f} {rng_b}] \
+    [pmos XMCFSWP [ota swp] {cf2 vref_f} {rng}] \
+    [pmos XMCFHOLDP [ota swp] {cf2 VREF} {rng_b}] \
+    [pmos XMCCSWP [ota MCCSWP] {cc2 dref} {rng}] \
+    [pmos XMCCHOLDP [ota swp] {cc2 vref_f} {rng_b}] \
+    [ntap u] \
+    [pmos XMP1 [rsw MP1] {tap1 dref tap1} {rng_b}] \
+    [pmos XMP2 [rsw MP2] {vsense tap1} {rng_b}] \
+    [pmos XMP3 [rsw MP3] {vsense dref} {rng}] \
+    [ntap u]]
+}
+
+# VREF filter string in order, then the set resistor with XR1 at the centre of its units
+proc resistor_row {} {
+  row res {} 0 [list \
+    [res XRFD1 VSS VSS] [res XRF1 VREF f2] [res XRF2 f3 f2] [res XRF3 f3 f4] [res XRF4 f5 f4] \
+    [res XRF5 f5 f6] [res XRF6 f7 f6] [res XRF7 f7 f8] [res XRF8 f9 f8] [res XRF9 f9 f10] \
+    [res XRF10 vref_f f10] [res XRFD2 VSS VSS] [skip 2] \
+    [res XRD1 VSS VSS] [res XR10 dref tap9] [res XR8 tap8 tap7] [res XR6 tap6 tap5] \
+    [res XR4 tap4 tap3] [res XR2 tap2 tap1] [res XR1 VSS tap1] [res XR3 tap2 tap3] \
+    [res XR5 tap4 tap5] [res XR7 tap6 tap7] [res XR9 tap8 tap9] [res XRD2 VSS VSS]]
+}
+
 # taps between the array units keep every P+ area close to a well tie
 proc array_row {dir elements} {
   set row {}
@@ -140,212 +205,171 @@ proc array_row {dir elements} {
   lappend row [ntap $dir]
 }
 
-# Miller bank and VREF filter capacitors
-row capl {} 0 [list [cap CFL cf2 VSS] [skip 1] [cap CCL cc2 gp]]
-row caph {} 0 [list [cap CFH vref_f VSS] [skip 1] [cap CCH dref gp]]
-
-# OTA and set-resistor NMOS: limiter and tail, input pair ABBA, switches
-row nmos {} 0 [list [ptap] \
-  [nmos XMFT [ota MFT] {fl VSS} {pd_b}] \
-  [nmos XMLSW [ota MLSW] {fl2 fl} {yb}] \
-  [nmos XMLIM2 [ota MLIM2] {ft fl2 ft fl2 ft fl2 ft} {nsu}] \
-  [ptap] \
-  [nmos XMLIM [ota MLIM] {ft fl ft} {nsu}] \
-  [nmos XMT2SW [ota MT2SW] {t2s ft} {rng_b}] \
-  [nmos XMT2 [ota MT2] {tail t2s} {nb}] \
-  [nmos XMT1 [ota MT1] {tail ft} {nb}] \
-  [ptap] \
-  [nmos XM1a $pair {nd tail} {vfb}] \
-  [nmos XM2a $pair {gp tail} {vref_f}] \
-  [nmos XM2b $pair {tail gp} {vref_f}] \
-  [nmos XM1b $pair {tail nd} {vfb}] \
-  [ptap] \
-  [nmos XMFBYPN [ota swn] {f2 vref_f} {rng}] \
-  [nmos XMCFSWN [ota swn] {cf2 vref_f} {rng_b}] \
-  [nmos XMCFHOLDN [ota swn] {cf2 VREF} {rng}] \
-  [nmos XMCCSWN [ota MCCSWN] {cc2 dref} {rng_b}] \
-  [nmos XMCCHOLDN [ota swn] {cc2 vref_f} {rng}] \
-  [ptap] \
-  [nmos XMN1 [rsw MN1] {dref tap1} {rng}] \
-  [nmos XMN2 [rsw MN2] {tap1 vsense} {rng}] \
-  [nmos XMN3 [rsw MN3] {dref vsense} {rng_b}] \
-  [ptap]]
-
-# OTA load ABBA, PMOS halves of the switches
-row pmos nwell 0 [list [ntap u] \
-  [pmos XMP1a $load {nd VDD} {nd}] \
-  [pmos XMP2a $load {gp VDD} {nd}] \
-  [pmos XMP2b $load {VDD gp} {nd}] \
-  [pmos XMP1b $load {VDD nd} {nd}] \
-  [ntap u] \
-  [pmos XMFBYPP [ota swp] {f2 vref_f} {rng_b}] \
-  [pmos XMCFSWP [ota swp] {cf2 vref_f} {rng}] \
-  [pmos XMCFHOLDP [ota swp] {cf2 VREF} {rng_b}] \
-  [pmos XMCCSWP [ota MCCSWP] {cc2 dref} {rng}] \
-  [pmos XMCCHOLDP [ota swp] {cc2 vref_f} {rng_b}] \
-  [ntap u] \
-  [pmos XMP1 [rsw MP1] {tap1 dref tap1} {rng_b}] \
-  [pmos XMP2 [rsw MP2] {vsense tap1} {rng_b}] \
-  [pmos XMP3 [rsw MP3] {vsense dref} {rng}] \
-  [ntap u]]
-
-# VREF filter string in order, then the set resistor with XR1 at its centre
-row res {} 0 [list \
-  [res XRFD1 VSS VSS] [res XRF1 VREF f2] [res XRF2 f3 f2] [res XRF3 f3 f4] [res XRF4 f5 f4] \
-  [res XRF5 f5 f6] [res XRF6 f7 f6] [res XRF7 f7 f8] [res XRF8 f9 f8] [res XRF9 f9 f10] \
-  [res XRF10 vref_f f10] [res XRFD2 VSS VSS] [skip 2] \
-  [res XRD1 VSS VSS] [res XR10 dref tap9] [res XR8 tap8 tap7] [res XR6 tap6 tap5] \
-  [res XR4 tap4 tap3] [res XR2 tap2 tap1] [res XR1 VSS tap1] [res XR3 tap2 tap3] \
-  [res XR5 tap4 tap5] [res XR7 tap6 tap7] [res XR9 tap8 tap9] [res XRD2 VSS VSS]]
-
-# mirror array: unit halves common-centroid in two rows, cascodes between them, and a
-# ring of dummies; LVS drops the dummies beyond the schematic's six, whose every pin is on VDD
-proc dummies {dir} {
+proc dummy_row {dir} {
   set row {}
   for {set i 0} {$i < 7} {incr i} {lappend row [pmos XMDR$dir$i $::unit [list VDD:$dir VDD:$dir] VDD:$dir]}
   array_row $dir $row
 }
-row u0 array $array_pitch [dummies u]
-row u2 array $array_pitch [array_row d [list \
-  [pmos XMDM3 $unit {VDD:d VDD:d} {VDD}] \
-  [pmos XM42 $unit {s4 VDD:d} {gp}] [pmos XM32 $unit {s3 VDD:d} {gp}] \
-  [pmos XM22 $unit {s2 VDD:d} {gp}] [pmos XM12 $unit {s1 VDD:d} {gp}] \
-  [pmos XMR2 $unit {sr VDD:d} {gp}] \
-  [pmos XMDM4 $unit {VDD:d VDD:d} {VDD}]]]
-row casc array $array_pitch [array_row u [list \
-  [pmos XMDC1 $casc {VDD VDD VDD} {VDD:u}] \
-  [pmos XMCR $casc {dref:d sr:ud dref:d} {pc}] [pmos XMC1 $casc {iout1:d s1:ud iout1:d} {pc}] \
-  [pmos XMC2 $casc {iout2:d s2:ud iout2:d} {pc}] [pmos XMC3 $casc {iout3:d s3:ud iout3:d} {pc}] \
-  [pmos XMC4 $casc {iout4:d s4:ud iout4:d} {pc}] \
-  [pmos XMDC2 $casc {VDD VDD VDD} {VDD:u}]]]
-row u1 array $array_pitch [array_row u [list \
-  [pmos XMDM1 $unit {VDD VDD} {VDD:u}] \
-  [pmos XMR1 $unit {sr:d VDD} {gp:u}] [pmos XM11 $unit {s1:d VDD} {gp:u}] \
-  [pmos XM21 $unit {s2:d VDD} {gp:u}] [pmos XM31 $unit {s3:d VDD} {gp:u}] \
-  [pmos XM41 $unit {s4:d VDD} {gp:u}] \
-  [pmos XMDM2 $unit {VDD VDD} {VDD:u}]]]
-row u3 array $array_pitch [dummies d]
+
+# Unit halves common-centroid in u2 and u1, each cascode beside one half, dummies all
+# round. LVS drops the dummies beyond the schematic's six, since every pin is on VDD.
+proc array_rows {} {
+  global unit casc array_pitch
+  row u0 array $array_pitch [dummy_row u]
+  row u2 array $array_pitch [array_row d [list \
+    [pmos XMDM3 $unit {VDD:d VDD:d} {VDD}] \
+    [pmos XM42 $unit {s4 VDD:d} {gp}] [pmos XM32 $unit {s3 VDD:d} {gp}] \
+    [pmos XM22 $unit {s2 VDD:d} {gp}] [pmos XM12 $unit {s1 VDD:d} {gp}] \
+    [pmos XMR2 $unit {sr VDD:d} {gp}] \
+    [pmos XMDM4 $unit {VDD:d VDD:d} {VDD}]]]
+  row casc array $array_pitch [array_row u [list \
+    [pmos XMDC1 $casc {VDD VDD VDD} {VDD:u}] \
+    [pmos XMCR $casc {dref:d sr:ud dref:d} {pc}] [pmos XMC1 $casc {iout1:d s1:ud iout1:d} {pc}] \
+    [pmos XMC2 $casc {iout2:d s2:ud iout2:d} {pc}] [pmos XMC3 $casc {iout3:d s3:ud iout3:d} {pc}] \
+    [pmos XMC4 $casc {iout4:d s4:ud iout4:d} {pc}] \
+    [pmos XMDC2 $casc {VDD VDD VDD} {VDD:u}]]]
+  row u1 array $array_pitch [array_row u [list \
+    [pmos XMDM1 $unit {VDD VDD} {VDD:u}] \
+    [pmos XMR1 $unit {sr:d VDD} {gp:u}] [pmos XM11 $unit {s1:d VDD} {gp:u}] \
+    [pmos XM21 $unit {s2:d VDD} {gp:u}] [pmos XM31 $unit {s3:d VDD} {gp:u}] \
+    [pmos XM41 $unit {s4:d VDD} {gp:u}] \
+    [pmos XMDM2 $unit {VDD VDD} {VDD:u}]]]
+  row u3 array $array_pitch [dummy_row d]
+}
 
 set ports {VREF iout1 iout2 iout3 iout4 gp pc nd nb nsu yb vsense vfb rng rng_b pd_b VDD VSS}
 
-# Placement in x, pins and channels
-set nrows [llength $rows]
-set pins {}
-set r 0
-foreach rw $rows {
-  lassign $rw name well pitch elements
-  set x 0
-  set half($r) 0
-  set placed {}
-  set i 0
-  foreach e $elements {
-    set width [lindex $e 3]
-    if {$pitch > 0} {set cx [expr {$i * $pitch}]} else {set cx [expr {$x + $width / 2}]}
-    set x [expr {$x + $width + $::gap}]
-    set half($r) [expr {max($half($r), [lindex $e 4])}]
-    foreach p [lindex $e 5] {
-      lassign $p net dir px py type
-      set ch [expr {$dir eq "u" ? $r + 1 : $r}]
-      lappend pins [list $net $ch $dir [expr {$cx + $px}] $r $py $type]
-      dict lappend chnets $ch $net
+# Elements placed in x, pins listed with the channel they reach
+proc place_x {} {
+  global rows pins content half gap
+  set pins {}
+  set r 0
+  foreach rw $rows {
+    lassign $rw name well pitch elements
+    set x 0
+    set half($r) 0
+    set content($r) {}
+    set i 0
+    foreach e $elements {
+      set width [lindex $e 3]
+      if {$pitch > 0} {set cx [expr {$i * $pitch}]} else {set cx [expr {$x + $width / 2}]}
+      set x [expr {$x + $width + $gap}]
+      set half($r) [expr {max($half($r), [lindex $e 4])}]
+      foreach p [lindex $e 5] {
+        lassign $p net dir px py type
+        set ch [expr {$dir eq "u" ? $r + 1 : $r}]
+        lappend pins [list $net $ch $dir [expr {$cx + $px}] $r $py $type]
+      }
+      lappend content($r) [list $cx $e]
+      incr i
     }
-    lappend placed [list $cx $e]
-    incr i
+    incr r
   }
-  set content($r) $placed
-  incr r
 }
 
-# risers for nets in more than one channel
-set risers {}
-foreach p $pins {
-  lassign $p net ch
-  dict set netch $net $ch 1
-}
-foreach net [dict keys $netch] {
-  if {[dict size [dict get $netch $net]] > 1} {lappend risers $net}
-}
-# lane order: the analog nets alternate with supplies and static logic, which shield them
-set order {VREF yb vref_f VSS dref rng gp VDD nd pd_b cc2 nb cf2 nsu vsense rng_b tap1 pc}
-set k 0
-foreach net [concat $order [lsort $risers]] {
-  if {$net ni $risers || [info exists laneX($net)]} continue
-  set laneX($net) [expr {-2.0 - $k * $lane}]
-  incr k
-}
-
-# tracks: nets from the row above take the upper tracks, nets from below the lower ones,
-# nets from both sides the middle, so no two branches of one column overlap
-for {set ch 0} {$ch <= $nrows} {incr ch} {
-  set span [dict create]
+# Risers for nets in more than one channel. The analog nets alternate with supplies and
+# static logic, which shield them.
+proc assign_lanes {} {
+  global pins risers laneX lane
+  set risers {}
   foreach p $pins {
-    lassign $p net c dir x
-    if {$c != $ch} continue
-    set side [expr {$dir eq "d" ? "above" : "below"}]
-    if {[dict exists $span $net]} {
-      lassign [dict get $span $net] lo hi sides
-      if {$side ni $sides} {lappend sides $side}
-      dict set span $net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}] $sides]
-    } else {
-      dict set span $net [list $x $x [list $side]]
-    }
+    lassign $p net ch
+    dict set netch $net $ch 1
   }
-  set ntracks 0
-  foreach zone {above both below} {
-    set intervals {}
-    dict for {net v} $span {
-      lassign $v lo hi sides
-      set z [expr {[llength $sides] == 2 ? "both" : [lindex $sides 0]}]
-      if {$z ne $zone} continue
-      if {[info exists laneX($net)]} {set lo $laneX($net)}
-      set lo [expr {$lo - 0.3}]
-      lappend intervals [list $net $lo [expr {max($hi + 0.3, $lo + 1.0)}]]
-    }
-    set ends {}
-    foreach iv [lsort -real -index 1 $intervals] {
-      lassign $iv net lo hi
-      set t 0
-      while {$t < [llength $ends] && [lindex $ends $t] > $lo - 0.5} {incr t}
-      if {$t == [llength $ends]} {lappend ends $hi} else {lset ends $t $hi}
-      set trackof($ch,$net) [expr {$ntracks + $t}]
-      set trunk($ch,$net) [list $lo $hi]
-    }
-    # half a track between zones keeps branch ends of neighbouring columns apart
-    if {[llength $ends]} {set ntracks [expr {$ntracks + [llength $ends] + 0.5}]}
+  dict for {net chs} $netch {
+    if {[dict size $chs] > 1} {lappend risers $net}
   }
-  set tracks($ch) $ntracks
+  set order {VREF yb vref_f VSS dref rng gp VDD nd pd_b cc2 nb cf2 nsu vsense rng_b tap1 pc}
+  set k 0
+  foreach net [concat $order [lsort $risers]] {
+    if {$net ni $risers || [info exists laneX($net)]} continue
+    set laneX($net) [expr {-2.0 - $k * $lane}]
+    incr k
+  }
 }
 
-# Placement in y
-set margin 0.8
-set y 0
-for {set r 0} {$r <= $nrows} {incr r} {
-  set chbot($r) $y
-  set y [expr {$y + max(2 * $margin, $tracks($r) * $track + 2 * $margin)}]
-  set chtop($r) $y
-  if {$r < $nrows} {
-    set rowy($r) [expr {$y + $half($r)}]
-    set y [expr {$y + 2 * $half($r)}]
+# Tracks: nets from the row above take the upper tracks, nets from below the lower ones
+# and nets from both sides the middle, so that no two branches of one column overlap.
+# Nets whose spans do not overlap share a track.
+proc assign_tracks {} {
+  global pins rows laneX trackof trunk tracks
+  for {set ch 0} {$ch <= [llength $rows]} {incr ch} {
+    set span [dict create]
+    foreach p $pins {
+      lassign $p net c dir x
+      if {$c != $ch} continue
+      set side [expr {$dir eq "d" ? "above" : "below"}]
+      if {[dict exists $span $net]} {
+        lassign [dict get $span $net] lo hi sides
+        if {$side ni $sides} {lappend sides $side}
+        dict set span $net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}] $sides]
+      } else {
+        dict set span $net [list $x $x [list $side]]
+      }
+    }
+    set ntracks 0
+    foreach zone {above both below} {
+      set intervals {}
+      dict for {net v} $span {
+        lassign $v lo hi sides
+        set z [expr {[llength $sides] == 2 ? "both" : [lindex $sides 0]}]
+        if {$z ne $zone} continue
+        if {[info exists laneX($net)]} {set lo $laneX($net)}
+        set lo [expr {$lo - 0.3}]
+        lappend intervals [list $net $lo [expr {max($hi + 0.3, $lo + 1.0)}]]
+      }
+      set ends {}
+      foreach iv [lsort -real -index 1 $intervals] {
+        lassign $iv net lo hi
+        set t 0
+        while {$t < [llength $ends] && [lindex $ends $t] > $lo - 0.5} {incr t}
+        if {$t == [llength $ends]} {lappend ends $hi} else {lset ends $t $hi}
+        set trackof($ch,$net) [expr {$ntracks + $t}]
+        set trunk($ch,$net) [list $lo $hi]
+      }
+      # half a track between zones keeps branch ends of neighbouring columns apart
+      if {[llength $ends]} {set ntracks [expr {$ntracks + [llength $ends] + 0.5}]}
+    }
+    set tracks($ch) $ntracks
   }
 }
+
+# Rows and channels stacked in y
+proc place_y {} {
+  global rows tracks half rowy chtop track margin
+  set y 0
+  for {set r 0} {$r <= [llength $rows]} {incr r} {
+    set y [expr {$y + max(2 * $margin, $tracks($r) * $track + 2 * $margin)}]
+    set chtop($r) $y
+    if {$r < [llength $rows]} {
+      set rowy($r) [expr {$y + $half($r)}]
+      set y [expr {$y + 2 * $half($r)}]
+    }
+  }
+}
+
 proc tracky {ch net} {expr {$::chtop($ch) - $::margin - $::track * $::trackof($ch,$net)}}
 
-# Pin stacks, up to Metal3
-proc pinstack {net type x y ybar} {
+# Pin stacks up to Metal3. A gate's vias sit gate_reach out from its contact, on a Metal1
+# strip; cy is the device's centre.
+proc pinstack {net type x y ybar cy} {
   switch $type {
     gate {
       rect metal1 [expr {$x - 0.13}] [expr {min($ybar, $y - 0.18)}] [expr {$x + 0.13}] [expr {max($ybar, $y + 0.18)}]
       # the contact on the far side is too small for M1.d alone
-      set far [expr {2 * $::cy - $ybar}]
-      set out [expr {$ybar > $::cy ? -1 : 1}]
-      rect metal1 [expr {$x - 0.13}] [expr {min($far - 0.08 * $out, $far + 0.28 * $out)}] [expr {$x + 0.13}] [expr {max($far - 0.08 * $out, $far + 0.28 * $out)}]
+      set far [expr {2 * $cy - $ybar}]
+      set out [expr {$ybar > $cy ? -1 : 1}]
+      rect metal1 [expr {$x - 0.13}] [expr {min($far - 0.08 * $out, $far + 0.28 * $out)}] \
+        [expr {$x + 0.13}] [expr {max($far - 0.08 * $out, $far + 0.28 * $out)}]
     }
     m1 {
       rect metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
     }
     m2 {
-      set out [expr {$y > $ybar ? 0.13 : -0.13}]
-      wire $net metal2 [expr {$x - 0.18}] [expr {min($y - 0.185, $y - 0.185 + $out)}] [expr {$x + 0.18}] [expr {max($y + 0.185, $y + 0.185 + $out)}]
+      # the rhigh contact pad grows away from the body to reach M2.d
+      set out [expr {$y > $cy ? 0.13 : -0.13}]
+      wire $net metal2 [expr {$x - 0.18}] [expr {min($y - 0.185, $y - 0.185 + $out)}] \
+        [expr {$x + 0.18}] [expr {max($y + 0.185, $y + 0.185 + $out)}]
       via via2 $x $y
       return
     }
@@ -369,132 +393,152 @@ proc pinstack {net type x y ybar} {
   via via2 $x $y
 }
 
-load fb_core
-select top cell
-box values 0 0 0 0
-
-# devices, taps and pin stacks
-for {set r 0} {$r < $nrows} {incr r} {
-  foreach pe $content($r) {
-    lassign $pe cx e
-    lassign $e kind inst cell width halfh epins h
+# Devices, ties and pin stacks
+proc place_devices {} {
+  global rows content rowy bbox caps gate_reach
+  for {set r 0} {$r < [llength $rows]} {incr r} {
     set cy $rowy($r)
-    switch $kind {
-      tap {
-        set diff $inst
-        rect $diff [expr {$cx - 0.25}] [expr {$cy - $h / 2}] [expr {$cx + 0.25}] [expr {$cy + $h / 2}]
-        rect ${diff}cont [expr {$cx - 0.08}] [expr {$cy - $h / 2 + 0.15}] [expr {$cx + 0.08}] [expr {$cy + $h / 2 - 0.15}]
-        rect metal1 [expr {$cx - 0.13}] [expr {$cy - $h / 2 + 0.1}] [expr {$cx + 0.13}] [expr {$cy + $h / 2 - 0.1}]
+    foreach pe $content($r) {
+      lassign $pe cx e
+      lassign $e kind inst cell width halfh epins h
+      switch $kind {
+        tap {
+          rect $inst [expr {$cx - 0.25}] [expr {$cy - $h / 2}] [expr {$cx + 0.25}] [expr {$cy + $h / 2}]
+          rect ${inst}cont [expr {$cx - 0.08}] [expr {$cy - $h / 2 + 0.15}] [expr {$cx + 0.08}] [expr {$cy + $h / 2 - 0.15}]
+          rect metal1 [expr {$cx - 0.13}] [expr {$cy - $h / 2 + 0.1}] [expr {$cx + 0.13}] [expr {$cy + $h / 2 - 0.1}]
+        }
+        skip {}
+        default {
+          lassign $bbox($cell) x1 y1
+          box values [s [expr {$cx + $x1}]] [s [expr {$cy + $y1}]] [s [expr {$cx + $x1}]] [s [expr {$cy + $y1}]]
+          getcell $cell
+          identify $inst
+        }
       }
-      skip {}
-      default {
-        lassign $::bbox($cell) x1 y1 x2 y2
-        box values [s [expr {$cx + $x1}]] [s [expr {$cy + $y1}]] [s [expr {$cx + $x1}]] [s [expr {$cy + $y1}]]
-        getcell $cell
-        identify $inst
+      if {$kind eq "cap"} {
+        # top plate tab onto its island
+        lassign [dict get $caps $inst] w l
+        set px [expr {$cx + $w / 4}]
+        lassign [lindex $epins 1] - - - iy
+        rect metal6 [expr {$px - 0.82}] [expr {$cy + $l / 2 - 2.5}] [expr {$px + 0.82}] [expr {$cy + $iy + 0.82}]
       }
-    }
-    if {$kind eq "cap"} {
-      # top plate tab onto its island
-      lassign [dict get $::caps $inst] w l
-      set px [expr {$cx + $w / 4}]
-      lassign [lindex $epins 1] - - - iy
-      rect metal6 [expr {$px - 0.82}] [expr {$cy + $l / 2 - 2.5}] [expr {$px + 0.82}] [expr {$cy + $iy + 0.82}]
-    }
-    set ::cy $cy
-    foreach p $epins {
-      lassign $p net dir px py type
-      set ybar [expr {$cy + $py + ($py > 0 ? -$::gate_reach : $::gate_reach)}]
-      if {$type eq "m2"} {set ybar $cy}
-      pinstack $net $type [expr {$cx + $px}] [expr {$cy + $py}] $ybar
+      foreach p $epins {
+        lassign $p net dir px py type
+        set ybar [expr {$cy + $py + ($py > 0 ? -$gate_reach : $gate_reach)}]
+        pinstack $net $type [expr {$cx + $px}] [expr {$cy + $py}] $ybar $cy
+      }
     }
   }
 }
 
-# branches to the tracks
-foreach p $pins {
-  lassign $p net ch dir x r py
-  set y [expr {$rowy($r) + $py}]
-  set ty [tracky $ch $net]
-  wire $net metal3 [expr {$x - 0.1}] [expr {min($y, $ty) - 0.15}] [expr {$x + 0.1}] [expr {max($y, $ty) + 0.15}]
-  via via3 $x $ty
-}
-
-# tracks and risers
-foreach key [array names trunk] {
-  lassign [split $key ,] ch net
-  lassign $trunk($key) lo hi
-  set ty [tracky $ch $net]
-  wire $net metal4 $lo [expr {$ty - 0.1}] $hi [expr {$ty + 0.1}]
-  if {[info exists laneX($net)]} {
-    via via3 $laneX($net) $ty
-    lappend riserys($net) $ty
+# Branches, tracks and risers
+proc route {} {
+  global pins rowy trunk laneX risers riserys
+  foreach p $pins {
+    lassign $p net ch dir x r py
+    set y [expr {$rowy($r) + $py}]
+    set ty [tracky $ch $net]
+    wire $net metal3 [expr {$x - 0.1}] [expr {min($y, $ty) - 0.15}] [expr {$x + 0.1}] [expr {max($y, $ty) + 0.15}]
+    via via3 $x $ty
+  }
+  foreach key [array names trunk] {
+    lassign [split $key ,] ch net
+    lassign $trunk($key) lo hi
+    set ty [tracky $ch $net]
+    wire $net metal4 $lo [expr {$ty - 0.1}] $hi [expr {$ty + 0.1}]
+    if {[info exists laneX($net)]} {
+      via via3 $laneX($net) $ty
+      lappend riserys($net) $ty
+    }
+  }
+  foreach net $risers {
+    set ys [lsort -real $riserys($net)]
+    set x $laneX($net)
+    set top [expr {max([lindex $ys end] + 0.15, [lindex $ys 0] + 0.85)}]
+    wire $net metal3 [expr {$x - 0.1}] [expr {[lindex $ys 0] - 0.15}] [expr {$x + 0.1}] $top
   }
 }
-foreach net $risers {
-  set ys [lsort -real $riserys($net)]
-  set x $laneX($net)
-  set top [expr {max([lindex $ys end] + 0.15, [lindex $ys 0] + 0.85)}]
-  wire $net metal3 [expr {$x - 0.1}] [expr {[lindex $ys 0] - 0.15}] [expr {$x + 0.1}] $top
-}
 
-# wells: one NWell over each group of PMOS rows
-set right 0
-foreach r [array names content] {
-  lassign [lindex $content($r) end] cx e
-  set right [expr {max($right, $cx + [lindex $e 3] / 2)}]
-}
-for {set r 0} {$r < $nrows} {incr r} {
-  set well [lindex $rows $r 1]
-  if {$well eq ""} continue
-  set x1 [expr {[lindex $content($r) 0 0] - 0.8}]
-  lassign [lindex $content($r) end] cx e
-  set x2 [expr {$cx + [lindex $e 3] / 2 + 0.8}]
-  set y1 [expr {$rowy($r) - $half($r)}]
-  set y2 [expr {$rowy($r) + $half($r)}]
-  if {[info exists wellbox($well)]} {
-    lassign $wellbox($well) a b c d
-    set wellbox($well) [list [expr {min($a, $x1)}] [expr {min($b, $y1)}] [expr {max($c, $x2)}] [expr {max($d, $y2)}]]
-  } else {
+# One NWell over each group of PMOS rows; the ties are elements of the rows
+proc wells {} {
+  global rows content rowy half
+  for {set r 0} {$r < [llength $rows]} {incr r} {
+    set well [lindex $rows $r 1]
+    if {$well eq ""} continue
+    set x1 [expr {[lindex $content($r) 0 0] - 0.8}]
+    lassign [lindex $content($r) end] cx e
+    set x2 [expr {$cx + [lindex $e 3] / 2 + 0.8}]
+    set y1 [expr {$rowy($r) - $half($r)}]
+    set y2 [expr {$rowy($r) + $half($r)}]
+    if {[info exists wellbox($well)]} {
+      lassign $wellbox($well) a b c d
+      set x1 [expr {min($a, $x1)}]
+      set y1 [expr {min($b, $y1)}]
+      set x2 [expr {max($c, $x2)}]
+      set y2 [expr {max($d, $y2)}]
+    }
     set wellbox($well) [list $x1 $y1 $x2 $y2]
   }
+  foreach well [array names wellbox] {rect nwell {*}$wellbox($well)}
 }
-foreach well [array names wellbox] {rect nwell {*}$wellbox($well)}
 
-# port labels on the risers, or on the track of a net that has no riser
-foreach net $ports {
-  if {[info exists laneX($net)]} {
-    set x $laneX($net)
-    set y [lindex [lsort -real $riserys($net)] 0]
-    set layer metal3
-  } else {
-    set key [lindex [array names trunk *,$net] 0]
-    set x [expr {[lindex $trunk($key) 0] + 0.2}]
-    set y [tracky [lindex [split $key ,] 0] $net]
-    set layer metal4
+# Port labels on the risers, or on the track of a net that has no riser
+proc label_ports {} {
+  global ports laneX riserys trunk
+  foreach net $ports {
+    if {[info exists laneX($net)]} {
+      set x $laneX($net)
+      set y [lindex [lsort -real $riserys($net)] 0]
+      set layer metal3
+    } else {
+      set key [lindex [array names trunk *,$net] 0]
+      set x [expr {[lindex $trunk($key) 0] + 0.2}]
+      set y [tracky [lindex [split $key ,] 0] $net]
+      set layer metal4
+    }
+    box values [s [expr {$x - 0.1}]] [s [expr {$y - 0.1}]] [s [expr {$x + 0.1}]] [s [expr {$y + 0.1}]]
+    label $net c $layer
+    port make
   }
-  box values [s [expr {$x - 0.1}]] [s [expr {$y - 0.1}]] [s [expr {$x + 0.1}]] [s [expr {$y + 0.1}]]
-  label $net c $layer
-  port make
 }
 
-# shapes of different nets on one layer must keep 0.21 um apart
-set conflicts 0
-set n [llength $shapes]
-for {set i 0} {$i < $n} {incr i} {
-  lassign [lindex $shapes $i] na la ax1 ay1 ax2 ay2
-  for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
-    lassign [lindex $shapes $j] nb lb bx1 by1 bx2 by2
-    if {$na eq $nb || $la ne $lb} continue
-    if {$ax1 < $bx2 + 0.21 && $bx1 < $ax2 + 0.21 && $ay1 < $by2 + 0.21 && $by1 < $ay2 + 0.21} {
-      puts "conflict: $la $na {$ax1 $ay1 $ax2 $ay2} $nb {$bx1 $by1 $bx2 $by2}"
-      incr conflicts
+# Shapes of different nets on one layer must keep 0.21 um apart
+proc check_spacing {} {
+  global shapes
+  set conflicts 0
+  set n [llength $shapes]
+  for {set i 0} {$i < $n} {incr i} {
+    lassign [lindex $shapes $i] na la ax1 ay1 ax2 ay2
+    for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+      lassign [lindex $shapes $j] nb lb bx1 by1 bx2 by2
+      if {$na eq $nb || $la ne $lb} continue
+      if {$ax1 < $bx2 + 0.21 && $bx1 < $ax2 + 0.21 && $ay1 < $by2 + 0.21 && $by1 < $ay2 + 0.21} {
+        puts "conflict: $la $na {$ax1 $ay1 $ax2 $ay2} $nb {$bx1 $by1 $bx2 $by2}"
+        incr conflicts
+      }
     }
   }
+  return $conflicts
 }
+
+cap_rows
+ota_rows
+resistor_row
+array_rows
+place_x
+assign_lanes
+assign_tracks
+place_y
+
+load fb_core
+box values 0 0 0 0
+place_devices
+route
+wells
+label_ports
 
 select top cell
 puts "size [box values]"
-if {$conflicts == 0} {puts "ROUTE OK"}
+if {[check_spacing] == 0} {puts "ROUTE OK"}
 gds write fb_core_magic.gds
 quit -noprompt

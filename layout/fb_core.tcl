@@ -7,7 +7,8 @@
 # Metal3 riser in the left margin.
 
 # Device sizes in um: MOS {w l nf} with w the total width over nf fingers, rhigh {w l},
-# MIM {w l}. The input pair and the load are drawn as two halves each (ABBA).
+# MIM {w l}. Each device of the input pair and of the load is drawn as two halves in
+# ABBA order, so pair and load hold half the schematic's width.
 set unit   {7 3.2 1}
 set casc   {20 1 2}
 set rhigh  {0.5 36.96}
@@ -108,7 +109,7 @@ proc res {inst top bottom} {
 # through a TopMetal1 tab onto a Metal5 island
 proc cap {inst top bottom} {
   lassign [dict get $::caps $inst] w l
-  set cell [devcell cap_cmim w $w l $l wmax 60 lmax 60]
+  set cell [devcell cap_cmim w $w l $l wmax 75 lmax 75]
   set rim [expr {$l / 2 + 0.6}]
   set island [expr {$rim + 0.6 + 0.82}]
   set pins [list [list $bottom u [expr {-$w / 4}] [expr {$rim - 0.3}] plate] \

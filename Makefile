@@ -5,7 +5,7 @@ LEAVES := fb_ota fb_array fb_rset fb_bias fb_pd
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layout core plot setup test signoff clean
+.PHONY: all layout core plot setup test signoff crossings clean
 
 all: $(NETLISTS) core layout
 
@@ -52,6 +52,10 @@ test:
 
 signoff: all
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# the crossings that the lock does not hold, outside CI; figures go to doc/crossings.md
+crossings: all
+	python3 crossings/record.py
 
 clean:
 	rm -rf build

@@ -9,7 +9,8 @@ vref vref_src 0 0.6
 rref vref_src vref 2k
 vpd pd_in 0 0
 xpd pd_in pd vdrv fb_drive
-vrange range_in 0 {vdd}
+.param high_range=1
+vrange range_in 0 {high_range*vdd}
 xrange range_in range vdrv fb_drive
 xdut vdd 0 vref pd range out1 out2 out3 out4 vsense vfb framebias_open
 vm1 out1 load1 0
@@ -28,8 +29,13 @@ ii 0 vfb dc 0 ac 0
 * the loop holds these at VREF with the boost off; the hint keeps the operating point out of ngspice's transient fallback
 * KLU reaches these operating points where Sparse needs its transient fallback at ss_cold;
 * it is kept out of the transient benches, where it is many times slower here
+* tap1 sits at VREF in the 5 uA range and at VREF/10 in the 0.5 uA range, gp and nd about 0.5 V below VDD
+* and the OTA tail about 0.2 V below VREF.
+* Without these hints the operating points at ss_cold_bcs and ff_hot_lowvdd fell back to transient ones,
+* which can leave the VREF filter unsettled.
 .option klu
 .nodeset v(vsense)=0.6 v(vfb)=0.6 v(xdut.xcore.dref)=0.6 v(xdut.xcore.xota.vref_f)=0.6 v(xdut.y)={vdd} v(xdut.yb)=0
++ v(xdut.xcore.xrset.tap1)={0.06 + 0.54*high_range} v(xdut.gp)={vdd - 0.5} v(xdut.nd)={vdd - 0.5} v(xdut.xcore.xota.tail)=0.4
 
 .control
 set num_threads=1
@@ -38,24 +44,34 @@ let supply = @vdd[dc]
 * high range
 op
 print v(vsense) i(vm1)
+let regulation_high = abs(v(vsense)/v(vref) - 1)
 ac dec 20 10 1g
 alter vi acmag = 0
 alter ii acmag = 1
 ac dec 20 10 1g
-wrdata loop_high_v.txt ac1.v(vfb) ac1.i(vi)
-wrdata loop_high_i.txt ac2.v(vfb) ac2.i(vi)
+* an operating point out of regulation writes no data, so its figures fail
+if op1.regulation_high < 0.01
+  wrdata loop_high_v.txt ac1.v(vfb) ac1.i(vi)
+  wrdata loop_high_i.txt ac2.v(vfb) ac2.i(vi)
+else
+  echo "high range not regulated at its operating point"
+end
 
 * low range
-alter vi acmag = 1
-alter ii acmag = 0
-alter vrange dc = 0
+alterparam high_range=0
+reset
 op
 print v(vsense) i(vm1)
+let regulation_low = abs(v(vsense)/v(vref) - 1)
 ac dec 20 10 1g
 alter vi acmag = 0
 alter ii acmag = 1
 ac dec 20 10 1g
-wrdata loop_low_v.txt ac3.v(vfb) ac3.i(vi)
-wrdata loop_low_i.txt ac4.v(vfb) ac4.i(vi)
+if op2.regulation_low < 0.01
+  wrdata loop_low_v.txt ac3.v(vfb) ac3.i(vi)
+  wrdata loop_low_i.txt ac4.v(vfb) ac4.i(vi)
+else
+  echo "low range not regulated at its operating point"
+end
 .endc
 .end

@@ -22,8 +22,12 @@ vout4 out4 hold 0
 * the loop holds these at VREF with the boost off; without the hint the low-range operating point fails at ff_hot
 * KLU reaches these operating points where Sparse needs its transient fallback at ss_cold;
 * it is kept out of the transient benches, where it is many times slower here
+* tap1 sits at VREF in the 5 uA range and at VREF/10 in the 0.5 uA range, gp and nd about 0.5 V below the
+* first supply point and the OTA tail about 0.2 V below VREF. Without these hints the low-range operating
+* point at ss_cold_bcs failed with 'timestep too small'.
 .option klu
 .nodeset v(xdut.vsense)=0.6 v(xdut.xtop.xcore.dref)=0.6 v(xdut.xtop.xcore.xota.vref_f)=0.6 v(xdut.xtop.y)={vdd} v(xdut.xtop.yb)=0
++ v(xdut.xtop.xcore.xrset.tap1)={0.06 + 0.54*high_range} v(xdut.xtop.gp)=0.82 v(xdut.xtop.nd)=0.82 v(xdut.xtop.xcore.xota.tail)=0.4
 
 .control
 set num_threads=1

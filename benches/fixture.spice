@@ -14,15 +14,15 @@ xcap out 0 cap_cmim w=18.2u l=18.2u
 
 * VREF/R at the corner: one set-resistor unit and a string of ten, each fed 0.6 V
 .subckt fb_replica high low
-xunit high 0 0 rhigh w=0.5u l=36.96u b=0
-xs1 low s1 0 rhigh w=0.5u l=36.96u b=0
-xs2 s1 s2 0 rhigh w=0.5u l=36.96u b=0
-xs3 s2 s3 0 rhigh w=0.5u l=36.96u b=0
-xs4 s3 s4 0 rhigh w=0.5u l=36.96u b=0
-xs5 s4 s5 0 rhigh w=0.5u l=36.96u b=0
-xs6 s5 s6 0 rhigh w=0.5u l=36.96u b=0
-xs7 s6 s7 0 rhigh w=0.5u l=36.96u b=0
-xs8 s7 s8 0 rhigh w=0.5u l=36.96u b=0
-xs9 s8 s9 0 rhigh w=0.5u l=36.96u b=0
-xs10 s9 0 0 rhigh w=0.5u l=36.96u b=0
+xunit high 0 0 rhigh w=1u l=81.07u b=0
+xs1 low s1 0 rhigh w=1u l=81.07u b=0
+xs2 s1 s2 0 rhigh w=1u l=81.07u b=0
+xs3 s2 s3 0 rhigh w=1u l=81.07u b=0
+xs4 s3 s4 0 rhigh w=1u l=81.07u b=0
+xs5 s4 s5 0 rhigh w=1u l=81.07u b=0
+xs6 s5 s6 0 rhigh w=1u l=81.07u b=0
+xs7 s6 s7 0 rhigh w=1u l=81.07u b=0
+xs8 s7 s8 0 rhigh w=1u l=81.07u b=0
+xs9 s8 s9 0 rhigh w=1u l=81.07u b=0
+xs10 s9 0 0 rhigh w=1u l=81.07u b=0
 .ends fb_replica

@@ -1,6 +1,6 @@
-* one set-resistor unit (rhigh w 0.5u l 36.96u): value at the corner and its thermal noise
+* one set-resistor unit (rhigh w 1u l 81.07u): value at the corner and its thermal noise
 vs top 0 dc 0.6 ac 1
-xunit top bottom 0 rhigh w=0.5u l=36.96u b=0
+xunit top bottom 0 rhigh w=1u l=81.07u b=0
 vm bottom 0 0
 hsense sense 0 vm 1
 

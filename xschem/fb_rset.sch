@@ -11,80 +11,80 @@ C {ipin.sym} -700 -80 0 0 {name=p4 lab=rng_b}
 C {iopin.sym} -700 -40 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -700 0 0 0 {name=p6 lab=VSS}
 C {sg13g2_pr/rhigh.sym} 0 100 0 0 {name=R10
-w=0.5e-6
-l=36.96e-6
+w=1e-6
+l=81.07e-6
 model=rhigh
 body=VSS
 spiceprefix=X
 b=0
 m=1}
 C {sg13g2_pr/rhigh.sym} 0 200 0 0 {name=R9
-w=0.5e-6
-l=36.96e-6
+w=1e-6
+l=81.07e-6
 model=rhigh
 body=VSS
 spiceprefix=X
 b=0
 m=1}
 C {sg13g2_pr/rhigh.sym} 0 300 0 0 {name=R8
-w=0.5e-6
-l=36.96e-6
+w=1e-6
+l=81.07e-6
 model=rhigh
 body=VSS
 spiceprefix=X
 b=0
 m=1}
 C {sg13g2_pr/rhigh.sym} 0 400 0 0 {name=R7
-w=0.5e-6
-l=36.96e-6
+w=1e-6
+l=81.07e-6
 model=rhigh
 body=VSS
 spiceprefix=X
 b=0
 m=1}
 C {sg13g2_pr/rhigh.sym} 0 500 0 0 {name=R6
-w=0.5e-6
-l=36.96e-6
+w=1e-6
+l=81.07e-6
 model=rhigh
 body=VSS
 spiceprefix=X
 b=0
 m=1}
 C {sg13g2_pr/rhigh.sym} 0 600 0 0 {name=R5
-w=0.5e-6
-l=36.96e-6
+w=1e-6
+l=81.07e-6
 model=rhigh
 body=VSS
 spiceprefix=X
 b=0
 m=1}
 C {sg13g2_pr/rhigh.sym} 0 700 0 0 {name=R4
-w=0.5e-6
-l=36.96e-6
+w=1e-6
+l=81.07e-6
 model=rhigh
 body=VSS
 spiceprefix=X
 b=0
 m=1}
 C {sg13g2_pr/rhigh.sym} 0 800 0 0 {name=R3
-w=0.5e-6
-l=36.96e-6
+w=1e-6
+l=81.07e-6
 model=rhigh
 body=VSS
 spiceprefix=X
 b=0
 m=1}
 C {sg13g2_pr/rhigh.sym} 0 900 0 0 {name=R2
-w=0.5e-6
-l=36.96e-6
+w=1e-6
+l=81.07e-6
 model=rhigh
 body=VSS
 spiceprefix=X
 b=0
 m=1}
 C {sg13g2_pr/rhigh.sym} 0 1000 0 0 {name=R1
-w=0.5e-6
-l=36.96e-6
+w=1e-6
+l=81.07e-6
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -113,8 +113,8 @@ C {lab_pin.sym} 0 970 0 0 {name=l16 sig_type=std_logic lab=tap1}
 N 0 1030 0 1060 {lab=VSS}
 C {lab_pin.sym} 0 1060 3 0 {name=l17 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rhigh.sym} 0 -240 0 0 {name=RD1
-w=0.5e-6
-l=36.96e-6
+w=1e-6
+l=81.07e-6
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -125,8 +125,8 @@ C {lab_pin.sym} 0 -300 1 0 {name=l18 sig_type=std_logic lab=VSS}
 N 0 -210 0 -180 {lab=VSS}
 C {lab_pin.sym} 0 -180 3 0 {name=l19 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rhigh.sym} 0 1240 0 0 {name=RD2
-w=0.5e-6
-l=36.96e-6
+w=1e-6
+l=81.07e-6
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -136,7 +136,8 @@ N 0 1210 0 1180 {lab=VSS}
 C {lab_pin.sym} 0 1180 1 0 {name=l20 sig_type=std_logic lab=VSS}
 N 0 1270 0 1300 {lab=VSS}
 C {lab_pin.sym} 0 1300 3 0 {name=l21 sig_type=std_logic lab=VSS}
-T {Unit w 0.5u l 36.96u: 120k at tt} -330 520 0 0 0.25 0.25 {}
+T {Unit w 1u l 81.07u: 120k at tt} -330 520 0 0 0.25 0.25 {}
+T {4.4x the area of w 0.5u for the range ratio} -330 540 0 0 0.25 0.25 {}
 T {Ten units make 1.2M range} -330 560 0 0 0.25 0.25 {}
 T {Dummy: end unit sees neighbours} -330 -250 0 0 0.25 0.25 {}
 T {Dummy: end unit sees neighbours} -330 1230 0 0 0.25 0.25 {}

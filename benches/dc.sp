@@ -43,9 +43,10 @@ foreach at 7.9u 11.9u 15.9u
   end
 end
 meas tran expect_high find i(vrep_high) at=15.9u
-meas tran tail_high find @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids] at=15.9u
+meas tran tail_high_1 find @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids] at=15.9u
+meas tran tail_high_2 find @n.xdut.xtop.xcore.xota.xmt2.nsg13_lv_nmos[ids] at=15.9u
 let error_high = vecmax(abs(high/(-expect_high) - 1))*100
-let tail_high_of_design = tail_high/(-0.2*expect_high)
+let tail_high_of_design = (tail_high_1 + tail_high_2)/(-0.26*expect_high)
 let range_high = high
 echo "tail_high_of_design = $&tail_high_of_design"
 
@@ -66,10 +67,9 @@ foreach at 24.9u 34.9u 44.9u
   end
 end
 meas tran expect_low find i(vrep_low) at=44.9u
-meas tran tail_low_1 find @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids] at=44.9u
-meas tran tail_low_2 find @n.xdut.xtop.xcore.xota.xmt2.nsg13_lv_nmos[ids] at=44.9u
+meas tran tail_low find @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids] at=44.9u
 let error_low = vecmax(abs(low/(-expect_low) - 1))*100
-let tail_low_of_design = (tail_low_1 + tail_low_2)/(-0.38*expect_low)
+let tail_low_of_design = tail_low/(-0.33*expect_low)
 let ratio = tran1.range_high/low
 let ratio_min = vecmin(ratio)
 let ratio_max = vecmax(ratio)

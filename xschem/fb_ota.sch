@@ -19,8 +19,8 @@ C {ipin.sym} -300 -30 0 0 {name=p10 lab=pd_b}
 C {iopin.sym} -300 -1080 0 0 {name=p11 lab=VDD}
 C {iopin.sym} -300 460 0 0 {name=p12 lab=VSS}
 C {sg13g2_pr/rhigh.sym} 150 -860 0 0 {name=RF1
-w=0.5e-6
-l=36.96e-6
+w=1e-6
+l=81.07e-6
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -29,8 +29,8 @@ m=1}
 C {lab_pin.sym} 150 -890 0 0 {name=l13 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 150 -830 0 0 {name=l14 sig_type=std_logic lab=f2}
 C {sg13g2_pr/rhigh.sym} 300 -860 0 0 {name=RF2
-w=0.5e-6
-l=36.96e-6
+w=1e-6
+l=81.07e-6
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -39,8 +39,8 @@ m=1}
 C {lab_pin.sym} 300 -890 0 0 {name=l15 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 300 -830 0 0 {name=l16 sig_type=std_logic lab=f3}
 C {sg13g2_pr/rhigh.sym} 450 -860 0 0 {name=RF3
-w=0.5e-6
-l=36.96e-6
+w=1e-6
+l=81.07e-6
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -49,8 +49,8 @@ m=1}
 C {lab_pin.sym} 450 -890 0 0 {name=l17 sig_type=std_logic lab=f3}
 C {lab_pin.sym} 450 -830 0 0 {name=l18 sig_type=std_logic lab=f4}
 C {sg13g2_pr/rhigh.sym} 600 -860 0 0 {name=RF4
-w=0.5e-6
-l=36.96e-6
+w=1e-6
+l=81.07e-6
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -59,8 +59,8 @@ m=1}
 C {lab_pin.sym} 600 -890 0 0 {name=l19 sig_type=std_logic lab=f4}
 C {lab_pin.sym} 600 -830 0 0 {name=l20 sig_type=std_logic lab=f5}
 C {sg13g2_pr/rhigh.sym} 750 -860 0 0 {name=RF5
-w=0.5e-6
-l=36.96e-6
+w=1e-6
+l=81.07e-6
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -69,8 +69,8 @@ m=1}
 C {lab_pin.sym} 750 -890 0 0 {name=l21 sig_type=std_logic lab=f5}
 C {lab_pin.sym} 750 -830 0 0 {name=l22 sig_type=std_logic lab=f6}
 C {sg13g2_pr/rhigh.sym} 900 -860 0 0 {name=RF6
-w=0.5e-6
-l=36.96e-6
+w=1e-6
+l=81.07e-6
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -79,8 +79,8 @@ m=1}
 C {lab_pin.sym} 900 -890 0 0 {name=l23 sig_type=std_logic lab=f6}
 C {lab_pin.sym} 900 -830 0 0 {name=l24 sig_type=std_logic lab=f7}
 C {sg13g2_pr/rhigh.sym} 1050 -860 0 0 {name=RF7
-w=0.5e-6
-l=36.96e-6
+w=1e-6
+l=81.07e-6
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -89,8 +89,8 @@ m=1}
 C {lab_pin.sym} 1050 -890 0 0 {name=l25 sig_type=std_logic lab=f7}
 C {lab_pin.sym} 1050 -830 0 0 {name=l26 sig_type=std_logic lab=f8}
 C {sg13g2_pr/rhigh.sym} 1200 -860 0 0 {name=RF8
-w=0.5e-6
-l=36.96e-6
+w=1e-6
+l=81.07e-6
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -99,8 +99,8 @@ m=1}
 C {lab_pin.sym} 1200 -890 0 0 {name=l27 sig_type=std_logic lab=f8}
 C {lab_pin.sym} 1200 -830 0 0 {name=l28 sig_type=std_logic lab=f9}
 C {sg13g2_pr/rhigh.sym} 1350 -860 0 0 {name=RF9
-w=0.5e-6
-l=36.96e-6
+w=1e-6
+l=81.07e-6
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -109,8 +109,8 @@ m=1}
 C {lab_pin.sym} 1350 -890 0 0 {name=l29 sig_type=std_logic lab=f9}
 C {lab_pin.sym} 1350 -830 0 0 {name=l30 sig_type=std_logic lab=f10}
 C {sg13g2_pr/rhigh.sym} 1500 -860 0 0 {name=RF10
-w=0.5e-6
-l=36.96e-6
+w=1e-6
+l=81.07e-6
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -119,8 +119,8 @@ m=1}
 C {lab_pin.sym} 1500 -890 0 0 {name=l31 sig_type=std_logic lab=f10}
 C {lab_pin.sym} 1500 -830 0 0 {name=l32 sig_type=std_logic lab=vref_f}
 C {sg13g2_pr/rhigh.sym} 0 -860 0 0 {name=RFD1
-w=0.5e-6
-l=36.96e-6
+w=1e-6
+l=81.07e-6
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -129,8 +129,8 @@ m=1}
 C {lab_pin.sym} 0 -890 0 0 {name=l33 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 0 -830 0 0 {name=l34 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rhigh.sym} 1650 -860 0 0 {name=RFD2
-w=0.5e-6
-l=36.96e-6
+w=1e-6
+l=81.07e-6
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -140,16 +140,16 @@ C {lab_pin.sym} 1650 -890 0 0 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1650 -830 0 0 {name=l36 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 -300 0 0 {name=MFBYPN
 l=0.13u
-w=0.5u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17e-12
-ad=0.17e-12
-ps=1.68e-6
-pd=1.68e-6}
+as=0.68e-12
+ad=0.68e-12
+ps=4.68e-6
+pd=4.68e-6}
 N 80 -330 80 -350 {lab=f2}
 C {lab_pin.sym} 80 -350 0 1 {name=l37 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 40 -300 0 0 {name=l38 sig_type=std_logic lab=rng}
@@ -158,17 +158,17 @@ C {lab_pin.sym} 80 -250 0 1 {name=l39 sig_type=std_logic lab=vref_f}
 N 80 -300 160 -300 {lab=VSS}
 C {lab_pin.sym} 160 -300 0 1 {name=l40 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=MFBYPP
-l=0.13u
-w=1u
-ng=1
+l=0.2u
+w=10u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34e-12
-ad=0.34e-12
-ps=2.68e-6
-pd=2.68e-6}
+as=3.4e-12
+ad=1.9e-12
+ps=21.36e-6
+pd=10.76e-6}
 N 320 -270 320 -250 {lab=f2}
 C {lab_pin.sym} 320 -250 0 1 {name=l41 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 280 -300 0 0 {name=l42 sig_type=std_logic lab=rng_b}
@@ -178,16 +178,16 @@ N 320 -300 400 -300 {lab=VDD}
 C {lab_pin.sym} 400 -300 0 1 {name=l44 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 620 -280 0 0 {name=CFH
 model=cap_cmim
-w=36e-6
-l=36e-6
+w=36.5e-6
+l=36.5e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 620 -310 0 0 {name=l45 sig_type=std_logic lab=vref_f}
 C {lab_pin.sym} 620 -250 0 0 {name=l46 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 800 -280 0 0 {name=CFL
 model=cap_cmim
-w=14.1e-6
-l=14.1e-6
+w=7e-6
+l=7e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 800 -310 0 0 {name=l47 sig_type=std_logic lab=cf2}
@@ -270,54 +270,54 @@ N 1780 -300 1860 -300 {lab=VDD}
 C {lab_pin.sym} 1860 -300 0 1 {name=l64 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2160 -320 0 0 {name=M1
 l=0.35u
-w=8u
+w=16u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72e-12
-ad=2.72e-12
-ps=16.68e-6
-pd=16.68e-6}
+as=5.44e-12
+ad=5.44e-12
+ps=32.68e-6
+pd=32.68e-6}
 N 2180 -350 2180 -370 {lab=nd}
 C {lab_pin.sym} 2180 -370 0 1 {name=l65 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 2140 -320 0 0 {name=l66 sig_type=std_logic lab=vfb}
-N 2180 -290 2180 -270 {lab=tail}
-C {lab_pin.sym} 2180 -270 0 1 {name=l67 sig_type=std_logic lab=tail}
+N 2180 -290 2180 -270 {lab=stack1}
+C {lab_pin.sym} 2180 -270 0 1 {name=l67 sig_type=std_logic lab=stack1}
 N 2180 -320 2260 -320 {lab=VSS}
 C {lab_pin.sym} 2260 -320 0 1 {name=l68 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2520 -320 0 0 {name=M2
 l=0.35u
-w=8u
+w=16u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72e-12
-ad=2.72e-12
-ps=16.68e-6
-pd=16.68e-6}
+as=5.44e-12
+ad=5.44e-12
+ps=32.68e-6
+pd=32.68e-6}
 N 2540 -350 2540 -370 {lab=gp}
 C {lab_pin.sym} 2540 -370 0 1 {name=l69 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 2500 -320 0 0 {name=l70 sig_type=std_logic lab=vref_f}
-N 2540 -290 2540 -270 {lab=tail}
-C {lab_pin.sym} 2540 -270 0 1 {name=l71 sig_type=std_logic lab=tail}
+N 2540 -290 2540 -270 {lab=stack2}
+C {lab_pin.sym} 2540 -270 0 1 {name=l71 sig_type=std_logic lab=stack2}
 N 2540 -320 2620 -320 {lab=VSS}
 C {lab_pin.sym} 2620 -320 0 1 {name=l72 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2160 -560 0 0 {name=MP1
 l=3.2u
-w=1.4u
+w=1.45u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
-as=0.476e-12
-ad=0.476e-12
-ps=3.48e-6
-pd=3.48e-6}
+as=0.493e-12
+ad=0.493e-12
+ps=3.58e-6
+pd=3.58e-6}
 N 2180 -530 2180 -510 {lab=nd}
 C {lab_pin.sym} 2180 -510 0 1 {name=l73 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 2140 -560 0 0 {name=l74 sig_type=std_logic lab=nd}
@@ -327,16 +327,16 @@ N 2180 -560 2260 -560 {lab=VDD}
 C {lab_pin.sym} 2260 -560 0 1 {name=l76 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2520 -560 0 0 {name=MP2
 l=3.2u
-w=1.4u
+w=1.45u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
-as=0.476e-12
-ad=0.476e-12
-ps=3.48e-6
-pd=3.48e-6}
+as=0.493e-12
+ad=0.493e-12
+ps=3.58e-6
+pd=3.58e-6}
 N 2540 -530 2540 -510 {lab=gp}
 C {lab_pin.sym} 2540 -510 0 1 {name=l77 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 2500 -560 0 0 {name=l78 sig_type=std_logic lab=nd}
@@ -346,16 +346,16 @@ N 2540 -560 2620 -560 {lab=VDD}
 C {lab_pin.sym} 2620 -560 0 1 {name=l80 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2160 -80 0 0 {name=MT1
 l=2u
-w=2u
+w=2.4u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68e-12
-ad=0.68e-12
-ps=4.68e-6
-pd=4.68e-6}
+as=0.816e-12
+ad=0.816e-12
+ps=5.48e-6
+pd=5.48e-6}
 N 2180 -110 2180 -130 {lab=tail}
 C {lab_pin.sym} 2180 -130 0 1 {name=l81 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 2140 -80 0 0 {name=l82 sig_type=std_logic lab=nb}
@@ -365,16 +365,16 @@ N 2180 -80 2260 -80 {lab=VSS}
 C {lab_pin.sym} 2260 -80 0 1 {name=l84 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2520 -80 0 0 {name=MT2
 l=2u
-w=1.8u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
-as=0.612e-12
-ad=0.612e-12
-ps=4.28e-6
-pd=4.28e-6}
+as=0.102e-12
+ad=0.102e-12
+ps=1.28e-6
+pd=1.28e-6}
 N 2540 -110 2540 -130 {lab=tail}
 C {lab_pin.sym} 2540 -130 0 1 {name=l85 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 2500 -80 0 0 {name=l86 sig_type=std_logic lab=nb}
@@ -396,7 +396,7 @@ ps=4.68e-6
 pd=4.68e-6}
 N 2540 90 2540 70 {lab=t2s}
 C {lab_pin.sym} 2540 70 0 1 {name=l89 sig_type=std_logic lab=t2s}
-C {lab_pin.sym} 2500 120 0 0 {name=l90 sig_type=std_logic lab=rng_b}
+C {lab_pin.sym} 2500 120 0 0 {name=l90 sig_type=std_logic lab=rng}
 N 2540 150 2540 170 {lab=ft}
 C {lab_pin.sym} 2540 170 0 1 {name=l91 sig_type=std_logic lab=ft}
 N 2540 120 2620 120 {lab=VSS}
@@ -446,15 +446,15 @@ l=34.6e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 3000 -570 0 0 {name=l97 sig_type=std_logic lab=dref}
-C {lab_pin.sym} 3000 -510 0 0 {name=l98 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 3000 -510 0 0 {name=l98 sig_type=std_logic lab=gpc}
 C {sg13g2_pr/cap_cmim.sym} 3200 -540 0 0 {name=CCL
 model=cap_cmim
-w=14.1e-6
-l=14.1e-6
+w=7e-6
+l=7e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 3200 -570 0 0 {name=l99 sig_type=std_logic lab=cc2}
-C {lab_pin.sym} 3200 -510 0 0 {name=l100 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 3200 -510 0 0 {name=l100 sig_type=std_logic lab=gpc}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2960 -320 0 0 {name=MCCSWN
 l=0.13u
 w=1u
@@ -555,30 +555,30 @@ C=5f
 spiceprefix=X}
 C {lab_pin.sym} 660 10 0 0 {name=l123 sig_type=std_logic lab=vref_f}
 C {lab_pin.sym} 660 70 0 0 {name=l124 sig_type=std_logic lab=VSS}
-T {VREF filter: fb_rset copy, 120 kOhm a unit} -40 -1020 0 0 0.3 0.3 {}
-T {Rf Cf = R (C_L + C_C) in each range} -40 -990 0 0 0.3 0.3 {}
-T {Cancels the output zero of the reference branch} -40 -960 0 0 0.3 0.3 {}
+T {VREF filter: fb_rset copy, unit w 1u l 81.07u, 120 kOhm} -40 -1020 0 0 0.3 0.3 {}
+T {Rf Cf = R (C_L + C_C) in each range, 5 to 10% slow at tt} -40 -990 0 0 0.3 0.3 {}
+T {Cancels the output zero; never fast, or the outputs overshoot} -40 -960 0 0 0.3 0.3 {}
 T {End dummy} -80 -790 0 0 0.3 0.3 {}
 T {End dummy} 1580 -790 0 0 0.3 0.3 {}
 T {Shorts the nine upper units in high range} 0 -450 0 0 0.3 0.3 {}
-T {Wn 0.5u Wp 1u: carries no DC current} 0 -425 0 0 0.3 0.3 {}
-T {C_fH = C_CH + C_L, always in} 560 -450 0 0 0.3 0.3 {}
-T {C_fL = C_CL, low range only} 560 -425 0 0 0.3 0.3 {}
+T {Sized as the fb_rset bypass so that Ron tracks} 0 -425 0 0 0.3 0.3 {}
+T {C_fH = C_CH + C_L - C_CL (C_CL loads vref_f here)} 560 -450 0 0 0.3 0.3 {}
+T {C_fL: the low range's C_L and C_CL} 560 -425 0 0 0.3 0.3 {}
 T {C_fL to vref_f in low range} 980 -450 0 0 0.3 0.3 {}
 T {C_fL held at VREF in high range} 1460 -450 0 0 0.3 0.3 {}
-T {PMOS load: current density of an array unit} 1980 -710 0 0 0.3 0.3 {}
-T {so gp sits at the array V_SG} 1980 -685 0 0 0.3 0.3 {}
-T {Input pair W 8u L 0.35u: Vth near 0.3 V} 1980 -470 0 0 0.3 0.3 {}
-T {Weak inversion, g_md about 14 uS at 0.5 uA} 1980 -445 0 0 0.3 0.3 {}
-T {MT1 copies nb 1:1, 0.2 of I_ref} 1980 -230 0 0 0.3 0.3 {}
-T {MT2 adds 0.9 in low range, 0.38 in all} 1980 -205 0 0 0.3 0.3 {}
-T {MT2 switch, on in low range} 2660 60 0 0 0.3 0.3 {}
+T {PMOS load W 1.45u: the array unit's current density} 1980 -710 0 0 0.3 0.3 {}
+T {at 0.26 and 0.33 of I_ref, so gp sits near nd} 1980 -685 0 0 0.3 0.3 {}
+T {Input pair: two W 16u L 0.35u in series a side} 1980 -470 0 0 0.3 0.3 {}
+T {L 0.35u keeps Vth near 0.3 V, 4x area for offset} 1980 -445 0 0 0.3 0.3 {}
+T {MT1 W 2.4u: 0.33 of I_ref in low range} 1980 -230 0 0 0.3 0.3 {}
+T {MT1 + MT2: 0.26 of I_ref in high range} 1980 -205 0 0 0.3 0.3 {}
+T {MT2 switch, on in high range} 2660 60 0 0 0.3 0.3 {}
 T {Short-L footer cuts the tail in power-down} 1980 380 0 0 0.3 0.3 {}
 T {Tail limit: 5x the comparator leg (nsu)} 1700 120 0 0 0.3 0.3 {}
 T {removes the DC state with the pair in triode} 1700 145 0 0 0.3 0.3 {}
 T {15x more while the boost runs (yb high), 20x in all} 1460 500 0 0 0.3 0.3 {}
-T {Miller bank: C_CH always in} 2900 -710 0 0 0.3 0.3 {}
-T {C_CL added in low range} 2900 -685 0 0 0.3 0.3 {}
+T {Miller bank: C_CH 1.8 pF always in} 2900 -710 0 0 0.3 0.3 {}
+T {C_CL 0.08 pF added in low range} 2900 -685 0 0 0.3 0.3 {}
 T {C_CL plate to dref in low range} 2900 -470 0 0 0.3 0.3 {}
 T {C_CL held at vref_f in high range} 2900 -230 0 0 0.3 0.3 {}
 T {Wire load estimates} 60 120 0 0 0.3 0.3 {}
@@ -620,3 +620,54 @@ N 1580 590 1580 610 {lab=fl}
 C {lab_pin.sym} 1580 610 0 1 {name=le7 sig_type=std_logic lab=fl}
 N 1580 560 1660 560 {lab=VSS}
 C {lab_pin.sym} 1660 560 0 1 {name=le8 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 -860 0 0 {name=M1B
+l=0.35u
+w=16u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=5.44e-12
+ad=5.44e-12
+ps=32.68e-6
+pd=32.68e-6}
+N 2180 -890 2180 -910 {lab=stack1}
+C {lab_pin.sym} 2180 -910 0 1 {name=ls1 sig_type=std_logic lab=stack1}
+C {lab_pin.sym} 2140 -860 0 0 {name=ls2 sig_type=std_logic lab=vfb}
+N 2180 -830 2180 -810 {lab=tail}
+C {lab_pin.sym} 2180 -810 0 1 {name=ls3 sig_type=std_logic lab=tail}
+N 2180 -860 2260 -860 {lab=VSS}
+C {lab_pin.sym} 2260 -860 0 1 {name=ls4 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 -860 0 0 {name=M2B
+l=0.35u
+w=16u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=5.44e-12
+ad=5.44e-12
+ps=32.68e-6
+pd=32.68e-6}
+N 2540 -890 2540 -910 {lab=stack2}
+C {lab_pin.sym} 2540 -910 0 1 {name=ls5 sig_type=std_logic lab=stack2}
+C {lab_pin.sym} 2500 -860 0 0 {name=ls6 sig_type=std_logic lab=vref_f}
+N 2540 -830 2540 -810 {lab=tail}
+C {lab_pin.sym} 2540 -810 0 1 {name=ls7 sig_type=std_logic lab=tail}
+N 2540 -860 2620 -860 {lab=VSS}
+C {lab_pin.sym} 2620 -860 0 1 {name=ls8 sig_type=std_logic lab=VSS}
+T {Lower halves of the input pair stacks} 1980 -990 0 0 0.3 0.3 {}
+C {sg13g2_pr/rhigh.sym} 3400 -540 0 0 {name=RZ
+w=1e-6
+l=20.2e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 3400 -570 0 0 {name=lz1 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 3400 -510 0 0 {name=lz2 sig_type=std_logic lab=gpc}
+T {RZ 30 kOhm: moves the Miller zero into the left half plane} 3300 -640 0 0 0.3 0.3 {}
+T {above 1/g_mo at every corner of the 5 uA range} 3300 -615 0 0 0.3 0.3 {}

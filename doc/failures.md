@@ -37,3 +37,35 @@ The first limiter (W 20u L 2u on nsu, about 10 times the comparator leg) removed
 ## Power-down current of 313 nA after y was parked low
 
 With y parked at VSS in power-down, the comparator's PMOS load still had its source on VDD and its drain on y, and the power-down current at ff_hot was 313 nA, most of it from VDD through that load into the park switch on y (power bench, schematic). A PMOS header MPCH (W 2u L 0.13u, gate pd) now cuts the comparator load from VDD in power-down, and a header MPBH does the same for the boost switch. The power-down current is 31.9 nA at ff_hot (power bench, schematic).
+
+## Phase margin set by the Miller zero, not by C_C
+
+The first cut had 58.7 degrees in the 5 uA range at ss_cold_bcs, and 55.8 and 57.2 degrees in the 0.5 uA range at ff_hot and ff_hot_lowvdd (loop bench, schematic). The right-half-plane zero g_mo/C_C sits at g_mo/g_md times the unity-gain frequency whatever C_C is, so it costs atan(g_md/g_mo) of phase, about 14 degrees at ss_cold_bcs where the cold input pair has its highest g_m/I. A larger C_C only acts on the second pole. Sizing alone did not close it: C_CH of 3.0 pF gave 62.5 degrees at ss_cold_bcs with wake_high at 2.29 us at ss_cold, and a tail ratio of 0.14 gave 66.2 degrees with wake_high at 2.16 us (exploration runs of the loop and wake benches, schematic), because the tail ratio also scales the boost-time tail. The fix is a nulling resistor RZ (rhigh w 1u l 20.2u, 30 kOhm at tt) between gp and the gp-side plates of the Miller bank, above 1/g_mo at every corner of the 5 uA range, so the zero moves into the left half plane. C_CH stays at 1.8 pF. C_CL is now 0.08 pF, because the low range runs a smaller tail (next entry) and because C_CL hangs between gp and vref_f in the 5 uA range and so slowed the high-range wake. The phase margin is now 68.0 to 82.0 degrees in the 5 uA range and 66.9 to 74.9 degrees in the 0.5 uA range at the five corners, and 68.5 to 78.0 degrees at the three crossings outside the lock (loop bench, schematic). wake_high at ss_cold is 1.02 us against 1.64 us before.
+
+## Systematic range ratio of 9.937 from the range-switched tail
+
+The range ratio was 9.937 at ff_hot (dc bench, schematic). Neither leakage nor the switches caused it: the current in the set resistor's own units matched the reference unit's within 0.01% in both ranges. The cause was the OTA's systematic offset. The low-range tail, 0.38 of I_ref by design and 0.48 to 0.55 of it in simulation, ran the PMOS load at 2.4 times the array's current density, so nd sat 35 mV away from gp, and a first-stage gain of about 20 turned that into +1.75 mV at tt and +2.57 mV at ff_hot (+0.30% and +0.43%), against -0.81 mV in the high range. The tap chain alone already gives the low range 1.3 to 1.8 times the high range's tail ratio, because its mirrors run in weak inversion there. MT2 is therefore switched into the high range (W 0.3u), MT1 is W 2.4u, and the load is W 1.45u, so both ranges run the load within about 1.4 times the array's density (0.26 and 0.33 of I_ref at tt). The input pair is two W 16u L 0.35u devices in series on each side, which keeps the Vth of L 0.35u and raises the 5 uA loop gain from 51 to 56 dB to 59 to 66 dB. The error against the replica is now 0.04 to 0.19% and the range ratio 9.982 to 10.000 at the five corners (dc bench, schematic).
+
+## Loop and line operating points through the transient fallback
+
+The line bench gave no value at ss_cold_bcs ('timestep too small' in the low range), and the loop bench's operating points at ss_cold_bcs and ff_hot_lowvdd came from ngspice's transient fallback, which left vref_f 5 mV low behind the 1.2 MOhm filter. The low-range loop gain then read 53.4 dB at ss_cold_bcs against 70.0 dB at the true operating point (loop bench, schematic). Both benches now give a hint for tap1 (VREF in the 5 uA range, VREF/10 in the 0.5 uA range), gp and nd (about 0.5 V below VDD) and the tail (0.4 V). The loop bench writes no data, so its figures fail, when vsense is more than 1% from VREF at its operating point. The line bench gives 0.017 to 0.097% at the five corners (line bench, schematic).
+
+## The VREF filter did not track the output zero
+
+The filter's bypass was W 0.5u and 1u, and its on-resistance added to R_f, while C_CL, held at vref_f in the 5 uA range, added to C_f. The filter's time constant was 28% above R (C_L + C_C) at tt in the 5 uA range, and more at the ss corners. The bypass is now the same pair of devices as the set resistor's, and C_fH and C_fL were set from the time constants measured by small-signal injection at tt. A filter matched within 2% at ff_hot still left 4.5% of overshoot there, so the filter is kept 5 to 10% slower than the output at tt (C_fH 36.5 um, C_fL 7 um squares). At ss -20 C and 1.08 V the set resistor's bypass, which carries the reference current at little overdrive, shows only 78 to 85% of R1 as small-signal resistance, so the filter runs 30 to 42% slow there, which costs no overshoot. The overshoot is now at most 2.75% in the 5 uA range and 0.003% in the 0.5 uA range (step bench, schematic).
+
+## Output error under mismatch against the circuit's own resistor
+
+The selferror bench compares IOUT1 with VREF times the current in the set resistor's own units over the Kelvin-sensed voltage, so the resistors' mismatch cancels and the OTA offset and the array's output-to-reference error remain. The rows self_error_high and self_error_low ask for mean plus and minus 3 sigma within -2 to 2% over 30 samples at the five corners. Three attempts are recorded (selferror bench, schematic).
+
+| Attempt | Input pair | Offset sigma | 5 uA range, worst | 0.5 uA range, worst |
+|---|---|---|---|---|
+| First cut (tt and ss_cold only) | W 8u L 0.35u | 2.9 mV | -2.27% at ss_cold | -3.37 to 3.17% at ss_cold |
+| Four times the area, tail and load matched | two W 16u L 0.35u in series | 1.7 mV | 2.37% at ss_cold | 4.42% at ss_cold |
+| Eight times the area (exploration run, other draw order) | two W 32u L 0.35u in series | 1.1 mV | 2.15% at ss_cold against 2.22% for the second attempt | 4.14% against 4.18% |
+
+The OTA's share is now 0.28% sigma. The rest, 0.5 to 0.7% sigma in the 5 uA range and 0.9 to 1.4% in the 0.5 uA range, is the array's output-to-reference error, which rises in the low range because the 45 um^2 units run in weak inversion there. It alone puts 3 sigma at about 2% in the high range and 3 to 4% in the low range, and its 30-sample sigma moves by 20 to 40% when the draw order changes, as the mismatch_high figure did (0.47% before this change, 0.65% after, at ss_cold). Both rows stay in signoff/pending. Closing them needs larger array units (about twice the area in the 5 uA range, more in the 0.5 uA range) or the planned trim.
+
+## Range ratio spread under mismatch
+
+With the first cut's unit (w 0.5u l 36.96u) the range ratio over 30 samples had a sigma of 1.1 to 1.2% (9.65 to 10.35 at mean plus and minus 3 sigma, selferror bench, schematic). The set-resistor unit is now w 1u l 81.07u, 120.0 kOhm at tt and 4.4 times the area, in fb_rset, in the VREF filter string and in the bench replica. Its 9 upper units add about 0.1 pF on dref in the 5 uA range, which the filter capacitors carry. The ratio's sigma is now 0.70 to 0.83% (9.71 to 10.22 at mean plus and minus 3 sigma over the five corners), about half from the resistor units and half from the array's range-dependent mirror error. The row range_ratio_spread prints it without a limit, and the planned resistor trim corrects it.

@@ -152,64 +152,6 @@ N 820 -450 820 -470 {lab=b0}
 C {lab_pin.sym} 820 -470 0 1 {name=l40 sig_type=std_logic lab=b0}
 N 820 -420 900 -420 {lab=VDD}
 C {lab_pin.sym} 900 -420 0 1 {name=l41 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/rhigh.sym} 780 -230 0 0 {name=RB1
-w=0.5e-6
-l=27e-6
-model=rhigh
-body=VSS
-spiceprefix=X
-b=0
-m=1}
-C {lab_pin.sym} 780 -260 0 0 {name=l42 sig_type=std_logic lab=b1}
-C {lab_pin.sym} 780 -200 0 0 {name=l43 sig_type=std_logic lab=b2}
-C {sg13g2_pr/rhigh.sym} 780 -60 0 0 {name=RB2
-w=0.5e-6
-l=108e-6
-model=rhigh
-body=VSS
-spiceprefix=X
-b=0
-m=1}
-C {lab_pin.sym} 780 -90 0 0 {name=l44 sig_type=std_logic lab=b2}
-C {lab_pin.sym} 780 -30 0 0 {name=l45 sig_type=std_logic lab=nb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 160 0 0 {name=MRBBYPN
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34e-12
-ad=0.34e-12
-ps=2.68e-6
-pd=2.68e-6}
-N 860 130 860 110 {lab=b2}
-C {lab_pin.sym} 860 110 0 1 {name=l46 sig_type=std_logic lab=b2}
-C {lab_pin.sym} 820 160 0 0 {name=l47 sig_type=std_logic lab=rng}
-N 860 190 860 210 {lab=nb}
-C {lab_pin.sym} 860 210 0 1 {name=l48 sig_type=std_logic lab=nb}
-N 860 160 940 160 {lab=VSS}
-C {lab_pin.sym} 940 160 0 1 {name=l49 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 160 0 0 {name=MRBBYPP
-l=0.13u
-w=2u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68e-12
-ad=0.68e-12
-ps=4.68e-6
-pd=4.68e-6}
-N 1100 190 1100 210 {lab=b2}
-C {lab_pin.sym} 1100 210 0 1 {name=l50 sig_type=std_logic lab=b2}
-C {lab_pin.sym} 1060 160 0 0 {name=l51 sig_type=std_logic lab=rng_b}
-N 1100 130 1100 110 {lab=nb}
-C {lab_pin.sym} 1100 110 0 1 {name=l52 sig_type=std_logic lab=nb}
-N 1100 160 1180 160 {lab=VDD}
-C {lab_pin.sym} 1180 160 0 1 {name=l53 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -420 0 0 {name=MPH
 l=0.13u
 w=1u
@@ -311,8 +253,8 @@ pd=2.68e-6}
 N 2440 -30 2440 -50 {lab=y}
 C {lab_pin.sym} 2440 -50 0 1 {name=l72 sig_type=std_logic lab=y}
 C {lab_pin.sym} 2400 0 0 0 {name=l73 sig_type=std_logic lab=VREF}
-N 2440 30 2440 50 {lab=ct}
-C {lab_pin.sym} 2440 50 0 1 {name=l74 sig_type=std_logic lab=ct}
+N 2440 30 2440 50 {lab=cb}
+C {lab_pin.sym} 2440 50 0 1 {name=l74 sig_type=std_logic lab=cb}
 N 2440 0 2520 0 {lab=VSS}
 C {lab_pin.sym} 2520 0 0 1 {name=l75 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1860 -420 0 0 {name=MPCA
@@ -378,13 +320,11 @@ T {Copied 1:1 by tail and replica sink} -120 245 0 0 0.3 0.3 {}
 T {Replica sink as nb diode, short-L footer} 300 330 0 0 0.3 0.3 {}
 T {pc replica: 1/5 cascode over 1/20 main} 300 -560 0 0 0.3 0.3 {}
 T {Sets the array main-device V_SD near 0.25 V} 300 -530 0 0 0.3 0.3 {}
-T {Boost leg: on while vsense is below trip} 720 -560 0 0 0.3 0.3 {}
-T {RB1 87k, RB2 350k in low range} 720 -530 0 0 0.3 0.3 {}
-T {Bypass of RB2 in high range} 740 40 0 0 0.3 0.3 {}
+T {Boost leg: regulated current into nb while y is low} 720 -560 0 0 0.3 0.3 {}
 T {Comparator bias: rhigh leg, about 1 uA} 1420 -560 0 0 0.3 0.3 {}
 T {Loop-independent, so boost starts from zero current} 1420 -530 0 0 0.3 0.3 {}
 T {8:1 pair in weak inversion} 1780 -120 0 0 0.3 0.3 {}
-T {Trips near vsense = 0.87 VREF} 1780 -95 0 0 0.3 0.3 {}
+T {Ends the boost near 0.8 VREF} 1780 -95 0 0 0.3 0.3 {}
 T {Tail copies the bias leg} 2060 340 0 0 0.3 0.3 {}
 T {Wire load estimates} 760 460 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 240 0 0 {name=MYP
@@ -468,3 +408,199 @@ N 2160 -700 2240 -700 {lab=VDD}
 C {lab_pin.sym} 2240 -700 0 1 {name=le4 sig_type=std_logic lab=VDD}
 T {Comparator load header: PD cuts the path} 2000 -820 0 0 0.3 0.3 {}
 T {from VDD into y while y parks low} 2000 -795 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=MPB
+l=0.3u
+w=3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=1.02e-12
+ad=1.02e-12
+ps=6.68e-06
+pd=6.68e-06}
+N 820 -170 820 -150 {lab=nb}
+C {lab_pin.sym} 820 -150 0 1 {name=lr1 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 780 -200 0 0 {name=lr2 sig_type=std_logic lab=pb}
+N 820 -230 820 -250 {lab=b1}
+C {lab_pin.sym} 820 -250 0 1 {name=lr3 sig_type=std_logic lab=b1}
+N 820 -200 900 -200 {lab=VDD}
+C {lab_pin.sym} 900 -200 0 1 {name=lr4 sig_type=std_logic lab=VDD}
+T {Boost source W 3u L 0.3u: 10 times MPD} 700 -110 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -420 0 0 {name=MTAP2
+l=3.2u
+w=2.8u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=9.52e-13
+ad=9.52e-13
+ps=6.28e-06
+pd=6.28e-06}
+N 3720 -390 3720 -370 {lab=pb}
+C {lab_pin.sym} 3720 -370 0 1 {name=lr5 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 3680 -420 0 0 {name=lr6 sig_type=std_logic lab=gp}
+N 3720 -450 3720 -470 {lab=VDD}
+C {lab_pin.sym} 3720 -470 0 1 {name=lr7 sig_type=std_logic lab=VDD}
+N 3720 -420 3800 -420 {lab=VDD}
+C {lab_pin.sym} 3800 -420 0 1 {name=lr8 sig_type=std_logic lab=VDD}
+T {Current sense W 2.8u L 3.2u: 1/5 of an array unit} 3600 -560 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4300 -420 0 0 {name=MPD
+l=0.3u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=1.02e-13
+ad=1.02e-13
+ps=1.28e-06
+pd=1.28e-06}
+N 4320 -390 4320 -370 {lab=pb}
+C {lab_pin.sym} 4320 -370 0 1 {name=lr9 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 4280 -420 0 0 {name=lr10 sig_type=std_logic lab=pb}
+N 4320 -450 4320 -470 {lab=VDD}
+C {lab_pin.sym} 4320 -470 0 1 {name=lr11 sig_type=std_logic lab=VDD}
+N 4320 -420 4400 -420 {lab=VDD}
+C {lab_pin.sym} 4400 -420 0 1 {name=lr12 sig_type=std_logic lab=VDD}
+T {Regulator diode W 0.3u L 0.3u: small gate} 4200 -560 0 0 0.3 0.3 {}
+T {load, so pb settles within 0.1 us} 4200 -530 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 0 0 0 {name=MNCE
+l=8u
+w=0.8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=2.72e-13
+ad=2.72e-13
+ps=2.28e-06
+pd=2.28e-06}
+N 3720 -30 3720 -50 {lab=pb}
+C {lab_pin.sym} 3720 -50 0 1 {name=lr13 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 3680 0 0 0 {name=lr14 sig_type=std_logic lab=nsu}
+N 3720 30 3720 50 {lab=cf}
+C {lab_pin.sym} 3720 50 0 1 {name=lr15 sig_type=std_logic lab=cf}
+N 3720 0 3800 0 {lab=VSS}
+C {lab_pin.sym} 3800 0 0 1 {name=lr16 sig_type=std_logic lab=VSS}
+T {Target W 0.8u L 8u: about 1.5 times final} 3600 100 0 0 0.3 0.3 {}
+T {in the low range; long L offsets the supply term of nsu} 3600 125 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4300 0 0 0 {name=MNCEH
+l=4u
+w=3.4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=1.156e-12
+ad=1.156e-12
+ps=7.48e-06
+pd=7.48e-06}
+N 4320 -30 4320 -50 {lab=pb}
+C {lab_pin.sym} 4320 -50 0 1 {name=lr17 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 4280 0 0 0 {name=lr18 sig_type=std_logic lab=nsu}
+N 4320 30 4320 50 {lab=ch}
+C {lab_pin.sym} 4320 50 0 1 {name=lr19 sig_type=std_logic lab=ch}
+N 4320 0 4400 0 {lab=VSS}
+C {lab_pin.sym} 4400 0 0 1 {name=lr20 sig_type=std_logic lab=VSS}
+T {High-range target W 3.4u L 4u} 4200 100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4300 240 0 0 {name=MNCEHSW
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4e-13
+ad=3.4e-13
+ps=2.68e-06
+pd=2.68e-06}
+N 4320 210 4320 190 {lab=ch}
+C {lab_pin.sym} 4320 190 0 1 {name=lr21 sig_type=std_logic lab=ch}
+C {lab_pin.sym} 4280 240 0 0 {name=lr22 sig_type=std_logic lab=rng}
+N 4320 270 4320 290 {lab=cf}
+C {lab_pin.sym} 4320 290 0 1 {name=lr23 sig_type=std_logic lab=cf}
+N 4320 240 4400 240 {lab=VSS}
+C {lab_pin.sym} 4400 240 0 1 {name=lr24 sig_type=std_logic lab=VSS}
+T {Range switch} 4200 330 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 240 0 0 {name=MNCEF
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4e-13
+ad=3.4e-13
+ps=2.68e-06
+pd=2.68e-06}
+N 3720 210 3720 190 {lab=cf}
+C {lab_pin.sym} 3720 190 0 1 {name=lr25 sig_type=std_logic lab=cf}
+C {lab_pin.sym} 3680 240 0 0 {name=lr26 sig_type=std_logic lab=pd_b}
+N 3720 270 3720 290 {lab=VSS}
+C {lab_pin.sym} 3720 290 0 1 {name=lr27 sig_type=std_logic lab=VSS}
+N 3720 240 3800 240 {lab=VSS}
+C {lab_pin.sym} 3800 240 0 1 {name=lr28 sig_type=std_logic lab=VSS}
+T {Footer: no path in power-down} 3600 330 0 0 0.3 0.3 {}
+T {Boost regulator: MPB sources 10 (I_target - I_MTAP2) while y is low,} 3600 -660 0 0 0.3 0.3 {}
+T {so the outputs stop near 1.5 times final however strong the boost} 3600 -635 0 0 0.3 0.3 {}
+C {sg13g2_pr/rhigh.sym} 2700 160 0 0 {name=RD
+w=0.5e-6
+l=148e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 2700 130 0 0 {name=lr29 sig_type=std_logic lab=cb}
+C {lab_pin.sym} 2700 190 0 0 {name=lr30 sig_type=std_logic lab=ct}
+T {RD about 480k: with y high the boost} 2600 240 0 0 0.3 0.3 {}
+T {re-fires only below 0.3 to 0.5 VREF} 2600 265 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 160 0 0 {name=MNHY
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4e-13
+ad=3.4e-13
+ps=2.68e-06
+pd=2.68e-06}
+N 2920 130 2920 110 {lab=cb}
+C {lab_pin.sym} 2920 110 0 1 {name=lr31 sig_type=std_logic lab=cb}
+C {lab_pin.sym} 2880 160 0 0 {name=lr32 sig_type=std_logic lab=yb}
+N 2920 190 2920 210 {lab=ct}
+C {lab_pin.sym} 2920 210 0 1 {name=lr33 sig_type=std_logic lab=ct}
+N 2920 160 3000 160 {lab=VSS}
+C {lab_pin.sym} 3000 160 0 1 {name=lr34 sig_type=std_logic lab=VSS}
+T {Shorts RD while the boost runs} 2820 240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -700 0 0 {name=MPCAP
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=1.7e-13
+ad=1.7e-13
+ps=1.68e-06
+pd=1.68e-06}
+N 1320 -670 1320 -650 {lab=ca}
+C {lab_pin.sym} 1320 -650 0 1 {name=lr35 sig_type=std_logic lab=ca}
+C {lab_pin.sym} 1280 -700 0 0 {name=lr36 sig_type=std_logic lab=pd_b}
+N 1320 -730 1320 -750 {lab=VDD}
+C {lab_pin.sym} 1320 -750 0 1 {name=lr37 sig_type=std_logic lab=VDD}
+N 1320 -700 1400 -700 {lab=VDD}
+C {lab_pin.sym} 1400 -700 0 1 {name=lr38 sig_type=std_logic lab=VDD}
+T {Parks ca at VDD, so y does not kick high at release} 1100 -800 0 0 0.3 0.3 {}

@@ -1,13 +1,19 @@
-* framebias bias start-up: PD release in each range, and a 10 us supply ramp with PD low
+* framebias bias start-up: PD release in each range, supply ramps with PD low, and VREF arriving after PD release
 .include ../spice/fb_core.spice
 .include ../spice/framebias.spice
 .include fixture.spice
 
 .param supply={vdd}
 .param ramp=0
+.param ramp_time=10u
 .param high_range=1
-vdd vdd 0 pwl(0 {supply*(1-ramp)} 1u {supply*(1-ramp)} 11u {supply})
-vref vref_src 0 0.6
+.param late=0
+.param vref_start=20.5u
+.param vref_rise=1n
+vdd vdd 0 pwl(0 {supply*(1-ramp)} 1u {supply*(1-ramp)} {1u+ramp_time} {supply})
+
+* VREF at 0 V until vref_start when late, then rising over vref_rise
+vref vref_src 0 pwl(0 {0.6*(1-late)} {vref_start} {0.6*(1-late)} {vref_start+vref_rise} 0.6)
 rref vref_src vref 2k
 
 * PD falls at 0.5 us unless the supply ramps, when it stays low
@@ -94,6 +100,120 @@ if (abs(vsense_end/0.6 - 1) > 0.02) + (y_end < 0.9*supply_end) > 0
 end
 echo "start_us = $&start_ramp"
 echo "start_ramp_us = $&start_ramp"
+
+* Runs 3 to 6 look for a state that no event leaves: each prints the time from VREF valid (or the
+* end of the supply ramp) until the tail reaches 90% of final, or the run's length if it ends out of
+* regulation or with the boost on, under its own name and as order_start_us. The 0.5 uA range's VREF
+* filter delays a late start by microseconds.
+
+* run 3: VREF steps up 20 us after PD release, high range
+alterparam ramp=0
+alterparam high_range=1
+alterparam late=1
+alterparam vref_start=20.5u
+alterparam vref_rise=1n
+reset
+save @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids] vdd xdut.vsense xdut.xtop.y
+tran 5n 40u
+let tail = @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids]
+let target = 0.9*tail[length(tail)-1]
+meas tran tail_late_high find tail at=20.501u
+if tail_late_high >= target
+  let start_late_high = 0
+else
+  meas tran reach_late_high when tail=$&target rise=1 from=20.501u
+  let start_late_high = (reach_late_high - 20.501u)*1e6
+end
+let last = length(tail)-1
+let vsense_end = v(xdut.vsense)[last]
+let y_end = v(xdut.xtop.y)[last]
+let supply_end = v(vdd)[last]
+if (abs(vsense_end/0.6 - 1) > 0.02) + (y_end < 0.9*supply_end) > 0
+  echo "loop not in regulation at the end of the run: vsense $&vsense_end V, y $&y_end V"
+  let start_late_high = 40
+end
+echo "start_late_vref_high_us = $&start_late_high"
+echo "order_start_us = $&start_late_high"
+
+* run 4: VREF steps up 20 us after PD release, low range
+alterparam high_range=0
+reset
+save @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids] vdd xdut.vsense xdut.xtop.y
+tran 5n 50u
+let tail = @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids]
+let target = 0.9*tail[length(tail)-1]
+meas tran tail_late_low find tail at=20.501u
+if tail_late_low >= target
+  let start_late_low = 0
+else
+  meas tran reach_late_low when tail=$&target rise=1 from=20.501u
+  let start_late_low = (reach_late_low - 20.501u)*1e6
+end
+let last = length(tail)-1
+let vsense_end = v(xdut.vsense)[last]
+let y_end = v(xdut.xtop.y)[last]
+let supply_end = v(vdd)[last]
+if (abs(vsense_end/0.6 - 1) > 0.02) + (y_end < 0.9*supply_end) > 0
+  echo "loop not in regulation at the end of the run: vsense $&vsense_end V, y $&y_end V"
+  let start_late_low = 50
+end
+echo "start_late_vref_low_us = $&start_late_low"
+echo "order_start_us = $&start_late_low"
+
+* run 5: PD released at 0.5 us, VREF ramps from 0 to 0.6 V over 20 us from 1 us, low range
+alterparam vref_start=1u
+alterparam vref_rise=20u
+reset
+save @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids] vdd xdut.vsense xdut.xtop.y
+tran 5n 50u
+let tail = @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids]
+let target = 0.9*tail[length(tail)-1]
+meas tran tail_vref_ramp find tail at=21u
+if tail_vref_ramp >= target
+  let start_vref_ramp = 0
+else
+  meas tran reach_vref_ramp when tail=$&target rise=1 from=21u
+  let start_vref_ramp = (reach_vref_ramp - 21u)*1e6
+end
+let last = length(tail)-1
+let vsense_end = v(xdut.vsense)[last]
+let y_end = v(xdut.xtop.y)[last]
+let supply_end = v(vdd)[last]
+if (abs(vsense_end/0.6 - 1) > 0.02) + (y_end < 0.9*supply_end) > 0
+  echo "loop not in regulation at the end of the run: vsense $&vsense_end V, y $&y_end V"
+  let start_vref_ramp = 50
+end
+echo "start_vref_after_pd_us = $&start_vref_ramp"
+echo "order_start_us = $&start_vref_ramp"
+
+* run 6: supply ramp from 0 over 1 ms with PD low and VREF at 0 V, VREF stepping up at the end of
+* the ramp, low range
+alterparam ramp=1
+alterparam ramp_time=1m
+alterparam vref_start=1001u
+alterparam vref_rise=1n
+reset
+save @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids] vdd xdut.vsense xdut.xtop.y
+tran 50n 1040u
+let tail = @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids]
+let target = 0.9*tail[length(tail)-1]
+meas tran tail_slow_ramp find tail at=1001u
+if tail_slow_ramp >= target
+  let start_slow_ramp = 0
+else
+  meas tran reach_slow_ramp when tail=$&target rise=1 from=1001u
+  let start_slow_ramp = (reach_slow_ramp - 1001u)*1e6
+end
+let last = length(tail)-1
+let vsense_end = v(xdut.vsense)[last]
+let y_end = v(xdut.xtop.y)[last]
+let supply_end = v(vdd)[last]
+if (abs(vsense_end/0.6 - 1) > 0.02) + (y_end < 0.9*supply_end) > 0
+  echo "loop not in regulation at the end of the run: vsense $&vsense_end V, y $&y_end V"
+  let start_slow_ramp = 40
+end
+echo "start_ramp_1ms_us = $&start_slow_ramp"
+echo "order_start_us = $&start_slow_ramp"
 
 .endc
 .end

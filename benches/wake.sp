@@ -26,11 +26,15 @@ xload4 load4 fb_load
 
 .control
 set num_threads=1
-save i(vm1) i(vm2) i(vm3) i(vm4)
+save i(vm1) i(vm2) i(vm3) i(vm4) i(vdd)
 tran 2n 8.5u
 wrdata wake_high.txt i(vm1) i(vm2) i(vm3) i(vm4)
+let supply = -i(vdd)
+wrdata supply_high.txt supply
 alter vrange dc = 0
 tran 5n 25.5u
 wrdata wake_low.txt i(vm1) i(vm2) i(vm3) i(vm4)
+let supply = -i(vdd)
+wrdata supply_low.txt supply
 .endc
 .end

@@ -146,6 +146,37 @@ def peak_value(t, y, start):
     return float(y[t >= start].max())
 
 
+def peak_ratio(t, y, start):
+    """Largest sample at or after start over the final value (mean of the last 2%)."""
+    t, y = _waveform(t, y)
+    final = _final_value(y)
+    if final <= 0:
+        raise ValueError(f"final value {final:g} is not positive, so a peak ratio means nothing")
+    return peak_value(t, y, start) / final
+
+
+def excess_charge(t, y, start, duration, final=None):
+    """Integral of y - final from start over duration (trapezoids, ends interpolated).
+
+    For a supply current y this is the charge drawn above the settled current;
+    final defaults to the mean of the last 2% of samples.
+    """
+    t, y = _waveform(t, y)
+    start = _start(t, start)
+    duration = _scalar(duration, "duration")
+    if duration < 0:
+        raise ValueError("duration is negative")
+    stop = start + duration
+    if stop > t[-1]:
+        raise ValueError(f"start plus duration {stop:g} is past the end of the waveform ({t[-1]:g})")
+    final = _final_value(y) if final is None else _scalar(final, "final")
+
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.interp(times, t, y) - final
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2)
+
+
 # loop gain
 
 def tian_loop_gain(v1, i1, v2, i2):

@@ -118,7 +118,25 @@ def settle(arguments):
     if arguments.peak_name:
         peaks = _each(labels, vectors, lambda y: measure.peak_value(time, y, arguments.start))
         figures += _worst_and_each(arguments.peak_name, peaks, arguments.peak_scale)
+    if arguments.ratio_name:
+        ratios = _each(labels, vectors, lambda y: measure.peak_ratio(time, y, arguments.start))
+        figures += _worst_and_each(arguments.ratio_name, ratios)
     return figures
+
+
+def charge(arguments):
+    time, vectors = read_wrdata(find_file(arguments.outputs))
+    labels = _labels(arguments.labels, len(vectors))
+    times = _each(labels, vectors,
+                  lambda y: measure.settling_time(time, y, arguments.start, arguments.band))
+    settled, _ = measure.largest(times)
+
+    supply_path = find_file(arguments.supply)
+    supply_time, supply = read_wrdata(supply_path)
+    if len(supply) != 1:
+        raise ValueError(f"{supply_path}: {len(supply)} vectors, expected the supply current alone")
+    excess = measure.excess_charge(supply_time, supply[0], arguments.start, settled)
+    return [(arguments.name, excess * arguments.scale)]
 
 
 def overshoot(arguments):
@@ -168,7 +186,19 @@ def _parser():
     settle_command.add_argument("--scale", type=float, default=1.0, help="factor on the printed times")
     settle_command.add_argument("--peak-name", help="also print the peak value after start under this name")
     settle_command.add_argument("--peak-scale", type=float, default=1.0, help="factor on the printed peaks")
+    settle_command.add_argument("--ratio-name", help="also print the peak after start over the final value")
     settle_command.set_defaults(measure=settle)
+
+    charge_command = commands.add_parser(
+        "charge", help="supply charge above its settled current, from start until the outputs settle")
+    charge_command.add_argument("outputs", help="wrdata file of the outputs: t v1 t v2 ...")
+    charge_command.add_argument("supply", help="wrdata file of the supply current: t i")
+    charge_command.add_argument("--start", type=float, required=True, help="time of the step (s)")
+    charge_command.add_argument("--band", type=float, default=0.01, help="settling band relative to final")
+    charge_command.add_argument("--name", required=True, help="figure name")
+    charge_command.add_argument("--labels", help="comma-separated output labels (default out1, out2, ...)")
+    charge_command.add_argument("--scale", type=float, default=1.0, help="factor on the printed charge")
+    charge_command.set_defaults(measure=charge)
 
     overshoot_command = commands.add_parser("overshoot", help="worst overshoot in percent over the vectors of a tran file")
     overshoot_command.add_argument("file", help="wrdata file: t v1 t v2 ...")

@@ -250,12 +250,76 @@ def test_peak_of_second_order_step():
     assert measure.peak_value(t, y, 1e-6) == pytest.approx(expected, rel=1e-3)
 
 
+def test_peak_ratio_of_second_order_step():
+    t, y = second_order_step(0.3, 2 * np.pi * 10e6, final=5e-6)
+    assert measure.peak_ratio(t, y, 1e-6) == pytest.approx(1 + second_order_overshoot_pct(0.3) / 100, rel=1e-3)
+
+
+def test_peak_ratio_of_first_order_step_is_one():
+    t, y = first_order_step(100e-9, initial=0.0, final=0.5e-6)
+    assert measure.peak_ratio(t, y, 1e-6) == pytest.approx(1.0, rel=1e-4)
+
+
+def test_peak_ratio_nonpositive_final_raises():
+    t, y = first_order_step(100e-9, initial=1.0, final=-1.0)
+    with pytest.raises(ValueError, match="not positive"):
+        measure.peak_ratio(t, y, 1e-6)
+
+
+# excess charge
+
+def supply_pulse(amplitude, tau, settled=30e-6, start=1e-6, stop=20e-6, samples=40001):
+    t = np.linspace(0, stop, samples)
+    y = settled + np.where(t < start, 0.0, amplitude * np.exp(-(t - start) / tau))
+    return t, y
+
+
+@pytest.mark.parametrize("duration", [0.5e-6, 2e-6])
+def test_excess_charge_of_exponential_pulse(duration):
+    amplitude, tau = 100e-6, 0.4e-6
+    t, y = supply_pulse(amplitude, tau)
+    expected = amplitude * tau * (1 - np.exp(-duration / tau))
+    assert measure.excess_charge(t, y, 1e-6, duration) == pytest.approx(expected, rel=1e-3)
+
+
+def test_excess_charge_below_final_is_negative():
+    t, y = supply_pulse(-10e-6, 0.4e-6)
+    assert measure.excess_charge(t, y, 1e-6, 4e-6) == pytest.approx(-10e-6 * 0.4e-6, rel=1e-3)
+
+
+def test_excess_charge_interpolates_window_ends():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    y = np.array([0.0, 2.0, 2.0, 0.0, 0.0])
+    # y - 0 from 0.5 to 2.5: 0.75 + 2 + 0.75 = 3.5 by trapezoids on the interpolated ends
+    assert measure.excess_charge(t, y, 0.5, 2.0, final=0.0) == pytest.approx(3.5, abs=1e-12)
+
+
+def test_excess_charge_final_defaults_to_last_samples():
+    t = np.linspace(0.0, 10.0, 1001)
+    y = np.where(t <= 2.0, 5.0, 1.0)
+    assert measure.excess_charge(t, y, 0.0, 2.0) == pytest.approx(8.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("start, duration, message", [
+    (1e-6, 30e-6, "past the end"),
+    (1e-6, -1e-6, "negative"),
+    (1e-6, float("nan"), "not finite"),
+    (-1e-6, 1e-6, "outside"),
+])
+def test_excess_charge_bad_window_raises(start, duration, message):
+    t, y = supply_pulse(100e-6, 0.4e-6)
+    with pytest.raises(ValueError, match=message):
+        measure.excess_charge(t, y, start, duration)
+
+
 # input checks
 
 @pytest.mark.parametrize("function", [
     lambda t, y: measure.settling_time(t, y, 0.0),
     lambda t, y: measure.overshoot_pct(t, y, 0.0, initial=0.0),
     lambda t, y: measure.peak_value(t, y, 0.0),
+    lambda t, y: measure.peak_ratio(t, y, 0.0),
+    lambda t, y: measure.excess_charge(t, y, 0.0, 0.5),
 ])
 @pytest.mark.parametrize("t, y, message", [
     (None, [1.0, 1.0], "missing"),

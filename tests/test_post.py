@@ -198,6 +198,19 @@ def test_settle_peak_figures(tmp_path, capsys):
     assert figures["wake_high_peak_ua_out2"] == pytest.approx(5.0, rel=1e-4)
 
 
+def test_settle_ratio_figures(tmp_path, capsys):
+    t = np.linspace(0, 3e-6, 6001)
+    path = write_wrdata(tmp_path / "tran.txt", t, [step_waveform(t, 100e-9, final=5e-6, initial=0),
+                                                   ringing_waveform(t, 0.5, final=5e-6, initial=0)])
+    code, figures, _ = run(capsys, "settle", path, "--start", 1e-6, "--name", "wake_high_us",
+                           "--ratio-name", "peak_ratio_high")
+    assert code == 0
+    expected = 1 + overshoot_pct(0.5) / 100
+    assert figures["peak_ratio_high"] == pytest.approx(expected, rel=1e-3)
+    assert figures["peak_ratio_high_out1"] == pytest.approx(1.0, rel=1e-4)
+    assert figures["peak_ratio_high_out2"] == pytest.approx(expected, rel=1e-3)
+
+
 def test_settle_never_settling_output_fails(tmp_path, capsys):
     t = np.linspace(0, 3e-6, 3001)
     runaway = 1 + np.exp((t - t[-1]) / 50e-9)
@@ -221,6 +234,53 @@ def test_settle_start_outside_fails(capsys, start, waveforms):
     code, figures, error = run(capsys, "settle", waveforms / "rc_rise_tran.txt", "--start", start,
                                "--name", "wake_high_us")
     assert code != 0 and figures == {} and "start" in error
+
+
+# charge
+
+def supply_waveform(t, amplitude, tau, settled=30e-6, start=1e-6):
+    return settled + np.where(t < start, 0.0, amplitude * np.exp(-(t - start) / tau))
+
+
+@pytest.mark.parametrize("taus", [(100e-9, 300e-9), (300e-9, 100e-9)])
+def test_charge_until_slowest_output_settles(tmp_path, capsys, taus):
+    t = np.linspace(0, 8e-6, 16001)
+    outputs = write_wrdata(tmp_path / "outputs.txt", t, [step_waveform(t, tau) for tau in taus])
+    supply = write_wrdata(tmp_path / "supply.txt", t, [supply_waveform(t, 100e-6, 0.4e-6)])
+    code, figures, _ = run(capsys, "charge", outputs, supply, "--start", 1e-6, "--name", "wake_charge_pc",
+                           "--scale", 1e12)
+    assert code == 0
+    settled = 300e-9 * np.log(90)
+    expected = 1e12 * 100e-6 * 0.4e-6 * (1 - np.exp(-settled / 0.4e-6))
+    assert figures == {"wake_charge_pc": pytest.approx(expected, rel=2e-3)}
+
+
+def test_charge_two_supply_vectors_fail(tmp_path, capsys):
+    t = np.linspace(0, 8e-6, 4001)
+    outputs = write_wrdata(tmp_path / "outputs.txt", t, [step_waveform(t, 100e-9)])
+    supply = write_wrdata(tmp_path / "supply.txt", t, [supply_waveform(t, 1e-6, 1e-7)] * 2)
+    code, figures, error = run(capsys, "charge", outputs, supply, "--start", 1e-6, "--name", "wake_charge_pc")
+    assert code != 0 and figures == {} and "supply current alone" in error
+
+
+@pytest.mark.parametrize("garbled", ["outputs", "supply"])
+def test_charge_garbled_file_fails(tmp_path, capsys, garbled):
+    t = np.linspace(0, 8e-6, 4001)
+    files = {"outputs": write_wrdata(tmp_path / "outputs.txt", t, [step_waveform(t, 100e-9)]),
+             "supply": write_wrdata(tmp_path / "supply.txt", t, [supply_waveform(t, 1e-6, 1e-7)])}
+    files[garbled].write_text(GARBLED["text_in_data"])
+    code, figures, error = run(capsys, "charge", files["outputs"], files["supply"], "--start", 1e-6,
+                               "--name", "wake_charge_pc")
+    assert code != 0 and figures == {} and f"{garbled}.txt" in error
+
+
+def test_charge_supply_shorter_than_settling_fails(tmp_path, capsys):
+    t = np.linspace(0, 8e-6, 4001)
+    outputs = write_wrdata(tmp_path / "outputs.txt", t, [step_waveform(t, 300e-9)])
+    short = np.linspace(0, 1.5e-6, 301)
+    supply = write_wrdata(tmp_path / "supply.txt", short, [supply_waveform(short, 1e-6, 1e-7)])
+    code, figures, error = run(capsys, "charge", outputs, supply, "--start", 1e-6, "--name", "wake_charge_pc")
+    assert code != 0 and figures == {} and "past the end" in error
 
 
 # overshoot

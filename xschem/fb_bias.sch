@@ -584,23 +584,83 @@ C {lab_pin.sym} 2920 210 0 1 {name=lr33 sig_type=std_logic lab=ct}
 N 2920 160 3000 160 {lab=VSS}
 C {lab_pin.sym} 3000 160 0 1 {name=lr34 sig_type=std_logic lab=VSS}
 T {Shorts RD while the boost runs} 2820 240 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -700 0 0 {name=MPCAP
-l=0.13u
-w=0.5u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -700 0 0 {name=MPK
+l=20u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
-as=1.7e-13
-ad=1.7e-13
-ps=1.68e-06
-pd=1.68e-06}
-N 1320 -670 1320 -650 {lab=ca}
-C {lab_pin.sym} 1320 -650 0 1 {name=lr35 sig_type=std_logic lab=ca}
-C {lab_pin.sym} 1280 -700 0 0 {name=lr36 sig_type=std_logic lab=pd_b}
+as=1.02e-13
+ad=1.02e-13
+ps=1.28e-06
+pd=1.28e-06}
+N 1320 -670 1320 -650 {lab=yk}
+C {lab_pin.sym} 1320 -650 0 1 {name=lk101 sig_type=std_logic lab=yk}
+C {lab_pin.sym} 1280 -700 0 0 {name=lk102 sig_type=std_logic lab=VSS}
 N 1320 -730 1320 -750 {lab=VDD}
-C {lab_pin.sym} 1320 -750 0 1 {name=lr37 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1320 -750 0 1 {name=lk103 sig_type=std_logic lab=VDD}
 N 1320 -700 1400 -700 {lab=VDD}
-C {lab_pin.sym} 1400 -700 0 1 {name=lr38 sig_type=std_logic lab=VDD}
-T {Parks ca at VDD, so y does not kick high at release} 1100 -800 0 0 0.3 0.3 {}
+C {lab_pin.sym} 1400 -700 0 1 {name=lk104 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -100 0 0 {name=MNK
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36e-12
+ad=1.36e-12
+ps=8.68e-06
+pd=8.68e-06}
+N 1320 -130 1320 -150 {lab=yk}
+C {lab_pin.sym} 1320 -150 0 1 {name=lk105 sig_type=std_logic lab=yk}
+C {lab_pin.sym} 1280 -100 0 0 {name=lk106 sig_type=std_logic lab=nsu}
+N 1320 -70 1320 -50 {lab=kf}
+C {lab_pin.sym} 1320 -50 0 1 {name=lk107 sig_type=std_logic lab=kf}
+N 1320 -100 1400 -100 {lab=VSS}
+C {lab_pin.sym} 1400 -100 0 1 {name=lk108 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 140 0 0 {name=MNKF
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4e-13
+ad=3.4e-13
+ps=2.68e-06
+pd=2.68e-06}
+N 1320 110 1320 90 {lab=kf}
+C {lab_pin.sym} 1320 90 0 1 {name=lk109 sig_type=std_logic lab=kf}
+C {lab_pin.sym} 1280 140 0 0 {name=lk110 sig_type=std_logic lab=pd_b}
+N 1320 170 1320 190 {lab=VSS}
+C {lab_pin.sym} 1320 190 0 1 {name=lk111 sig_type=std_logic lab=VSS}
+N 1320 140 1400 140 {lab=VSS}
+C {lab_pin.sym} 1400 140 0 1 {name=lk112 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 380 0 0 {name=MNY
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4e-13
+ad=3.4e-13
+ps=2.68e-06
+pd=2.68e-06}
+N 1020 350 1020 330 {lab=y}
+C {lab_pin.sym} 1020 330 0 1 {name=lk113 sig_type=std_logic lab=y}
+C {lab_pin.sym} 980 380 0 0 {name=lk114 sig_type=std_logic lab=yk}
+N 1020 410 1020 430 {lab=VSS}
+C {lab_pin.sym} 1020 430 0 1 {name=lk115 sig_type=std_logic lab=VSS}
+N 1020 380 1100 380 {lab=VSS}
+C {lab_pin.sym} 1100 380 0 1 {name=lk116 sig_type=std_logic lab=VSS}
+T {Holds y low until the comparator has its tail:} 1100 -840 0 0 0.3 0.3 {}
+T {MPK W 0.3u L 20u sources 0.2 to 0.6 uA, MNK W 4u L 2u} 1100 -815 0 0 0.3 0.3 {}
+T {sinks twice the nsu leg, so yk falls once nsu is up} 1100 -790 0 0 0.3 0.3 {}
+T {MNKF: footer in power-down; MNY W 1u: outpulls MPCB} 900 480 0 0 0.3 0.3 {}

@@ -445,8 +445,8 @@ w=34.6e-6
 l=34.6e-6
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 3000 -570 0 0 {name=l97 sig_type=std_logic lab=cc1}
-C {lab_pin.sym} 3000 -510 0 0 {name=l98 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 3000 -570 0 0 {name=l97 sig_type=std_logic lab=dref}
+C {lab_pin.sym} 3000 -510 0 0 {name=l98 sig_type=std_logic lab=cc1}
 C {sg13g2_pr/cap_cmim.sym} 3200 -540 0 0 {name=CCL
 model=cap_cmim
 w=14.1e-6
@@ -635,8 +635,8 @@ pd=8.68e-06}
 N 3820 -350 3820 -370 {lab=cc1}
 C {lab_pin.sym} 3820 -370 0 1 {name=lj1 sig_type=std_logic lab=cc1}
 C {lab_pin.sym} 3780 -320 0 0 {name=lj2 sig_type=std_logic lab=pd_b}
-N 3820 -290 3820 -270 {lab=dref}
-C {lab_pin.sym} 3820 -270 0 1 {name=lj3 sig_type=std_logic lab=dref}
+N 3820 -290 3820 -270 {lab=gp}
+C {lab_pin.sym} 3820 -270 0 1 {name=lj3 sig_type=std_logic lab=gp}
 N 3820 -320 3900 -320 {lab=VSS}
 C {lab_pin.sym} 3900 -320 0 1 {name=lj4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4100 -320 0 0 {name=MCCJP
@@ -654,12 +654,12 @@ pd=1.668e-05}
 N 4120 -290 4120 -270 {lab=cc1}
 C {lab_pin.sym} 4120 -270 0 1 {name=lj5 sig_type=std_logic lab=cc1}
 C {lab_pin.sym} 4080 -320 0 0 {name=lj6 sig_type=std_logic lab=pdl}
-N 4120 -350 4120 -370 {lab=dref}
-C {lab_pin.sym} 4120 -370 0 1 {name=lj7 sig_type=std_logic lab=dref}
+N 4120 -350 4120 -370 {lab=gp}
+C {lab_pin.sym} 4120 -370 0 1 {name=lj7 sig_type=std_logic lab=gp}
 N 4120 -320 4200 -320 {lab=VDD}
 C {lab_pin.sym} 4200 -320 0 1 {name=lj8 sig_type=std_logic lab=VDD}
-T {C_CH plate joins dref while awake} 3700 -470 0 0 0.3 0.3 {}
-T {Wn 4u Wp 8u: under 8 kOhm at ss_cold} 3700 -445 0 0 0.3 0.3 {}
+T {C_CH lower plate joins gp while awake} 3700 -470 0 0 0.3 0.3 {}
+T {Wn 4u Wp 8u: under 8 kOhm at ss_cold, on gp so dref gets no junctions} 3700 -445 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3800 -80 0 0 {name=MCCHN
 l=0.13u
 w=0.5u
@@ -698,8 +698,8 @@ N 4120 -110 4120 -130 {lab=vref_f}
 C {lab_pin.sym} 4120 -130 0 1 {name=lj15 sig_type=std_logic lab=vref_f}
 N 4120 -80 4200 -80 {lab=VDD}
 C {lab_pin.sym} 4200 -80 0 1 {name=lj16 sig_type=std_logic lab=VDD}
-T {C_CH plate held at vref_f in power-down,} 3700 20 0 0 0.3 0.3 {}
-T {so the wake starts with 0.6 V less on C_CH} 3700 45 0 0 0.3 0.3 {}
+T {C_CH lower plate held at vref_f in power-down,} 3700 20 0 0 0.3 0.3 {}
+T {so the wake starts with about 0.6 V less on C_CH} 3700 45 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4500 -320 0 0 {name=MPDP
 l=0.13u
 w=1u

@@ -446,7 +446,7 @@ l=34.6e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 3000 -570 0 0 {name=l97 sig_type=std_logic lab=dref}
-C {lab_pin.sym} 3000 -510 0 0 {name=l98 sig_type=std_logic lab=cc1}
+C {lab_pin.sym} 3000 -510 0 0 {name=l98 sig_type=std_logic lab=gp}
 C {sg13g2_pr/cap_cmim.sym} 3200 -540 0 0 {name=CCL
 model=cap_cmim
 w=14.1e-6
@@ -620,122 +620,3 @@ N 1580 590 1580 610 {lab=fl}
 C {lab_pin.sym} 1580 610 0 1 {name=le7 sig_type=std_logic lab=fl}
 N 1580 560 1660 560 {lab=VSS}
 C {lab_pin.sym} 1660 560 0 1 {name=le8 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3800 -320 0 0 {name=MCCJN
-l=0.13u
-w=4u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36e-12
-ad=1.36e-12
-ps=8.68e-06
-pd=8.68e-06}
-N 3820 -350 3820 -370 {lab=cc1}
-C {lab_pin.sym} 3820 -370 0 1 {name=lj1 sig_type=std_logic lab=cc1}
-C {lab_pin.sym} 3780 -320 0 0 {name=lj2 sig_type=std_logic lab=pd_b}
-N 3820 -290 3820 -270 {lab=gp}
-C {lab_pin.sym} 3820 -270 0 1 {name=lj3 sig_type=std_logic lab=gp}
-N 3820 -320 3900 -320 {lab=VSS}
-C {lab_pin.sym} 3900 -320 0 1 {name=lj4 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4100 -320 0 0 {name=MCCJP
-l=0.13u
-w=8u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72e-12
-ad=2.72e-12
-ps=1.668e-05
-pd=1.668e-05}
-N 4120 -290 4120 -270 {lab=cc1}
-C {lab_pin.sym} 4120 -270 0 1 {name=lj5 sig_type=std_logic lab=cc1}
-C {lab_pin.sym} 4080 -320 0 0 {name=lj6 sig_type=std_logic lab=pdl}
-N 4120 -350 4120 -370 {lab=gp}
-C {lab_pin.sym} 4120 -370 0 1 {name=lj7 sig_type=std_logic lab=gp}
-N 4120 -320 4200 -320 {lab=VDD}
-C {lab_pin.sym} 4200 -320 0 1 {name=lj8 sig_type=std_logic lab=VDD}
-T {C_CH lower plate joins gp while awake} 3700 -470 0 0 0.3 0.3 {}
-T {Wn 4u Wp 8u: under 8 kOhm at ss_cold, on gp so dref gets no junctions} 3700 -445 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3800 -80 0 0 {name=MCCHN
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
-as=1.7e-13
-ad=1.7e-13
-ps=1.68e-06
-pd=1.68e-06}
-N 3820 -110 3820 -130 {lab=cc1}
-C {lab_pin.sym} 3820 -130 0 1 {name=lj9 sig_type=std_logic lab=cc1}
-C {lab_pin.sym} 3780 -80 0 0 {name=lj10 sig_type=std_logic lab=pdl}
-N 3820 -50 3820 -30 {lab=vref_f}
-C {lab_pin.sym} 3820 -30 0 1 {name=lj11 sig_type=std_logic lab=vref_f}
-N 3820 -80 3900 -80 {lab=VSS}
-C {lab_pin.sym} 3900 -80 0 1 {name=lj12 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4100 -80 0 0 {name=MCCHP
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4e-13
-ad=3.4e-13
-ps=2.68e-06
-pd=2.68e-06}
-N 4120 -50 4120 -30 {lab=cc1}
-C {lab_pin.sym} 4120 -30 0 1 {name=lj13 sig_type=std_logic lab=cc1}
-C {lab_pin.sym} 4080 -80 0 0 {name=lj14 sig_type=std_logic lab=pd_b}
-N 4120 -110 4120 -130 {lab=vref_f}
-C {lab_pin.sym} 4120 -130 0 1 {name=lj15 sig_type=std_logic lab=vref_f}
-N 4120 -80 4200 -80 {lab=VDD}
-C {lab_pin.sym} 4200 -80 0 1 {name=lj16 sig_type=std_logic lab=VDD}
-T {C_CH lower plate held at vref_f in power-down,} 3700 20 0 0 0.3 0.3 {}
-T {so the wake starts with about 0.6 V less on C_CH} 3700 45 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4500 -320 0 0 {name=MPDP
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4e-13
-ad=3.4e-13
-ps=2.68e-06
-pd=2.68e-06}
-N 4520 -290 4520 -270 {lab=pdl}
-C {lab_pin.sym} 4520 -270 0 1 {name=lj17 sig_type=std_logic lab=pdl}
-C {lab_pin.sym} 4480 -320 0 0 {name=lj18 sig_type=std_logic lab=pd_b}
-N 4520 -350 4520 -370 {lab=VDD}
-C {lab_pin.sym} 4520 -370 0 1 {name=lj19 sig_type=std_logic lab=VDD}
-N 4520 -320 4600 -320 {lab=VDD}
-C {lab_pin.sym} 4600 -320 0 1 {name=lj20 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4500 -80 0 0 {name=MPDN
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
-as=1.7e-13
-ad=1.7e-13
-ps=1.68e-06
-pd=1.68e-06}
-N 4520 -110 4520 -130 {lab=pdl}
-C {lab_pin.sym} 4520 -130 0 1 {name=lj21 sig_type=std_logic lab=pdl}
-C {lab_pin.sym} 4480 -80 0 0 {name=lj22 sig_type=std_logic lab=pd_b}
-N 4520 -50 4520 -30 {lab=VSS}
-C {lab_pin.sym} 4520 -30 0 1 {name=lj23 sig_type=std_logic lab=VSS}
-N 4520 -80 4600 -80 {lab=VSS}
-C {lab_pin.sym} 4600 -80 0 1 {name=lj24 sig_type=std_logic lab=VSS}
-T {pdl for the join switches} 4400 20 0 0 0.3 0.3 {}

@@ -661,6 +661,6 @@ C {lab_pin.sym} 1020 430 0 1 {name=lk115 sig_type=std_logic lab=VSS}
 N 1020 380 1100 380 {lab=VSS}
 C {lab_pin.sym} 1100 380 0 1 {name=lk116 sig_type=std_logic lab=VSS}
 T {Holds y low until the comparator has its tail:} 1100 -840 0 0 0.3 0.3 {}
-T {MPK W 0.3u L 20u sources 0.2 to 0.6 uA, MNK W 4u L 2u} 1100 -815 0 0 0.3 0.3 {}
+T {MPK W 0.3u L 20u sources 0.4 to 0.7 uA, MNK W 4u L 2u} 1100 -815 0 0 0.3 0.3 {}
 T {sinks twice the nsu leg, so yk falls once nsu is up} 1100 -790 0 0 0.3 0.3 {}
 T {MNKF: footer in power-down; MNY W 1u: outpulls MPCB} 900 480 0 0 0.3 0.3 {}

@@ -4,20 +4,22 @@
 # Devices come from the kit's Magic generators. They are placed in rows that span the
 # block, and each net runs on its own Metal4 track in the channel between two rows.
 # Pins reach their track on a Metal3 branch; a net that spans several channels gets a
-# Metal3 riser in the left margin.
+# Metal3 riser in a margin, unless a pin that branches both ways joins them.
 
 # Device sizes in um: MOS {w l nf} with w the total width over nf fingers, rhigh {w l},
-# MIM {w l}. Each device of the input pair and of the load is drawn as two halves in
-# ABBA order, so pair and load hold half the schematic's width.
+# MIM {w l}. The input pair is drawn as cells of two 4 um fingers, one of each stacked
+# device, and the load as halves, so pair and load hold a quarter and a half of the
+# schematic's width.
 set unit   {7 3.2 1}
 set casc   {20 1 2}
-set rhigh  {0.5 36.96}
-set pair   {4 0.35 1}
-set load   {0.7 3.2 1}
-set caps   {CFH {36 36} CFL {14.1 14.1} CCH {34.6 34.6} CCL {14.1 14.1}}
+set rhigh  {1 81.07}
+set rz     {1 20.2}
+set pair   {8 0.35 2}
+set load   {0.725 3.2 1}
+set caps   {CFH {36.5 36.5} CFL {7 7} CCH {34.6 34.6} CCL {7 7}}
 set ota {
-  MT1 {2 2 1}    MT2 {1.8 2 1}   MT2SW {2 0.13 1} MLIM {10 2 2} MLIM2 {30 2 6}
-  MLSW {4 0.13 1} MFT {4 0.13 1}
+  MT1 {2.4 2 1}  MT2 {0.3 2 1}   MT2SW {2 0.13 1} MLIM {10 2 2} MLIM2 {30 2 6}
+  MLSW {4 0.13 1} MFT {4 0.13 1} MFBYPN {2 0.13 1} MFBYPP {10 0.2 2}
   swn {0.5 0.13 1} swp {1 0.13 1} MCCSWN {1 0.13 1} MCCSWP {2 0.13 1}
 }
 set rset {MN1 {2 0.13 1} MP1 {10 0.2 2} MN2 {0.5 0.13 1} MP2 {1 0.2 1} MN3 {0.5 0.13 1} MP3 {1 0.2 1}}
@@ -69,40 +71,51 @@ proc devcell {gen args} {
   }
   return $name
 }
-
-# Row elements: {kind inst cell width half pins}; a pin is {net dir x y type}
+# Row elements: {kind inst cell width half pins}; a pin is {net dir x y type}. A column
+# given as net:ud branches to both channels and so joins them without a riser.
 proc mos {inst gen size cols gates} {
   lassign $size w l nf
   set wf [expr {double($w) / $nf}]
   set cell [devcell $gen w $wf l $l nf $nf viasrc 0 viadrn 0 viagate 0]
   set p [expr {$l + 0.38}]
+  # a narrow device's source and drain pads stay clear of its gate contact bars
+  set pad [expr {min(0.18, $wf / 2.0 - 0.04)}]
   set pins {}
   set i 0
   foreach spec $cols {
     lassign [split $spec :] net dirs
     if {$dirs eq ""} {set dirs u}
     foreach dir [split $dirs ""] {
-      lappend pins [list $net $dir [expr {($i - $nf / 2.0) * $p}] 0 m1]
+      lappend pins [list $net $dir [expr {($i - $nf / 2.0) * $p}] 0 [list m1 $pad]]
     }
     incr i
   }
   for {set i 0} {$i < $nf} {incr i} {
     lassign [split [lindex $gates [expr {min($i, [llength $gates] - 1)}]] :] net dir
     if {$dir eq ""} {set dir d}
-    set y [expr {$wf / 2 + 0.22 + $::gate_reach}]
+    set y [expr {$wf / 2.0 + 0.22 + $::gate_reach}]
     if {$dir eq "d"} {set y [expr {-$y}]}
     lappend pins [list $net $dir [expr {($i + 0.5 - $nf / 2.0) * $p}] $y gate]
   }
   lassign $::bbox($cell) x1 y1 x2 y2
-  list mos $inst $cell [expr {$x2 - $x1}] [expr {$wf / 2 + 0.22 + $::gate_reach + 0.4}] $pins
+  list mos $inst $cell [expr {$x2 - $x1}] [expr {$wf / 2.0 + 0.22 + $::gate_reach + 0.4}] $pins
 }
 
-proc res {inst top bottom} {
-  lassign $::rhigh w l
+# An rhigh with both pins up leaves its bottom pin beside the body, on a Metal2 bridge
+proc res {inst top bottom {size ""} {dirs {u d}}} {
+  if {$size eq ""} {set size $::rhigh}
+  lassign $size w l
   set cell [devcell rhigh w $w l $l bar 0 guard 0]
-  set y [expr {$l / 2 + 0.28}]
-  set pins [list [list $top u 0 $y m2] [list $bottom d 0 [expr {-$y}] m2]]
-  list res $inst $cell [expr {$w + 0.4}] [expr {$l / 2 + 0.6}] $pins
+  set y [expr {$l / 2.0 + 0.28}]
+  set width [expr {$w + 0.4}]
+  set side 0
+  if {$dirs eq {u u}} {
+    set side [expr {$w / 2.0 + 0.45}]
+    set width [expr {$width + 2 * $side}]
+  }
+  set pins [list [list $top [lindex $dirs 0] 0 $y m2] \
+                 [list $bottom [lindex $dirs 1] $side [expr {-$y}] [list m2 $side]]]
+  list res $inst $cell $width [expr {$l / 2.0 + 0.6}] $pins
 }
 
 # MIM pins sit above the plate: the bottom plate through Via4 at its rim, the top plate
@@ -110,18 +123,30 @@ proc res {inst top bottom} {
 proc cap {inst top bottom} {
   lassign [dict get $::caps $inst] w l
   set cell [devcell cap_cmim w $w l $l wmax 75 lmax 75]
-  set rim [expr {$l / 2 + 0.6}]
+  set rim [expr {$l / 2.0 + 0.6}]
   set island [expr {$rim + 0.6 + 0.82}]
-  set pins [list [list $bottom u [expr {-$w / 4}] [expr {$rim - 0.3}] plate] \
-                 [list $top u [expr {$w / 4}] $island island]]
+  set pins [list [list $bottom u [expr {-$w / 4.0}] [expr {$rim - 0.3}] plate] \
+                 [list $top u [expr {$w / 4.0}] $island island]]
   list cap $inst $cell [expr {$w + 1.2}] [expr {$island + 1.2}] $pins
 }
 
 proc tap {kind net dir {h 2.0}} {
-  list tap $kind {} 0.5 [expr {$h / 2 + 0.3}] [list [list $net $dir 0 0 m1]] $h
+  list tap $kind {} 0.5 [expr {$h / 2.0 + 0.3}] [list [list $net $dir 0 0 m1]] $h
 }
 
 proc skip {width} {list skip {} {} $width 0 {}}
+
+# A jumper: one Metal3 line through a row that joins a net's two channels there
+proc jump {net} {list jump {} {} 0.2 0 [list [list $net u 0 0 none] [list $net d 0 0 none]]}
+
+# Pads a group of elements with equal skips to a given width, so that the group sits
+# centred under an element of that width in an overlay
+proc centred {width elements} {
+  set used [expr {-$::gap}]
+  foreach e $elements {set used [expr {$used + [lindex $e 3] + $::gap}]}
+  set side [expr {($width - $used) / 2.0 - $::gap}]
+  concat [list [skip $side]] $elements [list [skip $side]]
+}
 
 proc pmos {inst args} {mos $inst sg13_lv_pmos {*}$args}
 proc nmos {inst args} {mos $inst sg13_lv_nmos {*}$args}
@@ -130,73 +155,98 @@ proc ntap {dir} {tap nsubdiff VDD $dir}
 proc ota {name} {dict get $::ota $name}
 proc rsw {name} {dict get $::rset $name}
 
-# Floor plan, bottom to top: rows of {name well pitch elements}
+# Floor plan, bottom to top: rows of {name well pitch elements base}. An overlay row
+# (base set) lies over the row it names and shares its channels; its elements and any
+# listed in topaligned sit against the top of the row, and its pins move into the gaps
+# between the pins of that row.
 set rows {}
-proc row {name well pitch elements} {lappend ::rows [list $name $well $pitch $elements]}
+set topaligned {}
+proc row {name well pitch elements} {lappend ::rows [list $name $well $pitch $elements {}]}
+proc overlay {name base elements} {lappend ::rows [list $name {} 0 $elements $base]}
 
-proc cap_rows {} {
-  row capl {} 0 [list [cap CFL cf2 VSS] [skip 1] [cap CCL cc2 gp]]
-  row caph {} 0 [list [cap CFH vref_f VSS] [skip 1] [cap CCH dref gp]]
+# Set resistor with XR1 at the centre of its units and RZ beside it, under C_CH; the VREF
+# filter string in order under C_FH. Both strings keep their dummies at their ends.
+proc resistor_row {} {
+  global caps rz
+  foreach name {CCL CCH CFH CFL} {dict set span $name [expr {[lindex [dict get $caps $name] 0] + 1.2}]}
+  row res {} 0 [concat [list [skip [dict get $span CCL]]] \
+    [centred [dict get $span CCH] [list [res XRZ gp gpc $rz {u u}] \
+      [res XRD1 VSS VSS] [res XR10 dref tap9] [res XR9 tap8 tap9] [res XR8 tap8 tap7] \
+      [res XR7 tap6 tap7] [res XR6 tap6 tap5] [res XR1 VSS tap1] [res XR2 tap2 tap1] \
+      [res XR3 tap2 tap3] [res XR4 tap4 tap3] [res XR5 tap4 tap5] [res XRD2 VSS VSS]]] \
+    [centred [dict get $span CFH] [list \
+      [res XRFD1 VSS VSS] [res XRF10 vref_f f10] [res XRF9 f9 f10] [res XRF8 f9 f8] \
+      [res XRF7 f7 f8] [res XRF6 f7 f6] [res XRF5 f5 f6] [res XRF4 f5 f4] [res XRF3 f3 f4] \
+      [res XRF2 f3 f2] [res XRF1 VREF f2] [res XRFD2 VSS VSS]]]]
+  lappend ::topaligned XRZ
+  overlay mim res [list [cap CCL cc2 gpc] [cap CCH dref gpc] [cap CFH vref_f VSS] [cap CFL cf2 VSS]]
 }
+
+# Room left beside the Miller switches, above C_CH's gp-side plate
+set reserve 6.0
 
 proc ota_rows {} {
-  global pair load
+  global pair load reserve
 
-  # limiter and tail, input pair ABBA, NMOS switches of the OTA and the set resistor
+  # Miller and set-resistor switches, input pair ABBA of stacks, tail and limiters,
+  # filter switches. A short device's gate branches away from its columns; jumpers
+  # join the NMOS side of a switch to its PMOS partner.
   row nmos {} 0 [list [ptap] \
-    [nmos XMFT [ota MFT] {fl VSS} {pd_b}] \
-    [nmos XMLSW [ota MLSW] {fl2 fl} {yb}] \
-    [nmos XMLIM2 [ota MLIM2] {ft fl2 ft fl2 ft fl2 ft} {nsu}] \
+    [nmos XMCCSWN [ota MCCSWN] {cc2:d dref:d} {rng_b:u}] \
+    [nmos XMCCHOLDN [ota swn] {cc2:d vref_f:d} {rng:u}] \
+    [jump cc2] \
+    [skip $reserve] \
     [ptap] \
-    [nmos XMLIM [ota MLIM] {ft fl ft} {nsu}] \
-    [nmos XMT2SW [ota MT2SW] {t2s ft} {rng_b}] \
-    [nmos XMT2 [ota MT2] {tail t2s} {nb}] \
+    [jump dref] \
+    [nmos XMN1 [rsw MN1] {dref:d tap1:d} {rng:u}] \
+    [nmos XMN2 [rsw MN2] {tap1:d vsense:d} {rng:u}] \
+    [nmos XMN3 [rsw MN3] {dref:d vsense:d} {rng_b:u}] \
+    [jump tap1] [jump vsense] \
+    [ptap] \
+    [nmos XM1a $pair {nd stack1 tail} {vfb}] \
+    [nmos XM2a $pair {gp stack2 tail} {vref_f}] \
+    [nmos XM2b $pair {tail stack2 gp} {vref_f}] \
+    [nmos XM1b $pair {tail stack1 nd} {vfb}] \
+    [nmos XM1c $pair {nd stack1 tail} {vfb}] \
+    [nmos XM2c $pair {gp stack2 tail} {vref_f}] \
+    [nmos XM2d $pair {tail stack2 gp} {vref_f}] \
+    [nmos XM1d $pair {tail stack1 nd} {vfb}] \
+    [ptap] \
     [nmos XMT1 [ota MT1] {tail ft} {nb}] \
+    [nmos XMT2 [ota MT2] {tail t2s} {nb}] \
+    [nmos XMT2SW [ota MT2SW] {t2s ft} {rng}] \
+    [nmos XMLIM [ota MLIM] {ft fl ft} {nsu:u}] \
     [ptap] \
-    [nmos XM1a $pair {nd tail} {vfb}] \
-    [nmos XM2a $pair {gp tail} {vref_f}] \
-    [nmos XM2b $pair {tail gp} {vref_f}] \
-    [nmos XM1b $pair {tail nd} {vfb}] \
+    [nmos XMLIM2 [ota MLIM2] {ft fl2 ft fl2 ft fl2 ft} {nsu:u}] \
+    [nmos XMLSW [ota MLSW] {fl2 fl} {yb}] \
+    [nmos XMFT [ota MFT] {fl VSS} {pd_b}] \
     [ptap] \
-    [nmos XMFBYPN [ota swn] {f2 vref_f} {rng}] \
-    [nmos XMCFSWN [ota swn] {cf2 vref_f} {rng_b}] \
-    [nmos XMCFHOLDN [ota swn] {cf2 VREF} {rng}] \
-    [nmos XMCCSWN [ota MCCSWN] {cc2 dref} {rng_b}] \
-    [nmos XMCCHOLDN [ota swn] {cc2 vref_f} {rng}] \
-    [ptap] \
-    [nmos XMN1 [rsw MN1] {dref tap1} {rng}] \
-    [nmos XMN2 [rsw MN2] {tap1 vsense} {rng}] \
-    [nmos XMN3 [rsw MN3] {dref vsense} {rng_b}] \
+    [jump vref_f] [jump f2] \
+    [nmos XMFBYPN [ota MFBYPN] {f2:d vref_f:d} {rng:u}] \
+    [nmos XMCFSWN [ota swn] {cf2:d vref_f:d} {rng_b:u}] \
+    [nmos XMCFHOLDN [ota swn] {cf2:d VREF:d} {rng:u}] \
+    [jump cf2] [jump VREF] \
     [ptap]]
 
-  # load ABBA, PMOS switches
+  # PMOS switches, load ABBA over the pair
   row pmos nwell 0 [list [ntap u] \
-    [pmos XMP1a $load {nd VDD} {nd}] \
-    [pmos XMP2a $load {gp VDD} {nd}] \
-    [pmos XMP2b $load {VDD gp} {nd}] \
-    [pmos XMP1b $load {VDD nd} {nd}] \
+    [pmos XMCCSWP [ota MCCSWP] {cc2:d dref:d} {rng:u}] \
+    [pmos XMCCHOLDP [ota swp] {cc2:d vref_f:d} {rng_b:u}] \
+    [skip $reserve] \
     [ntap u] \
-    [pmos XMFBYPP [ota swp] {f2 vref_f} {rng_b}] \
-    [pmos XMCFSWP [ota swp] {cf2 vref_f} {rng}] \
-    [pmos XMCFHOLDP [ota swp] {cf2 VREF} {rng_b}] \
-    [pmos XMCCSWP [ota MCCSWP] {cc2 dref} {rng}] \
-    [pmos XMCCHOLDP [ota swp] {cc2 vref_f} {rng_b}] \
+    [pmos XMP1 [rsw MP1] {tap1:d dref:d tap1:d} {rng_b:u}] \
+    [pmos XMP2 [rsw MP2] {vsense:d tap1:d} {rng_b:u}] \
+    [pmos XMP3 [rsw MP3] {vsense:d dref:d} {rng:u}] \
     [ntap u] \
-    [pmos XMP1 [rsw MP1] {tap1 dref tap1} {rng_b}] \
-    [pmos XMP2 [rsw MP2] {vsense tap1} {rng_b}] \
-    [pmos XMP3 [rsw MP3] {vsense dref} {rng}] \
+    [pmos XMP1a $load {nd:d VDD} {nd}] \
+    [pmos XMP2a $load {gp:d VDD} {nd}] \
+    [pmos XMP2b $load {VDD gp:d} {nd}] \
+    [pmos XMP1b $load {VDD nd:d} {nd}] \
+    [ntap u] \
+    [pmos XMFBYPP [ota MFBYPP] {f2:d vref_f:d f2:d} {rng_b:u}] \
+    [pmos XMCFSWP [ota swp] {cf2:d vref_f:d} {rng:u}] \
+    [pmos XMCFHOLDP [ota swp] {cf2:d VREF:d} {rng_b:u}] \
     [ntap u]]
-}
-
-# VREF filter string in order, then the set resistor with XR1 at the centre of its units
-proc resistor_row {} {
-  row res {} 0 [list \
-    [res XRFD1 VSS VSS] [res XRF1 VREF f2] [res XRF2 f3 f2] [res XRF3 f3 f4] [res XRF4 f5 f4] \
-    [res XRF5 f5 f6] [res XRF6 f7 f6] [res XRF7 f7 f8] [res XRF8 f9 f8] [res XRF9 f9 f10] \
-    [res XRF10 vref_f f10] [res XRFD2 VSS VSS] [skip 2] \
-    [res XRD1 VSS VSS] [res XR10 dref tap9] [res XR8 tap8 tap7] [res XR6 tap6 tap5] \
-    [res XR4 tap4 tap3] [res XR2 tap2 tap1] [res XR1 VSS tap1] [res XR3 tap2 tap3] \
-    [res XR5 tap4 tap5] [res XR7 tap6 tap7] [res XR9 tap8 tap9] [res XRD2 VSS VSS]]
 }
 
 # taps between the array units keep every P+ area close to a well tie
@@ -238,84 +288,200 @@ proc array_rows {} {
   row u3 array $array_pitch [dummy_row d]
 }
 
+
 set ports {VREF iout1 iout2 iout3 iout4 gp pc nd nb nsu yb vsense vfb rng rng_b pd_b VDD VSS}
 
-# Elements placed in x, pins listed with the channel they reach
-proc place_x {} {
-  global rows pins content half gap
-  set pins {}
+# Levels: every row that is no overlay takes the next one, and channel k lies below level k
+proc levels {} {
+  global rows level nlevels
+  set nlevels 0
   set r 0
   foreach rw $rows {
-    lassign $rw name well pitch elements
-    set x 0
-    set half($r) 0
-    set content($r) {}
-    set i 0
-    foreach e $elements {
-      set width [lindex $e 3]
-      if {$pitch > 0} {set cx [expr {$i * $pitch}]} else {set cx [expr {$x + $width / 2}]}
-      set x [expr {$x + $width + $gap}]
-      set half($r) [expr {max($half($r), [lindex $e 4])}]
-      foreach p [lindex $e 5] {
-        lassign $p net dir px py type
-        set ch [expr {$dir eq "u" ? $r + 1 : $r}]
-        lappend pins [list $net $ch $dir [expr {$cx + $px}] $r $py $type]
-      }
-      lappend content($r) [list $cx $e]
-      incr i
+    set base [lindex $rw 4]
+    if {$base eq ""} {
+      set level($r) $nlevels
+      set byname([lindex $rw 0]) $r
+      incr nlevels
+    } else {
+      set level($r) $level($byname($base))
+      set ::baserow($r) $byname($base)
     }
     incr r
   }
 }
 
-# Risers for nets in more than one channel. The analog nets alternate with supplies and
-# static logic, which shield them.
+# An x at least 0.7 um from every pin of row r, in the middle of the gap it falls in
+proc clear_of {r x} {
+  set xs {}
+  foreach p $::pins {if {[lindex $p 4] == $r} {lappend xs [lindex $p 3]}}
+  set left -1e9
+  set right 1e9
+  foreach pin [lsort -real -unique $xs] {
+    if {$pin <= $x} {set left $pin} elseif {$right == 1e9} {set right $pin}
+  }
+  if {$x - $left >= 0.7 && $right - $x >= 0.7} {return $x}
+  if {$right - $left < 1.4} {error "no gap for a pin at $x"}
+  expr {($left + $right) / 2.0}
+}
+
+# Elements placed in x, pins listed with the channel they reach
+proc place_x {} {
+  global rows pins content half gap level xmax topaligned
+  set pins {}
+  set xmax 0
+  for {set r 0} {$r < [llength $rows]} {incr r} {
+    set half($r) 0
+    foreach e [lindex $rows $r 3] {set half($r) [expr {max($half($r), [lindex $e 4])}]}
+  }
+  for {set r 0} {$r < [llength $rows]} {incr r} {
+    lassign [lindex $rows $r] name well pitch elements base
+    set top [expr {$base eq "" ? $half($r) : $half($::baserow($r))}]
+    if {$base ne "" && $half($r) > $top} {error "overlay $name is taller than its row"}
+    set x 0
+    set content($r) {}
+    set i 0
+    foreach e $elements {
+      lassign $e kind inst cell width eh epins
+      if {$pitch > 0} {set cx [expr {$i * $pitch}]} else {set cx [expr {$x + $width / 2.0}]}
+      set x [expr {$x + $width + $gap}]
+      set dy 0
+      if {$base ne "" || $inst in $topaligned} {set dy [expr {$top - $eh}]}
+      if {$base ne ""} {
+        set moved {}
+        foreach p $epins {
+          lset p 2 [expr {[clear_of $::baserow($r) [expr {$cx + [lindex $p 2]}]] - $cx}]
+          lappend moved $p
+        }
+        set epins $moved
+        lset e 5 $epins
+      }
+      foreach p $epins {
+        lassign $p net dir px py type
+        set ch [expr {$dir eq "u" ? $level($r) + 1 : $level($r)}]
+        lappend pins [list $net $ch $dir [expr {$cx + $px}] $r [expr {$py + $dy}] $type]
+      }
+      lappend content($r) [list $cx $dy $e]
+      set xmax [expr {max($xmax, $cx + $width / 2.0)}]
+      incr i
+    }
+  }
+}
+
+# Risers for nets in more than one channel, unless pins that branch both ways join the
+# channels. The analog nets alternate with supplies and static logic, which shield them.
+# Nets whose pins lie at the right take the right margin.
+set left_order {VREF yb vref_f VSS dref rng gp VDD nd pd_b cc2 nb cf2 nsu vsense rng_b tap1 pc}
+set right_order {f2}
+
+proc joined {parent a} {
+  upvar $parent up
+  while {[info exists up($a)]} {set a $up($a)}
+  return $a
+}
+
 proc assign_lanes {} {
-  global pins risers laneX lane
+  global pins risers laneX lane xmax left_order right_order
   set risers {}
   foreach p $pins {
-    lassign $p net ch
+    lassign $p net ch dir x r
     dict set netch $net $ch 1
+    dict lappend through $net,$r,$x $ch
+  }
+  dict for {key chs} $through {
+    if {[llength [lsort -unique $chs]] < 2} continue
+    set net [lindex [split $key ,] 0]
+    set a [joined up$net [lindex $chs 0]]
+    set b [joined up$net [lindex $chs 1]]
+    if {$a ne $b} {set up${net}($a) $b}
   }
   dict for {net chs} $netch {
-    if {[dict size $chs] > 1} {lappend risers $net}
+    set roots {}
+    foreach ch [dict keys $chs] {lappend roots [joined up$net $ch]}
+    if {[llength [lsort -unique $roots]] > 1} {lappend risers $net}
   }
-  set order {VREF yb vref_f VSS dref rng gp VDD nd pd_b cc2 nb cf2 nsu vsense rng_b tap1 pc}
   set k 0
-  foreach net [concat $order [lsort $risers]] {
-    if {$net ni $risers || [info exists laneX($net)]} continue
+  foreach net [concat $left_order [lsort $risers]] {
+    if {$net ni $risers || [info exists laneX($net)] || $net in $right_order} continue
     set laneX($net) [expr {-2.0 - $k * $lane}]
+    incr k
+  }
+  set k 0
+  foreach net $right_order {
+    if {$net ni $risers} continue
+    set laneX($net) [expr {$xmax + 2.0 + $k * $lane}]
     incr k
   }
 }
 
 # Tracks: nets from the row above take the upper tracks, nets from below the lower ones
 # and nets from both sides the middle, so that no two branches of one column overlap.
-# Nets whose spans do not overlap share a track.
+# Among the nets from both sides, one whose branch from below meets another's branch from
+# above in the same column goes to a lower tier. Nets whose spans do not overlap share a
+# track.
+proc tiers {span} {
+  set tier {}
+  dict for {net v} $span {dict set tier $net 0}
+  set order {}
+  dict for {net v} $span {
+    lassign $v lo hi sides xs
+    dict for {other w} $span {
+      if {$other eq $net} continue
+      foreach {x side} $xs {
+        if {$side ne "below"} continue
+        foreach {y oside} [lindex $w 3] {
+          if {$oside eq "above" && abs($x - $y) < 0.42} {lappend order [list $other $net]}
+        }
+      }
+    }
+  }
+  for {set pass 0} {$pass <= [dict size $span]} {incr pass} {
+    set moved 0
+    foreach edge [lsort -unique $order] {
+      lassign $edge upper lower
+      if {[dict get $tier $lower] <= [dict get $tier $upper]} {
+        dict set tier $lower [expr {[dict get $tier $upper] + 1}]
+        set moved 1
+      }
+    }
+    if {!$moved} {return $tier}
+  }
+  error "branches from above and below cross in both orders: [lsort -unique $order]"
+}
+
 proc assign_tracks {} {
-  global pins rows laneX trackof trunk tracks
-  for {set ch 0} {$ch <= [llength $rows]} {incr ch} {
+  global pins nlevels laneX trackof trunk tracks
+  for {set ch 0} {$ch <= $nlevels} {incr ch} {
     set span [dict create]
     foreach p $pins {
       lassign $p net c dir x
       if {$c != $ch} continue
       set side [expr {$dir eq "d" ? "above" : "below"}]
       if {[dict exists $span $net]} {
-        lassign [dict get $span $net] lo hi sides
+        lassign [dict get $span $net] lo hi sides xs
         if {$side ni $sides} {lappend sides $side}
-        dict set span $net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}] $sides]
+        dict set span $net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}] $sides [concat $xs $x $side]]
       } else {
-        dict set span $net [list $x $x [list $side]]
+        dict set span $net [list $x $x [list $side] [list $x $side]]
       }
     }
+    set both [dict filter $span script {net v} {expr {[llength [lindex $v 2]] == 2}}]
+    set tier [tiers $both]
+    set zones [list above]
+    set depth 0
+    dict for {net t} $tier {set depth [expr {max($depth, $t)}]}
+    for {set t 0} {$t <= $depth} {incr t} {lappend zones both$t}
+    lappend zones below
     set ntracks 0
-    foreach zone {above both below} {
+    foreach zone $zones {
       set intervals {}
       dict for {net v} $span {
         lassign $v lo hi sides
-        set z [expr {[llength $sides] == 2 ? "both" : [lindex $sides 0]}]
+        set z [expr {[llength $sides] == 2 ? "both[dict get $tier $net]" : [lindex $sides 0]}]
         if {$z ne $zone} continue
-        if {[info exists laneX($net)]} {set lo $laneX($net)}
+        if {[info exists laneX($net)]} {
+          set lo [expr {min($lo, $laneX($net))}]
+          set hi [expr {max($hi, $laneX($net))}]
+        }
         set lo [expr {$lo - 0.3}]
         lappend intervals [list $net $lo [expr {max($hi + 0.3, $lo + 1.0)}]]
       }
@@ -335,25 +501,31 @@ proc assign_tracks {} {
   }
 }
 
-# Rows and channels stacked in y
+# Levels and channels stacked in y
 proc place_y {} {
-  global rows tracks half rowy chtop track margin
+  global rows nlevels level tracks half rowy chtop track margin
+  for {set r 0} {$r < [llength $rows]} {incr r} {
+    if {[lindex $rows $r 4] eq ""} {set levelhalf($level($r)) $half($r)}
+  }
   set y 0
-  for {set r 0} {$r <= [llength $rows]} {incr r} {
-    set y [expr {$y + max(2 * $margin, $tracks($r) * $track + 2 * $margin)}]
-    set chtop($r) $y
-    if {$r < [llength $rows]} {
-      set rowy($r) [expr {$y + $half($r)}]
-      set y [expr {$y + 2 * $half($r)}]
+  for {set k 0} {$k <= $nlevels} {incr k} {
+    set y [expr {$y + max(2 * $margin, $tracks($k) * $track + 2 * $margin)}]
+    set chtop($k) $y
+    if {$k < $nlevels} {
+      set levely($k) [expr {$y + $levelhalf($k)}]
+      set y [expr {$y + 2 * $levelhalf($k)}]
     }
   }
+  for {set r 0} {$r < [llength $rows]} {incr r} {set rowy($r) $levely($level($r))}
 }
 
 proc tracky {ch net} {expr {$::chtop($ch) - $::margin - $::track * $::trackof($ch,$net)}}
 
 # Pin stacks up to Metal3. A gate's vias sit gate_reach out from its contact, on a Metal1
-# strip; cy is the device's centre.
+# strip; cy is the device's centre. A pin type may carry a size: the half height of a
+# source or drain pad {m1 h}, or how far right of its contact an rhigh pin lies {m2 d}.
 proc pinstack {net type x y ybar cy} {
+  lassign $type type size
   switch $type {
     gate {
       rect metal1 [expr {$x - 0.13}] [expr {min($ybar, $y - 0.18)}] [expr {$x + 0.13}] [expr {max($ybar, $y + 0.18)}]
@@ -364,12 +536,17 @@ proc pinstack {net type x y ybar cy} {
         [expr {$x + 0.13}] [expr {max($far - 0.08 * $out, $far + 0.28 * $out)}]
     }
     m1 {
-      rect metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+      # a low pad grows sideways to keep its area (M1.d) and the Via1 end cap (V1.c1)
+      if {$size eq ""} {set size 0.18}
+      set side [expr {$size < 0.18 ? 0.21 : 0.13}]
+      rect metal1 [expr {$x - $side}] [expr {$y - $size}] [expr {$x + $side}] [expr {$y + $size}]
     }
+    none {return}
     m2 {
       # the rhigh contact pad grows away from the body to reach M2.d
       set out [expr {$y > $cy ? 0.13 : -0.13}]
-      wire $net metal2 [expr {$x - 0.18}] [expr {min($y - 0.185, $y - 0.185 + $out)}] \
+      if {$size eq ""} {set size 0}
+      wire $net metal2 [expr {$x - 0.18 - $size}] [expr {min($y - 0.185, $y - 0.185 + $out)}] \
         [expr {$x + 0.18}] [expr {max($y + 0.185, $y + 0.185 + $out)}]
       via via2 $x $y
       return
@@ -394,21 +571,22 @@ proc pinstack {net type x y ybar cy} {
   via via2 $x $y
 }
 
+
 # Devices, ties and pin stacks
 proc place_devices {} {
   global rows content rowy bbox caps gate_reach
   for {set r 0} {$r < [llength $rows]} {incr r} {
-    set cy $rowy($r)
     foreach pe $content($r) {
-      lassign $pe cx e
+      lassign $pe cx dy e
+      set cy [expr {$rowy($r) + $dy}]
       lassign $e kind inst cell width halfh epins h
       switch $kind {
         tap {
-          rect $inst [expr {$cx - 0.25}] [expr {$cy - $h / 2}] [expr {$cx + 0.25}] [expr {$cy + $h / 2}]
-          rect ${inst}cont [expr {$cx - 0.08}] [expr {$cy - $h / 2 + 0.15}] [expr {$cx + 0.08}] [expr {$cy + $h / 2 - 0.15}]
-          rect metal1 [expr {$cx - 0.13}] [expr {$cy - $h / 2 + 0.1}] [expr {$cx + 0.13}] [expr {$cy + $h / 2 - 0.1}]
+          rect $inst [expr {$cx - 0.25}] [expr {$cy - $h / 2.0}] [expr {$cx + 0.25}] [expr {$cy + $h / 2.0}]
+          rect ${inst}cont [expr {$cx - 0.08}] [expr {$cy - $h / 2.0 + 0.15}] [expr {$cx + 0.08}] [expr {$cy + $h / 2.0 - 0.15}]
+          rect metal1 [expr {$cx - 0.13}] [expr {$cy - $h / 2.0 + 0.1}] [expr {$cx + 0.13}] [expr {$cy + $h / 2.0 - 0.1}]
         }
-        skip {}
+        skip - jump {}
         default {
           lassign $bbox($cell) x1 y1
           box values [s [expr {$cx + $x1}]] [s [expr {$cy + $y1}]] [s [expr {$cx + $x1}]] [s [expr {$cy + $y1}]]
@@ -419,9 +597,9 @@ proc place_devices {} {
       if {$kind eq "cap"} {
         # top plate tab onto its island
         lassign [dict get $caps $inst] w l
-        set px [expr {$cx + $w / 4}]
-        lassign [lindex $epins 1] - - - iy
-        rect metal6 [expr {$px - 0.82}] [expr {$cy + $l / 2 - 2.5}] [expr {$px + 0.82}] [expr {$cy + $iy + 0.82}]
+        lassign [lindex $epins 1] - - px iy
+        set px [expr {$cx + $px}]
+        rect metal6 [expr {$px - 0.82}] [expr {$cy + $l / 2.0 - 2.5}] [expr {$px + 0.82}] [expr {$cy + $iy + 0.82}]
       }
       foreach p $epins {
         lassign $p net dir px py type
@@ -467,8 +645,8 @@ proc wells {} {
     set well [lindex $rows $r 1]
     if {$well eq ""} continue
     set x1 [expr {[lindex $content($r) 0 0] - 0.8}]
-    lassign [lindex $content($r) end] cx e
-    set x2 [expr {$cx + [lindex $e 3] / 2 + 0.8}]
+    lassign [lindex $content($r) end] cx - e
+    set x2 [expr {$cx + [lindex $e 3] / 2.0 + 0.8}]
     set y1 [expr {$rowy($r) - $half($r)}]
     set y2 [expr {$rowy($r) + $half($r)}]
     if {[info exists wellbox($well)]} {
@@ -522,10 +700,11 @@ proc check_spacing {} {
   return $conflicts
 }
 
-cap_rows
-ota_rows
+
 resistor_row
+ota_rows
 array_rows
+levels
 place_x
 assign_lanes
 assign_tracks

@@ -46,7 +46,11 @@ proc wire {net layer x1 y1 x2 y2} {
   lappend ::shapes [list $net $layer $x1 $y1 $x2 $y2]
 }
 
+# Via centres sit on a 0.01 um grid: Magic snaps a via's edge at an odd 0.005 um inward,
+# and a via 0.195 um tall gets no cut in the GDS
 proc via {type x y} {
+  set x [expr {round($x * 100) / 100.0}]
+  set y [expr {round($y * 100) / 100.0}]
   rect $type [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
@@ -448,6 +452,32 @@ proc tiers {span} {
   error "branches from above and below cross in both orders: [lsort -unique $order]"
 }
 
+# The first track where an interval fits. A sensitive net never lies beside another over
+# the same span: a static net or an empty track goes between them.
+set sensitive {gp gpc dref vref_f vsense nd vfb tap1 cc2 cf2 f2 VREF}
+
+proc overlaps {track lo hi {nets ""}} {
+  foreach iv $track {
+    lassign $iv other olo ohi
+    if {$nets ne "" && $other ni $nets} continue
+    if {$ohi > $lo - 0.5 && $olo < $hi + 0.5} {return 1}
+  }
+  return 0
+}
+
+proc free_track {used net lo hi} {
+  set quiet [expr {$net ni $::sensitive}]
+  set n [llength $used]
+  for {set t 0} {$t <= $n} {incr t} {
+    if {$t < $n && [overlaps [lindex $used $t] $lo $hi]} continue
+    if {$quiet} {return $t}
+    if {$t > 0 && [overlaps [lindex $used $t-1] $lo $hi $::sensitive]} continue
+    if {$t + 1 < $n && [overlaps [lindex $used $t+1] $lo $hi $::sensitive]} continue
+    return $t
+  }
+  return [expr {$n + 1}]
+}
+
 proc assign_tracks {} {
   global pins nlevels laneX trackof trunk tracks
   for {set ch 0} {$ch <= $nlevels} {incr ch} {
@@ -485,17 +515,17 @@ proc assign_tracks {} {
         set lo [expr {$lo - 0.3}]
         lappend intervals [list $net $lo [expr {max($hi + 0.3, $lo + 1.0)}]]
       }
-      set ends {}
+      set used {}
       foreach iv [lsort -real -index 1 $intervals] {
         lassign $iv net lo hi
-        set t 0
-        while {$t < [llength $ends] && [lindex $ends $t] > $lo - 0.5} {incr t}
-        if {$t == [llength $ends]} {lappend ends $hi} else {lset ends $t $hi}
+        set t [free_track $used $net $lo $hi]
+        while {$t >= [llength $used]} {lappend used {}}
+        lset used $t [concat [lindex $used $t] [list $iv]]
         set trackof($ch,$net) [expr {$ntracks + $t}]
         set trunk($ch,$net) [list $lo $hi]
       }
       # half a track between zones keeps branch ends of neighbouring columns apart
-      if {[llength $ends]} {set ntracks [expr {$ntracks + [llength $ends] + 0.5}]}
+      if {[llength $used]} {set ntracks [expr {$ntracks + [llength $used] + 0.5}]}
     }
     set tracks($ch) $ntracks
   }

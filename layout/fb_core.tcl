@@ -7,18 +7,20 @@
 # Metal3 riser in a margin, unless a pin that branches both ways joins them.
 
 # Device sizes in um: MOS {w l nf} with w the total width over nf fingers, rhigh {w l},
-# MIM {w l}. The input pair is drawn as cells of two 4 um fingers, one of each stacked
-# device, and the load as halves, so pair and load hold a quarter and a half of the
-# schematic's width.
+# MIM {w l}. The input pair is drawn as cells of two 8 um fingers, one of each stacked
+# device, so that the four devices of a side interleave. Every other device keeps the
+# schematic's fingers, since the kit's model is width dependent: two load halves of
+# 0.725 um moved nd 12 mV and cost 4 dB of loop gain, and 8 um fingers of the pair carry
+# 13% less than one of 16 um at the same bias.
 set unit   {7 3.2 1}
 set casc   {20 1 2}
 set rhigh  {1 81.07}
 set rz     {1 20.2}
-set pair   {8 0.35 2}
-set load   {0.725 3.2 1}
+set pair   {16 0.35 2}
+set load   {1.45 3.2 1}
 set caps   {CFH {36.5 36.5} CFL {7 7} CCH {34.6 34.6} CCL {7 7}}
 set ota {
-  MT1 {2.4 2 1}  MT2 {0.3 2 1}   MT2SW {2 0.13 1} MLIM {10 2 2} MLIM2 {30 2 6}
+  MT1 {2.4 2 1}  MT2 {0.3 2 1}   MT2SW {2 0.13 1} MLIM {10 2 1} MLIM2 {30 2 1}
   MLSW {4 0.13 1} MFT {4 0.13 1} MFBYPN {2 0.13 1} MFBYPP {10 0.2 2}
   swn {0.5 0.13 1} swp {1 0.13 1} MCCSWN {1 0.13 1} MCCSWP {2 0.13 1}
 }
@@ -140,6 +142,9 @@ proc tap {kind net dir {h 2.0}} {
 
 proc skip {width} {list skip {} {} $width 0 {}}
 
+# Moves on to the left edge of an element of a row placed before, so that partners align
+proc at {inst} {list at $inst {} 0 0 {}}
+
 # A jumper: one Metal3 line through a row that joins a net's two channels there
 proc jump {net} {list jump {} {} 0.2 0 [list [list $net u 0 0 none] [list $net d 0 0 none]]}
 
@@ -169,19 +174,23 @@ proc row {name well pitch elements} {lappend ::rows [list $name $well $pitch $el
 proc overlay {name base elements} {lappend ::rows [list $name {} 0 $elements $base]}
 
 # Set resistor with XR1 at the centre of its units and RZ beside it, under C_CH; the VREF
-# filter string in order under C_FH. Both strings keep their dummies at their ends.
+# filter string in order under C_FH. Both strings keep their dummies at their ends, and a
+# jumper beside each takes tap1 or f2 up through the row. The tail limiters keep their
+# single fingers of 10 and 30 um in the free column under C_FL.
 proc resistor_row {} {
   global caps rz
   foreach name {CCL CCH CFH CFL} {dict set span $name [expr {[lindex [dict get $caps $name] 0] + 1.2}]}
   row res {} 0 [concat [list [skip [dict get $span CCL]]] \
-    [centred [dict get $span CCH] [list [res XRZ gp gpc $rz {u u}] \
+    [centred [dict get $span CCH] [list [res XRZ gp gpc $rz {u u}] [jump tap1] \
       [res XRD1 VSS VSS] [res XR10 dref tap9] [res XR9 tap8 tap9] [res XR8 tap8 tap7] \
       [res XR7 tap6 tap7] [res XR6 tap6 tap5] [res XR1 VSS tap1] [res XR2 tap2 tap1] \
       [res XR3 tap2 tap3] [res XR4 tap4 tap3] [res XR5 tap4 tap5] [res XRD2 VSS VSS]]] \
     [centred [dict get $span CFH] [list \
       [res XRFD1 VSS VSS] [res XRF10 vref_f f10] [res XRF9 f9 f10] [res XRF8 f9 f8] \
       [res XRF7 f7 f8] [res XRF6 f7 f6] [res XRF5 f5 f6] [res XRF4 f5 f4] [res XRF3 f3 f4] \
-      [res XRF2 f3 f2] [res XRF1 VREF f2] [res XRFD2 VSS VSS]]]]
+      [res XRF2 f3 f2] [res XRF1 VREF f2] [res XRFD2 VSS VSS] [jump f2]]] \
+    [centred [dict get $span CFL] [list [nmos XMLIM [ota MLIM] {ft fl} {nsu:u}] \
+      [tap psubdiff VSS d 30] [nmos XMLIM2 [ota MLIM2] {ft fl2} {nsu:u}]]]]
   lappend ::topaligned XRZ
   overlay mim res [list [cap CCL cc2 gpc] [cap CCH dref gpc] [cap CFH vref_f VSS] [cap CFL cf2 VSS]]
 }
@@ -192,8 +201,8 @@ set reserve 6.0
 proc ota_rows {} {
   global pair load reserve
 
-  # Miller and set-resistor switches, input pair ABBA of stacks, tail and limiters,
-  # filter switches. A short device's gate branches away from its columns; jumpers
+  # Miller and set-resistor switches, input pair ABBA of stacks, filter switches, tail
+  # and limiter switches. A short device's gate branches away from its columns; jumpers
   # join the NMOS side of a switch to its PMOS partner.
   row nmos {} 0 [list [ptap] \
     [nmos XMCCSWN [ota MCCSWN] {cc2:d dref:d} {rng_b:u}] \
@@ -211,28 +220,22 @@ proc ota_rows {} {
     [nmos XM2a $pair {gp stack2 tail} {vref_f}] \
     [nmos XM2b $pair {tail stack2 gp} {vref_f}] \
     [nmos XM1b $pair {tail stack1 nd} {vfb}] \
-    [nmos XM1c $pair {nd stack1 tail} {vfb}] \
-    [nmos XM2c $pair {gp stack2 tail} {vref_f}] \
-    [nmos XM2d $pair {tail stack2 gp} {vref_f}] \
-    [nmos XM1d $pair {tail stack1 nd} {vfb}] \
     [ptap] \
-    [nmos XMT1 [ota MT1] {tail ft} {nb}] \
-    [nmos XMT2 [ota MT2] {tail t2s} {nb}] \
-    [nmos XMT2SW [ota MT2SW] {t2s ft} {rng}] \
-    [nmos XMLIM [ota MLIM] {ft fl ft} {nsu:u}] \
-    [ptap] \
-    [nmos XMLIM2 [ota MLIM2] {ft fl2 ft fl2 ft fl2 ft} {nsu:u}] \
-    [nmos XMLSW [ota MLSW] {fl2 fl} {yb}] \
-    [nmos XMFT [ota MFT] {fl VSS} {pd_b}] \
-    [ptap] \
+    [at XRF4] \
     [jump vref_f] [jump f2] \
     [nmos XMFBYPN [ota MFBYPN] {f2:d vref_f:d} {rng:u}] \
     [nmos XMCFSWN [ota swn] {cf2:d vref_f:d} {rng_b:u}] \
     [nmos XMCFHOLDN [ota swn] {cf2:d VREF:d} {rng:u}] \
     [jump cf2] [jump VREF] \
+    [ptap] \
+    [nmos XMT1 [ota MT1] {tail ft:d} {nb:u}] \
+    [nmos XMT2 [ota MT2] {tail t2s:d} {nb:u}] \
+    [nmos XMT2SW [ota MT2SW] {t2s:d ft:d} {rng:u}] \
+    [nmos XMLSW [ota MLSW] {fl2:d fl:d} {yb:u}] \
+    [nmos XMFT [ota MFT] {fl:d VSS:d} {pd_b:u}] \
     [ptap]]
 
-  # PMOS switches, load ABBA over the pair
+  # PMOS switches, load over the pair
   row pmos nwell 0 [list [ntap u] \
     [pmos XMCCSWP [ota MCCSWP] {cc2:d dref:d} {rng:u}] \
     [pmos XMCCHOLDP [ota swp] {cc2:d vref_f:d} {rng_b:u}] \
@@ -242,11 +245,10 @@ proc ota_rows {} {
     [pmos XMP2 [rsw MP2] {vsense:d tap1:d} {rng_b:u}] \
     [pmos XMP3 [rsw MP3] {vsense:d dref:d} {rng:u}] \
     [ntap u] \
-    [pmos XMP1a $load {nd:d VDD} {nd}] \
-    [pmos XMP2a $load {gp:d VDD} {nd}] \
-    [pmos XMP2b $load {VDD gp:d} {nd}] \
-    [pmos XMP1b $load {VDD nd:d} {nd}] \
+    [pmos XMLOAD1 $load {nd:d VDD} {nd}] \
+    [pmos XMLOAD2 $load {VDD gp:d} {nd}] \
     [ntap u] \
+    [at XMFBYPN] \
     [pmos XMFBYPP [ota MFBYPP] {f2:d vref_f:d f2:d} {rng_b:u}] \
     [pmos XMCFSWP [ota swp] {cf2:d vref_f:d} {rng:u}] \
     [pmos XMCFHOLDP [ota swp] {cf2:d VREF:d} {rng_b:u}] \
@@ -314,7 +316,7 @@ proc levels {} {
   }
 }
 
-# An x at least 0.7 um from every pin of row r, in the middle of the gap it falls in
+# An x at least 0.45 um from every pin of row r, in the middle of the gap it falls in
 proc clear_of {r x} {
   set xs {}
   foreach p $::pins {if {[lindex $p 4] == $r} {lappend xs [lindex $p 3]}}
@@ -323,8 +325,8 @@ proc clear_of {r x} {
   foreach pin [lsort -real -unique $xs] {
     if {$pin <= $x} {set left $pin} elseif {$right == 1e9} {set right $pin}
   }
-  if {$x - $left >= 0.7 && $right - $x >= 0.7} {return $x}
-  if {$right - $left < 1.4} {error "no gap for a pin at $x"}
+  if {$x - $left >= 0.45 && $right - $x >= 0.45} {return $x}
+  if {$right - $left < 0.9} {error "no gap for a pin at $x"}
   expr {($left + $right) / 2.0}
 }
 
@@ -346,7 +348,12 @@ proc place_x {} {
     set i 0
     foreach e $elements {
       lassign $e kind inst cell width eh epins
+      if {$kind eq "at"} {
+        set x [expr {max($x, $::leftx($inst))}]
+        continue
+      }
       if {$pitch > 0} {set cx [expr {$i * $pitch}]} else {set cx [expr {$x + $width / 2.0}]}
+      if {$inst ne ""} {set ::leftx($inst) [expr {$cx - $width / 2.0}]}
       set x [expr {$x + $width + $gap}]
       set dy 0
       if {$base ne "" || $inst in $topaligned} {set dy [expr {$top - $eh}]}
@@ -375,7 +382,7 @@ proc place_x {} {
 # channels. The analog nets alternate with supplies and static logic, which shield them.
 # Nets whose pins lie at the right take the right margin.
 set left_order {VREF yb vref_f VSS dref rng gp VDD nd pd_b cc2 nb cf2 nsu vsense rng_b tap1 pc}
-set right_order {f2}
+set right_order {}
 
 proc joined {parent a} {
   upvar $parent up

@@ -16,7 +16,7 @@ xrng rng_in rng vdrv fb_drive
 vrngb rngb_in 0 0
 xrngb rngb_in rng_b vdrv fb_drive
 
-* nb: 1 uA into a diode NMOS of fb_bias's size (tail at 0.2 of the 5 uA reference)
+* nb: 1 uA, the tap's 0.2 of the 5 uA reference, into a diode NMOS of fb_bias's size
 inb vdd nb_in dc 1u
 vmnb nb_in nb 0
 xmnd nb nb 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6

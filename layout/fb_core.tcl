@@ -3,8 +3,9 @@
 #
 # Devices come from the kit's Magic generators. They are placed in rows that span the
 # block, and each net runs on its own Metal4 track in the channel between two rows.
-# Pins reach their track on a Metal3 branch; a net that spans several channels gets a
-# Metal3 riser in a margin, unless a pin that branches both ways joins them.
+# Pins reach their track on a Metal3 branch. A net that spans several channels gets a
+# Metal3 riser in the left margin, unless a jumper through a row joins them. The MIMs lie
+# over the resistor row.
 
 # Device sizes in um: MOS {w l nf} with w the total width over nf fingers, rhigh {w l},
 # MIM {w l}. The input pair is drawn as cells of two 8 um fingers, one of each stacked
@@ -77,6 +78,7 @@ proc devcell {gen args} {
   }
   return $name
 }
+
 # Row elements: {kind inst cell width half pins}; a pin is {net dir x y type}. A column
 # given as net:ud branches to both channels and so joins them without a riser.
 proc mos {inst gen size cols gates} {
@@ -196,7 +198,7 @@ proc resistor_row {} {
 }
 
 # Room left beside the Miller switches, above C_CH's gp-side plate
-set reserve 6.0
+set reserve 8.0
 
 proc ota_rows {} {
   global pair load reserve
@@ -294,7 +296,6 @@ proc array_rows {} {
   row u3 array $array_pitch [dummy_row d]
 }
 
-
 set ports {VREF iout1 iout2 iout3 iout4 gp pc nd nb nsu yb vsense vfb rng rng_b pd_b VDD VSS}
 
 # Levels: every row that is no overlay takes the next one, and channel k lies below level k
@@ -332,9 +333,8 @@ proc clear_of {r x} {
 
 # Elements placed in x, pins listed with the channel they reach
 proc place_x {} {
-  global rows pins content half gap level xmax topaligned
+  global rows pins content half gap level topaligned
   set pins {}
-  set xmax 0
   for {set r 0} {$r < [llength $rows]} {incr r} {
     set half($r) 0
     foreach e [lindex $rows $r 3] {set half($r) [expr {max($half($r), [lindex $e 4])}]}
@@ -372,17 +372,15 @@ proc place_x {} {
         lappend pins [list $net $ch $dir [expr {$cx + $px}] $r [expr {$py + $dy}] $type]
       }
       lappend content($r) [list $cx $dy $e]
-      set xmax [expr {max($xmax, $cx + $width / 2.0)}]
       incr i
     }
   }
 }
 
-# Risers for nets in more than one channel, unless pins that branch both ways join the
-# channels. The analog nets alternate with supplies and static logic, which shield them.
-# Nets whose pins lie at the right take the right margin.
-set left_order {VREF yb vref_f VSS dref rng gp VDD nd pd_b cc2 nb cf2 nsu vsense rng_b tap1 pc}
-set right_order {}
+# Risers in the left margin for nets in more than one channel, unless jumpers or pins that
+# branch both ways join the channels. The analog nets alternate with supplies and static
+# logic, which shield them.
+set order {VREF yb vref_f VSS dref rng gp VDD nd pd_b cc2 nb cf2 nsu vsense rng_b tap1 pc}
 
 proc joined {parent a} {
   upvar $parent up
@@ -391,7 +389,7 @@ proc joined {parent a} {
 }
 
 proc assign_lanes {} {
-  global pins risers laneX lane xmax left_order right_order
+  global pins risers laneX lane order
   set risers {}
   foreach p $pins {
     lassign $p net ch dir x r
@@ -411,15 +409,9 @@ proc assign_lanes {} {
     if {[llength [lsort -unique $roots]] > 1} {lappend risers $net}
   }
   set k 0
-  foreach net [concat $left_order [lsort $risers]] {
-    if {$net ni $risers || [info exists laneX($net)] || $net in $right_order} continue
+  foreach net [concat $order [lsort $risers]] {
+    if {$net ni $risers || [info exists laneX($net)]} continue
     set laneX($net) [expr {-2.0 - $k * $lane}]
-    incr k
-  }
-  set k 0
-  foreach net $right_order {
-    if {$net ni $risers} continue
-    set laneX($net) [expr {$xmax + 2.0 + $k * $lane}]
     incr k
   }
 }

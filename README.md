@@ -59,19 +59,32 @@ The figures below are the worst over the corners tt, ss_cold (ss, 1.08 V, -20 C)
 
 ## Layout of the core
 
-The core (fb_ota, fb_array and fb_rset as fb_core) is drawn by layout/fb_core.tcl with the kit's Magic device generators and judged by its own configuration, signoff/framebias_core.toml. Its devices lie in rows, and each net runs on a Metal4 track in the channel between two rows, with Metal3 risers in the left margin for nets that span several channels. From the bottom up, the rows are:
+The core (fb_ota, fb_array and fb_rset as fb_core) is drawn by layout/fb_core.tcl with the kit's Magic device generators and judged by its own configuration, signoff/framebias_core.toml. Its devices lie in rows, and each net runs on a Metal4 track in the channel between two rows. A net that spans several channels gets a Metal3 riser in the left margin, or a jumper through a row where an NMOS switch meets its PMOS partner. Sensitive nets never share a span on neighbouring tracks. From the bottom up, the rows are:
 
 | Row | Contents |
 |---|---|
-| capl, caph | C_FL and C_CL, then C_FH and C_CH (cap_cmim) |
-| nmos | tail limiters and tail, input pair ABBA, NMOS switches of the OTA and of the set resistor, substrate ties |
-| pmos | load ABBA, PMOS switches, NWell ties |
-| res | VREF filter string in order, then the set resistor with XR1 at the centre of its ten units, a dummy at each end of both |
+| res | set resistor with XR1 at the centre of its ten units and RZ beside it, VREF filter string in order, a dummy at each end of both, tail limiters MLIM and MLIM2; C_CL, C_CH, C_FH and C_FL (cap_cmim) lie over this row, C_CH over the set resistor and C_FH over the filter |
+| nmos | Miller switches, room for the Miller bank's switches to come, set-resistor switches, input pair as ABBA of stacks, filter switches, tail and limiter switches, substrate ties |
+| pmos | PMOS switches over their NMOS partners, load over the pair, NWell ties |
 | u0 to u3 | mirror array: unit halves common-centroid in u2 and u1, cascodes between them, dummies all round |
 
-`signoff run signoff/framebias_core.toml` ends in SIGNOFF PASS: no DRC error, LVS matched, and the core alone regulates within 0.27%, 0.06% and 0.69% of VREF/R at tt, ss_cold and ff_hot (core bench, extracted). The block is 92.5 x 214.4 um (19,830 um^2) with 788 fF of extracted wiring capacitance. The make target also runs layout/check_rules.py, which measures the two kit rules that the sign-off DRC leaves out: every N+ area outside NWell lies within 7 um of a substrate tie (LU.b allows 20 um), and no metal breaks the wide-line spacing.
+Each device keeps the schematic's fingers except the input pair, whose 16 um devices are drawn as two fingers of 8 um so that the four devices of a side interleave, because the kit's MOS model depends on the finger width.
 
-The sizes sit in variables at the top of the script (`unit`, `casc`, `rhigh`, `pair`, `load`, `caps` and the tables `ota` and `rset`), and the rows, channels, risers and wells follow them.
+`signoff run signoff/framebias_core.toml` ends in SIGNOFF PASS: no DRC error, LVS matched, and the core alone regulates within 0.02%, 0.08% and 0.10% of VREF/R at tt, ss_cold and ff_hot (core bench, extracted). The block is 98.9 x 188.1 um (18,599 um^2) with 780 fF of extracted wiring capacitance. The main nets carry the following, counting their capacitance to ground and to every other net (same run, extracted).
+
+| Net | Wiring (fF) |
+|---|---|
+| gp | 72.0, of which 49.0 to VDD |
+| dref | 44.6 |
+| vref_f | 39.4 |
+| gpc | 25.9, mostly the Miller plates' bottom to the substrate |
+| tap1 | 26.7 |
+| nd | 10.2 |
+| vsense | 8.5 |
+
+The make target also runs layout/check_rules.py, which measures the two kit rules that the sign-off DRC leaves out: every N+ area outside NWell lies within 7 um of a substrate tie (LU.b allows 20 um), and no metal breaks the wide-line spacing.
+
+The sizes sit in variables at the top of the script (`unit`, `casc`, `rhigh`, `rz`, `pair`, `load`, `caps` and the tables `ota` and `rset`), and the rows, channels, risers and wells follow them. Each device is one entry in its row's list.
 
 What is still open, with its figure and reason, stands in signoff/pending, and doc/failures.md records the failures met on the way.
 

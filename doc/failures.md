@@ -62,6 +62,26 @@ The first DRC run found 24 M1.d errors on the unused far gate contacts (0.26 x 0
 
 When a branch from the row above and one from the row below sit on neighbouring tracks in nearly the same column, their ends were 0.16 um apart (three cases). The track assignment now leaves half a track between the nets of the row above, the nets of both rows and the nets of the row below, and the script lists any two Metal2 to Metal4 shapes of different nets that come closer than 0.21 um before it writes the GDS.
 
+### Split fingers in a width-dependent model
+
+The first drawing of the reworked schematics kept the earlier layout's splits: the load as two halves of 0.725 um a device, MLIM as two fingers of 5 um and MLIM2 as six. LVS matched, but the extracted core's loop gain in the 5 uA range at ff_hot_lowvdd was 53.5 dB against 58.8 dB on the schematic (loop bench with the extracted core in place of the schematic core, exploration run). The kit's MOS model depends on the finger width. At the same bias two fingers of 5 um at L 2u carry 13% less than one of 10 um, six of 5 um 30% less than one of 30 um, and two of 8 um at L 0.35u 13% less than one of 16 um. MLIM sits in triode under the tail in normal operation, so the weaker MLIM changed the tail's degeneration, and the load halves moved nd 12 mV from the schematic's operating point. The load and both limiters now keep the schematic's single fingers, with MLIM and MLIM2 standing 10 and 30 um tall in the free column under C_FL. Only the input pair is split, into fingers of 8 um, because its stacks must interleave. The extracted loop gain there is now 57.7 dB, and the extracted core's phase margin lies 0.2 to 0.8 degrees above the schematic's at the five corners in both ranges (same exploration runs).
+
+### A via with no cut
+
+After the track order changed, LVS found the four load gates open. Their pins sat at y = 114.135 um, and Magic moved the lower edge of the 0.2 um Via1 and Via2 areas from 114.035 to 114.04 um, which leaves a via area too small for a cut in the GDS. Via centres are now rounded to 0.01 um.
+
+### Integer halves in Tcl
+
+With the 7 um MIMs, the Metal5 island of each top plate came 0.1 um from its plate, and layout/check_rules.py reported a wide-line spacing error. Tcl's expr divides integers as integers, so l / 2 gave 3 for l = 7. Every half in the script now divides by 2.0.
+
+### Pads of a 0.3 um wide device
+
+MT2 (W 0.3u) got the source and drain pads of the wider devices, 0.36 um tall, which came 0.11 um from its gate contact bars (M1.b). A pad 0.22 um tall then broke M1.d and the Via1 end cap (V1.c1). A device narrower than 0.44 um now gets pads 0.22 um tall and 0.42 um wide.
+
+### Branches of switch pairs
+
+The script's spacing check found two kinds of Metal3 conflicts when the NMOS and PMOS switches of a pair first met through pins that branch both ways. On a device of L 0.13u a gate branch lies 0.255 um from its column branches, and branches from above and below of two nets on neighbouring tracks in the middle zone of a channel ended 0.16 um apart. Switch columns now branch one way and their gates the other, a jumper through the NMOS row joins the two channels of each switched net, and the nets of the middle zone go to tiers so that a branch from below always ends under any branch from above in its column.
+
 ## Phase margin set by the Miller zero, not by C_C
 
 The first cut had 58.7 degrees in the 5 uA range at ss_cold_bcs, and 55.8 and 57.2 degrees in the 0.5 uA range at ff_hot and ff_hot_lowvdd (loop bench, schematic). The right-half-plane zero g_mo/C_C sits at g_mo/g_md times the unity-gain frequency whatever C_C is, so it costs atan(g_md/g_mo) of phase, about 14 degrees at ss_cold_bcs where the cold input pair has its highest g_m/I. A larger C_C only acts on the second pole. Sizing alone did not close it: C_CH of 3.0 pF gave 62.5 degrees at ss_cold_bcs with wake_high at 2.29 us at ss_cold, and a tail ratio of 0.14 gave 66.2 degrees with wake_high at 2.16 us (exploration runs of the loop and wake benches, schematic), because the tail ratio also scales the boost-time tail. The fix is a nulling resistor RZ (rhigh w 1u l 20.2u, 30 kOhm at tt) between gp and the gp-side plates of the Miller bank, above 1/g_mo at every corner of the 5 uA range, so the zero moves into the left half plane. C_CH stays at 1.8 pF. C_CL is now 0.08 pF, because the low range runs a smaller tail (next entry) and because C_CL hangs between gp and vref_f in the 5 uA range and so slowed the high-range wake. The phase margin is now 68.0 to 82.0 degrees in the 5 uA range and 66.9 to 74.9 degrees in the 0.5 uA range at the five corners, and 68.5 to 78.0 degrees at the three crossings outside the lock (loop bench, schematic). wake_high at ss_cold is 1.02 us against 1.64 us before.

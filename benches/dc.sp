@@ -31,7 +31,7 @@ xrep rep_high rep_low fb_replica
 set num_threads=1
 
 * run 1 high range, run 2 low range
-save i(vout1) i(vout2) i(vout3) i(vout4) i(vrep_high) i(vrep_low) @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids] @n.xdut.xtop.xcore.xota.xmt2.nsg13_lv_nmos[ids]
+save i(vout1) i(vout2) i(vout3) i(vout4) i(vrep_high) i(vrep_low) @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids]
 tran 5n 16u
 let high = vector(12)
 let index = 0
@@ -43,19 +43,18 @@ foreach at 7.9u 11.9u 15.9u
   end
 end
 meas tran expect_high find i(vrep_high) at=15.9u
-meas tran tail_high_1 find @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids] at=15.9u
-meas tran tail_high_2 find @n.xdut.xtop.xcore.xota.xmt2.nsg13_lv_nmos[ids] at=15.9u
+meas tran bias_high find @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids] at=15.9u
 let error_high = vecmax(abs(high/(-expect_high) - 1))*100
-let tail_high_of_design = (tail_high_1 + tail_high_2)/(-0.26*expect_high)
+let bias_high_of_design = bias_high/(-0.2*expect_high)
 let range_high = high
-echo "tail_high_of_design = $&tail_high_of_design"
+echo "bias_high_of_design = $&bias_high_of_design"
 
 alterparam hold1=25u
 alterparam hold2=35u
 alterparam hold3=45u
 reset
 alter vrange dc = 0
-save i(vout1) i(vout2) i(vout3) i(vout4) i(vrep_high) i(vrep_low) @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids] @n.xdut.xtop.xcore.xota.xmt2.nsg13_lv_nmos[ids]
+save i(vout1) i(vout2) i(vout3) i(vout4) i(vrep_high) i(vrep_low) @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids]
 tran 5n 45u
 let low = vector(12)
 let index = 0
@@ -67,17 +66,18 @@ foreach at 24.9u 34.9u 44.9u
   end
 end
 meas tran expect_low find i(vrep_low) at=44.9u
-meas tran tail_low find @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids] at=44.9u
+meas tran bias_low find @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids] at=44.9u
 let error_low = vecmax(abs(low/(-expect_low) - 1))*100
-let tail_low_of_design = tail_low/(-0.33*expect_low)
+let bias_low_of_design = bias_low/(-0.2*expect_low)
 let ratio = tran1.range_high/low
 let ratio_min = vecmin(ratio)
 let ratio_max = vecmax(ratio)
 let error_high = tran1.error_high
-echo "tail_low_of_design = $&tail_low_of_design"
+echo "bias_low_of_design = $&bias_low_of_design"
 
-* a loop left in its zero-current state reads as a failed figure
-if tran1.tail_high_of_design < 0.5 or tail_low_of_design < 0.5
+* a loop left in its zero-current state reads as a failed figure; the nb diode carries the
+* tap current (0.2 of the reference unit), which the OTA tail copies
+if tran1.bias_high_of_design < 0.5 or bias_low_of_design < 0.5
   echo "bias not started"
   let error_high = 100
   let error_low = 100

@@ -26,8 +26,7 @@ xrep rep_high rep_low fb_replica
 
 .ic v(xdut.xtop.gp)=0.215 v(xdut.xtop.nd)=0.210 v(xdut.xtop.pc)=0.068 v(xdut.xtop.nb)=0.444
 + v(xdut.xtop.nsu)=0.234 v(xdut.xtop.y)={supply} v(xdut.vsense)=1.072 v(xdut.xtop.xcore.dref)=1.072
-+ v(xdut.xtop.xcore.xota.tail)=0.208 v(xdut.xtop.xcore.xota.ft)=0.047 v(xdut.xtop.xcore.xota.vref_f)=0.601
-+ v(xdut.xtop.xbias.ct)=0.614 v(xdut.xtop.xbias.ca)=0.617 v(xdut.xtop.xbias.rx)=0.585 v(xdut.xtop.xcore.xarray.sr)=1.073
++ v(xdut.xtop.xbias.ct)=0.614 v(xdut.xtop.xbias.ca)=0.617 v(xdut.xtop.xbias.rx)=0.585
 
 .control
 set num_threads=1

@@ -26,12 +26,12 @@ vout4 out4 hold 0
 * first supply point and the OTA tail about 0.2 V below VREF. Without these hints the low-range operating
 * point at ss_cold_bcs failed with 'timestep too small'.
 .option klu
-.nodeset v(xdut.vsense)=0.6 v(xdut.xtop.xcore.dref)=0.6 v(xdut.xtop.xcore.xota.vref_f)=0.6 v(xdut.xtop.y)={vdd} v(xdut.xtop.yb)=0
-+ v(xdut.xtop.xcore.xrset.tap1)={0.06 + 0.54*high_range} v(xdut.xtop.gp)=0.82 v(xdut.xtop.nd)=0.82 v(xdut.xtop.xcore.xota.tail)=0.4
+.nodeset v(xdut.vsense)=0.6 v(xdut.xtop.xcore.dref)=0.6 v(xdut.xtop.xcore.xota_vref_f)=0.6 v(xdut.xtop.y)={vdd} v(xdut.xtop.yb)=0
++ v(xdut.xtop.xcore.xrset_tap1)={0.06 + 0.54*high_range} v(xdut.xtop.gp)=0.82 v(xdut.xtop.nd)=0.82 v(xdut.xtop.xcore.xota_tail)=0.4
 
 .control
 set num_threads=1
-save i(vout1) i(vout2) i(vout3) i(vout4) @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids]
+save i(vout1) i(vout2) i(vout3) i(vout4) @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids]
 let worst = vector(2)
 let started = vector(2)
 
@@ -43,8 +43,8 @@ while run < 2
     reset
   end
   dc vdd 1.32 1.08 -0.02 vhold 0.2 0.7 0.25
-  let tail = @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids]
-  let started[run] = vecmin(tail)/vecmax(tail)
+  let bias = @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids]
+  let started[run] = vecmin(bias)/vecmax(bias)
   let largest = 0
   foreach name vout1 vout2 vout3 vout4
     let current = i($name)

@@ -12,7 +12,7 @@ xpd pd_in pd vdrv fb_drive
 .param high_range=1
 vrange range_in 0 {high_range*vdd}
 xrange range_in range vdrv fb_drive
-xdut vdd 0 vref pd range out1 out2 out3 out4 vsense vfb framebias_open
+xdut vdd 0 vref pd range out1 out2 out3 out4 vsense vfb 0 framebias_open
 vm1 out1 load1 0
 vm2 out2 load2 0
 vm3 out3 load3 0
@@ -34,8 +34,8 @@ ii 0 vfb dc 0 ac 0
 * Without these hints the operating points at ss_cold_bcs and ff_hot_lowvdd fell back to transient ones,
 * which can leave the VREF filter unsettled.
 .option klu
-.nodeset v(vsense)=0.6 v(vfb)=0.6 v(xdut.xcore.dref)=0.6 v(xdut.xcore.xota.vref_f)=0.6 v(xdut.y)={vdd} v(xdut.yb)=0
-+ v(xdut.xcore.xrset.tap1)={0.06 + 0.54*high_range} v(xdut.gp)={vdd - 0.5} v(xdut.nd)={vdd - 0.5} v(xdut.xcore.xota.tail)=0.4
+.nodeset v(vsense)=0.6 v(vfb)=0.6 v(xdut.xcore.dref)=0.6 v(xdut.xcore.xota_vref_f)=0.6 v(xdut.y)={vdd} v(xdut.yb)=0
++ v(xdut.xcore.xrset_tap1)={0.06 + 0.54*high_range} v(xdut.gp)={vdd - 0.5} v(xdut.nd)={vdd - 0.5} v(xdut.xcore.xota_tail)=0.4
 
 .control
 set num_threads=1

@@ -23,18 +23,19 @@ vout4 out4 hold 0
 
 .control
 set num_threads=1
-save i(vout1) i(vout2) i(vout3) i(vout4) @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids]
-tran 5n 8u
+save i(vout1) i(vout2) i(vout3) i(vout4) @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids]
+* a 20 ns step limit: one ff_hot sample stopped with 'timestep too small' without it
+tran 5n 8u 0 20n
 meas tran current1 avg i(vout1) from=7.5u to=8u
 meas tran current2 avg i(vout2) from=7.5u to=8u
 meas tran current3 avg i(vout3) from=7.5u to=8u
 meas tran current4 avg i(vout4) from=7.5u to=8u
-meas tran tail avg @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids] from=7.5u to=8u
+meas tran bias avg @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids] from=7.5u to=8u
 
 * signed difference of the fixed pair IOUT1 and IOUT2 over their mean
 let mismatch = (current1 - current2)/((current1 + current2)/2)*100
-if tail < 0.5*0.2*current1
-  echo "bias not started: tail $&tail A"
+if bias < 0.5*0.2*current1
+  echo "bias not started: nb diode $&bias A"
   let mismatch = 100
 end
 echo "pair_mismatch_pct = $&mismatch"
@@ -42,11 +43,11 @@ let iout1_ua = current1*1e6
 let iout2_ua = current2*1e6
 let iout3_ua = current3*1e6
 let iout4_ua = current4*1e6
-let tail_ua = tail*1e6
+let bias_ua = bias*1e6
 echo "iout1_ua = $&iout1_ua"
 echo "iout2_ua = $&iout2_ua"
 echo "iout3_ua = $&iout3_ua"
 echo "iout4_ua = $&iout4_ua"
-echo "tail_ua = $&tail_ua"
+echo "bias_ua = $&bias_ua"
 .endc
 .end

@@ -19,7 +19,7 @@ vout3 out3 hold 0
 vout4 out4 hold 0
 
 * the loop holds these at VREF with the boost off; the hint keeps the operating point out of ngspice's transient fallback
-.nodeset v(xdut.vsense)=0.6 v(xdut.xtop.xcore.dref)=0.6 v(xdut.xtop.xcore.xota.vref_f)=0.6 v(xdut.xtop.y)={vdd} v(xdut.xtop.yb)=0
+.nodeset v(xdut.vsense)=0.6 v(xdut.xtop.xcore.dref)=0.6 v(xdut.xtop.xcore.xota_vref_f)=0.6 v(xdut.xtop.y)={vdd} v(xdut.xtop.yb)=0
 
 * IOUT1 current as a voltage, 1 V per A
 hsense sense 0 vout1 1

@@ -1,6 +1,7 @@
 * framebias output error against the circuit's own VREF/R, both ranges, outputs held at 0.45 V
 * Run under fixed-seed mismatch. The set resistor draws its own mismatch, so the expected current is the one
-* that its own units carry, scaled by VREF over the Kelvin-sensed voltage, and not a replica's.
+* that its own units carry, read at its return rret, scaled by VREF over the Kelvin-sensed voltage, and not
+* a replica's.
 .include ../spice/fb_core.spice
 .include ../spice/framebias.spice
 .include fixture.spice
@@ -14,7 +15,8 @@ vpd pd_in 0 pwl(0 {supply} 0.5u {supply} 0.501u 0)
 xpd pd_in pd vdrv fb_drive
 vrange range_in 0 {vdd}
 xrange range_in range vdrv fb_drive
-xdut vdd 0 vref pd range out1 out2 out3 out4 framebias
+xdut vdd 0 vref pd range out1 out2 out3 out4 sense sense ret framebias_open
+vret ret 0 0
 vhold hold 0 0.45
 vout1 out1 hold 0
 vout2 out2 hold 0
@@ -24,31 +26,31 @@ vout4 out4 hold 0
 .control
 set num_threads=1
 
-* high range: the bypass carries the nine upper units' share into R1, sensed at tap1
-save i(vout1) v(vref) v(xdut.vsense) @n.xdut.xtop.xcore.xrset.xr1.nr1[ibody] @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids]
-tran 5n 7u
+* high range: R1 alone, sensed at tap1
+save i(vout1) i(vret) v(vref) v(sense) @n.xdut.xbias.xmnd.nsg13_lv_nmos[ids]
+tran 5n 7u 0 20n
 meas tran out_high avg i(vout1) from=6.5u to=7u
-meas tran unit_high avg @n.xdut.xtop.xcore.xrset.xr1.nr1[ibody] from=6.5u to=7u
-meas tran sense_high avg v(xdut.vsense) from=6.5u to=7u
+meas tran unit_high avg i(vret) from=6.5u to=7u
+meas tran sense_high avg v(sense) from=6.5u to=7u
 meas tran vref_high avg v(vref) from=6.5u to=7u
-meas tran tail_high avg @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids] from=6.5u to=7u
-let own_high = -unit_high*vref_high/sense_high
+meas tran bias_high avg @n.xdut.xbias.xmnd.nsg13_lv_nmos[ids] from=6.5u to=7u
+let own_high = unit_high*vref_high/sense_high
 let error_high = (out_high/own_high - 1)*100
-let started_high = tail_high/(0.1*out_high)
+let started_high = bias_high/(0.2*out_high)
 
-* low range: the string's top unit carries what enters the string, sensed at dref
+* low range: the whole string, sensed at dref
 reset
 alter vrange dc = 0
-save i(vout1) v(vref) v(xdut.vsense) @n.xdut.xtop.xcore.xrset.xr10.nr1[ibody] @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids]
-tran 5n 15u
+save i(vout1) i(vret) v(vref) v(sense) @n.xdut.xbias.xmnd.nsg13_lv_nmos[ids]
+tran 5n 15u 0 20n
 meas tran out_low avg i(vout1) from=14u to=15u
-meas tran unit_low avg @n.xdut.xtop.xcore.xrset.xr10.nr1[ibody] from=14u to=15u
-meas tran sense_low avg v(xdut.vsense) from=14u to=15u
+meas tran unit_low avg i(vret) from=14u to=15u
+meas tran sense_low avg v(sense) from=14u to=15u
 meas tran vref_low avg v(vref) from=14u to=15u
-meas tran tail_low avg @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids] from=14u to=15u
-let own_low = -unit_low*vref_low/sense_low
+meas tran bias_low avg @n.xdut.xbias.xmnd.nsg13_lv_nmos[ids] from=14u to=15u
+let own_low = unit_low*vref_low/sense_low
 let error_low = (out_low/own_low - 1)*100
-let started_low = tail_low/(0.1*out_low)
+let started_low = bias_low/(0.2*out_low)
 let error_high = tran1.error_high
 let started_high = tran1.started_high
 let ratio = tran1.out_high/out_low

@@ -34,14 +34,15 @@ xload4 load4 fb_load
 .control
 set num_threads=1
 
-* The boost lifts the tail at once, so the tail alone does not show that the loop took over.
+* The tail copies the nb diode, whose current is read here because the extracted core renumbers its
+* devices. The boost lifts it at once, so it alone does not show that the loop took over.
 * A run that ends off regulation (vsense more than 2% from VREF) or with the boost still on is
 * given its whole length as its figure.
-save @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids] vdd xdut.vsense xdut.xtop.y
+save @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids] vdd xdut.vsense xdut.xtop.y
 
 * run 0: PD release, high range
 tran 2n 10u
-let tail = @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids]
+let tail = @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids]
 let target = 0.9*tail[length(tail)-1]
 meas tran reach_high when tail=$&target rise=1
 let start_high = (reach_high - 0.5005u)*1e6
@@ -59,9 +60,9 @@ echo "start_high_us = $&start_high"
 * run 1: PD release, low range
 alterparam high_range=0
 reset
-save @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids] vdd xdut.vsense xdut.xtop.y
+save @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids] vdd xdut.vsense xdut.xtop.y
 tran 5n 20u
-let tail = @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids]
+let tail = @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids]
 let target = 0.9*tail[length(tail)-1]
 meas tran reach_low when tail=$&target rise=1
 let start_low = (reach_low - 0.5005u)*1e6
@@ -79,9 +80,9 @@ echo "start_low_us = $&start_low"
 * run 2: supply ramp from 0 over 10 us with PD low, low range; counted from the end of the ramp
 alterparam ramp=1
 reset
-save @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids] vdd xdut.vsense xdut.xtop.y
+save @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids] vdd xdut.vsense xdut.xtop.y
 tran 5n 30u
-let tail = @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids]
+let tail = @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids]
 let target = 0.9*tail[length(tail)-1]
 meas tran tail_ramp_end find tail at=11u
 if tail_ramp_end >= target
@@ -113,9 +114,9 @@ alterparam late=1
 alterparam vref_start=20.5u
 alterparam vref_rise=1n
 reset
-save @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids] vdd xdut.vsense xdut.xtop.y
+save @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids] vdd xdut.vsense xdut.xtop.y
 tran 5n 40u
-let tail = @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids]
+let tail = @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids]
 let target = 0.9*tail[length(tail)-1]
 meas tran tail_late_high find tail at=20.501u
 if tail_late_high >= target
@@ -138,9 +139,9 @@ echo "order_start_us = $&start_late_high"
 * run 4: VREF steps up 20 us after PD release, low range
 alterparam high_range=0
 reset
-save @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids] vdd xdut.vsense xdut.xtop.y
+save @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids] vdd xdut.vsense xdut.xtop.y
 tran 5n 50u
-let tail = @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids]
+let tail = @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids]
 let target = 0.9*tail[length(tail)-1]
 meas tran tail_late_low find tail at=20.501u
 if tail_late_low >= target
@@ -164,9 +165,9 @@ echo "order_start_us = $&start_late_low"
 alterparam vref_start=1u
 alterparam vref_rise=20u
 reset
-save @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids] vdd xdut.vsense xdut.xtop.y
+save @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids] vdd xdut.vsense xdut.xtop.y
 tran 5n 50u
-let tail = @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids]
+let tail = @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids]
 let target = 0.9*tail[length(tail)-1]
 meas tran tail_vref_ramp find tail at=21u
 if tail_vref_ramp >= target
@@ -193,9 +194,9 @@ alterparam ramp_time=1m
 alterparam vref_start=1001u
 alterparam vref_rise=1n
 reset
-save @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids] vdd xdut.vsense xdut.xtop.y
+save @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids] vdd xdut.vsense xdut.xtop.y
 tran 50n 1040u
-let tail = @n.xdut.xtop.xcore.xota.xmt1.nsg13_lv_nmos[ids]
+let tail = @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids]
 let target = 0.9*tail[length(tail)-1]
 meas tran tail_slow_ramp find tail at=1001u
 if tail_slow_ramp >= target

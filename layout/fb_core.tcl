@@ -185,7 +185,7 @@ proc resistor_row {} {
   row res {} 0 [concat [list [skip [dict get $span CCL]]] \
     [centred [dict get $span CCH] [list [res XRZ gp gpc $rz {u u}] [jump tap1] \
       [res XRD1 VSS VSS] [res XR10 dref tap9] [res XR9 tap8 tap9] [res XR8 tap8 tap7] \
-      [res XR7 tap6 tap7] [res XR6 tap6 tap5] [res XR1 VSS tap1] [res XR2 tap2 tap1] \
+      [res XR7 tap6 tap7] [res XR6 tap6 tap5] [res XR1 rret tap1] [res XR2 tap2 tap1] \
       [res XR3 tap2 tap3] [res XR4 tap4 tap3] [res XR5 tap4 tap5] [res XRD2 VSS VSS]]] \
     [centred [dict get $span CFH] [list \
       [res XRFD1 VSS VSS] [res XRF10 vref_f f10] [res XRF9 f9 f10] [res XRF8 f9 f8] \
@@ -296,7 +296,7 @@ proc array_rows {} {
   row u3 array $array_pitch [dummy_row d]
 }
 
-set ports {VREF iout1 iout2 iout3 iout4 gp pc nd nb nsu yb vsense vfb rng rng_b pd_b VDD VSS}
+set ports {VREF iout1 iout2 iout3 iout4 gp pc nd nb nsu yb vsense vfb rng rng_b pd_b VDD VSS rret}
 
 # Levels: every row that is no overlay takes the next one, and channel k lies below level k
 proc levels {} {

@@ -1,13 +1,13 @@
 * framebias: two-range duty-cycled bias current generator, four equal outputs
 
 * loop-break level, used as is by the loop bench
-.subckt framebias_open VDD VSS VREF PD RANGE IOUT1 IOUT2 IOUT3 IOUT4 vsense vfb
-xcore VREF IOUT1 IOUT2 IOUT3 IOUT4 gp pc nd nb nsu yb vsense vfb rng rng_b pd_b VDD VSS fb_core
+.subckt framebias_open VDD VSS VREF PD RANGE IOUT1 IOUT2 IOUT3 IOUT4 vsense vfb rret
+xcore VREF IOUT1 IOUT2 IOUT3 IOUT4 gp pc nd nb nsu yb vsense vfb rng rng_b pd_b VDD VSS rret fb_core
 xbias gp pc nb nsu y yb vsense VREF rng rng_b pdi pd_b VDD VSS fb_bias
 xpd PD RANGE pdi pd_b rng rng_b gp pc nd y nb nsu VDD VSS fb_pd
 .ends framebias_open
 
-* product level: the loop is closed at vsense
+* product level: the loop is closed at vsense and the set resistor returns to VSS
 .subckt framebias VDD VSS VREF PD RANGE IOUT1 IOUT2 IOUT3 IOUT4
-xtop VDD VSS VREF PD RANGE IOUT1 IOUT2 IOUT3 IOUT4 vsense vsense framebias_open
+xtop VDD VSS VREF PD RANGE IOUT1 IOUT2 IOUT3 IOUT4 vsense vsense VSS framebias_open
 .ends framebias

@@ -10,6 +10,7 @@ C {ipin.sym} -700 -120 0 0 {name=p3 lab=rng}
 C {ipin.sym} -700 -80 0 0 {name=p4 lab=rng_b}
 C {iopin.sym} -700 -40 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -700 0 0 0 {name=p6 lab=VSS}
+C {iopin.sym} -700 40 0 0 {name=p7 lab=rret}
 C {sg13g2_pr/rhigh.sym} 0 100 0 0 {name=R10
 w=1e-6
 l=81.07e-6
@@ -110,8 +111,8 @@ N 0 830 0 870 {lab=tap2}
 C {lab_pin.sym} 0 870 0 0 {name=l15 sig_type=std_logic lab=tap2}
 N 0 930 0 970 {lab=tap1}
 C {lab_pin.sym} 0 970 0 0 {name=l16 sig_type=std_logic lab=tap1}
-N 0 1030 0 1060 {lab=VSS}
-C {lab_pin.sym} 0 1060 3 0 {name=l17 sig_type=std_logic lab=VSS}
+N 0 1030 0 1060 {lab=rret}
+C {lab_pin.sym} 0 1060 3 0 {name=l17 sig_type=std_logic lab=rret}
 C {sg13g2_pr/rhigh.sym} 0 -240 0 0 {name=RD1
 w=1e-6
 l=81.07e-6
@@ -136,6 +137,7 @@ N 0 1210 0 1180 {lab=VSS}
 C {lab_pin.sym} 0 1180 1 0 {name=l20 sig_type=std_logic lab=VSS}
 N 0 1270 0 1300 {lab=VSS}
 C {lab_pin.sym} 0 1300 3 0 {name=l21 sig_type=std_logic lab=VSS}
+T {Set-resistor return: kept off VSS so that its own current can be read} -700 80 0 0 0.3 0.3 {}
 T {Unit w 1u l 81.07u: 120k at tt} -330 520 0 0 0.25 0.25 {}
 T {4.4x the area of w 0.5u for the range ratio} -330 540 0 0 0.25 0.25 {}
 T {Ten units make 1.2M range} -330 560 0 0 0.25 0.25 {}

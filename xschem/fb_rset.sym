@@ -25,6 +25,9 @@ B 5 -2.5 -82.5 2.5 -77.5 {name=VDD dir=inout}
 L 4 0 60 0 80 {}
 T {VSS} 4 46 0 0 0.2 0.2 {}
 B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout}
+L 4 100 40 120 40 {}
+T {rret} 95 34 0 1 0.2 0.2 {}
+B 5 117.5 37.5 122.5 42.5 {name=rret dir=inout}
 L 4 -100 -60 100 -60 {}
 L 4 100 -60 100 60 {}
 L 4 100 60 -100 60 {}

@@ -36,12 +36,12 @@ foreach level 1.08 1.32
   alterparam supply=$level
   reset
   save i(vout1) i(vout2) i(vout3) i(vout4) i(vrep_low)
-  tran 10n 15u
-  meas tran current1 avg i(vout1) from=14u to=15u
-  meas tran current2 avg i(vout2) from=14u to=15u
-  meas tran current3 avg i(vout3) from=14u to=15u
-  meas tran current4 avg i(vout4) from=14u to=15u
-  meas tran expected avg i(vrep_low) from=14u to=15u
+  tran 10n 20u
+  meas tran current1 avg i(vout1) from=19u to=20u
+  meas tran current2 avg i(vout2) from=19u to=20u
+  meas tran current3 avg i(vout3) from=19u to=20u
+  meas tran current4 avg i(vout4) from=19u to=20u
+  meas tran expected avg i(vrep_low) from=19u to=20u
   let currents = vector(4)
   let currents[0] = current1
   let currents[1] = current2

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had only the specification and the plan. Each finding below was worked as a concrete case, and the plan was fixed before the first cut. Cases 10 and 11 come from a second reading of the plan, after the first cut existed. No limit was eased for any of them. The last column names the bench or run that covers the case. A bench at three corners means the tt, ss_cold and ff_hot corners of signoff/framebias.limits.toml. The corner crossings that the plan lists have not been run yet.
+The plan was reviewed before any design work by readers who had only the specification and the plan. Each finding below was worked as a concrete case, and the plan was fixed before the first cut. Cases 10 and 11 come from a second reading of the plan, after the first cut existed. No limit was eased for any of them. The last column names the bench or run that covers the case. A bench at three corners in cases 1 to 15 means the first cut's corners tt, ss_cold and ff_hot. Every bench now runs at the five corners of signoff/framebias.limits.toml. Two of the crossings that the plan lists are corners of the lock (ss_cold_bcs and ff_hot_lowvdd), and the other three are recorded in doc/crossings.md.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed before any design work by readers who had only the specifi
      - The wake charge is C_1 V_SG + C_C (V_SG + VREF), and at ss_cold the tail falls to 0.61 to 0.72 of typical. Unassisted, wake_high takes 2.3 to 3.3 us and wake_low 11 to 19 us at ss_cold.
      - blocks wake_high, wake_low
      - A start-up leg adds an rhigh-defined boost current to nb until vsense passes about 0.87 VREF.
-     - wake bench, both ranges, three corners; the ss -20 C 1.08 V bcs crossing is not run yet
+     - wake bench, both ranges, five corners, ss_cold_bcs (ss, -20 C, 1.08 V, bcs) among them
    * - 3
      - A self-terminating kick (gate on VREF, gp to dref) cannot serve every corner. A short-L kick barely turns on at ss, -20 C, and a long-L kick leaks 20 to 40 nA per square at ff_hot at regulation.
      - blocks wake rows or accuracy_low
@@ -51,12 +51,12 @@ The plan was reviewed before any design work by readers who had only the specifi
      - Long-L NMOS have the kit's lowest Vth and leak 25 to 40 nA per square at Vgs = 0 at ff, 85 C. The tail alone leaks 50 to 90 nA in power-down.
      - blocks pd_current
      - A short-L footer or header, driven by pd_b or pd, in every leg that can see VDD in power-down (tail, pc replica sink, comparator leg).
-     - power bench at ff_hot; the ff 85 C 1.32 V wcs crossing is not run yet
+     - power bench at ff_hot; the ff 85 C 1.32 V wcs crossing in doc/crossings.md
    * - 9
      - At ff, 85 C, 1.08 V a long-L input pair lifts the tail node to about 0.5 V and leaves the VREF-side device 0.13 V of V_DS. Loop gain falls to about 200, and the current moves by about 0.5% over the supply.
      - costs margin on line_high and accuracy
      - Input pair at L = 0.35 um (Vth near 0.3 V). The accuracy budget asks for a loop gain above 1000 at every corner and supply.
-     - line bench at ff_hot (it sweeps through 1.08 V); loop bench prints the DC loop gain, which the first cut has at 55 to 69 dB (doc/failures.md); the ff 85 C 1.08 V crossing is not run yet
+     - line bench at ff_hot (it sweeps through 1.08 V); loop bench prints the DC loop gain, which the first cut had at 55 to 69 dB (doc/failures.md); the ff 85 C 1.08 V crossing is the corner ff_hot_lowvdd
    * - 10
      - The line limit applies with outputs anywhere from 0.2 to 0.7 V. With the diode load near 0.5 V the line bench misses the worst case at ss_cold, where an output at 0.7 V leaves the cascode 0.16 V at 1.08 V.
      - could hide a line_high miss
@@ -91,7 +91,7 @@ The limiter that removed the second DC state (doc/failures.md) changed the OTA's
      - The limiter is in series with the tail while the boost runs, so it caps the boosted tail and slows the wake at ss_cold.
      - costs margin on wake_high, wake_low
      - A second limiter finger of 15 times the leg (20 times in all) is switched in by yb while the boost runs, and y parks low in power-down so that the finger is on at release.
-     - wake bench, both ranges, three corners; the ss -20 C 1.08 V bcs crossing is not run yet
+     - wake bench, both ranges, five corners, ss_cold_bcs (ss, -20 C, 1.08 V, bcs) among them
    * - 14
      - The boost lifts the tail at once after PD release, so the tail reaches 90% of its final current within a few nanoseconds whether or not the loop takes over. A start-up bench on the tail alone would pass a loop that never regulates.
      - could hide a bias_startup miss
@@ -102,3 +102,55 @@ The limiter that removed the second DC state (doc/failures.md) changed the OTA's
      - margin only, on wake_high and wake_low
      - No fix. The kick peaks at 0.31 V (ss_cold) to 0.50 V (ss, -20 C, 1.32 V), and yb stays above 0.96 V, in a PD-release transient run once at tt, ss_cold, ff_hot and two 1.32 V cases (not a project bench). Parking ca at VDD would remove it.
      - wake bench, three corners
+
+The first cut at the corners
+----------------------------
+
+The first cut was run at the crossings and under fixed-seed mismatch, and its waveforms were read node by node. Cases 16 to 22 were found and fixed, and two crossings became corners of the lock (ss_cold_bcs and ff_hot_lowvdd). The figures in the last column come from `signoff run signoff/framebias.toml` with the core extracted, at the five corners, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - Phase margin below 60 degrees at ss_cold_bcs (58.7, 5 uA range) and at ff_hot and ff_hot_lowvdd (55.8 and 57.2, 0.5 uA range). The Miller zero g_mo/C_C costs atan(g_md/g_mo) of phase at any C_C, and a larger C_C or a smaller tail that bought the margin put wake_high over 2 us at ss_cold.
+     - blocks pm_high, pm_low
+     - RZ (rhigh, 30 kOhm at tt) in series with the Miller bank's gp-side plates moves the zero into the left half plane. Tail at 0.26 and 0.33 of I_ref (5 and 0.5 uA), C_CL 0.08 pF, VREF filter bypass sized as the set resistor's, C_f kept 5 to 10% slow at tt. The loop and line benches give per-range hints on tap1, gp, nd and the tail.
+     - loop and step benches: 68.4 degrees (5 uA, ss_cold_bcs) and 67.1 degrees (0.5 uA, ff_hot), overshoot at most 2.2%; line bench now gives a value at ss_cold_bcs
+   * - 17
+     - A 100 mV supply step with 10 ns edges pulls vsense below the single trip (about 0.87 VREF) through C_C. The boost then fired while awake and moved the 5 uA outputs by 82% (ss_cold, from 1.08 V) and the 0.5 uA outputs by 855% (ff, -20 C, 1.32 V).
+     - blocks use beside a switching supply
+     - Comparator hysteresis: RD (rhigh, about 480 kOhm) in the source of the VREF-side device, shorted by MNHY while the boost runs. The boost ends at vsense 0.45 to 0.50 V and fires again only below 0.18 to 0.32 V.
+     - supply bench (both ranges, both supply ends, both directions): no_boost_awake, the boost switch's peak current while awake, at most 20 nA (2.5 nA at ff_hot); supply_step_high and supply_step_low printed
+   * - 18
+     - The boost ended on vsense, which lags the output current through the Miller node. At release gp fell 0.36 V in 100 ns and pulled dref to -0.33 V through C_C, so the boost held gp 0.15 V past its final V_SG while the reference current recharged C_C. The outputs peaked at 1.8 to 2.4 times final (5 uA) and 8.3 to 12.3 times (0.5 uA), and a 0.5 uA wake drew 11 to 13 pC above the settled current.
+     - costs wake charge
+     - The boost regulates the output current. MTAP2 (a fifth of an array unit on gp) senses it, and MPB feeds nb ten times its shortfall from a target mirrored from the comparator leg by long-L devices, so the outputs stop near 1.5 times final.
+     - wake bench: wake_peak_high and wake_peak_low at most 2 (1.50 and 1.67 worst), wake_charge_high and wake_charge_low printed (at most 1.3 and 4.1 pC)
+   * - 19
+     - Accuracy under mismatch was not shown. The OTA offset had a sigma of 2.84 mV (0.47% of VREF) and the low range a systematic offset of 0.3 to 0.43% from the load running at 2.4 times the array's current density.
+     - costs the accuracy rows' margin before trim
+     - Stacked input pair (two W 16u L 0.35u a side, 1.7 mV sigma), tail and load at the array's density. The output-to-reference mismatch of the array units, which run in weak inversion in the 0.5 uA range, still dominates, so both rows stay in signoff/pending with three recorded attempts.
+     - selferror bench, rows self_error_high and self_error_low (30 samples, 3sigma, -2 to 2%, five corners): 2.31% and 4.56% at ss_cold, missed
+   * - 20
+     - The range ratio spread from 9.76 to 10.29 over 30 samples, because the rhigh unit (w 0.5u l 36.96u) has about 1.3% sigma and the 5 uA range uses one unit against ten. The systematic ratio was 9.937 at ff_hot, from the range-switched tail's load density.
+     - costs the range_ratio row's margin
+     - Unit w 1u l 81.07u (120.0 kOhm at tt, 4.4 times the area) in fb_rset, the VREF filter and the bench replica. The load density fix of case 19 removes the systematic error.
+     - dc bench (9.981 worst); row range_ratio_spread, printed for the planned trim: 9.75 to 10.25
+   * - 21
+     - A boost armed once can leave the loop dead when VDD rises with PD low or PD falls while VREF is still near 0 V, because the comparator's leakage then disarms it.
+     - blocks start-up in an ordinary power sequence
+     - No latch. The boost fires whenever vsense is below the re-fire trip, which holds for a dead loop once VREF is valid, and MNY holds y low until the comparator has its tail current.
+     - startup bench runs with VREF 20 us after PD release (both ranges), VREF ramping in after PD falls, and a 1 ms supply ramp with VREF at 0 V: start_any_order at most 10 us with the end check, and bias_startup
+   * - 22
+     - A RANGE edge while awake must re-settle within the wake limit of the new range. When RANGE rises, vsense falls to about 0.06 V and the 0.1 uA tail alone would take about 3 us at ss_cold.
+     - breaks the range-change rule of the plan
+     - A rise takes vsense below the re-fire trip, so the boost fires. A fall re-settles through the loop with a tail that shrinks with the current.
+     - range bench: range_rise at most 2 us (0.88 us worst) and range_fall at most 10 us (6.34 us worst)
+
+The core is drawn by layout/fb_core.tcl and judged on its own by signoff/framebias_core.toml (DRC, LVS, capacitance extraction and the core bench). The whole circuit's configuration simulates that extraction, so every row above is judged with the core's wiring. The worst phase margins are 68.0 and 66.9 degrees on the schematic with estimated wire loads and 68.4 and 67.1 degrees with the core extracted (loop bench), because the estimated loads were larger than the drawn wiring.

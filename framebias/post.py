@@ -172,6 +172,14 @@ def pm(arguments):
 
 # command line
 
+def _settling_options(command, printed):
+    command.add_argument("--start", type=float, required=True, help="time of the step (s)")
+    command.add_argument("--band", type=float, default=0.01, help="settling band relative to the final value")
+    command.add_argument("--name", required=True, help="figure name")
+    command.add_argument("--labels", help="comma-separated output labels (default out1, out2, ...)")
+    command.add_argument("--scale", type=float, default=1.0, help=f"factor on the printed {printed}")
+
+
 def _parser():
     parser = argparse.ArgumentParser(prog="python3 -m framebias.post",
                                      description="Print bench figures as 'name = value'.")
@@ -179,11 +187,7 @@ def _parser():
 
     settle_command = commands.add_parser("settle", help="worst settling time over the vectors of a tran file")
     settle_command.add_argument("file", help="wrdata file: t v1 t v2 ...")
-    settle_command.add_argument("--start", type=float, required=True, help="time of the step (s)")
-    settle_command.add_argument("--band", type=float, default=0.01, help="band relative to the final value")
-    settle_command.add_argument("--name", required=True, help="figure name")
-    settle_command.add_argument("--labels", help="comma-separated vector labels (default out1, out2, ...)")
-    settle_command.add_argument("--scale", type=float, default=1.0, help="factor on the printed times")
+    _settling_options(settle_command, "times")
     settle_command.add_argument("--peak-name", help="also print the peak value after start under this name")
     settle_command.add_argument("--peak-scale", type=float, default=1.0, help="factor on the printed peaks")
     settle_command.add_argument("--ratio-name", help="also print the peak after start over the final value")
@@ -193,11 +197,7 @@ def _parser():
         "charge", help="supply charge above its settled current, from start until the outputs settle")
     charge_command.add_argument("outputs", help="wrdata file of the outputs: t v1 t v2 ...")
     charge_command.add_argument("supply", help="wrdata file of the supply current: t i")
-    charge_command.add_argument("--start", type=float, required=True, help="time of the step (s)")
-    charge_command.add_argument("--band", type=float, default=0.01, help="settling band relative to final")
-    charge_command.add_argument("--name", required=True, help="figure name")
-    charge_command.add_argument("--labels", help="comma-separated output labels (default out1, out2, ...)")
-    charge_command.add_argument("--scale", type=float, default=1.0, help="factor on the printed charge")
+    _settling_options(charge_command, "charge")
     charge_command.set_defaults(measure=charge)
 
     overshoot_command = commands.add_parser("overshoot", help="worst overshoot in percent over the vectors of a tran file")

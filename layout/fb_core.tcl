@@ -197,7 +197,7 @@ proc resistor_row {} {
   overlay mim res [list [cap CCL cc2 gpc] [cap CCH dref gpc] [cap CFH vref_f VSS] [cap CFL cf2 VSS]]
 }
 
-# Room left beside the Miller switches, above C_CH's gp-side plate
+# Spare room beside the Miller switches, above C_CH's gp-side plate, for switches on that plate
 set reserve 8.0
 
 proc ota_rows {} {

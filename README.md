@@ -2,7 +2,9 @@
 
 framebias is a two-range, duty-cycled bias current generator for a biopotential front end on IHP SG13G2. It sources four equal currents of 5 uA (RANGE high) or 0.5 uA (RANGE low) and parks every gate at its rail when PD is high, so the front end can sleep between samples. Its main figure is wake-up: after PD falls, every output is within 1% of its final value in 2 us in the 5 uA range and in 10 us in the 0.5 uA range. All devices are sg13_lv, on a 1.08 to 1.32 V supply over -20 to 85 C, with a 0.6 V reference from the front end.
 
-A two-stage Miller OTA forces VREF across an rhigh resistor of 120 kOhm or 1.2 MOhm. Its second stage is the reference unit of a cascoded PMOS array whose other four units are the outputs. The Miller capacitor is switched with the range, so that the loop keeps its damping in both ranges. The OTA tail is a copy of a small tap on the array gate, so the ratio g_md/g_mo holds over the corners. A start-up leg boosts the tail after PD release until vsense passes about 0.87 VREF, and an unbalanced comparator pair on vsense ends it. A limiter in series with the tail, biased from the comparator's rhigh-defined leg, caps the tail at about 5 times that leg, which removes a second DC state with the OTA pair in triode. While the boost runs, a second limiter finger adds 15 times the leg (20 times in all), so the limiter does not slow the wake.
+A two-stage Miller OTA forces VREF across an rhigh resistor of 120 kOhm or 1.2 MOhm. Its second stage is the reference unit of a cascoded PMOS array whose other four units are the outputs. The Miller capacitor is switched with the range, so that the loop keeps its damping in both ranges, and a 30 kOhm rhigh nulling resistor in series with it moves the Miller zero into the left half plane. The OTA tail is a copy of a small tap on the array gate, so the ratio g_md/g_mo holds over the corners. A limiter in series with the tail, biased from the comparator's rhigh-defined leg, caps the tail at about 5 times that leg, which removes a second DC state with the OTA pair in triode.
+
+The wake is driven by a boost into the OTA bias. It is a current regulator rather than a fixed current: a second tap on gp senses the output current, and while the boost is enabled a PMOS source feeds nb ten times the amount by which that sensed current falls short of an rhigh-defined target. The outputs therefore stop near 1.5 times their final value, however strong the boost. A comparator on vsense enables the boost. It has hysteresis from a degeneration resistor that is shorted while the boost runs, so the boost ends at about 0.8 VREF and fires again only below 0.3 to 0.5 VREF, which no awake supply step reaches. There is no latch, so a late VREF, a slow supply ramp or PD released before VREF still starts the loop. While the boost runs, a second limiter finger lifts the tail limit to 20 times the comparator leg, so the limiter does not slow the wake.
 
 ```
                              VDD
@@ -13,10 +15,11 @@ A two-stage Miller OTA forces VREF across an rhigh resistor of 120 kOhm or 1.2 M
  VREF --> Rf/Cf  |       |          v
         fb_ota --+       |       fb_rset   ten 120 kOhm rhigh units,
   NMOS pair, PMOS load,  |  <--  vsense    Kelvin sense switches,
-  tail from nb, Miller   |                 bypass in the 5 uA range
-  bank switched by RANGE |
+  tail from nb, Miller   |                 bypass in the 5 uA range,
+  bank switched by RANGE |                 return rret to VSS
+  with a nulling R       |
               ^ nb       | pc
-        fb_bias   tap on gp, nb diode, pc replica, boost leg and its comparator
+        fb_bias   tap on gp, nb diode, pc replica, current-regulated boost and its comparator
         fb_pd     PD and RANGE inverters, park switches
 ```
 
@@ -30,32 +33,52 @@ A two-stage Miller OTA forces VREF across an rhigh resistor of 120 kOhm or 1.2 M
 
 ## Results
 
-The figures below are the worst over the corners tt, ss_cold (ss, 1.08 V, -20 C) and ff_hot (ff, 1.32 V, 85 C), from `signoff run signoff/framebias.toml` on the schematic netlists (xschem leaves with estimated wire loads). Nothing is extracted yet, so the wake rows, which the specification holds on the extracted core, are met on the schematic only. The model rows have no model yet.
+The figures below are the worst over the five corners of signoff/framebias.limits.toml: tt, ss_cold (ss, 1.08 V, -20 C, wcs passives), ff_hot (ff, 1.32 V, 85 C, bcs), ss_cold_bcs (ss, 1.08 V, -20 C, bcs) and ff_hot_lowvdd (ff, 1.08 V, 85 C, bcs). They come from one `signoff run signoff/framebias.toml` in which fb_core is simulated from its extracted layout (capacitance only) and fb_bias and fb_pd from their schematics with estimated wire loads. signoff labels such a run "schematic" in its table, because two of its cells have no layout. Rows with mismatch ran 30 fixed-seed samples at each corner named. The model rows have no model yet.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| Whole sequence, worst output error (tt) | at most 2% | 0.31% | tt | met, schematic |
-| Whole sequence, worst output error | at most 2% | 0.50% | ff_hot | met, schematic |
-| Accuracy against VREF/R, 5 uA | at most 2% | 0.17% | ss_cold | met, schematic |
-| Accuracy against VREF/R, 0.5 uA | at most 2% | 0.50% | ff_hot | met, schematic |
-| Range ratio | 9.85 to 10.15 | 9.937 | ff_hot | met, schematic |
-| Pair mismatch sigma, 30 samples, 5 uA | at most 1% | 0.47% | ss_cold | met, schematic |
-| Wake-up, 5 uA | at most 2 us | 1.64 us | ss_cold | met, schematic only |
-| Wake-up, 0.5 uA | at most 10 us | 5.20 us | ss_cold | met, schematic only |
-| Phase margin, 5 uA | at least 60 deg | 64.7 deg | ss_cold | met, schematic |
-| Phase margin, 0.5 uA | at least 60 deg | 55.8 deg | ff_hot | missed, schematic |
-| Step overshoot, 5 uA | at most 5% | 0.007% | ss_cold | met, schematic |
-| Step overshoot, 0.5 uA | at most 5% | 4.79% | ff_hot | met, schematic |
-| Line, 5 uA | at most 0.5% | 0.24% | ff_hot | met, schematic |
-| Line, 0.5 uA | at most 0.5% | 0.19% | ff_hot | met, schematic |
-| Supply current, 5 uA, outputs loaded | at most 60 uA | 30.4 uA | tt | met, schematic |
-| Power-down current | at most 200 nA | 31.9 nA | ff_hot | met, schematic |
-| Bias start-up | at most 1 us | 0.07 us | ss_cold | met, schematic |
+| Whole sequence, worst output error (tt) | at most 2% | 0.08% | tt | met |
+| Whole sequence, worst output error | at most 2% | 0.18% | ff_hot_lowvdd | met |
+| Accuracy against VREF/R, 5 uA | at most 2% | 0.14% | ff_hot_lowvdd | met |
+| Accuracy against VREF/R, 0.5 uA | at most 2% | 0.18% | ff_hot_lowvdd | met |
+| Range ratio | 9.85 to 10.15 | 9.981 | ff_hot_lowvdd | met |
+| Pair mismatch sigma, 5 uA (tt, ss_cold, ff_hot) | at most 1% | 0.65% | ss_cold | met |
+| Wake-up, 5 uA | at most 2 us | 1.22 us | ss_cold | met |
+| Wake-up, 0.5 uA | at most 10 us | 7.74 us | ss_cold | met |
+| Phase margin, 5 uA | at least 60 deg | 68.4 deg | ss_cold_bcs | met |
+| Phase margin, 0.5 uA | at least 60 deg | 67.1 deg | ff_hot | met |
+| Step overshoot, 5 uA | at most 5% | 2.21% | ff_hot | met |
+| Step overshoot, 0.5 uA | at most 5% | 0.004% | ss_cold | met |
+| Line, 5 uA | at most 0.5% | 0.11% | ff_hot | met |
+| Line, 0.5 uA | at most 0.5% | 0.05% | ff_hot | met |
+| Supply current, 5 uA, outputs loaded (tt) | at most 60 uA | 32.9 uA | tt | met |
+| Power-down current (ff_hot) | at most 200 nA | 30.7 nA | ff_hot | met |
+| Bias start-up | at most 1 us | 0.22 us | ss_cold | met |
 | Model wake-up against transistors | at most 20% | none | | no model yet |
-| Wake-up, 5 uA, stretch | at most 1 us | 1.64 us | ss_cold | missed, schematic (stretch) |
-| Output noise, 1 Hz to 1 MHz, 5 uA, stretch | printed | 2.63 nA rms | ff_hot | schematic (stretch) |
-| No latch, 0.5 uA, from the latch state (project row) | at most 2% | 0.68% | ff_hot | met, schematic |
-| rhigh unit noise against 4kT/R (project row) | 0.98 to 1.02 | 1.00 | all | met, schematic |
+| Wake-up, 5 uA, stretch | at most 1 us | 1.22 us | ss_cold | missed (stretch) |
+| Output noise, 1 Hz to 1 MHz, 5 uA, stretch | printed | 2.61 nA rms | ff_hot_lowvdd | printed (stretch), from .noise |
+
+The project adds rows of its own for the faults that the design reviews found (doc/design_review.rst). They come from the same run.
+
+| Row | Limit | Worst | Corner | Status |
+|---|---|---|---|---|
+| Wake peak over final, 5 uA | at most 2 | 1.50 | tt | met |
+| Wake peak over final, 0.5 uA | at most 2 | 1.67 | ff_hot | met |
+| Wake charge above the settled current, 5 uA | printed | -3.1 to 1.3 pC | | printed |
+| Wake charge above the settled current, 0.5 uA | printed | 1.8 to 4.1 pC | | printed |
+| Boost switch current while awake, 100 mV supply steps | at most 20 nA | 2.5 nA | ff_hot | met |
+| Output change on 100 mV supply steps, 5 uA | printed | 7.6 to 13.6% | | printed |
+| Output change on 100 mV supply steps, 0.5 uA | printed | 20 to 44% | | printed |
+| Re-settling after RANGE rises (to 5 uA) | at most 2 us | 0.88 us | ss_cold | met |
+| Re-settling after RANGE falls (to 0.5 uA) | at most 10 us | 6.34 us | ss_cold | met |
+| Start with VREF late, VREF after PD, 1 ms supply ramp | at most 10 us | 0.02 us | ss_cold | met |
+| No latch, 0.5 uA, from the latch state, 1.08 V and 1.32 V | at most 2% | 1.00% | ss_cold | met |
+| Error against the circuit's own VREF/R, 5 uA, mean and 3 sigma | -2 to 2% | 2.31% | ss_cold | missed, pending |
+| Error against the circuit's own VREF/R, 0.5 uA, mean and 3 sigma | -2 to 2% | 4.56% | ss_cold | missed, pending |
+| Range ratio under mismatch, mean and 3 sigma | printed | 9.75 to 10.25 | | printed, for the planned trim |
+| rhigh unit noise against 4kT/R | 0.98 to 1.02 | 1.00 | all | met |
+
+The supply-step figures are the largest excursion of any output while the loop recovers from a 100 mV step with 10 ns edges. The boost does not fire during them. The two error rows under mismatch are limited by the array's output-to-reference mismatch, which the input pair cannot correct (doc/failures.md). doc/crossings.md holds the same benches at the three crossings that the lock does not keep as corners (`make crossings`, run outside CI).
 
 ## Layout of the core
 
@@ -63,8 +86,8 @@ The core (fb_ota, fb_array and fb_rset as fb_core) is drawn by layout/fb_core.tc
 
 | Row | Contents |
 |---|---|
-| res | set resistor with XR1 at the centre of its ten units and RZ beside it, VREF filter string in order, a dummy at each end of both, tail limiters MLIM and MLIM2; C_CL, C_CH, C_FH and C_FL (cap_cmim) lie over this row, C_CH over the set resistor and C_FH over the filter |
-| nmos | Miller switches, room for the Miller bank's switches to come, set-resistor switches, input pair as ABBA of stacks, filter switches, tail and limiter switches, substrate ties |
+| res | set resistor with XR1 at the centre of its ten units, its return rret brought out as a port, and RZ beside it, VREF filter string in order, a dummy at each end of both, tail limiters MLIM and MLIM2; C_CL, C_CH, C_FH and C_FL (cap_cmim) lie over this row, C_CH over the set resistor and C_FH over the filter |
+| nmos | Miller switches with spare room beside them, set-resistor switches, input pair as ABBA of stacks, filter switches, tail and limiter switches, substrate ties |
 | pmos | PMOS switches over their NMOS partners, load over the pair, NWell ties |
 | u0 to u3 | mirror array: unit halves common-centroid in u2 and u1, cascodes between them, dummies all round |
 
@@ -109,14 +132,15 @@ Run the tests:
 | Folder | Holds |
 |---|---|
 | xschem/ | leaf schematics fb_ota, fb_array, fb_rset, fb_bias and fb_pd, with their symbols |
-| spice/ | fb_core.spice (OTA, array and set resistor, the core to be drawn) and framebias.spice (the top level), both hand-written |
+| spice/ | fb_core.spice (OTA, array and set resistor, the drawn core) and framebias.spice (the top level, which joins rret to VSS), both hand-written |
 | benches/ | one ngspice deck a bench, and fixture.spice with the drivers, loads and the VREF/R replica |
 | framebias/ | the Python measurement code that the benches call as post scripts |
 | layout/ | fb_core.tcl (the core's layout), gds_fix.py (rhigh layers that Magic leaves out), check_rules.py (LU.b and wide-line spacing) and plot_layout.py |
 | signoff/ | the configurations, the copies of the locked limits and the pending list |
+| crossings/ | a configuration that adds the three crossings the lock does not hold, and record.py, which runs the row benches there and writes doc/crossings.md |
 | tests/ | pytest files, and in tests/cases/ the small ngspice decks and waveforms that they use |
-| doc/ | design review, failures, layout plot |
+| doc/ | design review, failures, crossings, layout plot |
 
-The benches feed VREF through 2 kOhm and PD and RANGE through two sg13g2_inv_1 on their own supply. Each output is loaded by a diode-connected sg13_lv_nmos (W 2u L 2u) with 0.5 pF of cap_cmim, except where a bench holds the outputs by sources. Each DC figure is checked against a tail current that shows the bias has started, and a dead bias reads as a failed figure. The latch bench starts the low range from that second state (gp low, vsense at VDD) at 1.08 V and at 1.32 V, and prints the output error it settles to. The startup bench reads a run as started only when it also ends with vsense within 2% of VREF and the boost off. The rhigh bench prints one set-resistor unit at each corner (120.0, 166.8 and 78.7 kOhm at tt, ss_cold and ff_hot) and the ratio of its unbiased noise to 4kT/R, which is 1.00 at all three.
+The benches feed VREF through 2 kOhm and PD and RANGE through two sg13g2_inv_1 on their own supply. Each output is loaded by a diode-connected sg13_lv_nmos (W 2u L 2u) with 0.5 pF of cap_cmim, except where a bench holds the outputs by sources. Each DC figure is checked against the nb diode current in fb_bias, which the OTA tail copies, so a dead bias reads as a failed figure. The drawn core is simulated from its extraction, which renumbers its devices and names its inner nets after their leaf (xota_vref_f for vref_f in fb_ota), so the benches read no device inside the core and give their operating-point hints by those names. The selferror and power benches read the set resistor's own current at its return rret. The latch bench starts the low range from that second state (gp low, vsense at VDD) at 1.08 V and at 1.32 V, and prints the output error it settles to. The startup bench reads a run as started only when it also ends with vsense within 2% of VREF and the boost off. The rhigh bench prints one set-resistor unit (w 1u l 81.07u) at each corner (120.0, 166.9, 78.7, 100.2 and 78.7 kOhm at tt, ss_cold, ff_hot, ss_cold_bcs and ff_hot_lowvdd) and the ratio of its unbiased noise to 4kT/R, which is 1.00 at all five.
 
 Tools: ngspice, xschem and the IHP SG13G2 PDK under $PDK_ROOT, `signoff`, and Python 3 with numpy, pytest and klayout (`make setup` installs them), and Magic and KLayout for the layout.

@@ -108,7 +108,7 @@ The selferror bench compares IOUT1 with VREF times the current in the set resist
 | Four times the area, tail and load matched | two W 16u L 0.35u in series | 1.7 mV | 2.37% at ss_cold | 4.42% at ss_cold |
 | Eight times the area (exploration run, other draw order) | two W 32u L 0.35u in series | 1.1 mV | 2.15% at ss_cold against 2.22% for the second attempt | 4.14% against 4.18% |
 
-The OTA's share is now 0.28% sigma. The rest, 0.5 to 0.7% sigma in the 5 uA range and 0.9 to 1.4% in the 0.5 uA range, is the array's output-to-reference error, which rises in the low range because the 45 um^2 units run in weak inversion there. It alone puts 3 sigma at about 2% in the high range and 3 to 4% in the low range, and its 30-sample sigma moves by 20 to 40% when the draw order changes, as the mismatch_high figure did (0.47% before this change, 0.65% after, at ss_cold). Both rows stay in signoff/pending. Closing them needs larger array units (about twice the area in the 5 uA range, more in the 0.5 uA range) or the planned trim.
+The OTA's share is now 0.28% sigma. The rest, 0.5 to 0.7% sigma in the 5 uA range and 0.9 to 1.4% in the 0.5 uA range, is the array's output-to-reference error, which rises in the low range because the 45 um^2 units run in weak inversion there. It alone puts 3 sigma at about 2% in the high range and 3 to 4% in the low range, and its 30-sample sigma moves by 20 to 40% when the draw order changes, as the mismatch_high figure did (0.47% before this change, 0.65% after, at ss_cold). Both rows stay in signoff/pending. Closing them needs larger array units (about twice the area in the 5 uA range, more in the 0.5 uA range) or the planned trim. With the core extracted the worst figures are 2.31% (5 uA) and 4.56% (0.5 uA), both at ss_cold (selferror bench, 30 samples at each of the five corners). A larger array unit raises C_1 on gp, which the wake and the phase margin pay for, and the array cannot run at a higher inversion level in the 0.5 uA range without losing the headroom that the 5 uA range needs at ss_cold with an output at 0.7 V.
 
 ## Range ratio spread under mismatch
 
@@ -145,3 +145,15 @@ In the 5 uA range C_CL's free plate is held at vref_f, so the fall of gp at rele
 ## A late VREF starts the 0.5 uA range through its filter
 
 With VREF arriving 20 us after PD release the boost runs, but the OTA pair cannot conduct until vref_f rises through the 0.5 uA range's filter. The tail reaches 90% of final 2.10 us after VREF arrives at ss_cold and 1.11 us at ss_cold_bcs (startup bench, schematic), against 0.27 us in the 5 uA range. The row start_any_order holds these runs to the 0.5 uA range's wake limit, and every run ends in regulation with the boost off.
+
+## Benches that read devices inside the core
+
+With fb_core simulated from its extraction, eight benches stopped with errors, because the extraction renumbers the core's devices and names its inner nets after their leaf (xota_vref_f for vref_f in fb_ota). The started-bias checks read the OTA tail device, the power bench read the array reference unit and the tail footer, the latch bench set initial conditions on OTA nodes, and the selferror bench read the set resistor's units. The checks now read the nb diode current in fb_bias, which the tail copies. The set resistor's return is a port of fb_core (rret), joined to VSS in framebias.spice, so the selferror and power benches read the resistor's own current through a source at that port. The latch bench sets its initial state on nets at the core's boundary only, and the loop, line and noise benches give their hints by the extracted names.
+
+## A mismatch sample stopped with 'timestep too small'
+
+In the first whole run on the extracted core, sample 24 of the match bench at ff_hot stopped 0.3 us after PD release with 'timestep too small' on node vref, so mismatch_high had no value. The transient step had grown to the full print step during the quiet part of the wake. A 20 ns step limit in the match and selferror transients lets that sample finish (0.59% pair mismatch) and shortens the run.
+
+## The latch bench read an output still settling
+
+With the current-regulated boost and the core extracted, the latch bench read 1.00% in the low range at ss_cold and 1.32 V, against 0.02 to 0.17% everywhere else. The output was still settling in the bench's 14 to 15 us window: an exploration run of the same case read 0.017% at 19 to 20 us and 0.021% at 29 to 30 us. The bench now runs to 20 us and averages over its last microsecond.

@@ -136,7 +136,7 @@ The first regulator mirror (MPD W 1u L 1u, MPB W 5u L 1u) left pb near VDD for 0
 
 ## Precharging C_CH cost the low range's step or the supply-ramp start
 
-We tried three times to hold one plate of C_CH at vref_f in power-down, so that the wake starts with about 0.6 V less on it. The switches were new devices in fb_ota. With the switch between C_CH and dref, wake_low fell to 5.14 us at ss_cold, but the switch junctions on dref raised overshoot_low at ff_hot from 4.68% to 6.18% (step bench, schematic), with pm_low unchanged at 55.6 degrees. Smaller switches on dref still read 5.2 to 5.5%. With the switch between C_CH and gp the step was unchanged (4.84%) and pm_high at ss_cold_bcs rose from 58.7 to 63.6 degrees, but that switch is off at the low supply of a 10 us ramp, and bias_startup read 1.62 us at ss_cold (startup bench, schematic). Without precharge wake_low is 6.87 us at ss_cold against 5.20 us in the first cut, the price of a peak of 1.63 instead of 8.8. The precharge stays open until the Miller bank is sized again.
+We tried three times to hold one plate of C_CH at vref_f in power-down, so that the wake starts with about 0.6 V less on it. The switches were new devices in fb_ota. With the switch between C_CH and dref, wake_low fell to 5.14 us at ss_cold, but the switch junctions on dref raised overshoot_low at ff_hot from 4.68% to 6.18% (step bench, schematic), with pm_low unchanged at 55.6 degrees. Smaller switches on dref still read 5.2 to 5.5%. With the switch between C_CH and gp the step was unchanged (4.84%) and pm_high at ss_cold_bcs rose from 58.7 to 63.6 degrees, but that switch is off at the low supply of a 10 us ramp, and bias_startup read 1.62 us at ss_cold (startup bench, schematic). Without precharge wake_low is 6.87 us at ss_cold against 5.20 us in the first cut, the price of a peak of 1.63 instead of 8.8. With the resized Miller bank and its nulling resistor, and the core extracted, wake_low is 7.74 us at ss_cold (wake bench, five corners), 23% under its limit. The precharge was not tried again with that bank.
 
 ## The held C_CL sets the 5 uA wake at ss_cold
 

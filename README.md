@@ -72,7 +72,7 @@ The project adds rows of its own for the faults that the design reviews found (d
 | Re-settling after RANGE rises (to 5 uA) | at most 2 us | 0.88 us | ss_cold | met |
 | Re-settling after RANGE falls (to 0.5 uA) | at most 10 us | 6.34 us | ss_cold | met |
 | Start with VREF late, VREF after PD, 1 ms supply ramp | at most 10 us | 0.02 us | ss_cold | met |
-| No latch, 0.5 uA, from the latch state, 1.08 V and 1.32 V | at most 2% | 1.00% | ss_cold | met |
+| No latch, 0.5 uA, from the latch state, 1.08 V and 1.32 V | at most 2% | 0.17% | ff_hot | met |
 | Error against the circuit's own VREF/R, 5 uA, mean and 3 sigma | -2 to 2% | 2.31% | ss_cold | missed, pending |
 | Error against the circuit's own VREF/R, 0.5 uA, mean and 3 sigma | -2 to 2% | 4.56% | ss_cold | missed, pending |
 | Range ratio under mismatch, mean and 3 sigma | printed | 9.75 to 10.25 | | printed, for the planned trim |

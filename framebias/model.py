@@ -1,0 +1,283 @@
+"""Behavioural model of framebias: loop, wake-up, output error, noise and average supply current."""
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from framebias import measure
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+
+
+def _positive(name, value):
+    value = float(value)
+    if not np.isfinite(value) or value <= 0:
+        raise ValueError(f"{name} must be a positive number, not {value}")
+    return value
+
+
+def _table(name, x, y):
+    """Two equal-length finite vectors, sorted on x."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or len(x) < 2:
+        raise ValueError(f"{name} needs two vectors of equal length, at least 2 points")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise ValueError(f"{name} holds NaN or infinite values")
+    order = np.argsort(x)
+    x, y = x[order], y[order]
+    if np.any(np.diff(x) <= 0):
+        raise ValueError(f"{name} repeats a point on its x axis")
+    return x, y
+
+
+# small-signal loop
+
+@dataclass
+class Loop:
+    """Two-stage Miller loop of one range at its operating point.
+
+    g_md is the OTA transconductance and g_o its output conductance at gp, g_mo
+    the reference unit's transconductance, g_d the conductance at dref (set
+    resistor), C_1 the capacitance on gp, C_L on dref and C_C between them in
+    series with the nulling resistor R_Z. The feedback factor beta scales the
+    resistor voltage seen at vsense.
+    """
+
+    g_md: float
+    g_o: float
+    g_mo: float
+    g_d: float
+    C_1: float
+    C_L: float
+    C_C: float
+    R_Z: float
+    beta: float = 1.0
+
+    def __post_init__(self):
+        for name in ("g_md", "g_mo", "g_d", "C_1", "C_L", "C_C", "beta"):
+            setattr(self, name, _positive(name, getattr(self, name)))
+        for name in ("g_o", "R_Z"):
+            value = float(getattr(self, name))
+            if not np.isfinite(value) or value < 0:
+                raise ValueError(f"{name} must be zero or positive, not {value}")
+            setattr(self, name, value)
+
+    def _miller(self, s):
+        """Admittance of C_C in series with R_Z."""
+        return s * self.C_C / (1 + s * self.R_Z * self.C_C)
+
+    def loop_gain(self, f):
+        """Loop gain T(j 2 pi f), broken at the OTA input; positive at DC."""
+        s = 2j * np.pi * np.asarray(f, dtype=float)
+        y_c = self._miller(s)
+        y_gp = s * self.C_1 + self.g_o + y_c
+        y_dref = s * self.C_L + self.g_d + y_c
+
+        # nodal equations, unit OTA input:
+        #   y_gp v_gp - y_c v_dref = g_md
+        #   (g_mo - y_c) v_gp + y_dref v_dref = 0
+        determinant = y_gp * y_dref + y_c * (self.g_mo - y_c)
+        v_dref = -(self.g_mo - y_c) * self.g_md / determinant
+        return -self.beta * v_dref
+
+    def dc_gain(self):
+        """Loop gain at DC; infinite when g_o is zero."""
+        if self.g_o == 0:
+            return float("inf")
+        return float(np.real(self.loop_gain(0.0)))
+
+    def closed_loop_poles(self):
+        """Roots of the closed-loop characteristic polynomial.
+
+        With y_c = s C_C / (1 + s tau), tau = R_Z C_C, the determinant of
+        the loop's nodal matrix times (1 + s tau) is a cubic in s:
+          (s C_1 + g_o)(s C_L + g_d)(1 + s tau)
+          + s C_C (s C_1 + g_o + s C_L + g_d + g_mo - beta g_md)
+          + beta g_md g_mo (1 + s tau)
+        which for R_Z = 0 falls to the specification's second-order denominator.
+        """
+        tau = self.R_Z * self.C_C
+        one_tau = np.poly1d([tau, 1.0])
+        gate = np.poly1d([self.C_1, self.g_o])
+        drain = np.poly1d([self.C_L, self.g_d])
+        miller = np.poly1d([self.C_C, 0.0])
+        forward = self.beta * self.g_md
+        characteristic = (gate * drain * one_tau + miller * (gate + drain + self.g_mo - forward)
+                          + forward * self.g_mo * one_tau)
+        return np.roots(characteristic.coeffs)
+
+    def q_f0(self):
+        """Q and natural frequency (Hz) of the slowest pole pair.
+
+        A loop whose two slowest poles are real reports the Q of the pair
+        that they make, below 0.5.
+        """
+        poles = sorted(self.closed_loop_poles(), key=abs)
+        p1, p2 = poles[0], poles[1]
+        if np.any(np.real([p1, p2]) >= 0):
+            raise ValueError("closed loop is unstable")
+        omega = np.sqrt(abs(p1 * p2))
+        q = omega / abs(np.real(p1 + p2))
+        return float(q), float(omega / (2 * np.pi))
+
+    def phase_margin(self):
+        """Phase margin (deg) and unity-gain frequency (Hz) of loop_gain."""
+        f = np.logspace(0, 10, 2001)
+        return measure.phase_margin(f, self.loop_gain(f))
+
+    def cc_rule(self, q=0.55):
+        """C_C from the specification's rule for a pole Q, C_L taken as given."""
+        excess = self.g_mo - self.beta * self.g_md
+        if excess <= 0:
+            raise ValueError("g_mo must exceed beta g_md for the rule to hold")
+        return self.C_L * self.beta * self.g_mo * self.g_md / (q ** 2 * excess ** 2)
+
+
+# large-signal wake-up
+
+@dataclass
+class Wake:
+    """Large-signal wake of one range after PD is released at t = 0.
+
+    gp is the array gate, with C_1 to ground, R_Z and C_C to dref, and C_L
+    and the set resistor (g_d) on dref. The reference unit feeds dref with
+    i_out(v_gp). The OTA's pair splits i_tail as i_tail (1 +- tanh((VREF - v_sense)
+    / v_linear)) / 2, and gp loses the gp-side share less what the PMOS mirror
+    returns, plus g_o (v_gp - v_gp0). The mirror diode (C_mirror, slope
+    n U_T = mirror_slope) starts from its park at VDD, so the mirror returns
+    i_mirror exp((v_sg - v_sg0) / n U_T) and lags the pair while it charges.
+    The tail is the normal copy of the
+    gp tap, and while the comparator holds the boost on (vsense below v_trip_up
+    since PD or since it fell below v_trip_down) the boosted value, reached
+    along the start fraction after release. The gate capacitance C_1 follows
+    its table over v_gp (the array's gates hold little charge while they are off).
+    """
+
+    loop: Loop
+    vdd: float
+    vref: float
+    v_gp0: float
+    sense_ratio: float
+    v_linear: float
+    gate: np.ndarray
+    i_out: np.ndarray
+    tail_normal: np.ndarray
+    tail_boost: np.ndarray
+    v_trip_up: float
+    v_trip_down: float
+    start_time: np.ndarray
+    start_fraction: np.ndarray
+    gate_capacitance: tuple = None
+    trip_delay: float = 0.0
+    c_mirror: float = None
+    mirror_slope: float = None
+    v_sg0: float = None
+
+    def __post_init__(self):
+        for name in ("vdd", "vref", "v_gp0", "sense_ratio", "v_linear", "v_trip_up", "v_trip_down"):
+            setattr(self, name, _positive(name, getattr(self, name)))
+        if self.v_trip_down >= self.v_trip_up:
+            raise ValueError("v_trip_down must lie below v_trip_up")
+        gate, self.i_out = _table("i_out", self.gate, self.i_out)
+        _, self.tail_normal = _table("tail_normal", self.gate, self.tail_normal)
+        self.gate, self.tail_boost = _table("tail_boost", self.gate, self.tail_boost)
+        self.start_time, self.start_fraction = _table("start", self.start_time, self.start_fraction)
+        self.start_fraction = np.clip(self.start_fraction, 0.0, 1.0)
+        if self.gate_capacitance is None:
+            self.gate_capacitance = ([self.v_gp0 - 1, self.v_gp0 + 1], [self.loop.C_1, self.loop.C_1])
+        self.capacitance_gate, self.capacitance = _table("gate_capacitance", *self.gate_capacitance)
+        if np.any(self.capacitance <= 0):
+            raise ValueError("gate_capacitance must be positive")
+
+        if self.c_mirror is not None:
+            for name in ("c_mirror", "mirror_slope", "v_sg0"):
+                setattr(self, name, _positive(name, getattr(self, name)))
+        self.trip_delay = float(self.trip_delay)
+        if not np.isfinite(self.trip_delay) or self.trip_delay < 0:
+            raise ValueError("trip_delay must be zero or positive")
+
+    def c_1(self, v_gp):
+        return np.interp(v_gp, self.capacitance_gate, self.capacitance)
+
+    def output(self, v_gp):
+        return np.interp(v_gp, self.gate, self.i_out)
+
+    def _tail(self, v_gp, t, boost):
+        normal = np.interp(v_gp, self.gate, self.tail_normal)
+        if not boost:
+            return normal
+        boosted = np.interp(v_gp, self.gate, self.tail_boost)
+        return normal + np.interp(t, self.start_time, self.start_fraction) * max(boosted - normal, 0.0)
+
+    def _mirror(self, v_sg):
+        """Current of the OTA's mirror diode at source-gate voltage v_sg."""
+        exponent = np.clip((v_sg - self.v_sg0) / self.mirror_slope, -60.0, 20.0)
+        return 0.5 * self.tail0 * np.exp(exponent)
+
+    @property
+    def tail0(self):
+        return float(np.interp(self.v_gp0, self.gate, self.tail_normal))
+
+    def _currents(self, x, t, boost):
+        """Currents into gp, the Miller charge, dref and the mirror diode for x = (v_gp, q_c, v_dref, v_sg)."""
+        v_gp, q_c, v_dref, v_sg = x
+        loop = self.loop
+        v_sense = self.sense_ratio * v_dref
+        tail = self._tail(v_gp, t, boost)
+        balance = np.tanh((self.vref - v_sense) / self.v_linear)
+        pair_gp, pair_mirror = 0.5 * tail * (1 + balance), 0.5 * tail * (1 - balance)
+        if self.c_mirror is None:
+            returned, charge = pair_mirror, 0.0
+        else:
+            returned = self._mirror(v_sg)
+            charge = pair_mirror - returned
+        sink = pair_gp - returned + loop.g_o * (v_gp - self.v_gp0)
+        i_miller = (v_gp - v_dref - q_c / loop.C_C) / loop.R_Z
+        reference = self.output(v_gp)
+        return np.array([-sink - i_miller, i_miller, reference + i_miller - loop.g_d * v_dref, charge])
+
+    def simulate(self, t_end, dt):
+        """Linearly implicit Euler from the park state (gp at VDD, dref at 0 V, mirror off)."""
+        loop = self.loop
+        if loop.R_Z <= 0:
+            raise ValueError("the wake model needs the nulling resistor R_Z > 0")
+        steps = int(round(_positive("t_end", t_end) / _positive("dt", dt)))
+        x = np.array([self.vdd, loop.C_C * self.vdd, 0.0, 0.0])
+        scales = np.array([1.0, loop.C_C, 1.0, 1.0])
+        c_mirror = 1.0 if self.c_mirror is None else self.c_mirror
+        boost = True
+        trip_time = None
+        times = np.arange(steps + 1) * dt
+        states = np.empty((steps + 1, 4))
+        states[0] = x
+        for k in range(steps):
+            t = times[k]
+            f = self._currents(x, t, boost)
+            jacobian = np.empty((4, 4))
+            for j in range(4):
+                step = 1e-6 * scales[j]
+                shifted = x.copy()
+                shifted[j] += step
+                jacobian[:, j] = (self._currents(shifted, t, boost) - f) / step
+            mass = np.diag([self.c_1(x[0]), 1.0, loop.C_L, c_mirror])
+            x = x + np.linalg.solve(mass / dt - jacobian, f)
+            states[k + 1] = x
+
+            # comparator with hysteresis; the boost ends trip_delay after vsense crosses up
+            v_sense = self.sense_ratio * x[2]
+            if boost and trip_time is None and v_sense > self.v_trip_up:
+                trip_time = times[k + 1]
+            if boost and trip_time is not None and times[k + 1] >= trip_time + self.trip_delay:
+                boost, trip_time = False, None
+            elif not boost and v_sense < self.v_trip_down:
+                boost = True
+        return times, states
+
+    def wake_time(self, t_end, dt, band=0.01):
+        """Time from PD release until the output stays within band of its final value."""
+        times, states = self.simulate(t_end, dt)
+        current = self.output(states[:, 0])
+        final = float(self.output(self.v_gp0))
+        return measure.settling_time(times, current, 0.0, band=band, final=final), times, current

@@ -1,0 +1,366 @@
+"""Model bench: block benches at the corner, the model, and the transistor wake beside it.
+
+Run by signoff as a command bench: python3 -m framebias.model_bench
+"""
+
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from framebias import measure
+from framebias.model import Loop, Wake
+from framebias.post import read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL_BENCHES = ROOT / "benches" / "model"
+VREF = 0.6
+RANGES = {"high": 1, "low": 0}
+
+# the wake bench's release edge and run lengths
+RELEASE = 0.5005e-6
+WAKE_LENGTH = {"high": 8.0e-6, "low": 25.0e-6}
+MODEL_STEP = {"high": 1e-9, "low": 4e-9}
+
+# The PD edge couples about 1 ns of displacement current into the gp source, so
+# the first 10 ns after release count as no tail current.
+EDGE_WINDOW = 10e-9
+
+
+# simulation
+
+def run_ngspice(deck, folder):
+    """Run one deck in folder; a non-zero exit or an error line fails the bench."""
+    log = folder / (deck.stem + ".log")
+    with open(log, "w") as output:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
+                                stderr=subprocess.STDOUT).returncode
+    text = log.read_text(errors="replace")
+    errors = [line for line in text.splitlines()
+              if re.match(r"\s*(error|fatal)", line, re.IGNORECASE) or "simulation(s) aborted" in line]
+    if status != 0 or errors:
+        detail = errors[0] if errors else f"exit {status}"
+        raise RuntimeError(f"{deck.name} failed: {detail} (see {log})")
+    return text
+
+
+def compose(folder, name, body, environment, parameters=None, extra=()):
+    """Write a deck: title, the corner's header and netlist, fixtures, parameters, body."""
+    lines = [f"* framebias model bench: {name}",
+             f".include {environment['header']}",
+             f".include {environment['netlist']}"]
+    lines += [f".include {path}" for path in extra]
+    lines += [f".include {ROOT / 'benches' / 'fixture.spice'}",
+              f".include {environment['stdcells']}",
+              f".include {MODEL_BENCHES / 'blocks.spice'}"]
+    if parameters:
+        lines.append(".param " + " ".join(f"{key}={value:.6g}" for key, value in parameters.items()))
+    lines.append(body.read_text())
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+def read_printed(path, names):
+    """Values of 'name = number' lines that ngspice's print wrote."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"\s*(\w+)\s*=\s*(\S+)", line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ValueError(f"{path}: no value for {', '.join(missing)}")
+    return values
+
+
+def nulling_resistor(netlist):
+    """Width and length of the rhigh device between gp and the Miller node gpc."""
+    def metres(match):
+        return float(match.group(1)) * (1e-6 if match.group(2) == "u" else 1.0)
+
+    for line in Path(netlist).read_text().splitlines():
+        fields = line.lower().split()
+        if len(fields) < 5 or not fields[0].startswith("x") or "rhigh" not in fields:
+            continue
+        nodes = fields[1:3]
+        if "gp" in nodes and any(node.endswith("gpc") for node in nodes):
+            width = re.search(r"\bw=([0-9.e+-]+)(u?)", line.lower())
+            length = re.search(r"\bl=([0-9.e+-]+)(u?)", line.lower())
+            if width and length:
+                return metres(width), metres(length)
+    raise ValueError(f"{netlist}: no rhigh between gp and gpc, so the nulling resistor is unknown")
+
+
+# parameters from the block benches
+
+def settled_gate(gate, tap, vref=VREF):
+    """gp at which the set-resistor tap reaches vref (tap rises as gp falls)."""
+    gate, tap = np.asarray(gate, float), np.asarray(tap, float)
+    order = np.argsort(gate)[::-1]
+    gate, tap = gate[order], tap[order]
+    above = np.flatnonzero(tap >= vref)
+    if len(above) == 0 or above[0] == 0:
+        raise ValueError("the tap does not cross VREF inside the gp sweep")
+    k = above[0]
+    return float(np.interp(vref, [tap[k - 1], tap[k]], [gate[k - 1], gate[k]]))
+
+
+def trip_point(v, sink):
+    """Input at which the tail first crosses halfway between its levels at the two ends of the sweep."""
+    v, sink = np.asarray(v, float), np.asarray(sink, float)
+    if len(v) < 3:
+        raise ValueError("trip sweep too short")
+    first, last = sink[0], sink[-1]
+    if abs(first - last) < 0.05 * max(abs(first), abs(last)):
+        raise ValueError("the tail does not change across the trip sweep, so the comparator never trips")
+    middle = 0.5 * (first + last)
+    side = np.sign(sink - middle)
+    k = np.flatnonzero(side != side[0])
+    if len(k) == 0:
+        raise ValueError("no crossing in the trip sweep")
+    k = k[0]
+    return float(np.interp(middle, sorted([sink[k - 1], sink[k]]),
+                           [v[k - 1], v[k]] if sink[k - 1] < sink[k] else [v[k], v[k - 1]]))
+
+
+def start_fraction(t, sink, release=RELEASE, window=EDGE_WINDOW):
+    """Tail current after release over its final value, never falling, zero inside the edge window."""
+    t, sink = np.asarray(t, float), np.asarray(sink, float)
+    final = np.mean(sink[-max(2, len(sink) // 50):])
+    if final <= 0:
+        raise ValueError("the boosted tail does not start")
+    after = t >= release
+    time = t[after] - release
+    fraction = np.where(time < window, 0.0, np.clip(sink[after] / final, 0.0, 1.0))
+    return np.concatenate(([0.0], time[1:])), np.maximum.accumulate(np.concatenate(([0.0], fraction[1:])))
+
+
+def sense_switch(f, y_tap_tap, r_set, conductance_f):
+    """Resistance between the tap source and the resistor node: the Kelvin sense switch.
+
+    At low frequency the tap sees the switch in series with the set resistor alone.
+    """
+    f = np.asarray(f, float)
+    k = int(np.argmin(abs(f - conductance_f)))
+    resistance = 1 / np.real(np.asarray(y_tap_tap)[k]) - r_set
+    if not 0 <= resistance < r_set:
+        raise ValueError(f"the sense switch comes out at {resistance:.4g} ohm, which is not a switch")
+    return float(resistance)
+
+
+def small_signal(f, y_gp_gp, y_tap_gp, y_gp_tap, y_tap_tap, y_gp_fb, r_switch, conductance_f, capacitance_f):
+    """Loop elements from admittances with gp and the tap on sources.
+
+    y_a_b is the current into node a from its source over the voltage of source b.
+    The switch r_switch in series with the tap is taken out first (in impedance form).
+    The Miller branch (C_C in series with R_Z) is then the only path from the resistor
+    node to gp, so y_c = -y_gp_tap, and the rest follows:
+      y_gp_gp = g_o + s C_1 + y_c,  y_tap_tap = g_d + s C_L + y_c,
+      y_tap_gp = g_mo - y_c,        y_gp_fb = -g_md.
+    """
+    f = np.asarray(f, float)
+
+    def at(frequency):
+        k = int(np.argmin(abs(f - frequency)))
+        if abs(f[k] - frequency) > 1e-6 * frequency:
+            raise ValueError(f"no ac point at {frequency} Hz")
+        measured = np.array([[y_gp_gp[k], y_gp_tap[k]], [y_tap_gp[k], y_tap_tap[k]]], dtype=complex)
+        impedance = np.linalg.inv(measured)
+        impedance[1, 1] -= r_switch
+        return np.linalg.inv(impedance), y_gp_fb[k]
+
+    (low, fb_low), (high, _) = at(conductance_f), at(capacitance_f)
+    omega = 2 * np.pi * capacitance_f
+    y_c_low, y_c = -low[0, 1], -high[0, 1]
+    return {
+        "C_C": float(np.imag(y_c)) / omega,
+        "C_1": float(np.imag(high[0, 0] - y_c)) / omega,
+        "C_L": float(np.imag(high[1, 1] - y_c)) / omega,
+        "g_o": float(np.real(low[0, 0] - y_c_low)),
+        "g_mo": float(np.real(low[1, 0] + y_c_low)),
+        "g_md": float(-np.real(fb_low)),
+    }
+
+
+def gate_capacitance(frequency, y_gp_gp, y_gp_tap, gate):
+    """C_1 over gp: what gp draws when it and the tap move together, so the Miller branch carries nothing."""
+    omega = 2 * np.pi * np.real(np.asarray(frequency))
+    values = np.imag(np.asarray(y_gp_gp) + np.asarray(y_gp_tap)) / omega
+    if np.any(values <= 0):
+        raise ValueError("gate capacitance is not positive at every gp")
+    return np.real(np.asarray(gate)), values
+
+
+# per range
+
+def simulate_range(folder, environment, name):
+    """Run the gp sweeps, then the small-signal and trip deck at the settled gp."""
+    high_range = RANGES[name]
+    vdd = environment["vdd"]
+    width, length = environment["rz_size"]
+    dc_folder = folder / f"dc_{name}"
+    dc_folder.mkdir(exist_ok=True)
+    deck = compose(dc_folder, f"dc_{name}", MODEL_BENCHES / "dc.sp", environment,
+                   {"vdd": vdd, "high_range": high_range, "rz_w": width, "rz_l": length})
+    run_ngspice(deck, dc_folder)
+    v_gp0 = read_sweeps(dc_folder)["v_gp0"]
+
+    ac_folder = folder / f"ac_{name}"
+    ac_folder.mkdir(exist_ok=True)
+    deck = compose(ac_folder, f"ac_{name}", MODEL_BENCHES / "ac.sp", environment,
+                   {"vdd": vdd, "high_range": high_range, "gp_bias": v_gp0})
+    run_ngspice(deck, ac_folder)
+
+
+def read_sweeps(dc_folder):
+    gate, (i_gp_off, i_out_off, _, tap_off) = read_wrdata(dc_folder / "sweep_off.txt")
+    gate_on, (i_gp_on, _, _, _) = read_wrdata(dc_folder / "sweep_on.txt")
+    if not np.allclose(gate, gate_on):
+        raise ValueError("the two gp sweeps differ in their points")
+
+    # ngspice's source current flows from the + node through the source, so what gp sinks is -i(vgp)
+    return {"gate": gate, "i_out": i_out_off, "tail_normal": -i_gp_off, "tail_boost": -i_gp_on,
+            "v_gp0": settled_gate(gate, tap_off),
+            "R_Z": read_printed(dc_folder / "resistor.txt", ["rz_ohm"])["rz_ohm"]}
+
+
+def read_range(folder, name, vdd):
+    """Model parameters of one range from its block benches' files."""
+    parts = read_sweeps(folder / f"dc_{name}")
+    ac_folder = folder / f"ac_{name}"
+    settled = read_printed(ac_folder / "settled.txt", ["v_dref", "i_set", "v_mirror"])
+    f, (i_gp_a, i_tap_a) = read_wrdata(ac_folder / "ac_gp.txt", complex_values=True)
+    _, (i_gp_b, i_tap_b) = read_wrdata(ac_folder / "ac_tap.txt", complex_values=True)
+    _, (i_gp_c, _) = read_wrdata(ac_folder / "ac_fb.txt", complex_values=True)
+
+    # the current into the circuit from a source is -i
+    f = np.real(f)
+    r_switch = sense_switch(f, -i_tap_b, VREF / settled["i_set"], 1e3)
+    elements = small_signal(f, -i_gp_a, -i_tap_a, -i_gp_b, -i_tap_b, -i_gp_c, r_switch, 1e3, 1e5)
+    f_gate, (i_gp_a, i_tap_a, v_gate) = read_wrdata(ac_folder / "ac_gate_gp.txt", complex_values=True)
+    f_tap, (i_gp_b, i_tap_b) = read_wrdata(ac_folder / "ac_gate_tap.txt", complex_values=True)
+    if len(f_tap) != len(f_gate):
+        raise ValueError("the gate capacitance runs differ in their points")
+    parts["gate_capacitance"] = gate_capacitance(f_gate, -i_gp_a, -i_gp_b, v_gate)
+    vcmp_up, (i_up,) = read_wrdata(ac_folder / "trip_up.txt")
+    vcmp_down, (i_down,) = read_wrdata(ac_folder / "trip_down.txt")
+    parts["v_trip_up"] = trip_point(vcmp_up, -i_up)
+    parts["v_trip_down"] = trip_point(vcmp_down, -i_down)
+
+    v_dref0, i_set0 = settled["v_dref"], settled["i_set"]
+    if not (0.3 < v_dref0 < 1.0 and i_set0 > 0):
+        raise ValueError(f"{name} range: settled state out of regulation (dref {v_dref0} V, {i_set0} A)")
+    gate = parts["gate"]
+    parts["tail0"] = float(np.interp(parts["v_gp0"], gate[::-1], parts["tail_normal"][::-1]))
+
+    # The tail copies a tap on gp, so the conductance seen at gp can come out slightly
+    # negative at 1 kHz; it only sets the loop gain below 1 kHz, and the model takes it as zero.
+    parts["loop"] = Loop(g_md=elements["g_md"], g_o=max(elements["g_o"], 0.0), g_mo=elements["g_mo"],
+                         g_d=i_set0 / v_dref0, C_1=elements["C_1"], C_L=elements["C_L"],
+                         C_C=elements["C_C"], R_Z=parts["R_Z"], beta=VREF / v_dref0)
+    parts["v_dref0"] = v_dref0
+
+    # mirror diode: conductance at 1 kHz, capacitance at 100 kHz, slope from the balanced pair's half tail
+    f_mirror, (v_nd,) = read_wrdata(ac_folder / "ac_mirror.txt", complex_values=True)
+    y_nd = 1 / np.asarray(v_nd)
+    f_mirror = np.real(f_mirror)
+    k_low, k_high = int(np.argmin(abs(f_mirror - 1e3))), int(np.argmin(abs(f_mirror - 1e5)))
+    parts["g_mirror"] = float(np.real(y_nd[k_low]))
+    parts["c_mirror"] = float(np.imag(y_nd[k_high])) / (2 * np.pi * f_mirror[k_high])
+    parts["v_sg0"] = vdd - settled["v_mirror"]
+    return parts
+
+
+def read_start(folder, name):
+    t, (current,) = read_wrdata(folder / f"start_{name}.txt")
+    return start_fraction(t, -current)
+
+
+def build_wake(parts, start, vdd):
+    loop = parts["loop"]
+    return Wake(loop=loop, vdd=vdd, vref=VREF, v_gp0=parts["v_gp0"], sense_ratio=loop.beta,
+                v_linear=parts["tail0"] / loop.g_md, gate=parts["gate"], i_out=parts["i_out"],
+                tail_normal=parts["tail_normal"], tail_boost=parts["tail_boost"],
+                v_trip_up=parts["v_trip_up"], v_trip_down=parts["v_trip_down"],
+                start_time=start[0], start_fraction=start[1],
+                gate_capacitance=parts["gate_capacitance"], c_mirror=parts["c_mirror"],
+                mirror_slope=0.5 * parts["tail0"] / parts["g_mirror"], v_sg0=parts["v_sg0"])
+
+
+def transistor_wake(folder, environment):
+    """benches/wake.sp at this corner, its own includes replaced by the corner's netlist."""
+    body = [line for line in (ROOT / "benches" / "wake.sp").read_text().splitlines()[1:]
+            if not line.lower().startswith(".include")]
+    wake_body = folder / "wake_body.sp"
+    wake_body.write_text("\n".join(body) + "\n")
+    deck = compose(folder, "wake", wake_body, environment, extra=[ROOT / "spice" / "framebias.spice"])
+    run_ngspice(deck, folder)
+    times = {}
+    for name in RANGES:
+        t, outputs = read_wrdata(folder / f"wake_{name}.txt")
+        waveforms = {f"iout{k + 1}": np.abs(y) for k, y in enumerate(outputs)}
+        times[name] = measure.worst_settling(t, waveforms, RELEASE)[0]
+    return times
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise RuntimeError("PDK_ROOT is not set")
+    environment = {
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "stdcells": Path(pdk_root) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+    }
+    environment["rz_size"] = nulling_resistor(environment["netlist"])
+
+    # block benches
+    for name in RANGES:
+        simulate_range(folder, environment, name)
+    parts = {name: read_range(folder, name, environment["vdd"]) for name in RANGES}
+    deck = compose(folder, "start", MODEL_BENCHES / "start.sp", environment, {"vdd": environment["vdd"]})
+    run_ngspice(deck, folder)
+    starts = {name: read_start(folder, name) for name in RANGES}
+
+    # transistors
+    transistor = transistor_wake(folder, environment)
+
+    # model against transistors
+    record = {}
+    for name in RANGES:
+        wake = build_wake(parts[name], starts[name], environment["vdd"])
+        model_time, _, _ = wake.wake_time(WAKE_LENGTH[name] - RELEASE, MODEL_STEP[name])
+        loop = parts[name]["loop"]
+        q, f0 = loop.q_f0()
+        pm, ugf = loop.phase_margin()
+        error = 100 * abs(model_time / transistor[name] - 1)
+        print(f"wake_error_{name}_pct = {error:.4g}")
+        print(f"wake_model_{name}_us = {model_time * 1e6:.4g}")
+        print(f"wake_transistor_{name}_us = {transistor[name] * 1e6:.4g}")
+        print(f"q_{name} = {q:.4g}")
+        print(f"f0_{name}_mhz = {f0 / 1e6:.4g}")
+        print(f"pm_{name}_deg = {pm:.4g}")
+        print(f"ugf_{name}_mhz = {ugf / 1e6:.4g}")
+        if np.isfinite(loop.dc_gain()):
+            print(f"loop_gain_{name}_db = {20 * np.log10(loop.dc_gain()):.4g}")
+        record[name] = {key: getattr(loop, key) for key in ("g_md", "g_o", "g_mo", "g_d", "C_1", "C_L", "C_C", "R_Z", "beta")}
+        record[name].update({"v_gp0": parts[name]["v_gp0"], "tail0": parts[name]["tail0"],
+                             "v_trip_up": parts[name]["v_trip_up"], "v_trip_down": parts[name]["v_trip_down"],
+                             "wake_model_s": model_time, "wake_transistor_s": transistor[name],
+                             "q": q, "f0_hz": f0, "pm_deg": pm, "ugf_hz": ugf})
+    (folder / "model.json").write_text(json.dumps(record, indent=1) + "\n")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, KeyError, OSError) as problem:
+        print(f"model bench failed: {problem}", file=sys.stderr)
+        sys.exit(1)

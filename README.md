@@ -115,6 +115,16 @@ What is still open, with its figure and reason, stands in signoff/pending, and d
 
 The project is judged by `signoff`, the machine's sign-off command, which the project needs and does not contain. It simulates every bench at every corner of signoff/framebias.limits.toml (a copy of the locked specification) and holds each figure to its limit. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
+framebias has no synthesised logic. Its PD and RANGE logic is a few transistor-level inverters and switches inside fb_pd and fb_bias, simulated with the analog blocks in every bench, so it has no RTL bench, Icarus test or OpenROAD flow.
+
+Three faults are planted as patches in tests/faults/, which signoff's faults check applies to a copy of the project before it rebuilds and reruns the item named. Each must turn that passing item into a failing one. The figures below come from `signoff run signoff/framebias.toml --only faults` (core extracted from the patched copy's layout) and `signoff run signoff/framebias_core.toml --only faults`. The first took 42 minutes at `-j 2`, most of it a clean run of every row, which the check reruns as its reference. The second took 5 seconds.
+
+| Patch | Slip | Caught by | Under the fault |
+|---|---|---|---|
+| gp_park_wrong_phase.patch | park switch MP5 on gp in fb_pd gated by pdi in place of pd_b, so gp is held at VDD while awake | function_tt (sequence bench, tt) | worst output error 99.999% |
+| tail_tap_half_unit.patch | tail tap MTAP in fb_bias drawn as an array half (W 7u) in place of a fifth of a unit (W 2.8u), so the OTA tail carries about 2.5 times the current it is sized for | overshoot_low (step bench, five corners) | 14.5% at ff_hot, above 5% at four corners |
+| hold_switch_on_vref_f.patch | NMOS half of the C_FL hold switch in layout/fb_core.tcl drawn onto vref_f in place of VREF | lvs of signoff/framebias_core.toml | port VREF lacks one NMOS source/drain, vref_f unmatched |
+
 ## Commands
 
 Set up and run the main job:
@@ -138,7 +148,7 @@ Run the tests:
 | layout/ | fb_core.tcl (the core's layout), gds_fix.py (rhigh layers that Magic leaves out), check_rules.py (LU.b and wide-line spacing) and plot_layout.py |
 | signoff/ | the configurations, the copies of the locked limits and the pending list |
 | crossings/ | a configuration that adds the three crossings the lock does not hold, and record.py, which runs the row benches there and writes doc/crossings.md |
-| tests/ | pytest files, and in tests/cases/ the small ngspice decks and waveforms that they use |
+| tests/ | pytest files, in tests/cases/ the small ngspice decks and waveforms that they use, and in tests/faults/ the planted faults |
 | doc/ | design review, failures, crossings, layout plot |
 
 The benches feed VREF through 2 kOhm and PD and RANGE through two sg13g2_inv_1 on their own supply. Each output is loaded by a diode-connected sg13_lv_nmos (W 2u L 2u) with 0.5 pF of cap_cmim, except where a bench holds the outputs by sources. Each DC figure is checked against the nb diode current in fb_bias, which the OTA tail copies, so a dead bias reads as a failed figure. The drawn core is simulated from its extraction, which renumbers its devices and names its inner nets after their leaf (xota_vref_f for vref_f in fb_ota), so the benches read no device inside the core and give their operating-point hints by those names. The selferror and power benches read the set resistor's own current at its return rret. The latch bench starts the low range from that second state (gp low, vsense at VDD) at 1.08 V and at 1.32 V, and prints the output error it settles to. The startup bench reads a run as started only when it also ends with vsense within 2% of VREF and the boost off. The rhigh bench prints one set-resistor unit (w 1u l 81.07u) at each corner (120.0, 166.9, 78.7, 100.2 and 78.7 kOhm at tt, ss_cold, ff_hot, ss_cold_bcs and ff_hot_lowvdd) and the ratio of its unbiased noise to 4kT/R, which is 1.00 at all five.

@@ -5,7 +5,7 @@ LEAVES := fb_ota fb_array fb_rset fb_bias fb_pd
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layout core plot setup test signoff crossings clean
+.PHONY: all layout core plot setup test signoff crossings datasheet clean
 
 all: $(NETLISTS) core layout
 
@@ -39,13 +39,18 @@ build/layout/fb_core.gds: layout/fb_core.tcl layout/gds_fix.py layout/check_rule
 	$(PYTHON_EXE) layout/check_rules.py build/layout/fixed.gds
 	mv build/layout/fixed.gds $@
 
+# the rule figures of the built GDS, kept for the datasheet
+build/layout/check_rules.txt: build/layout/fb_core.gds layout/check_rules.py
+	$(PYTHON_EXE) layout/check_rules.py $< > $@.part || { cat $@.part; rm -f $@.part; exit 1; }
+	mv $@.part $@
+
 plot: doc/fb_core_layout.png
 
 doc/fb_core_layout.png: build/layout/fb_core.gds layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py $< $@
 
 setup:
-	python3 -m pip install -q --disable-pip-version-check pytest numpy klayout
+	python3 -m pip install -q --disable-pip-version-check pytest numpy klayout matplotlib
 
 test:
 	python3 -m pytest -q tests
@@ -56,6 +61,11 @@ signoff: all
 # the crossings that the lock does not hold, outside CI; figures go to doc/crossings.md
 crossings: all
 	python3 crossings/record.py
+
+# doc/datasheet.md and its plots, outside CI: needs the whole runs of signoff/framebias.toml and
+# signoff/framebias_core.toml (make signoff) and runs the benches of doc/datasheet/framebias_datasheet.toml
+datasheet: all plot build/layout/check_rules.txt
+	python3 -m framebias.datasheet
 
 clean:
 	rm -rf build

@@ -1,0 +1,744 @@
+"""framebias datasheet: python3 -m framebias.datasheet (make datasheet) writes doc/datasheet.md and its plots."""
+
+import argparse
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from framebias import measure, runs
+from framebias.post import read_wrdata
+from framebias.runs import RunError
+
+ROOT = Path(__file__).resolve().parent.parent
+GENERATOR = "framebias/datasheet.py (make datasheet)"
+
+MAIN_CONFIG = "signoff/framebias.toml"
+MAIN_RUN = "build/signoff/framebias"
+CORE_CONFIG = "signoff/framebias_core.toml"
+CORE_RUN = "build/signoff/framebias_core"
+SHEET_CONFIG = "doc/datasheet/framebias_datasheet.toml"
+SHEET_NAME = "framebias_datasheet"
+LAYOUT = "build/layout/fb_core.gds"
+RULES = "build/layout/check_rules.txt"
+LAYOUT_PLOT = "doc/fb_core_layout.png"
+OUTPUT = "doc/datasheet.md"
+
+# sources of each whole run besides the inputs that its report lists
+MAIN_SOURCES = ["signoff/framebias.toml", "signoff/framebias.limits.toml", "framebias/post.py",
+                "framebias/measure.py", "xschem/*.sch", "spice/*.spice", "layout/fb_core.tcl",
+                "layout/gds_fix.py"]
+CORE_SOURCES = ["signoff/framebias_core.toml", "signoff/framebias_core.limits.toml", "xschem/fb_ota.sch",
+                "xschem/fb_array.sch", "xschem/fb_rset.sch", "spice/fb_core.spice", "layout/fb_core.tcl",
+                "layout/gds_fix.py"]
+
+TYPICAL = "tt"
+PLOT_CORNERS = ["tt", "ss_cold", "ff_hot"]
+CORNER_COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
+RANGE_STYLES = {"high": "-", "low": "--"}
+RANGE_WORDS = {"high": "5 uA", "low": "0.5 uA"}
+WAKE_START = 0.5005e-6
+LU_B_UM = 20.0
+AGREEMENT = 1e-3
+
+
+class DatasheetError(Exception):
+    """The datasheet cannot be made from what the build holds."""
+
+
+# numbers and words
+
+def number(value, digits=4):
+    text = f"{value:.{digits}g}"
+    return "0" if text == "-0" else text
+
+
+def frequency_words(hertz):
+    for scale, unit in ((1e6, "MHz"), (1e3, "kHz")):
+        if hertz >= scale:
+            return f"{number(hertz / scale)} {unit}"
+    return f"{number(hertz)} Hz"
+
+
+def limit_text(row):
+    if "min" in row and "max" in row:
+        return f"{number(row['min'])} to {number(row['max'])}"
+    if "max" in row:
+        return f"at most {number(row['max'])}"
+    if "min" in row:
+        return f"at least {number(row['min'])}"
+    return "none"
+
+
+def corner_list(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+# small-signal figures
+
+def supply_rejection(response, level):
+    """|i_out/v_dd| of a 1 V ac run in uA/V, and the same over the output's level in %/V."""
+    response = np.asarray(response)
+    if response.size == 0 or not np.all(np.isfinite(response)):
+        raise DatasheetError("supply response is empty or not finite")
+    level = float(level)
+    if not np.isfinite(level) or level <= 0:
+        raise DatasheetError(f"output level {level:g} A is not a positive current")
+    gain = np.abs(response)
+    return gain * 1e6, gain / level * 100
+
+
+def value_at(frequency, values, at):
+    """values at frequency at, interpolated log-log between the two points around it."""
+    frequency = np.asarray(frequency, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if frequency.size < 2 or frequency.size != values.size:
+        raise DatasheetError("a spectrum needs at least two points and one value a frequency")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise DatasheetError("frequency is not positive and increasing")
+    if np.any(values <= 0):
+        raise DatasheetError("a log-log reading needs positive values")
+    if not frequency[0] <= at <= frequency[-1]:
+        raise DatasheetError(f"{at:g} Hz is outside the spectrum ({frequency[0]:g} to {frequency[-1]:g} Hz)")
+    return float(10 ** np.interp(np.log10(at), np.log10(frequency), np.log10(values)))
+
+
+def output_spread(outputs):
+    """Largest distance of any output from the first, in percent of the first's final value."""
+    if len(outputs) < 2:
+        raise DatasheetError("an output spread needs at least two outputs")
+    first = outputs[0]
+    final = final_value(first)
+    if final <= 0:
+        raise DatasheetError(f"final value {final:g} is not positive")
+    return float(max(np.max(np.abs(other - first)) for other in outputs[1:]) / final * 100)
+
+
+def final_value(values):
+    count = max(1, int(np.ceil(measure.TAIL_FRACTION * len(values))))
+    return float(np.mean(values[-count:]))
+
+
+# runs
+
+@dataclass
+class Sim:
+    bench: str
+    corner: str
+    netlist: str
+    figures: dict
+    rows: dict
+    data: dict
+
+
+@dataclass
+class Sheet:
+    report: dict
+    values: dict
+    corners: list
+    rows: dict
+    benches: dict
+    netlist: str
+    core_report: dict
+    stale: list
+    sims: dict = field(default_factory=dict)
+    plots: list = field(default_factory=list)
+
+    def row(self, name):
+        if name not in self.values:
+            raise DatasheetError(f"the whole run has no values for row {name}")
+        return self.values[name]
+
+    def worst(self, name):
+        return runs.worst(self.row(name), runs.limit_side(self.rows[name]))
+
+    def at(self, name, corner=TYPICAL):
+        return runs.at_corner(self.row(name), corner)
+
+    def simulate(self, bench, corner, files, complex_files=()):
+        """One signoff sim of a datasheet bench, its files read before the next run empties the folder."""
+        key = (bench, corner)
+        if key in self.sims:
+            return self.sims[key]
+        command = ["signoff", "sim", SHEET_CONFIG, bench, "--corner", corner]
+        print(" ".join(command), flush=True)
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        output = result.stdout + result.stderr
+        if result.returncode != 0:
+            tail = " ".join(output.split()[-40:])
+            raise DatasheetError(f"{' '.join(command)} exited {result.returncode}: {tail}")
+        folder = ROOT / "build" / "signoff" / f"{SHEET_NAME}.sim.{bench}" / "spec"
+        run_folder = folder / bench / corner
+        schematic = runs.schematic_cells_of_sim(output)
+        figures = {}
+        for log in ("run.log", "post.log"):
+            path = run_folder / log
+            if path.is_file():
+                figures.update(runs.printed_figures(path.read_text(), path))
+            elif log == "run.log":
+                raise DatasheetError(f"no {path}")
+        values = folder / "values.csv"
+        rows = runs.read_values(values, allow_empty=True) if values.is_file() else {}
+        data = {}
+        for name in files:
+            path = run_folder / name
+            if not path.is_file():
+                raise DatasheetError(f"{' '.join(command)} wrote no {name}: see {run_folder / 'run.log'}")
+            try:
+                data[name] = read_wrdata(path, complex_values=name in complex_files)
+            except ValueError as error:
+                raise DatasheetError(str(error)) from None
+        sim = Sim(bench, corner, runs.netlist_words("schematic", schematic), figures, rows, data)
+        self.agree(sim)
+        self.sims[key] = sim
+        return sim
+
+    def agree(self, sim):
+        """A datasheet run must give the whole run's figures at the same corner, or the build has moved."""
+        for name, values in sim.rows.items():
+            if name not in self.values:
+                continue
+            for value in values:
+                whole = self.at(name, value.corner)
+                if abs(value.value - whole) > AGREEMENT * max(abs(whole), 1e-3):
+                    raise DatasheetError(
+                        f"{sim.bench} at {sim.corner} gives {name} = {value.value:g} where the whole run "
+                        f"gave {whole:g}: the build has changed since that run")
+
+    def plot(self, name, figure, caption):
+        """Save a figure as doc/NAME.png and give its markdown."""
+        from matplotlib import pyplot
+
+        path = ROOT / "doc" / f"{name}.png"
+        figure.savefig(path, dpi=100, metadata={"Title": f"generated by {GENERATOR}"})
+        pyplot.close(figure)
+        self.plots.append(path)
+        return f"![{caption}]({path.name})\n"
+
+
+def load(root=None, allow_stale=False):
+    """The whole runs, checked complete and fresh, with the configuration's corners and rows.
+
+    With allow_stale a run older than its sources is still read, and what it is older than is kept
+    for the datasheet to state.
+    """
+    root = ROOT if root is None else Path(root)
+    report_path = root / MAIN_RUN / "report.json"
+    core_path = root / CORE_RUN / "report.json"
+    try:
+        report = runs.read_report(report_path, "framebias")
+        core_report = runs.read_report(core_path, "framebias_core")
+        stale = [(MAIN_RUN, path, reason) for path, reason in runs.stale_inputs(report_path, report, root, MAIN_SOURCES)]
+        stale += [(CORE_RUN, path, reason) for path, reason in runs.stale_inputs(core_path, core_report, root, CORE_SOURCES)]
+        values = runs.read_values(root / MAIN_RUN / "spec" / "values.csv")
+        corners, rows, benches = runs.read_config(MAIN_CONFIG, root)
+    except RunError as error:
+        raise DatasheetError(str(error)) from None
+    if stale and not allow_stale:
+        listed = ", ".join(f"{path} ({reason})" for _, path, reason in stale)
+        raise DatasheetError(f"the whole runs are older than their sources: {listed}; run make signoff first")
+    if report["inputs"].get(LAYOUT) != core_report["inputs"].get(LAYOUT):
+        raise DatasheetError(f"{MAIN_RUN} and {CORE_RUN} were run on different builds of {LAYOUT}")
+    netlist = runs.netlist_words("schematic", runs.schematic_cells_of_report(report))
+    return Sheet(report, values, corners, rows, benches, netlist, core_report, stale)
+
+
+# sections
+
+def description(sheet):
+    high, low = sheet.worst("wake_high"), sheet.worst("wake_low")
+    return f"""\
+## Description
+
+framebias is a two-range bias current generator for a duty-cycled biopotential front end on IHP SG13G2, built from sg13_lv devices alone. It sources four equal currents of VREF/R, 5 uA with RANGE high and 0.5 uA with RANGE low. While PD is high every gate is parked at its rail and the block draws leakage only, so the front end can sleep between samples. After PD falls, every output is within 1% of its final value in {number(high[0])} us (5 uA) and {number(low[0])} us (0.5 uA) at the worst corner ({corner_list(sorted({high[1], low[1]}))}).
+
+A two-stage Miller OTA forces VREF across an rhigh set resistor of 120 kOhm (5 uA) or 1.2 MOhm (0.5 uA). Its second stage is the reference unit of a cascoded PMOS array whose other four units are the outputs. The Miller capacitor and the VREF filter are switched with RANGE, so the loop keeps its damping in both ranges, and a 30 kOhm nulling resistor moves the Miller zero into the left half plane. The OTA tail copies a small tap on the array gate, so the ratio of the two stages' transconductances holds over the corners. At wake a boost feeds the OTA bias. It regulates on a second tap of the output current and stops the outputs near 1.5 times their final value, and a comparator with hysteresis on the sensed resistor voltage ends it. Nothing latches, so a late VREF or a slow supply ramp still starts the loop.
+"""
+
+
+def pins(sheet):
+    return """\
+## Pins
+
+| Pin | Direction | Range | Function |
+|---|---|---|---|
+| VDD | supply | 1.08 to 1.32 V | supply, -20 to 85 C |
+| VSS | supply | 0 V | ground and substrate |
+| VREF | input | 0.6 V | reference from the front end, a MOS gate and the VREF filter only |
+| PD | input | VSS to VDD, CMOS | power-down, active high |
+| RANGE | input | VSS to VDD, CMOS | 1 selects 5 uA, 0 selects 0.5 uA |
+| IOUT1 to IOUT4 | output | 0.2 to 0.7 V | sourced bias currents |
+"""
+
+
+NETLIST_WORDS = {
+    "extracted core": "fb_core from its extracted layout (capacitance only), fb_bias and fb_pd from their schematics with estimated wire loads",
+    "schematic": "every cell from its schematic with estimated wire loads",
+}
+
+
+def conditions(sheet):
+    lines = [
+        "## Default conditions",
+        "",
+        "Unless a figure says otherwise it is simulated at the conditions below. The corners are those of signoff/framebias.limits.toml.",
+        "",
+        "| Condition | Value |",
+        "|---|---|",
+        "| Corner | tt, 1.2 V, 27 C |",
+        "| VREF | 0.6 V through 2 kOhm |",
+        "| PD, RANGE | driven by two sg13g2_inv_1 on their own supply at the corner's VDD, ns edges |",
+        "| Outputs | each into a diode-connected sg13_lv_nmos (W 2u L 2u) with 0.5 pF of cap_cmim |",
+        f"| Netlist | {NETLIST_WORDS[sheet.netlist]} |",
+        "",
+        "| Corner | Process | VDD (V) | Temperature (C) | Passives |",
+        "|---|---|---|---|---|",
+    ]
+    for corner in sheet.corners:
+        passives = corner.get("res", "typical")
+        lines.append(f"| {corner['name']} | {corner['process']} | {number(corner['vdd'])} | {number(corner['temp'])} | {passives} |")
+    return "\n".join(lines) + "\n"
+
+
+# parameter and conditions of each row, in the order of the table
+CHARACTERISTICS = [
+    ("Accuracy", [
+        ("accuracy_high", "Output error against VREF/R, 5 uA", "outputs held at 0.2, 0.45 and 0.7 V, worst output, before trim"),
+        ("accuracy_low", "Output error against VREF/R, 0.5 uA", "outputs held at 0.2, 0.45 and 0.7 V, worst output, before trim"),
+        ("range_ratio", "Range ratio, 5 uA over 0.5 uA", "each output, held at 0.2, 0.45 and 0.7 V"),
+        ("mismatch_high", "Output-to-output mismatch sigma, 5 uA", "IOUT1 against IOUT2 held at 0.45 V"),
+        ("self_error_high", "Error against the circuit's own VREF/R under mismatch, 5 uA", "IOUT1 held at 0.45 V, mean minus and plus 3 sigma"),
+        ("self_error_low", "Error against the circuit's own VREF/R under mismatch, 0.5 uA", "IOUT1 held at 0.45 V, mean minus and plus 3 sigma"),
+        ("range_ratio_spread", "Range ratio under mismatch", "IOUT1 held at 0.45 V, mean minus and plus 3 sigma"),
+        ("line_high", "Output change over the supply range, 5 uA", "VDD 1.08 to 1.32 V, outputs held at 0.2, 0.45 and 0.7 V"),
+        ("line_low", "Output change over the supply range, 0.5 uA", "VDD 1.08 to 1.32 V, outputs held at 0.2, 0.45 and 0.7 V"),
+        ("no_latch_low", "Error after a start from the latch candidate, 0.5 uA", "gp low and vsense at VDD at the start, VDD 1.08 and 1.32 V"),
+    ]),
+    ("Wake-up and transients", [
+        ("wake_high", "Wake-up to 1% of final, 5 uA", "every output, from PD falling"),
+        ("wake_low", "Wake-up to 1% of final, 0.5 uA", "every output, from PD falling"),
+        ("wake_high_stretch", "Wake-up to 1% of final, 5 uA, stretch goal", "every output, from PD falling"),
+        ("wake_peak_high", "Wake peak over final value, 5 uA", "largest output sample after PD falls"),
+        ("wake_peak_low", "Wake peak over final value, 0.5 uA", "largest output sample after PD falls"),
+        ("wake_charge_high", "Wake charge above the settled supply current, 5 uA", "from PD falling until the outputs settle"),
+        ("wake_charge_low", "Wake charge above the settled supply current, 0.5 uA", "from PD falling until the outputs settle"),
+        ("range_rise", "Re-settling to 1% after RANGE rises (to 5 uA)", "awake, every output"),
+        ("range_fall", "Re-settling to 1% after RANGE falls (to 0.5 uA)", "awake, every output"),
+        ("supply_step_high", "Peak output change on a 100 mV supply step, 5 uA", "10 ns edges, 1.32 to 1.22 V and 1.08 to 1.18 V and back"),
+        ("supply_step_low", "Peak output change on a 100 mV supply step, 0.5 uA", "10 ns edges, 1.32 to 1.22 V and 1.08 to 1.18 V and back"),
+        ("no_boost_awake", "Boost switch current during those supply steps", "both ranges, peak"),
+        ("overshoot_high", "Overshoot on a VREF step, 5 uA", "6 mV step with 10 ns edges"),
+        ("overshoot_low", "Overshoot on a VREF step, 0.5 uA", "6 mV step with 10 ns edges"),
+        ("pm_high", "Loop phase margin, 5 uA", "loop broken at vsense"),
+        ("pm_low", "Loop phase margin, 0.5 uA", "loop broken at vsense"),
+        ("function_tt", "Whole sequence, worst output error", "PD, wake and RANGE sequence, every output"),
+        ("function", "Whole sequence, worst output error", "PD, wake and RANGE sequence, every output"),
+        ("bias_startup", "Bias start-up, OTA tail to 90%", "PD release in either range, slow supply ramp"),
+        ("start_any_order", "Start with VREF late or ramping, or on a 1 ms supply ramp", "tail to 90% and the loop in regulation at the end"),
+    ]),
+    ("Supply and noise", [
+        ("supply_high", "Supply current, 5 uA", "outputs loaded"),
+        ("pd_current", "Power-down current", "PD high"),
+        ("noise_high", "Output noise current, 1 Hz to 1 MHz, 5 uA", "IOUT1 held at 0.45 V, from .noise"),
+        ("rhigh_thermal_noise", "rhigh unit noise over 4kT/R", "one set-resistor unit, unbiased"),
+    ]),
+]
+
+
+# ratios near 10 need a fifth digit to show their spread
+DIGITS = {"range_ratio": 5, "range_ratio_spread": 5}
+
+
+def _status_words(sheet, name, row):
+    deck = sheet.benches.get(row["figure"].split(".")[0], "")
+    if any(path == deck for _, path, _ in sheet.stale):
+        return "from an older deck"
+    stretch = bool(row.get("stretch"))
+    try:
+        status, pending = runs.row_status(sheet.report, name, stretch)
+    except RunError as error:
+        raise DatasheetError(str(error)) from None
+    if stretch:
+        return {"measured": "printed", "met": "stretch, met", "missed": "stretch, missed"}.get(status, status)
+    if status == "pass":
+        return "met"
+    return "missed, pending" if pending else "missed"
+
+
+def _conditions_words(sheet, row, words):
+    every = [corner["name"] for corner in sheet.corners]
+    named = row.get("corners", every)
+    if "samples" in row:
+        words += f", {row['samples']} samples a corner"
+    if list(named) != every:
+        words += f", at {corner_list(named)} only"
+    return words
+
+
+def characteristics(sheet):
+    described = {name for _, group in CHARACTERISTICS for name, _, _ in group}
+    lines = [
+        "## Electrical characteristics",
+        "",
+        f"Every figure in this table comes from one whole `signoff run {MAIN_CONFIG}`, which ended in SIGNOFF {sheet.report['verdict']}. "
+        "fb_core is simulated there from its extracted layout and fb_bias and fb_pd from their schematics, which signoff's own table calls 'schematic'. "
+        f"Least and greatest are taken over the corners that a row names (all five unless it says otherwise), and typical is the value at {TYPICAL}, its worst or both ends where the bench prints several. "
+        "Rows with samples give a statistic of fixed-seed mismatch samples at each corner. The limits are the specification's and the project's own rows of signoff/framebias.toml.",
+        "",
+        "| Parameter | Conditions | Least | Typical | Greatest | Unit | Limit | Status | Bench, netlist |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    extra = [name for name in sheet.values if name not in described]
+    groups = CHARACTERISTICS + ([("Other rows", [(name, sheet.rows[name]["about"], "as its description says") for name in extra])] if extra else [])
+    for title, group in groups:
+        lines.append(f"| **{title}** | | | | | | | | |")
+        for name, parameter, words in group:
+            if name not in sheet.rows:
+                raise DatasheetError(f"{MAIN_CONFIG} has no row {name}")
+            row = sheet.rows[name]
+            values = sheet.row(name)
+            summary = runs.summarize(values, runs.limit_side(row), TYPICAL)
+            digits = DIGITS.get(name, 4)
+            typical = " to ".join(number(value, digits) for value in summary.typical) if summary.typical else f"not run at {TYPICAL}"
+            netlists = {value.netlist for value in values}
+            if len(netlists) != 1:
+                raise DatasheetError(f"row {name} mixes netlists {sorted(netlists)}")
+            netlist = runs.netlist_words(netlists.pop(), runs.schematic_cells_of_report(sheet.report))
+            bench = row["figure"].split(".")[0]
+            lines.append(f"| {parameter} | {_conditions_words(sheet, row, words)} | {number(summary.least, digits)} | {typical} | "
+                         f"{number(summary.greatest, digits)} | {row.get('unit', '')} | {limit_text(row)} | "
+                         f"{_status_words(sheet, name, row)} | {bench}, {netlist} |")
+    unmeasured = [name for name in sheet.rows if name not in sheet.values]
+    if unmeasured:
+        lines += ["", f"The run measured no value for {corner_list(unmeasured)}, which wait for the Python model and stand in signoff/pending."]
+    missed = [name for name, row in sheet.rows.items() if name in sheet.values and not row.get("stretch")
+              and runs.row_status(sheet.report, name, False)[0] != "pass"]
+    if missed:
+        lines += ["", f"The rows {corner_list(missed)} miss their limits and stand in signoff/pending with their best figures and three recorded attempts."]
+    return "\n".join(lines) + "\n"
+
+
+def _axes(rows=1, columns=1, **options):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    pyplot.rcParams.update({"font.size": 7, "axes.titlesize": 8, "legend.fontsize": 6, "lines.linewidth": 1.0})
+    return pyplot.subplots(rows, columns, figsize=(6, 4), layout="constrained", **options)
+
+
+def wake(sheet):
+    figure, axes = _axes(1, 2)
+    spans = {"high": 3e-6, "low": 15e-6}
+    spread = 0.0
+    for corner in PLOT_CORNERS:
+        sim = sheet.simulate("wake", corner, ["wake_high.txt", "wake_low.txt"])
+        for axis, name in zip(axes, ("high", "low")):
+            time_axis, outputs = sim.data[f"wake_{name}.txt"]
+            current = outputs[0]
+            spread = max(spread, output_spread(outputs))
+            shown = (time_axis >= WAKE_START) & (time_axis <= WAKE_START + spans[name])
+            axis.plot((time_axis[shown] - WAKE_START) * 1e6, current[shown] / final_value(current),
+                      color=CORNER_COLOURS[corner], label=corner)
+    for axis, name in zip(axes, ("high", "low")):
+        axis.axhspan(0.99, 1.01, color="0.85", label="1% band")
+        axis.set_title(f"{RANGE_WORDS[name]} range")
+        axis.set_xlabel("time after PD falls (us)")
+        axis.set_ylabel("IOUT1 over its final value")
+        axis.grid(True, linewidth=0.3)
+        axis.legend(loc="lower right")
+    plot = sheet.plot("datasheet_wake", figure, "Wake-up of IOUT1 in both ranges")
+
+    peak_high, peak_low = sheet.worst("wake_peak_high"), sheet.worst("wake_peak_low")
+    charge_high, charge_low = sheet.row("wake_charge_high"), sheet.row("wake_charge_low")
+    rise, fall = sheet.worst("range_rise"), sheet.worst("range_fall")
+    step_high, step_low = sheet.row("supply_step_high"), sheet.row("supply_step_low")
+    return f"""\
+## Wake-up and range change
+
+{plot}
+IOUT1 after PD falls at {corner_list(PLOT_CORNERS)}, over its final value, each output into its bench load (wake bench, `signoff sim {SHEET_CONFIG} wake --corner CORNER`, {sim.netlist}). The other three outputs never differ from IOUT1 by more than {number(spread, 2)}% of its final value, so they are not drawn.
+
+The boost stops the outputs at {number(peak_high[0])} times their final value at most in the 5 uA range ({peak_high[1]}) and {number(peak_low[0])} times in the 0.5 uA range ({peak_low[1]}). The supply charge drawn from PD falling until the outputs settle, above the settled supply current, is {number(min(v.value for v in charge_high))} to {number(max(v.value for v in charge_high))} pC in the 5 uA range and {number(min(v.value for v in charge_low))} to {number(max(v.value for v in charge_low))} pC in the 0.5 uA range over the five corners. A negative charge means that the wake drew less than the settled supply current over that time, because the outputs rise from zero. A RANGE edge while awake re-settles every output to 1% within {number(rise[0])} us when RANGE rises ({rise[1]}) and {number(fall[0])} us when it falls ({fall[1]}). A 100 mV supply step with 10 ns edges moves the outputs by {number(min(v.value for v in step_high))} to {number(max(v.value for v in step_high))}% in the 5 uA range and {number(min(v.value for v in step_low))} to {number(max(v.value for v in step_low))}% in the 0.5 uA range at the peak of the excursion, while the loop recovers without the boost. These figures come from the whole run (wake, range and supply benches, {sheet.netlist}).
+"""
+
+
+def loop(sheet):
+    sim = sheet.simulate("loop", TYPICAL, ["loop_high_v.txt", "loop_high_i.txt", "loop_low_v.txt", "loop_low_i.txt"],
+                         complex_files=["loop_high_v.txt", "loop_high_i.txt", "loop_low_v.txt", "loop_low_i.txt"])
+    figure, (gain_axis, phase_axis) = _axes(2, 1, sharex=True)
+    words = []
+    for name in ("high", "low"):
+        frequency, (v1, i1) = sim.data[f"loop_{name}_v.txt"]
+        frequency_current, (v2, i2) = sim.data[f"loop_{name}_i.txt"]
+        if not np.array_equal(frequency, frequency_current):
+            raise DatasheetError(f"loop_{name}: the two injection runs have different frequencies")
+        try:
+            loop_gain = measure.tian_loop_gain(v1, i1, v2, i2)
+            margin, unity = measure.phase_margin(frequency, loop_gain)
+        except ValueError as error:
+            raise DatasheetError(f"loop_{name}: {error}") from None
+        printed = runs.figure(sim.figures, f"pm_{name}_deg", "loop post")
+        if abs(printed - margin) > 1e-3 * abs(printed):
+            raise DatasheetError(f"loop_{name}: phase margin {margin:g} here, {printed:g} from the bench's post script")
+        label = f"{RANGE_WORDS[name]}, phase margin {number(margin, 3)} deg at {frequency_words(unity)}"
+        gain_axis.semilogx(frequency, 20 * np.log10(np.abs(loop_gain)), RANGE_STYLES[name], color="black", label=label)
+        phase_axis.semilogx(frequency, np.degrees(np.unwrap(np.angle(loop_gain))), RANGE_STYLES[name], color="black")
+        words.append(f"{number(20 * np.log10(abs(loop_gain[0])))} dB at {frequency_words(frequency[0])} and {number(margin)} degrees of phase margin at {frequency_words(unity)} in the {RANGE_WORDS[name]} range")
+    gain_axis.axhline(0, color="0.6", linewidth=0.5)
+    phase_axis.axhline(-180, color="0.6", linewidth=0.5)
+    gain_axis.set_ylabel("loop gain (dB)")
+    phase_axis.set_ylabel("loop phase (deg)")
+    phase_axis.set_xlabel("frequency (Hz)")
+    gain_axis.set_title(f"Loop gain at vsense, {TYPICAL}")
+    gain_axis.legend(loc="lower left")
+    phase_axis.set_xlim(frequency[0], 1e8)
+    for axis in (gain_axis, phase_axis):
+        axis.grid(True, linewidth=0.3)
+    plot = sheet.plot("datasheet_loop", figure, "Loop gain and phase in both ranges")
+    pm_high, pm_low = sheet.worst("pm_high"), sheet.worst("pm_low")
+    return f"""\
+## Loop gain
+
+{plot}
+Loop gain and phase at {TYPICAL}, from Tian's two injections at the break between the set-resistor tap and the OTA's feedback input, outputs loaded (loop bench, `signoff sim {SHEET_CONFIG} loop --corner {TYPICAL}`, {sim.netlist}). The loop has {words[0]}, and {words[1]}. The least margin over the five corners is {number(pm_high[0])} degrees ({pm_high[1]}) in the 5 uA range and {number(pm_low[0])} degrees ({pm_low[1]}) in the 0.5 uA range (whole run).
+"""
+
+
+def output_iv(sheet):
+    figure, axis = _axes()
+    changes = {"high": [], "low": []}
+    for corner in PLOT_CORNERS:
+        sim = sheet.simulate("output_iv", corner, ["iv_high.txt", "iv_low.txt"])
+        for name in ("high", "low"):
+            voltage, (current, expected) = sim.data[f"iv_{name}.txt"]
+            axis.plot(voltage, (current / expected - 1) * 100, RANGE_STYLES[name], color=CORNER_COLOURS[corner],
+                      label=f"{RANGE_WORDS[name]}, {corner}")
+            changes[name].append(runs.figure(sim.figures, f"iv_change_{name}_pct", f"output_iv at {corner}"))
+    axis.set_xlabel("IOUT1 voltage (V)")
+    axis.set_ylabel("IOUT1 error against VREF/R at the corner (%)")
+    axis.set_title("IOUT1 against its voltage, IOUT2 to IOUT4 loaded")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(ncol=2)
+    plot = sheet.plot("datasheet_output_iv", figure, "IOUT1 against its voltage in both ranges")
+    return f"""\
+## Output compliance
+
+{plot}
+IOUT1 swept by a source from 0.2 to 0.7 V in 10 mV steps while the other outputs drive their bench loads, against VREF/R of the corner's own set-resistor unit (output_iv bench, a DC sweep checked for regulation and a started bias at every point, `signoff sim {SHEET_CONFIG} output_iv --corner CORNER` at {corner_list(PLOT_CORNERS)}, {sim.netlist}). Over the sweep IOUT1 changes by at most {number(max(changes['high']))}% in the 5 uA range and {number(max(changes['low']))}% in the 0.5 uA range.
+"""
+
+
+def supply_ac(sheet):
+    figure, (gain_axis, relative_axis) = _axes(2, 1, sharex=True)
+    words = []
+    for corner in PLOT_CORNERS:
+        sim = sheet.simulate("supply_ac", corner, ["supply_ac_high.txt", "supply_ac_low.txt"],
+                             complex_files=["supply_ac_high.txt", "supply_ac_low.txt"])
+        for name in ("high", "low"):
+            frequency, (response,) = sim.data[f"supply_ac_{name}.txt"]
+            level = runs.figure(sim.figures, f"iout1_{name}_ua", f"supply_ac at {corner}") * 1e-6
+            gain, relative = supply_rejection(response, level)
+            style = dict(color=CORNER_COLOURS[corner], label=f"{RANGE_WORDS[name]}, {corner}")
+            gain_axis.loglog(frequency, gain, RANGE_STYLES[name], **style)
+            relative_axis.loglog(frequency, relative, RANGE_STYLES[name], **style)
+            if corner == TYPICAL:
+                peak = int(np.argmax(gain))
+                words.append(f"{number(gain[0] * 1e3, 3)} nA/V ({number(relative[0], 3)}%/V) at {frequency_words(frequency[0])} in the {RANGE_WORDS[name]} range, "
+                             f"rising to {number(gain[peak], 3)} uA/V ({number(relative[peak], 3)}%/V) at {frequency_words(frequency[peak])}")
+    gain_axis.set_ylabel("|i(IOUT1)/v(VDD)| (uA/V)")
+    relative_axis.set_ylabel("over the output current (%/V)")
+    relative_axis.set_xlabel("frequency (Hz)")
+    gain_axis.set_title("Supply rejection of IOUT1, outputs loaded")
+    gain_axis.legend(ncol=2)
+    for axis in (gain_axis, relative_axis):
+        axis.grid(True, linewidth=0.3)
+    plot = sheet.plot("datasheet_supply_ac", figure, "Supply rejection of IOUT1 in both ranges")
+    return f"""\
+## Supply rejection
+
+{plot}
+The current of IOUT1 into its bench load for 1 V of ac on VDD, from 1 Hz to 10 MHz, in uA/V and over the output's own current (supply_ac bench, an .ac run from an operating point checked for regulation and a started bias, `signoff sim {SHEET_CONFIG} supply_ac --corner CORNER` at {corner_list(PLOT_CORNERS)}, {sim.netlist}). At {TYPICAL} it is {words[0]}, and {words[1]}.
+"""
+
+
+def noise(sheet):
+    figure, axis = _axes()
+    spots = []
+    for corner in PLOT_CORNERS:
+        sim = sheet.simulate("noise_density", corner, ["noise_high.txt"])
+        frequency, (density,) = sim.data["noise_high.txt"]
+        total = runs.figure(sim.figures, "noise_high_na", f"noise_density at {corner}")
+        whole = sheet.at("noise_high", corner)
+        if abs(total - whole) > AGREEMENT * whole:
+            raise DatasheetError(f"noise_density at {corner} gives {total:g} nA rms where the whole run gave {whole:g}")
+        axis.loglog(frequency, density * 1e12, color=CORNER_COLOURS[corner], label=f"{corner}, {number(total)} nA rms")
+        if corner == TYPICAL:
+            spots = [(at, value_at(frequency, density, at) * 1e12) for at in (10.0, 1e3, 1e5)]
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("IOUT1 noise current (pA/sqrt(Hz))")
+    axis.set_title("Output noise current density, 5 uA range, from .noise")
+    axis.grid(True, linewidth=0.3)
+    axis.legend()
+    plot = sheet.plot("datasheet_noise", figure, "Output noise current density of IOUT1 in the 5 uA range")
+    low, high = min(v.value for v in sheet.row("noise_high")), max(v.value for v in sheet.row("noise_high"))
+    spot_words = corner_list([f"{number(value, 3)} pA/sqrt(Hz) at {frequency_words(at)}" for at, value in spots])
+    return f"""\
+## Noise
+
+{plot}
+The noise current of IOUT1 in the 5 uA range with the outputs held at 0.45 V, from an ngspice .noise run at the awake operating point (noise_density bench, `signoff sim {SHEET_CONFIG} noise_density --corner CORNER`, {sim.netlist}). At {TYPICAL} the density is {spot_words}. Integrated from 1 Hz to 1 MHz it is {number(low)} to {number(high)} nA rms over the five corners (noise bench, whole run). ngspice has no periodic noise analysis and its devices are silent in transient, so these figures are an estimate from .noise of the settled, awake circuit. They leave out the noise of the wake itself and whatever the PD duty cycle folds into the band.
+"""
+
+
+MISMATCH_PANELS = [
+    ("mismatch_high", "IOUT1 against IOUT2, 5 uA (%)"),
+    ("self_error_high", "error against own VREF/R, 5 uA (%)"),
+    ("self_error_low", "error against own VREF/R, 0.5 uA (%)"),
+    ("range_ratio_spread", "range ratio on IOUT1"),
+]
+
+
+def _samples(sheet, name):
+    """Per-sample values of a row, by corner, checked against the whole run's statistic."""
+    row = sheet.rows[name]
+    bench, printed = row["figure"].split(".")
+    every = [corner["name"] for corner in sheet.corners]
+    folder = ROOT / MAIN_RUN / "spec" / bench
+    samples = {}
+    try:
+        for corner in row.get("corners", every):
+            values = runs.sample_figures(folder, corner, printed, row["samples"])
+            reported = [value.value for value in sheet.row(name) if value.corner == corner]
+            runs.check_statistic(values, row["statistic"], reported, f"{name} at {corner}")
+            samples[corner] = values
+    except RunError as error:
+        raise DatasheetError(str(error)) from None
+    return samples
+
+
+def mismatch(sheet):
+    figure, axes = _axes(2, 2)
+    colours = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red", "ss_cold_bcs": "tab:cyan", "ff_hot_lowvdd": "tab:orange"}
+    for axis, (name, label) in zip(axes.flat, MISMATCH_PANELS):
+        samples = _samples(sheet, name)
+        axis.hist(list(samples.values()), bins=12, stacked=True, label=list(samples),
+                  color=[colours.get(corner, "0.5") for corner in samples])
+        axis.set_xlabel(label)
+        axis.set_ylabel("samples")
+        axis.grid(True, linewidth=0.3)
+    axes.flat[1].legend(loc="upper right")
+    plot = sheet.plot("datasheet_mismatch", figure, "Spread of the mismatch samples")
+    pair = sheet.worst("mismatch_high")
+    high, low, ratio = (sheet.row(name) for name in ("self_error_high", "self_error_low", "range_ratio_spread"))
+    spread = lambda values: f"{number(min(v.value for v in values))} to {number(max(v.value for v in values))}"
+    samples = sheet.rows["self_error_high"]["samples"]
+    return f"""\
+## Mismatch and trim
+
+{plot}
+Each panel stacks the {samples} fixed-seed mismatch samples of every corner that its row names, from the whole run's per-sample logs (match and selferror benches, {sheet.netlist}). The spread of the samples at each corner is checked against the run's own statistic.
+
+IOUT1 and IOUT2 differ with a sigma of at most {number(pair[0])}% in the 5 uA range ({pair[1]}). Against the circuit's own set resistor, read at its return, the output error spans {spread(high)}% in the 5 uA range and {spread(low)}% in the 0.5 uA range (mean minus and plus 3 sigma, over the five corners), which misses the specification's 2% before trim. The range ratio spreads over {spread(ratio)}, because the 5 uA range uses one set-resistor unit against the ten of the other range.
+
+A trim of the set resistor in each range, set against a measured output current, corrects what is common to the outputs: the resistor's own value and mismatch, hence the ratio spread, the OTA offset and the reference unit's error. It cannot correct the outputs against one another, so what stays after trim is the output-to-output mismatch above, measured in the 5 uA range. The trim is planned and not part of this design.
+"""
+
+
+def layout(sheet):
+    try:
+        rules = runs.read_rules(ROOT / RULES)
+        drc = runs.check_status(sheet.core_report, "drc")
+        lvs = runs.check_status(sheet.core_report, "lvs")
+    except RunError as error:
+        raise DatasheetError(str(error)) from None
+    if (ROOT / RULES).stat().st_mtime < (ROOT / LAYOUT).stat().st_mtime:
+        raise DatasheetError(f"{RULES} is older than {LAYOUT}: run make layout")
+    if "lu_b_um" not in rules:
+        raise DatasheetError(f"{RULES} has no lu_b_um")
+    if not (ROOT / LAYOUT_PLOT).is_file():
+        raise DatasheetError(f"no {LAYOUT_PLOT}: run make plot")
+    figures = sheet.core_report["figures"]
+    for name in ("fb_core.area_um2", "fb_core.wiring_fF"):
+        if not isinstance(figures.get(name), (int, float)):
+            raise DatasheetError(f"{CORE_RUN}/report.json has no figure {name}")
+    import klayout.db as db
+
+    gds = db.Layout()
+    gds.read(str(ROOT / LAYOUT))
+    box = gds.top_cell().dbbox()
+    lvs_words = " ".join(item["text"] for item in sheet.core_report["checks"]["lvs"]["items"])
+    lines = [
+        "## Layout",
+        "",
+        f"![Core layout]({Path(LAYOUT_PLOT).name})",
+        "",
+        f"fb_core (OTA, mirror array and set resistor) is drawn by layout/fb_core.tcl and measures {number(box.width())} x {number(box.height())} um, "
+        f"{figures['fb_core.area_um2']:,.0f} um^2, with {number(figures['fb_core.wiring_fF'])} fF of extracted wiring capacitance "
+        f"(`signoff run {CORE_CONFIG}`: DRC {drc}, LVS {lvs}, {lvs_words}). fb_bias and fb_pd are not drawn yet. "
+        "The two kit rules that the sign-off DRC leaves out are measured by layout/check_rules.py on the built GDS, and its output is copied below.",
+        "",
+        "| Rule | Figure | Printed | Limit | Margin |",
+        "|---|---|---|---|---|",
+    ]
+    for name, value in rules.items():
+        if name == "lu_b_um":
+            lines.append(f"| LU.b, N+ outside NWell to a substrate tie | largest distance (um, 0.5 um steps) | {number(value)} | at most {number(LU_B_UM)} | {number(LU_B_UM - value)} um |")
+        elif name.startswith("wide_space_errors_"):
+            layer = name.removeprefix("wide_space_errors_")
+            lines.append(f"| wide-line spacing, {layer} | edge pairs closer than the rule | {number(value)} | 0 | {'clean' if value == 0 else 'broken'} |")
+        else:
+            lines.append(f"| {name} | as printed | {number(value)} | | |")
+    return "\n".join(lines) + "\n"
+
+
+# The average supply current against sample rate, from the Python model, is one more function here.
+SECTIONS = [description, pins, conditions, characteristics, wake, loop, output_iv, supply_ac, noise, mismatch, layout]
+
+
+def stale_note(sheet):
+    if not sheet.stale:
+        return ""
+    listed = ", ".join(f"{path} ({reason}, {run})" for run, path, reason in sheet.stale)
+    return (f"**This datasheet was made with --allow-stale from whole runs older than their sources:** {listed}. "
+            "Rows whose bench deck changed since the run read 'from an older deck' in the table, and every other figure "
+            "comes from the sources as they were at that run. `make datasheet` refuses such runs.\n")
+
+
+def write(sheet, output):
+    parts = [f"<!-- generated by {GENERATOR} from {MAIN_RUN}, {CORE_RUN} and the runs of {SHEET_CONFIG}; do not edit -->",
+             "# framebias datasheet", ""]
+    note = stale_note(sheet)
+    if note:
+        parts.append(note)
+    for section in SECTIONS:
+        parts.append(section(sheet))
+    text = "\n".join(parts)
+    output.write_text(text)
+    return text
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the framebias datasheet and its plots.")
+    parser.add_argument("--output", default=OUTPUT, help="markdown file, relative to the project")
+    parser.add_argument("--allow-stale", action="store_true",
+                        help="read whole runs older than their sources, and say so in the datasheet")
+    arguments = parser.parse_args(argv)
+    started = time.monotonic()
+    try:
+        sheet = load(allow_stale=arguments.allow_stale)
+        write(sheet, ROOT / arguments.output)
+    except (DatasheetError, RunError) as error:
+        print(f"framebias.datasheet: {error}", file=sys.stderr)
+        return 1
+    print(f"{arguments.output} and {len(sheet.plots)} plots written after {len(sheet.sims)} runs in {time.monotonic() - started:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -127,6 +127,8 @@ Run the tests:
 
 `make` alone netlists the five leaf schematics with xschem into build/xschem/, writes the core's LVS schematic to build/core/fb_core.spice and draws the core into build/layout/fb_core.gds (`make layout`). `make plot` renders doc/fb_core_layout.png from that GDS. `bash .ci/run` does all of it from a clean tree and prints signoff/pending.
 
+`make datasheet` writes doc/datasheet.md and its plots (doc/datasheet_*.png) with framebias/datasheet.py, outside CI. Its table comes from the last whole runs of signoff/framebias.toml and signoff/framebias_core.toml (`make signoff`), which it refuses when they are missing, incomplete or older than their sources. Its curves come from `signoff sim` runs, one at a time, of the configuration doc/datasheet/framebias_datasheet.toml, which adds three datasheet benches (an output sweep, an .ac run on VDD and a noise density run) to the project's own and gates nothing. It takes about two and a half minutes.
+
 ## Tree
 
 | Folder | Holds |
@@ -139,8 +141,8 @@ Run the tests:
 | signoff/ | the configurations, the copies of the locked limits and the pending list |
 | crossings/ | a configuration that adds the three crossings the lock does not hold, and record.py, which runs the row benches there and writes doc/crossings.md |
 | tests/ | pytest files, and in tests/cases/ the small ngspice decks and waveforms that they use |
-| doc/ | design review, failures, crossings, layout plot |
+| doc/ | design review, failures, crossings, the datasheet and its plots, layout plot; in doc/datasheet/ the datasheet's configuration and benches |
 
 The benches feed VREF through 2 kOhm and PD and RANGE through two sg13g2_inv_1 on their own supply. Each output is loaded by a diode-connected sg13_lv_nmos (W 2u L 2u) with 0.5 pF of cap_cmim, except where a bench holds the outputs by sources. Each DC figure is checked against the nb diode current in fb_bias, which the OTA tail copies, so a dead bias reads as a failed figure. The drawn core is simulated from its extraction, which renumbers its devices and names its inner nets after their leaf (xota_vref_f for vref_f in fb_ota), so the benches read no device inside the core and give their operating-point hints by those names. The selferror and power benches read the set resistor's own current at its return rret. The latch bench starts the low range from that second state (gp low, vsense at VDD) at 1.08 V and at 1.32 V, and prints the output error it settles to. The startup bench reads a run as started only when it also ends with vsense within 2% of VREF and the boost off. The rhigh bench prints one set-resistor unit (w 1u l 81.07u) at each corner (120.0, 166.9, 78.7, 100.2 and 78.7 kOhm at tt, ss_cold, ff_hot, ss_cold_bcs and ff_hot_lowvdd) and the ratio of its unbiased noise to 4kT/R, which is 1.00 at all five.
 
-Tools: ngspice, xschem and the IHP SG13G2 PDK under $PDK_ROOT, `signoff`, and Python 3 with numpy, pytest and klayout (`make setup` installs them), and Magic and KLayout for the layout.
+Tools: ngspice, xschem and the IHP SG13G2 PDK under $PDK_ROOT, `signoff`, and Python 3 with numpy, pytest, klayout and matplotlib (`make setup` installs them), and Magic and KLayout for the layout.

@@ -281,3 +281,88 @@ class Wake:
         current = self.output(states[:, 0])
         final = float(self.output(self.v_gp0))
         return measure.settling_time(times, current, 0.0, band=band, final=final), times, current
+
+
+# closed-loop step of a pole pair
+
+def step_settling_time(q, f0, band=0.01):
+    """Time for the unit step of w0^2 / (s^2 + s w0 / Q + w0^2) to stay within band of 1."""
+    q, f0, band = _positive("q", q), _positive("f0", f0), _positive("band", band)
+    omega = 2 * np.pi * f0
+    zeta = 1 / (2 * q)
+
+    # the step on a grid fine enough for the last exit, in units of 1 / w0
+    span = 40 / min(zeta, 1.0) + 40 * zeta
+    x = np.linspace(0, span, 400001)
+    if zeta < 1:
+        damped = np.sqrt(1 - zeta ** 2)
+        y = 1 - np.exp(-zeta * x) * (np.cos(damped * x) + zeta / damped * np.sin(damped * x))
+    elif zeta == 1:
+        y = 1 - (1 + x) * np.exp(-x)
+    else:
+        root = np.sqrt(zeta ** 2 - 1)
+        p1, p2 = -zeta + root, -zeta - root
+        y = 1 + (p2 * np.exp(p1 * x) - p1 * np.exp(p2 * x)) / (p1 - p2)
+    return measure.settling_time(x / omega, y, 0.0, band=band, final=1.0)
+
+
+# output error
+
+def output_error(loop, vref, offset_sigma, mirror_sigma):
+    """Systematic error from the finite loop gain and the random error's sigma, both as fractions.
+
+    The OTA offset appears across the set resistor, so it is offset_sigma / vref of the current;
+    the output unit's mismatch to the reference unit adds mirror_sigma.
+    """
+    _positive("vref", vref)
+    for name, value in (("offset_sigma", offset_sigma), ("mirror_sigma", mirror_sigma)):
+        if not np.isfinite(value) or value < 0:
+            raise ValueError(f"{name} must be zero or positive, not {value}")
+    gain = loop.dc_gain()
+    systematic = -1 / (1 + gain) if np.isfinite(gain) else 0.0
+    return systematic, float(np.hypot(offset_sigma / vref, mirror_sigma))
+
+
+# output noise
+
+def output_noise(loop, current, temperature, input_density=None, f_low=1.0, f_high=1e6, points=2001):
+    """Thermal output noise current (A rms) from f_low to f_high, and its density (A/rtHz) over f.
+
+    The set resistor's 4kT/R and the OTA's input noise (by default 8kT / g_md, two sides of the
+    pair in weak inversion) reach the output through the closed loop as current over R; the output
+    unit's own shot noise (2 q I) is suppressed by the loop below its bandwidth and passes above it.
+    Flicker noise is left out, so this is a white-noise estimate.
+    """
+    current, temperature = _positive("current", current), _positive("temperature", temperature)
+    f = np.logspace(np.log10(_positive("f_low", f_low)), np.log10(_positive("f_high", f_high)), points)
+    kt = BOLTZMANN * temperature
+    resistance = loop.beta / loop.g_d
+    if input_density is None:
+        input_density = np.sqrt(2 * 4 * kt / loop.g_md)
+    gain = loop.loop_gain(f)
+    closed = np.abs(gain / (1 + gain))
+    loop_noise = (4 * kt / resistance + (input_density / resistance) ** 2) * closed ** 2
+    unit_noise = 2 * CHARGE * current * np.abs(1 / (1 + gain)) ** 2
+    density = np.sqrt(loop_noise + unit_noise)
+    return float(np.sqrt(np.trapezoid(density ** 2, f))), f, density
+
+
+# average supply current of a duty-cycled front end
+
+def average_current(sample_rate, wake_charge, wake_time, on_current, on_time, pd_current):
+    """Mean supply current when framebias is woken once per sample.
+
+    Each sample costs the wake charge (supply charge from PD falling until the outputs settle),
+    then on_current for the front end's on_time, and power-down current for the rest of the period.
+    """
+    rate = np.asarray(sample_rate, dtype=float)
+    for name, value in (("wake_charge", wake_charge), ("wake_time", wake_time), ("on_current", on_current),
+                        ("on_time", on_time), ("pd_current", pd_current)):
+        if not np.isfinite(value) or value < 0:
+            raise ValueError(f"{name} must be zero or positive, not {value}")
+    if np.any(~np.isfinite(rate)) or np.any(rate <= 0):
+        raise ValueError("sample rates must be positive")
+    awake = wake_time + on_time
+    if np.any(rate * awake > 1):
+        raise ValueError(f"a sample rate above {1 / awake:.4g} Hz leaves no time asleep")
+    return rate * (wake_charge + on_current * on_time) + pd_current * (1 - rate * awake)

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from framebias import measure
-from framebias.model import Loop, Wake
+from framebias.model import Loop, Wake, output_error, output_noise, step_settling_time
 from framebias.post import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -317,6 +317,7 @@ def main():
         "header": os.environ["SIGNOFF_HEADER"],
         "netlist": os.environ["SIGNOFF_NETLIST"],
         "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temperature": float(os.environ["SIGNOFF_TEMP"]) + 273.15,
         "stdcells": Path(pdk_root) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
     }
     environment["rz_size"] = nulling_resistor(environment["netlist"])
@@ -348,8 +349,14 @@ def main():
         print(f"f0_{name}_mhz = {f0 / 1e6:.4g}")
         print(f"pm_{name}_deg = {pm:.4g}")
         print(f"ugf_{name}_mhz = {ugf / 1e6:.4g}")
+        print(f"settle_small_{name}_us = {step_settling_time(q, f0) * 1e6:.4g}")
         if np.isfinite(loop.dc_gain()):
             print(f"loop_gain_{name}_db = {20 * np.log10(loop.dc_gain()):.4g}")
+            print(f"gain_error_{name}_pct = {100 * output_error(loop, VREF, 0.0, 0.0)[0]:.4g}")
+        current = float(np.interp(parts[name]["v_gp0"], parts[name]["gate"][::-1], parts[name]["i_out"][::-1]))
+        if name == "high":
+            noise = output_noise(loop, current, environment["temperature"])[0]
+            print(f"noise_white_high_na = {noise * 1e9:.4g}")
         record[name] = {key: getattr(loop, key) for key in ("g_md", "g_o", "g_mo", "g_d", "C_1", "C_L", "C_C", "R_Z", "beta")}
         record[name].update({"v_gp0": parts[name]["v_gp0"], "tail0": parts[name]["tail0"],
                              "v_trip_up": parts[name]["v_trip_up"], "v_trip_down": parts[name]["v_trip_down"],

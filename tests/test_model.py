@@ -1,0 +1,235 @@
+import numpy as np
+import pytest
+
+from framebias import measure
+from framebias.model import (Loop, Wake, average_current, output_error, output_noise,
+                             step_settling_time)
+
+# the 5 uA range at tt, as the model bench extracts it from the extracted core
+HIGH = dict(g_md=18.9e-6, g_o=3.3e-8, g_mo=53.7e-6, g_d=8.22e-6, C_1=2.39e-12, C_L=0.234e-12,
+            C_C=1.75e-12, R_Z=30e3, beta=0.987)
+
+
+def loop(**changes):
+    return Loop(**{**HIGH, **changes})
+
+
+# second-order step
+
+def test_critically_damped_step_settles_at_known_time():
+    # (1 + x) exp(-x) = 0.01 at x = 6.6384
+    assert step_settling_time(0.5, 1e6) == pytest.approx(6.6384 / (2 * np.pi * 1e6), rel=1e-3)
+
+
+def test_butterworth_step_settles_at_known_time():
+    # 1% band of Q = 0.707: last exit at w0 t = 6.59 (envelope exp(-t/sqrt2) sqrt2 below 1%)
+    assert step_settling_time(1 / np.sqrt(2), 1e6) * 2 * np.pi * 1e6 == pytest.approx(6.59, abs=0.05)
+
+
+def test_step_settling_scales_with_f0_and_q():
+    assert step_settling_time(0.5, 2e6) == pytest.approx(step_settling_time(0.5, 1e6) / 2, rel=1e-3)
+    assert step_settling_time(0.3, 1e6) > step_settling_time(0.5, 1e6)
+
+
+@pytest.mark.parametrize("q, f0", [(-0.5, 1e6), (0.5, 0.0), (float("nan"), 1e6)])
+def test_step_settling_refuses_bad_input(q, f0):
+    with pytest.raises(ValueError):
+        step_settling_time(q, f0)
+
+
+# loop
+
+def test_loop_without_nulling_resistor_has_the_specification_denominator():
+    plain = loop(R_Z=0.0, g_o=0.0)
+    a2 = HIGH["C_1"] * HIGH["C_L"] + HIGH["C_C"] * (HIGH["C_1"] + HIGH["C_L"])
+    a1 = HIGH["C_C"] * (HIGH["g_mo"] - HIGH["beta"] * HIGH["g_md"]) + HIGH["g_d"] * (HIGH["C_1"] + HIGH["C_C"])
+    a0 = HIGH["beta"] * HIGH["g_md"] * HIGH["g_mo"]
+    q, f0 = plain.q_f0()
+    assert f0 == pytest.approx(np.sqrt(a0 / a2) / (2 * np.pi), rel=1e-9)
+    assert q == pytest.approx(np.sqrt(a0 * a2) / a1, rel=1e-9)
+
+
+def test_loop_gain_at_dc_and_phase_margin():
+    model = loop()
+    assert model.dc_gain() == pytest.approx(HIGH["beta"] * HIGH["g_md"] * HIGH["g_mo"] / (HIGH["g_o"] * HIGH["g_d"]),
+                                            rel=1e-6)
+    pm, ugf = model.phase_margin()
+    assert 70 < pm < 85
+    assert 0.9e6 < ugf < 1.5e6
+
+
+def test_smaller_miller_capacitor_lowers_phase_margin_and_raises_q():
+    pm, _ = loop().phase_margin()
+    pm_half, _ = loop(C_C=HIGH["C_C"] / 2).phase_margin()
+    assert pm_half < pm - 5
+    assert loop(C_C=HIGH["C_C"] / 2).q_f0()[0] > loop().q_f0()[0]
+
+
+def test_cc_rule_gives_its_own_q():
+    model = loop(R_Z=0.0, g_o=0.0)
+    c_c = model.cc_rule(q=0.55)
+    # the rule is the light-gp limit: with C_1 much smaller than C_L it meets its Q
+    light = Loop(**{**HIGH, "R_Z": 0.0, "g_o": 0.0, "C_1": 1e-16, "C_C": c_c, "g_d": 1e-12})
+    assert light.q_f0()[0] == pytest.approx(0.55, rel=0.02)
+
+
+@pytest.mark.parametrize("name, value", [("g_md", -1e-6), ("C_C", 0.0), ("R_Z", -1.0), ("g_o", float("nan"))])
+def test_loop_refuses_bad_elements(name, value):
+    with pytest.raises(ValueError):
+        loop(**{name: value})
+
+
+def test_loop_refuses_missing_element():
+    values = dict(HIGH)
+    del values["C_L"]
+    with pytest.raises(TypeError):
+        Loop(**values)
+
+
+# wake
+
+def linear_wake(model, tail=400e-6, v_linear=400e-6 / 18.9e-6):
+    """A wake whose every element is linear: the same loop, an ideal mirror, no boost."""
+    gate = np.linspace(0.0, 1.2, 25)
+    v_gp0, current0 = 0.7, 5e-6
+    i_out = current0 + model.g_mo * (v_gp0 - gate)
+    tail_current = np.full_like(gate, tail)
+    return Wake(loop=model, vdd=1.2, vref=0.6, v_gp0=v_gp0, sense_ratio=model.beta,
+                v_linear=v_linear, gate=gate, i_out=i_out, tail_normal=tail_current,
+                tail_boost=tail_current, v_trip_up=0.5, v_trip_down=0.3,
+                start_time=np.array([0.0, 1e-6]), start_fraction=np.array([1.0, 1.0]))
+
+
+def exact_linear_response(model, wake, times):
+    """Output current of the linear wake from its matrix exponential."""
+    g_md = wake.tail_normal[0] / wake.v_linear
+    # state (v_gp, q, v_dref), the same equations without the tanh
+    c = np.diag([model.C_1, 1.0, model.C_L])
+    a = np.array([
+        [-1 / model.R_Z - model.g_o, 1 / (model.R_Z * model.C_C), 1 / model.R_Z + g_md * model.beta],
+        [1 / model.R_Z, -1 / (model.R_Z * model.C_C), -1 / model.R_Z],
+        [1 / model.R_Z - model.g_mo, -1 / (model.R_Z * model.C_C), -1 / model.R_Z - model.g_d],
+    ])
+    b = np.array([-g_md * wake.vref + model.g_o * wake.v_gp0,
+                  0.0,
+                  5e-6 + model.g_mo * wake.v_gp0])
+    system = np.linalg.solve(c, a)
+    forcing = np.linalg.solve(c, b)
+    steady = np.linalg.solve(system, -forcing)
+    values, vectors = np.linalg.eig(system)
+    x0 = np.array([wake.vdd, model.C_C * wake.vdd, 0.0])
+    weights = np.linalg.solve(vectors, x0 - steady)
+    states = np.real(np.array([steady + vectors @ (weights * np.exp(values * t)) for t in times]))
+    return wake.output(states[:, 0])
+
+
+def test_linear_wake_follows_its_matrix_exponential():
+    model = loop()
+    wake = linear_wake(model)
+    times, states = wake.simulate(3e-6, 0.5e-9)
+    current = wake.output(states[:, 0])
+    exact = exact_linear_response(model, wake, times)
+    assert np.max(np.abs(current - exact)) < 0.01 * 5e-6 + 0.01 * np.max(np.abs(exact - 5e-6))
+
+
+def test_wake_time_halves_with_every_capacitance_halved():
+    slow = loop()
+    fast = loop(C_1=HIGH["C_1"] / 2, C_L=HIGH["C_L"] / 2, C_C=HIGH["C_C"] / 2)
+    t_slow = linear_wake(slow).wake_time(4e-6, 0.5e-9)[0]
+    t_fast = linear_wake(fast).wake_time(4e-6, 0.5e-9)[0]
+    assert t_fast == pytest.approx(t_slow / 2, rel=0.03)
+
+
+def slow_wake(model, **changes):
+    """The linear wake's tables with a tail of 1.3 uA that saturates, and a comparator at 0.48 V."""
+    base = linear_wake(model)
+    fields = dict(loop=model, vdd=1.2, vref=0.6, v_gp0=0.7, sense_ratio=model.beta, v_linear=0.068,
+                  gate=base.gate, i_out=base.i_out, tail_normal=np.full_like(base.gate, 1.3e-6),
+                  tail_boost=np.full_like(base.gate, 1.3e-6), v_trip_up=0.48, v_trip_down=0.25,
+                  start_time=base.start_time, start_fraction=base.start_fraction)
+    return Wake(**{**fields, **changes})
+
+
+def test_boost_shortens_the_wake():
+    model = loop()
+    plain = slow_wake(model).wake_time(8e-6, 1e-9)[0]
+    boosted = slow_wake(model, tail_boost=np.full(25, 5e-6)).wake_time(8e-6, 1e-9)[0]
+    assert boosted < 0.7 * plain
+
+
+def test_boost_that_ends_later_shortens_the_wake_further():
+    model = loop()
+    prompt = slow_wake(model, tail_boost=np.full(25, 5e-6)).wake_time(8e-6, 1e-9)[0]
+    late = slow_wake(model, tail_boost=np.full(25, 5e-6), trip_delay=30e-9).wake_time(8e-6, 1e-9)[0]
+    assert late < prompt
+
+
+def test_mirror_that_starts_off_speeds_the_approach():
+    model = loop()
+    ideal = slow_wake(model).wake_time(8e-6, 1e-9)[0]
+    lagging = slow_wake(model, c_mirror=80e-15, mirror_slope=0.035, v_sg0=0.4).wake_time(8e-6, 1e-9)[0]
+    assert lagging < ideal
+
+
+def test_wake_refuses_garbled_tables():
+    model = loop()
+    wake = linear_wake(model)
+    fields = dict(loop=model, vdd=1.2, vref=0.6, v_gp0=0.7, sense_ratio=1.0, v_linear=0.07,
+                  gate=wake.gate, i_out=wake.i_out, tail_normal=wake.tail_normal, tail_boost=wake.tail_boost,
+                  v_trip_up=0.48, v_trip_down=0.25, start_time=wake.start_time, start_fraction=wake.start_fraction)
+    broken = dict(fields, i_out=np.where(wake.gate > 0.5, np.nan, wake.i_out))
+    with pytest.raises(ValueError):
+        Wake(**broken)
+    with pytest.raises(ValueError):
+        Wake(**dict(fields, i_out=wake.i_out[:-1]))
+    with pytest.raises(ValueError):
+        Wake(**dict(fields, v_trip_down=0.5))
+    with pytest.raises(ValueError):
+        Wake(**dict(fields, gate_capacitance=(wake.gate, -np.ones_like(wake.gate))))
+
+
+# error, noise, average current
+
+def test_output_error_adds_offset_and_mirror_in_quadrature():
+    systematic, sigma = output_error(loop(), 0.6, 1.8e-3, 0.004)
+    assert sigma == pytest.approx(np.hypot(0.003, 0.004), rel=1e-12)
+    assert systematic == pytest.approx(-1 / (1 + loop().dc_gain()), rel=1e-9)
+    assert systematic < 0
+    with pytest.raises(ValueError):
+        output_error(loop(), 0.6, -1e-3, 0.004)
+
+
+def test_output_noise_of_the_resistor_alone():
+    # with a silent OTA and the unit's shot noise far below, the low-frequency density is 4kT/R
+    model = loop(g_md=1.0, g_mo=1.0)
+    total, f, density = output_noise(model, 1e-18, 300.0, input_density=0.0, f_high=1e3)
+    resistance = model.beta / model.g_d
+    expected = np.sqrt(4 * 1.380649e-23 * 300.0 / resistance)
+    assert density[0] == pytest.approx(expected, rel=1e-3)
+    assert total == pytest.approx(expected * np.sqrt(1e3 - 1), rel=1e-3)
+
+
+def test_output_noise_grows_with_temperature():
+    assert output_noise(loop(), 5e-6, 360.0)[0] > output_noise(loop(), 5e-6, 250.0)[0]
+
+
+def test_average_current_known_answer():
+    # 1 kHz: 1 pC + 30 uA x 10 us each sample, 20 nA for the 989 us asleep
+    mean = average_current(1e3, 1e-12, 1e-6, 30e-6, 10e-6, 20e-9)
+    assert mean == pytest.approx(1e3 * (1e-12 + 30e-6 * 10e-6) + 20e-9 * (1 - 1e3 * 11e-6), rel=1e-12)
+
+
+def test_average_current_doubles_its_awake_part_with_the_rate():
+    low, high = average_current([500.0, 1000.0], 1e-12, 1e-6, 30e-6, 10e-6, 0.0)
+    assert high == pytest.approx(2 * low, rel=1e-12)
+
+
+@pytest.mark.parametrize("rate", [0.0, -1.0, 1e6, float("nan")])
+def test_average_current_refuses_impossible_rates(rate):
+    with pytest.raises(ValueError):
+        average_current(rate, 1e-12, 1e-6, 30e-6, 10e-6, 20e-9)
+
+
+def test_average_current_refuses_negative_charge():
+    with pytest.raises(ValueError):
+        average_current(1e3, -1e-12, 1e-6, 30e-6, 10e-6, 20e-9)

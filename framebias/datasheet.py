@@ -29,6 +29,7 @@ OUTPUT = "doc/datasheet.md"
 
 # sources of each whole run besides the inputs that its report lists
 MAIN_SOURCES = ["signoff/framebias.toml", "signoff/framebias.limits.toml", "framebias/post.py",
+                "framebias/model.py", "framebias/model_bench.py", "benches/model/*",
                 "framebias/measure.py", "xschem/*.sch", "spice/*.spice", "layout/fb_core.tcl",
                 "layout/gds_fix.py"]
 CORE_SOURCES = ["signoff/framebias_core.toml", "signoff/framebias_core.limits.toml", "xschem/fb_ota.sch",
@@ -697,8 +698,133 @@ def layout(sheet):
     return "\n".join(lines) + "\n"
 
 
-# The average supply current against sample rate, from the Python model, is one more function here.
-SECTIONS = [description, pins, conditions, characteristics, wake, loop, output_iv, supply_ac, noise, mismatch, layout]
+MODEL_CORNERS = ["tt", "ss_cold", "ff_hot", "ss_cold_bcs", "ff_hot_lowvdd"]
+SAMPLE_RATES = [100.0, 250.0, 500.0, 1e3, 2e3, 5e3, 10e3, 20e3]
+ON_TIME = 10e-6
+
+
+def wake_supply(data, name):
+    """Power-down current, wake charge, wake time and settled current of one transistor wake.
+
+    The charge is the whole supply charge from PD falling until every output has settled to 1%.
+    """
+    time_axis, outputs = data[f"wake_{name}.txt"]
+    supply_time, (supply,) = data[f"supply_{name}.txt"]
+    if not np.array_equal(time_axis, supply_time):
+        raise DatasheetError(f"wake_{name}.txt and supply_{name}.txt differ in their time points")
+    settle = measure.worst_settling(time_axis, {f"iout{k + 1}": np.abs(y) for k, y in enumerate(outputs)},
+                                    WAKE_START)[0]
+    asleep = (time_axis > 0.2e-6) & (time_axis < WAKE_START - 5e-9)
+    if not asleep.any():
+        raise DatasheetError(f"wake_{name}.txt holds no time in power-down")
+    charge = measure.excess_charge(time_axis, supply, WAKE_START, settle, final=0.0)
+    return {"pd": float(np.mean(supply[asleep])), "charge": charge, "time": settle,
+            "on": final_value(supply)}
+
+
+def model_runs(sheet):
+    """The model bench at every corner in one signoff sim, its figures and transistor wakes read per corner."""
+    key = ("model", "all")
+    if key in sheet.sims:
+        return sheet.sims[key]
+    command = ["signoff", "sim", SHEET_CONFIG, "model"]
+    print(" ".join(command), flush=True)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    if result.returncode != 0:
+        raise DatasheetError(f"{' '.join(command)} exited {result.returncode}: {' '.join(output.split()[-40:])}")
+    netlist = runs.netlist_words("schematic", runs.schematic_cells_of_sim(output))
+    folder = ROOT / "build" / "signoff" / f"{SHEET_NAME}.sim.model" / "spec" / "model"
+    found = {}
+    for corner in MODEL_CORNERS:
+        run_folder = folder / corner
+        log = run_folder / "command.log"
+        if not log.is_file():
+            raise DatasheetError(f"the model bench wrote no {log}")
+        figures = runs.printed_figures(log.read_text(), log)
+        data = {}
+        for name in ("wake_high.txt", "wake_low.txt", "supply_high.txt", "supply_low.txt"):
+            path = run_folder / name
+            if not path.is_file():
+                raise DatasheetError(f"the model bench wrote no {path}")
+            data[name] = read_wrdata(path)
+        found[corner] = {"figures": figures, "supply": {name: wake_supply(data, name) for name in ("high", "low")}}
+    sheet.sims[key] = (found, netlist)
+    return found, netlist
+
+
+def model(sheet):
+    from framebias.model import average_current
+
+    found, netlist = model_runs(sheet)
+    lines = ["| Corner | Range | Transistors (us) | Model (us) | Error | Q | f0 (MHz) | Model phase margin | Loop bench phase margin |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for corner in MODEL_CORNERS:
+        figures = found[corner]["figures"]
+        for name in ("high", "low"):
+            where = f"model bench at {corner}"
+            pm_bench = sheet.at(f"pm_{name}", corner)
+            lines.append(f"| {corner} | {RANGE_WORDS[name]} | {number(runs.figure(figures, f'wake_transistor_{name}_us', where))} "
+                         f"| {number(runs.figure(figures, f'wake_model_{name}_us', where))} "
+                         f"| {number(runs.figure(figures, f'wake_error_{name}_pct', where), 2)}% "
+                         f"| {number(runs.figure(figures, f'q_{name}', where), 3)} "
+                         f"| {number(runs.figure(figures, f'f0_{name}_mhz', where), 3)} "
+                         f"| {number(runs.figure(figures, f'pm_{name}_deg', where), 3)} deg | {number(pm_bench, 3)} deg |")
+    agreement = "\n".join(lines)
+    noise_model = runs.figure(found[TYPICAL]["figures"], "noise_white_high_na", "model bench at tt")
+    noise_bench = sheet.at("noise_high")
+
+    # average current
+    figure, axis = _axes()
+    table = ["| Sample rate | " + " | ".join(f"{RANGE_WORDS[name]}, {corner}" for name in ("high", "low") for corner in PLOT_CORNERS) + " |",
+             "|---|" + "---|" * (2 * len(PLOT_CORNERS))]
+    means = {}
+    for name in ("high", "low"):
+        for corner in PLOT_CORNERS:
+            supply = found[corner]["supply"][name]
+            rates = np.logspace(1, np.log10(0.9 / (supply["time"] + ON_TIME)), 200)
+            current = average_current(rates, supply["charge"], supply["time"], supply["on"], ON_TIME, supply["pd"])
+            axis.loglog(rates, current * 1e6, RANGE_STYLES[name], color=CORNER_COLOURS[corner],
+                        label=f"{RANGE_WORDS[name]}, {corner}")
+            means[(name, corner)] = average_current(SAMPLE_RATES, supply["charge"], supply["time"], supply["on"],
+                                                    ON_TIME, supply["pd"])
+    for k, rate in enumerate(SAMPLE_RATES):
+        table.append(f"| {frequency_words(rate)} | " + " | ".join(
+            f"{number(means[(name, corner)][k] * 1e6, 3)} uA" for name in ("high", "low") for corner in PLOT_CORNERS) + " |")
+    axis.set_xlabel("sample rate (Hz)")
+    axis.set_ylabel("average supply current (uA)")
+    axis.set_title(f"woken once a sample, {number(ON_TIME * 1e6)} us on after settling")
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(loc="upper left")
+    plot = sheet.plot("datasheet_average_current", figure, "Average supply current against sample rate")
+
+    supply_words = []
+    for name in ("high", "low"):
+        typical = found[TYPICAL]["supply"][name]
+        supply_words.append(f"{number(typical['charge'] * 1e12, 3)} pC over {number(typical['time'] * 1e6, 3)} us, "
+                            f"then {number(typical['on'] * 1e6, 3)} uA ({RANGE_WORDS[name]})")
+    pd_typical = found[TYPICAL]["supply"]["high"]["pd"]
+    return f"""## Model
+
+framebias/model.py is a behavioural model of the loop and of the wake. The loop is three nodes (gp with C_1, the Miller branch of C_C and R_Z, dref with C_L and the set resistor) around the OTA's g_md and the reference unit's g_mo, and gives the closed-loop Q, f0 and phase margin. The wake integrates the same nodes from the park state with the large-signal parts: the OTA's tail split by a tanh of its input, its PMOS mirror starting from its park, the gp tap and the regulated boost as gp sweeps gave them, the boost's start after release, the comparator's trip with hysteresis, and the gate capacitance over gp. The model bench (`python3 -m framebias.model_bench`) takes every parameter from block benches at the corner (a gp sweep with the boost held off and on, admittances at the settled gp, a trip sweep, a start transient with gp held at VDD), runs the transistor wake of the wake bench beside it, and prints the error of the model's wake-up time against it. The specification asks for agreement within 20%.
+
+{agreement}
+
+Every figure in this table comes from one `signoff sim {SHEET_CONFIG} model` at the five corners ({netlist} for the transistors, the model for the rest). The loop bench's phase margin comes from the whole run. The model takes the cascode gate pc as settled and the comparator as prompt, and its VREF is the pin's own, so a circuit that slows pc, the comparator or the VREF filter is what it does not follow. One planted fault (cascode_bias_long) is such a slip and is caught by this row.
+
+The model's output noise from 1 Hz to 1 MHz at tt, 5 uA range, is {number(noise_model, 3)} nA rms from the set resistor's 4kT/R, the OTA pair's and the output unit's channel noise. The .noise run gives {number(noise_bench, 3)} nA rms at tt. The model holds no flicker noise, which is the rest.
+
+### Average supply current
+
+{plot}
+The front end wakes framebias once a sample, holds the bias for {number(ON_TIME * 1e6)} us after the outputs settle, and puts it back into power-down. Each sample then costs the wake's supply charge, the settled current over the on-time and power-down current for the rest of the period (`average_current` in framebias/model.py). At tt a wake draws {supply_words[0]} and {supply_words[1]}, and power-down draws {number(pd_typical * 1e9, 3)} nA. The charge, times and currents come from the transistor wakes of the same model bench runs ({netlist}). The on-time is an example, and the formula takes any.
+
+{chr(10).join(table)}
+"""
+
+
+SECTIONS = [description, pins, conditions, characteristics, wake, loop, output_iv, supply_ac, noise, mismatch, model,
+            layout]
 
 
 def stale_note(sheet):

@@ -33,7 +33,7 @@ The wake is driven by a boost into the OTA bias. It is a current regulator rathe
 
 ## Results
 
-The figures below are the worst over the five corners of signoff/framebias.limits.toml: tt, ss_cold (ss, 1.08 V, -20 C, wcs passives), ff_hot (ff, 1.32 V, 85 C, bcs), ss_cold_bcs (ss, 1.08 V, -20 C, bcs) and ff_hot_lowvdd (ff, 1.08 V, 85 C, bcs). They come from one `signoff run signoff/framebias.toml` in which fb_core is simulated from its extracted layout (capacitance only) and fb_bias and fb_pd from their schematics with estimated wire loads. signoff labels such a run "schematic" in its table, because two of its cells have no layout. Rows with mismatch ran 30 fixed-seed samples at each corner named. The model rows have no model yet.
+The figures below are the worst over the five corners of signoff/framebias.limits.toml: tt, ss_cold (ss, 1.08 V, -20 C, wcs passives), ff_hot (ff, 1.32 V, 85 C, bcs), ss_cold_bcs (ss, 1.08 V, -20 C, bcs) and ff_hot_lowvdd (ff, 1.08 V, 85 C, bcs). They come from one `signoff run signoff/framebias.toml` in which fb_core is simulated from its extracted layout (capacitance only) and fb_bias and fb_pd from their schematics with estimated wire loads. signoff labels such a run "schematic" in its table, because two of its cells have no layout. Rows with mismatch ran 30 fixed-seed samples at each corner named.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
@@ -54,7 +54,8 @@ The figures below are the worst over the five corners of signoff/framebias.limit
 | Supply current, 5 uA, outputs loaded (tt) | at most 60 uA | 32.9 uA | tt | met |
 | Power-down current (ff_hot) | at most 200 nA | 30.7 nA | ff_hot | met |
 | Bias start-up | at most 1 us | 0.22 us | ss_cold | met |
-| Model wake-up against transistors | at most 20% | none | | no model yet |
+| Model wake-up against transistors, 5 uA | at most 20% | 8.54% | ss_cold | met |
+| Model wake-up against transistors, 0.5 uA | at most 20% | 9.55% | ss_cold_bcs | met |
 | Wake-up, 5 uA, stretch | at most 1 us | 1.22 us | ss_cold | missed (stretch) |
 | Output noise, 1 Hz to 1 MHz, 5 uA, stretch | printed | 2.61 nA rms | ff_hot_lowvdd | printed (stretch), from .noise |
 
@@ -79,6 +80,22 @@ The project adds rows of its own for the faults that the design reviews found (d
 | rhigh unit noise against 4kT/R | 0.98 to 1.02 | 1.00 | all | met |
 
 The supply-step figures are the largest excursion of any output while the loop recovers from a 100 mV step with 10 ns edges. The boost does not fire during them. The two error rows under mismatch are limited by the array's output-to-reference mismatch, which the input pair cannot correct (doc/failures.md). doc/crossings.md holds the same benches at the three crossings that the lock does not keep as corners (`make crossings`, run outside CI).
+
+## Model
+
+framebias/model.py models the loop and the wake from the circuit's own equations. The loop is three nodes: gp with C_1, the Miller branch (C_C in series with R_Z) and dref with C_L and the set resistor, around the OTA's g_md and the reference unit's g_mo. Its characteristic polynomial gives the closed-loop Q and f0, and its loop gain the phase margin. The wake integrates the same nodes from the park state (gp at VDD, dref at 0 V) with the large-signal parts added: the pair splits the tail by a tanh of its input, the PMOS mirror starts from its park at VDD, the normal and boosted tail follow gp as the gp sweeps gave them, the boost starts as it did with gp held at VDD, the comparator trips with its measured hysteresis, and C_1 follows gp. The same file holds the output error (finite loop gain, offset and mirror sigma), a white-noise estimate of the output noise, and the average supply current when the front end wakes framebias once a sample.
+
+The model bench (`python3 -m framebias.model_bench`, bench model in signoff/framebias.toml) runs at each corner. It simulates the block benches in benches/model/ through the corner's header and netlist: a gp sweep with the boost held off and on, the admittances at the settled gp and the gate capacitance over gp with the Kelvin sense switch taken out, the comparator trip in both directions, the nulling resistor's own size, and the boost's start with gp held at VDD. It then runs the wake bench's transistor wake and prints the model's wake-up time against it, with Q, f0 and the phase margin of each range.
+
+| Corner | 5 uA: transistors, model | Error | 0.5 uA: transistors, model | Error |
+|---|---|---|---|---|
+| tt | 0.828, 0.824 us | 0.44% | 4.66, 4.71 us | 1.0% |
+| ss_cold | 1.218, 1.114 us | 8.5% | 7.74, 7.58 us | 2.1% |
+| ff_hot | 0.489, 0.521 us | 6.6% | 2.63, 2.72 us | 3.5% |
+| ss_cold_bcs | 0.851, 0.781 us | 8.3% | 4.21, 4.61 us | 9.6% |
+| ff_hot_lowvdd | 0.638, 0.645 us | 1.1% | 3.35, 3.37 us | 0.61% |
+
+The figures come from the model bench in `signoff run signoff/framebias.toml` (transistors with the core extracted, model from the block benches on the same netlist). The model gives Q 0.52 to 0.65 (5 uA) and 0.38 to 0.51 (0.5 uA) and phase margins from 2.7 degrees below to 4.1 degrees above the loop bench's. It takes the cascode gate pc as settled at release and the comparator as prompt, and it uses VREF where the OTA sees the filtered vref_f. The planted fault cascode_bias_long slows pc and is caught by model_wake_low.
 
 ## Layout of the core
 
@@ -117,13 +134,14 @@ The project is judged by `signoff`, the machine's sign-off command, which the pr
 
 framebias has no synthesised logic. Its PD and RANGE logic is a few transistor-level inverters and switches inside fb_pd and fb_bias, simulated with the analog blocks in every bench, so it has no RTL bench, Icarus test or OpenROAD flow.
 
-Three faults are planted as patches in tests/faults/, which signoff's faults check applies to a copy of the project before it rebuilds and reruns the item named. Each must turn that passing item into a failing one. The figures below come from `signoff run signoff/framebias.toml --only faults` (core extracted from the patched copy's layout) and `signoff run signoff/framebias_core.toml --only faults`. The first took 42 minutes at `-j 2`, most of it a clean run of every row, which the check reruns as its reference. The second took 5 seconds.
+Four faults are planted as patches in tests/faults/, which signoff's faults check applies to a copy of the project before it rebuilds and reruns the item named. Each must turn that passing item into a failing one. The first three figures below come from `signoff run signoff/framebias.toml --only faults` (core extracted from the patched copy's layout) and `signoff run signoff/framebias_core.toml --only faults`. The first took 42 minutes at `-j 2`, most of it a clean run of every row, which the check reruns as its reference. The second took 5 seconds. The figure for cascode_bias_long comes from `signoff sim signoff/framebias.toml model` on a patched copy at the five corners.
 
 | Patch | Slip | Caught by | Under the fault |
 |---|---|---|---|
 | gp_park_wrong_phase.patch | park switch MP5 on gp in fb_pd gated by pdi in place of pd_b, so gp is held at VDD while awake | function_tt (sequence bench, tt) | worst output error 99.999% |
 | tail_tap_half_unit.patch | tail tap MTAP in fb_bias drawn as an array half (W 7u) in place of a fifth of a unit (W 2.8u), so the OTA tail carries about 2.5 times the current it is sized for | overshoot_low (step bench, five corners) | 14.5% at ff_hot, above 5% at four corners |
 | hold_switch_on_vref_f.patch | NMOS half of the C_FL hold switch in layout/fb_core.tcl drawn onto vref_f in place of VREF | lvs of signoff/framebias_core.toml | port VREF lacks one NMOS source/drain, vref_f unmatched |
+| cascode_bias_long.patch | cascode-bias sink MNR in fb_bias drawn at the boost target's L 8u in place of 2u, so pc gets about a quarter of its bias current | model_wake_low (model bench, five corners) | 25.4% at ff_hot, where the model takes pc as settled |
 
 ## Commands
 
@@ -145,8 +163,8 @@ Run the tests:
 |---|---|
 | xschem/ | leaf schematics fb_ota, fb_array, fb_rset, fb_bias and fb_pd, with their symbols |
 | spice/ | fb_core.spice (OTA, array and set resistor, the drawn core) and framebias.spice (the top level, which joins rret to VSS), both hand-written |
-| benches/ | one ngspice deck a bench, and fixture.spice with the drivers, loads and the VREF/R replica |
-| framebias/ | the Python measurement code that the benches call as post scripts |
+| benches/ | one ngspice deck a bench, fixture.spice with the drivers, loads and the VREF/R replica, and in benches/model/ the model's block benches |
+| framebias/ | the Python measurement code that the benches call as post scripts, the model (model.py) and its command bench (model_bench.py), and the datasheet generator |
 | layout/ | fb_core.tcl (the core's layout), gds_fix.py (rhigh layers that Magic leaves out), check_rules.py (LU.b and wide-line spacing) and plot_layout.py |
 | signoff/ | the configurations, the copies of the locked limits and the pending list |
 | crossings/ | a configuration that adds the three crossings the lock does not hold, and record.py, which runs the row benches there and writes doc/crossings.md |

@@ -157,3 +157,11 @@ In the first whole run on the extracted core, sample 24 of the match bench at ff
 ## The latch bench read an output still settling
 
 With the current-regulated boost and the core extracted, the latch bench read 1.00% in the low range at ss_cold and 1.32 V, against 0.02 to 0.17% everywhere else. The output was still settling in the bench's 14 to 15 us window: an exploration run of the same case read 0.017% at 19 to 20 us and 0.021% at 29 to 30 us. The bench now runs to 20 us and averages over its last microsecond.
+
+## The model's wake ran late in the 0.5 uA range
+
+The first model took the OTA's PMOS mirror as ideal and came out 13 to 15% slower than the transistors in the 0.5 uA range (model bench, tt and ff_hot, extracted core). In power-down the mirror diode nd is parked at VDD, and at release its gate must discharge with the pair's small mirror-side current, so for the last part of the slew the OTA sinks more than its DC transfer gives and the loop closes in faster. The model now integrates nd as a fourth node with its capacitance and slope taken at the settled gp. The worst errors are 8.5% (5 uA, ss_cold) and 9.6% (0.5 uA, ss_cold_bcs) against the 20% that the specification allows (model bench, five corners, extracted core).
+
+## The block benches read the loop through the Kelvin sense switch
+
+The model bench holds the set-resistor node through the vsense port, which reaches dref through the sense switch. That switch is 12 kOhm at tt and 40 kOhm at ss_cold, and left in it made C_C read 24% low at ss_cold and C_L negative. The bench now takes the switch out of the two-port in impedance form, with its resistance found from the 1 kHz admittance and the set resistor's own value. The gate capacitance over gp read negative at ss_cold_bcs in the 0.5 uA range while the array was off with its reference drain held at VREF, so that sweep holds the tap at 0 V, as it is while gp falls after release. The switch is then below 2 kOhm and is left in.

@@ -154,3 +154,38 @@ The first cut was run at the crossings and under fixed-seed mismatch, and its wa
      - range bench: range_rise at most 2 us (0.88 us worst) and range_fall at most 10 us (6.34 us worst)
 
 The core is drawn by layout/fb_core.tcl and judged on its own by signoff/framebias_core.toml (DRC, LVS, capacitance extraction and the core bench). The whole circuit's configuration simulates that extraction, so every row above is judged with the core's wiring. The worst phase margins are 68.0 and 66.9 degrees on the schematic with estimated wire loads and 68.4 and 67.1 degrees with the core extracted (loop bench), because the estimated loads were larger than the drawn wiring.
+
+The model and the planted faults
+--------------------------------
+
+The specification asks for a model whose wake-up time agrees with the transistors within 20%, with its parameters from block benches at the same corner, and for planted faults that the checks must catch. The model bench (framebias/model_bench.py) runs its block benches and the transistor wake in one run at each corner. The cases below were met while the model was built, and the faults are the four [[fault]] entries.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - A model with an ideal OTA mirror ran 13 to 15% slow in the 0.5 uA range, because the mirror diode starts from its park at VDD and lags the pair near balance.
+     - blocks model_wake_low margin
+     - The mirror diode is a node of the model, with its capacitance and slope taken from the admittance at nd.
+     - model bench: model_wake_high at most 8.5% (ss_cold), model_wake_low at most 9.6% (ss_cold_bcs), five corners, core extracted
+   * - 24
+     - The block benches reach dref through the Kelvin sense switch (12 kOhm at tt, 40 kOhm at ss_cold), which made C_C read 24% low and C_L negative at ss_cold.
+     - blocks the model's parameters
+     - The switch is taken out of the measured two-port in impedance form, and the gate capacitance sweep holds the tap at 0 V, where the switch is below 2 kOhm.
+     - tests/test_model_bench.py (known elements behind a 12 kOhm switch are recovered; with the switch left in, C_C reads low)
+   * - 25
+     - A slip in a circuit that the model takes as ideal goes unseen by the rows that the model's own parameters feed.
+     - a fault must move a model figure
+     - Planted fault cascode_bias_long: MNR at L 8u starves the cascode gate pc, which the model takes as settled.
+     - faults check: model_wake_low 25.4% at ff_hot under the fault
+   * - 26
+     - A park switch gated by the wrong phase, a tail tap drawn at the wrong size and a hold switch drawn onto the wrong net must each be caught.
+     - the faults check
+     - Planted faults gp_park_wrong_phase, tail_tap_half_unit and hold_switch_on_vref_f.
+     - faults check: function_tt 99.999%, overshoot_low 14.5% at ff_hot, LVS of framebias_core

@@ -687,12 +687,24 @@ def layout(sheet):
         "| Rule | Figure | Printed | Limit | Margin |",
         "|---|---|---|---|---|",
     ]
+    window = rules.get("wide_space_window_um")
     for name, value in rules.items():
         if name == "lu_b_um":
             lines.append(f"| LU.b, N+ outside NWell to a substrate tie | largest distance (um, 0.5 um steps) | {number(value)} | at most {number(LU_B_UM)} | {number(LU_B_UM - value)} um |")
         elif name.startswith("wide_space_errors_"):
             layer = name.removeprefix("wide_space_errors_")
-            lines.append(f"| wide-line spacing, {layer} | edge pairs closer than the rule | {number(value)} | 0 | {'clean' if value == 0 else 'broken'} |")
+            margin = rules.get(f"wide_space_margin_{layer}_um")
+            if margin is None and rules.get(f"wide_lines_{layer}") != 0:
+                raise DatasheetError(f"{RULES} gives {layer} neither a margin nor an absence of wide lines")
+            if margin is None:
+                margin_words = "no line wide enough for the rule"
+            elif window is not None and margin >= window:
+                margin_words = f"at least {number(window)} um"
+            else:
+                margin_words = f"{number(margin, 3)} um"
+            lines.append(f"| wide-line spacing, {layer} | edge pairs closer than the rule | {number(value)} | 0 | {margin_words} |")
+        elif name in ("lu_b_margin_um", "wide_space_window_um") or name.startswith(("wide_space_margin_", "wide_lines_")):
+            continue
         else:
             lines.append(f"| {name} | as printed | {number(value)} | | |")
     return "\n".join(lines) + "\n"

@@ -125,3 +125,36 @@ def test_a_datasheet_run_must_agree_with_the_whole_run():
     moved = datasheet.Sim("wake", "tt", "extracted core", {}, {"wake_high": [Value("tt", 0.8312, "us", "schematic")]}, {})
     with pytest.raises(DatasheetError, match="build has changed"):
         sheet.agree(moved)
+
+
+# wake supply for the average current
+
+def wake_data(settle_at=2e-6, pd=20e-9, on=30e-6, extra=5e-6):
+    t = np.linspace(0, 8e-6, 8001)
+    start = datasheet.WAKE_START
+    output = np.where(t < start, 0.0, 5e-6 * (1 - np.exp(-(t - start) / ((settle_at - start) / np.log(100)))))
+    supply = np.where(t < start, pd, on + extra * (t < start + 0.5e-6))
+    return {"wake_high.txt": (t, [output] * 4), "supply_high.txt": (t, [supply])}
+
+
+def test_wake_supply_known_answer():
+    found = datasheet.wake_supply(wake_data(), "high")
+    settle = 2e-6 - datasheet.WAKE_START
+    assert found["time"] == pytest.approx(settle, rel=2e-3)
+    assert found["pd"] == pytest.approx(20e-9, rel=1e-9)
+    assert found["on"] == pytest.approx(30e-6, rel=1e-9)
+    assert found["charge"] == pytest.approx(30e-6 * settle + 5e-6 * 0.5e-6, rel=2e-3)
+
+
+def test_wake_supply_charge_doubles_with_the_supply():
+    single = datasheet.wake_supply(wake_data(), "high")["charge"]
+    double = datasheet.wake_supply(wake_data(on=60e-6, extra=10e-6), "high")["charge"]
+    assert double == pytest.approx(2 * single, rel=1e-9)
+
+
+def test_wake_supply_refuses_mismatched_files():
+    data = wake_data()
+    t, (supply,) = data["supply_high.txt"]
+    data["supply_high.txt"] = (t[:-1], [supply[:-1]])
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.wake_supply(data, "high")

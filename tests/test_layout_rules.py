@@ -65,3 +65,51 @@ def test_narrow_lines_keep_the_plain_spacing():
 def test_missing_gds_fails(tmp_path):
     with pytest.raises(Exception):
         rules.main(str(tmp_path / "none.gds"))
+
+
+# whole script on the cases that tests/cases/rule_layouts.py writes
+
+CASES_SCRIPT = Path(__file__).parent / "cases" / "rule_layouts.py"
+case_spec = importlib.util.spec_from_file_location("rule_layouts", CASES_SCRIPT)
+cases = importlib.util.module_from_spec(case_spec)
+case_spec.loader.exec_module(cases)
+
+
+@pytest.fixture(scope="module")
+def case_folder(tmp_path_factory):
+    return cases.write(tmp_path_factory.mktemp("rule_cases"))
+
+
+def printed(capsys):
+    figures = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return figures
+
+
+@pytest.mark.parametrize("name", sorted(cases.CASES))
+def test_rule_case(name, case_folder, capsys):
+    _, rule, holds = cases.CASES[name]
+    status = rules.main(str(case_folder / f"{name}.gds"))
+    figures = printed(capsys)
+    assert status == (0 if holds else 1)
+    if rule == "lu_b":
+        assert (figures["lu_b_margin_um"] >= 0) == holds
+    else:
+        assert (figures[f"wide_space_errors_{rule}"] == 0) == holds
+        assert (figures[f"wide_space_margin_{rule}_um"] >= 0) == holds
+
+
+def test_margin_is_the_spacing_less_the_rule(case_folder, capsys):
+    rules.main(str(case_folder / "metal2_wide_holds.gds"))
+    assert printed(capsys)["wide_space_margin_Metal2_um"] == pytest.approx(0.02, abs=0.006)
+    rules.main(str(case_folder / "topmetal2_breaks.gds"))
+    assert printed(capsys)["wide_space_margin_TopMetal2_um"] == pytest.approx(-1.0, abs=0.006)
+
+
+def test_layer_without_wide_lines_has_no_margin(case_folder, capsys):
+    rules.main(str(case_folder / "lu_b_holds.gds"))
+    figures = printed(capsys)
+    assert figures["wide_lines_Metal2"] == 0
+    assert "wide_space_margin_Metal2_um" not in figures

@@ -122,7 +122,7 @@ Each device keeps the schematic's fingers except the input pair, whose 16 um dev
 | nd | 10.2 |
 | vsense | 8.5 |
 
-The make target also runs layout/check_rules.py, which measures the two kit rules that the sign-off DRC leaves out: every N+ area outside NWell lies within 7 um of a substrate tie (LU.b allows 20 um), and no metal breaks the wide-line spacing.
+The make target also runs layout/check_rules.py, which measures the two kit rules that the sign-off DRC leaves out and prints the worst margin of each. Every N+ area outside NWell lies within 7 um of a substrate tie (LU.b allows 20 um, a margin of 13 um). No metal breaks the wide-line spacing: the closest line beside a wide Metal5 line is 0.30 um beyond its rule, nothing lies within 2 um of the rule beside wide Metal2 and Metal4, and Metal1, Metal3 and TopMetal2 have no line wide enough for the rule. tests/cases/rule_layouts.py writes small layouts that hold and break each rule, and tests/test_layout_rules.py runs the script on them.
 
 The sizes sit in variables at the top of the script (`unit`, `casc`, `rhigh`, `rz`, `pair`, `load`, `caps` and the tables `ota` and `rset`), and the rows, channels, risers and wells follow them. Each device is one entry in its row's list.
 

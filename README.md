@@ -155,7 +155,7 @@ Run the tests:
 
 `make` alone netlists the five leaf schematics with xschem into build/xschem/, writes the core's LVS schematic to build/core/fb_core.spice and draws the core into build/layout/fb_core.gds (`make layout`). `make plot` renders doc/fb_core_layout.png from that GDS. `bash .ci/run` does all of it from a clean tree and prints signoff/pending.
 
-`make datasheet` writes doc/datasheet.md and its plots (doc/datasheet_*.png) with framebias/datasheet.py, outside CI. Its table comes from the last whole runs of signoff/framebias.toml and signoff/framebias_core.toml (`make signoff`), which it refuses when they are missing, incomplete or older than their sources. Its curves come from `signoff sim` runs, one at a time, of the configuration doc/datasheet/framebias_datasheet.toml, which adds three datasheet benches (an output sweep, an .ac run on VDD and a noise density run) to the project's own and gates nothing. It takes about two and a half minutes.
+`make datasheet` writes doc/datasheet.md and its plots (doc/datasheet_*.png) with framebias/datasheet.py, outside CI. Its table comes from the last whole runs of signoff/framebias.toml and signoff/framebias_core.toml (`make signoff`), which it refuses when they are missing, incomplete or older than their sources. Its curves come from `signoff sim` runs, one at a time, of the configuration doc/datasheet/framebias_datasheet.toml, which adds three datasheet benches (an output sweep, an .ac run on VDD and a noise density run) to the project's own and gates nothing. It takes about four minutes, the model bench at the five corners among its runs.
 
 ## Tree
 

@@ -26,15 +26,48 @@ xload4 load4 fb_load
 
 .control
 set num_threads=1
-save i(vm1) i(vm2) i(vm3) i(vm4) i(vdd)
-tran 2n 8.5u
-wrdata wake_high.txt i(vm1) i(vm2) i(vm3) i(vm4)
-let supply = -i(vdd)
-wrdata supply_high.txt supply
-alter vrange dc = 0
-tran 5n 25.5u
-wrdata wake_low.txt i(vm1) i(vm2) i(vm3) i(vm4)
-let supply = -i(vdd)
-wrdata supply_low.txt supply
+
+* Device voltages: dref, nd and gp are read at the core's own level, so the same names hold on the
+* schematic and on the extraction. The pairs are the terminals of the MOS devices on those nets: the
+* PMOS bulk and the gates at VDD against dref and vsense, the cascode gate pc against dref, and M1's
+* drain nd against its gate vfb, which is vsense.
+let largest = vector(2)
+let least = vector(2)
+foreach high 1 0
+  save i(vm1) i(vm2) i(vm3) i(vm4) i(vdd) v(vdd) xdut.xtop.xcore.dref xdut.vsense xdut.xtop.nd xdut.xtop.gp xdut.xtop.pc
+  if $high > 0
+    set name = high
+    tran 2n 8.5u
+  else
+    set name = low
+    alter vrange dc = 0
+    tran 5n 25.5u
+  end
+  wrdata wake_{$name}.txt i(vm1) i(vm2) i(vm3) i(vm4)
+  let supply = -i(vdd)
+  wrdata supply_{$name}.txt supply
+
+  let dref = v(xdut.xtop.xcore.dref)
+  let pairs = vector(8)
+  let pairs[0] = vecmax(v(vdd) - dref)
+  let pairs[1] = vecmax(dref)
+  let pairs[2] = vecmax(v(xdut.xtop.pc) - dref)
+  let pairs[3] = vecmax(v(vdd) - v(xdut.vsense))
+  let pairs[4] = vecmax(v(xdut.xtop.nd) - v(xdut.vsense))
+  let pairs[5] = vecmax(v(vdd) - v(xdut.xtop.nd))
+  let pairs[6] = vecmax(v(xdut.xtop.gp))
+  let pairs[7] = vecmax(v(vdd) - v(xdut.xtop.gp))
+  let largest[$high] = vecmax(pairs)
+  let least[$high] = vecmin(dref)
+  let range_largest = largest[$high]
+  let range_least = least[$high]
+  echo "device_max_{$name}_v = $&range_largest"
+  echo "dref_min_{$name}_v = $&range_least"
+end
+
+let stress = vecmax(largest)
+let dref_least = vecmin(least)
+echo "device_max_v = $&stress"
+echo "dref_min_v = $&dref_least"
 .endc
 .end

@@ -221,16 +221,16 @@ N 2160 240 2240 240 {lab=VSS}
 C {lab_pin.sym} 2240 240 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1860 0 0 0 {name=MA
 l=1u
-w=8u
+w=3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72e-12
-ad=2.72e-12
-ps=16.68e-6
-pd=16.68e-6}
+as=1.02e-12
+ad=1.02e-12
+ps=6.68e-6
+pd=6.68e-6}
 N 1880 -30 1880 -50 {lab=ca}
 C {lab_pin.sym} 1880 -50 0 1 {name=l68 sig_type=std_logic lab=ca}
 C {lab_pin.sym} 1840 0 0 0 {name=l69 sig_type=std_logic lab=vsense}
@@ -323,8 +323,9 @@ T {Sets the array main-device V_SD near 0.25 V} 300 -530 0 0 0.3 0.3 {}
 T {Boost leg: regulated current into nb while y is low} 720 -560 0 0 0.3 0.3 {}
 T {Comparator bias: rhigh leg, about 1 uA} 1420 -560 0 0 0.3 0.3 {}
 T {Loop-independent, so boost starts from zero current} 1420 -530 0 0 0.3 0.3 {}
-T {8:1 pair in weak inversion} 1780 -120 0 0 0.3 0.3 {}
-T {Ends the boost near 0.8 VREF} 1780 -95 0 0 0.3 0.3 {}
+T {3:1 pair in weak inversion} 1780 -120 0 0 0.3 0.3 {}
+T {Ends the boost near 0.95 VREF, where the normal tail} 1780 -95 0 0 0.3 0.3 {}
+T {has only the last few percent to slew} 1780 -95 0 0 0.3 0.3 {}
 T {Tail copies the bias leg} 2060 340 0 0 0.3 0.3 {}
 T {Wire load estimates} 760 460 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 240 0 0 {name=MYP
@@ -409,17 +410,17 @@ C {lab_pin.sym} 2240 -700 0 1 {name=le4 sig_type=std_logic lab=VDD}
 T {Comparator load header: PD cuts the path} 2000 -820 0 0 0.3 0.3 {}
 T {from VDD into y while y parks low} 2000 -795 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=MPB
-l=0.3u
-w=3u
+l=1u
+w=20u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
-as=1.02e-12
-ad=1.02e-12
-ps=6.68e-06
-pd=6.68e-06}
+as=6.8e-12
+ad=6.8e-12
+ps=40.68e-6
+pd=40.68e-6}
 N 820 -170 820 -150 {lab=nb}
 C {lab_pin.sym} 820 -150 0 1 {name=lr1 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 780 -200 0 0 {name=lr2 sig_type=std_logic lab=pb}
@@ -427,7 +428,7 @@ N 820 -230 820 -250 {lab=b1}
 C {lab_pin.sym} 820 -250 0 1 {name=lr3 sig_type=std_logic lab=b1}
 N 820 -200 900 -200 {lab=VDD}
 C {lab_pin.sym} 900 -200 0 1 {name=lr4 sig_type=std_logic lab=VDD}
-T {Boost source W 3u L 0.3u: 10 times MPD} 700 -110 0 0 0.3 0.3 {}
+T {Boost source W 20u L 1u: 20 times MPD} 700 -110 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -420 0 0 {name=MTAP2
 l=3.2u
 w=2.8u
@@ -449,17 +450,17 @@ N 3720 -420 3800 -420 {lab=VDD}
 C {lab_pin.sym} 3800 -420 0 1 {name=lr8 sig_type=std_logic lab=VDD}
 T {Current sense W 2.8u L 3.2u: 1/5 of an array unit} 3600 -560 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4300 -420 0 0 {name=MPD
-l=0.3u
-w=0.3u
+l=1u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
-as=1.02e-13
-ad=1.02e-13
-ps=1.28e-06
-pd=1.28e-06}
+as=0.34e-12
+ad=0.34e-12
+ps=2.68e-6
+pd=2.68e-6}
 N 4320 -390 4320 -370 {lab=pb}
 C {lab_pin.sym} 4320 -370 0 1 {name=lr9 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 4280 -420 0 0 {name=lr10 sig_type=std_logic lab=pb}
@@ -467,49 +468,48 @@ N 4320 -450 4320 -470 {lab=VDD}
 C {lab_pin.sym} 4320 -470 0 1 {name=lr11 sig_type=std_logic lab=VDD}
 N 4320 -420 4400 -420 {lab=VDD}
 C {lab_pin.sym} 4400 -420 0 1 {name=lr12 sig_type=std_logic lab=VDD}
-T {Regulator diode W 0.3u L 0.3u: small gate} 4200 -560 0 0 0.3 0.3 {}
-T {load, so pb settles within 0.1 us} 4200 -530 0 0 0.3 0.3 {}
+T {Regulator diode W 1u L 1u} 4200 -560 0 0 0.3 0.3 {}
+T {MPB is 20 of it, so the output holds near its target} 4200 -530 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3700 0 0 0 {name=MNCE
 l=8u
-w=0.8u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72e-13
-ad=2.72e-13
-ps=2.28e-06
-pd=2.28e-06}
+as=0.34e-12
+ad=0.34e-12
+ps=2.68e-6
+pd=2.68e-6}
 N 3720 -30 3720 -50 {lab=pb}
 C {lab_pin.sym} 3720 -50 0 1 {name=lr13 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 3680 0 0 0 {name=lr14 sig_type=std_logic lab=nsu}
+C {lab_pin.sym} 3680 0 0 0 {name=lr14 sig_type=std_logic lab=nt}
 N 3720 30 3720 50 {lab=cf}
 C {lab_pin.sym} 3720 50 0 1 {name=lr15 sig_type=std_logic lab=cf}
 N 3720 0 3800 0 {lab=VSS}
 C {lab_pin.sym} 3800 0 0 1 {name=lr16 sig_type=std_logic lab=VSS}
-T {Target W 0.8u L 8u: about 1.5 times final} 3600 100 0 0 0.3 0.3 {}
-T {in the low range; long L offsets the supply term of nsu} 3600 125 0 0 0.3 0.3 {}
+T {Target: one unit of MNTD, W 1u L 8u} 3600 100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4300 0 0 0 {name=MNCEH
-l=4u
-w=3.4u
-ng=1
+l=8u
+w=9u
+ng=9
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
-as=1.156e-12
-ad=1.156e-12
-ps=7.48e-06
-pd=7.48e-06}
+as=3.06e-12
+ad=3.06e-12
+ps=18.68e-6
+pd=18.68e-6}
 N 4320 -30 4320 -50 {lab=pb}
 C {lab_pin.sym} 4320 -50 0 1 {name=lr17 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 4280 0 0 0 {name=lr18 sig_type=std_logic lab=nsu}
+C {lab_pin.sym} 4280 0 0 0 {name=lr18 sig_type=std_logic lab=nt}
 N 4320 30 4320 50 {lab=ch}
 C {lab_pin.sym} 4320 50 0 1 {name=lr19 sig_type=std_logic lab=ch}
 N 4320 0 4400 0 {lab=VSS}
 C {lab_pin.sym} 4400 0 0 1 {name=lr20 sig_type=std_logic lab=VSS}
-T {High-range target W 3.4u L 4u} 4200 100 0 0 0.3 0.3 {}
+T {High-range target: nine units, so ten in all} 4200 100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4300 240 0 0 {name=MNCEHSW
 l=0.13u
 w=1u
@@ -550,7 +550,7 @@ C {lab_pin.sym} 3720 290 0 1 {name=lr27 sig_type=std_logic lab=VSS}
 N 3720 240 3800 240 {lab=VSS}
 C {lab_pin.sym} 3800 240 0 1 {name=lr28 sig_type=std_logic lab=VSS}
 T {Footer: no path in power-down} 3600 330 0 0 0.3 0.3 {}
-T {Boost regulator: MPB sources 10 (I_target - I_MTAP2) while y is low,} 3600 -660 0 0 0.3 0.3 {}
+T {Boost regulator: MPB sources 20 (I_target - I_MTAP2) while y is low,} 3600 -660 0 0 0.3 0.3 {}
 T {so the outputs stop near 1.5 times final however strong the boost} 3600 -635 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 2700 160 0 0 {name=RD
 w=0.5e-6
@@ -664,3 +664,207 @@ T {Holds y low until the comparator has its tail:} 1100 -840 0 0 0.3 0.3 {}
 T {MPK W 0.3u L 20u sources 0.4 to 0.7 uA, MNK W 4u L 2u} 1100 -815 0 0 0.3 0.3 {}
 T {sinks twice the nsu leg, so yk falls once nsu is up} 1100 -790 0 0 0.3 0.3 {}
 T {MNKF: footer in power-down; MNY W 1u: outpulls MPCB} 900 480 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5000 -700 0 0 {name=MPTH
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68e-12
+ad=0.68e-12
+ps=4.68e-6
+pd=4.68e-6}
+N 5020 -670 5020 -650 {lab=vt}
+C {lab_pin.sym} 5020 -650 0 1 {name=lt1 sig_type=std_logic lab=vt}
+C {lab_pin.sym} 4980 -700 0 0 {name=lt2 sig_type=std_logic lab=pd}
+N 5020 -730 5020 -750 {lab=VDD}
+C {lab_pin.sym} 5020 -750 0 1 {name=lt3 sig_type=std_logic lab=VDD}
+N 5020 -700 5100 -700 {lab=VDD}
+C {lab_pin.sym} 5100 -700 0 1 {name=lt4 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5000 -420 0 0 {name=MPTA
+l=4u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68e-12
+ad=0.68e-12
+ps=4.68e-6
+pd=4.68e-6}
+N 5020 -390 5020 -370 {lab=ga}
+C {lab_pin.sym} 5020 -370 0 1 {name=lt5 sig_type=std_logic lab=ga}
+C {lab_pin.sym} 4980 -420 0 0 {name=lt6 sig_type=std_logic lab=ga}
+N 5020 -450 5020 -470 {lab=vt}
+C {lab_pin.sym} 5020 -470 0 1 {name=lt7 sig_type=std_logic lab=vt}
+N 5020 -420 5100 -420 {lab=VDD}
+C {lab_pin.sym} 5100 -420 0 1 {name=lt8 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5400 -420 0 0 {name=MPTR
+l=4u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36e-12
+ad=1.36e-12
+ps=8.68e-6
+pd=8.68e-6}
+N 5420 -390 5420 -370 {lab=t}
+C {lab_pin.sym} 5420 -370 0 1 {name=lt9 sig_type=std_logic lab=t}
+C {lab_pin.sym} 5380 -420 0 0 {name=lt10 sig_type=std_logic lab=ga}
+N 5420 -450 5420 -470 {lab=vt}
+C {lab_pin.sym} 5420 -470 0 1 {name=lt11 sig_type=std_logic lab=vt}
+N 5420 -420 5500 -420 {lab=VDD}
+C {lab_pin.sym} 5500 -420 0 1 {name=lt12 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5800 -420 0 0 {name=MPTT
+l=4u
+w=3.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=1.224e-12
+ad=1.224e-12
+ps=7.88e-6
+pd=7.88e-6}
+N 5820 -390 5820 -370 {lab=nt}
+C {lab_pin.sym} 5820 -370 0 1 {name=lt13 sig_type=std_logic lab=nt}
+C {lab_pin.sym} 5780 -420 0 0 {name=lt14 sig_type=std_logic lab=ga}
+N 5820 -450 5820 -470 {lab=vt}
+C {lab_pin.sym} 5820 -470 0 1 {name=lt15 sig_type=std_logic lab=vt}
+N 5820 -420 5900 -420 {lab=VDD}
+C {lab_pin.sym} 5900 -420 0 1 {name=lt16 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/rhigh.sym} 5400 -160 0 0 {name=RT
+w=0.5e-6
+l=185e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 5400 -190 0 0 {name=lt17 sig_type=std_logic lab=t}
+C {lab_pin.sym} 5400 -130 0 0 {name=lt18 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 5550 -160 0 0 {name=CT
+model=cap_cmim
+w=6e-6
+l=6e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 5550 -190 0 0 {name=lt19 sig_type=std_logic lab=t}
+C {lab_pin.sym} 5550 -130 0 0 {name=lt20 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5000 -160 0 0 {name=MNTA
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36e-12
+ad=1.36e-12
+ps=8.68e-6
+pd=8.68e-6}
+N 5020 -130 5020 -110 {lab=ts}
+C {lab_pin.sym} 5020 -110 0 1 {name=lt21 sig_type=std_logic lab=ts}
+C {lab_pin.sym} 4980 -160 0 0 {name=lt22 sig_type=std_logic lab=VREF}
+N 5020 -190 5020 -210 {lab=ga}
+C {lab_pin.sym} 5020 -210 0 1 {name=lt23 sig_type=std_logic lab=ga}
+N 5020 -160 5100 -160 {lab=VSS}
+C {lab_pin.sym} 5100 -160 0 1 {name=lt24 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5000 80 0 0 {name=MNTB
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36e-12
+ad=1.36e-12
+ps=8.68e-6
+pd=8.68e-6}
+N 5020 110 5020 130 {lab=ts}
+C {lab_pin.sym} 5020 130 0 1 {name=lt25 sig_type=std_logic lab=ts}
+C {lab_pin.sym} 4980 80 0 0 {name=lt26 sig_type=std_logic lab=t}
+N 5020 50 5020 30 {lab=vt}
+C {lab_pin.sym} 5020 30 0 1 {name=lt27 sig_type=std_logic lab=vt}
+N 5020 80 5100 80 {lab=VSS}
+C {lab_pin.sym} 5100 80 0 1 {name=lt28 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5000 320 0 0 {name=MNTT
+l=2u
+w=3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=1.02e-12
+ad=1.02e-12
+ps=6.68e-6
+pd=6.68e-6}
+N 5020 350 5020 370 {lab=tf}
+C {lab_pin.sym} 5020 370 0 1 {name=lt29 sig_type=std_logic lab=tf}
+C {lab_pin.sym} 4980 320 0 0 {name=lt30 sig_type=std_logic lab=nsu}
+N 5020 290 5020 270 {lab=ts}
+C {lab_pin.sym} 5020 270 0 1 {name=lt31 sig_type=std_logic lab=ts}
+N 5020 320 5100 320 {lab=VSS}
+C {lab_pin.sym} 5100 320 0 1 {name=lt32 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5000 560 0 0 {name=MNTF
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34e-12
+ad=0.34e-12
+ps=2.68e-6
+pd=2.68e-6}
+N 5020 590 5020 610 {lab=VSS}
+C {lab_pin.sym} 5020 610 0 1 {name=lt33 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4980 560 0 0 {name=lt34 sig_type=std_logic lab=pd_b}
+N 5020 530 5020 510 {lab=tf}
+C {lab_pin.sym} 5020 510 0 1 {name=lt35 sig_type=std_logic lab=tf}
+N 5020 560 5100 560 {lab=VSS}
+C {lab_pin.sym} 5100 560 0 1 {name=lt36 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5800 -160 0 0 {name=MNTD
+l=8u
+w=6u
+ng=6
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=2.04e-12
+ad=2.04e-12
+ps=12.68e-6
+pd=12.68e-6}
+N 5820 -130 5820 -110 {lab=VSS}
+C {lab_pin.sym} 5820 -110 0 1 {name=lt37 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5780 -160 0 0 {name=lt38 sig_type=std_logic lab=nt}
+N 5820 -190 5820 -210 {lab=nt}
+C {lab_pin.sym} 5820 -210 0 1 {name=lt39 sig_type=std_logic lab=nt}
+N 5820 -160 5900 -160 {lab=VSS}
+C {lab_pin.sym} 5900 -160 0 1 {name=lt40 sig_type=std_logic lab=VSS}
+T {Boost target: VREF across RT, copied to nt} 4900 -860 0 0 0.3 0.3 {}
+T {The pair holds t at VREF, so the target goes as VREF/R like the outputs} 4900 -835 0 0 0.3 0.3 {}
+T {and not as VDD. Its tail comes from nsu and only sets the pair's balance.} 4900 -810 0 0 0.3 0.3 {}
+T {Header: no path in power-down} 4900 -640 0 0 0.3 0.3 {}
+T {Mirror W 2u L 4u} 4900 -330 0 0 0.3 0.3 {}
+T {Set leg W 4u L 4u, twice MPTA} 5300 -330 0 0 0.3 0.3 {}
+T {Target copy W 3.6u L 4u} 5700 -330 0 0 0.3 0.3 {}
+T {0.9 of the set leg} 5700 -310 0 0 0.3 0.3 {}
+T {RT about 600k, 1 uA at tt} 5300 -60 0 0 0.3 0.3 {}
+T {CT 50 fF damps the pair loop} 5300 -35 0 0 0.3 0.3 {}
+T {Pair W 4u L 1u} 4900 -60 0 0 0.3 0.3 {}
+T {Tail 1.5 times the nsu leg, about 3 times MNTA} 4900 410 0 0 0.3 0.3 {}
+T {Footer: no path in power-down} 4900 650 0 0 0.3 0.3 {}
+T {Target diode: six units W 1u L 8u} 5700 -60 0 0 0.3 0.3 {}
+T {Unit fingers, because the kit's model depends on the finger width} 5700 -35 0 0 0.3 0.3 {}

@@ -324,7 +324,7 @@ T {Boost leg: regulated current into nb while y is low} 720 -560 0 0 0.3 0.3 {}
 T {Comparator bias: rhigh leg, about 1 uA} 1420 -560 0 0 0.3 0.3 {}
 T {Loop-independent, so boost starts from zero current} 1420 -530 0 0 0.3 0.3 {}
 T {3:1 pair in weak inversion} 1780 -120 0 0 0.3 0.3 {}
-T {Ends the boost near 0.95 VREF, where the normal tail} 1780 -95 0 0 0.3 0.3 {}
+T {Ends the boost near 0.9 VREF, where the normal tail} 1780 -95 0 0 0.3 0.3 {}
 T {has only the last few percent to slew} 1780 -95 0 0 0.3 0.3 {}
 T {Tail copies the bias leg} 2060 340 0 0 0.3 0.3 {}
 T {Wire load estimates} 760 460 0 0 0.3 0.3 {}
@@ -563,7 +563,7 @@ m=1}
 C {lab_pin.sym} 2700 130 0 0 {name=lr29 sig_type=std_logic lab=cb}
 C {lab_pin.sym} 2700 190 0 0 {name=lr30 sig_type=std_logic lab=ct}
 T {RD about 480k: with y high the boost} 2600 240 0 0 0.3 0.3 {}
-T {re-fires only below 0.3 to 0.5 VREF} 2600 265 0 0 0.3 0.3 {}
+T {re-fires only below 0.4 to 0.6 VREF} 2600 265 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 160 0 0 {name=MNHY
 l=0.13u
 w=1u

@@ -4,7 +4,7 @@ framebias is a two-range, duty-cycled bias current generator for a biopotential 
 
 A two-stage Miller OTA forces VREF across an rhigh resistor of 120 kOhm or 1.2 MOhm. Its second stage is the reference unit of a cascoded PMOS array whose other four units are the outputs. The Miller capacitor is switched with the range, so that the loop keeps its damping in both ranges, and a 30 kOhm rhigh nulling resistor in series with it moves the Miller zero into the left half plane. The OTA tail is a copy of a small tap on the array gate, so the ratio g_md/g_mo holds over the corners. A limiter in series with the tail, biased from the comparator's rhigh-defined leg, caps the tail at about 5 times that leg, which removes a second DC state with the OTA pair in triode.
 
-The wake is driven by a boost into the OTA bias. It is a current regulator rather than a fixed current: a second tap on gp senses the output current, and while the boost is enabled a PMOS source feeds nb ten times the amount by which that sensed current falls short of an rhigh-defined target. The outputs therefore stop near 1.5 times their final value, however strong the boost. A comparator on vsense enables the boost. It has hysteresis from a degeneration resistor that is shorted while the boost runs, so the boost ends at about 0.8 VREF and fires again only below 0.3 to 0.5 VREF, which no awake supply step reaches. There is no latch, so a late VREF, a slow supply ramp or PD released before VREF still starts the loop. While the boost runs, a second limiter finger lifts the tail limit to 20 times the comparator leg, so the limiter does not slow the wake.
+The wake is driven by a boost into the OTA bias. It is a current regulator rather than a fixed current: a second tap on gp senses the output current, and while the boost is enabled a PMOS source feeds nb twenty times the amount by which that sensed current falls short of a target. The target is a copy of VREF over an rhigh leg, held there by a small NMOS pair, so it scales with the outputs and not with the supply. The outputs therefore stop near 1.5 times their final value, however strong the boost. A comparator on vsense enables the boost. It has hysteresis from a degeneration resistor that is shorted while the boost runs, so the boost ends at about 0.9 VREF and fires again only below 0.4 to 0.6 VREF, which no awake supply step reaches. There is no latch, so a late VREF, a slow supply ramp or PD released before VREF still starts the loop. While the boost runs, a second limiter finger lifts the tail limit to 20 times the comparator leg, so the limiter does not slow the wake.
 
 ```
                              VDD

@@ -165,3 +165,13 @@ The first model took the OTA's PMOS mirror as ideal and came out 13 to 15% slowe
 ## The block benches read the loop through the Kelvin sense switch
 
 The model bench holds the set-resistor node through the vsense port, which reaches dref through the sense switch. That switch is 12 kOhm at tt and 40 kOhm at ss_cold, and left in it made C_C read 24% low at ss_cold and C_L negative. The bench now takes the switch out of the two-port in impedance form, with its resistance found from the 1 kHz admittance and the set resistor's own value. The gate capacitance over gp read negative at ss_cold_bcs in the 0.5 uA range while the array was off with its reference drain held at VREF, so that sweep holds the tap at 0 V, as it is while gp falls after release. The switch is then below 2 kOhm and is left in.
+
+## The boost target followed the supply and spread under mismatch
+
+The target was a mirror of the comparator leg nsu, whose current goes as (VDD - V_GS)/R_L, from 0.62 uA at ss_cold to 1.86 uA at ff_hot. At ss, -20 C and 1.32 V (wcs) the wake peaked at 1.99 times final in the 0.5 uA range and 1.88 in the 5 uA range (wake bench, schematic). The regulator's loop gain was only about 2.4 (MPB ten times MPD, a tap of a fifth, a tail of 1.2 times nb), so while vsense rose the outputs drifted from 1.6 to 2.0 times final, and the gain itself rested on an MPD of W 0.3u L 0.3u. Ten samples at ss_cold gave wake_low from 6.58 to 9.87 us, and the slow samples were those whose boost stopped lowest.
+
+The target now has its own leg. The pair MNTA and MNTB, with the PMOS mirror MPTA, MPTR and MPTT, holds the top of RT (rhigh, about 600 kOhm) at VREF, so the leg goes as VREF/R like the outputs. MNTD takes 0.9 of it, and MNCE (one unit) and MNCEH (nine) copy it in fingers of W 1u L 8u, because the kit's model depends on the finger width: with a W 1u MNCE against a W 6u diode, the copy came out at 0.64 of its ratio (operating point, ss_cold, schematic). The pair's tail comes from nsu and only sets its balance, which moves t by 15 mV between 1.08 V and 1.32 V at ss_cold. MPD is W 1u L 1u and MPB W 20u L 1u. A gain of 40 left the 0.5 uA range unstarted at ss_cold (exploration run). At the five corners and both supply ends the peaks are now 1.44 to 1.71 times final, wake_high 0.59 to 1.23 us and wake_low 2.84 to 7.37 us (wake bench, schematic). Ten samples at ss_cold give mean plus 3 sigma of 1.45 us (5 uA) and 9.18 us (0.5 uA), against 10.7 us before. The remaining spread follows the regulated level, which moves by about 10% between samples, from MTAP2 against the array and MNCE against MNTD, both in weak inversion in the 0.5 uA range.
+
+## The outputs held a second plateau after the boost ended
+
+After the comparator ended the boost near 0.8 VREF, the outputs held 1.2 to 1.27 times final for 0.5 to 1.5 us. The OTA's normal tail, still wholly on one side of the pair, flows through C_C into dref, so the reference unit carries vsense/R plus that tail, about a quarter of the final current in the 0.5 uA range, until vsense reaches VREF. The tail slews dref at I_T/C_C, which took over 1 us for the last 0.1 V. MA is now W 3u against MB's 1u, in place of 8u, so the boost ends at 0.52 to 0.55 V and fires again below 0.24 to 0.36 V (fb_bias alone with vsense swept slowly, tt, ss_cold and ff_hot at both supply ends, schematic). At ss_cold and 1.08 V the 0.5 uA outputs settle 1.3 us after the trip, against 2.2 us at 1.32 V before (wake bench, schematic). The rest of the plateau is the OTA's own tail, outside fb_bias.

@@ -864,7 +864,7 @@ T {0.9 of the set leg} 5700 -310 0 0 0.3 0.3 {}
 T {RT about 600k, 1 uA at tt} 5300 -60 0 0 0.3 0.3 {}
 T {CT 50 fF damps the pair loop} 5300 -35 0 0 0.3 0.3 {}
 T {Pair W 4u L 1u} 4900 -60 0 0 0.3 0.3 {}
-T {Tail 1.5 times the nsu leg, about 3 times MNTA} 4900 410 0 0 0.3 0.3 {}
+T {Tail 1.5 times the nsu leg, 2 to 3 times MNTA} 4900 410 0 0 0.3 0.3 {}
 T {Footer: no path in power-down} 4900 650 0 0 0.3 0.3 {}
 T {Target diode: six units W 1u L 8u} 5700 -60 0 0 0.3 0.3 {}
 T {Unit fingers, because the kit's model depends on the finger width} 5700 -35 0 0 0.3 0.3 {}

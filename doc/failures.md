@@ -170,7 +170,7 @@ The model bench holds the set-resistor node through the vsense port, which reach
 
 The target was a mirror of the comparator leg nsu, whose current goes as (VDD - V_GS)/R_L, from 0.62 uA at ss_cold to 1.86 uA at ff_hot. At ss, -20 C and 1.32 V (wcs) the wake peaked at 1.99 times final in the 0.5 uA range and 1.88 in the 5 uA range (wake bench, schematic). The regulator's loop gain was only about 2.4 (MPB ten times MPD, a tap of a fifth, a tail of 1.2 times nb), so while vsense rose the outputs drifted from 1.6 to 2.0 times final, and the gain itself rested on an MPD of W 0.3u L 0.3u. Ten samples at ss_cold gave wake_low from 6.58 to 9.87 us, and the slow samples were those whose boost stopped lowest.
 
-The target now has its own leg. The pair MNTA and MNTB, with the PMOS mirror MPTA, MPTR and MPTT, holds the top of RT (rhigh, about 600 kOhm) at VREF, so the leg goes as VREF/R like the outputs. MNTD takes 0.9 of it, and MNCE (one unit) and MNCEH (nine) copy it in fingers of W 1u L 8u, because the kit's model depends on the finger width: with a W 1u MNCE against a W 6u diode, the copy came out at 0.64 of its ratio (operating point, ss_cold, schematic). The pair's tail comes from nsu and only sets its balance, which moves t by 15 mV between 1.08 V and 1.32 V at ss_cold. MPD is W 1u L 1u and MPB W 20u L 1u. A gain of 40 left the 0.5 uA range unstarted at ss_cold (exploration run). At the five corners and both supply ends the peaks are now 1.44 to 1.71 times final, wake_high 0.59 to 1.23 us and wake_low 2.84 to 7.37 us (wake bench, schematic). Ten samples at ss_cold give mean plus 3 sigma of 1.45 us (5 uA) and 9.18 us (0.5 uA), against 10.7 us before. The remaining spread follows the regulated level, which moves by about 10% between samples, from MTAP2 against the array and MNCE against MNTD, both in weak inversion in the 0.5 uA range.
+The target now has its own leg. The pair MNTA and MNTB, with the PMOS mirror MPTA, MPTR and MPTT, holds the top of RT (rhigh, about 600 kOhm) at VREF, so the leg goes as VREF/R like the outputs. MNTD takes 0.9 of it, and MNCE (one unit) and MNCEH (nine) copy it in fingers of W 1u L 8u, because the kit's model depends on the finger width: with a W 1u MNCE against a W 6u diode, the copy came out at 0.64 of its ratio (operating point, ss_cold, schematic). The pair's tail comes from nsu and only sets its balance, which moves t by 15 mV between 1.08 V and 1.32 V at ss_cold. MPD is W 1u L 1u and MPB W 20u L 1u. A gain of 40 left the 0.5 uA range unstarted at ss_cold (exploration run). At the five corners and both supply ends the peaks are now 1.44 to 1.71 times final, wake_high 0.59 to 1.23 us and wake_low 2.84 to 7.37 us (wake bench, schematic). Thirty samples at ss_cold give mean plus 3 sigma of 1.45 us (5 uA) and 9.38 us (0.5 uA, sigma 0.62 us), and ten samples gave 9.18 us against 10.7 us before. The remaining spread follows the regulated level, which moves by about 10% between samples, from MTAP2 against the array and MNCE against MNTD, both in weak inversion in the 0.5 uA range.
 
 ## The outputs held a second plateau after the boost ended
 

@@ -178,8 +178,8 @@ N 320 -300 400 -300 {lab=VDD}
 C {lab_pin.sym} 400 -300 0 1 {name=l44 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 620 -280 0 0 {name=CFH
 model=cap_cmim
-w=36.5e-6
-l=36.5e-6
+w=34.2e-6
+l=34.2e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 620 -310 0 0 {name=l45 sig_type=std_logic lab=vref_f}
@@ -192,6 +192,14 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 800 -310 0 0 {name=l47 sig_type=std_logic lab=cf2}
 C {lab_pin.sym} 800 -250 0 0 {name=l48 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 620 -580 0 0 {name=CF2
+model=cap_cmim
+w=20.2e-6
+l=20.2e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 620 -610 0 0 {name=lf1 sig_type=std_logic lab=f2}
+C {lab_pin.sym} 620 -550 0 0 {name=lf2 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -300 0 0 {name=MCFSWN
 l=0.13u
 w=0.5u
@@ -441,16 +449,16 @@ N 2180 300 2260 300 {lab=VSS}
 C {lab_pin.sym} 2260 300 0 1 {name=l96 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 3000 -540 0 0 {name=CCH
 model=cap_cmim
-w=34.6e-6
-l=34.6e-6
+w=33.1e-6
+l=33.1e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 3000 -570 0 0 {name=l97 sig_type=std_logic lab=dref}
 C {lab_pin.sym} 3000 -510 0 0 {name=l98 sig_type=std_logic lab=gpc}
 C {sg13g2_pr/cap_cmim.sym} 3200 -540 0 0 {name=CCL
 model=cap_cmim
-w=7e-6
-l=7e-6
+w=15.2e-6
+l=15.2e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 3200 -570 0 0 {name=l99 sig_type=std_logic lab=cc2}
@@ -469,7 +477,7 @@ ps=2.68e-6
 pd=2.68e-6}
 N 2980 -350 2980 -370 {lab=cc2}
 C {lab_pin.sym} 2980 -370 0 1 {name=l101 sig_type=std_logic lab=cc2}
-C {lab_pin.sym} 2940 -320 0 0 {name=l102 sig_type=std_logic lab=rng_b}
+C {lab_pin.sym} 2940 -320 0 0 {name=l102 sig_type=std_logic lab=rng}
 N 2980 -290 2980 -270 {lab=dref}
 C {lab_pin.sym} 2980 -270 0 1 {name=l103 sig_type=std_logic lab=dref}
 N 2980 -320 3060 -320 {lab=VSS}
@@ -488,7 +496,7 @@ ps=4.68e-6
 pd=4.68e-6}
 N 3220 -290 3220 -270 {lab=cc2}
 C {lab_pin.sym} 3220 -270 0 1 {name=l105 sig_type=std_logic lab=cc2}
-C {lab_pin.sym} 3180 -320 0 0 {name=l106 sig_type=std_logic lab=rng}
+C {lab_pin.sym} 3180 -320 0 0 {name=l106 sig_type=std_logic lab=rng_b}
 N 3220 -350 3220 -370 {lab=dref}
 C {lab_pin.sym} 3220 -370 0 1 {name=l107 sig_type=std_logic lab=dref}
 N 3220 -320 3300 -320 {lab=VDD}
@@ -507,9 +515,9 @@ ps=1.68e-6
 pd=1.68e-6}
 N 2980 -110 2980 -130 {lab=cc2}
 C {lab_pin.sym} 2980 -130 0 1 {name=l109 sig_type=std_logic lab=cc2}
-C {lab_pin.sym} 2940 -80 0 0 {name=l110 sig_type=std_logic lab=rng}
-N 2980 -50 2980 -30 {lab=vref_f}
-C {lab_pin.sym} 2980 -30 0 1 {name=l111 sig_type=std_logic lab=vref_f}
+C {lab_pin.sym} 2940 -80 0 0 {name=l110 sig_type=std_logic lab=rng_b}
+N 2980 -50 2980 -30 {lab=gpc}
+C {lab_pin.sym} 2980 -30 0 1 {name=l111 sig_type=std_logic lab=gpc}
 N 2980 -80 3060 -80 {lab=VSS}
 C {lab_pin.sym} 3060 -80 0 1 {name=l112 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -80 0 0 {name=MCCHOLDP
@@ -526,9 +534,9 @@ ps=2.68e-6
 pd=2.68e-6}
 N 3220 -50 3220 -30 {lab=cc2}
 C {lab_pin.sym} 3220 -30 0 1 {name=l113 sig_type=std_logic lab=cc2}
-C {lab_pin.sym} 3180 -80 0 0 {name=l114 sig_type=std_logic lab=rng_b}
-N 3220 -110 3220 -130 {lab=vref_f}
-C {lab_pin.sym} 3220 -130 0 1 {name=l115 sig_type=std_logic lab=vref_f}
+C {lab_pin.sym} 3180 -80 0 0 {name=l114 sig_type=std_logic lab=rng}
+N 3220 -110 3220 -130 {lab=gpc}
+C {lab_pin.sym} 3220 -130 0 1 {name=l115 sig_type=std_logic lab=gpc}
 N 3220 -80 3300 -80 {lab=VDD}
 C {lab_pin.sym} 3300 -80 0 1 {name=l116 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/cap_cpara.sym} 120 40 0 0 {name=CW1
@@ -562,9 +570,11 @@ T {End dummy} -80 -790 0 0 0.3 0.3 {}
 T {End dummy} 1580 -790 0 0 0.3 0.3 {}
 T {Shorts the nine upper units in high range} 0 -450 0 0 0.3 0.3 {}
 T {Sized as the fb_rset bypass so that Ron tracks} 0 -425 0 0 0.3 0.3 {}
-T {C_fH = C_CH + C_L - C_CL (C_CL loads vref_f here)} 560 -450 0 0 0.3 0.3 {}
-T {C_fL: the low range's C_L and C_CL} 560 -425 0 0 0.3 0.3 {}
+T {C_fH: the low range's C_L and C_CH, less C_fL} 560 -450 0 0 0.3 0.3 {}
+T {C_fL kept at 7 um, its hold is shared with the layout} 560 -425 0 0 0.3 0.3 {}
 T {C_fL to vref_f in low range} 980 -450 0 0 0.3 0.3 {}
+T {C_F2 on f2: part of C_f behind the bypass in high range} 560 -700 0 0 0.3 0.3 {}
+T {In low range it sits behind one unit of ten and adds little} 560 -675 0 0 0.3 0.3 {}
 T {C_fL held at VREF in high range} 1460 -450 0 0 0.3 0.3 {}
 T {PMOS load W 1.45u: the array unit's current density} 1980 -710 0 0 0.3 0.3 {}
 T {at 0.26 and 0.33 of I_ref, so gp sits near nd} 1980 -685 0 0 0.3 0.3 {}
@@ -577,10 +587,11 @@ T {Short-L footer cuts the tail in power-down} 1980 380 0 0 0.3 0.3 {}
 T {Tail limit: 5x the comparator leg (nsu)} 1700 120 0 0 0.3 0.3 {}
 T {removes the DC state with the pair in triode} 1700 145 0 0 0.3 0.3 {}
 T {15x more while the boost runs (yb high), 20x in all} 1460 500 0 0 0.3 0.3 {}
-T {Miller bank: C_CH 1.8 pF always in} 2900 -710 0 0 0.3 0.3 {}
-T {C_CL 0.08 pF added in low range} 2900 -685 0 0 0.3 0.3 {}
-T {C_CL plate to dref in low range} 2900 -470 0 0 0.3 0.3 {}
-T {C_CL held at vref_f in high range} 2900 -230 0 0 0.3 0.3 {}
+T {Miller bank: C_CH 1.65 pF always in} 2900 -710 0 0 0.3 0.3 {}
+T {C_CL 0.35 pF added in high range} 2900 -685 0 0 0.3 0.3 {}
+T {C_CL plate to dref in high range} 2900 -470 0 0 0.3 0.3 {}
+T {C_CL shorted to gpc in low range} 2900 -230 0 0 0.3 0.3 {}
+T {Not held at vref_f: the fall of gp at release would pull vref_f through it} 2900 -205 0 0 0.3 0.3 {}
 T {Wire load estimates} 60 120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 420 0 0 {name=MLIM2
 l=2u
@@ -668,6 +679,16 @@ spiceprefix=X
 b=0
 m=1}
 C {lab_pin.sym} 3400 -570 0 0 {name=lz1 sig_type=std_logic lab=gp}
+C {sg13g2_pr/cap_cmim.sym} 3600 -540 0 0 {name=CGP
+model=cap_cmim
+w=25.8e-6
+l=25.8e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 3600 -570 0 0 {name=lg1 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 3600 -510 0 0 {name=lg2 sig_type=std_logic lab=VDD}
+T {C_GP 1 pF: more C_C at the same Q, for phase margin in the 0.5 uA range} 3300 -440 0 0 0.3 0.3 {}
+T {A MIM like C_C, so the Q spread over the cap corners shrinks} 3300 -415 0 0 0.3 0.3 {}
 C {lab_pin.sym} 3400 -510 0 0 {name=lz2 sig_type=std_logic lab=gpc}
 T {RZ 30 kOhm: moves the Miller zero into the left half plane} 3300 -640 0 0 0.3 0.3 {}
 T {above 1/g_mo at every corner of the 5 uA range} 3300 -615 0 0 0.3 0.3 {}

@@ -2,7 +2,7 @@
 
 framebias is a two-range, duty-cycled bias current generator for a biopotential front end on IHP SG13G2. It sources four equal currents of 5 uA (RANGE high) or 0.5 uA (RANGE low) and parks every gate at its rail when PD is high, so the front end can sleep between samples. Its main figure is wake-up: after PD falls, every output is within 1% of its final value in 2 us in the 5 uA range and in 10 us in the 0.5 uA range. All devices are sg13_lv, on a 1.08 to 1.32 V supply over -20 to 85 C, with a 0.6 V reference from the front end.
 
-A two-stage Miller OTA forces VREF across an rhigh resistor of 120 kOhm or 1.2 MOhm. Its second stage is the reference unit of a cascoded PMOS array whose other four units are the outputs. The Miller capacitor is switched with the range, so that the loop keeps its damping in both ranges, and a 30 kOhm rhigh nulling resistor in series with it moves the Miller zero into the left half plane. The OTA tail is a copy of a small tap on the array gate, so the ratio g_md/g_mo holds over the corners. A limiter in series with the tail, biased from the comparator's rhigh-defined leg, caps the tail at about 5 times that leg, which removes a second DC state with the OTA pair in triode.
+A two-stage Miller OTA forces VREF across an rhigh resistor of 120 kOhm or 1.2 MOhm. Its second stage is the reference unit of a cascoded PMOS array whose other four units are the outputs. The Miller capacitor is switched with the range, so that the loop keeps its damping in both ranges, and a 30 kOhm rhigh nulling resistor in series with it moves the Miller zero into the left half plane. A 1 pF MIM capacitor from gp to VDD lets the Miller capacitance stay large enough for phase margin in the 0.5 uA range at the Q that the range needs. The OTA tail is a copy of a small tap on the array gate, so the ratio g_md/g_mo holds over the corners. A limiter in series with the tail, biased from the comparator's rhigh-defined leg, caps the tail at about 5 times that leg, which removes a second DC state with the OTA pair in triode.
 
 The wake is driven by a boost into the OTA bias. It is a current regulator rather than a fixed current: a second tap on gp senses the output current, and while the boost is enabled a PMOS source feeds nb ten times the amount by which that sensed current falls short of an rhigh-defined target. The outputs therefore stop near 1.5 times their final value, however strong the boost. A comparator on vsense enables the boost. It has hysteresis from a degeneration resistor that is shorted while the boost runs, so the boost ends at about 0.8 VREF and fires again only below 0.3 to 0.5 VREF, which no awake supply step reaches. There is no latch, so a late VREF, a slow supply ramp or PD released before VREF still starts the loop. While the boost runs, a second limiter finger lifts the tail limit to 20 times the comparator leg, so the limiter does not slow the wake.
 

@@ -165,3 +165,23 @@ The first model took the OTA's PMOS mirror as ideal and came out 13 to 15% slowe
 ## The block benches read the loop through the Kelvin sense switch
 
 The model bench holds the set-resistor node through the vsense port, which reaches dref through the sense switch. That switch is 12 kOhm at tt and 40 kOhm at ss_cold, and left in it made C_C read 24% low at ss_cold and C_L negative. The bench now takes the switch out of the two-port in impedance form, with its resistance found from the 1 kHz admittance and the set resistor's own value. The gate capacitance over gp read negative at ss_cold_bcs in the 0.5 uA range while the array was off with its reference drain held at VREF, so that sweep holds the tap at 0 V, as it is while gp falls after release. The switch is then below 2 kOhm and is left in.
+
+## The 0.5 uA range was overdamped with the Miller bank of the first cut
+
+The first bank had C_CH (1.8 pF) always in and added C_CL (0.08 pF) in the 0.5 uA range, while the rule C_C = C_L g_mo g_md / (Q^2 (g_mo - g_md)^2) asks for less capacitance there. The model bench gave a closed-loop Q of 0.370 to 0.492 in the 0.5 uA range and 0.502 to 0.627 in the 5 uA range (five corners, schematic), against 0.5 to 0.707, and the 0.5 uA outputs settled slowly after the boost's trip.
+
+Taking C_C alone down to the rule's value did not work. With C_CH 0.94 pF always in and C_CL 0.59 pF added in the 5 uA range, q_low was 0.513 to 0.662, but the loop bench read pm_low 57.7 degrees at ff_hot and 60.4 degrees at ss_cold_bcs (schematic), 7 degrees under the model. The unity-gain frequency doubles with half the C_C, and the poles that the model leaves out (the OTA mirror and the cascode) then cost that much more phase. Q spreads by 1.29 times over the corners in the 0.5 uA range at any C_C, from g_md/g_mo and from the MIM and rhigh corners, so no C_C gave both q_low at least 0.5 at ss_cold and pm_low at least 60 degrees at ff_hot. C_CH 1.15 pF gave pm_low 61.0 degrees at ff_hot with q_low 0.468 at ss_cold.
+
+The bank now has a MIM capacitor C_GP (1 pF) from gp to VDD. At the same Q it lets C_C grow, which lowers the unity-gain frequency, and as a MIM it follows C_C over the cap corners, which narrows the spread. C_CH is 1.65 pF and always in, and C_CL (0.35 pF) is added in the 5 uA range. The model bench gives q_high 0.536 to 0.648 and q_low 0.522 to 0.632, and the loop bench pm_high 67.1 to 78.5 degrees and pm_low 61.9 to 69.3 degrees (five corners, schematic). C_GP slows the wake. wake_high is 1.37 us at ss_cold against 1.17 us before, and wake_low 7.25 us against 7.58 us (wake bench, schematic). Under mismatch the mean plus 3 sigma is 1.57 us and 8.54 us (30 samples, ss_cold). Without C_GP, with C_CH 1.15 pF, wake_low was 5.29 us at ss_cold.
+
+## The switched Miller part is shorted, not held at vref_f
+
+A part of C_C that is out in the 0.5 uA range and held at vref_f, as C_CL was in the 5 uA range, would carry the fall of gp at PD release into vref_f, whose capacitance in that range is now about 1.8 pF behind 1.2 MOhm. This was not simulated, because the charge (C_CL times a fall of 0.3 to 0.5 V) is a large part of what the filter holds. C_CL's free plate is therefore shorted to gpc by the former hold switches in the 0.5 uA range, so it carries no charge and couples nothing while it is out, and it joins dref through the former C_CL switches in the 5 uA range. A range change then charges it from gpc and dref in the direction that both nodes move. The outputs' excursions in the first 0.3 us after each RANGE edge are the same as before (range bench, ss_cold, schematic: 3.79 against 3.78 uA after the fall from 3.60 uA, 0.249 against 0.237 uA after the rise from 0.360 uA), and range_rise and range_fall read 1.10 and 6.29 us against 0.85 and 6.15 us.
+
+## The VREF filter needs more capacitance in the 5 uA range
+
+With less C_C in the 0.5 uA range, R (C_L + C_C) falls more than tenfold between the ranges, while the filter's resistance changes by exactly ten and C_FL, whose hold switch is shared with the layout, can only add capacitance in the 0.5 uA range. C_F2 (0.62 pF) now sits on f2, the first node of the filter string. In the 5 uA range the bypass joins f2 to vref_f and C_F2 adds to C_FH. In the 0.5 uA range it sits behind one unit of ten and moves the filter's dominant pole by a few percent. C_FH is 1.76 pF. On the nominal capacitances the filter is 7% slow in the 0.5 uA range and 10% slow in the 5 uA range, where C_F2 sits on the far side of the bypass switch. The step overshoot is at most 2.96% (5 uA) and 0.66% (0.5 uA) at the five corners (step bench, schematic).
+
+## The loop bench under KLU missed the 0.5 uA operating point at ss_cold
+
+With C_GP in place the loop bench's operating point for the 0.5 uA range at ss_cold failed gmin and source stepping under KLU, and the transient fallback left vsense at 0.551 V, so the bench wrote no data (exploration run of the loop bench on the schematic core, with the net names of the hints mapped to the schematic's). The same deck without KLU reached vsense 0.600 V and read 69.3 degrees. The DC circuit is the same as before, so the change is in the solver's path only. The extracted run should be watched for it.

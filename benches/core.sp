@@ -30,10 +30,11 @@ ipc pc 0 dc 1u
 xrl vdd nsu 0 rhigh w=0.5e-6 l=270e-6 m=1 b=0
 xmns nsu nsu 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
 
-* the boost is off: yb held low through 100 kOhm
+* the boost is off: yb held low and y high through 100 kOhm
 ryb yb 0 100k
+ry y vdd 100k
 
-xdut vref out1 out2 out3 out4 gp pc nd nb nsu yb vsense vsense rng rng_b pd_b vdd 0 0 fb_core
+xdut vref out1 out2 out3 out4 gp pc nd nb nsu y yb vsense vsense rng rng_b pd_b vdd 0 0 fb_core
 vout1 out1 hold 0
 vout2 out2 hold 0
 vout3 out3 hold 0

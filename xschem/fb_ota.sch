@@ -12,6 +12,7 @@ C {iopin.sym} 3500 -290 0 0 {name=p4 lab=dref}
 C {iopin.sym} 3500 -260 0 0 {name=p5 lab=nd}
 C {ipin.sym} -300 -170 0 0 {name=p6 lab=nb}
 C {ipin.sym} -300 -140 0 0 {name=p9 lab=nsu}
+C {ipin.sym} -300 -60 0 0 {name=p14 lab=y}
 C {ipin.sym} -300 -110 0 0 {name=p13 lab=yb}
 C {ipin.sym} -300 -120 0 0 {name=p7 lab=rng}
 C {ipin.sym} -300 -90 0 0 {name=p8 lab=rng_b}
@@ -671,3 +672,64 @@ C {lab_pin.sym} 3400 -570 0 0 {name=lz1 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 3400 -510 0 0 {name=lz2 sig_type=std_logic lab=gpc}
 T {RZ 30 kOhm: moves the Miller zero into the left half plane} 3300 -640 0 0 0.3 0.3 {}
 T {above 1/g_mo at every corner of the 5 uA range} 3300 -615 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 -650 0 0 {name=MFBYPBN
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34e-12
+ad=0.34e-12
+ps=2.68e-6
+pd=2.68e-6}
+N 80 -680 80 -700 {lab=f2}
+C {lab_pin.sym} 80 -700 0 1 {name=lb1 sig_type=std_logic lab=f2}
+C {lab_pin.sym} 40 -650 0 0 {name=lb2 sig_type=std_logic lab=yb}
+N 80 -620 80 -600 {lab=vref_f}
+C {lab_pin.sym} 80 -600 0 1 {name=lb3 sig_type=std_logic lab=vref_f}
+N 80 -650 160 -650 {lab=VSS}
+C {lab_pin.sym} 160 -650 0 1 {name=lb4 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -650 0 0 {name=MFBYPBP
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68e-12
+ad=0.68e-12
+ps=4.68e-6
+pd=4.68e-6}
+N 320 -680 320 -700 {lab=vref_f}
+C {lab_pin.sym} 320 -700 0 1 {name=lp1 sig_type=std_logic lab=vref_f}
+C {lab_pin.sym} 280 -650 0 0 {name=lp2 sig_type=std_logic lab=y}
+N 320 -620 320 -600 {lab=f2}
+C {lab_pin.sym} 320 -600 0 1 {name=lp3 sig_type=std_logic lab=f2}
+N 320 -650 400 -650 {lab=VDD}
+C {lab_pin.sym} 400 -650 0 1 {name=lp4 sig_type=std_logic lab=VDD}
+T {Boost bypass: R_f is one unit while the boost runs,} 0 -780 0 0 0.3 0.3 {}
+T {so a late VREF reaches vref_f in the wake's time} 0 -755 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2960 220 0 0 {name=MDCL
+l=1u
+w=3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+as=1.02e-12
+ad=1.02e-12
+ps=6.68e-6
+pd=6.68e-6}
+N 2980 190 2980 170 {lab=VDD}
+C {lab_pin.sym} 2980 170 0 1 {name=lc1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2940 220 0 0 {name=lc2 sig_type=std_logic lab=nsu}
+N 2980 250 2980 270 {lab=dref}
+C {lab_pin.sym} 2980 270 0 1 {name=lc3 sig_type=std_logic lab=dref}
+N 2980 220 3060 220 {lab=VSS}
+C {lab_pin.sym} 3060 220 0 1 {name=lc4 sig_type=std_logic lab=VSS}
+T {dref clamp: holds dref near 0 V while gp falls at release,} 2900 330 0 0 0.3 0.3 {}
+T {off by 0.6 V at regulation and with nsu parked in power-down} 2900 355 0 0 0.3 0.3 {}

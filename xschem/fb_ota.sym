@@ -9,9 +9,9 @@ V {}
 S {}
 E {}
 L 4 -80 -100 80 -100 {}
-L 4 80 -100 80 80 {}
-L 4 80 80 -80 80 {}
-L 4 -80 80 -80 -100 {}
+L 4 80 -100 80 100 {}
+L 4 80 100 -80 100 {}
+L 4 -80 100 -80 -100 {}
 L 7 -100 -80 -80 -80 {}
 T {VREF} -75 -86 0 0 0.2 0.2 {}
 B 5 -102.5 -82.5 -97.5 -77.5 {name=VREF dir=in}
@@ -33,6 +33,9 @@ B 5 -102.5 -42.5 -97.5 -37.5 {name=nb dir=in}
 L 7 -100 20 -80 20 {}
 T {nsu} -75 14 0 0 0.2 0.2 {}
 B 5 -102.5 17.5 -97.5 22.5 {name=nsu dir=in}
+L 7 -100 80 -80 80 {}
+T {y} -75 74 0 0 0.2 0.2 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=y dir=in}
 L 7 -100 60 -80 60 {}
 T {yb} -75 54 0 0 0.2 0.2 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=yb dir=in}
@@ -48,8 +51,8 @@ B 5 -102.5 37.5 -97.5 42.5 {name=pd_b dir=in}
 L 7 0 -120 0 -100 {}
 T {VDD} 5 -98 0 0 0.2 0.2 {}
 B 5 -2.5 -122.5 2.5 -117.5 {name=VDD dir=inout}
-L 7 0 80 0 100 {}
-T {VSS} 5 66 0 0 0.2 0.2 {}
-B 5 -2.5 97.5 2.5 102.5 {name=VSS dir=inout}
-T {@symname} -80 85 0 0 0.25 0.25 {}
+L 7 0 100 0 120 {}
+T {VSS} 5 86 0 0 0.2 0.2 {}
+B 5 -2.5 117.5 2.5 122.5 {name=VSS dir=inout}
+T {@symname} -80 105 0 0 0.25 0.25 {}
 T {@name} -80 -120 0 0 0.25 0.25 {}

@@ -77,11 +77,15 @@ end
 echo "start_us = $&start_low"
 echo "start_low_us = $&start_low"
 
+* Runs 2 to 6 also write the outputs, whose settling to 1% after VREF is valid (or after the supply
+* ramp ends) the post step reads.
+
 * run 2: supply ramp from 0 over 10 us with PD low, low range; counted from the end of the ramp
 alterparam ramp=1
 reset
-save @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids] vdd xdut.vsense xdut.xtop.y
+save @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids] vdd xdut.vsense xdut.xtop.y i(vm1) i(vm2) i(vm3) i(vm4)
 tran 5n 30u
+wrdata settle_supply_ramp.txt i(vm1) i(vm2) i(vm3) i(vm4)
 let tail = @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids]
 let target = 0.9*tail[length(tail)-1]
 meas tran tail_ramp_end find tail at=11u
@@ -114,8 +118,9 @@ alterparam late=1
 alterparam vref_start=20.5u
 alterparam vref_rise=1n
 reset
-save @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids] vdd xdut.vsense xdut.xtop.y
+save @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids] vdd xdut.vsense xdut.xtop.y i(vm1) i(vm2) i(vm3) i(vm4)
 tran 5n 40u
+wrdata settle_late_high.txt i(vm1) i(vm2) i(vm3) i(vm4)
 let tail = @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids]
 let target = 0.9*tail[length(tail)-1]
 meas tran tail_late_high find tail at=20.501u
@@ -139,8 +144,9 @@ echo "order_start_us = $&start_late_high"
 * run 4: VREF steps up 20 us after PD release, low range
 alterparam high_range=0
 reset
-save @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids] vdd xdut.vsense xdut.xtop.y
+save @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids] vdd xdut.vsense xdut.xtop.y i(vm1) i(vm2) i(vm3) i(vm4)
 tran 5n 50u
+wrdata settle_late_low.txt i(vm1) i(vm2) i(vm3) i(vm4)
 let tail = @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids]
 let target = 0.9*tail[length(tail)-1]
 meas tran tail_late_low find tail at=20.501u
@@ -165,8 +171,9 @@ echo "order_start_us = $&start_late_low"
 alterparam vref_start=1u
 alterparam vref_rise=20u
 reset
-save @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids] vdd xdut.vsense xdut.xtop.y
+save @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids] vdd xdut.vsense xdut.xtop.y i(vm1) i(vm2) i(vm3) i(vm4)
 tran 5n 50u
+wrdata settle_vref_ramp.txt i(vm1) i(vm2) i(vm3) i(vm4)
 let tail = @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids]
 let target = 0.9*tail[length(tail)-1]
 meas tran tail_vref_ramp find tail at=21u
@@ -194,8 +201,9 @@ alterparam ramp_time=1m
 alterparam vref_start=1001u
 alterparam vref_rise=1n
 reset
-save @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids] vdd xdut.vsense xdut.xtop.y
+save @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids] vdd xdut.vsense xdut.xtop.y i(vm1) i(vm2) i(vm3) i(vm4)
 tran 50n 1040u
+wrdata settle_supply_ramp_1ms.txt i(vm1) i(vm2) i(vm3) i(vm4)
 let tail = @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids]
 let target = 0.9*tail[length(tail)-1]
 meas tran tail_slow_ramp find tail at=1001u

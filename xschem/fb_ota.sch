@@ -724,12 +724,13 @@ as=1.02e-12
 ad=1.02e-12
 ps=6.68e-6
 pd=6.68e-6}
-N 2980 190 2980 170 {lab=VDD}
-C {lab_pin.sym} 2980 170 0 1 {name=lc1 sig_type=std_logic lab=VDD}
+N 2980 190 2980 170 {lab=pd_b}
+C {lab_pin.sym} 2980 170 0 1 {name=lc1 sig_type=std_logic lab=pd_b}
 C {lab_pin.sym} 2940 220 0 0 {name=lc2 sig_type=std_logic lab=nsu}
 N 2980 250 2980 270 {lab=dref}
 C {lab_pin.sym} 2980 270 0 1 {name=lc3 sig_type=std_logic lab=dref}
 N 2980 220 3060 220 {lab=VSS}
 C {lab_pin.sym} 3060 220 0 1 {name=lc4 sig_type=std_logic lab=VSS}
 T {dref clamp: holds dref near 0 V while gp falls at release,} 2900 330 0 0 0.3 0.3 {}
-T {off by 0.6 V at regulation and with nsu parked in power-down} 2900 355 0 0 0.3 0.3 {}
+T {off by 0.6 V at regulation; fed from pd_b, not VDD,} 2900 355 0 0 0.3 0.3 {}
+T {because from VDD it leaked 37 nA in power-down at ff_hot} 2900 380 0 0 0.3 0.3 {}

@@ -153,6 +153,7 @@ class Wake:
     since PD or since it fell below v_trip_down) the boosted value, reached
     along the start fraction after release. The gate capacitance C_1 follows
     its table over v_gp (the array's gates hold little charge while they are off).
+    With dref_floor set, the dref clamp feeds about g_floor per volt that dref falls below it.
     """
 
     loop: Loop
@@ -174,6 +175,8 @@ class Wake:
     c_mirror: float = None
     mirror_slope: float = None
     v_sg0: float = None
+    dref_floor: float = None
+    g_floor: float = 1e-3
 
     def __post_init__(self):
         for name in ("vdd", "vref", "v_gp0", "sense_ratio", "v_linear", "v_trip_up", "v_trip_down"):
@@ -236,7 +239,11 @@ class Wake:
         sink = pair_gp - returned + loop.g_o * (v_gp - self.v_gp0)
         i_miller = (v_gp - v_dref - q_c / loop.C_C) / loop.R_Z
         reference = self.output(v_gp)
-        return np.array([-sink - i_miller, i_miller, reference + i_miller - loop.g_d * v_dref, charge])
+        clamp = 0.0
+        if self.dref_floor is not None:
+            # softplus over 10 mV, so that the Jacobian sees the clamp from the first step at 0 V
+            clamp = self.g_floor * 0.01 * np.logaddexp(0.0, (self.dref_floor - v_dref) / 0.01)
+        return np.array([-sink - i_miller, i_miller, reference + i_miller + clamp - loop.g_d * v_dref, charge])
 
     def simulate(self, t_end, dt):
         """Linearly implicit Euler from the park state (gp at VDD, dref at 0 V, mirror off)."""

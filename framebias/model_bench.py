@@ -26,6 +26,9 @@ RELEASE = 0.5005e-6
 WAKE_LENGTH = {"high": 8.0e-6, "low": 25.0e-6}
 MODEL_STEP = {"high": 1e-9, "low": 4e-9}
 
+# The clamp MDCL in fb_ota holds dref within about 45 mV of 0 V while gp falls at release.
+DREF_FLOOR = 0.0
+
 # The PD edge couples about 1 ns of displacement current into the gp source, so
 # the first 10 ns after release count as no tail current.
 EDGE_WINDOW = 10e-9
@@ -289,7 +292,8 @@ def build_wake(parts, start, vdd):
                 v_trip_up=parts["v_trip_up"], v_trip_down=parts["v_trip_down"],
                 start_time=start[0], start_fraction=start[1],
                 gate_capacitance=parts["gate_capacitance"], c_mirror=parts["c_mirror"],
-                mirror_slope=0.5 * parts["tail0"] / parts["g_mirror"], v_sg0=parts["v_sg0"])
+                mirror_slope=0.5 * parts["tail0"] / parts["g_mirror"], v_sg0=parts["v_sg0"],
+                dref_floor=DREF_FLOOR)
 
 
 def transistor_wake(folder, environment):

@@ -171,6 +171,18 @@ def test_mirror_that_starts_off_speeds_the_approach():
     assert lagging < ideal
 
 
+def test_dref_floor_holds_dref_near_it():
+    model = loop()
+    boosted = np.full(25, 5e-6)
+    lowest = {}
+    for name, changes in (("free", {}), ("held", {"dref_floor": 0.0}), ("stiff", {"dref_floor": 0.0, "g_floor": 1e-2})):
+        states = slow_wake(model, tail_boost=boosted, **changes).simulate(3e-6, 1e-9)[1]
+        lowest[name] = np.min(states[:, 2])
+    assert lowest["free"] < -0.3
+    assert -0.1 < lowest["held"] <= lowest["stiff"]
+    assert lowest["stiff"] > -0.01
+
+
 def test_wake_refuses_garbled_tables():
     model = loop()
     wake = linear_wake(model)

@@ -165,3 +165,17 @@ The first model took the OTA's PMOS mirror as ideal and came out 13 to 15% slowe
 ## The block benches read the loop through the Kelvin sense switch
 
 The model bench holds the set-resistor node through the vsense port, which reaches dref through the sense switch. That switch is 12 kOhm at tt and 40 kOhm at ss_cold, and left in it made C_C read 24% low at ss_cold and C_L negative. The bench now takes the switch out of the two-port in impedance form, with its resistance found from the 1 kHz admittance and the set resistor's own value. The gate capacitance over gp read negative at ss_cold_bcs in the 0.5 uA range while the array was off with its reference drain held at VREF, so that sweep holds the tap at 0 V, as it is while gp falls after release. The switch is then below 2 kOhm and is left in.
+
+## Boost-time filter bypass and the dref clamp
+
+### A late VREF waited for the 0.5 uA range's filter
+
+With VREF arriving 20 us after PD release in the 0.5 uA range at ss_cold, every output reached 1% of its final value only 10.51 us after VREF (startup bench, schematic), against that range's wake limit of 10 us. The boost was running, but the OTA follows vref_f, which climbed through the 1.2 MOhm filter. The start_any_order row read only the tail reaching 90% and showed 0 us there. A second bypass pair, MFBYPBN (gate yb) and MFBYPBP (gate y), now shorts units 2 to 10 of the filter while the boost runs, so vref_f follows VREF through one unit until the trip. At ss_cold the late VREF now settles in 7.04 us, the 1 ms supply ramp in 5.92 us against 9.75 us, and the VREF ramp in 1.41 us against 3.31 us (startup bench, schematic). The startup bench prints each of these settling times as its own figure. When the pair opens at the trip, vref_f steps by 0.3 to 0.4 mV in the 0.5 uA range (wake bench at ss_cold and ff_hot, 1.08 V and 1.32 V, exploration runs), and overshoot_low stays under 0.005% at the five corners (step bench, schematic).
+
+### dref fell below ground at release
+
+At release gp falls before the array conducts and pulls dref below ground through C_CH. At ss, -20 C, 1.32 V, wcs in the 0.5 uA range dref reached -0.360 V, which put 1.68 V across the reference cascode and the PMOS switches on dref for 315 ns and 1.63 V from M1's gate to its drain (wake bench, exploration run saving every node). MDCL (W 3u L 1u), an NMOS from pd_b to dref with its gate on nsu, now holds dref within 45 mV of 0 V. It is off by about 0.6 V at regulation, and in power-down nsu and pd_b are both at 0 V. The least dref is -0.044 V (5 uA) and 0.000 V (0.5 uA) at ss_cold 1.32 V, and the largest voltage on a device of dref is 1.36 V. The wake got faster as well, 6.59 us against 7.58 us in the 0.5 uA range at ss_cold (wake bench, schematic), because C_CH no longer stores the undershoot. The first clamp took its drain from VDD and leaked into the set resistor in power-down, 67.9 nA of pd_current against 31.2 nA at ff_hot (power bench, schematic). From pd_b it reads 31.2 nA.
+
+### The model missed the faster wake
+
+The model let dref fall freely, so with the clamp in place its 0.5 uA wake ran 21.2% behind the transistors at ff_hot and 20.0% at ss_cold_bcs (model bench, schematic), against the 20% allowed. The model now holds dref with a soft floor at 0 V, and the same block-bench data give errors of 1.0 to 12.0% (0.5 uA) and 2.1 to 13.1% (5 uA) at the four corners tried.

@@ -710,8 +710,9 @@ N 320 -620 320 -600 {lab=f2}
 C {lab_pin.sym} 320 -600 0 1 {name=lp3 sig_type=std_logic lab=f2}
 N 320 -650 400 -650 {lab=VDD}
 C {lab_pin.sym} 400 -650 0 1 {name=lp4 sig_type=std_logic lab=VDD}
-T {Boost bypass: R_f is one unit while the boost runs,} 0 -780 0 0 0.3 0.3 {}
-T {so a late VREF reaches vref_f in the wake's time} 0 -755 0 0 0.3 0.3 {}
+T {Boost bypass (y low): R_f is one unit until the trip,} 460 -700 0 0 0.3 0.3 {}
+T {so a late VREF reaches vref_f in the wake's time} 460 -675 0 0 0.3 0.3 {}
+T {W 1u and 2u: far below one unit when on} 460 -650 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2960 220 0 0 {name=MDCL
 l=1u
 w=3u
@@ -731,6 +732,7 @@ N 2980 250 2980 270 {lab=dref}
 C {lab_pin.sym} 2980 270 0 1 {name=lc3 sig_type=std_logic lab=dref}
 N 2980 220 3060 220 {lab=VSS}
 C {lab_pin.sym} 3060 220 0 1 {name=lc4 sig_type=std_logic lab=VSS}
-T {dref clamp: holds dref near 0 V while gp falls at release,} 2900 330 0 0 0.3 0.3 {}
+T {dref clamp W 3u L 1u, three times the W/L of the nsu diode:} 2900 305 0 0 0.3 0.3 {}
+T {holds dref near 0 V while gp falls at release,} 2900 330 0 0 0.3 0.3 {}
 T {off by 0.6 V at regulation; fed from pd_b, not VDD,} 2900 355 0 0 0.3 0.3 {}
 T {because from VDD it leaked 37 nA in power-down at ff_hot} 2900 380 0 0 0.3 0.3 {}

@@ -178,4 +178,4 @@ At release gp falls before the array conducts and pulls dref below ground throug
 
 ### The model missed the faster wake
 
-The model let dref fall freely, so with the clamp in place its 0.5 uA wake ran 21.2% behind the transistors at ff_hot and 20.0% at ss_cold_bcs (model bench, schematic), against the 20% allowed. The model now holds dref with a soft floor at 0 V, and the same block-bench data give errors of 1.0 to 12.0% (0.5 uA) and 2.1 to 13.1% (5 uA) at the four corners tried.
+The model let dref fall freely, so with the clamp in place its 0.5 uA wake ran 21.2% behind the transistors at ff_hot and 20.0% at ss_cold_bcs (model bench, schematic), against the 20% allowed. The model now holds dref with a soft floor at 0 V. Its errors are 0.99 to 12.0% (0.5 uA) and 2.1 to 13.1% (5 uA) at the five corners (model bench, schematic), and the planted fault cascode_bias_long still reads 34.8% in the 0.5 uA range at ff_hot.

@@ -5,7 +5,7 @@
 # block, and each net runs on its own Metal4 track in the channel between two rows.
 # Pins reach their track on a Metal3 branch. A net that spans several channels gets a
 # Metal3 riser in the left margin, unless a jumper through a row joins them. The MIMs lie
-# over the resistor row.
+# over the resistor row, except C_GP, which lies beside the array next to its gp tracks.
 
 # Device sizes in um: MOS {w l nf} with w the total width over nf fingers, rhigh {w l},
 # MIM {w l}. The input pair is drawn as cells of two 8 um fingers, one of each stacked
@@ -19,10 +19,11 @@ set rhigh  {1 81.07}
 set rz     {1 20.2}
 set pair   {16 0.35 2}
 set load   {1.45 3.2 1}
-set caps   {CFH {36.5 36.5} CFL {7 7} CCH {34.6 34.6} CCL {7 7}}
+set caps   {CFH {34.2 34.2} CFL {7 7} CF2 {20.2 20.2} CCH {33.1 33.1} CCL {15.2 15.2} CGP {25.8 25.8}}
 set ota {
   MT1 {2.4 2 1}  MT2 {0.3 2 1}   MT2SW {2 0.13 1} MLIM {10 2 1} MLIM2 {30 2 1}
   MLSW {4 0.13 1} MFT {4 0.13 1} MFBYPN {2 0.13 1} MFBYPP {10 0.2 2}
+  MFBYPBN {1 0.13 1} MFBYPBP {2 0.13 1} MDCL {3 1 1}
   swn {0.5 0.13 1} swp {1 0.13 1} MCCSWN {1 0.13 1} MCCSWP {2 0.13 1}
 }
 set rset {MN1 {2 0.13 1} MP1 {10 0.2 2} MN2 {0.5 0.13 1} MP2 {1 0.2 1} MN3 {0.5 0.13 1} MP3 {1 0.2 1}}
@@ -126,15 +127,16 @@ proc res {inst top bottom {size ""} {dirs {u d}}} {
   list res $inst $cell $width [expr {$l / 2.0 + 0.6}] $pins
 }
 
-# MIM pins sit above the plate: the bottom plate through Via4 at its rim, the top plate
-# through a TopMetal1 tab onto a Metal5 island
-proc cap {inst top bottom} {
+# MIM pins sit above the plate, or below it for side d: the bottom plate through Via4 at
+# its rim, the top plate through a TopMetal1 tab onto a Metal5 island
+proc cap {inst top bottom {side u}} {
   lassign [dict get $::caps $inst] w l
   set cell [devcell cap_cmim w $w l $l wmax 75 lmax 75]
+  set sign [expr {$side eq "u" ? 1 : -1}]
   set rim [expr {$l / 2.0 + 0.6}]
   set island [expr {$rim + 0.6 + 0.82}]
-  set pins [list [list $bottom u [expr {-$w / 4.0}] [expr {$rim - 0.3}] plate] \
-                 [list $top u [expr {$w / 4.0}] $island island]]
+  set pins [list [list $bottom $side [expr {-$w / 4.0}] [expr {$sign * ($rim - 0.3)}] plate] \
+                 [list $top $side [expr {$w / 4.0}] [expr {$sign * $island}] island]]
   list cap $inst $cell [expr {$w + 1.2}] [expr {$island + 1.2}] $pins
 }
 
@@ -166,19 +168,21 @@ proc ntap {dir} {tap nsubdiff VDD $dir}
 proc ota {name} {dict get $::ota $name}
 proc rsw {name} {dict get $::rset $name}
 
-# Floor plan, bottom to top: rows of {name well pitch elements base}. An overlay row
+# Floor plan, bottom to top: rows of {name well pitch elements base align}. An overlay row
 # (base set) lies over the row it names and shares its channels; its elements and any
-# listed in topaligned sit against the top of the row, and its pins move into the gaps
-# between the pins of that row.
+# listed in topaligned sit against the top of the row, or against its bottom for align
+# bottom, and its pins move into the gaps between the pins of that row. A bottom overlay
+# may rise over the rows above where they leave Metal5 free.
 set rows {}
 set topaligned {}
-proc row {name well pitch elements} {lappend ::rows [list $name $well $pitch $elements {}]}
-proc overlay {name base elements} {lappend ::rows [list $name {} 0 $elements $base]}
+proc row {name well pitch elements} {lappend ::rows [list $name $well $pitch $elements {} top]}
+proc overlay {name base elements {align top}} {lappend ::rows [list $name {} 0 $elements $base $align]}
 
 # Set resistor with XR1 at the centre of its units and RZ beside it, under C_CH; the VREF
 # filter string in order under C_FH. Both strings keep their dummies at their ends, and a
 # jumper beside each takes tap1 or f2 up through the row. The tail limiters keep their
-# single fingers of 10 and 30 um in the free column under C_FL.
+# single fingers of 10 and 30 um in the free column under C_FL. C_F2 lies under C_FH with
+# its pins down, where f2 already has a track.
 proc resistor_row {} {
   global caps rz
   foreach name {CCL CCH CFH CFL} {dict set span $name [expr {[lindex [dict get $caps $name] 0] + 1.2}]}
@@ -195,24 +199,23 @@ proc resistor_row {} {
       [tap psubdiff VSS d 30] [nmos XMLIM2 [ota MLIM2] {ft fl2} {nsu:u}]]]]
   lappend ::topaligned XRZ
   overlay mim res [list [cap CCL cc2 gpc] [cap CCH dref gpc] [cap CFH vref_f VSS] [cap CFL cf2 VSS]]
+  overlay mimlow res [list [at XRF7] [cap CF2 f2 VSS d]] bottom
 }
 
-# Spare room beside the Miller switches, above C_CH's gp-side plate, for switches on that plate
-set reserve 8.0
-
 proc ota_rows {} {
-  global pair load reserve
+  global pair load
 
-  # Miller and set-resistor switches, input pair ABBA of stacks, filter switches, tail
-  # and limiter switches. A short device's gate branches away from its columns; jumpers
-  # join the NMOS side of a switch to its PMOS partner.
+  # Miller switches and their holds on gpc, dref clamp, set-resistor switches, input pair
+  # ABBA of stacks, filter switches, tail and limiter switches. A short device's gate
+  # branches away from its columns; jumpers join the NMOS side of a switch to its PMOS
+  # partner.
   row nmos {} 0 [list [ptap] \
-    [nmos XMCCSWN [ota MCCSWN] {cc2:d dref:d} {rng_b:u}] \
-    [nmos XMCCHOLDN [ota swn] {cc2:d vref_f:d} {rng:u}] \
-    [jump cc2] \
-    [skip $reserve] \
+    [nmos XMCCSWN [ota MCCSWN] {cc2:d dref:d} {rng:u}] \
+    [nmos XMCCHOLDN [ota swn] {cc2:d gpc:d} {rng_b:u}] \
+    [jump cc2] [jump gpc] \
     [ptap] \
     [jump dref] \
+    [nmos XMDCL [ota MDCL] {pd_b:d dref:d} {nsu:u}] \
     [nmos XMN1 [rsw MN1] {dref:d tap1:d} {rng:u}] \
     [nmos XMN2 [rsw MN2] {tap1:d vsense:d} {rng:u}] \
     [nmos XMN3 [rsw MN3] {dref:d vsense:d} {rng_b:u}] \
@@ -226,6 +229,7 @@ proc ota_rows {} {
     [at XRF4] \
     [jump vref_f] [jump f2] \
     [nmos XMFBYPN [ota MFBYPN] {f2:d vref_f:d} {rng:u}] \
+    [nmos XMFBYPBN [ota MFBYPBN] {f2:d vref_f:d} {yb:u}] \
     [nmos XMCFSWN [ota swn] {cf2:d vref_f:d} {rng_b:u}] \
     [nmos XMCFHOLDN [ota swn] {cf2:d VREF:d} {rng:u}] \
     [jump cf2] [jump VREF] \
@@ -239,9 +243,8 @@ proc ota_rows {} {
 
   # PMOS switches, load over the pair
   row pmos nwell 0 [list [ntap u] \
-    [pmos XMCCSWP [ota MCCSWP] {cc2:d dref:d} {rng:u}] \
-    [pmos XMCCHOLDP [ota swp] {cc2:d vref_f:d} {rng_b:u}] \
-    [skip $reserve] \
+    [pmos XMCCSWP [ota MCCSWP] {cc2:d dref:d} {rng_b:u}] \
+    [pmos XMCCHOLDP [ota swp] {cc2:d gpc:d} {rng:u}] \
     [ntap u] \
     [pmos XMP1 [rsw MP1] {tap1:d dref:d tap1:d} {rng_b:u}] \
     [pmos XMP2 [rsw MP2] {vsense:d tap1:d} {rng_b:u}] \
@@ -252,6 +255,7 @@ proc ota_rows {} {
     [ntap u] \
     [at XMFBYPN] \
     [pmos XMFBYPP [ota MFBYPP] {f2:d vref_f:d f2:d} {rng_b:u}] \
+    [pmos XMFBYPBP [ota MFBYPBP] {f2:d vref_f:d} {y:u}] \
     [pmos XMCFSWP [ota swp] {cf2:d vref_f:d} {rng:u}] \
     [pmos XMCFHOLDP [ota swp] {cf2:d VREF:d} {rng_b:u}] \
     [ntap u]]
@@ -294,9 +298,12 @@ proc array_rows {} {
     [pmos XM41 $unit {s4:d VDD} {gp:u}] \
     [pmos XMDM2 $unit {VDD VDD} {VDD:u}]]]
   row u3 array $array_pitch [dummy_row d]
+
+  # C_GP beside the array with its pins down on the gp track of u2's gates; its top plate is gp
+  overlay gpcap u2 [list [skip [expr {15 * $array_pitch}]] [cap CGP gp VDD d]] bottom
 }
 
-set ports {VREF iout1 iout2 iout3 iout4 gp pc nd nb nsu yb vsense vfb rng rng_b pd_b VDD VSS rret}
+set ports {VREF iout1 iout2 iout3 iout4 gp pc nd nb nsu y yb vsense vfb rng rng_b pd_b VDD VSS rret}
 
 # Levels: every row that is no overlay takes the next one, and channel k lies below level k
 proc levels {} {
@@ -340,9 +347,9 @@ proc place_x {} {
     foreach e [lindex $rows $r 3] {set half($r) [expr {max($half($r), [lindex $e 4])}]}
   }
   for {set r 0} {$r < [llength $rows]} {incr r} {
-    lassign [lindex $rows $r] name well pitch elements base
+    lassign [lindex $rows $r] name well pitch elements base align
     set top [expr {$base eq "" ? $half($r) : $half($::baserow($r))}]
-    if {$base ne "" && $half($r) > $top} {error "overlay $name is taller than its row"}
+    if {$base ne "" && $align eq "top" && $half($r) > $top} {error "overlay $name is taller than its row"}
     set x 0
     set content($r) {}
     set i 0
@@ -357,6 +364,7 @@ proc place_x {} {
       set x [expr {$x + $width + $gap}]
       set dy 0
       if {$base ne "" || $inst in $topaligned} {set dy [expr {$top - $eh}]}
+      if {$align eq "bottom"} {set dy [expr {$eh - $top}]}
       if {$base ne ""} {
         set moved {}
         foreach p $epins {
@@ -380,7 +388,7 @@ proc place_x {} {
 # Risers in the left margin for nets in more than one channel, unless jumpers or pins that
 # branch both ways join the channels. The analog nets alternate with supplies and static
 # logic, which shield them.
-set order {VREF yb vref_f VSS dref rng gp VDD nd pd_b cc2 nb cf2 nsu vsense rng_b tap1 pc}
+set order {VREF yb vref_f VSS dref rng gp VDD nd pd_b cc2 nb cf2 nsu vsense rng_b tap1 pc y}
 
 proc joined {parent a} {
   upvar $parent up
@@ -628,7 +636,10 @@ proc place_devices {} {
         lassign [dict get $caps $inst] w l
         lassign [lindex $epins 1] - - px iy
         set px [expr {$cx + $px}]
-        rect metal6 [expr {$px - 0.82}] [expr {$cy + $l / 2.0 - 2.5}] [expr {$px + 0.82}] [expr {$cy + $iy + 0.82}]
+        set sign [expr {$iy > 0 ? 1 : -1}]
+        set inner [expr {$cy + $sign * ($l / 2.0 - 2.5)}]
+        set outer [expr {$cy + $iy + $sign * 0.82}]
+        rect metal6 [expr {$px - 0.82}] [expr {min($inner, $outer)}] [expr {$px + 0.82}] [expr {max($inner, $outer)}]
       }
       foreach p $epins {
         lassign $p net dir px py type
@@ -639,7 +650,8 @@ proc place_devices {} {
   }
 }
 
-# Branches, tracks and risers
+# Branches, tracks and risers. Two branches of one net that land on a track less than a
+# via pitch apart share one Via3 and a Metal3 bridge, since two cuts there break V3.b.
 proc route {} {
   global pins rowy trunk laneX risers riserys
   foreach p $pins {
@@ -647,7 +659,16 @@ proc route {} {
     set y [expr {$rowy($r) + $py}]
     set ty [tracky $ch $net]
     wire $net metal3 [expr {$x - 0.1}] [expr {min($y, $ty) - 0.15}] [expr {$x + 0.1}] [expr {max($y, $ty) + 0.15}]
-    via via3 $x $ty
+    set near {}
+    if {[info exists landed($ch,$net)]} {
+      foreach other $landed($ch,$net) {if {abs($other - $x) < 0.42} {set near $other}}
+    }
+    if {$near eq ""} {
+      via via3 $x $ty
+      lappend landed($ch,$net) $x
+    } elseif {$near != $x} {
+      wire $net metal3 [expr {min($x, $near) - 0.1}] [expr {$ty - 0.15}] [expr {max($x, $near) + 0.1}] [expr {$ty + 0.15}]
+    }
   }
   foreach key [array names trunk] {
     lassign [split $key ,] ch net

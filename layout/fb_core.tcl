@@ -215,7 +215,7 @@ proc ota_rows {} {
     [jump cc2] [jump gpc] \
     [ptap] \
     [jump dref] \
-    [nmos XMDCL [ota MDCL] {pd_b:d dref:d} {nsu:u}] \
+    [nmos XMDCL [ota MDCL] {pd_b:u dref:d} {nsu:d}] \
     [nmos XMN1 [rsw MN1] {dref:d tap1:d} {rng:u}] \
     [nmos XMN2 [rsw MN2] {tap1:d vsense:d} {rng:u}] \
     [nmos XMN3 [rsw MN3] {dref:d vsense:d} {rng_b:u}] \
@@ -461,7 +461,7 @@ proc tiers {span} {
 
 # The first track where an interval fits. A sensitive net never lies beside another over
 # the same span: a static net or an empty track goes between them.
-set sensitive {gp gpc dref vref_f vsense nd vfb tap1 cc2 cf2 f2 VREF}
+set sensitive {gp gpc dref vref_f vsense nd vfb tap1 cc2 cf2 f2 VREF nsu}
 
 proc overlaps {track lo hi {nets ""}} {
   foreach iv $track {

@@ -103,26 +103,26 @@ The core (fb_ota, fb_array and fb_rset as fb_core) is drawn by layout/fb_core.tc
 
 | Row | Contents |
 |---|---|
-| res | set resistor with XR1 at the centre of its ten units, its return rret brought out as a port, and RZ beside it, VREF filter string in order, a dummy at each end of both, tail limiters MLIM and MLIM2; C_CL, C_CH, C_FH and C_FL (cap_cmim) lie over this row, C_CH over the set resistor and C_FH over the filter |
-| nmos | Miller switches with spare room beside them, set-resistor switches, input pair as ABBA of stacks, filter switches, tail and limiter switches, substrate ties |
+| res | set resistor with XR1 at the centre of its ten units, its return rret brought out as a port, and RZ beside it, VREF filter string in order, a dummy at each end of both, tail limiters MLIM and MLIM2; C_CL, C_CH, C_FH and C_FL (cap_cmim) lie against the top of this row, C_CH over the set resistor and C_FH over the filter, and C_F2 lies against its bottom under C_FH, with its pins down on the channel where f2 already runs |
+| nmos | Miller switches and their holds on gpc, the dref clamp MDCL, set-resistor switches, input pair as ABBA of stacks, filter switches with the boost bypass MFBYPBN, tail and limiter switches, substrate ties |
 | pmos | PMOS switches over their NMOS partners, load over the pair, NWell ties |
-| u0 to u3 | mirror array: unit halves common-centroid in u2 and u1, cascodes between them, dummies all round |
+| u0 to u3 | mirror array: unit halves common-centroid in u2 and u1, cascodes between them, dummies all round; C_GP lies beside the array, its pins down on the gp track of u2's gates, with gp on its top plate |
 
-Each device keeps the schematic's fingers except the input pair, whose 16 um devices are drawn as two fingers of 8 um so that the four devices of a side interleave, because the kit's MOS model depends on the finger width.
+C_GP rises from the bottom of u2 over the free space right of the array, where no row uses Metal5, so it costs the block no area. Each device keeps the schematic's fingers except the input pair, whose 16 um devices are drawn as two fingers of 8 um so that the four devices of a side interleave, because the kit's MOS model depends on the finger width.
 
-`signoff run signoff/framebias_core.toml` ends in SIGNOFF PASS: no DRC error, LVS matched, and the core alone regulates within 0.02%, 0.08% and 0.10% of VREF/R at tt, ss_cold and ff_hot (core bench, extracted). The block is 98.9 x 188.1 um (18,599 um^2) with 780 fF of extracted wiring capacitance. The main nets carry the following, counting their capacitance to ground and to every other net (same run, extracted).
+`signoff run signoff/framebias_core.toml` ends in SIGNOFF PASS: no DRC error, LVS matched, and the core alone regulates within 0.02%, 0.08% and 0.10% of VREF/R at tt, ss_cold and ff_hot (core bench, extracted). The block is 104.2 x 189.4 um (19,736 um^2) with 838 fF of extracted wiring capacitance. It grew by 6% with the new Miller bank and filter, mostly because C_CL is now 15.2 um wide. The main nets carry the following, counting their capacitance to ground and to every other net (same run, extracted).
 
 | Net | Wiring (fF) |
 |---|---|
-| gp | 72.0, of which 49.0 to VDD |
-| dref | 44.6 |
-| vref_f | 39.4 |
-| gpc | 25.9, mostly the Miller plates' bottom to the substrate |
-| tap1 | 26.7 |
-| nd | 10.2 |
-| vsense | 8.5 |
+| gp | 80.5, of which 54.1 to VDD |
+| dref | 43.9 |
+| vref_f | 33.4, of which 8.2 to f2 |
+| gpc | 36.3, of which 16.3 to VSS, mostly the Miller plates' bottom to the substrate |
+| tap1 | 28.4 |
+| nd | 10.5 |
+| vsense | 9.1 |
 
-The make target also runs layout/check_rules.py, which measures the two kit rules that the sign-off DRC leaves out and prints the worst margin of each. Every N+ area outside NWell lies within 7 um of a substrate tie (LU.b allows 20 um, a margin of 13 um). No metal breaks the wide-line spacing: the closest line beside a wide Metal5 line is 0.30 um beyond its rule, nothing lies within 2 um of the rule beside wide Metal2 and Metal4, and Metal1, Metal3 and TopMetal2 have no line wide enough for the rule. tests/cases/rule_layouts.py writes small layouts that hold and break each rule, and tests/test_layout_rules.py runs the script on them.
+The make target also runs layout/check_rules.py, which measures the two kit rules that the sign-off DRC leaves out and prints the worst margin of each. Every N+ area outside NWell lies within 8.5 um of a substrate tie (LU.b allows 20 um, a margin of 11.5 um). No metal breaks the wide-line spacing: the closest line beside a wide Metal5 line is 0.30 um beyond its rule, nothing lies within 2 um of the rule beside wide Metal2 and Metal4, and Metal1, Metal3 and TopMetal2 have no line wide enough for the rule. tests/cases/rule_layouts.py writes small layouts that hold and break each rule, and tests/test_layout_rules.py runs the script on them.
 
 The sizes sit in variables at the top of the script (`unit`, `casc`, `rhigh`, `rz`, `pair`, `load`, `caps` and the tables `ota` and `rset`), and the rows, channels, risers and wells follow them. Each device is one entry in its row's list.
 

@@ -209,3 +209,13 @@ At release gp falls before the array conducts and pulls dref below ground throug
 ### The model missed the faster wake
 
 The model let dref fall freely, so with the clamp in place its 0.5 uA wake ran 21.2% behind the transistors at ff_hot and 20.0% at ss_cold_bcs (model bench, schematic), against the 20% allowed. The model now holds dref with a soft floor at 0 V. Its errors are 0.99 to 12.0% (0.5 uA) and 2.1 to 13.1% (5 uA) at the five corners (model bench, schematic), and the planted fault cascode_bias_long still reads 34.8% in the 0.5 uA range at ff_hot.
+
+## Layout of fb_core for the reworked fb_ota
+
+### Two vias of one net on one track
+
+With the new filter bypass beside the filter switches, the branch of XRF1's VREF pin from the row below and the branch of XMCFHOLDN's VREF column from the row above landed on the same Metal4 track 0.39 um apart. The sign-off DRC found one M3.b and one V3.b error there, which the script's own spacing check passes because both shapes carry one net. A branch that lands within 0.42 um of another of its net on the same track now takes no Via3 of its own and joins the other on a Metal3 bridge.
+
+### The dref clamp brought nsu beside dref
+
+MDCL was first drawn with its gate branching up and both columns down, beside the set-resistor switches. nsu and pd_b then needed risers, the block grew by 1.6 um, and nsu ran beside gp and dref, with 4.9 fF to gp and 7.0 fF to dref (extracted core). The clamp's gate and dref column now branch down and its pd_b column up, onto the channels where nsu and pd_b already run, and nsu is kept off the tracks beside the sensitive nets. nsu then couples 3.1 fF to dref and nothing of note to gp.

@@ -218,4 +218,4 @@ With the new filter bypass beside the filter switches, the branch of XRF1's VREF
 
 ### The dref clamp brought nsu beside dref
 
-MDCL was first drawn with its gate branching up and both columns down, beside the set-resistor switches. nsu and pd_b then needed risers, the block grew by 1.6 um, and nsu ran beside gp and dref, with 4.9 fF to gp and 7.0 fF to dref (extracted core). The clamp's gate and dref column now branch down and its pd_b column up, onto the channels where nsu and pd_b already run, and nsu is kept off the tracks beside the sensitive nets. nsu then couples 3.1 fF to dref and nothing of note to gp.
+MDCL was first drawn with its gate branching up and both columns down, beside the set-resistor switches. nsu and pd_b then needed risers, the block grew by 1.6 um, and nsu coupled 4.9 fF to gp (extracted core). With the gate and the dref column branching down and the pd_b column up, onto the channels where nsu and pd_b already run, the risers went, but nsu's track ran beside dref's with 7.0 fF between them. nsu is now kept off the tracks beside the sensitive nets, and it couples 3.1 fF to dref and nothing of note to gp.

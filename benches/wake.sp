@@ -30,7 +30,7 @@ set num_threads=1
 * Device voltages: dref, nd and gp are read at the core's own level, so the same names hold on the
 * schematic and on the extraction. The pairs are the terminals of the MOS devices on those nets: the
 * PMOS bulk and the gates at VDD against dref and vsense, the cascode gate pc against dref, and M1's
-* drain nd against its gate vfb, which is vsense.
+* drain nd against its gate vfb, which is vsense, and against its bulk, since nd kicks above VDD.
 let largest = vector(2)
 let least = vector(2)
 foreach high 1 0
@@ -48,7 +48,7 @@ foreach high 1 0
   wrdata supply_{$name}.txt supply
 
   let dref = v(xdut.xtop.xcore.dref)
-  let pairs = vector(8)
+  let pairs = vector(9)
   let pairs[0] = vecmax(v(vdd) - dref)
   let pairs[1] = vecmax(dref)
   let pairs[2] = vecmax(v(xdut.xtop.pc) - dref)
@@ -57,6 +57,7 @@ foreach high 1 0
   let pairs[5] = vecmax(v(vdd) - v(xdut.xtop.nd))
   let pairs[6] = vecmax(v(xdut.xtop.gp))
   let pairs[7] = vecmax(v(vdd) - v(xdut.xtop.gp))
+  let pairs[8] = vecmax(v(xdut.xtop.nd))
   let largest[$high] = vecmax(pairs)
   let least[$high] = vecmin(dref)
   let range_largest = largest[$high]

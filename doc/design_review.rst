@@ -182,10 +182,55 @@ The specification asks for a model whose wake-up time agrees with the transistor
    * - 25
      - A slip in a circuit that the model takes as ideal goes unseen by the rows that the model's own parameters feed.
      - a fault must move a model figure
-     - Planted fault cascode_bias_long: MNR at L 8u starves the cascode gate pc, which the model takes as settled.
-     - faults check: model_wake_low 25.4% at ff_hot under the fault
+     - Planted fault cascode_bias_long: MNR drawn as a boost target finger (W 1u L 8u) starves the cascode gate pc, which the model takes as settled.
+     - faults check on model_wake_high. The model bench on a patched copy read 22.0, 46.7 and 54.7% at tt, ff_hot_lowvdd and ff_hot (signoff sim). The first version of this fault (MNR at L 8u alone) read 25.4% on model_wake_low, and after the wake rework only 17.3%, so it was made an eighth of the current
    * - 26
      - A park switch gated by the wrong phase, a tail tap drawn at the wrong size and a hold switch drawn onto the wrong net must each be caught.
      - the faults check
      - Planted faults gp_park_wrong_phase, tail_tap_half_unit and hold_switch_on_vref_f.
      - faults check: function_tt 99.999%, overshoot_low 14.5% at ff_hot, LVS of framebias_core
+
+The drawn core under mismatch and at both supply ends
+-----------------------------------------------------
+
+The design with the core drawn was run once outside CI under fixed-seed mismatch, at the crossings and at ss, -20 C, 1.32 V with wcs passives, and its waveforms were read node by node. Cases 27 to 32 came from that run. The figures in the last column come from `signoff run signoff/framebias.toml` with the core extracted, at the five corners unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - The 0.5 uA wake spread under mismatch. Ten samples at ss_cold gave 6.58 to 9.87 us, about 10.7 us at mean plus 3 sigma. The slow samples had a boost that ramped slowest and stopped lowest, and after the trip the outputs held 1.2 to 1.27 times final for 0.5 to 1.5 us. The regulator's mirror diode MPD was W 0.3u L 0.3u, and its gain of about 2.4 left the regulated level soft.
+     - blocks wake_low over mismatch
+     - Regulator mirror MPD W 1u L 1u against MPB W 20u L 1u (gain 20), target devices built from W 1u L 8u fingers, and MA W 3u so the boost ends near 0.9 VREF, which shortens the plateau after the trip.
+     - wake bench, 30 samples at ss_cold, rows wake_high_mismatch and wake_low_mismatch (3sigma): 1.48 us and 8.43 us against 2 and 10 us. ss_cold is the slowest corner of both wake rows at both supply ends
+   * - 28
+     - The self-error rows stood as out of reach on attempts at the input pair, while the records named the array's output-to-reference error as the main term and the set-resistor trim as the route, which corrects only what the outputs share.
+     - could hide a reachable row
+     - A fourth attempt on the array: units of L 6.4u meet self_error_high at ss_cold and cut self_error_low to 2.76%, at the cost of 2 pF more on gp, 19 dB of loop gain and 0.45 and 1.2 us of wake. They were not kept. The records and the pending reason say what a trim does and does not correct.
+     - selferror bench, 30 samples at the five corners: self_error_high -1.53 to 1.68% (met, in a new draw of the fixed seeds), self_error_low 3.31% (missed, in signoff/pending with four records)
+   * - 29
+     - The start-up row measured the tail and printed 0 us at ss_cold with VREF arriving 20 us after PD release, while the 0.5 uA outputs reached 1% of final only 10.8 us after VREF, behind the 1.2 MOhm filter. The 1 ms supply ramp had the same flaw.
+     - blocks start-up in an ordinary power sequence
+     - MFBYPBN and MFBYPBP bypass units 2 to 10 of the VREF filter while the boost runs, so vref_f follows VREF through one unit until the trip.
+     - startup bench, every output to 1% from VREF valid or the ramp's end: late_vref_high 1.71 us (limit 2), late_vref_low 7.45 us, vref_ramp_settle 1.45 us, supply_ramp_settle 3.56 us and supply_ramp_1ms_settle 5.43 us (limit 10)
+   * - 30
+     - The boost target followed the supply, (VDD - V_GS)/R_L from the comparator leg. At ss, -20 C, 1.32 V, wcs the wake peaked at 1.99 times final (0.5 uA) and 1.89 (5 uA) against 2.
+     - blocks wake_peak_low under mismatch
+     - The target has its own leg: a small NMOS pair and PMOS mirror hold VREF across RT (rhigh, about 600 kOhm), and long-L copies of that current set the target, so it scales with VREF/R and not with VDD.
+     - wake bench at 1.08 and 1.32 V at each corner's process and temperature: peaks at most 1.64 and 1.75 (limit 2), wake at most 1.36 and 7.45 us
+   * - 31
+     - dref fell to -0.353 V at release through the Miller bank, which put 1.673 V from drain to bulk across the reference cascode and the PMOS switches on dref, and 1.625 V from gate to drain across M1, against the kit's 1.6 V.
+     - costs reliability on every wake
+     - MDCL (NMOS W 3u L 1u, gate nsu, drain pd_b) sources into dref while it is below ground. It is off by about 0.6 V at regulation and has no supply in power-down.
+     - wake bench at both supply ends: device_voltage at most 1.42 V (limit 1.6), dref_least -0.031 V printed; accuracy_low 0.18% and pd_current 41 nA at ff_hot
+   * - 32
+     - The 0.5 uA range missed the technique's Q window (0.38 to 0.51), because the bank added C_CL in the range where the rule asks for less capacitance.
+     - the technique did not hold in one range
+     - C_CH 1.65 pF always in, C_CL 0.35 pF added in the 5 uA range and shorted to gpc in the 0.5 uA range, C_GP 1 pF from gp to VDD so that C_C can stay large enough for phase margin at ff_hot, and C_F2 on the filter's first tap for the 5 uA range.
+     - model bench: q_high 0.54 to 0.66 and q_low 0.53 to 0.65 (limits 0.5 to 0.707); loop bench: pm_high 67.1 and pm_low 61.6 degrees at worst

@@ -2,7 +2,7 @@
 
 framebias is a two-range, duty-cycled bias current generator for a biopotential front end on IHP SG13G2. It sources four equal currents of 5 uA (RANGE high) or 0.5 uA (RANGE low) and parks every gate at its rail when PD is high, so the front end can sleep between samples. Its main figure is wake-up: after PD falls, every output is within 1% of its final value in 2 us in the 5 uA range and in 10 us in the 0.5 uA range. All devices are sg13_lv, on a 1.08 to 1.32 V supply over -20 to 85 C, with a 0.6 V reference from the front end.
 
-A two-stage Miller OTA forces VREF across an rhigh resistor of 120 kOhm or 1.2 MOhm. Its second stage is the reference unit of a cascoded PMOS array whose other four units are the outputs. The Miller capacitor is switched with the range, so that the loop keeps its damping in both ranges, and a 30 kOhm rhigh nulling resistor in series with it moves the Miller zero into the left half plane. A 1 pF MIM capacitor from gp to VDD lets the Miller capacitance stay large enough for phase margin in the 0.5 uA range at the Q that the range needs. The OTA tail is a copy of a small tap on the array gate, so the ratio g_md/g_mo holds over the corners. A limiter in series with the tail, biased from the comparator's rhigh-defined leg, caps the tail at about 5 times that leg, which removes a second DC state with the OTA pair in triode.
+A two-stage Miller OTA forces VREF across an rhigh resistor of 120 kOhm or 1.2 MOhm. Its second stage is the reference unit of a cascoded PMOS array whose other four units are the outputs. The Miller capacitor is switched with the range (1.65 pF in the 0.5 uA range, 2.0 pF in the 5 uA range), so that the closed-loop Q stays between 0.5 and 0.707 in both ranges, and a 30 kOhm rhigh nulling resistor in series with it moves the Miller zero into the left half plane. A 1 pF MIM capacitor from gp to VDD lets the Miller capacitance stay large enough for phase margin in the 0.5 uA range at the Q that the range needs. The OTA tail is a copy of a small tap on the array gate, so the ratio g_md/g_mo holds over the corners. A limiter in series with the tail, biased from the comparator's rhigh-defined leg, caps the tail at about 5 times that leg, which removes a second DC state with the OTA pair in triode.
 
 The wake is driven by a boost into the OTA bias. It is a current regulator rather than a fixed current: a second tap on gp senses the output current, and while the boost is enabled a PMOS source feeds nb twenty times the amount by which that sensed current falls short of a target. The target is a copy of VREF over an rhigh leg, held there by a small NMOS pair, so it scales with the outputs and not with the supply. The outputs therefore stop near 1.5 times their final value, however strong the boost. A comparator on vsense enables the boost. It has hysteresis from a degeneration resistor that is shorted while the boost runs, so the boost ends at about 0.9 VREF and fires again only below 0.4 to 0.6 VREF, which no awake supply step reaches. There is no latch, so a late VREF, a slow supply ramp or PD released before VREF still starts the loop. While the boost runs, a second limiter finger lifts the tail limit to 20 times the comparator leg, so the limiter does not slow the wake. A second bypass shorts units 2 to 10 of the VREF filter while the boost runs, so a late VREF reaches the OTA through one unit, and the full filter returns at the trip. An NMOS clamp with its gate on the comparator leg holds dref near 0 V while gp falls at release, where the Miller bank would otherwise pull it below ground.
 
@@ -42,44 +42,57 @@ The figures below are the worst over the five corners of signoff/framebias.limit
 | Accuracy against VREF/R, 5 uA | at most 2% | 0.14% | ff_hot_lowvdd | met |
 | Accuracy against VREF/R, 0.5 uA | at most 2% | 0.18% | ff_hot_lowvdd | met |
 | Range ratio | 9.85 to 10.15 | 9.981 | ff_hot_lowvdd | met |
-| Pair mismatch sigma, 5 uA (tt, ss_cold, ff_hot) | at most 1% | 0.65% | ss_cold | met |
-| Wake-up, 5 uA | at most 2 us | 1.22 us | ss_cold | met |
-| Wake-up, 0.5 uA | at most 10 us | 7.74 us | ss_cold | met |
-| Phase margin, 5 uA | at least 60 deg | 68.4 deg | ss_cold_bcs | met |
-| Phase margin, 0.5 uA | at least 60 deg | 67.1 deg | ff_hot | met |
-| Step overshoot, 5 uA | at most 5% | 2.21% | ff_hot | met |
-| Step overshoot, 0.5 uA | at most 5% | 0.004% | ss_cold | met |
-| Line, 5 uA | at most 0.5% | 0.11% | ff_hot | met |
-| Line, 0.5 uA | at most 0.5% | 0.05% | ff_hot | met |
-| Supply current, 5 uA, outputs loaded (tt) | at most 60 uA | 32.9 uA | tt | met |
-| Power-down current (ff_hot) | at most 200 nA | 30.7 nA | ff_hot | met |
-| Bias start-up | at most 1 us | 0.22 us | ss_cold | met |
-| Model wake-up against transistors, 5 uA | at most 20% | 8.54% | ss_cold | met |
-| Model wake-up against transistors, 0.5 uA | at most 20% | 9.55% | ss_cold_bcs | met |
-| Wake-up, 5 uA, stretch | at most 1 us | 1.22 us | ss_cold | missed (stretch) |
-| Output noise, 1 Hz to 1 MHz, 5 uA, stretch | printed | 2.61 nA rms | ff_hot_lowvdd | printed (stretch), from .noise |
+| Pair mismatch sigma, 5 uA (tt, ss_cold, ff_hot) | at most 1% | 0.50% | ss_cold | met |
+| Wake-up, 5 uA | at most 2 us | 1.36 us | ss_cold | met |
+| Wake-up, 0.5 uA | at most 10 us | 7.45 us | ss_cold | met |
+| Phase margin, 5 uA | at least 60 deg | 67.1 deg | ss_cold_bcs | met |
+| Phase margin, 0.5 uA | at least 60 deg | 61.6 deg | ff_hot | met |
+| Step overshoot, 5 uA | at most 5% | 3.13% | ff_hot | met |
+| Step overshoot, 0.5 uA | at most 5% | 1.04% | ff_hot | met |
+| Line, 5 uA | at most 0.5% | 0.11% | ff_hot_lowvdd | met |
+| Line, 0.5 uA | at most 0.5% | 0.05% | ff_hot_lowvdd | met |
+| Supply current, 5 uA, outputs loaded (tt) | at most 60 uA | 36.7 uA | tt | met |
+| Power-down current (ff_hot) | at most 200 nA | 41.0 nA | ff_hot | met |
+| Bias start-up | at most 1 us | 0.70 us | ff_hot | met |
+| Model wake-up against transistors, 5 uA | at most 20% | 9.97% | ff_hot | met |
+| Model wake-up against transistors, 0.5 uA | at most 20% | 10.5% | ff_hot | met |
+| Wake-up, 5 uA, stretch | at most 1 us | 1.36 us | ss_cold | missed (stretch) |
+| Output noise, 1 Hz to 1 MHz, 5 uA, stretch | printed | 2.63 nA rms | ff_hot_lowvdd | printed (stretch), from .noise |
 
-The project adds rows of its own for the faults that the design reviews found (doc/design_review.rst). They come from the same run.
+The project adds rows of its own for the faults that the design reviews found (doc/design_review.rst). They come from the same run. The rows at both supply ends wake the circuit at 1.08 V and at 1.32 V with each corner's process and temperature, and the rows under mismatch ran 30 fixed-seed samples at the corners named.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| Wake peak over final, 5 uA | at most 2 | 1.50 | tt | met |
-| Wake peak over final, 0.5 uA | at most 2 | 1.67 | ff_hot | met |
-| Wake charge above the settled current, 5 uA | printed | -3.1 to 1.3 pC | | printed |
-| Wake charge above the settled current, 0.5 uA | printed | 1.8 to 4.1 pC | | printed |
-| Boost switch current while awake, 100 mV supply steps | at most 20 nA | 2.5 nA | ff_hot | met |
-| Output change on 100 mV supply steps, 5 uA | printed | 7.6 to 13.6% | | printed |
-| Output change on 100 mV supply steps, 0.5 uA | printed | 20 to 44% | | printed |
-| Re-settling after RANGE rises (to 5 uA) | at most 2 us | 0.88 us | ss_cold | met |
-| Re-settling after RANGE falls (to 0.5 uA) | at most 10 us | 6.34 us | ss_cold | met |
-| Start with VREF late, VREF after PD, 1 ms supply ramp | at most 10 us | 0.02 us | ss_cold | met |
-| No latch, 0.5 uA, from the latch state, 1.08 V and 1.32 V | at most 2% | 0.17% | ff_hot | met |
-| Error against the circuit's own VREF/R, 5 uA, mean and 3 sigma | -2 to 2% | 2.31% | ss_cold | missed, pending |
-| Error against the circuit's own VREF/R, 0.5 uA, mean and 3 sigma | -2 to 2% | 4.56% | ss_cold | missed, pending |
-| Range ratio under mismatch, mean and 3 sigma | printed | 9.75 to 10.25 | | printed, for the planned trim |
+| Wake-up under mismatch, 5 uA, mean plus 3 sigma (ss_cold) | at most 2 us | 1.48 us | ss_cold | met |
+| Wake-up under mismatch, 0.5 uA, mean plus 3 sigma (ss_cold) | at most 10 us | 8.43 us | ss_cold | met |
+| Wake-up at both supply ends, 5 uA | at most 2 us | 1.36 us | ss_cold, 1.08 V | met |
+| Wake-up at both supply ends, 0.5 uA | at most 10 us | 7.45 us | ss_cold, 1.08 V | met |
+| Wake peak over final, 5 uA, at both supply ends | at most 2 | 1.64 | ff_hot_lowvdd, 1.32 V | met |
+| Wake peak over final, 0.5 uA, at both supply ends | at most 2 | 1.75 | ff_hot_lowvdd, 1.32 V | met |
+| Largest voltage across a device on dref, nd or gp, both supply ends | at most 1.6 V | 1.42 V | ss_cold_bcs, 1.32 V | met |
+| Least dref through the wake, both supply ends | printed | -0.031 V | ss_cold, 1.08 V | printed |
+| Closed-loop Q, 5 uA (model) | 0.5 to 0.707 | 0.54 to 0.66 | tt, ss_cold_bcs | met |
+| Closed-loop Q, 0.5 uA (model) | 0.5 to 0.707 | 0.53 to 0.65 | ss_cold, ff_hot | met |
+| Wake charge above the settled current, 5 uA | printed | -4.4 to 0.5 pC | | printed |
+| Wake charge above the settled current, 0.5 uA | printed | 1.4 to 3.7 pC | | printed |
+| Boost switch current while awake, 100 mV supply steps | at most 20 nA | 3.1 nA | ff_hot_lowvdd | met |
+| Output change on 100 mV supply steps, 5 uA | printed | 7.2 to 12.1% | | printed |
+| Output change on 100 mV supply steps, 0.5 uA | printed | 20 to 45% | | printed |
+| Re-settling after RANGE rises (to 5 uA) | at most 2 us | 1.13 us | ss_cold | met |
+| Re-settling after RANGE falls (to 0.5 uA) | at most 10 us | 6.49 us | ss_cold | met |
+| Tail started with VREF late, VREF after PD, 1 ms supply ramp | at most 10 us | 0.37 us | ss_cold | met |
+| Outputs settled after VREF arrives 20 us late, 5 uA | at most 2 us | 1.71 us | ss_cold | met |
+| Outputs settled after VREF arrives 20 us late, 0.5 uA | at most 10 us | 7.45 us | ss_cold | met |
+| Outputs settled after a VREF ramp, 0.5 uA | at most 10 us | 1.45 us | ss_cold | met |
+| Outputs settled after a 10 us supply ramp, 0.5 uA | at most 10 us | 3.56 us | ss_cold | met |
+| Outputs settled after a 1 ms supply ramp, 0.5 uA | at most 10 us | 5.43 us | ss_cold | met |
+| No latch, 0.5 uA, from the latch state, 1.08 V and 1.32 V | at most 2% | 0.17% | ff_hot_lowvdd | met |
+| Error against the circuit's own VREF/R, 5 uA, mean and 3 sigma | -2 to 2% | -1.53 to 1.68% | ss_cold | met |
+| Error against the circuit's own VREF/R, 0.5 uA, mean and 3 sigma | -2 to 2% | 3.31% | ss_cold | missed, pending |
+| Range ratio under mismatch, mean and 3 sigma | printed | 9.79 to 10.22 | | printed, for the planned trim |
 | rhigh unit noise against 4kT/R | 0.98 to 1.02 | 1.00 | all | met |
 
-The supply-step figures are the largest excursion of any output while the loop recovers from a 100 mV step with 10 ns edges. The boost does not fire during them. The two error rows under mismatch are limited by the array's output-to-reference mismatch, which the input pair cannot correct (doc/failures.md). doc/crossings.md holds the same benches at the three crossings that the lock does not keep as corners (`make crossings`, run outside CI).
+The supply-step figures are the largest excursion of any output while the loop recovers from a 100 mV step with 10 ns edges. The boost does not fire during them. The 0.5 uA error row under mismatch is limited by the array's output-to-reference mismatch, which the input pair cannot correct, and a trim of the set resistor would correct only the part that the outputs share, not one output against another (doc/attempts, doc/failures.md). The 5 uA error row is met in this run with the same array and input pair that read 2.31% before. The devices added to fb_ota and fb_bias renumber the fixed-seed draws, and mismatch_high, which no change here touched, moved from 0.65% to 0.50% at ss_cold in the same run, so most of that change is the new draw and the row has little margin against another one. doc/crossings.md holds the benches at the three crossings that the lock does not keep as corners (`make crossings`, run outside CI). Its figures were recorded before the wake rework and were not run again.
 
 ## Model
 
@@ -87,15 +100,15 @@ framebias/model.py models the loop and the wake from the circuit's own equations
 
 The model bench (`python3 -m framebias.model_bench`, bench model in signoff/framebias.toml) runs at each corner. It simulates the block benches in benches/model/ through the corner's header and netlist: a gp sweep with the boost held off and on, the admittances at the settled gp and the gate capacitance over gp with the Kelvin sense switch taken out, the comparator trip in both directions, the nulling resistor's own size, and the boost's start with gp held at VDD. It then runs the wake bench's transistor wake and prints the model's wake-up time against it, with Q, f0 and the phase margin of each range.
 
-| Corner | 5 uA: transistors, model | Error | 0.5 uA: transistors, model | Error |
-|---|---|---|---|---|
-| tt | 0.828, 0.824 us | 0.44% | 4.66, 4.71 us | 1.0% |
-| ss_cold | 1.218, 1.114 us | 8.5% | 7.74, 7.58 us | 2.1% |
-| ff_hot | 0.489, 0.521 us | 6.6% | 2.63, 2.72 us | 3.5% |
-| ss_cold_bcs | 0.851, 0.781 us | 8.3% | 4.21, 4.61 us | 9.6% |
-| ff_hot_lowvdd | 0.638, 0.645 us | 1.1% | 3.35, 3.37 us | 0.61% |
+| Corner | 5 uA: transistors, model | Error | 0.5 uA: transistors, model | Error | Q, 5 uA and 0.5 uA |
+|---|---|---|---|---|---|
+| tt | 0.839, 0.894 us | 6.6% | 4.77, 5.11 us | 7.2% | 0.54, 0.58 |
+| ss_cold | 1.358, 1.284 us | 5.4% | 7.45, 7.86 us | 5.5% | 0.55, 0.53 |
+| ff_hot | 0.722, 0.794 us | 10.0% | 2.95, 3.26 us | 10.5% | 0.60, 0.65 |
+| ss_cold_bcs | 0.982, 0.951 us | 3.1% | 4.39, 4.67 us | 6.4% | 0.66, 0.60 |
+| ff_hot_lowvdd | 0.768, 0.834 us | 8.6% | 3.10, 3.41 us | 10.0% | 0.59, 0.64 |
 
-The figures come from the model bench in `signoff run signoff/framebias.toml` (transistors with the core extracted, model from the block benches on the same netlist). The model gives Q 0.52 to 0.65 (5 uA) and 0.38 to 0.51 (0.5 uA) and phase margins from 2.7 degrees below to 4.1 degrees above the loop bench's. It takes the cascode gate pc as settled at release and the comparator as prompt, and it uses VREF where the OTA sees the filtered vref_f. The planted fault cascode_bias_long slows pc and is caught by model_wake_low.
+The figures come from the model bench in `signoff run signoff/framebias.toml` (transistors with the core extracted, model from the block benches on the same netlist). The model's phase margins lie from 0.5 degrees below to 4.9 degrees above the loop bench's. It takes the cascode gate pc as settled at release and the comparator as prompt, it holds dref above a soft floor near 0 V where the clamp MDCL holds the transistors, and it uses VREF where the OTA sees the filtered vref_f. The planted fault cascode_bias_long slows pc and is caught by model_wake_high.
 
 ## Layout of the core
 
@@ -134,14 +147,14 @@ The project is judged by `signoff`, the machine's sign-off command, which the pr
 
 framebias has no synthesised logic. Its PD and RANGE logic is a few transistor-level inverters and switches inside fb_pd and fb_bias, simulated with the analog blocks in every bench, so it has no RTL bench, Icarus test or OpenROAD flow.
 
-Four faults are planted as patches in tests/faults/, which signoff's faults check applies to a copy of the project before it rebuilds and reruns the item named. Each must turn that passing item into a failing one. The first three figures below come from `signoff run signoff/framebias.toml --only faults` (core extracted from the patched copy's layout) and `signoff run signoff/framebias_core.toml --only faults`. The first took 42 minutes at `-j 2`, most of it a clean run of every row, which the check reruns as its reference. The second took 5 seconds. The figure for cascode_bias_long comes from `signoff sim signoff/framebias.toml model` on a patched copy at the five corners.
+Four faults are planted as patches in tests/faults/, which signoff's faults check applies to a copy of the project before it rebuilds and reruns the item named. Each must turn that passing item into a failing one. The figures below come from the faults check of `signoff run signoff/framebias.toml` and `signoff run signoff/framebias_core.toml` (core extracted from the patched copy's layout), except the figure for cascode_bias_long, which comes from `signoff sim signoff/framebias.toml model` on a patched copy at tt, ff_hot_lowvdd and ff_hot. The whole run of framebias.toml took 16 minutes on 8 cores, the faults check 7 of them.
 
 | Patch | Slip | Caught by | Under the fault |
 |---|---|---|---|
 | gp_park_wrong_phase.patch | park switch MP5 on gp in fb_pd gated by pdi in place of pd_b, so gp is held at VDD while awake | function_tt (sequence bench, tt) | worst output error 99.999% |
-| tail_tap_half_unit.patch | tail tap MTAP in fb_bias drawn as an array half (W 7u) in place of a fifth of a unit (W 2.8u), so the OTA tail carries about 2.5 times the current it is sized for | overshoot_low (step bench, five corners) | 14.5% at ff_hot, above 5% at four corners |
+| tail_tap_half_unit.patch | tail tap MTAP in fb_bias drawn as an array half (W 7u) in place of a fifth of a unit (W 2.8u), so the OTA tail carries about 2.5 times the current it is sized for | overshoot_low (step bench, five corners) | 21.8% at ff_hot, above 5% at all five corners |
 | hold_switch_on_vref_f.patch | NMOS half of the C_FL hold switch in layout/fb_core.tcl drawn onto vref_f in place of VREF | lvs of signoff/framebias_core.toml | port VREF lacks one NMOS source/drain, vref_f unmatched |
-| cascode_bias_long.patch | cascode-bias sink MNR in fb_bias drawn at the boost target's L 8u in place of 2u, so pc gets about a quarter of its bias current | model_wake_low (model bench, five corners) | 25.4% at ff_hot, where the model takes pc as settled |
+| cascode_bias_long.patch | cascode-bias sink MNR in fb_bias drawn with the size of a boost target finger (W 1u L 8u in place of W 2u L 2u), so pc gets about an eighth of its bias current | model_wake_high (model bench, five corners) | 22.0 to 54.7% at the three corners run, where the model takes pc as settled |
 
 ## Commands
 

@@ -107,8 +107,9 @@ The selferror bench compares IOUT1 with VREF times the current in the set resist
 | First cut (tt and ss_cold only) | W 8u L 0.35u | 2.9 mV | -2.27% at ss_cold | -3.37 to 3.17% at ss_cold |
 | Four times the area, tail and load matched | two W 16u L 0.35u in series | 1.7 mV | 2.37% at ss_cold | 4.42% at ss_cold |
 | Eight times the area (exploration run, other draw order) | two W 32u L 0.35u in series | 1.1 mV | 2.15% at ss_cold against 2.22% for the second attempt | 4.14% against 4.18% |
+| Array units of twice the gate length (exploration run, ss_cold only) | two W 16u L 0.35u in series | 1.7 mV | -1.51 to 1.31% against -1.99 to 2.37% | 2.76% against 4.42% |
 
-The OTA's share is now 0.28% sigma. The rest, 0.5 to 0.7% sigma in the 5 uA range and 0.9 to 1.4% in the 0.5 uA range, is the array's output-to-reference error, which rises in the low range because the 45 um^2 units run in weak inversion there. It alone puts 3 sigma at about 2% in the high range and 3 to 4% in the low range, and its 30-sample sigma moves by 20 to 40% when the draw order changes, as the mismatch_high figure did (0.47% before this change, 0.65% after, at ss_cold). Both rows stay in signoff/pending. Closing them needs larger array units (about twice the area in the 5 uA range, more in the 0.5 uA range) or the planned trim. With the core extracted the worst figures are 2.31% (5 uA) and 4.56% (0.5 uA), both at ss_cold (selferror bench, 30 samples at each of the five corners). A larger array unit raises C_1 on gp, which the wake and the phase margin pay for, and the array cannot run at a higher inversion level in the 0.5 uA range without losing the headroom that the 5 uA range needs at ss_cold with an output at 0.7 V.
+The OTA's share is now 0.28% sigma. The rest, 0.5 to 0.7% sigma in the 5 uA range and 0.9 to 1.4% in the 0.5 uA range, is the array's output-to-reference error, which rises in the low range because the 45 um^2 units run in weak inversion there. It alone puts 3 sigma at about 2% in the high range and 3 to 4% in the low range, and its 30-sample sigma moves by 20 to 40% when the draw order changes, as the mismatch_high figure did (0.47% before this change, 0.65% after, at ss_cold). Both rows stay in signoff/pending. Closing them needs larger array units (about twice the area in the 5 uA range, more in the 0.5 uA range) or the planned trim. With the core extracted the worst figures are 2.31% (5 uA) and 4.56% (0.5 uA), both at ss_cold (selferror bench, 30 samples at each of the five corners). A larger array unit raises C_1 on gp, which the wake and the phase margin pay for, and the array cannot run at a higher inversion level in the 0.5 uA range without losing the headroom that the 5 uA range needs at ss_cold with an output at 0.7 V. The fourth attempt (doc/attempts/self_error_4.md) measured that price. Units of L 6.4u in place of 3.2u meet self_error_high at ss_cold, but C_1 rises from 2.8 to 4.8 pF, the 5 uA loop gain falls by 19 dB because gp settles 60 mV lower and leaves the gp-side input device near triode, and the wake slows by 0.45 us (5 uA) and 1.2 us (0.5 uA) at ss_cold, so the units were left at L 3.2u. A trim of the set resistor corrects only what the outputs share (the OTA offset, the reference unit's own deviation and the resistor's value), never one output against another.
 
 ## Range ratio spread under mismatch
 
@@ -140,7 +141,7 @@ We tried three times to hold one plate of C_CH at vref_f in power-down, so that 
 
 ## The held C_CL sets the 5 uA wake at ss_cold
 
-In the 5 uA range C_CL's free plate is held at vref_f, so the fall of gp at release draws about 0.15 pC through C_CL from vref_f and dips it by 53 mV at ss_cold. Its recovery through the VREF filter sets wake_high there: 1.65 us (wake bench, ss_cold, schematic), and 1.43 us in a run with that hold taken to the VREF pin. The hold was left on vref_f, because the plan allows VREF gate and filter load only.
+In the 5 uA range C_CL's free plate is held at vref_f, so the fall of gp at release draws about 0.15 pC through C_CL from vref_f and dips it by 53 mV at ss_cold. Its recovery through the VREF filter sets wake_high there: 1.65 us (wake bench, ss_cold, schematic), and 1.43 us in a run with that hold taken to the VREF pin. The hold was left on vref_f, because the plan allows VREF gate and filter load only. The Miller bank of the Q window (below) holds no plate at vref_f. C_CL is now in the 5 uA range and shorted to gpc in the 0.5 uA range.
 
 ## A late VREF starts the 0.5 uA range through its filter
 
@@ -219,3 +220,7 @@ With the new filter bypass beside the filter switches, the branch of XRF1's VREF
 ### The dref clamp brought nsu beside dref
 
 MDCL was first drawn with its gate branching up and both columns down, beside the set-resistor switches. nsu and pd_b then needed risers, the block grew by 1.6 um, and nsu coupled 4.9 fF to gp (extracted core). With the gate and the dref column branching down and the pd_b column up, onto the channels where nsu and pd_b already run, the risers went, but nsu's track ran beside dref's with 7.0 fF between them. nsu is now kept off the tracks beside the sensitive nets, and it couples 3.1 fF to dref and nothing of note to gp.
+
+## The planted cascode-bias fault went unseen after the wake rework
+
+The fault cascode_bias_long drew MNR at L 8u, a quarter of the pc replica's current, and the model row model_wake_low caught it at 25.4% (ff_hot). With the new boost target, the Miller bank of the Q window and the dref clamp, the same patch read at most 17.3% on model_wake_low (faults check of `signoff run signoff/framebias.toml`, core extracted), under the 20% that the row allows, so the check failed. The model and the wake are no longer as sensitive to a slow pc in the 0.5 uA range. The fault now draws MNR with the size of a boost target finger (W 1u L 8u), an eighth of the current, and is aimed at model_wake_high, which read 22.0 to 54.7% at tt, ff_hot_lowvdd and ff_hot on a patched copy (model bench, signoff sim).

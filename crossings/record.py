@@ -31,10 +31,13 @@ BENCHES = {
 
 
 def run_bench(bench):
-    """Rows of one bench at every crossing, one corner after the other (they share a run folder)."""
+    """Rows of one bench at every crossing, one corner after the other (they share a run folder).
+
+    Rows under mismatch are left out: their samples belong to the corners that the rows name.
+    """
     rows = []
     for corner in CORNERS:
-        result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner],
+        result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"],
                                 capture_output=True, text=True)
         table = Path("build/signoff") / f"{NAME}.sim.{bench}" / "spec" / "table.md"
         lines = table.read_text().splitlines()[2:] if table.is_file() else []

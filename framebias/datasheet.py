@@ -165,7 +165,8 @@ class Sheet:
         key = (bench, corner)
         if key in self.sims:
             return self.sims[key]
-        command = ["signoff", "sim", SHEET_CONFIG, bench, "--corner", corner]
+        # the rows under mismatch keep their samples at the corners they name, in the whole run
+        command = ["signoff", "sim", SHEET_CONFIG, bench, "--corner", corner, "--samples", "0"]
         print(" ".join(command), flush=True)
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         output = result.stdout + result.stderr
@@ -257,7 +258,7 @@ def description(sheet):
 
 framebias is a two-range bias current generator for a duty-cycled biopotential front end on IHP SG13G2, built from sg13_lv devices alone. It sources four equal currents of VREF/R, 5 uA with RANGE high and 0.5 uA with RANGE low. While PD is high every gate is parked at its rail and the block draws leakage only, so the front end can sleep between samples. After PD falls, every output is within 1% of its final value in {number(high[0])} us (5 uA) and {number(low[0])} us (0.5 uA) at the worst corner ({corner_list(sorted({high[1], low[1]}))}).
 
-A two-stage Miller OTA forces VREF across an rhigh set resistor of 120 kOhm (5 uA) or 1.2 MOhm (0.5 uA). Its second stage is the reference unit of a cascoded PMOS array whose other four units are the outputs. The Miller capacitor and the VREF filter are switched with RANGE, so the loop keeps its damping in both ranges, and a 30 kOhm nulling resistor moves the Miller zero into the left half plane. The OTA tail copies a small tap on the array gate, so the ratio of the two stages' transconductances holds over the corners. At wake a boost feeds the OTA bias. It regulates on a second tap of the output current and stops the outputs near 1.5 times their final value, and a comparator with hysteresis on the sensed resistor voltage ends it. Nothing latches, so a late VREF or a slow supply ramp still starts the loop.
+A two-stage Miller OTA forces VREF across an rhigh set resistor of 120 kOhm (5 uA) or 1.2 MOhm (0.5 uA). Its second stage is the reference unit of a cascoded PMOS array whose other four units are the outputs. The Miller capacitor and the VREF filter are switched with RANGE, so the closed-loop Q stays between 0.5 and 0.707 in both ranges, and a 30 kOhm nulling resistor moves the Miller zero into the left half plane. The OTA tail copies a small tap on the array gate, so the ratio of the two stages' transconductances holds over the corners. At wake a boost feeds the OTA bias. It regulates on a second tap of the output current against a target held at VREF over its own rhigh leg, so it stops the outputs near 1.5 times their final value at either supply end, and a comparator with hysteresis on the sensed resistor voltage ends it. While it runs the VREF filter is bypassed, and a clamp holds dref near 0 V as gp falls at release. Nothing latches, so a late VREF or a slow supply ramp still starts the loop.
 """
 
 
@@ -434,7 +435,7 @@ def characteristics(sheet):
     missed = [name for name, row in sheet.rows.items() if name in sheet.values and not row.get("stretch")
               and runs.row_status(sheet.report, name, False)[0] != "pass"]
     if missed:
-        lines += ["", f"The rows {corner_list(missed)} miss their limits and stand in signoff/pending with their best figures and three recorded attempts."]
+        lines += ["", f"The rows {corner_list(missed)} miss their limits and stand in signoff/pending with their best figures and the attempts recorded in doc/attempts."]
     return "\n".join(lines) + "\n"
 
 

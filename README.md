@@ -92,7 +92,7 @@ The project adds rows of its own for the faults that the design reviews found (d
 | Range ratio under mismatch, mean and 3 sigma | printed | 9.79 to 10.22 | | printed, for the planned trim |
 | rhigh unit noise against 4kT/R | 0.98 to 1.02 | 1.00 | all | met |
 
-The supply-step figures are the largest excursion of any output while the loop recovers from a 100 mV step with 10 ns edges. The boost does not fire during them. The 0.5 uA error row under mismatch is limited by the array's output-to-reference mismatch, which the input pair cannot correct, and a trim of the set resistor would correct only the part that the outputs share, not one output against another (doc/attempts, doc/failures.md). The 5 uA error row is met in this run with the same array and input pair that read 2.31% before. The devices added to fb_ota and fb_bias renumber the fixed-seed draws, and mismatch_high, which no change here touched, moved from 0.65% to 0.50% at ss_cold in the same run, so most of that change is the new draw and the row has little margin against another one. doc/crossings.md holds the benches at the three crossings that the lock does not keep as corners (`make crossings`, run outside CI). Its figures were recorded before the wake rework and were not run again.
+The supply-step figures are the largest excursion of any output while the loop recovers from a 100 mV step with 10 ns edges. The boost does not fire during them. The 0.5 uA error row under mismatch is limited by the array's output-to-reference mismatch, which the input pair cannot correct, and a trim of the set resistor would correct only the part that the outputs share, not one output against another (doc/attempts, doc/failures.md). The 5 uA error row is met in this run with the same array and input pair that read 2.31% before. The devices added to fb_ota and fb_bias renumber the fixed-seed draws, and mismatch_high, which no change here touched, moved from 0.65% to 0.50% at ss_cold in the same run, so most of that change is the new draw and the row has little margin against another one. doc/crossings.md holds the row benches at the three crossings that the lock does not keep as corners (`make crossings`, run outside CI on this design with the core extracted, mismatch rows left out). Every binding row is met there, with the least margins at 62.4 degrees (pm_low, ff, -20 C, 1.32 V, bcs) and a 0.5 uA wake peak of 1.82 (ff, 85 C, 1.32 V, wcs), and only the stretch wake row misses (1.12 us at ss, 85 C, 1.08 V, wcs).
 
 ## Model
 

@@ -11,84 +11,117 @@ These runs cover the crossings of the specification's ranges that signoff/frameb
 
 | Bench | Corner | Row | Limit | Value | Unit | Status |
 |---|---|---|---|---|---|---|
-| loop | ff_hot_wcs | Loop phase margin, 5 uA range | at least 60 | 77.881 | deg | met on the schematic |
-| loop | ff_hot_wcs | Loop phase margin, 0.5 uA range | at least 60 | 70.989 | deg | met on the schematic |
-| loop | ff_cold_bcs | Loop phase margin, 5 uA range | at least 60 | 71.401 | deg | met on the schematic |
-| loop | ff_cold_bcs | Loop phase margin, 0.5 uA range | at least 60 | 68.392 | deg | met on the schematic |
-| loop | ss_hot_wcs | Loop phase margin, 5 uA range | at least 60 | 78.193 | deg | met on the schematic |
-| loop | ss_hot_wcs | Loop phase margin, 0.5 uA range | at least 60 | 73.181 | deg | met on the schematic |
-| dc | ff_hot_wcs | Output current error against VREF/R at that corner, 5 uA range, before trim | at most 2 | 0.082388 | % | met on the schematic |
-| dc | ff_hot_wcs | Output current error against VREF/R at that corner, 0.5 uA range, before trim | at most 2 | 0.17026 | % | met on the schematic |
-| dc | ff_hot_wcs | Ratio of the 5 uA range to the 0.5 uA range on each output | at least 9.85, at most 10.15 | 9.9912 |  | met on the schematic |
-| dc | ff_cold_bcs | Output current error against VREF/R at that corner, 5 uA range, before trim | at most 2 | 0.046122 | % | met on the schematic |
-| dc | ff_cold_bcs | Output current error against VREF/R at that corner, 0.5 uA range, before trim | at most 2 | 0.033765 | % | met on the schematic |
+| loop | ff_hot_wcs | Loop phase margin, 5 uA range | at least 60 | 74.235 | deg | met on the schematic |
+| loop | ff_hot_wcs | Loop phase margin, 0.5 uA range | at least 60 | 64.975 | deg | met on the schematic |
+| loop | ff_cold_bcs | Loop phase margin, 5 uA range | at least 60 | 68.845 | deg | met on the schematic |
+| loop | ff_cold_bcs | Loop phase margin, 0.5 uA range | at least 60 | 62.418 | deg | met on the schematic |
+| loop | ss_hot_wcs | Loop phase margin, 5 uA range | at least 60 | 75.05 | deg | met on the schematic |
+| loop | ss_hot_wcs | Loop phase margin, 0.5 uA range | at least 60 | 67.826 | deg | met on the schematic |
+| dc | ff_hot_wcs | Output current error against VREF/R at that corner, 5 uA range, before trim | at most 2 | 0.082454 | % | met on the schematic |
+| dc | ff_hot_wcs | Output current error against VREF/R at that corner, 0.5 uA range, before trim | at most 2 | 0.17554 | % | met on the schematic |
+| dc | ff_hot_wcs | Ratio of the 5 uA range to the 0.5 uA range on each output | at least 9.85, at most 10.15 | 9.9907 |  | met on the schematic |
+| dc | ff_cold_bcs | Output current error against VREF/R at that corner, 5 uA range, before trim | at most 2 | 0.046206 | % | met on the schematic |
+| dc | ff_cold_bcs | Output current error against VREF/R at that corner, 0.5 uA range, before trim | at most 2 | 0.034249 | % | met on the schematic |
 | dc | ff_cold_bcs | Ratio of the 5 uA range to the 0.5 uA range on each output | at least 9.85, at most 10.15 | 10.001 |  | met on the schematic |
-| dc | ss_hot_wcs | Output current error against VREF/R at that corner, 5 uA range, before trim | at most 2 | 0.076755 | % | met on the schematic |
-| dc | ss_hot_wcs | Output current error against VREF/R at that corner, 0.5 uA range, before trim | at most 2 | 0.11451 | % | met on the schematic |
-| dc | ss_hot_wcs | Ratio of the 5 uA range to the 0.5 uA range on each output | at least 9.85, at most 10.15 | 9.9931 |  | met on the schematic |
+| dc | ss_hot_wcs | Output current error against VREF/R at that corner, 5 uA range, before trim | at most 2 | 0.076667 | % | met on the schematic |
+| dc | ss_hot_wcs | Output current error against VREF/R at that corner, 0.5 uA range, before trim | at most 2 | 0.1163 | % | met on the schematic |
+| dc | ss_hot_wcs | Ratio of the 5 uA range to the 0.5 uA range on each output | at least 9.85, at most 10.15 | 9.9929 |  | met on the schematic |
 | rhigh | ff_hot_wcs | Noise of one unbiased rhigh unit against 4kT/R of its value at the corner | at least 0.98, at most 1.02 | 1 |  | met |
 | rhigh | ff_cold_bcs | Noise of one unbiased rhigh unit against 4kT/R of its value at the corner | at least 0.98, at most 1.02 | 1 |  | met |
 | rhigh | ss_hot_wcs | Noise of one unbiased rhigh unit against 4kT/R of its value at the corner | at least 0.98, at most 1.02 | 1 |  | met |
-| startup | ff_hot_wcs | Self-biased OTA bias leaves its zero-current state: the tail reaches 90% of its final current after PD release in either range and after a slow supply ramp | at most 1 | 0.094666 | us | met on the schematic |
-| startup | ff_hot_wcs | Tail at 90% of final after VREF arrives 20 us after PD release (both ranges), after VREF ramps in after PD release, and after a 1 ms supply ramp with VREF at 0 V; a run that ends out of regulation or with the boost on reads as its whole length | at most 10 | 0.01 | us | met on the schematic |
-| startup | ff_cold_bcs | Self-biased OTA bias leaves its zero-current state: the tail reaches 90% of its final current after PD release in either range and after a slow supply ramp | at most 1 | 0.10416 | us | met on the schematic |
-| startup | ff_cold_bcs | Tail at 90% of final after VREF arrives 20 us after PD release (both ranges), after VREF ramps in after PD release, and after a 1 ms supply ramp with VREF at 0 V; a run that ends out of regulation or with the boost on reads as its whole length | at most 10 | 0.01139 | us | met on the schematic |
-| startup | ss_hot_wcs | Self-biased OTA bias leaves its zero-current state: the tail reaches 90% of its final current after PD release in either range and after a slow supply ramp | at most 1 | 0.15654 | us | met on the schematic |
-| startup | ss_hot_wcs | Tail at 90% of final after VREF arrives 20 us after PD release (both ranges), after VREF ramps in after PD release, and after a 1 ms supply ramp with VREF at 0 V; a run that ends out of regulation or with the boost on reads as its whole length | at most 10 | 0.01894 | us | met on the schematic |
-| power | ff_hot_wcs | Supply current, 5 uA range, outputs loaded | at most 60 | 31.285 | uA | met on the schematic |
-| power | ff_hot_wcs | Supply current in power-down | at most 200 | 30.68 | nA | met on the schematic |
-| power | ff_cold_bcs | Supply current, 5 uA range, outputs loaded | at most 60 | 40.383 | uA | met on the schematic |
-| power | ff_cold_bcs | Supply current in power-down | at most 200 | 5.0433 | nA | met on the schematic |
-| power | ss_hot_wcs | Supply current, 5 uA range, outputs loaded | at most 60 | 29.37 | uA | met on the schematic |
-| power | ss_hot_wcs | Supply current in power-down | at most 200 | 2.8762 | nA | met on the schematic |
-| step | ff_hot_wcs | Output current overshoot on a small reference step, 5 uA range | at most 5 | 0.81531 | % | met on the schematic |
-| step | ff_hot_wcs | Output current overshoot on a small reference step, 0.5 uA range | at most 5 | 0.0012767 | % | met on the schematic |
-| step | ff_cold_bcs | Output current overshoot on a small reference step, 5 uA range | at most 5 | 1.8803 | % | met on the schematic |
-| step | ff_cold_bcs | Output current overshoot on a small reference step, 0.5 uA range | at most 5 | 0.00069309 | % | met on the schematic |
-| step | ss_hot_wcs | Output current overshoot on a small reference step, 5 uA range | at most 5 | 8.5e-06 | % | met on the schematic |
-| step | ss_hot_wcs | Output current overshoot on a small reference step, 0.5 uA range | at most 5 | 0.0013765 | % | met on the schematic |
-| line | ff_hot_wcs | Output current change over the 1.08 to 1.32 V supply range, 5 uA range | at most 0.5 | 0.049396 | % | met on the schematic |
-| line | ff_hot_wcs | Output current change over the 1.08 to 1.32 V supply range, 0.5 uA range | at most 0.5 | 0.053809 | % | met on the schematic |
-| line | ff_cold_bcs | Output current change over the 1.08 to 1.32 V supply range, 5 uA range | at most 0.5 | 0.027168 | % | met on the schematic |
-| line | ff_cold_bcs | Output current change over the 1.08 to 1.32 V supply range, 0.5 uA range | at most 0.5 | 0.025406 | % | met on the schematic |
-| line | ss_hot_wcs | Output current change over the 1.08 to 1.32 V supply range, 5 uA range | at most 0.5 | 0.024837 | % | met on the schematic |
-| line | ss_hot_wcs | Output current change over the 1.08 to 1.32 V supply range, 0.5 uA range | at most 0.5 | 0.047411 | % | met on the schematic |
-| latch | ff_hot_wcs | Output current error in the 0.5 uA range from an operating point started in the latch candidate (gp low, vsense at VDD), at 1.08 V and 1.32 V | at most 2 | 0.20843 | % | met on the schematic |
-| latch | ff_cold_bcs | Output current error in the 0.5 uA range from an operating point started in the latch candidate (gp low, vsense at VDD), at 1.08 V and 1.32 V | at most 2 | 0.045187 | % | met on the schematic |
-| latch | ss_hot_wcs | Output current error in the 0.5 uA range from an operating point started in the latch candidate (gp low, vsense at VDD), at 1.08 V and 1.32 V | at most 2 | 0.099552 | % | met on the schematic |
-| wake | ff_hot_wcs | Wake-up to within 1% of final, 5 uA range, with the core extracted | at most 2 | 0.90303 | us | met on the schematic |
-| wake | ff_hot_wcs | Wake-up to within 1% of final, 0.5 uA range, with the core extracted | at most 10 | 4.9911 | us | met on the schematic |
-| wake | ff_hot_wcs | Wake-up to within 1% of final, 5 uA range, stretch goal | at most 1 | 0.90303 | us | met on the schematic (stretch) |
-| wake | ff_hot_wcs | Peak output current over its final value after PD release, 5 uA range | at most 2 | 1.6412 |  | met on the schematic |
-| wake | ff_hot_wcs | Peak output current over its final value after PD release, 0.5 uA range | at most 2 | 1.8468 |  | met on the schematic |
-| wake | ff_hot_wcs | Supply charge from PD release until the outputs settle, above the settled supply current, 5 uA range | no limit | 3.5994 | pC | measured on the schematic (stretch) |
-| wake | ff_hot_wcs | Supply charge from PD release until the outputs settle, above the settled supply current, 0.5 uA range | no limit | 6.2764 | pC | measured on the schematic (stretch) |
-| wake | ff_cold_bcs | Wake-up to within 1% of final, 5 uA range, with the core extracted | at most 2 | 0.53715 | us | met on the schematic |
-| wake | ff_cold_bcs | Wake-up to within 1% of final, 0.5 uA range, with the core extracted | at most 10 | 3.4688 | us | met on the schematic |
-| wake | ff_cold_bcs | Wake-up to within 1% of final, 5 uA range, stretch goal | at most 1 | 0.53715 | us | met on the schematic (stretch) |
-| wake | ff_cold_bcs | Peak output current over its final value after PD release, 5 uA range | at most 2 | 1.6203 |  | met on the schematic |
-| wake | ff_cold_bcs | Peak output current over its final value after PD release, 0.5 uA range | at most 2 | 1.7769 |  | met on the schematic |
-| wake | ff_cold_bcs | Supply charge from PD release until the outputs settle, above the settled supply current, 5 uA range | no limit | 1.5734 | pC | measured on the schematic (stretch) |
-| wake | ff_cold_bcs | Supply charge from PD release until the outputs settle, above the settled supply current, 0.5 uA range | no limit | 3.9161 | pC | measured on the schematic (stretch) |
-| wake | ss_hot_wcs | Wake-up to within 1% of final, 5 uA range, with the core extracted | at most 2 | 1.1557 | us | met on the schematic |
-| wake | ss_hot_wcs | Wake-up to within 1% of final, 0.5 uA range, with the core extracted | at most 10 | 6.9106 | us | met on the schematic |
-| wake | ss_hot_wcs | Wake-up to within 1% of final, 5 uA range, stretch goal | at most 1 | 1.1557 | us | missed on the schematic (stretch) |
-| wake | ss_hot_wcs | Peak output current over its final value after PD release, 5 uA range | at most 2 | 1.3481 |  | met on the schematic |
-| wake | ss_hot_wcs | Peak output current over its final value after PD release, 0.5 uA range | at most 2 | 1.4777 |  | met on the schematic |
-| wake | ss_hot_wcs | Supply charge from PD release until the outputs settle, above the settled supply current, 5 uA range | no limit | -0.48593 | pC | measured on the schematic (stretch) |
-| wake | ss_hot_wcs | Supply charge from PD release until the outputs settle, above the settled supply current, 0.5 uA range | no limit | 2.8868 | pC | measured on the schematic (stretch) |
-| supply | ff_hot_wcs | Peak current of the boost switch while awake, through 100 mV supply steps with 10 ns edges at both supply ends, both ranges | at most 20 | 2.4853 | nA | met on the schematic |
-| supply | ff_hot_wcs | Largest output change through 100 mV supply steps with 10 ns edges, 5 uA range | no limit | 9.6754 | % | measured on the schematic (stretch) |
-| supply | ff_hot_wcs | Largest output change through 100 mV supply steps with 10 ns edges, 0.5 uA range | no limit | 31.465 | % | measured on the schematic (stretch) |
-| supply | ff_cold_bcs | Peak current of the boost switch while awake, through 100 mV supply steps with 10 ns edges at both supply ends, both ranges | at most 20 | 0.028638 | nA | met on the schematic |
-| supply | ff_cold_bcs | Largest output change through 100 mV supply steps with 10 ns edges, 5 uA range | no limit | 13.031 | % | measured on the schematic (stretch) |
-| supply | ff_cold_bcs | Largest output change through 100 mV supply steps with 10 ns edges, 0.5 uA range | no limit | 26.383 | % | measured on the schematic (stretch) |
-| supply | ss_hot_wcs | Peak current of the boost switch while awake, through 100 mV supply steps with 10 ns edges at both supply ends, both ranges | at most 20 | 0.039482 | nA | met on the schematic |
-| supply | ss_hot_wcs | Largest output change through 100 mV supply steps with 10 ns edges, 5 uA range | no limit | 8.9258 | % | measured on the schematic (stretch) |
-| supply | ss_hot_wcs | Largest output change through 100 mV supply steps with 10 ns edges, 0.5 uA range | no limit | 33.849 | % | measured on the schematic (stretch) |
-| range | ff_hot_wcs | Re-settling of every output to 1% after RANGE rises while awake (to 5 uA) | at most 2 | 0.82594 | us | met on the schematic |
-| range | ff_hot_wcs | Re-settling of every output to 1% after RANGE falls while awake (to 0.5 uA) | at most 10 | 5.2489 | us | met on the schematic |
-| range | ff_cold_bcs | Re-settling of every output to 1% after RANGE rises while awake (to 5 uA) | at most 2 | 0.49085 | us | met on the schematic |
-| range | ff_cold_bcs | Re-settling of every output to 1% after RANGE falls while awake (to 0.5 uA) | at most 10 | 3.2666 | us | met on the schematic |
-| range | ss_hot_wcs | Re-settling of every output to 1% after RANGE rises while awake (to 5 uA) | at most 2 | 0.94747 | us | met on the schematic |
-| range | ss_hot_wcs | Re-settling of every output to 1% after RANGE falls while awake (to 0.5 uA) | at most 10 | 6.0937 | us | met on the schematic |
+| startup | ff_hot_wcs | Self-biased OTA bias leaves its zero-current state: the tail reaches 90% of its final current after PD release in either range and after a slow supply ramp | at most 1 | 0.21824 | us | met on the schematic |
+| startup | ff_hot_wcs | Tail at 90% of final after VREF arrives 20 us after PD release (both ranges), after VREF ramps in after PD release, and after a 1 ms supply ramp with VREF at 0 V; a run that ends out of regulation or with the boost on reads as its whole length | at most 10 | 0.07 | us | met on the schematic |
+| startup | ff_hot_wcs | Every output within 1% of final after VREF arrives 20 us after PD release, 5 uA range | at most 2 | 1.1244 | us | met on the schematic |
+| startup | ff_hot_wcs | Every output within 1% of final after VREF arrives 20 us after PD release, 0.5 uA range | at most 10 | 4.6996 | us | met on the schematic |
+| startup | ff_hot_wcs | Every output within 1% of final after VREF ends a 20 us ramp that starts after PD release, 0.5 uA range | at most 10 | 1.0195 | us | met on the schematic |
+| startup | ff_hot_wcs | Every output within 1% of final after a 10 us supply ramp from 0 V with PD low, 0.5 uA range | at most 10 | 4.4207 | us | met on the schematic |
+| startup | ff_hot_wcs | Every output within 1% of final after a 1 ms supply ramp with PD low and VREF arriving at its end, 0.5 uA range | at most 10 | 4.6861 | us | met on the schematic |
+| startup | ff_cold_bcs | Self-biased OTA bias leaves its zero-current state: the tail reaches 90% of its final current after PD release in either range and after a slow supply ramp | at most 1 | 0.20175 | us | met on the schematic |
+| startup | ff_cold_bcs | Tail at 90% of final after VREF arrives 20 us after PD release (both ranges), after VREF ramps in after PD release, and after a 1 ms supply ramp with VREF at 0 V; a run that ends out of regulation or with the boost on reads as its whole length | at most 10 | 0.163 | us | met on the schematic |
+| startup | ff_cold_bcs | Every output within 1% of final after VREF arrives 20 us after PD release, 5 uA range | at most 2 | 0.84768 | us | met on the schematic |
+| startup | ff_cold_bcs | Every output within 1% of final after VREF arrives 20 us after PD release, 0.5 uA range | at most 10 | 3.5514 | us | met on the schematic |
+| startup | ff_cold_bcs | Every output within 1% of final after VREF ends a 20 us ramp that starts after PD release, 0.5 uA range | at most 10 | 0.41229 | us | met on the schematic |
+| startup | ff_cold_bcs | Every output within 1% of final after a 10 us supply ramp from 0 V with PD low, 0.5 uA range | at most 10 | 1.922 | us | met on the schematic |
+| startup | ff_cold_bcs | Every output within 1% of final after a 1 ms supply ramp with PD low and VREF arriving at its end, 0.5 uA range | at most 10 | 3.1579 | us | met on the schematic |
+| startup | ss_hot_wcs | Self-biased OTA bias leaves its zero-current state: the tail reaches 90% of its final current after PD release in either range and after a slow supply ramp | at most 1 | 0.37914 | us | met on the schematic |
+| startup | ss_hot_wcs | Tail at 90% of final after VREF arrives 20 us after PD release (both ranges), after VREF ramps in after PD release, and after a 1 ms supply ramp with VREF at 0 V; a run that ends out of regulation or with the boost on reads as its whole length | at most 10 | 0.153 | us | met on the schematic |
+| startup | ss_hot_wcs | Every output within 1% of final after VREF arrives 20 us after PD release, 5 uA range | at most 2 | 1.416 | us | met on the schematic |
+| startup | ss_hot_wcs | Every output within 1% of final after VREF arrives 20 us after PD release, 0.5 uA range | at most 10 | 5.2762 | us | met on the schematic |
+| startup | ss_hot_wcs | Every output within 1% of final after VREF ends a 20 us ramp that starts after PD release, 0.5 uA range | at most 10 | 1.174 | us | met on the schematic |
+| startup | ss_hot_wcs | Every output within 1% of final after a 10 us supply ramp from 0 V with PD low, 0.5 uA range | at most 10 | 3.7612 | us | met on the schematic |
+| startup | ss_hot_wcs | Every output within 1% of final after a 1 ms supply ramp with PD low and VREF arriving at its end, 0.5 uA range | at most 10 | 4.8443 | us | met on the schematic |
+| power | ff_hot_wcs | Supply current, 5 uA range, outputs loaded | at most 60 | 35.124 | uA | met on the schematic |
+| power | ff_hot_wcs | Supply current in power-down | at most 200 | 40.576 | nA | met on the schematic |
+| power | ff_cold_bcs | Supply current, 5 uA range, outputs loaded | at most 60 | 44.998 | uA | met on the schematic |
+| power | ff_cold_bcs | Supply current in power-down | at most 200 | 5.4134 | nA | met on the schematic |
+| power | ss_hot_wcs | Supply current, 5 uA range, outputs loaded | at most 60 | 32.692 | uA | met on the schematic |
+| power | ss_hot_wcs | Supply current in power-down | at most 200 | 3.2585 | nA | met on the schematic |
+| step | ff_hot_wcs | Output current overshoot on a small reference step, 5 uA range | at most 5 | 0.92826 | % | met on the schematic |
+| step | ff_hot_wcs | Output current overshoot on a small reference step, 0.5 uA range | at most 5 | 0.00086734 | % | met on the schematic |
+| step | ff_cold_bcs | Output current overshoot on a small reference step, 5 uA range | at most 5 | 2.9411 | % | met on the schematic |
+| step | ff_cold_bcs | Output current overshoot on a small reference step, 0.5 uA range | at most 5 | 0.12516 | % | met on the schematic |
+| step | ss_hot_wcs | Output current overshoot on a small reference step, 5 uA range | at most 5 | 8.7122e-05 | % | met on the schematic |
+| step | ss_hot_wcs | Output current overshoot on a small reference step, 0.5 uA range | at most 5 | 0.00095866 | % | met on the schematic |
+| line | ff_hot_wcs | Output current change over the 1.08 to 1.32 V supply range, 5 uA range | at most 0.5 | 0.049715 | % | met on the schematic |
+| line | ff_hot_wcs | Output current change over the 1.08 to 1.32 V supply range, 0.5 uA range | at most 0.5 | 0.049865 | % | met on the schematic |
+| line | ff_cold_bcs | Output current change over the 1.08 to 1.32 V supply range, 5 uA range | at most 0.5 | 0.027241 | % | met on the schematic |
+| line | ff_cold_bcs | Output current change over the 1.08 to 1.32 V supply range, 0.5 uA range | at most 0.5 | 0.024159 | % | met on the schematic |
+| line | ss_hot_wcs | Output current change over the 1.08 to 1.32 V supply range, 5 uA range | at most 0.5 | 0.024937 | % | met on the schematic |
+| line | ss_hot_wcs | Output current change over the 1.08 to 1.32 V supply range, 0.5 uA range | at most 0.5 | 0.046053 | % | met on the schematic |
+| latch | ff_hot_wcs | Output current error in the 0.5 uA range from an operating point started in the latch candidate (gp low, vsense at VDD), at 1.08 V and 1.32 V | at most 2 | 0.20976 | % | met on the schematic |
+| latch | ff_cold_bcs | Output current error in the 0.5 uA range from an operating point started in the latch candidate (gp low, vsense at VDD), at 1.08 V and 1.32 V | at most 2 | 0.044553 | % | met on the schematic |
+| latch | ss_hot_wcs | Output current error in the 0.5 uA range from an operating point started in the latch candidate (gp low, vsense at VDD), at 1.08 V and 1.32 V | at most 2 | 0.1015 | % | met on the schematic |
+| wake | ff_hot_wcs | Wake-up to within 1% of final, 5 uA range, with the core extracted | at most 2 | 0.86037 | us | met on the schematic |
+| wake | ff_hot_wcs | Wake-up to within 1% of final, 0.5 uA range, with the core extracted | at most 10 | 4.9539 | us | met on the schematic |
+| wake | ff_hot_wcs | Wake-up to within 1% of final, 5 uA range, stretch goal | at most 1 | 0.86037 | us | met on the schematic (stretch) |
+| wake | ff_hot_wcs | Peak output current over its final value after PD release, 5 uA range | at most 2 | 1.7162 |  | met on the schematic |
+| wake | ff_hot_wcs | Peak output current over its final value after PD release, 0.5 uA range | at most 2 | 1.82 |  | met on the schematic |
+| wake | ff_hot_wcs | Supply charge from PD release until the outputs settle, above the settled supply current, 5 uA range | no limit | 3.4798 | pC | measured on the schematic (stretch) |
+| wake | ff_hot_wcs | Supply charge from PD release until the outputs settle, above the settled supply current, 0.5 uA range | no limit | 5.9497 | pC | measured on the schematic (stretch) |
+| wake | ff_hot_wcs | Wake-up of every output to within 1% of final, 5 uA range, at 1.08 V and 1.32 V | at most 2 | 0.9591 | us | met on the schematic |
+| wake | ff_hot_wcs | Wake-up of every output to within 1% of final, 0.5 uA range, at 1.08 V and 1.32 V | at most 10 | 5.167 | us | met on the schematic |
+| wake | ff_hot_wcs | Peak output current over its final value after PD release, 5 uA range, at 1.08 V and 1.32 V | at most 2 | 1.7162 |  | met on the schematic |
+| wake | ff_hot_wcs | Peak output current over its final value after PD release, 0.5 uA range, at 1.08 V and 1.32 V | at most 2 | 1.82 |  | met on the schematic |
+| wake | ff_hot_wcs | Largest voltage between two terminals of the MOS devices on dref, nd and gp from power-down through the wake, both ranges, at 1.08 V and 1.32 V | at most 1.6 | 1.3913 | V | met on the schematic |
+| wake | ff_hot_wcs | Least voltage on dref from power-down through the wake, both ranges, at 1.08 V and 1.32 V | no limit | -0.013395 | V | measured on the schematic (stretch) |
+| wake | ff_cold_bcs | Wake-up to within 1% of final, 5 uA range, with the core extracted | at most 2 | 0.74543 | us | met on the schematic |
+| wake | ff_cold_bcs | Wake-up to within 1% of final, 0.5 uA range, with the core extracted | at most 10 | 3.6121 | us | met on the schematic |
+| wake | ff_cold_bcs | Wake-up to within 1% of final, 5 uA range, stretch goal | at most 1 | 0.74543 | us | met on the schematic (stretch) |
+| wake | ff_cold_bcs | Peak output current over its final value after PD release, 5 uA range | at most 2 | 1.6267 |  | met on the schematic |
+| wake | ff_cold_bcs | Peak output current over its final value after PD release, 0.5 uA range | at most 2 | 1.692 |  | met on the schematic |
+| wake | ff_cold_bcs | Supply charge from PD release until the outputs settle, above the settled supply current, 5 uA range | no limit | 0.76054 | pC | measured on the schematic (stretch) |
+| wake | ff_cold_bcs | Supply charge from PD release until the outputs settle, above the settled supply current, 0.5 uA range | no limit | 2.7923 | pC | measured on the schematic (stretch) |
+| wake | ff_cold_bcs | Wake-up of every output to within 1% of final, 5 uA range, at 1.08 V and 1.32 V | at most 2 | 0.82399 | us | met on the schematic |
+| wake | ff_cold_bcs | Wake-up of every output to within 1% of final, 0.5 uA range, at 1.08 V and 1.32 V | at most 10 | 3.8683 | us | met on the schematic |
+| wake | ff_cold_bcs | Peak output current over its final value after PD release, 5 uA range, at 1.08 V and 1.32 V | at most 2 | 1.6267 |  | met on the schematic |
+| wake | ff_cold_bcs | Peak output current over its final value after PD release, 0.5 uA range, at 1.08 V and 1.32 V | at most 2 | 1.692 |  | met on the schematic |
+| wake | ff_cold_bcs | Largest voltage between two terminals of the MOS devices on dref, nd and gp from power-down through the wake, both ranges, at 1.08 V and 1.32 V | at most 1.6 | 1.4266 | V | met on the schematic |
+| wake | ff_cold_bcs | Least voltage on dref from power-down through the wake, both ranges, at 1.08 V and 1.32 V | no limit | -0.019642 | V | measured on the schematic (stretch) |
+| wake | ss_hot_wcs | Wake-up to within 1% of final, 5 uA range, with the core extracted | at most 2 | 1.1245 | us | met on the schematic |
+| wake | ss_hot_wcs | Wake-up to within 1% of final, 0.5 uA range, with the core extracted | at most 10 | 5.7286 | us | met on the schematic |
+| wake | ss_hot_wcs | Wake-up to within 1% of final, 5 uA range, stretch goal | at most 1 | 1.1245 | us | missed on the schematic (stretch) |
+| wake | ss_hot_wcs | Peak output current over its final value after PD release, 5 uA range | at most 2 | 1.5069 |  | met on the schematic |
+| wake | ss_hot_wcs | Peak output current over its final value after PD release, 0.5 uA range | at most 2 | 1.6327 |  | met on the schematic |
+| wake | ss_hot_wcs | Supply charge from PD release until the outputs settle, above the settled supply current, 5 uA range | no limit | -1.8477 | pC | measured on the schematic (stretch) |
+| wake | ss_hot_wcs | Supply charge from PD release until the outputs settle, above the settled supply current, 0.5 uA range | no limit | 3.0253 | pC | measured on the schematic (stretch) |
+| wake | ss_hot_wcs | Wake-up of every output to within 1% of final, 5 uA range, at 1.08 V and 1.32 V | at most 2 | 1.1245 | us | met on the schematic |
+| wake | ss_hot_wcs | Wake-up of every output to within 1% of final, 0.5 uA range, at 1.08 V and 1.32 V | at most 10 | 5.7286 | us | met on the schematic |
+| wake | ss_hot_wcs | Peak output current over its final value after PD release, 5 uA range, at 1.08 V and 1.32 V | at most 2 | 1.6256 |  | met on the schematic |
+| wake | ss_hot_wcs | Peak output current over its final value after PD release, 0.5 uA range, at 1.08 V and 1.32 V | at most 2 | 1.7426 |  | met on the schematic |
+| wake | ss_hot_wcs | Largest voltage between two terminals of the MOS devices on dref, nd and gp from power-down through the wake, both ranges, at 1.08 V and 1.32 V | at most 1.6 | 1.4039 | V | met on the schematic |
+| wake | ss_hot_wcs | Least voltage on dref from power-down through the wake, both ranges, at 1.08 V and 1.32 V | no limit | -0.026877 | V | measured on the schematic (stretch) |
+| supply | ff_hot_wcs | Peak current of the boost switch while awake, through 100 mV supply steps with 10 ns edges at both supply ends, both ranges | at most 20 | 2.8485 | nA | met on the schematic |
+| supply | ff_hot_wcs | Largest output change through 100 mV supply steps with 10 ns edges, 5 uA range | no limit | 8.9856 | % | measured on the schematic (stretch) |
+| supply | ff_hot_wcs | Largest output change through 100 mV supply steps with 10 ns edges, 0.5 uA range | no limit | 31.948 | % | measured on the schematic (stretch) |
+| supply | ff_cold_bcs | Peak current of the boost switch while awake, through 100 mV supply steps with 10 ns edges at both supply ends, both ranges | at most 20 | 0.032938 | nA | met on the schematic |
+| supply | ff_cold_bcs | Largest output change through 100 mV supply steps with 10 ns edges, 5 uA range | no limit | 12.227 | % | measured on the schematic (stretch) |
+| supply | ff_cold_bcs | Largest output change through 100 mV supply steps with 10 ns edges, 0.5 uA range | no limit | 26.181 | % | measured on the schematic (stretch) |
+| supply | ss_hot_wcs | Peak current of the boost switch while awake, through 100 mV supply steps with 10 ns edges at both supply ends, both ranges | at most 20 | 0.045105 | nA | met on the schematic |
+| supply | ss_hot_wcs | Largest output change through 100 mV supply steps with 10 ns edges, 5 uA range | no limit | 7.3358 | % | measured on the schematic (stretch) |
+| supply | ss_hot_wcs | Largest output change through 100 mV supply steps with 10 ns edges, 0.5 uA range | no limit | 34.387 | % | measured on the schematic (stretch) |
+| range | ff_hot_wcs | Re-settling of every output to 1% after RANGE rises while awake (to 5 uA) | at most 2 | 0.92243 | us | met on the schematic |
+| range | ff_hot_wcs | Re-settling of every output to 1% after RANGE falls while awake (to 0.5 uA) | at most 10 | 5.4002 | us | met on the schematic |
+| range | ff_cold_bcs | Re-settling of every output to 1% after RANGE rises while awake (to 5 uA) | at most 2 | 0.55602 | us | met on the schematic |
+| range | ff_cold_bcs | Re-settling of every output to 1% after RANGE falls while awake (to 0.5 uA) | at most 10 | 3.4027 | us | met on the schematic |
+| range | ss_hot_wcs | Re-settling of every output to 1% after RANGE rises while awake (to 5 uA) | at most 2 | 1.2193 | us | met on the schematic |
+| range | ss_hot_wcs | Re-settling of every output to 1% after RANGE falls while awake (to 0.5 uA) | at most 10 | 6.2749 | us | met on the schematic |

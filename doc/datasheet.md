@@ -3,9 +3,9 @@
 
 ## Description
 
-framebias is a two-range bias current generator for a duty-cycled biopotential front end on IHP SG13G2, built from sg13_lv devices alone. It sources four equal currents of VREF/R, 5 uA with RANGE high and 0.5 uA with RANGE low. While PD is high every gate is parked at its rail and the block draws leakage only, so the front end can sleep between samples. After PD falls, every output is within 1% of its final value in 1.218 us (5 uA) and 7.741 us (0.5 uA) at the worst corner (ss_cold).
+framebias is a two-range bias current generator for a duty-cycled biopotential front end on IHP SG13G2, built from sg13_lv devices alone. It sources four equal currents of VREF/R, 5 uA with RANGE high and 0.5 uA with RANGE low. While PD is high every gate is parked at its rail and the block draws leakage only, so the front end can sleep between samples. After PD falls, every output is within 1% of its final value in 1.358 us (5 uA) and 7.452 us (0.5 uA) at the worst corner (ss_cold).
 
-A two-stage Miller OTA forces VREF across an rhigh set resistor of 120 kOhm (5 uA) or 1.2 MOhm (0.5 uA). Its second stage is the reference unit of a cascoded PMOS array whose other four units are the outputs. The Miller capacitor and the VREF filter are switched with RANGE, so the loop keeps its damping in both ranges, and a 30 kOhm nulling resistor moves the Miller zero into the left half plane. The OTA tail copies a small tap on the array gate, so the ratio of the two stages' transconductances holds over the corners. At wake a boost feeds the OTA bias. It regulates on a second tap of the output current and stops the outputs near 1.5 times their final value, and a comparator with hysteresis on the sensed resistor voltage ends it. Nothing latches, so a late VREF or a slow supply ramp still starts the loop.
+A two-stage Miller OTA forces VREF across an rhigh set resistor of 120 kOhm (5 uA) or 1.2 MOhm (0.5 uA). Its second stage is the reference unit of a cascoded PMOS array whose other four units are the outputs. The Miller capacitor and the VREF filter are switched with RANGE, so the closed-loop Q stays between 0.5 and 0.707 in both ranges, and a 30 kOhm nulling resistor moves the Miller zero into the left half plane. The OTA tail copies a small tap on the array gate, so the ratio of the two stages' transconductances holds over the corners. At wake a boost feeds the OTA bias. It regulates on a second tap of the output current against a target held at VREF over its own rhigh leg, so it stops the outputs near 1.5 times their final value at either supply end, and a comparator with hysteresis on the sensed resistor voltage ends it. While it runs the VREF filter is bypassed, and a clamp holds dref near 0 V as gp falls at release. Nothing latches, so a late VREF or a slow supply ramp still starts the loop.
 
 ## Pins
 
@@ -45,61 +45,76 @@ Every figure in this table comes from one whole `signoff run signoff/framebias.t
 | Parameter | Conditions | Least | Typical | Greatest | Unit | Limit | Status | Bench, netlist |
 |---|---|---|---|---|---|---|---|---|
 | **Accuracy** | | | | | | | | |
-| Output error against VREF/R, 5 uA | outputs held at 0.2, 0.45 and 0.7 V, worst output, before trim | 0.03742 | 0.05696 | 0.1396 | % | at most 2 | met | dc, extracted core |
-| Output error against VREF/R, 0.5 uA | outputs held at 0.2, 0.45 and 0.7 V, worst output, before trim | 0.05237 | 0.05826 | 0.183 | % | at most 2 | met | dc, extracted core |
+| Output error against VREF/R, 5 uA | outputs held at 0.2, 0.45 and 0.7 V, worst output, before trim | 0.03744 | 0.05704 | 0.14 | % | at most 2 | met | dc, extracted core |
+| Output error against VREF/R, 0.5 uA | outputs held at 0.2, 0.45 and 0.7 V, worst output, before trim | 0.05234 | 0.05818 | 0.1841 | % | at most 2 | met | dc, extracted core |
 | Range ratio, 5 uA over 0.5 uA | each output, held at 0.2, 0.45 and 0.7 V | 9.9812 | 9.9986 to 9.9999 | 9.9999 |  | 9.85 to 10.15 | met | dc, extracted core |
-| Output-to-output mismatch sigma, 5 uA | IOUT1 against IOUT2 held at 0.45 V, 30 samples a corner, at tt, ss_cold and ff_hot only | 0.4137 | 0.5294 | 0.6543 | % | at most 1 | met | match, extracted core |
-| Error against the circuit's own VREF/R under mismatch, 5 uA | IOUT1 held at 0.45 V, mean minus and plus 3 sigma, 30 samples a corner | -1.949 | -1.579 to 1.944 | 2.313 | % | -2 to 2 | missed, pending | selferror, extracted core |
-| Error against the circuit's own VREF/R under mismatch, 0.5 uA | IOUT1 held at 0.45 V, mean minus and plus 3 sigma, 30 samples a corner | -3.964 | -3.253 to 3.784 | 4.561 | % | -2 to 2 | missed, pending | selferror, extracted core |
-| Range ratio under mismatch | IOUT1 held at 0.45 V, mean minus and plus 3 sigma, 30 samples a corner | 9.7486 | 9.7783 to 10.228 | 10.251 |  | none | printed | selferror, extracted core |
-| Output change over the supply range, 5 uA | VDD 1.08 to 1.32 V, outputs held at 0.2, 0.45 and 0.7 V | 0.0161 | 0.02453 | 0.1056 | % | at most 0.5 | met | line, extracted core |
-| Output change over the supply range, 0.5 uA | VDD 1.08 to 1.32 V, outputs held at 0.2, 0.45 and 0.7 V | 0.02327 | 0.03309 | 0.05316 | % | at most 0.5 | met | line, extracted core |
-| Error after a start from the latch candidate, 0.5 uA | gp low and vsense at VDD at the start, VDD 1.08 and 1.32 V | 0.03691 | 0.06666 | 0.1699 | % | at most 2 | met | latch, extracted core |
+| Output-to-output mismatch sigma, 5 uA | IOUT1 against IOUT2 held at 0.45 V, 30 samples a corner, at tt, ss_cold and ff_hot only | 0.3129 | 0.4025 | 0.5011 | % | at most 1 | met | match, extracted core |
+| Error against the circuit's own VREF/R under mismatch, 5 uA | IOUT1 held at 0.45 V, mean minus and plus 3 sigma, 30 samples a corner | -1.525 | -1.243 to 1.456 | 1.677 | % | -2 to 2 | met | selferror, extracted core |
+| Error against the circuit's own VREF/R under mismatch, 0.5 uA | IOUT1 held at 0.45 V, mean minus and plus 3 sigma, 30 samples a corner | -3.183 | -2.608 to 2.778 | 3.311 | % | -2 to 2 | missed, pending | selferror, extracted core |
+| Range ratio under mismatch | IOUT1 held at 0.45 V, mean minus and plus 3 sigma, 30 samples a corner | 9.7879 | 9.8053 to 10.207 | 10.223 |  | none | printed | selferror, extracted core |
+| Output change over the supply range, 5 uA | VDD 1.08 to 1.32 V, outputs held at 0.2, 0.45 and 0.7 V | 0.01612 | 0.02456 | 0.1055 | % | at most 0.5 | met | line, extracted core |
+| Output change over the supply range, 0.5 uA | VDD 1.08 to 1.32 V, outputs held at 0.2, 0.45 and 0.7 V | 0.02313 | 0.03245 | 0.05071 | % | at most 0.5 | met | line, extracted core |
+| Error after a start from the latch candidate, 0.5 uA | gp low and vsense at VDD at the start, VDD 1.08 and 1.32 V | 0.03735 | 0.06646 | 0.171 | % | at most 2 | met | latch, extracted core |
 | **Wake-up and transients** | | | | | | | | |
-| Wake-up to 1% of final, 5 uA | every output, from PD falling | 0.4888 | 0.828 | 1.218 | us | at most 2 | met | wake, extracted core |
-| Wake-up to 1% of final, 0.5 uA | every output, from PD falling | 2.626 | 4.658 | 7.741 | us | at most 10 | met | wake, extracted core |
-| Wake-up to 1% of final, 5 uA, stretch goal | every output, from PD falling | 0.4888 | 0.828 | 1.218 | us | at most 1 | stretch, missed | wake, extracted core |
-| Wake peak over final value, 5 uA | largest output sample after PD falls | 1.244 | 1.505 | 1.505 |  | at most 2 | met | wake, extracted core |
-| Wake peak over final value, 0.5 uA | largest output sample after PD falls | 1.397 | 1.644 | 1.668 |  | at most 2 | met | wake, extracted core |
-| Wake charge above the settled supply current, 5 uA | from PD falling until the outputs settle | -3.081 | 1.268 | 1.284 | pC | none | printed | wake, extracted core |
-| Wake charge above the settled supply current, 0.5 uA | from PD falling until the outputs settle | 1.808 | 3.735 | 4.13 | pC | none | printed | wake, extracted core |
-| Re-settling to 1% after RANGE rises (to 5 uA) | awake, every output | 0.5516 | 0.7161 | 0.8766 | us | at most 2 | met | range, extracted core |
-| Re-settling to 1% after RANGE falls (to 0.5 uA) | awake, every output | 3.186 | 4.65 | 6.339 | us | at most 10 | met | range, extracted core |
-| Peak output change on a 100 mV supply step, 5 uA | 10 ns edges, 1.32 to 1.22 V and 1.08 to 1.18 V and back | 7.599 | 10.44 | 13.58 | % | none | printed | supply, extracted core |
-| Peak output change on a 100 mV supply step, 0.5 uA | 10 ns edges, 1.32 to 1.22 V and 1.08 to 1.18 V and back | 20.43 | 30.87 | 44 | % | none | printed | supply, extracted core |
-| Boost switch current during those supply steps | both ranges, peak | 6.352e-05 | 0.02804 | 2.543 | nA | at most 20 | met | supply, extracted core |
-| Overshoot on a VREF step, 5 uA | 6 mV step with 10 ns edges | 5.242e-05 | 0.5991 | 2.215 | % | at most 5 | met | step, extracted core |
-| Overshoot on a VREF step, 0.5 uA | 6 mV step with 10 ns edges | 0.0002677 | 0.0004951 | 0.004317 | % | at most 5 | met | step, extracted core |
-| Loop phase margin, 5 uA | loop broken at vsense | 68.4 | 76.48 | 82.14 | deg | at least 60 | met | loop, extracted core |
-| Loop phase margin, 0.5 uA | loop broken at vsense | 67.06 | 71.66 | 74.9 | deg | at least 60 | met | loop, extracted core |
+| Wake-up to 1% of final, 5 uA | every output, from PD falling | 0.7224 | 0.8386 | 1.358 | us | at most 2 | met | wake, extracted core |
+| Wake-up to 1% of final, 0.5 uA | every output, from PD falling | 2.95 | 4.772 | 7.452 | us | at most 10 | met | wake, extracted core |
+| Wake-up to 1% of final, 5 uA, stretch goal | every output, from PD falling | 0.7224 | 0.8386 | 1.358 | us | at most 1 | stretch, missed | wake, extracted core |
+| Wake peak over final value, 5 uA | largest output sample after PD falls | 1.437 | 1.575 | 1.64 |  | at most 2 | met | wake, extracted core |
+| Wake peak over final value, 0.5 uA | largest output sample after PD falls | 1.522 | 1.672 | 1.745 |  | at most 2 | met | wake, extracted core |
+| Wake-up to 1% of final under mismatch, 5 uA | ss_cold, 30 samples, mean plus 3 sigma, 30 samples a corner, at ss_cold only | 1.281 | not run at tt | 1.477 | us | at most 2 | met | wake, extracted core |
+| Wake-up to 1% of final under mismatch, 0.5 uA | ss_cold, 30 samples, mean plus 3 sigma, 30 samples a corner, at ss_cold only | 6.608 | not run at tt | 8.428 | us | at most 10 | met | wake, extracted core |
+| Wake-up to 1% of final at both supply ends, 5 uA | VDD 1.08 and 1.32 V at each corner | 0.7224 | not run at tt | 1.358 | us | at most 2 | met | wake, extracted core |
+| Wake-up to 1% of final at both supply ends, 0.5 uA | VDD 1.08 and 1.32 V at each corner | 2.95 | not run at tt | 7.452 | us | at most 10 | met | wake, extracted core |
+| Wake peak over final value at both supply ends, 5 uA | VDD 1.08 and 1.32 V at each corner | 1.437 | not run at tt | 1.64 |  | at most 2 | met | wake, extracted core |
+| Wake peak over final value at both supply ends, 0.5 uA | VDD 1.08 and 1.32 V at each corner | 1.522 | not run at tt | 1.745 |  | at most 2 | met | wake, extracted core |
+| Largest voltage across a device on dref, nd or gp | power-down and wake, both ranges, VDD 1.08 and 1.32 V | 1.15 | not run at tt | 1.423 | V | at most 1.6 | met | wake, extracted core |
+| Least dref through the wake | power-down and wake, both ranges, VDD 1.08 and 1.32 V | -0.03144 | not run at tt | 0.0004675 | V | none | printed | wake, extracted core |
+| Wake charge above the settled supply current, 5 uA | from PD falling until the outputs settle | -4.447 | 0.5393 | 0.5393 | pC | none | printed | wake, extracted core |
+| Wake charge above the settled supply current, 0.5 uA | from PD falling until the outputs settle | 1.35 | 3.105 | 3.692 | pC | none | printed | wake, extracted core |
+| Re-settling to 1% after RANGE rises (to 5 uA) | awake, every output | 0.6364 | 0.8579 | 1.134 | us | at most 2 | met | range, extracted core |
+| Re-settling to 1% after RANGE falls (to 0.5 uA) | awake, every output | 3.325 | 4.793 | 6.49 | us | at most 10 | met | range, extracted core |
+| Peak output change on a 100 mV supply step, 5 uA | 10 ns edges, 1.32 to 1.22 V and 1.08 to 1.18 V and back | 7.206 | 9.733 | 12.1 | % | none | printed | supply, extracted core |
+| Peak output change on a 100 mV supply step, 0.5 uA | 10 ns edges, 1.32 to 1.22 V and 1.08 to 1.18 V and back | 20.23 | 31.11 | 44.61 | % | none | printed | supply, extracted core |
+| Boost switch current during those supply steps | both ranges, peak | 6.853e-05 | 0.03146 | 3.063 | nA | at most 20 | met | supply, extracted core |
+| Overshoot on a VREF step, 5 uA | 6 mV step with 10 ns edges | 0.0001429 | 0.7712 | 3.134 | % | at most 5 | met | step, extracted core |
+| Overshoot on a VREF step, 0.5 uA | 6 mV step with 10 ns edges | 0.0001424 | 0.0002498 | 1.045 | % | at most 5 | met | step, extracted core |
+| Loop phase margin, 5 uA | loop broken at vsense | 67.08 | 73.35 | 78.25 | deg | at least 60 | met | loop, extracted core |
+| Loop phase margin, 0.5 uA | loop broken at vsense | 61.63 | 66.02 | 69.16 | deg | at least 60 | met | loop, extracted core |
+| Closed-loop pole Q, 5 uA | model with its parameters from the block benches | 0.5434 | 0.5434 | 0.658 |  | 0.5 to 0.707 | met | model, extracted core |
+| Closed-loop pole Q, 0.5 uA | model with its parameters from the block benches | 0.529 | 0.5774 | 0.6456 |  | 0.5 to 0.707 | met | model, extracted core |
 | Whole sequence, worst output error | PD, wake and RANGE sequence, every output, at tt only | 0.08315 | 0.08315 | 0.08315 | % | at most 2 | met | sequence, extracted core |
-| Whole sequence, worst output error | PD, wake and RANGE sequence, every output | 0.05809 | 0.08315 | 0.1834 | % | at most 2 | met | sequence, extracted core |
-| Bias start-up, OTA tail to 90% | PD release in either range, slow supply ramp | 0 | 0.1308 | 0.2228 | us | at most 1 | met | startup, extracted core |
-| Start with VREF late or ramping, or on a 1 ms supply ramp | tail to 90% and the loop in regulation at the end | 0 | 0.01538 | 0.024 | us | at most 10 | met | startup, extracted core |
+| Whole sequence, worst output error | PD, wake and RANGE sequence, every output | 0.05799 | 0.08315 | 0.1844 | % | at most 2 | met | sequence, extracted core |
+| Bias start-up, OTA tail to 90% | PD release in either range, slow supply ramp | 0 | 0.2702 | 0.6984 | us | at most 1 | met | startup, extracted core |
+| Start with VREF late or ramping, or on a 1 ms supply ramp | tail to 90% and the loop in regulation at the end | 0 | 0.198 | 0.366 | us | at most 10 | met | startup, extracted core |
+| Output settling after a late VREF, 5 uA | VREF 20 us after PD release, every output to 1% from VREF valid | 0.6554 | 1.066 | 1.708 | us | at most 2 | met | startup, extracted core |
+| Output settling after a late VREF, 0.5 uA | VREF 20 us after PD release, every output to 1% from VREF valid | 2.749 | 4.666 | 7.45 | us | at most 10 | met | startup, extracted core |
+| Output settling after a VREF ramp, 0.5 uA | 20 us ramp after PD release, every output to 1% from its end | 0.3946 | 0.763 | 1.446 | us | at most 10 | met | startup, extracted core |
+| Output settling after a 10 us supply ramp, 0.5 uA | PD low, every output to 1% from the end of the ramp | 1.337 | 3.096 | 3.562 | us | at most 10 | met | startup, extracted core |
+| Output settling after a 1 ms supply ramp, 0.5 uA | PD low, VREF valid at the end of the ramp, every output to 1% from there | 2.746 | 4.138 | 5.426 | us | at most 10 | met | startup, extracted core |
 | **Supply and noise** | | | | | | | | |
-| Supply current, 5 uA | outputs loaded, at tt only | 32.9 | 32.9 | 32.9 | uA | at most 60 | met | power, extracted core |
-| Power-down current | PD high, at ff_hot only | 30.69 | not run at tt | 30.69 | nA | at most 200 | met | power, extracted core |
-| Output noise current, 1 Hz to 1 MHz, 5 uA | IOUT1 held at 0.45 V, from .noise | 1.814 | 2.114 | 2.612 | nA rms | none | printed | noise, extracted core |
+| Supply current, 5 uA | outputs loaded, at tt only | 36.65 | 36.65 | 36.65 | uA | at most 60 | met | power, extracted core |
+| Power-down current | PD high, at ff_hot only | 40.98 | not run at tt | 40.98 | nA | at most 200 | met | power, extracted core |
+| Output noise current, 1 Hz to 1 MHz, 5 uA | IOUT1 held at 0.45 V, from .noise | 1.838 | 2.136 | 2.628 | nA rms | none | printed | noise, extracted core |
 | rhigh unit noise over 4kT/R | one set-resistor unit, unbiased | 1 | 1 | 1 |  | 0.98 to 1.02 | met | rhigh, kit device |
 | **Other rows** | | | | | | | | |
-| Model wake-up time against the transistors, 5 uA range | as its description says | 0.4433 | 0.4433 | 8.544 | % | at most 20 | met | model, extracted core |
-| Model wake-up time against the transistors, 0.5 uA range | as its description says | 0.6118 | 1 | 9.551 | % | at most 20 | met | model, extracted core |
+| Model wake-up time against the transistors, 5 uA range | as its description says | 3.11 | 6.563 | 9.968 | % | at most 20 | met | model, extracted core |
+| Model wake-up time against the transistors, 0.5 uA range | as its description says | 5.49 | 7.176 | 10.46 | % | at most 20 | met | model, extracted core |
 
-The rows self_error_high and self_error_low miss their limits and stand in signoff/pending with their best figures and three recorded attempts.
+The rows self_error_low miss their limits and stand in signoff/pending with their best figures and the attempts recorded in doc/attempts.
 
 ## Wake-up and range change
 
 ![Wake-up of IOUT1 in both ranges](datasheet_wake.png)
 
-IOUT1 after PD falls at tt, ss_cold and ff_hot, over its final value, each output into its bench load (wake bench, `signoff sim doc/datasheet/framebias_datasheet.toml wake --corner CORNER`, extracted core). The other three outputs never differ from IOUT1 by more than 3.4% of its final value, so they are not drawn.
+IOUT1 after PD falls at tt, ss_cold and ff_hot, over its final value, each output into its bench load (wake bench, `signoff sim doc/datasheet/framebias_datasheet.toml wake --corner CORNER`, extracted core). The other three outputs never differ from IOUT1 by more than 3.7% of its final value, so they are not drawn.
 
-The boost stops the outputs at 1.505 times their final value at most in the 5 uA range (tt) and 1.668 times in the 0.5 uA range (ff_hot). The supply charge drawn from PD falling until the outputs settle, above the settled supply current, is -3.081 to 1.284 pC in the 5 uA range and 1.808 to 4.13 pC in the 0.5 uA range over the five corners. A negative charge means that the wake drew less than the settled supply current over that time, because the outputs rise from zero. A RANGE edge while awake re-settles every output to 1% within 0.8766 us when RANGE rises (ss_cold) and 6.339 us when it falls (ss_cold). A 100 mV supply step with 10 ns edges moves the outputs by 7.599 to 13.58% in the 5 uA range and 20.43 to 44% in the 0.5 uA range at the peak of the excursion, while the loop recovers without the boost. These figures come from the whole run (wake, range and supply benches, extracted core).
+The boost stops the outputs at 1.64 times their final value at most in the 5 uA range (ff_hot) and 1.745 times in the 0.5 uA range (ff_hot). The supply charge drawn from PD falling until the outputs settle, above the settled supply current, is -4.447 to 0.5393 pC in the 5 uA range and 1.35 to 3.692 pC in the 0.5 uA range over the five corners. A negative charge means that the wake drew less than the settled supply current over that time, because the outputs rise from zero. A RANGE edge while awake re-settles every output to 1% within 1.134 us when RANGE rises (ss_cold) and 6.49 us when it falls (ss_cold). A 100 mV supply step with 10 ns edges moves the outputs by 7.206 to 12.1% in the 5 uA range and 20.23 to 44.61% in the 0.5 uA range at the peak of the excursion, while the loop recovers without the boost. These figures come from the whole run (wake, range and supply benches, extracted core).
 
 ## Loop gain
 
 ![Loop gain and phase in both ranges](datasheet_loop.png)
 
-Loop gain and phase at tt, from Tian's two injections at the break between the set-resistor tap and the OTA's feedback input, outputs loaded (loop bench, `signoff sim doc/datasheet/framebias_datasheet.toml loop --corner tt`, extracted core). The loop has 65.69 dB at 10 Hz and 76.48 degrees of phase margin at 1.254 MHz in the 5 uA range, and 85.71 dB at 10 Hz and 71.66 degrees of phase margin at 191.3 kHz in the 0.5 uA range. The least margin over the five corners is 68.4 degrees (ss_cold_bcs) in the 5 uA range and 67.06 degrees (ff_hot) in the 0.5 uA range (whole run).
+Loop gain and phase at tt, from Tian's two injections at the break between the set-resistor tap and the OTA's feedback input, outputs loaded (loop bench, `signoff sim doc/datasheet/framebias_datasheet.toml loop --corner tt`, extracted core). The loop has 65.69 dB at 10 Hz and 73.35 degrees of phase margin at 1.05 MHz in the 5 uA range, and 86.33 dB at 10 Hz and 66.02 degrees of phase margin at 202.9 kHz in the 0.5 uA range. The least margin over the five corners is 67.08 degrees (ss_cold_bcs) in the 5 uA range and 61.63 degrees (ff_hot) in the 0.5 uA range (whole run).
 
 ## Output compliance
 
@@ -111,13 +126,13 @@ IOUT1 swept by a source from 0.2 to 0.7 V in 10 mV steps while the other outputs
 
 ![Supply rejection of IOUT1 in both ranges](datasheet_supply_ac.png)
 
-The current of IOUT1 into its bench load for 1 V of ac on VDD, from 1 Hz to 10 MHz, in uA/V and over the output's own current (supply_ac bench, an .ac run from an operating point checked for regulation and a started bias, `signoff sim doc/datasheet/framebias_datasheet.toml supply_ac --corner CORNER` at tt, ss_cold and ff_hot, extracted core). At tt it is 4 nA/V (0.08%/V) at 1 Hz in the 5 uA range, rising to 10.7 uA/V (213%/V) at 4.467 MHz, and 0.659 nA/V (0.132%/V) at 1 Hz in the 0.5 uA range, rising to 2.18 uA/V (436%/V) at 794.3 kHz.
+The current of IOUT1 into its bench load for 1 V of ac on VDD, from 1 Hz to 10 MHz, in uA/V and over the output's own current (supply_ac bench, an .ac run from an operating point checked for regulation and a started bias, `signoff sim doc/datasheet/framebias_datasheet.toml supply_ac --corner CORNER` at tt, ss_cold and ff_hot, extracted core). At tt it is 4.01 nA/V (0.0801%/V) at 1 Hz in the 5 uA range, rising to 8.67 uA/V (173%/V) at 2.512 MHz, and 0.648 nA/V (0.13%/V) at 1 Hz in the 0.5 uA range, rising to 1.93 uA/V (386%/V) at 446.7 kHz.
 
 ## Noise
 
 ![Output noise current density of IOUT1 in the 5 uA range](datasheet_noise.png)
 
-The noise current of IOUT1 in the 5 uA range with the outputs held at 0.45 V, from an ngspice .noise run at the awake operating point (noise_density bench, `signoff sim doc/datasheet/framebias_datasheet.toml noise_density --corner CORNER`, extracted core). At tt the density is 94.8 pA/sqrt(Hz) at 10 Hz, 9.65 pA/sqrt(Hz) at 1 kHz and 1.96 pA/sqrt(Hz) at 100 kHz. Integrated from 1 Hz to 1 MHz it is 1.814 to 2.612 nA rms over the five corners (noise bench, whole run). ngspice has no periodic noise analysis and its devices are silent in transient, so these figures are an estimate from .noise of the settled, awake circuit. They leave out the noise of the wake itself and whatever the PD duty cycle folds into the band.
+The noise current of IOUT1 in the 5 uA range with the outputs held at 0.45 V, from an ngspice .noise run at the awake operating point (noise_density bench, `signoff sim doc/datasheet/framebias_datasheet.toml noise_density --corner CORNER`, extracted core). At tt the density is 94.8 pA/sqrt(Hz) at 10 Hz, 9.65 pA/sqrt(Hz) at 1 kHz and 1.96 pA/sqrt(Hz) at 100 kHz. Integrated from 1 Hz to 1 MHz it is 1.838 to 2.628 nA rms over the five corners (noise bench, whole run). ngspice has no periodic noise analysis and its devices are silent in transient, so these figures are an estimate from .noise of the settled, awake circuit. They leave out the noise of the wake itself and whatever the PD duty cycle folds into the band.
 
 ## Mismatch and trim
 
@@ -125,7 +140,7 @@ The noise current of IOUT1 in the 5 uA range with the outputs held at 0.45 V, fr
 
 Each panel stacks the 30 fixed-seed mismatch samples of every corner that its row names, from the whole run's per-sample logs (match and selferror benches, extracted core). The spread of the samples at each corner is checked against the run's own statistic.
 
-IOUT1 and IOUT2 differ with a sigma of at most 0.6543% in the 5 uA range (ss_cold). Against the circuit's own set resistor, read at its return, the output error spans -1.949 to 2.313% in the 5 uA range and -3.964 to 4.561% in the 0.5 uA range (mean minus and plus 3 sigma, over the five corners), which misses the specification's 2% before trim. The range ratio spreads over 9.749 to 10.25, because the 5 uA range uses one set-resistor unit against the ten of the other range.
+IOUT1 and IOUT2 differ with a sigma of at most 0.5011% in the 5 uA range (ss_cold). Against the circuit's own set resistor, read at its return, the output error spans -1.525 to 1.677% in the 5 uA range and -3.183 to 3.311% in the 0.5 uA range (mean minus and plus 3 sigma, over the five corners), which misses the specification's 2% before trim. The range ratio spreads over 9.788 to 10.22, because the 5 uA range uses one set-resistor unit against the ten of the other range.
 
 A trim of the set resistor in each range, set against a measured output current, corrects what is common to the outputs: the resistor's own value and mismatch, hence the ratio spread, the OTA offset and the reference unit's error. It cannot correct the outputs against one another, so what stays after trim is the output-to-output mismatch above, measured in the 5 uA range. The trim is planned and not part of this design.
 
@@ -135,47 +150,47 @@ framebias/model.py is a behavioural model of the loop and of the wake. The loop 
 
 | Corner | Range | Transistors (us) | Model (us) | Error | Q | f0 (MHz) | Model phase margin | Loop bench phase margin |
 |---|---|---|---|---|---|---|---|---|
-| tt | 5 uA | 0.828 | 0.8244 | 0.44% | 0.515 | 2.16 | 78.4 deg | 76.5 deg |
-| tt | 0.5 uA | 4.658 | 4.705 | 1% | 0.434 | 0.509 | 74.3 deg | 71.7 deg |
-| ss_cold | 5 uA | 1.218 | 1.114 | 8.5% | 0.522 | 1.76 | 79.4 deg | 82.1 deg |
-| ss_cold | 0.5 uA | 7.741 | 7.579 | 2.1% | 0.382 | 0.417 | 77.2 deg | 74.9 deg |
-| ff_hot | 5 uA | 0.4888 | 0.5212 | 6.6% | 0.576 | 2.81 | 73.1 deg | 69 deg |
-| ff_hot | 0.5 uA | 2.626 | 2.718 | 3.5% | 0.511 | 0.671 | 70.4 deg | 67.1 deg |
-| ss_cold_bcs | 5 uA | 0.8512 | 0.7805 | 8.3% | 0.646 | 2.82 | 70.2 deg | 68.4 deg |
-| ss_cold_bcs | 0.5 uA | 4.208 | 4.61 | 9.6% | 0.47 | 0.655 | 73.4 deg | 70.2 deg |
-| ff_hot_lowvdd | 5 uA | 0.6376 | 0.6449 | 1.1% | 0.57 | 2.67 | 73.3 deg | 69.7 deg |
-| ff_hot_lowvdd | 0.5 uA | 3.352 | 3.372 | 0.61% | 0.505 | 0.66 | 70.8 deg | 67.5 deg |
+| tt | 5 uA | 0.8386 | 0.8936 | 6.6% | 0.543 | 1.77 | 76.8 deg | 73.4 deg |
+| tt | 0.5 uA | 4.772 | 5.114 | 7.2% | 0.577 | 0.411 | 69 deg | 66 deg |
+| ss_cold | 5 uA | 1.358 | 1.284 | 5.4% | 0.55 | 1.45 | 77.7 deg | 78.3 deg |
+| ss_cold | 0.5 uA | 7.452 | 7.861 | 5.5% | 0.529 | 0.326 | 71.7 deg | 69.2 deg |
+| ff_hot | 5 uA | 0.7224 | 0.7944 | 10% | 0.596 | 2.33 | 72 deg | 67.1 deg |
+| ff_hot | 0.5 uA | 2.95 | 3.259 | 10% | 0.646 | 0.562 | 65.3 deg | 61.6 deg |
+| ss_cold_bcs | 5 uA | 0.9816 | 0.951 | 3.1% | 0.658 | 2.39 | 69.6 deg | 67.1 deg |
+| ss_cold_bcs | 0.5 uA | 4.385 | 4.667 | 6.4% | 0.602 | 0.551 | 68.1 deg | 64.6 deg |
+| ff_hot_lowvdd | 5 uA | 0.7679 | 0.8336 | 8.6% | 0.589 | 2.22 | 72.4 deg | 68.1 deg |
+| ff_hot_lowvdd | 0.5 uA | 3.103 | 3.413 | 10% | 0.637 | 0.554 | 65.8 deg | 62.1 deg |
 
 Every figure in this table comes from one `signoff sim doc/datasheet/framebias_datasheet.toml model` at the five corners (extracted core for the transistors, the model for the rest). The loop bench's phase margin comes from the whole run. The model takes the cascode gate pc as settled and the comparator as prompt, and its VREF is the pin's own, so a circuit that slows pc, the comparator or the VREF filter is what it does not follow. One planted fault (cascode_bias_long) is such a slip and is caught by this row.
 
-The model's output noise from 1 Hz to 1 MHz at tt, 5 uA range, is 0.724 nA rms from the set resistor's 4kT/R, the OTA pair's and the output unit's channel noise. The .noise run gives 2.11 nA rms at tt. The model holds no flicker noise, which is the rest.
+The model's output noise from 1 Hz to 1 MHz at tt, 5 uA range, is 0.78 nA rms from the set resistor's 4kT/R, the OTA pair's and the output unit's channel noise. The .noise run gives 2.14 nA rms at tt. The model holds no flicker noise, which is the rest.
 
 ### Average supply current
 
 ![Average supply current against sample rate](datasheet_average_current.png)
 
-The front end wakes framebias once a sample, holds the bias for 10 us after the outputs settle, and puts it back into power-down. Each sample then costs the wake's supply charge, the settled current over the on-time and power-down current for the rest of the period (`average_current` in framebias/model.py). At tt a wake draws 28.5 pC over 0.828 us, then 32.9 uA (5 uA) and 30.8 pC over 4.66 us, then 5.8 uA (0.5 uA), and power-down draws 1.3 nA. The charge, times and currents come from the transistor wakes of the same model bench runs (extracted core). The on-time is an example, and the formula takes any.
+The front end wakes framebias once a sample, holds the bias for 10 us after the outputs settle, and puts it back into power-down. Each sample then costs the wake's supply charge, the settled current over the on-time and power-down current for the rest of the period (`average_current` in framebias/model.py). At tt a wake draws 31.3 pC over 0.839 us, then 36.6 uA (5 uA) and 48.3 pC over 4.77 us, then 9.47 uA (0.5 uA), and power-down draws 1.44 nA. The charge, times and currents come from the transistor wakes of the same model bench runs (extracted core). The on-time is an example, and the formula takes any.
 
 | Sample rate | 5 uA, tt | 5 uA, ss_cold | 5 uA, ff_hot | 0.5 uA, tt | 0.5 uA, ss_cold | 0.5 uA, ff_hot |
 |---|---|---|---|---|---|---|
-| 100 Hz | 0.037 uA | 0.0263 uA | 0.0839 uA | 0.0102 uA | 0.00737 uA | 0.0425 uA |
-| 250 Hz | 0.0907 uA | 0.0655 uA | 0.164 uA | 0.0235 uA | 0.0182 uA | 0.0607 uA |
-| 500 Hz | 0.18 uA | 0.131 uA | 0.297 uA | 0.0457 uA | 0.0362 uA | 0.0912 uA |
-| 1 kHz | 0.359 uA | 0.262 uA | 0.564 uA | 0.0901 uA | 0.0723 uA | 0.152 uA |
-| 2 kHz | 0.716 uA | 0.523 uA | 1.1 uA | 0.179 uA | 0.144 uA | 0.274 uA |
-| 5 kHz | 1.79 uA | 1.31 uA | 2.7 uA | 0.445 uA | 0.361 uA | 0.639 uA |
-| 10 kHz | 3.58 uA | 2.61 uA | 5.36 uA | 0.889 uA | 0.722 uA | 1.25 uA |
-| 20 kHz | 7.15 uA | 5.23 uA | 10.7 uA | 1.78 uA | 1.44 uA | 2.47 uA |
+| 100 Hz | 0.0412 uA | 0.0292 uA | 0.1 uA | 0.0157 uA | 0.0112 uA | 0.0627 uA |
+| 250 Hz | 0.101 uA | 0.0726 uA | 0.192 uA | 0.0372 uA | 0.0279 uA | 0.0932 uA |
+| 500 Hz | 0.2 uA | 0.145 uA | 0.345 uA | 0.0729 uA | 0.0556 uA | 0.144 uA |
+| 1 kHz | 0.399 uA | 0.29 uA | 0.65 uA | 0.144 uA | 0.111 uA | 0.246 uA |
+| 2 kHz | 0.797 uA | 0.58 uA | 1.26 uA | 0.287 uA | 0.222 uA | 0.449 uA |
+| 5 kHz | 1.99 uA | 1.45 uA | 3.09 uA | 0.716 uA | 0.554 uA | 1.06 uA |
+| 10 kHz | 3.98 uA | 2.9 uA | 6.15 uA | 1.43 uA | 1.11 uA | 2.07 uA |
+| 20 kHz | 7.96 uA | 5.8 uA | 12.3 uA | 2.86 uA | 2.22 uA | 4.11 uA |
 
 ## Layout
 
 ![Core layout](fb_core_layout.png)
 
-fb_core (OTA, mirror array and set resistor) is drawn by layout/fb_core.tcl and measures 98.9 x 188.1 um, 18,599 um^2, with 779.9 fF of extracted wiring capacitance (`signoff run signoff/framebias_core.toml`: DRC pass, LVS pass, 79 devices and 19 ports match). fb_bias and fb_pd are not drawn yet. The two kit rules that the sign-off DRC leaves out are measured by layout/check_rules.py on the built GDS, and its output is copied below.
+fb_core (OTA, mirror array and set resistor) is drawn by layout/fb_core.tcl and measures 104.2 x 189.4 um, 19,736 um^2, with 837.6 fF of extracted wiring capacitance (`signoff run signoff/framebias_core.toml`: DRC pass, LVS pass, 84 devices and 20 ports match). fb_bias and fb_pd are not drawn yet. The two kit rules that the sign-off DRC leaves out are measured by layout/check_rules.py on the built GDS, and its output is copied below.
 
 | Rule | Figure | Printed | Limit | Margin |
 |---|---|---|---|---|
-| LU.b, N+ outside NWell to a substrate tie | largest distance (um, 0.5 um steps) | 7 | at most 20 | 13 um |
+| LU.b, N+ outside NWell to a substrate tie | largest distance (um, 0.5 um steps) | 8.5 | at most 20 | 11.5 um |
 | wide-line spacing, Metal1 | edge pairs closer than the rule | 0 | 0 | no line wide enough for the rule |
 | wide-line spacing, Metal2 | edge pairs closer than the rule | 0 | 0 | at least 2 um |
 | wide-line spacing, Metal3 | edge pairs closer than the rule | 0 | 0 | no line wide enough for the rule |

@@ -195,7 +195,7 @@ With less C_C in the 0.5 uA range, R (C_L + C_C) falls more than tenfold between
 
 ## The loop bench under KLU missed the 0.5 uA operating point at ss_cold
 
-With C_GP in place the loop bench's operating point for the 0.5 uA range at ss_cold failed gmin and source stepping under KLU, and the transient fallback left vsense at 0.551 V, so the bench wrote no data (exploration run of the loop bench on the schematic core, with the net names of the hints mapped to the schematic's). The same deck without KLU reached vsense 0.600 V and read 69.3 degrees. The DC circuit is the same as before, so the change is in the solver's path only. In the whole run with the core extracted and the boost target's own leg in fb_bias, the loop bench at ss_cold and ss_cold_bcs and the line bench at ss_cold reach their operating points only through that fallback, in both ranges, and signoff notes it. Their figures stand, because the loop bench writes data only when vsense is within 1% of VREF at the operating point, and it read 0.6000 to 0.6002 V there. Hints for the target leg's nodes (t, nt, ga and vt) were not tried.
+With C_GP in place the loop bench's operating point for the 0.5 uA range at ss_cold failed gmin and source stepping under KLU, and the transient fallback left vsense at 0.551 V, so the bench wrote no data (exploration run of the loop bench on the schematic core, with the net names of the hints mapped to the schematic's). The same deck without KLU reached vsense 0.600 V and read 69.3 degrees. The DC circuit is the same as before, so the change is in the solver's path only. In the whole run with the core extracted and the boost target's own leg in fb_bias, the loop bench at ss_cold and ss_cold_bcs and the line bench at ss_cold reach their operating points only through that fallback, in both ranges, and signoff notes it. Their figures stand, because the loop bench writes data only when vsense is within 1% of VREF at the operating point, and it read 0.6000 to 0.6002 V there. Exploration runs of the loop bench with hints for the target leg (t, vt, ts, nt, ga and nsu) reached the ss_cold operating points directly, but not ss_cold_bcs in the 5 uA range, and hints for gp and the tail nearer the slow corners' values lost ss_cold again, so the hints were left as they are.
 
 ## Boost-time filter bypass and the dref clamp
 

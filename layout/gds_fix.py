@@ -18,7 +18,8 @@ def main(source, target):
     # each resistor cell gets both layers over its poly and its body
     for cell in layout.each_cell():
         marker = db.Region(cell.shapes(marker_layer))
-        if marker.is_empty():
+        # a block placed in the macro comes with its layers already added
+        if marker.is_empty() or not cell.shapes(layout.layer(*ADDED[1])).is_empty():
             continue
         body = (marker + db.Region(cell.shapes(poly_layer))).merged()
         grown = body.sized(grow).merged()

@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import xml.etree.ElementTree as ET
 from pathlib import Path
 
 import klayout.db as db
@@ -113,3 +114,72 @@ def test_layer_without_wide_lines_has_no_margin(case_folder, capsys):
     figures = printed(capsys)
     assert figures["wide_lines_Metal2"] == 0
     assert "wide_space_margin_Metal2_um" not in figures
+
+
+# Antenna rules: the kit's deck on small layouts, and its report read back
+ANTENNA = Path(__file__).parent.parent / "layout" / "antenna.py"
+antenna_spec = importlib.util.spec_from_file_location("antenna", ANTENNA)
+antenna = importlib.util.module_from_spec(antenna_spec)
+antenna_spec.loader.exec_module(antenna)
+
+GATPOLY = (5, 0)
+
+
+def gate_with_poly_pad(pad_um):
+    """An NMOS gate of 1 um by 0.13 um whose poly runs to a square pad of the given side."""
+    return layout_with([(rules.ACTIV, 0, 0, 1, 1), (GATPOLY, 0.435, -0.5, 0.565, 1.5),
+                        (GATPOLY, 0.5 - pad_um / 2, 1.5, 0.5 + pad_um / 2, 1.5 + pad_um)])
+
+
+@pytest.mark.parametrize("pad_um, broken", [(1.0, False), (12.0, True)])
+def test_antenna_deck_finds_a_large_poly_pad(tmp_path, pad_um, broken):
+    gds = tmp_path / "gate.gds"
+    gate_with_poly_pad(pad_um).write(str(gds))
+    counts = antenna.run(gds, tmp_path / "run")
+    assert bool(counts) == broken
+    if broken:
+        assert set(counts) == {"Ant.a"}
+
+
+REPORT = """<?xml version="1.0" encoding="utf-8"?>
+<report-database>
+ <categories><category><name>Ant.a</name></category><category><name>Ant.b_Metal1</name></category></categories>
+ <items>{items}</items>
+</report-database>
+"""
+
+
+def item(rule):
+    return f"<item><category>'{rule}'</category><cell>top</cell><values/></item>"
+
+
+def test_report_counts_each_rule(tmp_path):
+    report = tmp_path / "top_top_antenna.lyrdb"
+    report.write_text(REPORT.format(items=item("Ant.a") + item("Ant.b_Metal1") + item("Ant.a")))
+    assert antenna.violations(report) == {"Ant.a": 2, "Ant.b_Metal1": 1}
+
+
+def test_empty_report_has_no_violation(tmp_path):
+    report = tmp_path / "top_top_antenna.lyrdb"
+    report.write_text(REPORT.format(items=""))
+    assert antenna.violations(report) == {}
+
+
+@pytest.mark.parametrize("text", ["", "<report-database><categories/></report-database>",
+                                  "<report-database><categories/><items><item/></items></report-database>",
+                                  "not xml at all"])
+def test_garbled_report_fails(tmp_path, text):
+    report = tmp_path / "top_top_antenna.lyrdb"
+    report.write_text(text)
+    with pytest.raises((ValueError, ET.ParseError)):
+        antenna.violations(report)
+
+
+def test_missing_report_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        antenna.violations(tmp_path / "none.lyrdb")
+
+
+def test_missing_gds_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        antenna.run(tmp_path / "none.gds", tmp_path / "run")

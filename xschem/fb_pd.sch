@@ -59,16 +59,9 @@ N 20 60 20 90 {lab=pd_b}
 N 20 60 220 60 {lab=pd_b}
 N 220 60 320 60 {lab=pd_b}
 C {lab_pin.sym} 320 60 0 1 {name=l20 sig_type=std_logic lab=pd_b}
-C {sg13g2_pr/cap_cpara.sym} 220 90 0 0 {name=C1
-model=cparasitic
-C=20f
-spiceprefix=X}
-N 220 120 220 150 {lab=VSS}
-C {lab_pin.sym} 220 150 3 0 {name=l21 sig_type=std_logic lab=VSS}
 T {Wn 0.5u: fall 3.6 ns into 0.3p} -60 220 0 0 0.2 0.2 {}
 T {Wp 2u L 0.3u: rise 3.5 ns} -60 250 0 0 0.2 0.2 {}
 T {Long Lp: leak 0.9 nA at ff} -60 280 0 0 0.2 0.2 {}
-T {C 20f: wire to far switches} 240 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 550 0 0 0 {name=MP2
 l=0.3u
 w=2u
@@ -110,16 +103,9 @@ N 570 60 570 90 {lab=pdi}
 N 570 60 770 60 {lab=pdi}
 N 770 60 870 60 {lab=pdi}
 C {lab_pin.sym} 870 60 0 1 {name=l27 sig_type=std_logic lab=pdi}
-C {sg13g2_pr/cap_cpara.sym} 770 90 0 0 {name=C2
-model=cparasitic
-C=20f
-spiceprefix=X}
-N 770 120 770 150 {lab=VSS}
-C {lab_pin.sym} 770 150 3 0 {name=l28 sig_type=std_logic lab=VSS}
 T {Wn 0.5u: fall 3.6 ns into 0.3p} 490 220 0 0 0.2 0.2 {}
 T {Wp 2u L 0.3u: rise 3.5 ns} 490 250 0 0 0.2 0.2 {}
 T {Long Lp: leak 0.9 nA at ff} 490 280 0 0 0.2 0.2 {}
-T {C 20f: wire to far switches} 790 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=MP3
 l=0.3u
 w=2u
@@ -161,16 +147,9 @@ N 1120 60 1120 90 {lab=rng_b}
 N 1120 60 1320 60 {lab=rng_b}
 N 1320 60 1420 60 {lab=rng_b}
 C {lab_pin.sym} 1420 60 0 1 {name=l34 sig_type=std_logic lab=rng_b}
-C {sg13g2_pr/cap_cpara.sym} 1320 90 0 0 {name=C3
-model=cparasitic
-C=20f
-spiceprefix=X}
-N 1320 120 1320 150 {lab=VSS}
-C {lab_pin.sym} 1320 150 3 0 {name=l35 sig_type=std_logic lab=VSS}
 T {Wn 0.5u: fall 3.6 ns into 0.3p} 1040 220 0 0 0.2 0.2 {}
 T {Wp 2u L 0.3u: rise 3.5 ns} 1040 250 0 0 0.2 0.2 {}
 T {Long Lp: leak 0.9 nA at ff} 1040 280 0 0 0.2 0.2 {}
-T {C 20f: wire to far switches} 1340 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1650 0 0 0 {name=MP4
 l=0.3u
 w=2u
@@ -212,16 +191,9 @@ N 1670 60 1670 90 {lab=rng}
 N 1670 60 1870 60 {lab=rng}
 N 1870 60 1970 60 {lab=rng}
 C {lab_pin.sym} 1970 60 0 1 {name=l41 sig_type=std_logic lab=rng}
-C {sg13g2_pr/cap_cpara.sym} 1870 90 0 0 {name=C4
-model=cparasitic
-C=20f
-spiceprefix=X}
-N 1870 120 1870 150 {lab=VSS}
-C {lab_pin.sym} 1870 150 3 0 {name=l42 sig_type=std_logic lab=VSS}
 T {Wn 0.5u: fall 3.6 ns into 0.3p} 1590 220 0 0 0.2 0.2 {}
 T {Wp 2u L 0.3u: rise 3.5 ns} 1590 250 0 0 0.2 0.2 {}
 T {Long Lp: leak 0.9 nA at ff} 1590 280 0 0 0.2 0.2 {}
-T {C 20f: wire to far switches} 1890 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MP5
 l=0.3u
 w=2u

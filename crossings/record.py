@@ -68,8 +68,8 @@ def main(argv=None):
         "These runs cover the crossings of the specification's ranges that signoff/framebias.limits.toml does not hold as corners. "
         "Each bench ran once with `signoff sim` on the configuration crossings/framebias_crossings.toml, "
         "which adds the three corners below to the project's own, on the netlists that configuration lists: "
-        "fb_core from its extracted layout, fb_bias and fb_pd from their schematics. signoff's status column says "
-        "'schematic' for such a run because two of its cells have no layout. "
+        "fb_core, fb_bias and fb_pd each from its extracted layout. signoff's status column says "
+        "'schematic' for such a run because the benches' kit drivers have no layout. "
         "A row that is missed here is listed as missed, and a run that gave no value is listed as failed.",
         "",
         "| Corner | Process, supply, temperature, passives |",

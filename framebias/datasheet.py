@@ -20,21 +20,27 @@ MAIN_CONFIG = "signoff/framebias.toml"
 MAIN_RUN = "build/signoff/framebias"
 CORE_CONFIG = "signoff/framebias_core.toml"
 CORE_RUN = "build/signoff/framebias_core"
+MACRO_CONFIG = "signoff/framebias_macro.toml"
+MACRO_RUN = "build/signoff/framebias_macro"
 SHEET_CONFIG = "doc/datasheet/framebias_datasheet.toml"
 SHEET_NAME = "framebias_datasheet"
-LAYOUT = "build/layout/fb_core.gds"
+CORE_LAYOUT = "build/layout/fb_core.gds"
+LAYOUT = "build/layout/framebias.gds"
+BLOCK_LAYOUTS = {"fb_core": CORE_LAYOUT, "fb_bias": "build/layout/fb_bias.gds", "fb_pd": "build/layout/fb_pd.gds"}
 RULES = "build/layout/check_rules.txt"
-LAYOUT_PLOT = "doc/fb_core_layout.png"
+LAYOUT_PLOT = "doc/framebias_layout.png"
 OUTPUT = "doc/datasheet.md"
 
 # sources of each whole run besides the inputs that its report lists
 MAIN_SOURCES = ["signoff/framebias.toml", "signoff/framebias.limits.toml", "framebias/post.py",
                 "framebias/model.py", "framebias/model_bench.py", "benches/model/*",
                 "framebias/measure.py", "xschem/*.sch", "spice/*.spice", "layout/fb_core.tcl",
-                "layout/gds_fix.py"]
+                "layout/fb_bias.tcl", "layout/fb_pd.tcl", "layout/rows.tcl", "layout/gds_fix.py"]
 CORE_SOURCES = ["signoff/framebias_core.toml", "signoff/framebias_core.limits.toml", "xschem/fb_ota.sch",
                 "xschem/fb_array.sch", "xschem/fb_rset.sch", "spice/fb_core.spice", "layout/fb_core.tcl",
-                "layout/gds_fix.py"]
+                "layout/rows.tcl", "layout/gds_fix.py"]
+MACRO_SOURCES = ["signoff/framebias_macro.toml", "signoff/framebias_macro.limits.toml", "benches/macro.sp",
+                 "xschem/*.sch", "spice/*.spice", "layout/*.tcl", "layout/gds_fix.py"]
 
 TYPICAL = "tt"
 PLOT_CORNERS = ["tt", "ss_cold", "ff_hot"]
@@ -145,6 +151,7 @@ class Sheet:
     benches: dict
     netlist: str
     core_report: dict
+    macro_report: dict
     stale: list
     sims: dict = field(default_factory=dict)
     plots: list = field(default_factory=list)
@@ -231,11 +238,14 @@ def load(root=None, allow_stale=False):
     root = ROOT if root is None else Path(root)
     report_path = root / MAIN_RUN / "report.json"
     core_path = root / CORE_RUN / "report.json"
+    macro_path = root / MACRO_RUN / "report.json"
     try:
         report = runs.read_report(report_path, "framebias")
         core_report = runs.read_report(core_path, "framebias_core")
+        macro_report = runs.read_report(macro_path, "framebias_macro")
         stale = [(MAIN_RUN, path, reason) for path, reason in runs.stale_inputs(report_path, report, root, MAIN_SOURCES)]
         stale += [(CORE_RUN, path, reason) for path, reason in runs.stale_inputs(core_path, core_report, root, CORE_SOURCES)]
+        stale += [(MACRO_RUN, path, reason) for path, reason in runs.stale_inputs(macro_path, macro_report, root, MACRO_SOURCES)]
         values = runs.read_values(root / MAIN_RUN / "spec" / "values.csv")
         corners, rows, benches = runs.read_config(MAIN_CONFIG, root)
     except RunError as error:
@@ -243,10 +253,10 @@ def load(root=None, allow_stale=False):
     if stale and not allow_stale:
         listed = ", ".join(f"{path} ({reason})" for _, path, reason in stale)
         raise DatasheetError(f"the whole runs are older than their sources: {listed}; run make signoff first")
-    if report["inputs"].get(LAYOUT) != core_report["inputs"].get(LAYOUT):
-        raise DatasheetError(f"{MAIN_RUN} and {CORE_RUN} were run on different builds of {LAYOUT}")
+    if report["inputs"].get(CORE_LAYOUT) != core_report["inputs"].get(CORE_LAYOUT):
+        raise DatasheetError(f"{MAIN_RUN} and {CORE_RUN} were run on different builds of {CORE_LAYOUT}")
     netlist = runs.netlist_words("schematic", runs.schematic_cells_of_report(report))
-    return Sheet(report, values, corners, rows, benches, netlist, core_report, stale)
+    return Sheet(report, values, corners, rows, benches, netlist, core_report, macro_report, stale)
 
 
 # sections
@@ -278,6 +288,7 @@ def pins(sheet):
 
 
 NETLIST_WORDS = {
+    "extracted blocks": "fb_core, fb_bias and fb_pd each from its extracted layout (capacitance only), joined by the top-level netlist; the macro extracted whole is judged in its own run",
     "extracted core": "fb_core from its extracted layout (capacitance only), fb_bias and fb_pd from their schematics with estimated wire loads",
     "schematic": "every cell from its schematic with estimated wire loads",
 }
@@ -402,7 +413,7 @@ def characteristics(sheet):
         "## Electrical characteristics",
         "",
         f"Every figure in this table comes from one whole `signoff run {MAIN_CONFIG}`, which ended in SIGNOFF {sheet.report['verdict']}. "
-        "fb_core is simulated there from its extracted layout and fb_bias and fb_pd from their schematics, which signoff's own table calls 'schematic'. "
+        f"{NETLIST_WORDS[sheet.netlist][0].upper()}{NETLIST_WORDS[sheet.netlist][1:]}. signoff's own table calls such a run 'schematic', because the benches' kit drivers have no layout. "
         f"Least and greatest are taken over the corners that a row names (all five unless it says otherwise), and typical is the value at {TYPICAL}, its worst or both ends where the bench prints several. "
         "Rows with samples give a statistic of fixed-seed mismatch samples at each corner. The limits are the specification's and the project's own rows of signoff/framebias.toml.",
         "",
@@ -667,38 +678,55 @@ A trim of the set resistor in each range, set against a measured output current,
 """
 
 
+def _box(path):
+    import klayout.db as db
+
+    gds = db.Layout()
+    gds.read(str(ROOT / path))
+    return gds.top_cell().dbbox()
+
+
 def layout(sheet):
     try:
         rules = runs.read_rules(ROOT / RULES)
-        drc = runs.check_status(sheet.core_report, "drc")
-        lvs = runs.check_status(sheet.core_report, "lvs")
+        checks = {name: runs.check_status(sheet.macro_report, name) for name in ("drc", "lvs", "pex", "lef", "spec")}
+        core_checks = {name: runs.check_status(sheet.core_report, name) for name in ("drc", "lvs")}
+        wake_rows = runs.read_values(ROOT / MACRO_RUN / "spec" / "values.csv")
     except RunError as error:
         raise DatasheetError(str(error)) from None
     if (ROOT / RULES).stat().st_mtime < (ROOT / LAYOUT).stat().st_mtime:
         raise DatasheetError(f"{RULES} is older than {LAYOUT}: run make layout")
-    if "lu_b_um" not in rules:
-        raise DatasheetError(f"{RULES} has no lu_b_um")
+    for name in ("lu_b_um", "antenna_violations"):
+        if name not in rules:
+            raise DatasheetError(f"{RULES} has no {name}")
     if not (ROOT / LAYOUT_PLOT).is_file():
         raise DatasheetError(f"no {LAYOUT_PLOT}: run make plot")
-    figures = sheet.core_report["figures"]
-    for name in ("fb_core.area_um2", "fb_core.wiring_fF"):
+    figures = sheet.macro_report["figures"]
+    for name in ("framebias.area_um2", "framebias.wiring_fF"):
         if not isinstance(figures.get(name), (int, float)):
-            raise DatasheetError(f"{CORE_RUN}/report.json has no figure {name}")
-    import klayout.db as db
-
-    gds = db.Layout()
-    gds.read(str(ROOT / LAYOUT))
-    box = gds.top_cell().dbbox()
-    lvs_words = " ".join(item["text"] for item in sheet.core_report["checks"]["lvs"]["items"])
+            raise DatasheetError(f"{MACRO_RUN}/report.json has no figure {name}")
+    if "macro_wake_high" not in wake_rows:
+        raise DatasheetError(f"{MACRO_RUN} has no values for macro_wake_high")
+    wake = runs.worst(wake_rows["macro_wake_high"], "max")
+    box = _box(LAYOUT)
+    blocks = ", ".join(f"{cell} {number(_box(path).width())} x {number(_box(path).height())} um"
+                       for cell, path in BLOCK_LAYOUTS.items())
+    lvs_words = " ".join(item["text"] for item in sheet.macro_report["checks"]["lvs"]["items"])
     lines = [
         "## Layout",
         "",
-        f"![Core layout]({Path(LAYOUT_PLOT).name})",
+        f"![Macro layout]({Path(LAYOUT_PLOT).name})",
         "",
-        f"fb_core (OTA, mirror array and set resistor) is drawn by layout/fb_core.tcl and measures {number(box.width())} x {number(box.height())} um, "
-        f"{figures['fb_core.area_um2']:,.0f} um^2, with {number(figures['fb_core.wiring_fF'])} fF of extracted wiring capacitance "
-        f"(`signoff run {CORE_CONFIG}`: DRC {drc}, LVS {lvs}, {lvs_words}). fb_bias and fb_pd are not drawn yet. "
-        "The two kit rules that the sign-off DRC leaves out are measured by layout/check_rules.py on the built GDS, and its output is copied below.",
+        f"The macro measures {number(box.width())} x {number(box.height())} um ({figures['framebias.area_um2']:,.0f} um^2) "
+        f"and carries {number(figures['framebias.wiring_fF'])} fF of extracted wiring capacitance. "
+        f"layout/framebias.tcl places the three drawn blocks ({blocks}) side by side and joins them in one channel below them, "
+        "where every pin of the macro lies on Metal3 at the bottom edge. Magic writes its LEF abstract (build/layout/framebias.lef). "
+        f"`signoff run {MACRO_CONFIG}` judges the macro extracted whole: DRC {checks['drc']}, LVS {checks['lvs']} ({lvs_words}), "
+        f"extraction {checks['pex']}, LEF {checks['lef']}, and every output within 1% {number(wake[0])} us after PD falls in the 5 uA range "
+        f"at worst ({wake[1]}, limit 2 us). The core alone passes DRC {core_checks['drc']} and LVS {core_checks['lvs']} in `signoff run {CORE_CONFIG}`.",
+        "",
+        "The kit rules that the sign-off DRC leaves out are measured on the macro's GDS: LU.b and the wide-line spacing by layout/check_rules.py, "
+        "and the antenna rules by the kit's own KLayout deck (layout/antenna.py). Their output is copied below.",
         "",
         "| Rule | Figure | Printed | Limit | Margin |",
         "|---|---|---|---|---|",
@@ -707,6 +735,8 @@ def layout(sheet):
     for name, value in rules.items():
         if name == "lu_b_um":
             lines.append(f"| LU.b, N+ outside NWell to a substrate tie | largest distance (um, 0.5 um steps) | {number(value)} | at most {number(LU_B_UM)} | {number(LU_B_UM - value)} um |")
+        elif name == "antenna_violations":
+            lines.append(f"| antenna rules (Ant.a to Ant.i) | violations | {number(value)} | 0 | |")
         elif name.startswith("wide_space_errors_"):
             layer = name.removeprefix("wide_space_errors_")
             margin = rules.get(f"wide_space_margin_{layer}_um")
@@ -865,7 +895,7 @@ def stale_note(sheet):
 
 
 def write(sheet, output):
-    parts = [f"<!-- generated by {GENERATOR} from {MAIN_RUN}, {CORE_RUN} and the runs of {SHEET_CONFIG}; do not edit -->",
+    parts = [f"<!-- generated by {GENERATOR} from {MAIN_RUN}, {CORE_RUN}, {MACRO_RUN} and the runs of {SHEET_CONFIG}; do not edit -->",
              "# framebias datasheet", ""]
     note = stale_note(sheet)
     if note:

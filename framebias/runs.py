@@ -299,14 +299,24 @@ def schematic_cells_of_sim(output):
     return {cell.strip() for cell in match.group(1).split(",")}
 
 
-def netlist_words(netlist, schematic_cells, core="fb_core"):
-    """Words for the netlist of a figure: the extracted core or the schematic."""
+BLOCKS = ("fb_core", "fb_bias", "fb_pd")
+
+
+def netlist_words(netlist, schematic_cells, blocks=BLOCKS):
+    """Words for the netlist of a figure: every block extracted, the extracted core, or the schematic.
+
+    signoff calls a run "schematic" while any cell it simulates has no layout, and the benches'
+    kit drivers never have one, so the blocks' own cells decide.
+    """
     if netlist == "configured":
         return "kit device"
     if netlist == "extracted":
         return "extracted layout"
     if netlist == "schematic":
-        return "schematic" if core in schematic_cells or not schematic_cells else "extracted core"
+        drawn = [block for block in blocks if block not in schematic_cells]
+        if not schematic_cells or blocks[0] not in drawn:
+            return "schematic"
+        return "extracted blocks" if len(drawn) == len(blocks) else "extracted core"
     raise RunError(f"unknown netlist {netlist!r}")
 
 

@@ -290,6 +290,9 @@ def test_netlist_words():
     assert schematic == {"sg13g2_inv_1", "fb_bias", "fb_pd"}
     assert runs.netlist_words("schematic", schematic) == "extracted core"
     assert runs.netlist_words("schematic", schematic | {"fb_core"}) == "schematic"
+    assert runs.netlist_words("schematic", {"sg13g2_inv_1"}) == "extracted blocks"
+    assert runs.netlist_words("schematic", {"sg13g2_inv_1", "fb_pd"}) == "extracted core"
+    assert runs.netlist_words("schematic", {"sg13g2_inv_1", "fb_core"}) == "schematic"
     assert runs.netlist_words("configured", schematic) == "kit device"
     with pytest.raises(RunError):
         runs.netlist_words("model", schematic)

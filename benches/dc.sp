@@ -16,6 +16,9 @@ xpd pd_in pd vdrv fb_drive
 vrange range_in 0 {vdd}
 xrange range_in range vdrv fb_drive
 xdut vdd 0 vref pd range out1 out2 out3 out4 framebias
+* fb_bias devices read from their copies
+xmndcopy xdut.xtop.nb xdut.xtop.nb 0 0 mnd_copy mnd_dev fb_copy_nmos w=2u l=2u
+vmndcopy mnd_copy mnd_dev 0
 
 * outputs held at 0.2 V, then 0.45 V from hold1, then 0.7 V from hold2
 vhold hold 0 pwl(0 0.2 {hold1} 0.2 {hold1+10n} 0.45 {hold2} 0.45 {hold2+10n} 0.7)
@@ -31,7 +34,7 @@ xrep rep_high rep_low fb_replica
 set num_threads=1
 
 * run 1 high range, run 2 low range
-save i(vout1) i(vout2) i(vout3) i(vout4) i(vrep_high) i(vrep_low) @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids]
+save i(vout1) i(vout2) i(vout3) i(vout4) i(vrep_high) i(vrep_low) i(vmndcopy)
 tran 5n 16u
 let high = vector(12)
 let index = 0
@@ -43,7 +46,7 @@ foreach at 7.9u 11.9u 15.9u
   end
 end
 meas tran expect_high find i(vrep_high) at=15.9u
-meas tran bias_high find @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids] at=15.9u
+meas tran bias_high find i(vmndcopy) at=15.9u
 let error_high = vecmax(abs(high/(-expect_high) - 1))*100
 let bias_high_of_design = bias_high/(-0.2*expect_high)
 let range_high = high
@@ -54,7 +57,7 @@ alterparam hold2=35u
 alterparam hold3=45u
 reset
 alter vrange dc = 0
-save i(vout1) i(vout2) i(vout3) i(vout4) i(vrep_high) i(vrep_low) @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids]
+save i(vout1) i(vout2) i(vout3) i(vout4) i(vrep_high) i(vrep_low) i(vmndcopy)
 tran 5n 45u
 let low = vector(12)
 let index = 0
@@ -66,7 +69,7 @@ foreach at 24.9u 34.9u 44.9u
   end
 end
 meas tran expect_low find i(vrep_low) at=44.9u
-meas tran bias_low find @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids] at=44.9u
+meas tran bias_low find i(vmndcopy) at=44.9u
 let error_low = vecmax(abs(low/(-expect_low) - 1))*100
 let bias_low_of_design = bias_low/(-0.2*expect_low)
 let ratio = tran1.range_high/low

@@ -26,3 +26,22 @@ xs8 s7 s8 0 rhigh w=1u l=81.07u b=0
 xs9 s8 s9 0 rhigh w=1u l=81.07u b=0
 xs10 s9 0 0 rhigh w=1u l=81.07u b=0
 .ends fb_replica
+
+* copy of one NMOS or PMOS of fb_bias, its terminals driven to that device's voltages and its drain
+* current read by the bench through a 0 V source from dcopy to dev. The extraction renumbers the
+* drawn block's devices, so a bench reads a device's current from its copy and not by its name.
+.subckt fb_copy_nmos d g s b dcopy dev w=1u l=1u
+ed dcopy 0 d 0 1
+eg gcopy 0 g 0 1
+es scopy 0 s 0 1
+eb bcopy 0 b 0 1
+xm dev gcopy scopy bcopy sg13_lv_nmos w={w} l={l} ng=1 m=1 as={0.34u*w} ad={0.34u*w} ps={2*w+0.68u} pd={2*w+0.68u}
+.ends fb_copy_nmos
+
+.subckt fb_copy_pmos d g s b dcopy dev w=1u l=1u
+ed dcopy 0 d 0 1
+eg gcopy 0 g 0 1
+es scopy 0 s 0 1
+eb bcopy 0 b 0 1
+xm dev gcopy scopy bcopy sg13_lv_pmos w={w} l={l} ng=1 m=1 as={0.34u*w} ad={0.34u*w} ps={2*w+0.68u} pd={2*w+0.68u}
+.ends fb_copy_pmos

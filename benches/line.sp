@@ -13,6 +13,9 @@ xpd pd_in pd vdd fb_drive
 brange range_in 0 v = {high_range}*v(vdd)
 xrange range_in range vdd fb_drive
 xdut vdd 0 vref pd range out1 out2 out3 out4 framebias
+* fb_bias devices read from their copies
+xmndcopy xdut.xtop.nb xdut.xtop.nb 0 0 mnd_copy mnd_dev fb_copy_nmos w=2u l=2u
+vmndcopy mnd_copy mnd_dev 0
 vhold hold 0 0.45
 vout1 out1 hold 0
 vout2 out2 hold 0
@@ -31,7 +34,7 @@ vout4 out4 hold 0
 
 .control
 set num_threads=1
-save i(vout1) i(vout2) i(vout3) i(vout4) @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids]
+save i(vout1) i(vout2) i(vout3) i(vout4) i(vmndcopy)
 let worst = vector(2)
 let started = vector(2)
 
@@ -43,7 +46,7 @@ while run < 2
     reset
   end
   dc vdd 1.32 1.08 -0.02 vhold 0.2 0.7 0.25
-  let bias = @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids]
+  let bias = i(vmndcopy)
   let started[run] = vecmin(bias)/vecmax(bias)
   let largest = 0
   foreach name vout1 vout2 vout3 vout4

@@ -15,6 +15,9 @@ xpd pd_in pd vdrv fb_drive
 vrange range_in 0 {vdd}
 xrange range_in range vdrv fb_drive
 xdut vdd 0 vref pd range out1 out2 out3 out4 framebias
+* fb_bias devices read from their copies
+xmndcopy xdut.xtop.nb xdut.xtop.nb 0 0 mnd_copy mnd_dev fb_copy_nmos w=2u l=2u
+vmndcopy mnd_copy mnd_dev 0
 vhold hold 0 0.45
 vout1 out1 hold 0
 vout2 out2 hold 0
@@ -23,14 +26,14 @@ vout4 out4 hold 0
 
 .control
 set num_threads=1
-save i(vout1) i(vout2) i(vout3) i(vout4) @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids]
+save i(vout1) i(vout2) i(vout3) i(vout4) i(vmndcopy)
 * a 20 ns step limit: one ff_hot sample stopped with 'timestep too small' without it
 tran 5n 8u 0 20n
 meas tran current1 avg i(vout1) from=7.5u to=8u
 meas tran current2 avg i(vout2) from=7.5u to=8u
 meas tran current3 avg i(vout3) from=7.5u to=8u
 meas tran current4 avg i(vout4) from=7.5u to=8u
-meas tran bias avg @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids] from=7.5u to=8u
+meas tran bias avg i(vmndcopy) from=7.5u to=8u
 
 * signed difference of the fixed pair IOUT1 and IOUT2 over their mean
 let mismatch = (current1 - current2)/((current1 + current2)/2)*100

@@ -16,6 +16,23 @@ vrange range_in 0 {vdd}
 xrange range_in range vdrv fb_drive
 * the set resistor's return is read by vret, so its power-down current stands for the reference unit's leg
 xdut vdd 0 vref pd range out1 out2 out3 out4 sense sense ret framebias_open
+* fb_bias devices read from their copies
+xmndcopy xdut.nb xdut.nb 0 0 mnd_copy mnd_dev fb_copy_nmos w=2u l=2u
+vmndcopy mnd_copy mnd_dev 0
+xmnrfcopy xdut.xbias.rf xdut.pd_b 0 0 mnrf_copy mnrf_dev fb_copy_nmos w=1u l=0.13u
+vmnrfcopy mnrf_copy mnrf_dev 0
+xmphcopy xdut.xbias.l1 xdut.pdi vdd vdd mph_copy mph_dev fb_copy_pmos w=1u l=0.13u
+vmphcopy mph_copy mph_dev 0
+xmpswcopy xdut.xbias.b1 xdut.y xdut.xbias.b0 vdd mpsw_copy mpsw_dev fb_copy_pmos w=1u l=0.13u
+vmpswcopy mpsw_copy mpsw_dev 0
+xmpchcopy xdut.xbias.vc xdut.pdi vdd vdd mpch_copy mpch_dev fb_copy_pmos w=2u l=0.13u
+vmpchcopy mpch_copy mpch_dev 0
+xmtapcopy xdut.nb xdut.gp vdd vdd mtap_copy mtap_dev fb_copy_pmos w=2.8u l=3.2u
+vmtapcopy mtap_copy mtap_dev 0
+xmpdcopy xdut.xbias.pb xdut.xbias.pb vdd vdd mpd_copy mpd_dev fb_copy_pmos w=1u l=1u
+vmpdcopy mpd_copy mpd_dev 0
+xmtap2copy xdut.xbias.pb xdut.gp vdd vdd mtap2_copy mtap2_dev fb_copy_pmos w=2.8u l=3.2u
+vmtap2copy mtap2_copy mtap2_dev 0
 vret ret 0 0
 vm1 out1 load1 0
 vm2 out2 load2 0
@@ -28,10 +45,10 @@ xload4 load4 fb_load
 
 .control
 set num_threads=1
-save i(vdd) i(vdrv) i(vm1) @n.xdut.xbias.xmnd.nsg13_lv_nmos[ids] i(vret) @n.xdut.xbias.xmnrf.nsg13_lv_nmos[ids] @n.xdut.xbias.xmph.nsg13_lv_pmos[ids] @n.xdut.xbias.xmpsw.nsg13_lv_pmos[ids] @n.xdut.xbias.xmpch.nsg13_lv_pmos[ids] @n.xdut.xbias.xmtap.nsg13_lv_pmos[ids] @n.xdut.xbias.xmpd.nsg13_lv_pmos[ids] @n.xdut.xbias.xmtap2.nsg13_lv_pmos[ids]
+save i(vdd) i(vdrv) i(vm1) i(vmndcopy) i(vret) i(vmnrfcopy) i(vmphcopy) i(vmpswcopy) i(vmpchcopy) i(vmtapcopy) i(vmpdcopy) i(vmtap2copy)
 tran 5n 20u
 let supply_current = -i(vdd)
-let bias = @n.xdut.xbias.xmnd.nsg13_lv_nmos[ids]
+let bias = i(vmndcopy)
 meas tran idd avg supply_current from=8u to=10u
 meas tran ipd avg supply_current from=18u to=20u
 meas tran awake_bias avg bias from=8u to=10u
@@ -58,31 +75,31 @@ let leg = abs(i(vret))
 meas tran leg_array_ref avg leg from=18u to=20u
 let leg_array_ref_na = leg_array_ref*1e9
 echo "leg_array_ref_na = $&leg_array_ref_na"
-let leg = abs(@n.xdut.xbias.xmnrf.nsg13_lv_nmos[ids])
+let leg = abs(i(vmnrfcopy))
 meas tran leg_replica avg leg from=18u to=20u
 let leg_replica_na = leg_replica*1e9
 echo "leg_replica_na = $&leg_replica_na"
-let leg = abs(@n.xdut.xbias.xmph.nsg13_lv_pmos[ids])
+let leg = abs(i(vmphcopy))
 meas tran leg_comparator avg leg from=18u to=20u
 let leg_comparator_na = leg_comparator*1e9
 echo "leg_comparator_na = $&leg_comparator_na"
-let leg = abs(@n.xdut.xbias.xmpsw.nsg13_lv_pmos[ids])
+let leg = abs(i(vmpswcopy))
 meas tran leg_boost avg leg from=18u to=20u
 let leg_boost_na = leg_boost*1e9
 echo "leg_boost_na = $&leg_boost_na"
-let leg = abs(@n.xdut.xbias.xmpch.nsg13_lv_pmos[ids])
+let leg = abs(i(vmpchcopy))
 meas tran leg_comparator_load avg leg from=18u to=20u
 let leg_comparator_load_na = leg_comparator_load*1e9
 echo "leg_comparator_load_na = $&leg_comparator_load_na"
-let leg = abs(@n.xdut.xbias.xmtap.nsg13_lv_pmos[ids])
+let leg = abs(i(vmtapcopy))
 meas tran leg_tap avg leg from=18u to=20u
 let leg_tap_na = leg_tap*1e9
 echo "leg_tap_na = $&leg_tap_na"
-let leg = abs(@n.xdut.xbias.xmpd.nsg13_lv_pmos[ids])
+let leg = abs(i(vmpdcopy))
 meas tran leg_boost_regulator avg leg from=18u to=20u
 let leg_boost_regulator_na = leg_boost_regulator*1e9
 echo "leg_boost_regulator_na = $&leg_boost_regulator_na"
-let leg = abs(@n.xdut.xbias.xmtap2.nsg13_lv_pmos[ids])
+let leg = abs(i(vmtap2copy))
 meas tran leg_current_sense avg leg from=18u to=20u
 let leg_current_sense_na = leg_current_sense*1e9
 echo "leg_current_sense_na = $&leg_current_sense_na"

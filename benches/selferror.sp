@@ -16,6 +16,9 @@ xpd pd_in pd vdrv fb_drive
 vrange range_in 0 {vdd}
 xrange range_in range vdrv fb_drive
 xdut vdd 0 vref pd range out1 out2 out3 out4 sense sense ret framebias_open
+* fb_bias devices read from their copies
+xmndcopy xdut.nb xdut.nb 0 0 mnd_copy mnd_dev fb_copy_nmos w=2u l=2u
+vmndcopy mnd_copy mnd_dev 0
 vret ret 0 0
 vhold hold 0 0.45
 vout1 out1 hold 0
@@ -27,13 +30,13 @@ vout4 out4 hold 0
 set num_threads=1
 
 * high range: R1 alone, sensed at tap1
-save i(vout1) i(vret) v(vref) v(sense) @n.xdut.xbias.xmnd.nsg13_lv_nmos[ids]
+save i(vout1) i(vret) v(vref) v(sense) i(vmndcopy)
 tran 5n 7u 0 20n
 meas tran out_high avg i(vout1) from=6.5u to=7u
 meas tran unit_high avg i(vret) from=6.5u to=7u
 meas tran sense_high avg v(sense) from=6.5u to=7u
 meas tran vref_high avg v(vref) from=6.5u to=7u
-meas tran bias_high avg @n.xdut.xbias.xmnd.nsg13_lv_nmos[ids] from=6.5u to=7u
+meas tran bias_high avg i(vmndcopy) from=6.5u to=7u
 let own_high = unit_high*vref_high/sense_high
 let error_high = (out_high/own_high - 1)*100
 let started_high = bias_high/(0.2*out_high)
@@ -41,13 +44,13 @@ let started_high = bias_high/(0.2*out_high)
 * low range: the whole string, sensed at dref
 reset
 alter vrange dc = 0
-save i(vout1) i(vret) v(vref) v(sense) @n.xdut.xbias.xmnd.nsg13_lv_nmos[ids]
+save i(vout1) i(vret) v(vref) v(sense) i(vmndcopy)
 tran 5n 15u 0 20n
 meas tran out_low avg i(vout1) from=14u to=15u
 meas tran unit_low avg i(vret) from=14u to=15u
 meas tran sense_low avg v(sense) from=14u to=15u
 meas tran vref_low avg v(vref) from=14u to=15u
-meas tran bias_low avg @n.xdut.xbias.xmnd.nsg13_lv_nmos[ids] from=14u to=15u
+meas tran bias_low avg i(vmndcopy) from=14u to=15u
 let own_low = unit_low*vref_low/sense_low
 let error_low = (out_low/own_low - 1)*100
 let started_low = bias_low/(0.2*out_low)

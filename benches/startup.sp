@@ -22,6 +22,9 @@ xpd pd_in pd vdd fb_drive
 brange range_in 0 v = {high_range}*v(vdd)
 xrange range_in range vdd fb_drive
 xdut vdd 0 vref pd range out1 out2 out3 out4 framebias
+* fb_bias devices read from their copies
+xmndcopy xdut.xtop.nb xdut.xtop.nb 0 0 mnd_copy mnd_dev fb_copy_nmos w=2u l=2u
+vmndcopy mnd_copy mnd_dev 0
 vm1 out1 load1 0
 vm2 out2 load2 0
 vm3 out3 load3 0
@@ -38,11 +41,11 @@ set num_threads=1
 * devices. The boost lifts it at once, so it alone does not show that the loop took over.
 * A run that ends off regulation (vsense more than 2% from VREF) or with the boost still on is
 * given its whole length as its figure.
-save @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids] vdd xdut.vsense xdut.xtop.y
+save i(vmndcopy) vdd xdut.vsense xdut.xtop.y
 
 * run 0: PD release, high range
 tran 2n 10u
-let tail = @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids]
+let tail = i(vmndcopy)
 let target = 0.9*tail[length(tail)-1]
 meas tran reach_high when tail=$&target rise=1
 let start_high = (reach_high - 0.5005u)*1e6
@@ -60,9 +63,9 @@ echo "start_high_us = $&start_high"
 * run 1: PD release, low range
 alterparam high_range=0
 reset
-save @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids] vdd xdut.vsense xdut.xtop.y
+save i(vmndcopy) vdd xdut.vsense xdut.xtop.y
 tran 5n 20u
-let tail = @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids]
+let tail = i(vmndcopy)
 let target = 0.9*tail[length(tail)-1]
 meas tran reach_low when tail=$&target rise=1
 let start_low = (reach_low - 0.5005u)*1e6
@@ -83,10 +86,10 @@ echo "start_low_us = $&start_low"
 * run 2: supply ramp from 0 over 10 us with PD low, low range; counted from the end of the ramp
 alterparam ramp=1
 reset
-save @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids] vdd xdut.vsense xdut.xtop.y i(vm1) i(vm2) i(vm3) i(vm4)
+save i(vmndcopy) vdd xdut.vsense xdut.xtop.y i(vm1) i(vm2) i(vm3) i(vm4)
 tran 5n 30u
 wrdata settle_supply_ramp.txt i(vm1) i(vm2) i(vm3) i(vm4)
-let tail = @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids]
+let tail = i(vmndcopy)
 let target = 0.9*tail[length(tail)-1]
 meas tran tail_ramp_end find tail at=11u
 if tail_ramp_end >= target
@@ -118,10 +121,10 @@ alterparam late=1
 alterparam vref_start=20.5u
 alterparam vref_rise=1n
 reset
-save @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids] vdd xdut.vsense xdut.xtop.y i(vm1) i(vm2) i(vm3) i(vm4)
+save i(vmndcopy) vdd xdut.vsense xdut.xtop.y i(vm1) i(vm2) i(vm3) i(vm4)
 tran 5n 40u
 wrdata settle_late_high.txt i(vm1) i(vm2) i(vm3) i(vm4)
-let tail = @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids]
+let tail = i(vmndcopy)
 let target = 0.9*tail[length(tail)-1]
 meas tran tail_late_high find tail at=20.501u
 if tail_late_high >= target
@@ -144,10 +147,10 @@ echo "order_start_us = $&start_late_high"
 * run 4: VREF steps up 20 us after PD release, low range
 alterparam high_range=0
 reset
-save @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids] vdd xdut.vsense xdut.xtop.y i(vm1) i(vm2) i(vm3) i(vm4)
+save i(vmndcopy) vdd xdut.vsense xdut.xtop.y i(vm1) i(vm2) i(vm3) i(vm4)
 tran 5n 50u
 wrdata settle_late_low.txt i(vm1) i(vm2) i(vm3) i(vm4)
-let tail = @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids]
+let tail = i(vmndcopy)
 let target = 0.9*tail[length(tail)-1]
 meas tran tail_late_low find tail at=20.501u
 if tail_late_low >= target
@@ -171,10 +174,10 @@ echo "order_start_us = $&start_late_low"
 alterparam vref_start=1u
 alterparam vref_rise=20u
 reset
-save @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids] vdd xdut.vsense xdut.xtop.y i(vm1) i(vm2) i(vm3) i(vm4)
+save i(vmndcopy) vdd xdut.vsense xdut.xtop.y i(vm1) i(vm2) i(vm3) i(vm4)
 tran 5n 50u
 wrdata settle_vref_ramp.txt i(vm1) i(vm2) i(vm3) i(vm4)
-let tail = @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids]
+let tail = i(vmndcopy)
 let target = 0.9*tail[length(tail)-1]
 meas tran tail_vref_ramp find tail at=21u
 if tail_vref_ramp >= target
@@ -201,10 +204,10 @@ alterparam ramp_time=1m
 alterparam vref_start=1001u
 alterparam vref_rise=1n
 reset
-save @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids] vdd xdut.vsense xdut.xtop.y i(vm1) i(vm2) i(vm3) i(vm4)
+save i(vmndcopy) vdd xdut.vsense xdut.xtop.y i(vm1) i(vm2) i(vm3) i(vm4)
 tran 50n 1040u
 wrdata settle_supply_ramp_1ms.txt i(vm1) i(vm2) i(vm3) i(vm4)
-let tail = @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids]
+let tail = i(vmndcopy)
 let target = 0.9*tail[length(tail)-1]
 meas tran tail_slow_ramp find tail at=1001u
 if tail_slow_ramp >= target

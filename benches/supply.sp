@@ -20,6 +20,9 @@ xpd pd_in pd vdrv fb_drive
 vrange range_in 0 {high_range*level}
 xrange range_in range vdrv fb_drive
 xdut vdd 0 vref pd range out1 out2 out3 out4 framebias
+* fb_bias devices read from their copies
+xmpswcopy xdut.xtop.xbias.b1 xdut.xtop.y xdut.xtop.xbias.b0 vdd mpsw_copy mpsw_dev fb_copy_pmos w=1u l=0.13u
+vmpswcopy mpsw_copy mpsw_dev 0
 vm1 out1 load1 0
 vm2 out2 load2 0
 vm3 out3 load3 0
@@ -65,7 +68,7 @@ foreach range_case 1 0
       set edge = 25u
     end
     reset
-    save i(vm1) i(vm2) i(vm3) i(vm4) i(vrep_high) i(vrep_low) @n.xdut.xtop.xbias.xmpsw.nsg13_lv_pmos[ids]
+    save i(vm1) i(vm2) i(vm3) i(vm4) i(vrep_high) i(vrep_low) i(vmpswcopy)
     tran 5n $stop
     if $range_case > 0.5
       let expected = -i(vrep_high)
@@ -87,7 +90,7 @@ foreach range_case 1 0
         let worst = change
       end
     end
-    let leg = abs(@n.xdut.xtop.xbias.xmpsw.nsg13_lv_pmos[ids])
+    let leg = abs(i(vmpswcopy))
     meas tran leg_peak max leg from=$before to=$stop
     let leg_na = leg_peak*1e9
     echo "range $range_case from $end_case V: output change $&worst %, boost switch peak $&leg_na nA"

@@ -3,7 +3,7 @@
 * loop-break level, used as is by the loop bench
 .subckt framebias_open VDD VSS VREF PD RANGE IOUT1 IOUT2 IOUT3 IOUT4 vsense vfb rret
 xcore VREF IOUT1 IOUT2 IOUT3 IOUT4 gp pc nd nb nsu y yb vsense vfb rng rng_b pd_b VDD VSS rret fb_core
-xbias gp pc nb nsu y yb vsense VREF rng rng_b pdi pd_b VDD VSS fb_bias
+xbias gp pc nb nsu y yb vsense VREF rng pdi pd_b VDD VSS fb_bias
 xpd PD RANGE pdi pd_b rng rng_b gp pc nd y nb nsu VDD VSS fb_pd
 .ends framebias_open
 

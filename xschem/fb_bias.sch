@@ -14,7 +14,6 @@ C {opin.sym} 2760 -140 0 0 {name=p14 lab=yb}
 C {ipin.sym} -300 -60 0 0 {name=p6 lab=vsense}
 C {ipin.sym} -300 -30 0 0 {name=p7 lab=VREF}
 C {ipin.sym} -300 20 0 0 {name=p8 lab=rng}
-C {ipin.sym} -300 50 0 0 {name=p9 lab=rng_b}
 C {ipin.sym} -300 80 0 0 {name=p10 lab=pd}
 C {ipin.sym} -300 110 0 0 {name=p11 lab=pd_b}
 C {iopin.sym} -300 -640 0 0 {name=p12 lab=VDD}
@@ -171,16 +170,68 @@ N 1520 -450 1520 -470 {lab=VDD}
 C {lab_pin.sym} 1520 -470 0 1 {name=l56 sig_type=std_logic lab=VDD}
 N 1520 -420 1600 -420 {lab=VDD}
 C {lab_pin.sym} 1600 -420 0 1 {name=l57 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/rhigh.sym} 1480 -200 0 0 {name=RL
+C {sg13g2_pr/rhigh.sym} 1480 -200 0 0 {name=RL1
 w=0.5e-6
-l=270e-6
+l=45e-6
 model=rhigh
 body=VSS
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 1480 -230 0 0 {name=l58 sig_type=std_logic lab=l1}
-C {lab_pin.sym} 1480 -170 0 0 {name=l59 sig_type=std_logic lab=nsu}
+C {lab_pin.sym} 1480 -230 0 0 {name=lrl1a sig_type=std_logic lab=l1}
+C {lab_pin.sym} 1480 -170 0 0 {name=lrl1b sig_type=std_logic lab=rl1}
+C {sg13g2_pr/rhigh.sym} 1560 -200 0 0 {name=RL2
+w=0.5e-6
+l=45e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1560 -230 0 0 {name=lrl2a sig_type=std_logic lab=rl2}
+C {lab_pin.sym} 1560 -170 0 0 {name=lrl2b sig_type=std_logic lab=rl1}
+C {sg13g2_pr/rhigh.sym} 1640 -200 0 0 {name=RL3
+w=0.5e-6
+l=45e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1640 -230 0 0 {name=lrl3a sig_type=std_logic lab=rl2}
+C {lab_pin.sym} 1640 -170 0 0 {name=lrl3b sig_type=std_logic lab=rl3}
+C {sg13g2_pr/rhigh.sym} 1720 -200 0 0 {name=RL4
+w=0.5e-6
+l=45e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1720 -230 0 0 {name=lrl4a sig_type=std_logic lab=rl4}
+C {lab_pin.sym} 1720 -170 0 0 {name=lrl4b sig_type=std_logic lab=rl3}
+C {sg13g2_pr/rhigh.sym} 1800 -200 0 0 {name=RL5
+w=0.5e-6
+l=45e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1800 -230 0 0 {name=lrl5a sig_type=std_logic lab=rl4}
+C {lab_pin.sym} 1800 -170 0 0 {name=lrl5b sig_type=std_logic lab=rl5}
+C {sg13g2_pr/rhigh.sym} 1880 -200 0 0 {name=RL6
+w=0.5e-6
+l=45e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1880 -230 0 0 {name=lrl6a sig_type=std_logic lab=nsu}
+C {lab_pin.sym} 1880 -170 0 0 {name=lrl6b sig_type=std_logic lab=rl5}
+T {RL: six series segments of 45u, 270u in all,} 1440 -140 0 0 0.2 0.2 {}
+T {folded in the layout with a dummy at each end of the group} 1440 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 120 0 0 {name=MNS
 l=2u
 w=2u
@@ -295,24 +346,6 @@ N 2440 -450 2440 -470 {lab=vc}
 C {lab_pin.sym} 2440 -470 0 1 {name=l82 sig_type=std_logic lab=vc}
 N 2440 -420 2520 -420 {lab=VDD}
 C {lab_pin.sym} 2520 -420 0 1 {name=l83 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/cap_cpara.sym} 820 380 0 0 {name=CW1
-model=cparasitic
-C=10f
-spiceprefix=X}
-C {lab_pin.sym} 820 350 0 0 {name=l84 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 820 410 0 0 {name=l85 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1000 380 0 0 {name=CW2
-model=cparasitic
-C=5f
-spiceprefix=X}
-C {lab_pin.sym} 1000 350 0 0 {name=l86 sig_type=std_logic lab=pc}
-C {lab_pin.sym} 1000 410 0 0 {name=l87 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1180 380 0 0 {name=CW3
-model=cparasitic
-C=5f
-spiceprefix=X}
-C {lab_pin.sym} 1180 350 0 0 {name=l88 sig_type=std_logic lab=y}
-C {lab_pin.sym} 1180 410 0 0 {name=l89 sig_type=std_logic lab=VSS}
 T {Tap W 2.8u L 3.2u: 1/5 of an array unit} -120 -560 0 0 0.3 0.3 {}
 T {1 uA or 0.1 uA} -120 -530 0 0 0.3 0.3 {}
 T {nb diode W 2u L 2u} -120 220 0 0 0.3 0.3 {}
@@ -552,16 +585,48 @@ C {lab_pin.sym} 3800 240 0 1 {name=lr28 sig_type=std_logic lab=VSS}
 T {Footer: no path in power-down} 3600 330 0 0 0.3 0.3 {}
 T {Boost regulator: MPB sources 20 (I_target - I_MTAP2) while y is low,} 3600 -660 0 0 0.3 0.3 {}
 T {so the outputs stop near 1.5 times final however strong the boost} 3600 -635 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 2700 160 0 0 {name=RD
+C {sg13g2_pr/rhigh.sym} 2700 160 0 0 {name=RD1
 w=0.5e-6
-l=148e-6
+l=37e-6
 model=rhigh
 body=VSS
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 2700 130 0 0 {name=lr29 sig_type=std_logic lab=cb}
-C {lab_pin.sym} 2700 190 0 0 {name=lr30 sig_type=std_logic lab=ct}
+C {lab_pin.sym} 2700 130 0 0 {name=lrd1a sig_type=std_logic lab=cb}
+C {lab_pin.sym} 2700 190 0 0 {name=lrd1b sig_type=std_logic lab=rd1}
+C {sg13g2_pr/rhigh.sym} 2780 160 0 0 {name=RD2
+w=0.5e-6
+l=37e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 2780 130 0 0 {name=lrd2a sig_type=std_logic lab=rd2}
+C {lab_pin.sym} 2780 190 0 0 {name=lrd2b sig_type=std_logic lab=rd1}
+C {sg13g2_pr/rhigh.sym} 2860 160 0 0 {name=RD3
+w=0.5e-6
+l=37e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 2860 130 0 0 {name=lrd3a sig_type=std_logic lab=rd2}
+C {lab_pin.sym} 2860 190 0 0 {name=lrd3b sig_type=std_logic lab=rd3}
+C {sg13g2_pr/rhigh.sym} 2940 160 0 0 {name=RD4
+w=0.5e-6
+l=37e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 2940 130 0 0 {name=lrd4a sig_type=std_logic lab=ct}
+C {lab_pin.sym} 2940 190 0 0 {name=lrd4b sig_type=std_logic lab=rd3}
+T {RD: four series segments of 37u, 148u in all,} 2660 220 0 0 0.2 0.2 {}
+T {folded in the layout with a dummy at each end of the group} 2660 240 0 0 0.2 0.2 {}
 T {RD about 480k: with y high the boost} 2600 240 0 0 0.3 0.3 {}
 T {re-fires only below 0.4 to 0.6 VREF} 2600 265 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 160 0 0 {name=MNHY
@@ -740,16 +805,58 @@ N 5820 -450 5820 -470 {lab=vt}
 C {lab_pin.sym} 5820 -470 0 1 {name=lt15 sig_type=std_logic lab=vt}
 N 5820 -420 5900 -420 {lab=VDD}
 C {lab_pin.sym} 5900 -420 0 1 {name=lt16 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/rhigh.sym} 5400 -160 0 0 {name=RT
+C {sg13g2_pr/rhigh.sym} 5400 -160 0 0 {name=RT1
 w=0.5e-6
-l=185e-6
+l=37e-6
 model=rhigh
 body=VSS
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 5400 -190 0 0 {name=lt17 sig_type=std_logic lab=t}
-C {lab_pin.sym} 5400 -130 0 0 {name=lt18 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5400 -190 0 0 {name=lrt1a sig_type=std_logic lab=t}
+C {lab_pin.sym} 5400 -130 0 0 {name=lrt1b sig_type=std_logic lab=rt1}
+C {sg13g2_pr/rhigh.sym} 5480 -160 0 0 {name=RT2
+w=0.5e-6
+l=37e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 5480 -190 0 0 {name=lrt2a sig_type=std_logic lab=rt2}
+C {lab_pin.sym} 5480 -130 0 0 {name=lrt2b sig_type=std_logic lab=rt1}
+C {sg13g2_pr/rhigh.sym} 5560 -160 0 0 {name=RT3
+w=0.5e-6
+l=37e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 5560 -190 0 0 {name=lrt3a sig_type=std_logic lab=rt2}
+C {lab_pin.sym} 5560 -130 0 0 {name=lrt3b sig_type=std_logic lab=rt3}
+C {sg13g2_pr/rhigh.sym} 5640 -160 0 0 {name=RT4
+w=0.5e-6
+l=37e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 5640 -190 0 0 {name=lrt4a sig_type=std_logic lab=rt4}
+C {lab_pin.sym} 5640 -130 0 0 {name=lrt4b sig_type=std_logic lab=rt3}
+C {sg13g2_pr/rhigh.sym} 5720 -160 0 0 {name=RT5
+w=0.5e-6
+l=37e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 5720 -190 0 0 {name=lrt5a sig_type=std_logic lab=rt4}
+C {lab_pin.sym} 5720 -130 0 0 {name=lrt5b sig_type=std_logic lab=VSS}
+T {RT: five series segments of 37u, 185u in all,} 5360 -100 0 0 0.2 0.2 {}
+T {folded in the layout with a dummy at each end of the group} 5360 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 5550 -160 0 0 {name=CT
 model=cap_cmim
 w=6e-6

@@ -40,14 +40,11 @@ L 7 -100 -20 -80 -20 {}
 T {rng} -75 -26 0 0 0.2 0.2 {}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=rng dir=in}
 L 7 -100 0 -80 0 {}
-T {rng_b} -75 -6 0 0 0.2 0.2 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=rng_b dir=in}
+T {pd} -75 -6 0 0 0.2 0.2 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=pd dir=in}
 L 7 -100 20 -80 20 {}
-T {pd} -75 14 0 0 0.2 0.2 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=pd dir=in}
-L 7 -100 40 -80 40 {}
-T {pd_b} -75 34 0 0 0.2 0.2 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=pd_b dir=in}
+T {pd_b} -75 14 0 0 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=pd_b dir=in}
 L 7 0 -120 0 -100 {}
 T {VDD} 5 -98 0 0 0.2 0.2 {}
 B 5 -2.5 -122.5 2.5 -117.5 {name=VDD dir=inout}

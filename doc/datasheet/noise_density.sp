@@ -12,6 +12,9 @@ xpd pd_in pd vdrv fb_drive
 vrange range_in 0 {vdd}
 xrange range_in range vdrv fb_drive
 xdut vdd 0 vref pd range out1 out2 out3 out4 framebias
+* fb_bias devices read from their copies
+xmndcopy xdut.xtop.nb xdut.xtop.nb 0 0 mnd_copy mnd_dev fb_copy_nmos w=2u l=2u
+vmndcopy mnd_copy mnd_dev 0
 vhold hold 0 0.45
 vout1 out1 hold 0
 vout2 out2 hold 0
@@ -30,7 +33,7 @@ let healthy = 0
 
 * the device reads come from the operating point itself, because a save list would also drop the noise vectors
 op
-let started = @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids]/(0.2*i(vout1))
+let started = i(vmndcopy)/(0.2*i(vout1))
 let regulation = abs(v(xdut.vsense)/v(vref) - 1)
 let iout1_ua = i(vout1)*1e6
 echo "iout1_ua = $&iout1_ua"

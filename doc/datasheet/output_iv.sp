@@ -13,6 +13,9 @@ xpd pd_in pd vdrv fb_drive
 vrange range_in 0 {high_range*vdd}
 xrange range_in range vdrv fb_drive
 xdut vdd 0 vref pd range out1 out2 out3 out4 framebias
+* fb_bias devices read from their copies
+xmndcopy xdut.xtop.nb xdut.xtop.nb 0 0 mnd_copy mnd_dev fb_copy_nmos w=2u l=2u
+vmndcopy mnd_copy mnd_dev 0
 vout1 out1 0 0.45
 vm2 out2 load2 0
 vm3 out3 load3 0
@@ -41,7 +44,7 @@ while run < 2
     alterparam high_range=0
     reset
   end
-  save i(vout1) i(vrep_high) i(vrep_low) v(xdut.vsense) v(vref) @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids]
+  save i(vout1) i(vrep_high) i(vrep_low) v(xdut.vsense) v(vref) i(vmndcopy)
   dc vout1 0.2 0.7 0.01
   let current = i(vout1)
   if run = 0
@@ -49,7 +52,7 @@ while run < 2
   else
     let expected = -i(vrep_low)
   end
-  let bias = @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids]
+  let bias = i(vmndcopy)
   let started = vecmin(bias/(0.2*current))
   let regulation = vecmax(abs(v(xdut.vsense)/v(vref) - 1))
   let error[run] = vecmax(abs(current/expected - 1))*100

@@ -13,6 +13,9 @@ xpd pd_in pd vdrv fb_drive
 vrange range_in 0 {high_range*vdd}
 xrange range_in range vdrv fb_drive
 xdut vdd 0 vref pd range out1 out2 out3 out4 framebias
+* fb_bias devices read from their copies
+xmndcopy xdut.xtop.nb xdut.xtop.nb 0 0 mnd_copy mnd_dev fb_copy_nmos w=2u l=2u
+vmndcopy mnd_copy mnd_dev 0
 vm1 out1 load1 0
 vm2 out2 load2 0
 vm3 out3 load3 0
@@ -41,10 +44,10 @@ while run < 2
     alterparam high_range=0
     reset
   end
-  save i(vm1) v(xdut.vsense) v(vref) @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids]
+  save i(vm1) v(xdut.vsense) v(vref) i(vmndcopy)
   op
   let level[run] = i(vm1)
-  let started = @n.xdut.xtop.xbias.xmnd.nsg13_lv_nmos[ids]/(0.2*i(vm1))
+  let started = i(vmndcopy)/(0.2*i(vm1))
   let regulation = abs(v(xdut.vsense)/v(vref) - 1)
   if started > 0.5 and regulation < 0.01
     let healthy[run] = 1

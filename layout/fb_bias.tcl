@@ -1,0 +1,156 @@
+# fb_bias layout: OTA bias, boost regulator, comparator and boost target of framebias on IHP SG13G2.
+# Run by `make layout` in build/layout; writes fb_bias_magic.gds there.
+
+# Device sizes in um: MOS {w l nf} with w the total width over nf fingers, rhigh {w l},
+# MIM {w l}. The three rhigh resistors are folded into series segments of one length
+# each (RL six of 45 um, RD four of 37 um, RT five of 37 um), as in the schematic.
+set rl   {0.5 45}
+set rd   {0.5 37}
+set rt   {0.5 37}
+set caps {CT {6 6}}
+set dev {
+  MTAP {2.8 3.2 1} MTAP2 {2.8 3.2 1} MPRM {0.7 3.2 1} MPRC {4 1 1} MPB {20 1 1} MPD {1 1 1}
+  MPSW {1 0.13 1} MPBH {2 0.13 1} MPH {1 0.13 1} MPCH {2 0.13 1} MPTH {2 0.13 1}
+  MPCA {1 1 1} MPCB {1 1 1} MYP {1 0.3 1} MPK {0.3 20 1}
+  MPTA {2 4 1} MPTR {4 4 1} MPTT {3.6 4 1}
+  MND {2 2 1} MNR {2 2 1} MNS {2 2 1} MNCT {2 2 1} MNK {4 2 1} MNTT {3 2 1}
+  MA {3 1 1} MB {1 1 1} MNTA {4 1 1} MNTB {4 1 1}
+  MNCE {1 8 1} MNCEH {9 8 9} MNTD {6 8 6}
+  MNRF {1 0.13 1} MNKF {1 0.13 1} MNY {1 0.13 1} MYN {0.5 0.13 1} MNHY {1 0.13 1}
+  MNCEHSW {1 0.13 1} MNCEF {1 0.13 1} MNTF {1 0.13 1}
+}
+
+source [file join [file dirname [info script]] rows.tcl]
+
+proc d {name} {dict get $::dev $name}
+
+# One resistor folded into segments: the ends alternate between the channels, and the
+# inner nodes take the resistor's name and their number
+proc folded {name first last count size} {
+  set prefix [string tolower $name]
+  set elements {}
+  for {set i 1} {$i <= $count} {incr i} {
+    set below [expr {$i % 2 ? "$prefix$i" : "$prefix[expr {$i - 1}]"}]
+    set above [expr {$i % 2 ? "$prefix[expr {$i - 1}]" : "$prefix$i"}]
+    if {$i == 1} {set above $first}
+    if {$i == $count} {
+      if {$count % 2} {set below $last} else {set above $last}
+    }
+    lappend elements [res X$name$i $above $below $size]
+  }
+  return $elements
+}
+
+# Resistors between their dummies, CT, and the bias sinks and comparator logic against the
+# top of the row. Short devices branch their gates away from their columns.
+proc resistor_row {} {
+  global rl rd rt
+  set tall [tap psubdiff VSS u 40]
+  row res {} 0 [concat [list [res XRDUM1 VSS VSS $rl]] \
+    [folded RL l1 nsu 6 $rl] [folded RD cb ct 4 $rd] [folded RT t VSS 5 $rt] \
+    [list [res XRDUM2 VSS VSS $rt] [skip 0.5] [cap CT t VSS] $tall \
+      [nmos XMND [d MND] {nb:u VSS:u} {nb:u}] \
+      [nmos XMNR [d MNR] {pc:u rf:u} {nb:u}] \
+      [nmos XMNRF [d MNRF] {rf:u VSS:u} {pd_b:d}] \
+      $tall \
+      [nmos XMNK [d MNK] {yk:u kf:u} {nsu:u}] \
+      [nmos XMNKF [d MNKF] {kf:u VSS:u} {pd_b:d}] \
+      [nmos XMNY [d MNY] {VSS:d y:d} {yk:u}] \
+      [nmos XMYN [d MYN] {VSS:d yb:d} {y:u}] \
+      $tall]]
+  lappend ::topaligned CT XMND XMNR XMNRF XMNK XMNKF XMNY XMYN
+}
+
+# Comparator pair and boost target pair, each between dummies, with the nsu sinks and the
+# target diode; jumpers take l1, t and yk up to the PMOS row
+proc target_row {} {
+  row target {} 0 [list [ptap] [jump l1] \
+    [nmos XMNS [d MNS] {nsu:d VSS:d} {nsu:d}] \
+    [nmos XMNCT [d MNCT] {ct:d VSS:d} {nsu:d}] \
+    [ptap] \
+    [nmos XMDA [d MA] {VSS:d VSS:d} {VSS:d}] \
+    [nmos XMA [d MA] {ca:u ct:d} {vsense:d}] \
+    [nmos XMB [d MB] {cb:d y:u} {VREF:d}] \
+    [nmos XMDB [d MB] {VSS:d VSS:d} {VSS:d}] \
+    [nmos XMNHY [d MNHY] {cb:d ct:d} {yb:u}] \
+    [ptap] \
+    [nmos XMDTA [d MNTA] {VSS:d VSS:d} {VSS:d}] \
+    [nmos XMNTA [d MNTA] {ga:u ts:d} {VREF:d}] \
+    [nmos XMNTB [d MNTB] {ts:d vt:u} {t:d}] \
+    [nmos XMDTB [d MNTB] {VSS:d VSS:d} {VSS:d}] \
+    [jump t] \
+    [nmos XMNTT [d MNTT] {ts:d tf:d} {nsu:d}] \
+    [nmos XMNTF [d MNTF] {tf:d VSS:d} {pd_b:u}] \
+    [ptap] \
+    [nmos XMNTD [d MNTD] {nt:u VSS nt:u VSS nt:u VSS nt:u} {nt:u}] \
+    [ptap] [jump yk]]
+}
+
+# Comparator load, target mirror between dummies, the park switches of both and the
+# comparator's pull-up; nt goes up through the row to the boost sinks
+proc target_pmos_row {} {
+  row tpmos nwell_low 0 [list [ntap u] \
+    [pmos XMPH [d MPH] {l1:d VDD:d} {pd:u}] \
+    [pmos XMPCA [d MPCA] {ca:d vc:d} {ca:d}] \
+    [pmos XMPCB [d MPCB] {vc:d y:d} {ca:d}] \
+    [pmos XMPCH [d MPCH] {vc:d VDD:d} {pd:u}] \
+    [ntap u] [skip 1.0] \
+    [pmos XMPTH [d MPTH] {VDD:d vt:d} {pd:u}] \
+    [pmos XMDPA [d MPTA] {VDD:u VDD:u} {VDD:u}] \
+    [pmos XMPTA [d MPTA] {ga:d vt:d} {ga:d}] \
+    [pmos XMPTR [d MPTR] {vt:d t:d} {ga:d}] \
+    [pmos XMPTT [d MPTT] {nt:d vt:d} {ga:d}] \
+    [pmos XMDPT [d MPTT] {VDD:u VDD:u} {VDD:u}] \
+    [ntap u] [jump nt] \
+    [pmos XMPK [d MPK] {yk:d VDD:u} {VSS:d}] \
+    [ntap u]]
+}
+
+# Boost sinks on the target mirror, with the range switch and the park switch
+proc boost_nmos_row {} {
+  set cols {}
+  for {set i 0} {$i <= 9} {incr i} {lappend cols [expr {$i % 2 ? "ch:d" : "pb:u"}]}
+  row boost {} 0 [list [ptap] \
+    [nmos XMNCE [d MNCE] {pb:u cf:d} {nt:d}] \
+    [nmos XMNCEH [d MNCEH] $cols {nt:d}] \
+    [nmos XMNCEHSW [d MNCEHSW] {ch:d cf:d} {rng:u}] \
+    [nmos XMNCEF [d MNCEF] {cf:d VSS:d} {pd_b:u}] \
+    [ptap]]
+}
+
+# Boost source MPB beside its diode MPD, the gp taps between dummies, pc replica and the
+# y inverter's pull-up
+proc boost_pmos_row {} {
+  row bpmos nwell_high 0 [list [ntap d] \
+    [pmos XMPD [d MPD] {VDD:u pb:d} {pb:d}] \
+    [pmos XMPB [d MPB] {nb:d b1:u} {pb:d}] \
+    [pmos XMPSW [d MPSW] {b1:u b0:u} {y:d}] \
+    [pmos XMPBH [d MPBH] {b0:u VDD:u} {pd:d}] \
+    [ntap u] \
+    [pmos XMDTP1 [d MTAP2] {VDD:u VDD:u} {VDD:u}] \
+    [pmos XMTAP [d MTAP] {nb:d VDD:u} {gp:d}] \
+    [pmos XMTAP2 [d MTAP2] {VDD:u pb:d} {gp:d}] \
+    [pmos XMDTP2 [d MTAP2] {VDD:u VDD:u} {VDD:u}] \
+    [ntap u] \
+    [pmos XMPRM [d MPRM] {VDD:u rx:u} {pc:d}] \
+    [pmos XMPRC [d MPRC] {rx:u pc:d} {pc:d}] \
+    [pmos XMYP [d MYP] {yb:u VDD:u} {y:d}] \
+    [ntap u]]
+}
+
+set ports {gp pc nb nsu y yb vsense VREF rng pd pd_b VDD VSS}
+
+set order {VREF VSS vsense pd gp VDD nb pd_b pc rng nsu yb y}
+
+set sensitive {gp pc nb nsu vsense VREF t vt ga nt ct cb}
+
+resistor_row
+target_row
+target_pmos_row
+boost_nmos_row
+boost_pmos_row
+
+set edge_ports 1
+set cellprefix fb_bias_
+draw fb_bias
+quit -noprompt

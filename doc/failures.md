@@ -224,3 +224,21 @@ MDCL was first drawn with its gate branching up and both columns down, beside th
 ## The planted cascode-bias fault went unseen after the wake rework
 
 The fault cascode_bias_long drew MNR at L 8u, a quarter of the pc replica's current, and the model row model_wake_low caught it at 25.4% (ff_hot). With the new boost target, the Miller bank of the Q window and the dref clamp, the same patch read at most 17.3% on model_wake_low (faults check of `signoff run signoff/framebias.toml`, core extracted), under the 20% that the row allows, so the check failed. The model and the wake are no longer as sensitive to a slow pc in the 0.5 uA range. The fault now draws MNR with the size of a boost target finger (W 1u L 8u), an eighth of the current, and is aimed at model_wake_high, which read 22.0 to 54.7% at tt, ff_hot_lowvdd and ff_hot on a patched copy (model bench, signoff sim).
+
+## Layout of fb_bias
+
+### Branches of the target mirror crossed in both orders
+
+In the first floor plan of layout/fb_bias.tcl the channel between the target pair (MNTA, MNTB) and its PMOS mirror held a branch of ga from below in the same column as a branch of vt from above, and a few columns on the reverse, so no tier order existed for the two nets and the script stopped. A skip of 1 um before the mirror group moves its columns so that each of ga and vt lands beside its own branch from the pair.
+
+### The netlist kept rng_b after the pin left the schematic
+
+With the pin rng_b deleted from fb_bias.sch, xschem still wrote rng_b on the .subckt line and exited with status 10, because it takes the subcircuit's ports from the symbol. The pin left fb_bias.sym as well. The make rule for a leaf netlist depends on the schematic only, so the netlist has to be removed by hand after a change to a symbol.
+
+### The benches read fb_bias's devices by name
+
+Once fb_bias had its layout key, the dc bench found no value for bias_high and bias_low (`signoff sim signoff/framebias.toml dc --corner tt`), because the extraction renumbers the block's devices and @n.xdut.xtop.xbias.xmnd no longer exists. The benches that read the nb diode, the boost switch or the power-down legs now read a copy of that device in fixture.spice, whose terminals are driven by voltage sources to the device's own node voltages and whose drain current is read through a 0 V source. A copy has the schematic's junction areas, not the extracted ones, so leakage read this way can differ slightly from the device's own.
+
+### Planted faults that change the schematic alone fail LVS
+
+tail_tap_half_unit and cascode_bias_long changed one device size in fb_bias.sch only. With fb_bias drawn, such a patch makes the LVS check fail before any bench runs, so the fault would be caught by the wrong item. Both patches now change the size in layout/fb_bias.tcl as well, and a patched copy matches in LVS.

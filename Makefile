@@ -14,7 +14,7 @@ PYTHON_EXE ?= python3
 CORE_LEAVES := fb_ota fb_array fb_rset
 
 # xschem can exit 0 without writing a netlist, so the subcircuit line is checked
-build/xschem/%.spice: xschem/%.sch
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/xschem -N $*.spice $<

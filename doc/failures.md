@@ -229,11 +229,11 @@ The fault cascode_bias_long drew MNR at L 8u, a quarter of the pc replica's curr
 
 ### Branches of the target mirror crossed in both orders
 
-In the first floor plan of layout/fb_bias.tcl the channel between the target pair (MNTA, MNTB) and its PMOS mirror held a branch of ga from below in the same column as a branch of vt from above, and a few columns on the reverse, so no tier order existed for the two nets and the script stopped. A skip of 1 um before the mirror group moves its columns so that each of ga and vt lands beside its own branch from the pair.
+In the first floor plan of layout/fb_bias.tcl the channel between the target pair (MNTA, MNTB) and its PMOS mirror held a branch of ga from below in the same column as a branch of vt from above, and another column held the reverse, so no tier order existed for the two nets and the script stopped. A skip of 1 um before the mirror group moves its columns so that each of ga and vt lands beside its own branch from the pair.
 
 ### The netlist kept rng_b after the pin left the schematic
 
-With the pin rng_b deleted from fb_bias.sch, xschem still wrote rng_b on the .subckt line and exited with status 10, because it takes the subcircuit's ports from the symbol. The pin left fb_bias.sym as well. The make rule for a leaf netlist depends on the schematic only, so the netlist has to be removed by hand after a change to a symbol.
+With the pin rng_b deleted from fb_bias.sch, xschem still wrote rng_b on the .subckt line and exited with status 10, because it takes the subcircuit's ports from the symbol. The pin left fb_bias.sym as well, and the make rule for a leaf netlist now depends on its symbol too, since it depended on the schematic alone and kept the stale netlist.
 
 ### The benches read fb_bias's devices by name
 

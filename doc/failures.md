@@ -245,4 +245,4 @@ tail_tap_half_unit and cascode_bias_long changed one device size in fb_bias.sch 
 
 ### Rows missed with fb_bias extracted
 
-With fb_bias simulated from its extraction, the step bench at ff_hot reads overshoot_high 5.14% and overshoot_low 4.24%, against 4.74% and 3.52% on the previous commit, where fb_bias was simulated from its schematic with estimated wire loads (`signoff sim signoff/framebias.toml step --corner ff_hot`, core extracted in both). The 5% limit is missed in the 5 uA range. The extraction puts 48 fF on pc and 35 fF on nb, where the schematic estimated 5 and 10 fF, and most of it is on the Metal3 lanes that take every port to the block's bottom edge. The wake bench's wake_peak_low_supply_ends, already above its limit of 2 on the previous commit at ss_cold and 1.32 V (2.34), reads 2.02 there. Both rows stay in signoff/pending until the cause is found.
+With fb_bias simulated from its extraction, the step bench at ff_hot reads overshoot_high 5.14% and overshoot_low 4.24%, against 4.74% and 3.52% on the previous commit, where fb_bias was simulated from its schematic with estimated wire loads (`signoff sim signoff/framebias.toml step --corner ff_hot`, core extracted in both). The 5% limit is missed in the 5 uA range. The extraction puts 48 fF on pc and 35 fF on nb (to ground and to every other net), where the schematic estimated 5 and 10 fF. Where on each net that capacitance lies has not been measured. The wake bench's wake_peak_low_supply_ends, already above its limit of 2 on the previous commit at ss_cold and 1.32 V (2.34), reads 2.02 there. Both rows stay in signoff/pending until the cause is found.

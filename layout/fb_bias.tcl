@@ -150,7 +150,7 @@ target_pmos_row
 boost_nmos_row
 boost_pmos_row
 
-set edge_ports 1
+set lane_ports 1
 set cellprefix fb_bias_
 draw fb_bias
 quit -noprompt

@@ -167,7 +167,7 @@ resistor_row
 ota_rows
 array_rows
 
-set edge_ports 1
+set lane_ports 1
 set cellprefix fb_core_
 draw fb_core
 quit -noprompt

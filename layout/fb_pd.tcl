@@ -42,7 +42,7 @@ set order {VDD gp VSS pc PD nd RANGE nb rng nsu pdi y pd_b rng_b}
 
 set sensitive {gp pc nd nb nsu}
 
-set edge_ports 1
+set lane_ports 1
 set cellprefix fb_pd_
 draw fb_pd
 quit -noprompt

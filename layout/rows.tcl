@@ -151,8 +151,10 @@ set rows {}
 set topaligned {}
 set bottomaligned {}
 
-# With edge_ports set, every port gets a lane that runs down to the block's bottom edge and
-# is labelled there, so that the level above reaches all pins from one channel below.
+# With lane_ports set, every port gets a lane in the left margin, which the level above
+# reaches from the side; with edge_ports set as well, the lanes run down to the block's
+# bottom edge and are labelled there. NAME.pins lists each lane and the channel bands.
+set lane_ports 0
 set edge_ports 0
 set cellprefix {}
 proc row {name well pitch elements} {lappend ::rows [list $name $well $pitch $elements {} top]}
@@ -265,7 +267,7 @@ proc assign_lanes {} {
   dict for {net chs} $netch {
     set roots {}
     foreach ch [dict keys $chs] {lappend roots [joined up$net $ch]}
-    if {[llength [lsort -unique $roots]] > 1 || ($::edge_ports && $net in $::ports)} {lappend risers $net}
+    if {[llength [lsort -unique $roots]] > 1 || (($::lane_ports || $::edge_ports) && $net in $::ports)} {lappend risers $net}
   }
   set k 0
   foreach net [concat $order [lsort $risers]] {
@@ -536,6 +538,7 @@ proc route {} {
     set bottom [expr {[lindex $ys 0] - 0.15}]
     if {$::edge_ports && $net in $::ports} {set bottom 0}
     wire $net metal3 [expr {$x - 0.1}] $bottom [expr {$x + 0.1}] $top
+    set ::lanespan($net) [list $bottom $top]
   }
 }
 
@@ -569,6 +572,9 @@ proc label_ports {cell} {
   set file [open $cell.pins w]
   select top cell
   puts $file "bbox [box values]"
+  for {set ch 0} {$ch <= $::nlevels} {incr ch} {
+    puts $file "channel [s [expr {$::chtop($ch) - max(2 * $::margin, $::tracks($ch) * $::track + 2 * $::margin)}]] [s $::chtop($ch)]"
+  }
   foreach net $ports {
     if {$edge_ports} {
       set x $laneX($net)
@@ -587,7 +593,9 @@ proc label_ports {cell} {
     box values [s [expr {$x - 0.1}]] [s [expr {$y - 0.1}]] [s [expr {$x + 0.1}]] [s [expr {$y + 0.1}]]
     label $net c $layer
     port make
-    puts $file "pin $net [s $x] [s $y] $layer"
+    set span {}
+    if {[info exists ::lanespan($net)]} {set span [lmap v $::lanespan($net) {s $v}]}
+    puts $file "pin $net [s $x] [s $y] $layer $span"
   }
   close $file
 }

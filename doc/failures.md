@@ -243,6 +243,10 @@ Once fb_bias had its layout key, the dc bench found no value for bias_high and b
 
 tail_tap_half_unit and cascode_bias_long changed one device size in fb_bias.sch only. With fb_bias drawn, such a patch makes the LVS check fail before any bench runs, so the fault would be caught by the wrong item. Both patches now change the size in layout/fb_bias.tcl as well, and a patched copy matches in LVS.
 
-### Rows missed with fb_bias extracted
+## Port lanes run down to the blocks' bottom edges
 
-With fb_bias simulated from its extraction, the step bench at ff_hot reads overshoot_high 5.14% and overshoot_low 4.24%, against 4.74% and 3.52% on the previous commit, where fb_bias was simulated from its schematic with estimated wire loads (`signoff sim signoff/framebias.toml step --corner ff_hot`, core extracted in both). The 5% limit is missed in the 5 uA range. The extraction puts 48 fF on pc and 35 fF on nb (to ground and to every other net), where the schematic estimated 5 and 10 fF. Where on each net that capacitance lies has not been measured. The wake bench's wake_peak_low_supply_ends, already above its limit of 2 on the previous commit at ss_cold and 1.32 V (2.34), reads 2.02 there. Both rows stay in signoff/pending until the cause is found.
+The first macro floor plan gave every port of every block a Metal3 lane in the block's left margin that ran down to its bottom edge, and joined the blocks in one channel below them. In the core that added 14 to 51 fF to each port net, counting capacitance to ground and to every other net (extracted with `signoff extract`): nb 51, y 39, yb 36, pc 28, vsense 23, gp 22 and nd 21 fF. With the core drawn this way, the wake bench read wake_peak_low_supply_ends 2.34 at ss_cold and 1.32 V (limit 2) against 1.69 with the earlier core, and the step bench read overshoot_high 4.74% at ff_hot, and 5.14% (limit 5%) once fb_bias was extracted as well, against 3.13% in the last whole run with the earlier core.
+
+Adding the same capacitance to ground on nb and nsu, on y and yb, or on nd, vsense, pc and gp of the earlier core moved the 0.5 uA peak by less than 0.1 (1.69 at most, wake bench at ss_cold and 1.32 V with `--samples 0`). The ground part of the lanes' capacitance is therefore not the cause. The likely cause is the coupling between neighbouring lanes over up to 150 um, such as pd_b between nd and nb, which switches at release. It was not isolated further.
+
+The lanes now stay at the channels that each net uses in its block. The core sits on the right and fb_bias and fb_pd are mirrored on its left, so that the three margins face one vertical channel between them, where each net has one Metal4 track and short Metal5 stubs reach its lanes. With every block extracted the same benches read wake_peak_low_supply_ends 1.68 at ss_cold and 1.32 V and overshoot_high 4.07% at ff_hot (`signoff sim`, one corner each), and the macro extracted whole wakes in 1.46 us at ss_cold (`signoff sim signoff/framebias_macro.toml macro --corner ss_cold`).

@@ -234,3 +234,8 @@ The design with the core drawn was run once outside CI under fixed-seed mismatch
      - the technique did not hold in one range
      - C_CH 1.65 pF always in, C_CL 0.35 pF added in the 5 uA range and shorted to gpc in the 0.5 uA range, C_GP 1 pF from gp to VDD so that C_C can stay large enough for phase margin at ff_hot, and C_F2 on the filter's first tap for the 5 uA range.
      - model bench: q_high 0.54 to 0.66 and q_low 0.53 to 0.65 (limits 0.5 to 0.707); loop bench: pm_high 67.1 and pm_low 61.6 degrees at worst
+   * - 33
+     - The model's output noise was white only and read 0.78 nA rms at tt against 2.14 nA from the noise bench. It let the loop suppress the array unit's noise below the loop bandwidth, while the output unit is outside the loop and the reference unit's noise reaches the output through gp. Both units' flicker, a third of their noise power in the band, was left out.
+     - the model's noise figure could not be used
+     - The model adds the output unit's drain-current noise unchanged, the reference unit's and the set resistor's through the closed loop from dref, and the OTA's input noise through the loop from gp, each a white floor plus a 1/f part fitted to a block .noise run at the corner (benches/model/noise.sp).
+     - model bench beside its own transistor .noise run: row model_noise_high (0.8 to 1.25) at 1.003 to 1.012 over the five corners (signoff sim, core extracted)

@@ -799,8 +799,10 @@ def model(sheet):
                          f"| {number(runs.figure(figures, f'f0_{name}_mhz', where), 3)} "
                          f"| {number(runs.figure(figures, f'pm_{name}_deg', where), 3)} deg | {number(pm_bench, 3)} deg |")
     agreement = "\n".join(lines)
-    noise_model = runs.figure(found[TYPICAL]["figures"], "noise_white_high_na", "model bench at tt")
-    noise_bench = sheet.at("noise_high")
+    noise_model = runs.figure(found[TYPICAL]["figures"], "noise_model_high_na", "model bench at tt")
+    noise_transistor = runs.figure(found[TYPICAL]["figures"], "noise_transistor_high_na", "model bench at tt")
+    noise_ratios = [runs.figure(found[corner]["figures"], "noise_ratio_high", f"model bench at {corner}")
+                    for corner in MODEL_CORNERS]
 
     # average current
     figure, axis = _axes()
@@ -840,7 +842,7 @@ framebias/model.py is a behavioural model of the loop and of the wake. The loop 
 
 Every figure in this table comes from one `signoff sim {SHEET_CONFIG} model` at the five corners ({netlist} for the transistors, the model for the rest). The loop bench's phase margin comes from the whole run. The model takes the cascode gate pc as settled and the comparator as prompt, and its VREF is the pin's own, so a circuit that slows pc, the comparator or the VREF filter is what it does not follow. One planted fault (cascode_bias_long) is such a slip and is caught by this row.
 
-The model's output noise from 1 Hz to 1 MHz at tt, 5 uA range, is {number(noise_model, 3)} nA rms from the set resistor's 4kT/R, the OTA pair's and the output unit's channel noise. The .noise run gives {number(noise_bench, 3)} nA rms at tt. The model holds no flicker noise, which is the rest.
+The model's output noise from 1 Hz to 1 MHz at tt, 5 uA range, is {number(noise_model, 3)} nA rms, against {number(noise_transistor, 3)} nA rms from the noise bench's .noise run inside the same model bench. Its terms are the output unit's own drain-current noise, the reference unit's and the set resistor's noise as the loop passes them, and the OTA's input noise with the sense switch in series, each a white floor plus a 1/f part fitted to block .noise runs at the corner. The ratio of model to transistors lies between {number(min(noise_ratios), 3)} and {number(max(noise_ratios), 3)} over the five corners.
 
 ### Average supply current
 

@@ -7,7 +7,6 @@ import numpy as np
 from framebias import measure
 
 BOLTZMANN = 1.380649e-23
-CHARGE = 1.602176634e-19
 
 
 def _positive(name, value):
@@ -81,6 +80,24 @@ class Loop:
         determinant = y_gp * y_dref + y_c * (self.g_mo - y_c)
         v_dref = -(self.g_mo - y_c) * self.g_md / determinant
         return -self.beta * v_dref
+
+    def noise_transfer(self, f):
+        """Output current per current injected into gp and per current injected into dref, loop closed.
+
+        The OTA input is u = v_in + beta v_dref, so the closed-loop nodal equations are
+          y_gp v_gp - (y_c + beta g_md) v_dref = i_gp
+          (g_mo - y_c) v_gp + y_dref v_dref = i_dref
+        and an output unit carries -g_mo v_gp, as the reference unit does. Their determinant
+        is the characteristic polynomial of closed_loop_poles over (1 + s R_Z C_C). At DC
+        and g_o = 0 the transfers are -g_d / (beta g_md) and -1.
+        """
+        s = 2j * np.pi * np.asarray(f, dtype=float)
+        y_c = self._miller(s)
+        y_gp = s * self.C_1 + self.g_o + y_c
+        y_dref = s * self.C_L + self.g_d + y_c
+        feedback = -(y_c + self.beta * self.g_md)
+        determinant = y_gp * y_dref - feedback * (self.g_mo - y_c)
+        return -self.g_mo * y_dref / determinant, self.g_mo * feedback / determinant
 
     def dc_gain(self):
         """Loop gain at DC; infinite when g_o is zero."""
@@ -332,26 +349,87 @@ def output_error(loop, vref, offset_sigma, mirror_sigma):
 
 # output noise
 
-def output_noise(loop, current, temperature, input_density=None, f_low=1.0, f_high=1e6, points=2001):
-    """Thermal output noise current (A rms) from f_low to f_high, and its density (A/rtHz) over f.
+@dataclass
+class NoiseDensity:
+    """Power density white + flicker / f of one noise source, in A^2/Hz or V^2/Hz."""
 
-    The set resistor's 4kT/R and the OTA's input noise (by default 8kT / g_md, two sides of the
-    pair in weak inversion) reach the output through the closed loop as current over R; the output
-    unit's own shot noise (2 q I) is suppressed by the loop below its bandwidth and passes above it.
-    Flicker noise is left out, so this is a white-noise estimate.
+    white: float
+    flicker: float
+
+    def __post_init__(self):
+        for name in ("white", "flicker"):
+            value = float(getattr(self, name))
+            if not np.isfinite(value) or value < 0:
+                raise ValueError(f"noise {name} must be zero or positive, not {value}")
+            setattr(self, name, value)
+
+    def __call__(self, f):
+        return self.white + self.flicker / np.asarray(f, dtype=float)
+
+    def integral(self, f_low, f_high):
+        """Power from f_low to f_high."""
+        f_low, f_high = _positive("f_low", f_low), _positive("f_high", f_high)
+        return self.white * (f_high - f_low) + self.flicker * np.log(f_high / f_low)
+
+    @property
+    def corner(self):
+        """Frequency (Hz) where the flicker part equals the white floor."""
+        return self.flicker / self.white if self.white > 0 else float("inf")
+
+
+def fit_density(f, density, misfit=0.3):
+    """White floor and 1/f coefficient of a measured noise density (per rtHz).
+
+    The power densities are fitted by least squares on their relative error, so every
+    decade weighs the same. A fit that misses a point by more than misfit, or needs a
+    negative part, is refused.
     """
-    current, temperature = _positive("current", current), _positive("temperature", temperature)
-    f = np.logspace(np.log10(_positive("f_low", f_low)), np.log10(_positive("f_high", f_high)), points)
-    kt = BOLTZMANN * temperature
-    resistance = loop.beta / loop.g_d
-    if input_density is None:
-        input_density = np.sqrt(2 * 4 * kt / loop.g_md)
-    gain = loop.loop_gain(f)
-    closed = np.abs(gain / (1 + gain))
-    loop_noise = (4 * kt / resistance + (input_density / resistance) ** 2) * closed ** 2
-    unit_noise = 2 * CHARGE * current * np.abs(1 / (1 + gain)) ** 2
-    density = np.sqrt(loop_noise + unit_noise)
-    return float(np.sqrt(np.trapezoid(density ** 2, f))), f, density
+    f, density = _table("noise density", f, density)
+    if np.any(f <= 0) or np.any(density <= 0):
+        raise ValueError("noise density needs positive frequencies and densities")
+    power = density ** 2
+    design = np.column_stack([1 / power, 1 / (f * power)])
+    (white, flicker), *_ = np.linalg.lstsq(design, np.ones_like(f), rcond=None)
+    if white < 0 or flicker < 0:
+        raise ValueError(f"noise density fits a negative part (white {white:.3g}, flicker {flicker:.3g})")
+    fitted = NoiseDensity(white, flicker)
+    worst = float(np.max(np.abs(fitted(f) / power - 1)))
+    if worst > misfit:
+        raise ValueError(f"white plus 1/f misses the noise density by {100 * worst:.0f}% at one point")
+    return fitted
+
+
+def output_noise(loop, unit, ota, resistor, f_low=1.0, f_high=1e6, points=2001):
+    """Output noise current (A rms) from f_low to f_high, its density (A/rtHz) over f and the power of each term.
+
+    unit is the drain-current noise of one array unit (A^2/Hz), ota the noise at the OTA input
+    (V^2/Hz) and resistor the current noise of the set resistor (A^2/Hz). The output unit is
+    outside the loop, so its own noise reaches the output unchanged. The reference unit's noise
+    and the resistor's enter at dref, and below the loop bandwidth the loop moves gp to cancel them
+    in the reference branch, which puts them on the output unit in full. The OTA input noise reaches
+    the output as g_md times a current into gp, about 1/R at low frequency. The nulling resistor's
+    thermal noise is left out, because it is 0.15% of the power in the noise bench at tt.
+    """
+    for name, source in (("unit", unit), ("ota", ota), ("resistor", resistor)):
+        if not isinstance(source, NoiseDensity):
+            raise ValueError(f"{name} noise must be a NoiseDensity")
+    f_low, f_high = _positive("f_low", f_low), _positive("f_high", f_high)
+    if f_high <= f_low:
+        raise ValueError("f_high must lie above f_low")
+    f = np.logspace(np.log10(f_low), np.log10(f_high), points)
+    gate, drain = loop.noise_transfer(f)
+    gate, drain = np.abs(gate) ** 2, np.abs(drain) ** 2
+
+    # power densities at the output
+    terms = {
+        "output unit": unit(f),
+        "reference unit": drain * unit(f),
+        "set resistor": drain * resistor(f),
+        "OTA input": gate * loop.g_md ** 2 * ota(f),
+    }
+    density = np.sqrt(sum(terms.values()))
+    powers = {name: float(np.trapezoid(value, f)) for name, value in terms.items()}
+    return float(np.sqrt(sum(powers.values()))), f, density, powers
 
 
 # average supply current of a duty-cycled front end

@@ -1,4 +1,4 @@
-"""Model bench: block benches at the corner, the model, and the transistor wake beside it.
+"""Model bench: block benches at the corner, the model, and the transistor wake and noise beside it.
 
 Run by signoff as a command bench: python3 -m framebias.model_bench
 """
@@ -13,7 +13,8 @@ from pathlib import Path
 import numpy as np
 
 from framebias import measure
-from framebias.model import Loop, Wake, output_error, output_noise, step_settling_time
+from framebias.model import (BOLTZMANN, Loop, NoiseDensity, Wake, fit_density, output_error, output_noise,
+                             step_settling_time)
 from framebias.post import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -28,6 +29,9 @@ MODEL_STEP = {"high": 1e-9, "low": 4e-9}
 
 # The clamp MDCL in fb_ota holds dref within about 45 mV of 0 V while gp falls at release.
 DREF_FLOOR = 0.0
+
+# output noise band, 5 uA range
+NOISE_BAND = (1.0, 1e6)
 
 # The PD edge couples about 1 ns of displacement current into the gp source, so
 # the first 10 ns after release count as no tail current.
@@ -79,6 +83,20 @@ def read_printed(path, names):
     if missing:
         raise ValueError(f"{path}: no value for {', '.join(missing)}")
     return values
+
+
+def echoed(text, name):
+    """The one positive value that a log prints as 'name = number'."""
+    values = re.findall(rf"^{name} = (\S+)\s*$", text, re.MULTILINE)
+    if len(values) != 1:
+        raise ValueError(f"the log prints {name} {len(values)} times, not once")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise ValueError(f"{name} = {values[0]} is not a number") from None
+    if not np.isfinite(value) or value <= 0:
+        raise ValueError(f"{name} must be a positive number, not {value}")
+    return value
 
 
 def nulling_resistor(netlist):
@@ -244,6 +262,7 @@ def read_range(folder, name, vdd):
     # the current into the circuit from a source is -i
     f = np.real(f)
     r_switch = sense_switch(f, -i_tap_b, VREF / settled["i_set"], 1e3)
+    parts["r_switch"] = r_switch
     elements = small_signal(f, -i_gp_a, -i_tap_a, -i_gp_b, -i_tap_b, -i_gp_c, r_switch, 1e3, 1e5)
     f_gate, (i_gp_a, i_tap_a, v_gate) = read_wrdata(ac_folder / "ac_gate_gp.txt", complex_values=True)
     f_tap, (i_gp_b, i_tap_b) = read_wrdata(ac_folder / "ac_gate_tap.txt", complex_values=True)
@@ -296,20 +315,63 @@ def build_wake(parts, start, vdd):
                 dref_floor=DREF_FLOOR)
 
 
-def transistor_wake(folder, environment):
-    """benches/wake.sp at this corner, its own includes replaced by the corner's netlist."""
-    body = [line for line in (ROOT / "benches" / "wake.sp").read_text().splitlines()[1:]
+def transistor_bench(folder, environment, bench):
+    """benches/BENCH.sp at this corner, its own includes replaced by the corner's netlist; returns its log."""
+    body = [line for line in (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()[1:]
             if not line.lower().startswith(".include")]
-    wake_body = folder / "wake_body.sp"
-    wake_body.write_text("\n".join(body) + "\n")
-    deck = compose(folder, "wake", wake_body, environment, extra=[ROOT / "spice" / "framebias.spice"])
-    run_ngspice(deck, folder)
+    bench_body = folder / f"{bench}_body.sp"
+    bench_body.write_text("\n".join(body) + "\n")
+    deck = compose(folder, bench, bench_body, environment, extra=[ROOT / "spice" / "framebias.spice"])
+    return run_ngspice(deck, folder)
+
+
+def transistor_wake(folder, environment):
+    transistor_bench(folder, environment, "wake")
     times = {}
     for name in RANGES:
         t, outputs = read_wrdata(folder / f"wake_{name}.txt")
         waveforms = {f"iout{k + 1}": np.abs(y) for k, y in enumerate(outputs)}
         times[name] = measure.worst_settling(t, waveforms, RELEASE)[0]
     return times
+
+
+def transistor_noise(folder, environment):
+    """IOUT1 noise current (A rms) of the noise bench, 1 Hz to 1 MHz, 5 uA range."""
+    return echoed(transistor_bench(folder, environment, "noise"), "noise_high_na") * 1e-9
+
+
+# noise sources from the block noise bench
+
+def simulate_noise(folder, environment, v_gp0):
+    noise_folder = folder / "noise_high"
+    noise_folder.mkdir(exist_ok=True)
+    deck = compose(noise_folder, "noise_high", MODEL_BENCHES / "noise.sp", environment,
+                   {"vdd": environment["vdd"], "gp_bias": v_gp0})
+    run_ngspice(deck, noise_folder)
+    return noise_folder
+
+
+def read_noise(noise_folder, current):
+    """White plus 1/f fits of the array unit, the OTA's current into gp and the resistor unit.
+
+    With gp held at its settled value, both the unit and the resistor unit must carry
+    the settled output current.
+    """
+    bias = read_printed(noise_folder / "noise_op.txt", ["i_unit", "i_resistor"])
+    for name in ("i_unit", "i_resistor"):
+        if not abs(bias[name] / current - 1) < 0.1:
+            raise ValueError(f"noise bench: {name} is {bias[name]:.4g} A against {current:.4g} A settled")
+    sources = {}
+    for name in ("unit", "gate", "resistor"):
+        f, (density,) = read_wrdata(noise_folder / f"noise_{name}.txt")
+        sources[name] = fit_density(f, density)
+    return sources
+
+
+def input_noise(gate, g_md, r_switch, temperature):
+    """OTA input noise: its current into gp over g_md, and the sense switch's 4kT R in series."""
+    white = gate.white / g_md ** 2 + 4 * BOLTZMANN * temperature * r_switch
+    return NoiseDensity(white, gate.flicker / g_md ** 2)
 
 
 def main():
@@ -333,9 +395,11 @@ def main():
     deck = compose(folder, "start", MODEL_BENCHES / "start.sp", environment, {"vdd": environment["vdd"]})
     run_ngspice(deck, folder)
     starts = {name: read_start(folder, name) for name in RANGES}
+    noise_folder = simulate_noise(folder, environment, parts["high"]["v_gp0"])
 
     # transistors
     transistor = transistor_wake(folder, environment)
+    noise_transistor = transistor_noise(folder, environment)
 
     # model against transistors
     record = {}
@@ -358,10 +422,19 @@ def main():
             print(f"loop_gain_{name}_db = {20 * np.log10(loop.dc_gain()):.4g}")
             print(f"gain_error_{name}_pct = {100 * output_error(loop, VREF, 0.0, 0.0)[0]:.4g}")
         current = float(np.interp(parts[name]["v_gp0"], parts[name]["gate"][::-1], parts[name]["i_out"][::-1]))
-        if name == "high":
-            noise = output_noise(loop, current, environment["temperature"])[0]
-            print(f"noise_white_high_na = {noise * 1e9:.4g}")
         record[name] = {key: getattr(loop, key) for key in ("g_md", "g_o", "g_mo", "g_d", "C_1", "C_L", "C_C", "R_Z", "beta")}
+        if name == "high":
+            sources = read_noise(noise_folder, current)
+            ota = input_noise(sources["gate"], loop.g_md, parts[name]["r_switch"], environment["temperature"])
+            noise, _, _, powers = output_noise(loop, sources["unit"], ota, sources["resistor"], *NOISE_BAND)
+            print(f"noise_model_high_na = {noise * 1e9:.4g}")
+            print(f"noise_transistor_high_na = {noise_transistor * 1e9:.4g}")
+            print(f"noise_ratio_high = {noise / noise_transistor:.4g}")
+            record[name]["noise"] = {
+                "model_a": noise, "transistor_a": noise_transistor, "r_switch": parts[name]["r_switch"],
+                "terms_a": {term: float(np.sqrt(power)) for term, power in powers.items()},
+                "sources": {key: {"white": value.white, "flicker": value.flicker, "corner_hz": value.corner}
+                            for key, value in {**sources, "ota": ota}.items()}}
         record[name].update({"v_gp0": parts[name]["v_gp0"], "tail0": parts[name]["tail0"],
                              "v_trip_up": parts[name]["v_trip_up"], "v_trip_down": parts[name]["v_trip_down"],
                              "wake_model_s": model_time, "wake_transistor_s": transistor[name],

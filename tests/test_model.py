@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from framebias import measure
-from framebias.model import (Loop, Wake, average_current, output_error, output_noise,
-                             step_settling_time)
+from framebias.model import (Loop, NoiseDensity, Wake, average_current, fit_density, output_error,
+                             output_noise, step_settling_time)
 
 # the 5 uA range at tt, as the model bench extracts it from the extracted core
 HIGH = dict(g_md=18.9e-6, g_o=3.3e-8, g_mo=53.7e-6, g_d=8.22e-6, C_1=2.39e-12, C_L=0.234e-12,
@@ -200,7 +200,7 @@ def test_wake_refuses_garbled_tables():
         Wake(**dict(fields, gate_capacitance=(wake.gate, -np.ones_like(wake.gate))))
 
 
-# error, noise, average current
+# output error
 
 def test_output_error_adds_offset_and_mirror_in_quadrature():
     systematic, sigma = output_error(loop(), 0.6, 1.8e-3, 0.004)
@@ -211,19 +211,123 @@ def test_output_error_adds_offset_and_mirror_in_quadrature():
         output_error(loop(), 0.6, -1e-3, 0.004)
 
 
-def test_output_noise_of_the_resistor_alone():
-    # with a silent OTA and the unit's shot noise far below, the low-frequency density is 4kT/R
-    model = loop(g_md=1.0, g_mo=1.0)
-    total, f, density = output_noise(model, 1e-18, 300.0, input_density=0.0, f_high=1e3)
-    resistance = model.beta / model.g_d
-    expected = np.sqrt(4 * 1.380649e-23 * 300.0 / resistance)
-    assert density[0] == pytest.approx(expected, rel=1e-3)
-    assert total == pytest.approx(expected * np.sqrt(1e3 - 1), rel=1e-3)
+# noise densities
+
+def test_pure_flicker_integrates_to_its_logarithm():
+    assert NoiseDensity(0.0, 4e-20).integral(1.0, 1e6) == pytest.approx(4e-20 * np.log(1e6), rel=1e-12)
+    assert NoiseDensity(1e-24, 0.0).integral(10.0, 1e3) == pytest.approx(1e-24 * 990, rel=1e-12)
+    assert NoiseDensity(1e-24, 4e-20).corner == pytest.approx(4e4, rel=1e-12)
 
 
-def test_output_noise_grows_with_temperature():
-    assert output_noise(loop(), 5e-6, 360.0)[0] > output_noise(loop(), 5e-6, 250.0)[0]
+@pytest.mark.parametrize("white, flicker", [(-1e-24, 4e-20), (1e-24, float("nan")), (float("inf"), 0.0)])
+def test_noise_density_refuses_bad_parts(white, flicker):
+    with pytest.raises(ValueError):
+        NoiseDensity(white, flicker)
 
+
+F_FIT = np.array([10.0, 100.0, 1e3, 1e4, 1e5])
+
+
+def test_fit_density_recovers_white_and_flicker():
+    fitted = fit_density(F_FIT, np.sqrt(1.25e-24 + 4.3e-20 / F_FIT))
+    assert fitted.white == pytest.approx(1.25e-24, rel=1e-9)
+    assert fitted.flicker == pytest.approx(4.3e-20, rel=1e-9)
+
+
+def test_fit_density_follows_a_doubled_coefficient():
+    single = fit_density(F_FIT, np.sqrt(1.25e-24 + 4.3e-20 / F_FIT))
+    double = fit_density(F_FIT, np.sqrt(1.25e-24 + 8.6e-20 / F_FIT))
+    assert double.flicker == pytest.approx(2 * single.flicker, rel=1e-9)
+    assert double.white == pytest.approx(single.white, rel=1e-9)
+
+
+def test_fit_density_takes_points_in_either_order():
+    fitted = fit_density(F_FIT[::-1], np.sqrt(1.25e-24 + 4.3e-20 / F_FIT[::-1]))
+    assert fitted.flicker == pytest.approx(4.3e-20, rel=1e-9)
+
+
+@pytest.mark.parametrize("f, density", [
+    (F_FIT, np.where(F_FIT == 1e3, np.nan, 1e-12)),
+    (F_FIT, np.full(5, -1e-12)),
+    (F_FIT[:1], np.full(1, 1e-12)),
+    (F_FIT, np.full(4, 1e-12)),
+    (np.array([0.0, 10.0, 100.0]), np.full(3, 1e-12)),
+    (F_FIT, 1e-15 * np.sqrt(F_FIT)),                      # rising: needs a negative part
+    (F_FIT, np.array([1e-12, 1e-11, 1e-12, 1e-11, 1e-12])),  # no white plus 1/f shape
+])
+def test_fit_density_refuses_garbled_densities(f, density):
+    with pytest.raises(ValueError):
+        fit_density(f, density)
+
+
+# output noise
+
+SILENT = NoiseDensity(0.0, 0.0)
+
+
+def fast_loop():
+    """The 5 uA loop with every capacitance 1000 times smaller and no output conductance:
+    its transfers hold their DC values up to 1 MHz."""
+    return loop(g_o=0.0, C_1=HIGH["C_1"] / 1e3, C_L=HIGH["C_L"] / 1e3, C_C=HIGH["C_C"] / 1e3)
+
+
+def test_noise_transfer_at_dc_and_far_above_the_loop():
+    model = loop(g_o=0.0)
+    gate, drain = model.noise_transfer(np.array([1e-3, 1e9]))
+    assert abs(drain[0]) == pytest.approx(1.0, rel=1e-6)
+    assert abs(gate[0]) == pytest.approx(HIGH["g_d"] / (HIGH["beta"] * HIGH["g_md"]), rel=1e-6)
+    assert abs(drain[1]) < 1e-2
+    assert abs(gate[1]) < 1e-2 * abs(gate[0])
+
+
+def test_output_unit_noise_reaches_the_output_unchanged():
+    unit = NoiseDensity(1.25e-24, 4.3e-20)
+    total, _, _, powers = output_noise(loop(), unit, SILENT, SILENT)
+    expected = 1.25e-24 * (1e6 - 1) + 4.3e-20 * np.log(1e6)
+    assert powers["output unit"] == pytest.approx(expected, rel=1e-4)
+    doubled = output_noise(loop(), NoiseDensity(1.25e-24, 8.6e-20), SILENT, SILENT)[3]["output unit"]
+    assert doubled == pytest.approx(expected + 4.3e-20 * np.log(1e6), rel=1e-4)
+    assert total ** 2 == pytest.approx(sum(powers.values()), rel=1e-12)
+
+
+def test_reference_unit_noise_reaches_the_output_below_the_loop_bandwidth():
+    flicker = NoiseDensity(0.0, 4.3e-20)
+    fast = output_noise(fast_loop(), flicker, SILENT, SILENT)[3]
+    assert fast["reference unit"] == pytest.approx(4.3e-20 * np.log(1e6), rel=1e-4)
+
+    # the real loop passes its flicker nearly in full, and little white noise far above its bandwidth
+    slow = output_noise(loop(), flicker, SILENT, SILENT)[3]
+    assert slow["reference unit"] == pytest.approx(4.3e-20 * np.log(1e6), rel=0.05)
+    white = output_noise(loop(), NoiseDensity(1e-24, 0.0), SILENT, SILENT, f_low=1e8, f_high=1e9)[3]
+    assert white["reference unit"] < 0.01 * white["output unit"]
+
+
+def test_resistor_and_ota_noise_reach_the_output_as_current_over_r():
+    resistance = HIGH["beta"] / HIGH["g_d"]
+    resistor = NoiseDensity(1.4e-22, 5e-22)
+    ota = NoiseDensity(1.6e-15, 2e-12)
+    powers = output_noise(fast_loop(), SILENT, ota, resistor)[3]
+    assert powers["set resistor"] == pytest.approx(resistor.integral(1.0, 1e6), rel=1e-4)
+    assert powers["OTA input"] == pytest.approx(ota.integral(1.0, 1e6) / resistance ** 2, rel=1e-4)
+    assert powers["output unit"] == 0 and powers["reference unit"] == 0
+
+
+def test_output_noise_of_one_set_resistor_white_floor():
+    # a silent OTA and silent units leave the resistor's 4kT/R below the loop bandwidth
+    thermal = 4 * 1.380649e-23 * 300.0 * HIGH["g_d"] / HIGH["beta"]
+    total, f, density, _ = output_noise(loop(), SILENT, SILENT, NoiseDensity(thermal, 0.0), f_high=1e3)
+    assert density[0] == pytest.approx(np.sqrt(thermal), rel=1e-3)
+    assert total == pytest.approx(np.sqrt(thermal * (1e3 - 1)), rel=1e-3)
+
+
+@pytest.mark.parametrize("changes", [{"unit": None}, {"ota": 1e-15}, {"f_low": 0.0}, {"f_high": 0.5}])
+def test_output_noise_refuses_bad_input(changes):
+    arguments = dict(unit=SILENT, ota=SILENT, resistor=SILENT, f_low=1.0, f_high=1e6)
+    with pytest.raises(ValueError):
+        output_noise(loop(), **{**arguments, **changes})
+
+
+# average current
 
 def test_average_current_known_answer():
     # 1 kHz: 1 pC + 30 uA x 10 us each sample, 20 nA for the 989 us asleep

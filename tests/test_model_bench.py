@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from framebias.model_bench import (gate_capacitance, nulling_resistor, read_printed, sense_switch,
-                                   settled_gate, small_signal, start_fraction, trip_point)
+from framebias.model import NoiseDensity
+from framebias.model_bench import (echoed, gate_capacitance, input_noise, nulling_resistor, read_noise, read_printed,
+                                   sense_switch, settled_gate, small_signal, start_fraction, trip_point)
 
 
 # settled gp
@@ -144,3 +145,62 @@ def test_read_printed(tmp_path):
     assert read_printed(path, ["v_dref", "i_set"]) == {"v_dref": 0.608, "i_set": 4.9998e-6}
     with pytest.raises(ValueError):
         read_printed(path, ["v_mirror"])
+
+
+def test_echoed_reads_the_one_value():
+    log = "i(vout1) = -4.99944e-06\nnoise_high_na = 2.13631\n"
+    assert echoed(log, "noise_high_na") == pytest.approx(2.13631, rel=1e-12)
+
+
+@pytest.mark.parametrize("log", ["i(vout1) = -4.99944e-06\n", "noise_high_na = \n", "noise_high_na = abc\n",
+                                 "noise_high_na = nan\n", "noise_high_na = -2.1\n",
+                                 "noise_high_na = 2.1\nnoise_high_na = 2.2\n"])
+def test_echoed_refuses_a_missing_or_garbled_value(log):
+    with pytest.raises(ValueError):
+        echoed(log, "noise_high_na")
+
+
+# noise sources
+
+NOISE_F = np.array([10.0, 100.0, 1e3, 1e4, 1e5])
+NOISE_PARTS = {"unit": (1.25e-24, 4.3e-20), "gate": (1.35e-24, 2.26e-20), "resistor": (1.4e-22, 5e-22)}
+
+
+def write_noise(folder, parts=NOISE_PARTS, current=5e-6):
+    (folder / "noise_op.txt").write_text(f"i_unit = {current:.6e}\ni_resistor = 4.99989e-06\n")
+    for name, (white, flicker) in parts.items():
+        density = np.sqrt(white + flicker / NOISE_F)
+        (folder / f"noise_{name}.txt").write_text("".join(f" {f:.8e}  {d:.8e} \n" for f, d in zip(NOISE_F, density)))
+
+
+def test_read_noise_fits_each_source(tmp_path):
+    write_noise(tmp_path)
+    sources = read_noise(tmp_path, 5e-6)
+    for name, (white, flicker) in NOISE_PARTS.items():
+        assert sources[name].white == pytest.approx(white, rel=1e-6)
+        assert sources[name].flicker == pytest.approx(flicker, rel=1e-6)
+
+
+def test_read_noise_refuses_a_unit_off_its_current(tmp_path):
+    write_noise(tmp_path, current=2.5e-6)
+    with pytest.raises(ValueError):
+        read_noise(tmp_path, 5e-6)
+
+
+def test_read_noise_refuses_missing_and_garbled_files(tmp_path):
+    write_noise(tmp_path)
+    (tmp_path / "noise_gate.txt").write_text(" 1.0e+01  4.7e-11 \n 1.0e+02  abc \n")
+    with pytest.raises(ValueError):
+        read_noise(tmp_path, 5e-6)
+    (tmp_path / "noise_gate.txt").unlink()
+    with pytest.raises(OSError):
+        read_noise(tmp_path, 5e-6)
+
+
+def test_input_noise_refers_the_gate_current_and_adds_the_switch():
+    gate = NoiseDensity(1.35e-24, 2.26e-20)
+    ota = input_noise(gate, 18.9e-6, 12e3, 300.0)
+    assert ota.flicker == pytest.approx(2.26e-20 / 18.9e-6 ** 2, rel=1e-12)
+    assert ota.white == pytest.approx(1.35e-24 / 18.9e-6 ** 2 + 4 * 1.380649e-23 * 300.0 * 12e3, rel=1e-12)
+    doubled = input_noise(NoiseDensity(1.35e-24, 4.52e-20), 18.9e-6, 12e3, 300.0)
+    assert doubled.flicker == pytest.approx(2 * ota.flicker, rel=1e-12)

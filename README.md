@@ -96,9 +96,9 @@ The supply-step figures are the largest excursion of any output while the loop r
 
 ## Model
 
-framebias/model.py models the loop and the wake from the circuit's own equations. The loop is three nodes: gp with C_1, the Miller branch (C_C in series with R_Z) and dref with C_L and the set resistor, around the OTA's g_md and the reference unit's g_mo. Its characteristic polynomial gives the closed-loop Q and f0, and its loop gain the phase margin. The wake integrates the same nodes from the park state (gp at VDD, dref at 0 V) with the large-signal parts added: the pair splits the tail by a tanh of its input, the PMOS mirror starts from its park at VDD, the normal and boosted tail follow gp as the gp sweeps gave them, the boost starts as it did with gp held at VDD, the comparator trips with its measured hysteresis, and C_1 follows gp. The same file holds the output error (finite loop gain, offset and mirror sigma), a white-noise estimate of the output noise, and the average supply current when the front end wakes framebias once a sample.
+framebias/model.py models the loop and the wake from the circuit's own equations. The loop is three nodes: gp with C_1, the Miller branch (C_C in series with R_Z) and dref with C_L and the set resistor, around the OTA's g_md and the reference unit's g_mo. Its characteristic polynomial gives the closed-loop Q and f0, and its loop gain the phase margin. The wake integrates the same nodes from the park state (gp at VDD, dref at 0 V) with the large-signal parts added: the pair splits the tail by a tanh of its input, the PMOS mirror starts from its park at VDD, the normal and boosted tail follow gp as the gp sweeps gave them, the boost starts as it did with gp held at VDD, the comparator trips with its measured hysteresis, and C_1 follows gp. The same file holds the output error (finite loop gain, offset and mirror sigma), the output noise with flicker, and the average supply current when the front end wakes framebias once a sample.
 
-The model bench (`python3 -m framebias.model_bench`, bench model in signoff/framebias.toml) runs at each corner. It simulates the block benches in benches/model/ through the corner's header and netlist: a gp sweep with the boost held off and on, the admittances at the settled gp and the gate capacitance over gp with the Kelvin sense switch taken out, the comparator trip in both directions, the nulling resistor's own size, and the boost's start with gp held at VDD. It then runs the wake bench's transistor wake and prints the model's wake-up time against it, with Q, f0 and the phase margin of each range.
+The model bench (`python3 -m framebias.model_bench`, bench model in signoff/framebias.toml) runs at each corner. It simulates the block benches in benches/model/ through the corner's header and netlist: a gp sweep with the boost held off and on, the admittances at the settled gp and the gate capacitance over gp with the Kelvin sense switch taken out, the comparator trip in both directions, the nulling resistor's own size, the boost's start with gp held at VDD, and the noise of the blocks in the 5 uA range. It then runs the wake bench's transistor wake and the noise bench's .noise run, and prints the model's wake-up time and output noise against them, with Q, f0 and the phase margin of each range.
 
 | Corner | 5 uA: transistors, model | Error | 0.5 uA: transistors, model | Error | Q, 5 uA and 0.5 uA |
 |---|---|---|---|---|---|
@@ -109,6 +109,18 @@ The model bench (`python3 -m framebias.model_bench`, bench model in signoff/fram
 | ff_hot_lowvdd | 0.768, 0.834 us | 8.6% | 3.10, 3.41 us | 10.0% | 0.59, 0.64 |
 
 The figures come from the model bench in `signoff run signoff/framebias.toml` (transistors with the core extracted, model from the block benches on the same netlist). The model's phase margins lie from 0.5 degrees below to 4.9 degrees above the loop bench's. It takes the cascode gate pc as settled at release and the comparator as prompt, it holds dref above a soft floor near 0 V where the clamp MDCL holds the transistors, and it uses VREF where the OTA sees the filtered vref_f. The planted fault cascode_bias_long slows pc and is caught by model_wake_high.
+
+The output noise of IOUT1 is the sum in power of four terms. An output unit is outside the loop, so its own drain-current noise reaches the output unchanged. The reference unit's noise and the set resistor's enter at dref, and below the loop bandwidth the loop cancels them in the reference branch by moving gp, which puts them on the output unit in full. The OTA's input noise, with the Kelvin sense switch's 4kT R in series, reaches the output through the loop as that voltage over R at low frequency. Each source is a white floor plus a 1/f part, fitted from 10 Hz to 100 kHz to a block .noise run (benches/model/noise.sp) with gp held at its settled value. That run gives the drain-current noise of one output unit, the OTA's noise current into gp, which g_md refers to its input, and the current noise of one set-resistor unit with VREF across it. The row model_noise_high holds the model's noise from 1 Hz to 1 MHz in the 5 uA range within 0.8 to 1.25 times that of the transistors.
+
+| Corner | Transistors (nA rms) | Model (nA rms) | Model over transistors |
+|---|---|---|---|
+| tt | 2.136 | 2.161 | 1.012 |
+| ss_cold | 1.838 | 1.855 | 1.009 |
+| ff_hot | 2.617 | 2.636 | 1.007 |
+| ss_cold_bcs | 2.236 | 2.242 | 1.003 |
+| ff_hot_lowvdd | 2.628 | 2.641 | 1.005 |
+
+These figures come from `signoff sim signoff/framebias.toml model`, one corner a run, with the core extracted and fb_bias and fb_pd from their schematics, and not yet from a whole run. At tt the model's terms are 1.36 nA rms from the output unit, 1.43 nA from the reference unit, 0.43 nA from the set resistor and 0.77 nA from the OTA input, so the two array units carry 83% of the noise power. An array unit's flicker corner is 34 kHz at tt, and flicker is a third of its noise power in the band. The reference unit's term exceeds the output unit's because the closed-loop peaking near 1 MHz lifts its white part. On a copy patched with cascode_bias_long, the same run at tt reads a ratio of 2.31, so this row misses under that fault as well as model_wake_high.
 
 ## Layout of the core
 

@@ -250,3 +250,7 @@ The first macro floor plan gave every port of every block a Metal3 lane in the b
 Adding the same capacitance to ground on nb and nsu, on y and yb, or on nd, vsense, pc and gp of the earlier core moved the 0.5 uA peak by less than 0.1 (1.69 at most, wake bench at ss_cold and 1.32 V with `--samples 0`). The ground part of the lanes' capacitance is therefore not the cause. The likely cause is the coupling between neighbouring lanes over up to 150 um, such as pd_b between nd and nb, which switches at release. It was not isolated further.
 
 The lanes now stay at the channels that each net uses in its block. The core sits on the right and fb_bias and fb_pd are mirrored on its left, so that the three margins face one vertical channel between them, where each net has one Metal4 track and short Metal5 stubs reach its lanes. With every block extracted the same benches read wake_peak_low_supply_ends 1.68 at ss_cold and 1.32 V and overshoot_high 4.07% at ff_hot (`signoff sim`, one corner each), and the macro extracted whole wakes in 1.46 us at ss_cold (`signoff sim signoff/framebias_macro.toml macro --corner ss_cold`).
+
+## The self-error row of the 5 uA range missed in a new draw
+
+With fb_bias and fb_pd drawn, the selferror bench reads self_error_high -2.22 to 2.16% at ss_cold (mean minus and plus 3 sigma of 30 fixed-seed samples, `signoff run signoff/framebias.toml`, every block extracted), against -1.53 to 1.68% in the last whole run before them. The array and the input pair did not change. The extraction of the new blocks adds and renumbers devices, so every sample draws other mismatch, and the sample values of the two runs are unrelated. One sample reads -2.11% (5 uA) and -3.90% (0.5 uA), and without it the bounds are -1.84 to 1.92%. In each sample the 0.5 uA error is about 1.9 times the 5 uA one, the ratio of the array units' gm/ID in the two ranges, so the array's output-to-reference mismatch sets both rows. The row is back in signoff/pending with the four attempts of doc/attempts, beside self_error_low, which reads -4.31% in the same run.

@@ -149,13 +149,10 @@ proc ntap {dir} {tap nsubdiff VDD $dir}
 # may rise over the rows above where they leave Metal5 free.
 set rows {}
 set topaligned {}
-set bottomaligned {}
 
 # With lane_ports set, every port gets a lane in the left margin, which the level above
-# reaches from the side; with edge_ports set as well, the lanes run down to the block's
-# bottom edge and are labelled there. NAME.pins lists each lane and the channel bands.
+# reaches from the side. NAME.pins lists each lane and the channel bands.
 set lane_ports 0
-set edge_ports 0
 set cellprefix {}
 proc row {name well pitch elements} {lappend ::rows [list $name $well $pitch $elements {} top]}
 proc overlay {name base elements {align top}} {lappend ::rows [list $name {} 0 $elements $base $align]}
@@ -219,7 +216,7 @@ proc place_x {} {
       set x [expr {$x + $width + $gap}]
       set dy 0
       if {$base ne "" || $inst in $topaligned} {set dy [expr {$top - $eh}]}
-      if {$align eq "bottom" || $inst in $::bottomaligned} {set dy [expr {$eh - $top}]}
+      if {$align eq "bottom"} {set dy [expr {$eh - $top}]}
       if {$base ne ""} {
         set moved {}
         foreach p $epins {
@@ -267,7 +264,7 @@ proc assign_lanes {} {
   dict for {net chs} $netch {
     set roots {}
     foreach ch [dict keys $chs] {lappend roots [joined up$net $ch]}
-    if {[llength [lsort -unique $roots]] > 1 || (($::lane_ports || $::edge_ports) && $net in $::ports)} {lappend risers $net}
+    if {[llength [lsort -unique $roots]] > 1 || ($::lane_ports && $net in $::ports)} {lappend risers $net}
   }
   set k 0
   foreach net [concat $order [lsort $risers]] {
@@ -536,7 +533,6 @@ proc route {} {
     set x $laneX($net)
     set top [expr {max([lindex $ys end] + 0.15, [lindex $ys 0] + 0.85)}]
     set bottom [expr {[lindex $ys 0] - 0.15}]
-    if {$::edge_ports && $net in $::ports} {set bottom 0}
     wire $net metal3 [expr {$x - 0.1}] $bottom [expr {$x + 0.1}] $top
     set ::lanespan($net) [list $bottom $top]
   }
@@ -565,10 +561,10 @@ proc wells {} {
   foreach well [array names wellbox] {rect nwell {*}$wellbox($well)}
 }
 
-# Port labels at the bottom edge, on the risers, or on the track of a net that has no riser.
-# Each label is also listed in NAME.pins with the cell's box, for the level above.
+# Port labels on the risers, or on the track of a net that has no riser. Each label is also
+# listed in NAME.pins with its lane, beside the cell's box and channels, for the level above.
 proc label_ports {cell} {
-  global ports laneX riserys trunk edge_ports
+  global ports laneX riserys trunk
   set file [open $cell.pins w]
   select top cell
   puts $file "bbox [box values]"
@@ -576,11 +572,7 @@ proc label_ports {cell} {
     puts $file "channel [s [expr {$::chtop($ch) - max(2 * $::margin, $::tracks($ch) * $::track + 2 * $::margin)}]] [s $::chtop($ch)]"
   }
   foreach net $ports {
-    if {$edge_ports} {
-      set x $laneX($net)
-      set y 0.15
-      set layer metal3
-    } elseif {[info exists laneX($net)]} {
+    if {[info exists laneX($net)]} {
       set x $laneX($net)
       set y [lindex [lsort -real $riserys($net)] 0]
       set layer metal3
@@ -598,34 +590,6 @@ proc label_ports {cell} {
     puts $file "pin $net [s $x] [s $y] $layer $span"
   }
   close $file
-}
-
-# A drawn block as a row element, from its GDS and the pin list that its script wrote.
-# Every pin lies on the block's bottom edge and goes down; nets maps a port to the net
-# that it joins here.
-proc block {inst cell {nets {}}} {
-  set file [open $cell.pins]
-  set pins {}
-  while {[gets $file line] >= 0} {
-    switch [lindex $line 0] {
-      bbox {lassign [lrange $line 1 end] x1 y1 x2 y2}
-      pin {
-        lassign [lrange $line 1 end] port x y
-        set net [expr {[dict exists $nets $port] ? [dict get $nets $port] : $port}]
-        lappend pins [list $net d $x $y none]
-      }
-    }
-  }
-  close $file
-  set xc [expr {($x1 + $x2) / 2.0}]
-  set yc [expr {($y1 + $y2) / 2.0}]
-  set ::bbox($cell) [list [expr {$x1 - $xc}] [expr {$y1 - $yc}] [expr {$x2 - $xc}] [expr {$y2 - $yc}]]
-  set moved {}
-  foreach p $pins {
-    lassign $p net dir x y
-    lappend moved [list $net $dir [expr {$x - $xc}] [expr {$y - $yc}] none]
-  }
-  list block $inst $cell [expr {$x2 - $x1}] [expr {($y2 - $y1) / 2.0}] $moved
 }
 
 # Shapes of different nets on one layer must keep 0.21 um apart

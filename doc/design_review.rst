@@ -234,8 +234,28 @@ The design with the core drawn was run once outside CI under fixed-seed mismatch
      - the technique did not hold in one range
      - C_CH 1.65 pF always in, C_CL 0.35 pF added in the 5 uA range and shorted to gpc in the 0.5 uA range, C_GP 1 pF from gp to VDD so that C_C can stay large enough for phase margin at ff_hot, and C_F2 on the filter's first tap for the 5 uA range.
      - model bench: q_high 0.54 to 0.66 and q_low 0.53 to 0.65 (limits 0.5 to 0.707); loop bench: pm_high 67.1 and pm_low 61.6 degrees at worst
+
+The whole macro
+---------------
+
+The review of the drawn core found two gaps that only the whole macro closes: the wiring between the blocks was never extracted, and the model's noise left out flicker. Case 34 is the first. Case 33 is the second, and it turned out to be the model's loop shaping as much as the missing flicker. The figures in the last column come from `signoff run signoff/framebias.toml` with every block extracted, and from `signoff run signoff/framebias_macro.toml` with the macro extracted whole.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
    * - 33
      - The model's output noise was white only and read 0.78 nA rms at tt against 2.14 nA from the noise bench. It let the loop suppress the array unit's noise below the loop bandwidth, while the output unit is outside the loop and the reference unit's noise reaches the output through gp. Both units' flicker, a third of their noise power in the band, was left out.
      - the model's noise figure could not be used
      - The model adds the output unit's drain-current noise unchanged, the reference unit's and the set resistor's through the closed loop from dref, and the OTA's input noise through the loop from gp, each a white floor plus a 1/f part fitted to a block .noise run at the corner (benches/model/noise.sp).
-     - model bench beside its own transistor .noise run: row model_noise_high (0.8 to 1.25) at 1.003 to 1.012 over the five corners (signoff sim, core extracted)
+     - model bench beside its own transistor .noise run: row model_noise_high (0.8 to 1.25) at 1.002 to 1.011 over the five corners
+   * - 34
+     - Only the core was drawn. gp, nb, pc, y and the control nets ran from the core to fb_bias and fb_pd without any extracted wiring, and gp already carried 80 fF of core wiring, so whatever the top added went into C_1, which the wake at ss_cold and the phase margin pay for. A first macro that ran every port lane to the blocks' bottom edges added 14 to 51 fF to each port net of the core and took wake_peak_low_supply_ends to 2.34 (ss_cold, 1.32 V) and overshoot_high to 5.14% (ff_hot).
+     - could hide a wake_high miss
+     - fb_bias and fb_pd drawn in the core's style, and the macro assembled with the three margins facing one vertical channel, one Metal4 track a net and short Metal5 stubs to the blocks' lanes. The top adds 7 to 18 fF a net (gp 121 fF in all).
+     - framebias_macro: macro_wake_high 0.998, 1.464 and 0.729 us at tt, ss_cold and ff_hot (limit 2), DRC, LVS and LEF clean, SIGNOFF PASS; framebias.toml with fb_core, fb_bias and fb_pd extracted: wake_high 1.40 us, overshoot_high 4.07%, wake_peak_low_supply_ends 1.75

@@ -182,7 +182,7 @@ class Sheet:
             raise DatasheetError(f"{' '.join(command)} exited {result.returncode}: {tail}")
         folder = ROOT / "build" / "signoff" / f"{SHEET_NAME}.sim.{bench}" / "spec"
         run_folder = folder / bench / corner
-        schematic = runs.schematic_cells_of_sim(output)
+        netlist = runs.sim_netlist_words(output)
         figures = {}
         for log in ("run.log", "post.log"):
             path = run_folder / log
@@ -201,7 +201,7 @@ class Sheet:
                 data[name] = read_wrdata(path, complex_values=name in complex_files)
             except ValueError as error:
                 raise DatasheetError(str(error)) from None
-        sim = Sim(bench, corner, runs.netlist_words("schematic", schematic), figures, rows, data)
+        sim = Sim(bench, corner, netlist, figures, rows, data)
         self.agree(sim)
         self.sims[key] = sim
         return sim
@@ -288,7 +288,7 @@ def pins(sheet):
 
 
 NETLIST_WORDS = {
-    "extracted blocks": "fb_core, fb_bias and fb_pd each from its extracted layout (capacitance only), joined by the top-level netlist; the macro extracted whole is judged in its own run",
+    "extracted blocks": "fb_core, fb_bias and fb_pd each from its extracted layout (capacitance only), joined by the top-level netlist",
     "extracted core": "fb_core from its extracted layout (capacitance only), fb_bias and fb_pd from their schematics with estimated wire loads",
     "schematic": "every cell from its schematic with estimated wire loads",
 }
@@ -413,7 +413,8 @@ def characteristics(sheet):
         "## Electrical characteristics",
         "",
         f"Every figure in this table comes from one whole `signoff run {MAIN_CONFIG}`, which ended in SIGNOFF {sheet.report['verdict']}. "
-        f"{NETLIST_WORDS[sheet.netlist][0].upper()}{NETLIST_WORDS[sheet.netlist][1:]}. signoff's own table calls such a run 'schematic', because the benches' kit drivers have no layout. "
+        f"Its netlist has {NETLIST_WORDS[sheet.netlist]}, and the wiring between the blocks is extracted only in the macro's own run ({MACRO_CONFIG}). "
+        "signoff's own table calls such a run 'schematic', because the benches' kit drivers have no layout. "
         f"Least and greatest are taken over the corners that a row names (all five unless it says otherwise), and typical is the value at {TYPICAL}, its worst or both ends where the bench prints several. "
         "Rows with samples give a statistic of fixed-seed mismatch samples at each corner. The limits are the specification's and the project's own rows of signoff/framebias.toml.",
         "",
@@ -435,8 +436,12 @@ def characteristics(sheet):
             netlists = {value.netlist for value in values}
             if len(netlists) != 1:
                 raise DatasheetError(f"row {name} mixes netlists {sorted(netlists)}")
-            netlist = runs.netlist_words(netlists.pop(), runs.schematic_cells_of_report(sheet.report))
             bench = row["figure"].split(".")[0]
+            netlist_name = netlists.pop()
+            # a command bench runs on the configuration's netlists of its cells, which signoff calls configured
+            if netlist_name == "configured" and not sheet.benches.get(bench):
+                netlist_name = "schematic"
+            netlist = runs.netlist_words(netlist_name, runs.schematic_cells_of_report(sheet.report))
             lines.append(f"| {parameter} | {_conditions_words(sheet, row, words)} | {number(summary.least, digits)} | {typical} | "
                          f"{number(summary.greatest, digits)} | {row.get('unit', '')} | {limit_text(row)} | "
                          f"{_status_words(sheet, name, row)} | {bench}, {netlist} |")
@@ -719,11 +724,12 @@ def layout(sheet):
         "",
         f"The macro measures {number(box.width())} x {number(box.height())} um ({figures['framebias.area_um2']:,.0f} um^2) "
         f"and carries {number(figures['framebias.wiring_fF'])} fF of extracted wiring capacitance. "
-        f"layout/framebias.tcl places the three drawn blocks ({blocks}) side by side and joins them in one channel below them, "
-        "where every pin of the macro lies on Metal3 at the bottom edge. Magic writes its LEF abstract (build/layout/framebias.lef). "
+        f"layout/framebias.tcl places the three drawn blocks ({blocks}) with their margins facing one vertical channel, "
+        "where each net has one Metal4 track and Metal5 stubs reach the blocks' port lanes. Every pin of the macro is the end of its Metal4 track "
+        "on the bottom edge, and Magic writes the LEF abstract (build/layout/framebias.lef). "
         f"`signoff run {MACRO_CONFIG}` judges the macro extracted whole: DRC {checks['drc']}, LVS {checks['lvs']} ({lvs_words}), "
-        f"extraction {checks['pex']}, LEF {checks['lef']}, and every output within 1% {number(wake[0])} us after PD falls in the 5 uA range "
-        f"at worst ({wake[1]}, limit 2 us). The core alone passes DRC {core_checks['drc']} and LVS {core_checks['lvs']} in `signoff run {CORE_CONFIG}`.",
+        f"extraction {checks['pex']}, LEF {checks['lef']}, and every output is within 1% of final {number(wake[0])} us after PD falls in the 5 uA range "
+        f"at worst ({wake[1]}, limit 2 us). The core alone reads DRC {core_checks['drc']} and LVS {core_checks['lvs']} in `signoff run {CORE_CONFIG}`.",
         "",
         "The kit rules that the sign-off DRC leaves out are measured on the macro's GDS: LU.b and the wide-line spacing by layout/check_rules.py, "
         "and the antenna rules by the kit's own KLayout deck (layout/antenna.py). Their output is copied below.",
@@ -791,7 +797,7 @@ def model_runs(sheet):
     output = result.stdout + result.stderr
     if result.returncode != 0:
         raise DatasheetError(f"{' '.join(command)} exited {result.returncode}: {' '.join(output.split()[-40:])}")
-    netlist = runs.netlist_words("schematic", runs.schematic_cells_of_sim(output))
+    netlist = runs.sim_netlist_words(output)
     folder = ROOT / "build" / "signoff" / f"{SHEET_NAME}.sim.model" / "spec" / "model"
     found = {}
     for corner in MODEL_CORNERS:

@@ -17,6 +17,9 @@ VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 VERDICTS = ("PASS", "OPEN", "FAIL")
 NO_LAYOUT_NOTE = re.compile(r"^(.+): simulated from the SPICE netlist, with no layout extracted$")
 SIM_SCHEMATIC_LINE = re.compile(r"^Not a sign-off\. Schematic of ([^;]+); runs in ", re.M)
+# a command bench reads "Configured": it runs on the configuration's netlists, which are the
+# extractions, since every block of the project has its layout
+SIM_EXTRACTED_LINE = re.compile(r"^Not a sign-off\. (Extracted|Configured) netlists; runs in ", re.M)
 STRETCH_NOTE = re.compile(r"^stretch row (\w+), (\w+)")
 
 
@@ -292,11 +295,20 @@ def schematic_cells_of_report(report):
 
 
 def schematic_cells_of_sim(output):
-    """Cells that a signoff sim simulated from their schematics, from its closing line."""
+    """Cells that a signoff sim simulated from their schematics, from its closing line; none
+    when it extracted every cell."""
     match = SIM_SCHEMATIC_LINE.search(output)
-    if not match:
-        raise RunError("signoff sim printed no 'Schematic of' line")
-    return {cell.strip() for cell in match.group(1).split(",")}
+    if match:
+        return {cell.strip() for cell in match.group(1).split(",")}
+    if SIM_EXTRACTED_LINE.search(output):
+        return set()
+    raise RunError("signoff sim printed no 'Schematic of', 'Extracted netlists' or 'Configured netlists' line")
+
+
+def sim_netlist_words(output):
+    """Words for the netlist of a signoff sim, from its closing line."""
+    cells = schematic_cells_of_sim(output)
+    return netlist_words("schematic" if cells else "extracted", cells)
 
 
 BLOCKS = ("fb_core", "fb_bias", "fb_pd")

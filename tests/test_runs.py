@@ -305,6 +305,17 @@ def test_schematic_cells_of_sim():
         runs.schematic_cells_of_sim("wake tt: wake_high_us=0.828\n")
 
 
+def test_sim_with_every_cell_extracted():
+    output = "model tt: q_high=0.5463\nNot a sign-off. Extracted netlists; runs in build/x\n"
+    assert runs.schematic_cells_of_sim(output) == set()
+    assert runs.sim_netlist_words(output) == "extracted layout"
+    assert runs.sim_netlist_words(output.replace("Extracted", "Configured")) == "extracted layout"
+    schematic = "wake tt: wake_high_us=0.828\nNot a sign-off. Schematic of sg13g2_inv_1; runs in build/x\n"
+    assert runs.sim_netlist_words(schematic) == "extracted blocks"
+    with pytest.raises(RunError):
+        runs.sim_netlist_words("model tt: q_high=0.5463\nNot a sign-off.\n")
+
+
 # configurations and layout rules
 
 def test_read_config_follows_includes(tmp_path):

@@ -1,6 +1,6 @@
 # framebias
 
-framebias is a two-range, duty-cycled bias current generator for a biopotential front end on IHP SG13G2. It sources four equal currents of 5 uA (RANGE high) or 0.5 uA (RANGE low) and parks every gate at its rail when PD is high, so the front end can sleep between samples. Its main figure is wake-up: after PD falls, every output is within 1% of its final value in 2 us in the 5 uA range and in 10 us in the 0.5 uA range. All devices are sg13_lv, on a 1.08 to 1.32 V supply over -20 to 85 C, with a 0.6 V reference from the front end.
+framebias is a two-range, duty-cycled bias current generator for a biopotential front end on IHP SG13G2. It sources four equal currents of 5 uA (RANGE high) or 0.5 uA (RANGE low) and parks every gate at its rail when PD is high, so the front end can sleep between samples. Its main figure is wake-up: after PD falls, every output is within 1% of its final value in 2 us in the 5 uA range and in 10 us in the 0.5 uA range. All devices are sg13_lv, on a 1.08 to 1.32 V supply over -20 to 85 C, with a 0.6 V reference from the front end. It is delivered as one drawn macro of 243.0 x 197.3 um with its nine pins on Metal4 at the bottom edge and a LEF abstract.
 
 A two-stage Miller OTA forces VREF across an rhigh resistor of 120 kOhm or 1.2 MOhm. Its second stage is the reference unit of a cascoded PMOS array whose other four units are the outputs. The Miller capacitor is switched with the range (1.65 pF in the 0.5 uA range, 2.0 pF in the 5 uA range), so that the closed-loop Q stays between 0.5 and 0.707 in both ranges, and a 30 kOhm rhigh nulling resistor in series with it moves the Miller zero into the left half plane. A 1 pF MIM capacitor from gp to VDD lets the Miller capacitance stay large enough for phase margin in the 0.5 uA range at the Q that the range needs. The OTA tail is a copy of a small tap on the array gate, so the ratio g_md/g_mo holds over the corners. A limiter in series with the tail, biased from the comparator's rhigh-defined leg, caps the tail at about 5 times that leg, which removes a second DC state with the OTA pair in triode.
 
@@ -23,76 +23,91 @@ The wake is driven by a boost into the OTA bias. It is a current regulator rathe
         fb_pd     PD and RANGE inverters, park switches
 ```
 
-| Port | Direction | Description |
-|---|---|---|
-| VDD, VSS | supply | 1.08 to 1.32 V |
-| VREF | input | 0.6 V reference, gate and filter load only |
-| PD | input | power-down, active high, CMOS level |
-| RANGE | input | 1 selects 5 uA, 0 selects 0.5 uA |
-| IOUT1 to IOUT4 | output | sourced current, compliance 0.2 to 0.7 V |
+## Macro
+
+![framebias macro](doc/framebias_layout.png)
+
+The macro is drawn by layout/framebias.tcl from the three drawn blocks: fb_core (OTA, mirror array and set resistor, 116.2 x 197.3 um) on the right, and fb_bias (107.8 x 120.2 um) with fb_pd (34.3 x 22.5 um) above it on the left, both mirrored. Each block brings its ports on Metal3 lanes in its margin, and the margins face one vertical channel between the blocks. There every net has one Metal4 track, and short Metal5 stubs reach its lanes. The loop is closed there (vfb on vsense) and the set resistor's return rret joins VSS. The macro's pins are the bottom ends of their tracks, and Magic writes its LEF (build/layout/framebias.lef) from the same run.
+
+| Pin | Direction | Description | Pin on the bottom edge (um from the left edge) |
+|---|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V | 119.18, 122.38 |
+| VREF | input | 0.6 V reference, gate and filter load only | 124.78 |
+| PD | input | power-down, active high, CMOS level | 111.98 |
+| RANGE | input | 1 selects 5 uA, 0 selects 0.5 uA | 112.78 |
+| IOUT1 to IOUT4 | output | sourced current, compliance 0.2 to 0.7 V | 111.18, 110.38, 109.58, 108.78 |
+
+Every pin is a Metal4 track 0.2 um wide. `signoff run signoff/framebias_macro.toml` judges the macro extracted whole, with the wiring between its blocks: DRC clean, LVS matched, the LEF true of the layout, and every output within 1% of final 0.998, 1.464 and 0.729 us after PD falls in the 5 uA range at tt, ss_cold and ff_hot (row macro_wake_high, limit 2 us). It ends in SIGNOFF PASS. The macro carries 1,828 fF of extracted wiring. The top level adds 7 to 18 fF to each net between the blocks, for example gp 121 fF in all against 103 fF inside the blocks.
 
 ## Results
 
-The figures below are the worst over the five corners of signoff/framebias.limits.toml: tt, ss_cold (ss, 1.08 V, -20 C, wcs passives), ff_hot (ff, 1.32 V, 85 C, bcs), ss_cold_bcs (ss, 1.08 V, -20 C, bcs) and ff_hot_lowvdd (ff, 1.08 V, 85 C, bcs). They come from one `signoff run signoff/framebias.toml` in which fb_core is simulated from its extracted layout (capacitance only) and fb_bias and fb_pd from their schematics with estimated wire loads. signoff labels such a run "schematic" in its table, because two of its cells have no layout. Rows with mismatch ran 30 fixed-seed samples at each corner named.
+The figures below are the worst over the five corners of signoff/framebias.limits.toml: tt, ss_cold (ss, 1.08 V, -20 C, wcs passives), ff_hot (ff, 1.32 V, 85 C, bcs), ss_cold_bcs (ss, 1.08 V, -20 C, bcs) and ff_hot_lowvdd (ff, 1.08 V, 85 C, bcs). They come from one `signoff run signoff/framebias.toml` in which fb_core, fb_bias and fb_pd are each simulated from their extracted layouts (capacitance only), joined by the top-level netlist, so only the wiring between the blocks is left out there. signoff labels such a run "schematic" in its table, because the benches' kit drivers (sg13g2_inv_1) have no layout. Rows with mismatch ran 30 fixed-seed samples at each corner named.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| Whole sequence, worst output error (tt) | at most 2% | 0.08% | tt | met |
+| Whole sequence, worst output error (tt) | at most 2% | 0.09% | tt | met |
 | Whole sequence, worst output error | at most 2% | 0.18% | ff_hot_lowvdd | met |
 | Accuracy against VREF/R, 5 uA | at most 2% | 0.14% | ff_hot_lowvdd | met |
 | Accuracy against VREF/R, 0.5 uA | at most 2% | 0.18% | ff_hot_lowvdd | met |
 | Range ratio | 9.85 to 10.15 | 9.981 | ff_hot_lowvdd | met |
-| Pair mismatch sigma, 5 uA (tt, ss_cold, ff_hot) | at most 1% | 0.50% | ss_cold | met |
-| Wake-up, 5 uA | at most 2 us | 1.36 us | ss_cold | met |
-| Wake-up, 0.5 uA | at most 10 us | 7.45 us | ss_cold | met |
-| Phase margin, 5 uA | at least 60 deg | 67.1 deg | ss_cold_bcs | met |
-| Phase margin, 0.5 uA | at least 60 deg | 61.6 deg | ff_hot | met |
-| Step overshoot, 5 uA | at most 5% | 3.13% | ff_hot | met |
-| Step overshoot, 0.5 uA | at most 5% | 1.04% | ff_hot | met |
-| Line, 5 uA | at most 0.5% | 0.11% | ff_hot_lowvdd | met |
+| Pair mismatch sigma, 5 uA (tt, ss_cold, ff_hot) | at most 1% | 0.41% | ss_cold | met |
+| Wake-up, 5 uA | at most 2 us | 1.40 us | ss_cold | met |
+| Wake-up, 0.5 uA | at most 10 us | 7.79 us | ss_cold | met |
+| Phase margin, 5 uA | at least 60 deg | 65.4 deg | ss_cold_bcs | met |
+| Phase margin, 0.5 uA | at least 60 deg | 60.8 deg | ff_hot | met |
+| Step overshoot, 5 uA | at most 5% | 4.07% | ff_hot | met |
+| Step overshoot, 0.5 uA | at most 5% | 2.32% | ff_hot | met |
+| Line, 5 uA | at most 0.5% | 0.11% | ff_hot | met |
 | Line, 0.5 uA | at most 0.5% | 0.05% | ff_hot_lowvdd | met |
-| Supply current, 5 uA, outputs loaded (tt) | at most 60 uA | 36.7 uA | tt | met |
-| Power-down current (ff_hot) | at most 200 nA | 41.0 nA | ff_hot | met |
-| Bias start-up | at most 1 us | 0.70 us | ff_hot | met |
-| Model wake-up against transistors, 5 uA | at most 20% | 9.97% | ff_hot | met |
-| Model wake-up against transistors, 0.5 uA | at most 20% | 10.5% | ff_hot | met |
-| Wake-up, 5 uA, stretch | at most 1 us | 1.36 us | ss_cold | missed (stretch) |
+| Supply current, 5 uA, outputs loaded (tt) | at most 60 uA | 36.6 uA | tt | met |
+| Power-down current (ff_hot) | at most 200 nA | 40.6 nA | ff_hot | met |
+| Bias start-up | at most 1 us | 0.33 us | ss_cold | met |
+| Model wake-up against transistors, 5 uA | at most 20% | 13.96% | ff_hot | met |
+| Model wake-up against transistors, 0.5 uA | at most 20% | 11.74% | ff_hot | met |
+| Wake-up, 5 uA, stretch | at most 1 us | 1.40 us | ss_cold | missed (stretch) |
 | Output noise, 1 Hz to 1 MHz, 5 uA, stretch | printed | 2.63 nA rms | ff_hot_lowvdd | printed (stretch), from .noise |
 
-The project adds rows of its own for the faults that the design reviews found (doc/design_review.rst). They come from the same run. The rows at both supply ends wake the circuit at 1.08 V and at 1.32 V with each corner's process and temperature, and the rows under mismatch ran 30 fixed-seed samples at the corners named.
+The macro's own configuration adds the main figure on the macro extracted whole, with the wiring between its blocks (`signoff run signoff/framebias_macro.toml`, tt, ss_cold and ff_hot):
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| Wake-up under mismatch, 5 uA, mean plus 3 sigma (ss_cold) | at most 2 us | 1.48 us | ss_cold | met |
-| Wake-up under mismatch, 0.5 uA, mean plus 3 sigma (ss_cold) | at most 10 us | 8.43 us | ss_cold | met |
-| Wake-up at both supply ends, 5 uA | at most 2 us | 1.36 us | ss_cold, 1.08 V | met |
-| Wake-up at both supply ends, 0.5 uA | at most 10 us | 7.45 us | ss_cold, 1.08 V | met |
-| Wake peak over final, 5 uA, at both supply ends | at most 2 | 1.64 | ff_hot_lowvdd, 1.32 V | met |
-| Wake peak over final, 0.5 uA, at both supply ends | at most 2 | 1.75 | ff_hot_lowvdd, 1.32 V | met |
-| Largest voltage across a device on dref, nd or gp, both supply ends | at most 1.6 V | 1.42 V | ss_cold_bcs, 1.32 V | met |
+| Macro wake-up, 5 uA, extracted whole | at most 2 us | 1.46 us | ss_cold | met |
+
+The project adds rows of its own for the faults that the design reviews found (doc/design_review.rst). They come from the same run of framebias.toml. The rows at both supply ends wake the circuit at 1.08 V and at 1.32 V with each corner's process and temperature, and the rows under mismatch ran 30 fixed-seed samples at the corners named.
+
+| Row | Limit | Worst | Corner | Status |
+|---|---|---|---|---|
+| Wake-up under mismatch, 5 uA, mean plus 3 sigma (ss_cold) | at most 2 us | 1.53 us | ss_cold | met |
+| Wake-up under mismatch, 0.5 uA, mean plus 3 sigma (ss_cold) | at most 10 us | 8.60 us | ss_cold | met |
+| Wake-up at both supply ends, 5 uA | at most 2 us | 1.40 us | ss_cold, 1.08 V | met |
+| Wake-up at both supply ends, 0.5 uA | at most 10 us | 7.79 us | ss_cold, 1.08 V | met |
+| Wake peak over final, 5 uA, at both supply ends | at most 2 | 1.64 | ff_hot, 1.32 V | met |
+| Wake peak over final, 0.5 uA, at both supply ends | at most 2 | 1.75 | ff_hot, 1.32 V | met |
+| Largest voltage across a device on dref, nd or gp, both supply ends | at most 1.6 V | 1.39 V | ss_cold_bcs, 1.32 V | met |
 | Least dref through the wake, both supply ends | printed | -0.031 V | ss_cold, 1.08 V | printed |
-| Closed-loop Q, 5 uA (model) | 0.5 to 0.707 | 0.54 to 0.66 | tt, ss_cold_bcs | met |
+| Closed-loop Q, 5 uA (model) | 0.5 to 0.707 | 0.55 to 0.66 | tt, ss_cold_bcs | met |
 | Closed-loop Q, 0.5 uA (model) | 0.5 to 0.707 | 0.53 to 0.65 | ss_cold, ff_hot | met |
-| Wake charge above the settled current, 5 uA | printed | -4.4 to 0.5 pC | | printed |
-| Wake charge above the settled current, 0.5 uA | printed | 1.4 to 3.7 pC | | printed |
-| Boost switch current while awake, 100 mV supply steps | at most 20 nA | 3.1 nA | ff_hot_lowvdd | met |
-| Output change on 100 mV supply steps, 5 uA | printed | 7.2 to 12.1% | | printed |
-| Output change on 100 mV supply steps, 0.5 uA | printed | 20 to 45% | | printed |
-| Re-settling after RANGE rises (to 5 uA) | at most 2 us | 1.13 us | ss_cold | met |
-| Re-settling after RANGE falls (to 0.5 uA) | at most 10 us | 6.49 us | ss_cold | met |
-| Tail started with VREF late, VREF after PD, 1 ms supply ramp | at most 10 us | 0.37 us | ss_cold | met |
-| Outputs settled after VREF arrives 20 us late, 5 uA | at most 2 us | 1.71 us | ss_cold | met |
-| Outputs settled after VREF arrives 20 us late, 0.5 uA | at most 10 us | 7.45 us | ss_cold | met |
-| Outputs settled after a VREF ramp, 0.5 uA | at most 10 us | 1.45 us | ss_cold | met |
-| Outputs settled after a 10 us supply ramp, 0.5 uA | at most 10 us | 3.56 us | ss_cold | met |
-| Outputs settled after a 1 ms supply ramp, 0.5 uA | at most 10 us | 5.43 us | ss_cold | met |
-| No latch, 0.5 uA, from the latch state, 1.08 V and 1.32 V | at most 2% | 0.17% | ff_hot_lowvdd | met |
-| Error against the circuit's own VREF/R, 5 uA, mean and 3 sigma | -2 to 2% | -1.53 to 1.68% | ss_cold | met |
-| Error against the circuit's own VREF/R, 0.5 uA, mean and 3 sigma | -2 to 2% | 3.31% | ss_cold | missed, pending |
-| Range ratio under mismatch, mean and 3 sigma | printed | 9.79 to 10.22 | | printed, for the planned trim |
+| Model noise over transistor noise, 1 Hz to 1 MHz, 5 uA | 0.8 to 1.25 | 1.002 to 1.011 | ss_cold_bcs, tt | met |
+| Wake charge above the settled current, 5 uA | printed | -5.5 to 0.2 pC | | printed |
+| Wake charge above the settled current, 0.5 uA | printed | 1.4 to 5.0 pC | | printed |
+| Boost switch current while awake, 100 mV supply steps | at most 20 nA | 7.3 nA | ff_hot | met |
+| Output change on 100 mV supply steps, 5 uA | printed | 7.4 to 12.5% | | printed |
+| Output change on 100 mV supply steps, 0.5 uA | printed | 26 to 57% | | printed |
+| Re-settling after RANGE rises (to 5 uA) | at most 2 us | 1.15 us | ss_cold | met |
+| Re-settling after RANGE falls (to 0.5 uA) | at most 10 us | 6.40 us | ss_cold | met |
+| Tail started with VREF late, VREF after PD, 1 ms supply ramp | at most 10 us | 0.45 us | ss_cold | met |
+| Outputs settled after VREF arrives 20 us late, 5 uA | at most 2 us | 1.74 us | ss_cold | met |
+| Outputs settled after VREF arrives 20 us late, 0.5 uA | at most 10 us | 7.69 us | ss_cold | met |
+| Outputs settled after a VREF ramp, 0.5 uA | at most 10 us | 1.37 us | ss_cold | met |
+| Outputs settled after a 10 us supply ramp, 0.5 uA | at most 10 us | 3.58 us | ss_cold | met |
+| Outputs settled after a 1 ms supply ramp, 0.5 uA | at most 10 us | 5.93 us | ss_cold | met |
+| No latch, 0.5 uA, from the latch state, 1.08 V and 1.32 V | at most 2% | 0.17% | ff_hot | met |
+| Error against the circuit's own VREF/R, 5 uA, mean and 3 sigma | -2 to 2% | -2.22 to 2.16% | ss_cold | missed, pending |
+| Error against the circuit's own VREF/R, 0.5 uA, mean and 3 sigma | -2 to 2% | -4.31 to 4.07% | ss_cold | missed, pending |
+| Range ratio under mismatch, mean and 3 sigma | printed | 9.69 to 10.34 | | printed, for the planned trim |
 | rhigh unit noise against 4kT/R | 0.98 to 1.02 | 1.00 | all | met |
 
-The supply-step figures are the largest excursion of any output while the loop recovers from a 100 mV step with 10 ns edges. The boost does not fire during them. The 0.5 uA error row under mismatch is limited by the array's output-to-reference mismatch, which the input pair cannot correct, and a trim of the set resistor would correct only the part that the outputs share, not one output against another (doc/attempts, doc/failures.md). The 5 uA error row is met in this run with the same array and input pair that read 2.31% before. The devices added to fb_ota and fb_bias renumber the fixed-seed draws, and mismatch_high, which no change here touched, moved from 0.65% to 0.50% at ss_cold in the same run, so most of that change is the new draw and the row has little margin against another one. doc/crossings.md holds the row benches at the three crossings that the lock does not keep as corners (`make crossings`, run outside CI on this design with the core extracted, mismatch rows left out). Every binding row is met there, with the least margins at 62.4 degrees (pm_low, ff, -20 C, 1.32 V, bcs) and a 0.5 uA wake peak of 1.82 (ff, 85 C, 1.32 V, wcs), and only the stretch wake row misses (1.12 us at ss, 85 C, 1.08 V, wcs).
+The supply-step figures are the largest excursion of any output while the loop recovers from a 100 mV step with 10 ns edges. The boost does not fire during them. Both self-error rows are limited by the array's output-to-reference mismatch, which the input pair cannot correct. In every sample the 0.5 uA error is about 1.9 times the 5 uA one, the ratio of the array units' gm/ID in the two ranges. A trim of the set resistor would correct only the part that the outputs share, not one output against another (doc/attempts, doc/failures.md). The 5 uA row was met in the last run before fb_bias and fb_pd were drawn (-1.53 to 1.68%) with the same array and input pair. The extraction of the new blocks adds and renumbers devices, so the fixed seeds draw other mismatch, and in this draw one sample of 30 reads -2.11%. Both rows stand in signoff/pending with the four attempts of doc/attempts. doc/crossings.md holds the row benches at the three crossings that the lock does not keep as corners (`make crossings`, run outside CI, mismatch rows left out). It was last run with the core extracted and fb_bias and fb_pd from their schematics, before the macro was drawn. Every binding row was met there, with the least margins at 62.4 degrees (pm_low, ff, -20 C, 1.32 V, bcs) and a 0.5 uA wake peak of 1.82 (ff, 85 C, 1.32 V, wcs), and only the stretch wake row missed (1.12 us at ss, 85 C, 1.08 V, wcs).
 
 ## Model
 
@@ -102,29 +117,33 @@ The model bench (`python3 -m framebias.model_bench`, bench model in signoff/fram
 
 | Corner | 5 uA: transistors, model | Error | 0.5 uA: transistors, model | Error | Q, 5 uA and 0.5 uA |
 |---|---|---|---|---|---|
-| tt | 0.839, 0.894 us | 6.6% | 4.77, 5.11 us | 7.2% | 0.54, 0.58 |
-| ss_cold | 1.358, 1.284 us | 5.4% | 7.45, 7.86 us | 5.5% | 0.55, 0.53 |
-| ff_hot | 0.722, 0.794 us | 10.0% | 2.95, 3.26 us | 10.5% | 0.60, 0.65 |
-| ss_cold_bcs | 0.982, 0.951 us | 3.1% | 4.39, 4.67 us | 6.4% | 0.66, 0.60 |
-| ff_hot_lowvdd | 0.768, 0.834 us | 8.6% | 3.10, 3.41 us | 10.0% | 0.59, 0.64 |
+| tt | 0.984, 1.108 us | 12.6% | 4.94, 5.32 us | 7.9% | 0.55, 0.58 |
+| ss_cold | 1.403, 1.344 us | 4.3% | 7.79, 8.24 us | 5.8% | 0.55, 0.53 |
+| ff_hot | 0.731, 0.833 us | 14.0% | 3.02, 3.37 us | 11.7% | 0.60, 0.65 |
+| ss_cold_bcs | 1.010, 1.013 us | 0.2% | 4.52, 4.86 us | 7.5% | 0.66, 0.61 |
+| ff_hot_lowvdd | 0.814, 0.877 us | 7.7% | 3.18, 3.53 us | 11.2% | 0.59, 0.64 |
 
-The figures come from the model bench in `signoff run signoff/framebias.toml` (transistors with the core extracted, model from the block benches on the same netlist). The model's phase margins lie from 0.5 degrees below to 4.9 degrees above the loop bench's. It takes the cascode gate pc as settled at release and the comparator as prompt, it holds dref above a soft floor near 0 V where the clamp MDCL holds the transistors, and it uses VREF where the OTA sees the filtered vref_f. The planted fault cascode_bias_long slows pc and is caught by model_wake_high.
+The figures come from the model bench in `signoff run signoff/framebias.toml` (transistors with every block extracted, model from the block benches on the same netlist). The model's phase margins lie from 0.3 to 5.6 degrees above the loop bench's. It takes the cascode gate pc as settled at release and the comparator as prompt, it holds dref above a soft floor near 0 V where the clamp MDCL holds the transistors, and it uses VREF where the OTA sees the filtered vref_f. Simulating fb_bias and fb_pd from their extractions slowed the transistor wake at tt from 0.839 to 0.964 us, and the core's new port lanes added 0.02 us (wake bench at tt, once with the core drawn before the macro). The model, which reads the same netlists in its block benches, moved from 0.894 to 1.108 us, so its largest error grew from 10.0% to 14.0% (ff_hot). The planted fault cascode_bias_long slows pc and is caught by model_wake_high.
 
 The output noise of IOUT1 is the sum in power of four terms. An output unit is outside the loop, so its own drain-current noise reaches the output unchanged. The reference unit's noise and the set resistor's enter at dref, and below the loop bandwidth the loop cancels them in the reference branch by moving gp, which puts them on the output unit in full. The OTA's input noise, with the Kelvin sense switch's 4kT R in series, reaches the output through the loop as that voltage over R at low frequency. Each source is a white floor plus a 1/f part, fitted from 10 Hz to 100 kHz to a block .noise run (benches/model/noise.sp) with gp held at its settled value. That run gives the drain-current noise of one output unit, the OTA's noise current into gp, which g_md refers to its input, and the current noise of one set-resistor unit with VREF across it. The row model_noise_high holds the model's noise from 1 Hz to 1 MHz in the 5 uA range within 0.8 to 1.25 times that of the transistors.
 
 | Corner | Transistors (nA rms) | Model (nA rms) | Model over transistors |
 |---|---|---|---|
-| tt | 2.136 | 2.161 | 1.012 |
-| ss_cold | 1.838 | 1.855 | 1.009 |
-| ff_hot | 2.617 | 2.636 | 1.007 |
-| ss_cold_bcs | 2.236 | 2.242 | 1.003 |
-| ff_hot_lowvdd | 2.628 | 2.641 | 1.005 |
+| tt | 2.140 | 2.164 | 1.011 |
+| ss_cold | 1.843 | 1.858 | 1.008 |
+| ff_hot | 2.620 | 2.638 | 1.007 |
+| ss_cold_bcs | 2.239 | 2.244 | 1.002 |
+| ff_hot_lowvdd | 2.631 | 2.643 | 1.004 |
 
-These figures come from `signoff sim signoff/framebias.toml model`, one corner a run, with the core extracted and fb_bias and fb_pd from their schematics, and not yet from a whole run. At tt the model's terms are 1.36 nA rms from the output unit, 1.43 nA from the reference unit, 0.43 nA from the set resistor and 0.77 nA from the OTA input, so the two array units carry 83% of the noise power. An array unit's flicker corner is 34 kHz at tt, and flicker is a third of its noise power in the band. The reference unit's term exceeds the output unit's because the closed-loop peaking near 1 MHz lifts its white part. On a copy patched with cascode_bias_long, the same run at tt reads a ratio of 2.31, so this row misses under that fault as well as model_wake_high.
+These figures come from the model bench in the same whole run. In a `signoff sim signoff/framebias.toml model` run at tt with the core extracted and fb_bias and fb_pd from their schematics, the model's terms were 1.36 nA rms from the output unit, 1.43 nA from the reference unit, 0.43 nA from the set resistor and 0.77 nA from the OTA input, so the two array units carry 83% of the noise power. An array unit's flicker corner is 34 kHz at tt, and flicker is a third of its noise power in the band. The reference unit's term exceeds the output unit's because the closed-loop peaking near 1 MHz lifts its white part. On a copy patched with cascode_bias_long, the same run at tt read a ratio of 2.31, so this row misses under that fault as well as model_wake_high.
 
-## Layout of the core
+## Layout
 
-The core (fb_ota, fb_array and fb_rset as fb_core) is drawn by layout/fb_core.tcl with the kit's Magic device generators and judged by its own configuration, signoff/framebias_core.toml. Its devices lie in rows, and each net runs on a Metal4 track in the channel between two rows. A net that spans several channels gets a Metal3 riser in the left margin, or a jumper through a row where an NMOS switch meets its PMOS partner. Sensitive nets never share a span on neighbouring tracks. From the bottom up, the rows are:
+Each block is drawn by a short Magic Tcl script (layout/fb_core.tcl, layout/fb_bias.tcl and layout/fb_pd.tcl) with the kit's device generators and the procedures of layout/rows.tcl. Its devices lie in rows, and each net runs on a Metal4 track in the channel between two rows. A net that spans several channels gets a Metal3 riser in the left margin, or a jumper through a row where an NMOS switch meets its PMOS partner, and every port gets such a lane, where the macro reaches it. Sensitive nets never share a span on neighbouring tracks. Each script also writes a pin list with the lanes and the channel bands of its block, which layout/framebias.tcl reads to place the stubs of the macro's channel where the block has no Metal4.
+
+### fb_core
+
+The core (fb_ota, fb_array and fb_rset) is also judged by its own configuration, signoff/framebias_core.toml. From the bottom up, its rows are:
 
 | Row | Contents |
 |---|---|
@@ -135,21 +154,27 @@ The core (fb_ota, fb_array and fb_rset as fb_core) is drawn by layout/fb_core.tc
 
 C_GP rises from the bottom of u2 over the free space right of the array, where no row uses Metal5, so it costs the block no area. Each device keeps the schematic's fingers except the input pair, whose 16 um devices are drawn as two fingers of 8 um so that the four devices of a side interleave, because the kit's MOS model depends on the finger width.
 
-`signoff run signoff/framebias_core.toml` ends in SIGNOFF PASS: no DRC error, LVS matched, and the core alone regulates within 0.02%, 0.08% and 0.10% of VREF/R at tt, ss_cold and ff_hot (core bench, extracted). The block is 104.2 x 189.4 um (19,736 um^2) with 838 fF of extracted wiring capacitance. It grew by 6% with the new Miller bank and filter, mostly because C_CL is now 15.2 um wide. The main nets carry the following, counting their capacitance to ground and to every other net (same run, extracted).
+`signoff run signoff/framebias_core.toml` ends in SIGNOFF PASS: no DRC error, LVS matched, and the core alone regulates within 0.02%, 0.08% and 0.10% of VREF/R at tt, ss_cold and ff_hot (core bench, extracted). The block is 116.2 x 197.3 um (22,918 um^2) with 971 fF of extracted wiring capacitance. It is 12 um wider and 8 um taller than before the macro, for the lanes of the ports that no riser served and the longer trunks that reach them. The main nets carry the following, counting their capacitance to ground and to every other net (`signoff extract`, the same build).
 
 | Net | Wiring (fF) |
 |---|---|
-| gp | 80.5, of which 54.1 to VDD |
-| dref | 43.9 |
-| vref_f | 33.4, of which 8.2 to f2 |
-| gpc | 36.3, of which 16.3 to VSS, mostly the Miller plates' bottom to the substrate |
-| tap1 | 28.4 |
-| nd | 10.5 |
-| vsense | 9.1 |
-
-The make target also runs layout/check_rules.py, which measures the two kit rules that the sign-off DRC leaves out and prints the worst margin of each. Every N+ area outside NWell lies within 8.5 um of a substrate tie (LU.b allows 20 um, a margin of 11.5 um). No metal breaks the wide-line spacing: the closest line beside a wide Metal5 line is 0.30 um beyond its rule, nothing lies within 2 um of the rule beside wide Metal2 and Metal4, and Metal1, Metal3 and TopMetal2 have no line wide enough for the rule. tests/cases/rule_layouts.py writes small layouts that hold and break each rule, and tests/test_layout_rules.py runs the script on them.
+| gp | 87.4, of which 54.1 to VDD |
+| dref | 51.9 |
+| vref_f | 37.0, of which 8.7 to f2 |
+| gpc | 38.2, of which 16.2 to VSS, mostly the Miller plates' bottom to the substrate |
+| tap1 | 29.8 |
+| vsense and vfb | 17.2 and 8.1 |
+| nd | 14.9 |
 
 The sizes sit in variables at the top of the script (`unit`, `casc`, `rhigh`, `rz`, `pair`, `load`, `caps` and the tables `ota` and `rset`), and the rows, channels, risers and wells follow them. Each device is one entry in its row's list.
+
+### fb_bias and fb_pd
+
+fb_bias has five rows. From the bottom up, they hold the three rhigh resistors, each folded into equal series segments between dummies (RL six of 45 um, RD four of 37 um, RT five of 37 um, as the schematic shows them), with CT and the bias sinks against the top of the row; the comparator pair MA and MB and the target pair MNTA and MNTB, each between dummies; the target mirror between dummies with the comparator load; the boost sinks; and the boost source MPB beside its diode MPD, with the taps MTAP and MTAP2 on gp between dummies. fb_pd is two rows, the four inverters with each PMOS over its NMOS, and the six park switches. The short devices branch their gates away from their diffusion, so the gates share the channel between the rows. Neither block has estimated wire loads any more: the extraction supplies them.
+
+### Rules that signoff does not run
+
+`make layout` runs layout/check_rules.py on every block and on the macro, and the kit's own antenna deck (the KLayout DRC's run_drc.py with --antenna_only, one thread) on the macro through layout/antenna.py, which fails the build on any violation. On the macro every N+ area outside NWell lies within 8.5 um of a substrate tie (LU.b allows 20 um), no metal breaks the wide-line spacing (the least margin is 0.16 um beside a wide Metal5 line and 0.36 um beside a wide Metal4 line), and the antenna deck finds no violation. tests/cases/rule_layouts.py writes small layouts that hold and break each rule, and tests/test_layout_rules.py runs the scripts on them, the antenna deck among them on a gate with a small and a large poly pad.
 
 What is still open, with its figure and reason, stands in signoff/pending, and doc/failures.md records the failures met on the way.
 
@@ -159,14 +184,14 @@ The project is judged by `signoff`, the machine's sign-off command, which the pr
 
 framebias has no synthesised logic. Its PD and RANGE logic is a few transistor-level inverters and switches inside fb_pd and fb_bias, simulated with the analog blocks in every bench, so it has no RTL bench, Icarus test or OpenROAD flow.
 
-Four faults are planted as patches in tests/faults/, which signoff's faults check applies to a copy of the project before it rebuilds and reruns the item named. Each must turn that passing item into a failing one. The figures below come from the faults check of `signoff run signoff/framebias.toml` and `signoff run signoff/framebias_core.toml` (core extracted from the patched copy's layout), except the figure for cascode_bias_long, which comes from `signoff sim signoff/framebias.toml model` on a patched copy at tt, ff_hot_lowvdd and ff_hot. The whole run of framebias.toml took 16 minutes on 8 cores, the faults check 7 of them.
+Four faults are planted as patches in tests/faults/, which signoff's faults check applies to a copy of the project before it rebuilds and reruns the item named. Each must turn that passing item into a failing one. A fault in fb_bias or fb_pd changes the block's layout script with its schematic, so that the patched copy still passes LVS and the fault is caught by the row it aims at. The figures below come from the faults check of `signoff run signoff/framebias.toml` and `signoff run signoff/framebias_core.toml`, with every block extracted from the patched copy's layout. The whole run of framebias.toml took 23 minutes on 8 cores, the faults check 11 of them, most of it the model bench under cascode_bias_long.
 
 | Patch | Slip | Caught by | Under the fault |
 |---|---|---|---|
 | gp_park_wrong_phase.patch | park switch MP5 on gp in fb_pd gated by pdi in place of pd_b, so gp is held at VDD while awake | function_tt (sequence bench, tt) | worst output error 99.999% |
-| tail_tap_half_unit.patch | tail tap MTAP in fb_bias drawn as an array half (W 7u) in place of a fifth of a unit (W 2.8u), so the OTA tail carries about 2.5 times the current it is sized for | overshoot_low (step bench, five corners) | 21.8% at ff_hot, above 5% at all five corners |
+| tail_tap_half_unit.patch | tail tap MTAP in fb_bias drawn as an array half (W 7u) in place of a fifth of a unit (W 2.8u), so the OTA tail carries about 2.5 times the current it is sized for | overshoot_low (step bench, five corners) | 25.1% at ff_hot, 11.4 to 25.1% at the five corners |
 | hold_switch_on_vref_f.patch | NMOS half of the C_FL hold switch in layout/fb_core.tcl drawn onto vref_f in place of VREF | lvs of signoff/framebias_core.toml | port VREF lacks one NMOS source/drain, vref_f unmatched |
-| cascode_bias_long.patch | cascode-bias sink MNR in fb_bias drawn with the size of a boost target finger (W 1u L 8u in place of W 2u L 2u), so pc gets about an eighth of its bias current | model_wake_high (model bench, five corners) | 22.0 to 54.7% at the three corners run, where the model takes pc as settled |
+| cascode_bias_long.patch | cascode-bias sink MNR in fb_bias drawn with the size of a boost target finger (W 1u L 8u in place of W 2u L 2u), so pc gets about an eighth of its bias current | model_wake_high (model bench, five corners) | 55.3% at ff_hot, above 20% at three of the five corners, where the model takes pc as settled |
 
 ## Commands
 
@@ -178,24 +203,24 @@ Run the tests:
 
     make test
 
-`make` alone netlists the five leaf schematics with xschem into build/xschem/, writes the core's LVS schematic to build/core/fb_core.spice and draws the core into build/layout/fb_core.gds (`make layout`). `make plot` renders doc/fb_core_layout.png from that GDS. `bash .ci/run` does all of it from a clean tree and prints signoff/pending.
+`make` alone netlists the five leaf schematics with xschem into build/xschem/, writes the LVS schematics of the core and of the macro to build/core/fb_core.spice and build/macro/framebias.spice, and draws the three blocks and the macro into build/layout/ (`make layout`), with the macro's LEF, its rule figures and its antenna run. `make plot` renders doc/fb_core_layout.png and doc/framebias_layout.png from those GDS files. `bash .ci/run` does all of it from a clean tree and prints signoff/pending.
 
-`make datasheet` writes doc/datasheet.md and its plots (doc/datasheet_*.png) with framebias/datasheet.py, outside CI. Its table comes from the last whole runs of signoff/framebias.toml and signoff/framebias_core.toml (`make signoff`), which it refuses when they are missing, incomplete or older than their sources. Its curves come from `signoff sim` runs, one at a time, of the configuration doc/datasheet/framebias_datasheet.toml, which adds three datasheet benches (an output sweep, an .ac run on VDD and a noise density run) to the project's own and gates nothing. It takes about four minutes, the model bench at the five corners among its runs.
+`make datasheet` writes doc/datasheet.md and its plots (doc/datasheet_*.png) with framebias/datasheet.py, outside CI. Its table comes from the last whole runs of signoff/framebias.toml, signoff/framebias_core.toml and signoff/framebias_macro.toml (`make signoff`), which it refuses when they are missing, incomplete or older than their sources. Its curves come from `signoff sim` runs, one at a time, of the configuration doc/datasheet/framebias_datasheet.toml, which adds three datasheet benches (an output sweep, an .ac run on VDD and a noise density run) to the project's own and gates nothing. It takes about four minutes, the model bench at the five corners among its runs.
 
 ## Tree
 
 | Folder | Holds |
 |---|---|
 | xschem/ | leaf schematics fb_ota, fb_array, fb_rset, fb_bias and fb_pd, with their symbols |
-| spice/ | fb_core.spice (OTA, array and set resistor, the drawn core) and framebias.spice (the top level, which joins rret to VSS), both hand-written |
+| spice/ | fb_core.spice (OTA, array and set resistor, the drawn core) and framebias.spice (the top level, which closes the loop and joins rret to VSS), both hand-written |
 | benches/ | one ngspice deck a bench, fixture.spice with the drivers, loads and the VREF/R replica, and in benches/model/ the model's block benches |
 | framebias/ | the Python measurement code that the benches call as post scripts, the model (model.py) and its command bench (model_bench.py), and the datasheet generator |
-| layout/ | fb_core.tcl (the core's layout), gds_fix.py (rhigh layers that Magic leaves out), check_rules.py (LU.b and wide-line spacing) and plot_layout.py |
+| layout/ | rows.tcl (the row and channel procedures), fb_core.tcl, fb_bias.tcl and fb_pd.tcl (the blocks), framebias.tcl (the macro and its LEF), gds_fix.py (rhigh layers that Magic leaves out), check_rules.py (LU.b and wide-line spacing), antenna.py (the kit's antenna deck) and plot_layout.py |
 | signoff/ | the configurations, the copies of the locked limits and the pending list |
 | crossings/ | a configuration that adds the three crossings the lock does not hold, and record.py, which runs the row benches there and writes doc/crossings.md |
 | tests/ | pytest files, in tests/cases/ the small ngspice decks and waveforms that they use, and in tests/faults/ the planted faults |
-| doc/ | design review, failures, crossings, the datasheet and its plots, layout plot; in doc/datasheet/ the datasheet's configuration and benches |
+| doc/ | design review, failures, crossings, the datasheet and its plots, layout plots; in doc/datasheet/ the datasheet's configuration and benches |
 
-The benches feed VREF through 2 kOhm and PD and RANGE through two sg13g2_inv_1 on their own supply. Each output is loaded by a diode-connected sg13_lv_nmos (W 2u L 2u) with 0.5 pF of cap_cmim, except where a bench holds the outputs by sources. Each DC figure is checked against the nb diode current in fb_bias, which the OTA tail copies, so a dead bias reads as a failed figure. The drawn core is simulated from its extraction, which renumbers its devices and names its inner nets after their leaf (xota_vref_f for vref_f in fb_ota), so the benches read no device inside the core and give their operating-point hints by those names. The selferror and power benches read the set resistor's own current at its return rret. The latch bench starts the low range from that second state (gp low, vsense at VDD) at 1.08 V and at 1.32 V, and prints the output error it settles to. The startup bench reads a run as started only when it also ends with vsense within 2% of VREF and the boost off. It also prints the time for every output to settle within 1% after VREF becomes valid, or after a supply ramp ends, for each late-VREF and ramp case. The rhigh bench prints one set-resistor unit (w 1u l 81.07u) at each corner (120.0, 166.9, 78.7, 100.2 and 78.7 kOhm at tt, ss_cold, ff_hot, ss_cold_bcs and ff_hot_lowvdd) and the ratio of its unbiased noise to 4kT/R, which is 1.00 at all five.
+The benches feed VREF through 2 kOhm and PD and RANGE through two sg13g2_inv_1 on their own supply. Each output is loaded by a diode-connected sg13_lv_nmos (W 2u L 2u) with 0.5 pF of cap_cmim, except where a bench holds the outputs by sources. Each DC figure is checked against the nb diode current in fb_bias, which the OTA tail copies, so a dead bias reads as a failed figure. Every block is simulated from its extraction, which renumbers its devices and names its inner nets after their leaf (xota_vref_f for vref_f in fb_ota), so the benches read no device inside a block and give their operating-point hints by those names. A bench that needs a device's current in fb_bias (the nb diode, the boost switch) reads it from a copy of that device in fixture.spice, whose terminals follow the device's own node voltages through voltage-controlled sources, and whose junction areas are the schematic's. The selferror and power benches read the set resistor's own current at its return rret. The latch bench starts the low range from that second state (gp low, vsense at VDD) at 1.08 V and at 1.32 V, and prints the output error it settles to. The startup bench reads a run as started only when it also ends with vsense within 2% of VREF and the boost off. It also prints the time for every output to settle within 1% after VREF becomes valid, or after a supply ramp ends, for each late-VREF and ramp case. The rhigh bench prints one set-resistor unit (w 1u l 81.07u) at each corner (120.0, 166.9, 78.7, 100.2 and 78.7 kOhm at tt, ss_cold, ff_hot, ss_cold_bcs and ff_hot_lowvdd) and the ratio of its unbiased noise to 4kT/R, which is 1.00 at all five.
 
 Tools: ngspice, xschem and the IHP SG13G2 PDK under $PDK_ROOT, `signoff`, and Python 3 with numpy, pytest, klayout and matplotlib (`make setup` installs them), and Magic and KLayout for the layout.

@@ -107,7 +107,7 @@ The project adds rows of its own for the faults that the design reviews found (d
 | Range ratio under mismatch, mean and 3 sigma | printed | 9.69 to 10.34 | | printed, for the planned trim |
 | rhigh unit noise against 4kT/R | 0.98 to 1.02 | 1.00 | all | met |
 
-The supply-step figures are the largest excursion of any output while the loop recovers from a 100 mV step with 10 ns edges. The boost does not fire during them. Both self-error rows are limited by the array's output-to-reference mismatch, which the input pair cannot correct. In every sample the 0.5 uA error is about 1.9 times the 5 uA one, the ratio of the array units' gm/ID in the two ranges. A trim of the set resistor would correct only the part that the outputs share, not one output against another (doc/attempts, doc/failures.md). The 5 uA row was met in the last run before fb_bias and fb_pd were drawn (-1.53 to 1.68%) with the same array and input pair. The extraction of the new blocks adds and renumbers devices, so the fixed seeds draw other mismatch, and in this draw one sample of 30 reads -2.11%. Both rows stand in signoff/pending with the four attempts of doc/attempts. doc/crossings.md holds the row benches at the three crossings that the lock does not keep as corners (`make crossings`, run outside CI, mismatch rows left out). It was last run with the core extracted and fb_bias and fb_pd from their schematics, before the macro was drawn. Every binding row was met there, with the least margins at 62.4 degrees (pm_low, ff, -20 C, 1.32 V, bcs) and a 0.5 uA wake peak of 1.82 (ff, 85 C, 1.32 V, wcs), and only the stretch wake row missed (1.12 us at ss, 85 C, 1.08 V, wcs).
+The supply-step figures are the largest excursion of any output while the loop recovers from a 100 mV step with 10 ns edges. The boost does not fire during them. Both self-error rows are limited by the array's output-to-reference mismatch, which the input pair cannot correct. In every sample the 0.5 uA error is about 1.9 times the 5 uA one, the ratio of the array units' gm/ID in the two ranges. A trim of the set resistor would correct only the part that the outputs share, not one output against another (doc/attempts, doc/failures.md). The 5 uA row was met in the last run before fb_bias and fb_pd were drawn (-1.53 to 1.68%) with the same array and input pair. The extraction of the new blocks adds and renumbers devices, so the fixed seeds draw other mismatch, and in this draw one sample of 30 reads -2.11%. Both rows stand in signoff/pending with the four attempts of doc/attempts. doc/crossings.md holds the row benches at the three crossings that the lock does not keep as corners (`make crossings`, run outside CI with every block extracted, mismatch rows left out). Every binding row is met there, with the least margins at 61.6 degrees (pm_low, ff, -20 C, 1.32 V, bcs) and a 0.5 uA wake peak of 1.81 (ff, 85 C, 1.32 V, wcs), and only the stretch wake row misses (1.22 us at ss, 85 C, 1.08 V, wcs).
 
 ## Model
 
@@ -180,7 +180,7 @@ What is still open, with its figure and reason, stands in signoff/pending, and d
 
 ## Sign-off
 
-The project is judged by `signoff`, the machine's sign-off command, which the project needs and does not contain. It simulates every bench at every corner of signoff/framebias.limits.toml (a copy of the locked specification) and holds each figure to its limit. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project is judged by `signoff`, the machine's sign-off command, which the project needs and does not contain. It simulates every bench at every corner of signoff/framebias.limits.toml (a copy of the locked specification) and holds each figure to its limit. There are three configurations: signoff/framebias.toml holds every row of the specification and the project's own rows with each block extracted, signoff/framebias_core.toml judges the drawn core alone, and signoff/framebias_macro.toml judges the macro extracted whole, with its DRC, LVS and LEF. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 framebias has no synthesised logic. Its PD and RANGE logic is a few transistor-level inverters and switches inside fb_pd and fb_bias, simulated with the analog blocks in every bench, so it has no RTL bench, Icarus test or OpenROAD flow.
 

@@ -187,7 +187,7 @@ The front end wakes framebias once a sample, holds the bias for 10 us after the 
 
 ![Macro layout](framebias_layout.png)
 
-The macro measures 243 x 197.3 um (47,926 um^2) and carries 1828 fF of extracted wiring capacitance. layout/framebias.tcl places the three drawn blocks (fb_core 116.2 x 197.3 um, fb_bias 107.8 x 120.2 um, fb_pd 34.3 x 22.52 um) with their margins facing one vertical channel, where each net has one Metal4 track and Metal5 stubs reach the blocks' port lanes. Every pin of the macro is the end of its Metal4 track on the bottom edge, and Magic writes the LEF abstract (build/layout/framebias.lef). `signoff run signoff/framebias_macro.toml` judges the macro extracted whole: DRC pass, LVS pass (153 devices and 9 ports match), extraction pass, LEF pass, and every output within 1% 1.464 us after PD falls in the 5 uA range at worst (ss_cold, limit 2 us). The core alone passes DRC pass and LVS pass in `signoff run signoff/framebias_core.toml`.
+The macro measures 243 x 197.3 um (47,926 um^2) and carries 1828 fF of extracted wiring capacitance. layout/framebias.tcl places the three drawn blocks (fb_core 116.2 x 197.3 um, fb_bias 107.8 x 120.2 um, fb_pd 34.3 x 22.52 um) with their margins facing one vertical channel, where each net has one Metal4 track and Metal5 stubs reach the blocks' port lanes. Every pin of the macro is the end of its Metal4 track on the bottom edge, and Magic writes the LEF abstract (build/layout/framebias.lef). `signoff run signoff/framebias_macro.toml` judges the macro extracted whole: DRC pass, LVS pass (153 devices and 9 ports match), extraction pass, LEF pass, and every output is within 1% of final 1.464 us after PD falls in the 5 uA range at worst (ss_cold, limit 2 us). The core alone reads DRC pass and LVS pass in `signoff run signoff/framebias_core.toml`.
 
 The kit rules that the sign-off DRC leaves out are measured on the macro's GDS: LU.b and the wide-line spacing by layout/check_rules.py, and the antenna rules by the kit's own KLayout deck (layout/antenna.py). Their output is copied below.
 

@@ -34,7 +34,7 @@ xmns nsu nsu 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1 as=0.68e-12 ad=0.68e-12 ps=4.68
 ryb yb 0 100k
 ry y vdd 100k
 
-xdut vref out1 out2 out3 out4 gp pc nd nb nsu y yb vsense vsense rng rng_b pd_b vdd 0 0 fb_core
+xdut vref out1 out2 out3 out4 gp pc nd nb nsu y yb vsense vsense rng rng_b pd_b vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 fb_core
 vout1 out1 hold 0
 vout2 out2 hold 0
 vout3 out3 hold 0

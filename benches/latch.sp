@@ -14,7 +14,7 @@ vpd pd_in 0 0
 xpd pd_in pd vdd fb_drive
 vrange range_in 0 0
 xrange range_in range vdd fb_drive
-xdut vdd 0 vref pd range out1 out2 out3 out4 framebias
+xdut vdd 0 vref pd range out1 out2 out3 out4 0 0 0 0 0 0 0 0 0 0 0 0 framebias
 vhold hold 0 0.45
 vout1 out1 hold 0
 vout2 out2 hold 0

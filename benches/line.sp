@@ -12,7 +12,7 @@ xpd pd_in pd vdd fb_drive
 * RANGE follows the swept supply
 brange range_in 0 v = {high_range}*v(vdd)
 xrange range_in range vdd fb_drive
-xdut vdd 0 vref pd range out1 out2 out3 out4 framebias
+xdut vdd 0 vref pd range out1 out2 out3 out4 0 0 0 0 0 0 0 0 0 0 0 0 framebias
 * fb_bias devices read from their copies
 xmndcopy xdut.xtop.nb xdut.xtop.nb 0 0 mnd_copy mnd_dev fb_copy_nmos w=2u l=2u
 vmndcopy mnd_copy mnd_dev 0

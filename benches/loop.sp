@@ -12,7 +12,7 @@ xpd pd_in pd vdrv fb_drive
 .param high_range=1
 vrange range_in 0 {high_range*vdd}
 xrange range_in range vdrv fb_drive
-xdut vdd 0 vref pd range out1 out2 out3 out4 vsense vfb 0 framebias_open
+xdut vdd 0 vref pd range out1 out2 out3 out4 vsense vfb 0 0 0 0 0 0 0 0 0 0 0 0 0 framebias_open
 vm1 out1 load1 0
 vm2 out2 load2 0
 vm3 out3 load3 0

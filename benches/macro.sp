@@ -12,7 +12,7 @@ vpd pd_in 0 pwl(0 {supply} 0.5u {supply} 0.501u 0)
 xpd pd_in pd vdrv fb_drive
 vrange range_in 0 {vdd}
 xrange range_in range vdrv fb_drive
-xdut vdd 0 vref pd range out1 out2 out3 out4 framebias
+xdut vdd 0 vref pd range out1 out2 out3 out4 0 0 0 0 0 0 0 0 0 0 0 0 framebias
 vm1 out1 load1 0
 vm2 out2 load2 0
 vm3 out3 load3 0

@@ -15,7 +15,7 @@ xpd pd_in pd vdrv fb_drive
 vrange range_in 0 {vdd}
 xrange range_in range vdrv fb_drive
 * the set resistor's return is read by vret, so its power-down current stands for the reference unit's leg
-xdut vdd 0 vref pd range out1 out2 out3 out4 sense sense ret framebias_open
+xdut vdd 0 vref pd range out1 out2 out3 out4 sense sense ret 0 0 0 0 0 0 0 0 0 0 0 0 framebias_open
 * fb_bias devices read from their copies
 xmndcopy xdut.nb xdut.nb 0 0 mnd_copy mnd_dev fb_copy_nmos w=2u l=2u
 vmndcopy mnd_copy mnd_dev 0

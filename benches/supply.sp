@@ -19,7 +19,7 @@ vpd pd_in 0 pwl(0 {level} 0.5u {level} 0.501u 0)
 xpd pd_in pd vdrv fb_drive
 vrange range_in 0 {high_range*level}
 xrange range_in range vdrv fb_drive
-xdut vdd 0 vref pd range out1 out2 out3 out4 framebias
+xdut vdd 0 vref pd range out1 out2 out3 out4 0 0 0 0 0 0 0 0 0 0 0 0 framebias
 * fb_bias devices read from their copies
 xmpswcopy xdut.xtop.xbias.b1 xdut.xtop.y xdut.xtop.xbias.b0 vdd mpsw_copy mpsw_dev fb_copy_pmos w=1u l=0.13u
 vmpswcopy mpsw_copy mpsw_dev 0

@@ -179,16 +179,16 @@ N 320 -300 400 -300 {lab=VDD}
 C {lab_pin.sym} 400 -300 0 1 {name=l44 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 620 -280 0 0 {name=CFH
 model=cap_cmim
-w=34.2e-6
-l=34.2e-6
+w=23.49e-6
+l=23.49e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 620 -310 0 0 {name=l45 sig_type=std_logic lab=vref_f}
 C {lab_pin.sym} 620 -250 0 0 {name=l46 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 800 -280 0 0 {name=CFL
 model=cap_cmim
-w=7e-6
-l=7e-6
+w=13.16e-6
+l=13.16e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 800 -310 0 0 {name=l47 sig_type=std_logic lab=cf2}
@@ -571,8 +571,8 @@ T {End dummy} -80 -790 0 0 0.3 0.3 {}
 T {End dummy} 1580 -790 0 0 0.3 0.3 {}
 T {Shorts the nine upper units in high range} 0 -450 0 0 0.3 0.3 {}
 T {Sized as the fb_rset bypass so that Ron tracks} 0 -425 0 0 0.3 0.3 {}
-T {C_fH: the low range's C_L and C_CH, less C_fL} 560 -450 0 0 0.3 0.3 {}
-T {C_fL kept at 7 um, its hold is shared with the layout} 560 -425 0 0 0.3 0.3 {}
+T {C_fH: the filter at the least-R code, shared by both ranges} 560 -450 0 0 0.3 0.3 {}
+T {C_fL: what the 0.5 uA range needs beyond C_fH and C_F2/10} 560 -425 0 0 0.3 0.3 {}
 T {C_fL to vref_f in low range} 980 -450 0 0 0.3 0.3 {}
 T {C_F2 on f2: part of C_f behind the bypass in high range} 560 -700 0 0 0.3 0.3 {}
 T {In low range it sits behind one unit of ten and adds little} 560 -675 0 0 0.3 0.3 {}
@@ -757,3 +757,651 @@ T {dref clamp W 3u L 1u, three times the W/L of the nsu diode:} 2900 305 0 0 0.3
 T {holds dref near 0 V while gp falls at release,} 2900 330 0 0 0.3 0.3 {}
 T {off by 0.6 V at regulation; fed from pd_b, not VDD,} 2900 355 0 0 0.3 0.3 {}
 T {because from VDD it leaked 37 nA in power-down at ff_hot} 2900 380 0 0 0.3 0.3 {}
+C {ipin.sym} -700 1000 0 0 {name=p200 lab=th0}
+C {ipin.sym} -700 1040 0 0 {name=p201 lab=th1}
+C {ipin.sym} -700 1080 0 0 {name=p202 lab=th2}
+C {ipin.sym} -700 1120 0 0 {name=p203 lab=th3}
+C {ipin.sym} -700 1160 0 0 {name=p204 lab=th4}
+C {ipin.sym} -700 1200 0 0 {name=p205 lab=th5}
+C {ipin.sym} -700 1240 0 0 {name=p206 lab=tl0}
+C {ipin.sym} -700 1280 0 0 {name=p207 lab=tl1}
+C {ipin.sym} -700 1320 0 0 {name=p208 lab=tl2}
+C {ipin.sym} -700 1360 0 0 {name=p209 lab=tl3}
+C {ipin.sym} -700 1400 0 0 {name=p210 lab=tl4}
+C {ipin.sym} -700 1440 0 0 {name=p211 lab=tl5}
+T {Filter trim: R_f C_f follows the trimmed R in each range} 3900 -1000 0 0 0.3 0.3 {}
+T {Binary banks on vref_f, bottom plates switched to VSS at the grounded end} 3900 -970 0 0 0.3 0.3 {}
+T {An off plate floats and keeps its charge, so a code change does not kick vref_f} 3900 -940 0 0 0.3 0.3 {}
+T {5 uA bank: LSB 29.3 fF, 1.24% of that range's C_f; bit 5 is 31.6 LSB as in the string} 3900 -830 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 4000 -700 0 0 {name=CTH0
+model=cap_cmim
+w=4.37e-6
+l=4.37e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 4000 -730 0 0 {name=lt1000 sig_type=std_logic lab=vref_f}
+C {lab_pin.sym} 4000 -670 0 0 {name=lt1001 sig_type=std_logic lab=cbh0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4020 -550 0 0 {name=MCH0R
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+N 4040 -580 4040 -600 {lab=cbh0}
+C {lab_pin.sym} 4040 -600 0 1 {name=lt1002 sig_type=std_logic lab=cbh0}
+N 4040 -520 4040 -500 {lab=ch0}
+C {lab_pin.sym} 4040 -500 0 1 {name=lt1003 sig_type=std_logic lab=ch0}
+C {lab_pin.sym} 4000 -550 0 0 {name=lt1004 sig_type=std_logic lab=rng}
+N 4040 -550 4080 -550 {lab=VSS}
+C {lab_pin.sym} 4080 -550 0 1 {name=lt1005 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4020 -400 0 0 {name=MCH0S
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+N 4040 -430 4040 -450 {lab=ch0}
+C {lab_pin.sym} 4040 -450 0 1 {name=lt1006 sig_type=std_logic lab=ch0}
+N 4040 -370 4040 -350 {lab=VSS}
+C {lab_pin.sym} 4040 -350 0 1 {name=lt1007 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4000 -400 0 0 {name=lt1008 sig_type=std_logic lab=th0}
+N 4040 -400 4080 -400 {lab=VSS}
+C {lab_pin.sym} 4080 -400 0 1 {name=lt1009 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 4300 -700 0 0 {name=CTH1
+model=cap_cmim
+w=6.21e-6
+l=6.21e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 4300 -730 0 0 {name=lt1010 sig_type=std_logic lab=vref_f}
+C {lab_pin.sym} 4300 -670 0 0 {name=lt1011 sig_type=std_logic lab=cbh1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4320 -550 0 0 {name=MCH1R
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+N 4340 -580 4340 -600 {lab=cbh1}
+C {lab_pin.sym} 4340 -600 0 1 {name=lt1012 sig_type=std_logic lab=cbh1}
+N 4340 -520 4340 -500 {lab=ch1}
+C {lab_pin.sym} 4340 -500 0 1 {name=lt1013 sig_type=std_logic lab=ch1}
+C {lab_pin.sym} 4300 -550 0 0 {name=lt1014 sig_type=std_logic lab=rng}
+N 4340 -550 4380 -550 {lab=VSS}
+C {lab_pin.sym} 4380 -550 0 1 {name=lt1015 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4320 -400 0 0 {name=MCH1S
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+N 4340 -430 4340 -450 {lab=ch1}
+C {lab_pin.sym} 4340 -450 0 1 {name=lt1016 sig_type=std_logic lab=ch1}
+N 4340 -370 4340 -350 {lab=VSS}
+C {lab_pin.sym} 4340 -350 0 1 {name=lt1017 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4300 -400 0 0 {name=lt1018 sig_type=std_logic lab=th1}
+N 4340 -400 4380 -400 {lab=VSS}
+C {lab_pin.sym} 4380 -400 0 1 {name=lt1019 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 4600 -700 0 0 {name=CTH2
+model=cap_cmim
+w=8.8e-6
+l=8.8e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 4600 -730 0 0 {name=lt1020 sig_type=std_logic lab=vref_f}
+C {lab_pin.sym} 4600 -670 0 0 {name=lt1021 sig_type=std_logic lab=cbh2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4620 -550 0 0 {name=MCH2R
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+N 4640 -580 4640 -600 {lab=cbh2}
+C {lab_pin.sym} 4640 -600 0 1 {name=lt1022 sig_type=std_logic lab=cbh2}
+N 4640 -520 4640 -500 {lab=ch2}
+C {lab_pin.sym} 4640 -500 0 1 {name=lt1023 sig_type=std_logic lab=ch2}
+C {lab_pin.sym} 4600 -550 0 0 {name=lt1024 sig_type=std_logic lab=rng}
+N 4640 -550 4680 -550 {lab=VSS}
+C {lab_pin.sym} 4680 -550 0 1 {name=lt1025 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4620 -400 0 0 {name=MCH2S
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+N 4640 -430 4640 -450 {lab=ch2}
+C {lab_pin.sym} 4640 -450 0 1 {name=lt1026 sig_type=std_logic lab=ch2}
+N 4640 -370 4640 -350 {lab=VSS}
+C {lab_pin.sym} 4640 -350 0 1 {name=lt1027 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4600 -400 0 0 {name=lt1028 sig_type=std_logic lab=th2}
+N 4640 -400 4680 -400 {lab=VSS}
+C {lab_pin.sym} 4680 -400 0 1 {name=lt1029 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 4900 -700 0 0 {name=CTH3
+model=cap_cmim
+w=12.47e-6
+l=12.47e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 4900 -730 0 0 {name=lt1030 sig_type=std_logic lab=vref_f}
+C {lab_pin.sym} 4900 -670 0 0 {name=lt1031 sig_type=std_logic lab=cbh3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4920 -550 0 0 {name=MCH3R
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+N 4940 -580 4940 -600 {lab=cbh3}
+C {lab_pin.sym} 4940 -600 0 1 {name=lt1032 sig_type=std_logic lab=cbh3}
+N 4940 -520 4940 -500 {lab=ch3}
+C {lab_pin.sym} 4940 -500 0 1 {name=lt1033 sig_type=std_logic lab=ch3}
+C {lab_pin.sym} 4900 -550 0 0 {name=lt1034 sig_type=std_logic lab=rng}
+N 4940 -550 4980 -550 {lab=VSS}
+C {lab_pin.sym} 4980 -550 0 1 {name=lt1035 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4920 -400 0 0 {name=MCH3S
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+N 4940 -430 4940 -450 {lab=ch3}
+C {lab_pin.sym} 4940 -450 0 1 {name=lt1036 sig_type=std_logic lab=ch3}
+N 4940 -370 4940 -350 {lab=VSS}
+C {lab_pin.sym} 4940 -350 0 1 {name=lt1037 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4900 -400 0 0 {name=lt1038 sig_type=std_logic lab=th3}
+N 4940 -400 4980 -400 {lab=VSS}
+C {lab_pin.sym} 4980 -400 0 1 {name=lt1039 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 5200 -700 0 0 {name=CTH4
+model=cap_cmim
+w=17.65e-6
+l=17.65e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 5200 -730 0 0 {name=lt1040 sig_type=std_logic lab=vref_f}
+C {lab_pin.sym} 5200 -670 0 0 {name=lt1041 sig_type=std_logic lab=cbh4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5220 -550 0 0 {name=MCH4R
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+N 5240 -580 5240 -600 {lab=cbh4}
+C {lab_pin.sym} 5240 -600 0 1 {name=lt1042 sig_type=std_logic lab=cbh4}
+N 5240 -520 5240 -500 {lab=ch4}
+C {lab_pin.sym} 5240 -500 0 1 {name=lt1043 sig_type=std_logic lab=ch4}
+C {lab_pin.sym} 5200 -550 0 0 {name=lt1044 sig_type=std_logic lab=rng}
+N 5240 -550 5280 -550 {lab=VSS}
+C {lab_pin.sym} 5280 -550 0 1 {name=lt1045 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5220 -400 0 0 {name=MCH4S
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+N 5240 -430 5240 -450 {lab=ch4}
+C {lab_pin.sym} 5240 -450 0 1 {name=lt1046 sig_type=std_logic lab=ch4}
+N 5240 -370 5240 -350 {lab=VSS}
+C {lab_pin.sym} 5240 -350 0 1 {name=lt1047 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5200 -400 0 0 {name=lt1048 sig_type=std_logic lab=th4}
+N 5240 -400 5280 -400 {lab=VSS}
+C {lab_pin.sym} 5280 -400 0 1 {name=lt1049 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 5500 -700 0 0 {name=CTH5
+model=cap_cmim
+w=24.83e-6
+l=24.83e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 5500 -730 0 0 {name=lt1050 sig_type=std_logic lab=vref_f}
+C {lab_pin.sym} 5500 -670 0 0 {name=lt1051 sig_type=std_logic lab=cbh5}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5520 -550 0 0 {name=MCH5R
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+N 5540 -580 5540 -600 {lab=cbh5}
+C {lab_pin.sym} 5540 -600 0 1 {name=lt1052 sig_type=std_logic lab=cbh5}
+N 5540 -520 5540 -500 {lab=ch5}
+C {lab_pin.sym} 5540 -500 0 1 {name=lt1053 sig_type=std_logic lab=ch5}
+C {lab_pin.sym} 5500 -550 0 0 {name=lt1054 sig_type=std_logic lab=rng}
+N 5540 -550 5580 -550 {lab=VSS}
+C {lab_pin.sym} 5580 -550 0 1 {name=lt1055 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5520 -400 0 0 {name=MCH5S
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+N 5540 -430 5540 -450 {lab=ch5}
+C {lab_pin.sym} 5540 -450 0 1 {name=lt1056 sig_type=std_logic lab=ch5}
+N 5540 -370 5540 -350 {lab=VSS}
+C {lab_pin.sym} 5540 -350 0 1 {name=lt1057 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5500 -400 0 0 {name=lt1058 sig_type=std_logic lab=uh5}
+N 5540 -400 5580 -400 {lab=VSS}
+C {lab_pin.sym} 5580 -400 0 1 {name=lt1059 sig_type=std_logic lab=VSS}
+T {Switch pair W 1u: range and bit in series; RC under 2 ns on the largest plate} 3900 -300 0 0 0.25 0.25 {}
+T {0.5 uA bank: LSB 23.4 fF, 1.24% of that range's C_f; bit 5 is 31.6 LSB as in the string} 3900 -130 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 4000 0 0 0 {name=CTL0
+model=cap_cmim
+w=3.9e-6
+l=3.9e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 4000 -30 0 0 {name=lt1060 sig_type=std_logic lab=vref_f}
+C {lab_pin.sym} 4000 30 0 0 {name=lt1061 sig_type=std_logic lab=cbl0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4020 150 0 0 {name=MCL0R
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+N 4040 120 4040 100 {lab=cbl0}
+C {lab_pin.sym} 4040 100 0 1 {name=lt1062 sig_type=std_logic lab=cbl0}
+N 4040 180 4040 200 {lab=cl0}
+C {lab_pin.sym} 4040 200 0 1 {name=lt1063 sig_type=std_logic lab=cl0}
+C {lab_pin.sym} 4000 150 0 0 {name=lt1064 sig_type=std_logic lab=rng_b}
+N 4040 150 4080 150 {lab=VSS}
+C {lab_pin.sym} 4080 150 0 1 {name=lt1065 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4020 300 0 0 {name=MCL0S
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+N 4040 270 4040 250 {lab=cl0}
+C {lab_pin.sym} 4040 250 0 1 {name=lt1066 sig_type=std_logic lab=cl0}
+N 4040 330 4040 350 {lab=VSS}
+C {lab_pin.sym} 4040 350 0 1 {name=lt1067 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4000 300 0 0 {name=lt1068 sig_type=std_logic lab=tl0}
+N 4040 300 4080 300 {lab=VSS}
+C {lab_pin.sym} 4080 300 0 1 {name=lt1069 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 4300 0 0 0 {name=CTL1
+model=cap_cmim
+w=5.54e-6
+l=5.54e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 4300 -30 0 0 {name=lt1070 sig_type=std_logic lab=vref_f}
+C {lab_pin.sym} 4300 30 0 0 {name=lt1071 sig_type=std_logic lab=cbl1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4320 150 0 0 {name=MCL1R
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+N 4340 120 4340 100 {lab=cbl1}
+C {lab_pin.sym} 4340 100 0 1 {name=lt1072 sig_type=std_logic lab=cbl1}
+N 4340 180 4340 200 {lab=cl1}
+C {lab_pin.sym} 4340 200 0 1 {name=lt1073 sig_type=std_logic lab=cl1}
+C {lab_pin.sym} 4300 150 0 0 {name=lt1074 sig_type=std_logic lab=rng_b}
+N 4340 150 4380 150 {lab=VSS}
+C {lab_pin.sym} 4380 150 0 1 {name=lt1075 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4320 300 0 0 {name=MCL1S
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+N 4340 270 4340 250 {lab=cl1}
+C {lab_pin.sym} 4340 250 0 1 {name=lt1076 sig_type=std_logic lab=cl1}
+N 4340 330 4340 350 {lab=VSS}
+C {lab_pin.sym} 4340 350 0 1 {name=lt1077 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4300 300 0 0 {name=lt1078 sig_type=std_logic lab=tl1}
+N 4340 300 4380 300 {lab=VSS}
+C {lab_pin.sym} 4380 300 0 1 {name=lt1079 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 4600 0 0 0 {name=CTL2
+model=cap_cmim
+w=7.86e-6
+l=7.86e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 4600 -30 0 0 {name=lt1080 sig_type=std_logic lab=vref_f}
+C {lab_pin.sym} 4600 30 0 0 {name=lt1081 sig_type=std_logic lab=cbl2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4620 150 0 0 {name=MCL2R
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+N 4640 120 4640 100 {lab=cbl2}
+C {lab_pin.sym} 4640 100 0 1 {name=lt1082 sig_type=std_logic lab=cbl2}
+N 4640 180 4640 200 {lab=cl2}
+C {lab_pin.sym} 4640 200 0 1 {name=lt1083 sig_type=std_logic lab=cl2}
+C {lab_pin.sym} 4600 150 0 0 {name=lt1084 sig_type=std_logic lab=rng_b}
+N 4640 150 4680 150 {lab=VSS}
+C {lab_pin.sym} 4680 150 0 1 {name=lt1085 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4620 300 0 0 {name=MCL2S
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+N 4640 270 4640 250 {lab=cl2}
+C {lab_pin.sym} 4640 250 0 1 {name=lt1086 sig_type=std_logic lab=cl2}
+N 4640 330 4640 350 {lab=VSS}
+C {lab_pin.sym} 4640 350 0 1 {name=lt1087 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4600 300 0 0 {name=lt1088 sig_type=std_logic lab=tl2}
+N 4640 300 4680 300 {lab=VSS}
+C {lab_pin.sym} 4680 300 0 1 {name=lt1089 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 4900 0 0 0 {name=CTL3
+model=cap_cmim
+w=11.13e-6
+l=11.13e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 4900 -30 0 0 {name=lt1090 sig_type=std_logic lab=vref_f}
+C {lab_pin.sym} 4900 30 0 0 {name=lt1091 sig_type=std_logic lab=cbl3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4920 150 0 0 {name=MCL3R
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+N 4940 120 4940 100 {lab=cbl3}
+C {lab_pin.sym} 4940 100 0 1 {name=lt1092 sig_type=std_logic lab=cbl3}
+N 4940 180 4940 200 {lab=cl3}
+C {lab_pin.sym} 4940 200 0 1 {name=lt1093 sig_type=std_logic lab=cl3}
+C {lab_pin.sym} 4900 150 0 0 {name=lt1094 sig_type=std_logic lab=rng_b}
+N 4940 150 4980 150 {lab=VSS}
+C {lab_pin.sym} 4980 150 0 1 {name=lt1095 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4920 300 0 0 {name=MCL3S
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+N 4940 270 4940 250 {lab=cl3}
+C {lab_pin.sym} 4940 250 0 1 {name=lt1096 sig_type=std_logic lab=cl3}
+N 4940 330 4940 350 {lab=VSS}
+C {lab_pin.sym} 4940 350 0 1 {name=lt1097 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4900 300 0 0 {name=lt1098 sig_type=std_logic lab=tl3}
+N 4940 300 4980 300 {lab=VSS}
+C {lab_pin.sym} 4980 300 0 1 {name=lt1099 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 5200 0 0 0 {name=CTL4
+model=cap_cmim
+w=15.77e-6
+l=15.77e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 5200 -30 0 0 {name=lt1100 sig_type=std_logic lab=vref_f}
+C {lab_pin.sym} 5200 30 0 0 {name=lt1101 sig_type=std_logic lab=cbl4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5220 150 0 0 {name=MCL4R
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+N 5240 120 5240 100 {lab=cbl4}
+C {lab_pin.sym} 5240 100 0 1 {name=lt1102 sig_type=std_logic lab=cbl4}
+N 5240 180 5240 200 {lab=cl4}
+C {lab_pin.sym} 5240 200 0 1 {name=lt1103 sig_type=std_logic lab=cl4}
+C {lab_pin.sym} 5200 150 0 0 {name=lt1104 sig_type=std_logic lab=rng_b}
+N 5240 150 5280 150 {lab=VSS}
+C {lab_pin.sym} 5280 150 0 1 {name=lt1105 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5220 300 0 0 {name=MCL4S
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+N 5240 270 5240 250 {lab=cl4}
+C {lab_pin.sym} 5240 250 0 1 {name=lt1106 sig_type=std_logic lab=cl4}
+N 5240 330 5240 350 {lab=VSS}
+C {lab_pin.sym} 5240 350 0 1 {name=lt1107 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5200 300 0 0 {name=lt1108 sig_type=std_logic lab=tl4}
+N 5240 300 5280 300 {lab=VSS}
+C {lab_pin.sym} 5280 300 0 1 {name=lt1109 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 5500 0 0 0 {name=CTL5
+model=cap_cmim
+w=22.18e-6
+l=22.18e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 5500 -30 0 0 {name=lt1110 sig_type=std_logic lab=vref_f}
+C {lab_pin.sym} 5500 30 0 0 {name=lt1111 sig_type=std_logic lab=cbl5}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5520 150 0 0 {name=MCL5R
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+N 5540 120 5540 100 {lab=cbl5}
+C {lab_pin.sym} 5540 100 0 1 {name=lt1112 sig_type=std_logic lab=cbl5}
+N 5540 180 5540 200 {lab=cl5}
+C {lab_pin.sym} 5540 200 0 1 {name=lt1113 sig_type=std_logic lab=cl5}
+C {lab_pin.sym} 5500 150 0 0 {name=lt1114 sig_type=std_logic lab=rng_b}
+N 5540 150 5580 150 {lab=VSS}
+C {lab_pin.sym} 5580 150 0 1 {name=lt1115 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5520 300 0 0 {name=MCL5S
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+N 5540 270 5540 250 {lab=cl5}
+C {lab_pin.sym} 5540 250 0 1 {name=lt1116 sig_type=std_logic lab=cl5}
+N 5540 330 5540 350 {lab=VSS}
+C {lab_pin.sym} 5540 350 0 1 {name=lt1117 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5500 300 0 0 {name=lt1118 sig_type=std_logic lab=ul5}
+N 5540 300 5580 300 {lab=VSS}
+C {lab_pin.sym} 5580 300 0 1 {name=lt1119 sig_type=std_logic lab=VSS}
+T {Switch pair W 1u: range and bit in series; RC under 2 ns on the largest plate} 3900 400 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6000 -520 0 0 {name=MIUHN
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.17p
+ad=0.17p
+ps=1.68u
+pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+N 6020 -550 6020 -570 {lab=uh5}
+C {lab_pin.sym} 6020 -570 0 1 {name=lt1120 sig_type=std_logic lab=uh5}
+N 6020 -490 6020 -470 {lab=VSS}
+C {lab_pin.sym} 6020 -470 0 1 {name=lt1121 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5980 -520 0 0 {name=lt1122 sig_type=std_logic lab=th5}
+N 6020 -520 6060 -520 {lab=VSS}
+C {lab_pin.sym} 6060 -520 0 1 {name=lt1123 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6000 -640 0 0 {name=MIUHP
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+N 6020 -670 6020 -690 {lab=VDD}
+C {lab_pin.sym} 6020 -690 0 1 {name=lt1124 sig_type=std_logic lab=VDD}
+N 6020 -610 6020 -590 {lab=uh5}
+C {lab_pin.sym} 6020 -590 0 1 {name=lt1125 sig_type=std_logic lab=uh5}
+C {lab_pin.sym} 5980 -640 0 0 {name=lt1126 sig_type=std_logic lab=th5}
+N 6020 -640 6060 -640 {lab=VDD}
+C {lab_pin.sym} 6060 -640 0 1 {name=lt1127 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6000 -20 0 0 {name=MIULN
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.17p
+ad=0.17p
+ps=1.68u
+pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+N 6020 -50 6020 -70 {lab=ul5}
+C {lab_pin.sym} 6020 -70 0 1 {name=lt1128 sig_type=std_logic lab=ul5}
+N 6020 10 6020 30 {lab=VSS}
+C {lab_pin.sym} 6020 30 0 1 {name=lt1129 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5980 -20 0 0 {name=lt1130 sig_type=std_logic lab=tl5}
+N 6020 -20 6060 -20 {lab=VSS}
+C {lab_pin.sym} 6060 -20 0 1 {name=lt1131 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6000 -140 0 0 {name=MIULP
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+N 6020 -170 6020 -190 {lab=VDD}
+C {lab_pin.sym} 6020 -190 0 1 {name=lt1132 sig_type=std_logic lab=VDD}
+N 6020 -110 6020 -90 {lab=ul5}
+C {lab_pin.sym} 6020 -90 0 1 {name=lt1133 sig_type=std_logic lab=ul5}
+C {lab_pin.sym} 5980 -140 0 0 {name=lt1134 sig_type=std_logic lab=tl5}
+N 6020 -140 6060 -140 {lab=VDD}
+C {lab_pin.sym} 6060 -140 0 1 {name=lt1135 sig_type=std_logic lab=VDD}
+T {Sign bit inverted: bit 5 of the offset code} 5950 -800 0 0 0.25 0.25 {}

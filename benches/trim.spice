@@ -88,9 +88,9 @@ if trim_mode = 0
   let step_largest_low_pct = vecmax(step_low)
   let ratio_code_least = search_high[0]/search_low[0]
   let ratio_code_most = search_high[63]/search_low[63]
-  let span_least_high = search_high[0]/search_high[32]
+  let span_least_high = search_high[32]/search_high[0]
   let span_most_high = search_high[32]/search_high[63]
-  let span_least_low = search_low[0]/search_low[32]
+  let span_least_low = search_low[32]/search_low[0]
   let span_most_low = search_low[32]/search_low[63]
   print trim_error_high_pct trim_error_low_pct trim_ratio
   print step_least_high_pct step_largest_high_pct step_least_low_pct step_largest_low_pct

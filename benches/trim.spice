@@ -46,7 +46,9 @@ if trim_mode = 0
   option temp=27
   alter vrange dc = $&range_level
   dc vcode_high -32 31 1
-  let search_high = (i(vm1) + i(vm2) + i(vm3) + i(vm4))/4
+  let sweep_high = (i(vm1) + i(vm2) + i(vm3) + i(vm4))/4
+  wrdata trim_high.txt sweep_high
+  let search_high = sweep_high
   let index = 0
   let best = 0
   while index < 64
@@ -61,7 +63,9 @@ if trim_mode = 0
 
   alter vrange dc = 0
   dc vcode_low -32 31 1
-  let search_low = (i(vm1) + i(vm2) + i(vm3) + i(vm4))/4
+  let sweep_low = (i(vm1) + i(vm2) + i(vm3) + i(vm4))/4
+  wrdata trim_low.txt sweep_low
+  let search_low = sweep_low
   let target_low = trimmed_high/10
   let index = 0
   let best = 0

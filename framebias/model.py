@@ -451,3 +451,128 @@ def average_current(sample_rate, wake_charge, wake_time, on_current, on_time, pd
     if np.any(rate * awake > 1):
         raise ValueError(f"a sample rate above {1 / awake:.4g} Hz leaves no time asleep")
     return rate * (wake_charge + on_current * on_time) + pd_current * (1 - rate * awake)
+
+
+# set-resistor trim
+
+RHIGH_SHEET = 1360.0          # ohm per square, typical
+RHIGH_NARROWING = 0.08e-6     # drawn width less the effective width (m)
+RHIGH_END = 80e-6             # each end of a piece adds RHIGH_END/w (ohm)
+
+
+def rhigh(length, width, sheet=RHIGH_SHEET):
+    """Resistance of one rhigh piece: body plus its two ends."""
+    length = _positive("length", length)
+    width = _positive("width", width)
+    if width <= RHIGH_NARROWING:
+        raise ValueError(f"width {width} is below the narrowing of {RHIGH_NARROWING}")
+    return sheet * length / (width - RHIGH_NARROWING) + 2 * RHIGH_END / width
+
+
+@dataclass
+class Trim:
+    """Set resistance of one range against its six-bit two's-complement code.
+
+    The offset code u = code + 32 is the code with its sign bit inverted. Segment k (LSB first)
+    is in the current's path when bit k of u is set and shorted by its switch otherwise, so
+
+        R(code) = R_fixed + sum_k (u_k R_k + (1 - u_k) R_switch) + R_bypass
+
+    where R_bypass is the other range's bypass switch. The outputs follow VREF/R.
+    """
+
+    fixed: float
+    segments: tuple
+    switch: float = 0.0
+    bypass: float = 0.0
+
+    def __post_init__(self):
+        self.fixed = _positive("fixed", self.fixed)
+        self.segments = tuple(_positive("segment", value) for value in self.segments)
+        if len(self.segments) != 6:
+            raise ValueError(f"a trim has six segments, not {len(self.segments)}")
+        for name in ("switch", "bypass"):
+            value = float(getattr(self, name))
+            if not np.isfinite(value) or value < 0:
+                raise ValueError(f"{name} must be zero or positive, not {value}")
+            setattr(self, name, value)
+
+    @staticmethod
+    def offset(code):
+        code = int(code)
+        if not -32 <= code <= 31:
+            raise ValueError(f"a trim code is -32 to 31, not {code}")
+        return code + 32
+
+    def resistance(self, code):
+        u = self.offset(code)
+        total = self.fixed + self.bypass
+        for bit, segment in enumerate(self.segments):
+            total += segment if (u >> bit) & 1 else self.switch
+        return total
+
+    def currents(self, vref=0.6):
+        """Current at every code from -32 to 31."""
+        return np.array([vref / self.resistance(code) for code in range(-32, 32)])
+
+    def steps(self, vref=0.6):
+        """Percent current change from each code to the next, 1 - I(c + 1)/I(c)."""
+        current = self.currents(vref)
+        return (1 - current[1:] / current[:-1]) * 100
+
+    def nearest(self, target, vref=0.6):
+        """The code whose current is nearest to target."""
+        return int(np.argmin(abs(self.currents(vref) - target))) - 32
+
+
+def trim_segments(netlist, prefix):
+    """Six segment resistances from the pieces named prefix0.. in a netlist.
+
+    Pieces of one bit that join the same two nodes are in parallel, otherwise in series.
+    """
+    pieces = {}
+    for line in netlist.splitlines():
+        words = line.split()
+        if len(words) < 5 or not words[0].upper().startswith("X" + prefix.upper()) or "rhigh" not in words:
+            continue
+        bit = words[0][len(prefix) + 1:]
+        if not bit[:1].isdigit():
+            continue
+        values = dict(word.split("=", 1) for word in words if "=" in word)
+        try:
+            piece = rhigh(_spice_number(values["l"]), _spice_number(values["w"]))
+        except KeyError as missing:
+            raise ValueError(f"{words[0]} has no {missing.args[0]}") from None
+        pieces.setdefault(int(bit[0]), []).append((frozenset(words[1:3]), piece))
+    if sorted(pieces) != list(range(6)):
+        raise ValueError(f"pieces of {prefix} found for bits {sorted(pieces)}, expected 0 to 5")
+    segments = []
+    for bit in range(6):
+        nodes = {pair for pair, _ in pieces[bit]}
+        values = [value for _, value in pieces[bit]]
+        segments.append(1 / sum(1 / value for value in values) if len(nodes) == 1 else sum(values))
+    return tuple(segments)
+
+
+def trim_string(netlist, names):
+    """Length and width of each named rhigh unit, names comma-separated without the X."""
+    wanted = {name.strip().upper() for name in names.split(",") if name.strip()}
+    found = {}
+    for line in netlist.splitlines():
+        words = line.split()
+        if words and words[0].upper()[1:] in wanted and "rhigh" in words:
+            values = dict(word.split("=", 1) for word in words if "=" in word)
+            found[words[0].upper()[1:]] = (_spice_number(values["l"]), _spice_number(values["w"]))
+    missing = wanted - set(found)
+    if missing:
+        raise ValueError(f"no rhigh units {sorted(missing)} in the netlist")
+    return [found[name] for name in sorted(found)]
+
+
+def _spice_number(text):
+    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    text = text.lower()
+    for suffix in sorted(scale, key=len, reverse=True):
+        if text.endswith(suffix):
+            return float(text[:-len(suffix)]) * scale[suffix]
+    return float(text)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from framebias import measure
+from framebias import measure, model
 
 
 # files
@@ -170,6 +170,21 @@ def pm(arguments):
     return figures
 
 
+def trim_model(arguments):
+    """Largest misfit of the model's current against code, both normalised to code 0, in percent."""
+    code, (current,) = read_wrdata(find_file(arguments.file))
+    if len(code) != 64 or not np.allclose(code, np.arange(-32, 32)):
+        raise ValueError(f"{arguments.file}: expected the 64 codes from -32 to 31")
+    if np.any(~np.isfinite(current)) or np.any(current <= 0):
+        raise ValueError(f"{arguments.file}: currents must be positive")
+    netlist = Path(arguments.netlist).read_text()
+    fixed = sum(model.rhigh(length, width) for length, width in model.trim_string(netlist, arguments.fixed))
+    trim = model.Trim(fixed, model.trim_segments(netlist, arguments.segments))
+    predicted = trim.currents()
+    misfit = (current / current[32]) / (predicted / predicted[32]) - 1
+    return [(arguments.name, float(np.max(abs(misfit))) * 100)]
+
+
 # command line
 
 def _settling_options(command, printed):
@@ -216,6 +231,14 @@ def _parser():
     pm_command.add_argument("--ugf-name", help="figure name of the unity-gain frequency (default <name>_ugf_hz)")
     pm_command.add_argument("--gain-name", help="also print the loop gain at the lowest frequency (dB) under this name")
     pm_command.set_defaults(measure=pm)
+
+    trim_command = commands.add_parser("trim", help="model of the current against trim code against a transistor sweep")
+    trim_command.add_argument("file", help="wrdata file of the mean output against code: code i")
+    trim_command.add_argument("--netlist", required=True, help="fb_rset netlist with the string and the trim pieces")
+    trim_command.add_argument("--fixed", required=True, help="comma-separated names of the string's units in the path")
+    trim_command.add_argument("--segments", required=True, help="name prefix of the trim pieces, RH or RL")
+    trim_command.add_argument("--name", required=True, help="figure name (percent)")
+    trim_command.set_defaults(measure=trim_model)
     return parser
 
 

@@ -349,3 +349,76 @@ def test_average_current_refuses_impossible_rates(rate):
 def test_average_current_refuses_negative_charge():
     with pytest.raises(ValueError):
         average_current(1e3, -1e-12, 1e-6, 30e-6, 10e-6, 20e-9)
+
+
+# set-resistor trim
+
+from framebias.model import Trim, rhigh, trim_segments, trim_string
+
+
+def test_rhigh_unit_is_120k():
+    assert rhigh(81.07e-6, 1e-6) == pytest.approx(1360 * 81.07 / 0.92 + 160, rel=1e-12)
+    assert rhigh(37e-6, 0.5e-6) == pytest.approx(1360 * 37 / 0.42 + 320, rel=1e-12)
+
+
+def test_trim_code_zero_keeps_only_the_top_segment():
+    trim = Trim(100.0, (1, 2, 4, 8, 16, 32))
+    assert trim.resistance(0) == 132
+    assert trim.resistance(-32) == 100
+    assert trim.resistance(31) == 163
+    assert trim.resistance(-1) == 131
+
+
+def test_trim_switches_sit_in_the_path_of_shorted_segments():
+    trim = Trim(100.0, (1, 2, 4, 8, 16, 32), switch=0.5, bypass=0.25)
+    assert trim.resistance(-32) == pytest.approx(100 + 6 * 0.5 + 0.25)
+    assert trim.resistance(31) == pytest.approx(163 + 0.25)
+
+
+def test_trim_steps_and_nearest_code():
+    trim = Trim(60.0, (1.25, 2.5, 5, 10, 20, 40))
+    steps = trim.steps()
+    assert steps[0] == pytest.approx((1 - 60 / 61.25) * 100)
+    assert steps[-1] == pytest.approx((1 - (60 + 77.5) / (60 + 78.75)) * 100)
+    assert trim.nearest(0.6 / 100) == 0
+    assert trim.nearest(0.6 / 80) == -16
+    assert trim.nearest(0.6 / 61.3) == -31
+
+
+def test_trim_rejects_a_code_out_of_range_and_five_segments():
+    trim = Trim(100.0, (1, 2, 4, 8, 16, 32))
+    with pytest.raises(ValueError):
+        trim.resistance(32)
+    with pytest.raises(ValueError):
+        Trim(100.0, (1, 2, 4, 8, 16))
+
+
+NETLIST = """.subckt part a b
+XR1 a n rhigh w=1e-6 l=49.22e-6 m=1 b=0
+XRH0A h0 h1 VSS rhigh w=1e-6 l=3.91u m=1 b=0
+XRH0B h1 h0 VSS rhigh w=1e-6 l=3.91u m=1 b=0
+XRH1 h1 h2 VSS rhigh w=1e-6 l=7.82u m=1 b=0
+XRH2 h2 h3 VSS rhigh w=1e-6 l=3.91u m=1 b=0
+XRH3 h3 h4 VSS rhigh w=1e-6 l=7.93u m=1 b=0
+XRH4A h4 x VSS rhigh w=1e-6 l=8u m=1 b=0
+XRH4B x h5 VSS rhigh w=1e-6 l=8u m=1 b=0
+XRH5 h5 h6 VSS rhigh w=1e-6 l=31.64u m=1 b=0
+XMSH0 h1 s0 h0 VSS sg13_lv_nmos w=30u l=0.13u
+.ends
+"""
+
+
+def test_trim_segments_joins_parallel_and_series_pieces():
+    segments = trim_segments(NETLIST, "RH")
+    piece = rhigh(3.91e-6, 1e-6)
+    assert segments[0] == pytest.approx(piece / 2)
+    assert segments[2] == pytest.approx(piece)
+    assert segments[4] == pytest.approx(2 * rhigh(8e-6, 1e-6))
+    assert trim_string(NETLIST, "R1") == [(49.22e-6, 1e-6)]
+
+
+def test_trim_segments_fails_on_a_missing_bit():
+    with pytest.raises(ValueError):
+        trim_segments(NETLIST.replace("XRH3 ", "XQH3 "), "RH")
+    with pytest.raises(ValueError):
+        trim_string(NETLIST, "R1,R2")

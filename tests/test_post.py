@@ -452,3 +452,36 @@ def test_module_fails_with_message(waveforms):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "absent.txt" in result.stderr
+
+
+# trim model against a sweep
+
+def _trim_sweep(path, currents):
+    codes = np.arange(-32, 32)
+    path.write_text("".join(f"{c:.6e} {i:.9e}\n" for c, i in zip(codes[:len(currents)], currents)))
+
+
+def test_trim_model_misfit_known_answer(tmp_path, capsys):
+    from framebias import model
+    netlist = tmp_path / "rset.spice"
+    netlist.write_text("\n".join([
+        "XR1 a b VSS rhigh w=1e-6 l=49.22e-6 m=1 b=0",
+        *[f"XRH{bit} h{bit} h{bit + 1} VSS rhigh w=1e-6 l={3.91 * 2 ** bit}e-6 m=1 b=0" for bit in range(6)]]))
+    fixed = model.rhigh(49.22e-6, 1e-6)
+    trim = model.Trim(fixed, model.trim_segments(netlist.read_text(), "RH"))
+    currents = trim.currents()
+    currents[10] *= 1.004
+    sweep = tmp_path / "trim_high.txt"
+    _trim_sweep(sweep, currents)
+    assert post.main(["trim", str(sweep), "--netlist", str(netlist), "--fixed", "R1", "--segments", "RH",
+                      "--name", "misfit"]) == 0
+    assert capsys.readouterr().out == "misfit = 0.4\n"
+
+
+def test_trim_model_fails_on_a_short_sweep(tmp_path):
+    netlist = tmp_path / "rset.spice"
+    netlist.write_text("XR1 a b VSS rhigh w=1e-6 l=49.22e-6\n")
+    sweep = tmp_path / "trim_high.txt"
+    _trim_sweep(sweep, np.full(63, 5e-6))
+    assert post.main(["trim", str(sweep), "--netlist", str(netlist), "--fixed", "R1", "--segments", "RH",
+                      "--name", "misfit"]) == 1

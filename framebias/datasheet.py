@@ -284,6 +284,8 @@ def pins(sheet):
 | PD | input | VSS to VDD, CMOS | power-down, active high |
 | RANGE | input | VSS to VDD, CMOS | 1 selects 5 uA, 0 selects 0.5 uA |
 | IOUT1 to IOUT4 | output | 0.2 to 0.7 V | sourced bias currents |
+| TRIMH0 to TRIMH5 | input | VSS to VDD, CMOS | 5 uA range trim code, two's complement, TRIMH5 the sign; all low is the design value |
+| TRIML0 to TRIML5 | input | VSS to VDD, CMOS | 0.5 uA range trim code, the same form |
 """
 
 
@@ -672,14 +674,108 @@ def mismatch(sheet):
     spread = lambda values: f"{number(min(v.value for v in values))} to {number(max(v.value for v in values))}"
     samples = sheet.rows["self_error_high"]["samples"]
     return f"""\
-## Mismatch and trim
+## Mismatch
 
 {plot}
 Each panel stacks the {samples} fixed-seed mismatch samples of every corner that its row names, from the whole run's per-sample logs (match and selferror benches, {sheet.netlist}). The spread of the samples at each corner is checked against the run's own statistic.
 
 IOUT1 and IOUT2 differ with a sigma of at most {number(pair[0])}% in the 5 uA range ({pair[1]}). Against the circuit's own set resistor, read at its return, the output error spans {spread(high)}% in the 5 uA range and {spread(low)}% in the 0.5 uA range (mean minus and plus 3 sigma, over the five corners), which misses the specification's 2% before trim. The range ratio spreads over {spread(ratio)}, because the 5 uA range uses one set-resistor unit against the ten of the other range.
 
-A trim of the set resistor in each range, set against a measured output current, corrects what is common to the outputs: the resistor's own value and mismatch, hence the ratio spread, the OTA offset and the reference unit's error. It cannot correct the outputs against one another, so what stays after trim is the output-to-output mismatch above, measured in the 5 uA range. The trim is planned and not part of this design.
+The trim below corrects what is common to the outputs: the resistor's own value and mismatch, hence the ratio spread, the OTA offset and the reference unit's error. It cannot correct the outputs against one another, so what stays after trim is the output-to-output mismatch above, measured in the 5 uA range.
+"""
+
+
+# trim curves of the whole run, at 27 C
+TRIM_PASSIVES = {"tt": "typical", "ff_hot": "bcs", "ss_cold": "wcs"}
+TRIM_COLOURS = {"tt": "black", "ff_hot": "tab:red", "ss_cold": "tab:blue"}
+TRIM_NETLIST = "build/xschem/fb_rset.spice"
+TRIM_UNITS = {"high": "R1", "low": ",".join(f"R{unit}" for unit in range(1, 11))}
+TRIM_PREFIX = {"high": "RH", "low": "RL"}
+TRIM_TARGETS = {"high": 5.0, "low": 0.5}
+FIVE_COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red", "ss_cold_bcs": "tab:cyan", "ff_hot_lowvdd": "tab:orange"}
+
+
+def _trim_sweep(corner, name):
+    folder = ROOT / MAIN_RUN / "spec" / "trim"
+    found = [path for path in sorted(folder.glob(f"{corner}_temp_27*")) if "sample" not in path.name]
+    if len(found) != 1:
+        raise DatasheetError(f"{folder}: {len(found)} runs at {corner} and 27 C, expected one")
+    try:
+        return read_wrdata(found[0] / f"trim_{name}.txt")
+    except (OSError, ValueError) as error:
+        raise DatasheetError(str(error)) from None
+
+
+def trim(sheet):
+    from framebias import model
+
+    netlist = (ROOT / TRIM_NETLIST).read_text()
+    figure, axes = _axes(1, 2)
+    for axis, name in zip(axes, ("high", "low")):
+        for corner, passives in TRIM_PASSIVES.items():
+            code, (current,) = _trim_sweep(corner, name)
+            axis.plot(code, current * 1e6, color=TRIM_COLOURS[corner], label=f"{corner}, {passives} passives")
+        fixed = sum(model.rhigh(length, width) for length, width in model.trim_string(netlist, TRIM_UNITS[name]))
+        modelled = model.Trim(fixed, model.trim_segments(netlist, TRIM_PREFIX[name])).currents()
+        axis.plot(np.arange(-32, 32), modelled * 1e6, ":", color="0.4", label="model, typical passives")
+        axis.axhline(TRIM_TARGETS[name], color="0.7", linewidth=0.5)
+        axis.set_title(f"{RANGE_WORDS[name]} range")
+        axis.set_xlabel("trim code")
+        axis.set_ylabel("mean output at 27 C (uA)")
+        axis.grid(True, linewidth=0.3)
+        axis.legend(loc="upper right")
+    plot = sheet.plot("datasheet_trim", figure, "Mean output against trim code at 27 C")
+
+    figure, axis = _axes()
+    for corner in (c["name"] for c in sheet.corners):
+        for name in ("high", "low"):
+            cold = sheet.at(f"trimmed_cold_{name}", corner)
+            hot = sheet.at(f"trimmed_hot_{name}", corner)
+            # at 27 C the low range is searched against a tenth of the trimmed high range
+            room = 5 * (1 + sheet.at("trim_error_high", corner) / 100)
+            if name == "low":
+                room = room / 10 * (1 + sheet.at("trim_error_low", corner) / 100)
+            scale = 1 if name == "high" else 10
+            axis.plot([-20, 27, 85], np.array([cold, room, hot]) * scale, RANGE_STYLES[name], marker="o", markersize=2,
+                      color=FIVE_COLOURS.get(corner, "0.5"),
+                      label=f"{corner}, {RANGE_WORDS[name]}" + (" x 10" if name == "low" else ""))
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("trimmed mean output (uA)")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(loc="upper left", ncol=2)
+    temperature_plot = sheet.plot("datasheet_trim_temperature", figure, "Trimmed output against temperature")
+
+    steps = {name: (sheet.worst(f"trim_step_least_{name}"), sheet.worst(f"trim_step_largest_{name}")) for name in ("high", "low")}
+    span = {name: (sheet.worst(f"trim_span_least_{name}"), sheet.worst(f"trim_span_most_{name}")) for name in ("high", "low")}
+    error = {name: sheet.row(f"trim_error_{name}") for name in ("high", "low")}
+    spread = lambda values: f"{number(min(v.value for v in values))} to {number(max(v.value for v in values))}"
+    sampled = {name: sheet.row(f"trim_error_{name}_mismatch") for name in ("high", "low")}
+    ratio, ratio_sampled = sheet.row("trim_ratio"), sheet.row("trim_ratio_mismatch")
+    cold = {name: sheet.row(f"trimmed_cold_{name}") for name in ("high", "low")}
+    hot = {name: sheet.row(f"trimmed_hot_{name}") for name in ("high", "low")}
+    rows = [(name, sheet.worst(name)) for name in (
+        "wake_high_trimmed_supply_ends", "wake_low_trimmed_supply_ends", "wake_peak_high_trimmed_supply_ends",
+        "wake_peak_low_trimmed_supply_ends", "overshoot_high_trimmed", "overshoot_low_trimmed", "pm_high_trimmed",
+        "pm_low_trimmed", "trim_change_up_high", "trim_change_down_high", "trim_change_up_low", "trim_change_down_low")]
+    table = "\n".join(f"| {name} | {limit_text(sheet.rows[name])} | {number(value)} ({where}) |" for name, (value, where) in rows)
+    return f"""\
+## Trim
+
+Each range has its own six-bit code, TRIMH0 to TRIMH5 for 5 uA and TRIML0 to TRIML5 for 0.5 uA, in two's complement. The all-zero code, which a cleared register or pins tied low give, is the design value, so every row of the characteristics table holds with the pins at VSS. A code scales only its own range's set resistance. The segments sit at the string's grounded end, where the NMOS switches that short them have the whole supply as gate drive, and the 5 uA segments are shorted in the 0.5 uA range, so equal codes keep the ratio at 10. The VREF filter capacitance and the boost target's resistor follow the active range's code.
+
+{plot}
+The mean output against code at 27 C at the typical, bcs (ff_hot) and wcs (ss_cold) passive corners, with the model's current computed from the segments at typical passives (trim bench, whole run, {sheet.netlist}). Codes -32 and 31 give {number(span["high"][0][0])} and {number(span["high"][1][0])} times the design resistance in the 5 uA range and {number(span["low"][0][0])} and {number(span["low"][1][0])} in the 0.5 uA range, at the worst corner. The steps between neighbouring codes are {number(steps["high"][0][0])} to {number(steps["high"][1][0])}% (5 uA) and {number(steps["low"][0][0])} to {number(steps["low"][1][0])}% (0.5 uA), largest at the least-resistance end, so the LSB is about 1.2% of the design current. The step from code -1 to 0 is 0.6 of the others, because the top segment is 0.4 LSB short.
+
+The production search runs at 27 C with the part awake and the outputs at 0.45 V. It steps through all 64 codes of the 5 uA range and keeps the one whose mean output is nearest 5.00 uA, then steps through the 0.5 uA codes and keeps the one nearest a tenth of the trimmed 5 uA current, so the pair also holds the range ratio. At the five corners' process, supply and passives the residual is {spread(error["high"])}% (5 uA) and {spread(error["low"])}% (0.5 uA), and the trimmed ratio {spread(ratio)}. Over 30 mismatch samples at tt every sample is within {spread(sampled["high"])}% and {spread(sampled["low"])}%, with ratios of {spread(ratio_sampled)}.
+
+{temperature_plot}
+The trimmed current still follows the resistor's temperature coefficient: {spread(cold["high"])} uA at -20 C and {spread(hot["high"])} uA at 85 C in the 5 uA range, and {spread(cold["low"])} and {spread(hot["low"])} uA in the 0.5 uA range, over the five corners' process and passives with the code found at 27 C.
+
+Rows at the code that each run's own search finds, run at the corner's temperature, and a code change between the end codes while awake:
+
+| Row | Limit | Worst (where) |
+|---|---|---|
+{table}
 """
 
 
@@ -889,7 +985,7 @@ The front end wakes framebias once a sample, holds the bias for {number(ON_TIME 
 """
 
 
-SECTIONS = [description, pins, conditions, characteristics, wake, loop, output_iv, supply_ac, noise, mismatch, model,
+SECTIONS = [description, pins, conditions, characteristics, wake, loop, output_iv, supply_ac, noise, mismatch, trim, model,
             layout]
 
 

@@ -573,10 +573,10 @@ C {lab_pin.sym} 4880 100 0 0 {name=lt1046 sig_type=std_logic lab=rng_b}
 N 4920 100 4960 100 {lab=VSS}
 C {lab_pin.sym} 4960 100 0 1 {name=lt1047 sig_type=std_logic lab=VSS}
 T {Shorts the 5 uA trim in the 0.5 uA range, so equal codes keep the ratio} 4860 200 0 0 0.25 0.25 {}
-T {0.5 uA trim: ten times the 5 uA steps, from an 80.26u piece} 2900 300 0 0 0.3 0.3 {}
+T {0.5 uA trim: ten times the 5 uA steps, bits 0 to 4 0.4% long for the span at ff} 2900 300 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 3000 500 0 0 {name=RL0
 w=1e-6
-l=9.94e-6
+l=9.98e-6
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -588,7 +588,7 @@ N 3000 530 3000 550 {lab=l1}
 C {lab_pin.sym} 3000 550 0 1 {name=lt1049 sig_type=std_logic lab=l1}
 C {sg13g2_pr/rhigh.sym} 3200 500 0 0 {name=RL1
 w=1e-6
-l=19.98e-6
+l=20.06e-6
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -600,7 +600,7 @@ N 3200 530 3200 550 {lab=l2}
 C {lab_pin.sym} 3200 550 0 1 {name=lt1051 sig_type=std_logic lab=l2}
 C {sg13g2_pr/rhigh.sym} 3400 500 0 0 {name=RL2
 w=1e-6
-l=40.07e-6
+l=40.23e-6
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -612,7 +612,7 @@ N 3400 530 3400 550 {lab=l3}
 C {lab_pin.sym} 3400 550 0 1 {name=lt1053 sig_type=std_logic lab=l3}
 C {sg13g2_pr/rhigh.sym} 3600 500 0 0 {name=RL3
 w=1e-6
-l=80.26e-6
+l=80.58e-6
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -624,7 +624,7 @@ N 3600 530 3600 550 {lab=l4}
 C {lab_pin.sym} 3600 550 0 1 {name=lt1055 sig_type=std_logic lab=l4}
 C {sg13g2_pr/rhigh.sym} 3800 500 0 0 {name=RL4A
 w=1e-6
-l=80.26e-6
+l=80.58e-6
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -636,7 +636,7 @@ N 3800 530 3800 550 {lab=l4a}
 C {lab_pin.sym} 3800 550 0 1 {name=lt1057 sig_type=std_logic lab=l4a}
 C {sg13g2_pr/rhigh.sym} 4000 500 0 0 {name=RL4B
 w=1e-6
-l=80.26e-6
+l=80.58e-6
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -694,7 +694,7 @@ N 4800 470 4800 450 {lab=l5c}
 C {lab_pin.sym} 4800 450 0 1 {name=lt1066 sig_type=std_logic lab=l5c}
 N 4800 530 4800 550 {lab=h0}
 C {lab_pin.sym} 4800 550 0 1 {name=lt1067 sig_type=std_logic lab=h0}
-T {Bit 5: four pieces 1 um short of the unit, as RH5} 4160 580 0 0 0.2 0.2 {}
+T {Bit 5: four 79.26u pieces, 0.4 LSB short as RH5} 4160 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 800 0 0 {name=MSL0
 l=0.13u
 w=4u

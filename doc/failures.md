@@ -254,3 +254,15 @@ The lanes now stay at the channels that each net uses in its block. The core sit
 ## The self-error row of the 5 uA range missed in a new draw
 
 With fb_bias and fb_pd drawn, the selferror bench reads self_error_high -2.22 to 2.16% at ss_cold (mean minus and plus 3 sigma of 30 fixed-seed samples, `signoff run signoff/framebias.toml`, every block extracted), against -1.53 to 1.68% in the last whole run before them. The array and the input pair did not change. The extraction of the new blocks adds and renumbers devices, so every sample draws other mismatch, and the sample values of the two runs are unrelated. One sample reads -2.11% (5 uA) and -3.90% (0.5 uA), and without it the bounds are -1.84 to 1.92%. In each sample the 0.5 uA error is about 1.9 times the 5 uA one, the ratio of the array units' gm/ID in the two ranges, so the array's output-to-reference mismatch sets both rows. The row is back in signoff/pending with the four attempts of doc/attempts, beside self_error_low, which reads -4.31% in the same run.
+
+## One filter-trim bank for both ranges overshot in the 0.5 uA range
+
+The first filter trim was a single binary MIM bank on vref_f, switched by the active range's code and sized as 1.24% of the 5 uA range's C_f a step. In the 0.5 uA range C_F2 sits behind one of the filter string's ten units and counts a tenth, so that range's C_f is about 1.9 pF against 2.4 pF, and the shared bank moved it 25% too far. At code -32 (tt, schematic) the 0.5 uA step overshot by 5.25% against 5%. Each range now has its own bank, sized on its own C_f, and C_fL grew from 7 to 13.16 um a side so that the 0.5 uA range holds its C_f at the design code. The step bench then read 0.62% (5 uA) and 0.89% (0.5 uA) at the code ends at tt.
+
+## Trim steps close to 2.1% at the least-resistance end
+
+With a plain binary string the first step in current is one LSB over the resistance at code -32, and the LSB is fixed by the need to reach 1.38 times the design value at code 31. The largest step read 2.068% in the 0.5 uA range at ff with bcs passives, where the higher current at the low codes adds the array's own error to the resistor's step. The top segment is now 31.6 LSB instead of 32, and the fixed string 0.4 LSB longer, so code 0 keeps the design value, the resistance at code -32 rises and the steps there shrink by about 1%. The step from code -1 to 0 is then 0.6 LSB, still well above 0.3%. Schematic, trim bench at 27 C: largest step 1.97 to 2.00% over the five corners.
+
+## The 0.5 uA range reached 1.3799 times its design value at code 31
+
+At ff_hot_lowvdd's process and passives (27 C, schematic), code 31 gave 1.3799 times the design resistance in the 0.5 uA range against at least 1.38, while the 5 uA range reached 1.3818 at worst. The 0.5 uA range's bits 0 to 4 are now 0.4% longer, which moves that end by about 0.0015 and the largest step by about 0.01%.

@@ -19,8 +19,33 @@ vm3 out3 hold 0
 vm4 out4 hold 0
 vhold hold 0 0.45
 
-* the trimmed current at the temperature ends, for the datasheet
 .control
+* Switch share: the drop across the trim block's switches at code -32, where every segment is
+* shorted, over the whole set-resistor voltage; h6 is the top of the 5 uA trim, and below it every
+* switch of the path in either range
+foreach share_temp 27 -20 85
+  option temp=$share_temp
+  alter vrange dc = $&range_level
+  dc vcode_high -32 -32 1
+  let share = v(xdut.xtop.xcore.xrset.h6)/v(xdut.vsense)*100
+  set share_high_{$share_temp} = "$&share"
+  alter vrange dc = 0
+  dc vcode_low -32 -32 1
+  let share = v(xdut.xtop.xcore.xrset.h6)/v(xdut.vsense)*100
+  set share_low_{$share_temp} = "$&share"
+end
+let at_room = $share_high_27
+let largest = max(at_room, max($share_high_-20, $share_high_85))
+let drift = max(abs($share_high_-20 - at_room), abs($share_high_85 - at_room))
+echo "switch_share_high_pct = $&largest"
+echo "switch_drift_high_pct = $&drift"
+let at_room = $share_low_27
+let largest = max(at_room, max($share_low_-20, $share_low_85))
+let drift = max(abs($share_low_-20 - at_room), abs($share_low_85 - at_room))
+echo "switch_share_low_pct = $&largest"
+echo "switch_drift_low_pct = $&drift"
+
+* the trimmed current at the temperature ends, for the datasheet
 foreach end_temp -20 85
   option temp=$end_temp
   if $end_temp < 0

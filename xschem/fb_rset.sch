@@ -439,15 +439,15 @@ C {lab_pin.sym} 4800 -150 0 1 {name=lt1019 sig_type=std_logic lab=h6}
 T {Bit 5: 31.6 steps, 0.4 short to ease the top steps} 4760 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 100 0 0 {name=MSH0
 l=0.13u
-w=30u
-ng=6
+w=48u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=5.95p
-ad=5.95p
-ps=60.68u
-pd=60.68u
+as=9.18p
+ad=9.18p
+ps=96.68u
+pd=96.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 N 3020 70 3020 50 {lab=h1}
 C {lab_pin.sym} 3020 50 0 1 {name=lt1020 sig_type=std_logic lab=h1}
@@ -458,15 +458,15 @@ N 3020 100 3060 100 {lab=VSS}
 C {lab_pin.sym} 3060 100 0 1 {name=lt1023 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 100 0 0 {name=MSH1
 l=0.13u
-w=30u
-ng=6
+w=48u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=5.95p
-ad=5.95p
-ps=60.68u
-pd=60.68u
+as=9.18p
+ad=9.18p
+ps=96.68u
+pd=96.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 N 3320 70 3320 50 {lab=h2}
 C {lab_pin.sym} 3320 50 0 1 {name=lt1024 sig_type=std_logic lab=h2}
@@ -477,15 +477,15 @@ N 3320 100 3360 100 {lab=VSS}
 C {lab_pin.sym} 3360 100 0 1 {name=lt1027 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 100 0 0 {name=MSH2
 l=0.13u
-w=30u
-ng=6
+w=48u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=5.95p
-ad=5.95p
-ps=60.68u
-pd=60.68u
+as=9.18p
+ad=9.18p
+ps=96.68u
+pd=96.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 N 3620 70 3620 50 {lab=h3}
 C {lab_pin.sym} 3620 50 0 1 {name=lt1028 sig_type=std_logic lab=h3}
@@ -496,15 +496,15 @@ N 3620 100 3660 100 {lab=VSS}
 C {lab_pin.sym} 3660 100 0 1 {name=lt1031 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3900 100 0 0 {name=MSH3
 l=0.13u
-w=30u
-ng=6
+w=48u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=5.95p
-ad=5.95p
-ps=60.68u
-pd=60.68u
+as=9.18p
+ad=9.18p
+ps=96.68u
+pd=96.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 N 3920 70 3920 50 {lab=h4}
 C {lab_pin.sym} 3920 50 0 1 {name=lt1032 sig_type=std_logic lab=h4}
@@ -515,15 +515,15 @@ N 3920 100 3960 100 {lab=VSS}
 C {lab_pin.sym} 3960 100 0 1 {name=lt1035 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 100 0 0 {name=MSH4
 l=0.13u
-w=30u
-ng=6
+w=48u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=5.95p
-ad=5.95p
-ps=60.68u
-pd=60.68u
+as=9.18p
+ad=9.18p
+ps=96.68u
+pd=96.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 N 4220 70 4220 50 {lab=h5}
 C {lab_pin.sym} 4220 50 0 1 {name=lt1036 sig_type=std_logic lab=h5}
@@ -534,15 +534,15 @@ N 4220 100 4260 100 {lab=VSS}
 C {lab_pin.sym} 4260 100 0 1 {name=lt1039 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4500 100 0 0 {name=MSH5
 l=0.13u
-w=30u
-ng=6
+w=48u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=5.95p
-ad=5.95p
-ps=60.68u
-pd=60.68u
+as=9.18p
+ad=9.18p
+ps=96.68u
+pd=96.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 N 4520 70 4520 50 {lab=h6}
 C {lab_pin.sym} 4520 50 0 1 {name=lt1040 sig_type=std_logic lab=h6}
@@ -551,19 +551,19 @@ C {lab_pin.sym} 4520 150 0 1 {name=lt1041 sig_type=std_logic lab=h5}
 C {lab_pin.sym} 4480 100 0 0 {name=lt1042 sig_type=std_logic lab=th5}
 N 4520 100 4560 100 {lab=VSS}
 C {lab_pin.sym} 4560 100 0 1 {name=lt1043 sig_type=std_logic lab=VSS}
-T {W 30u: at most 7 switches in the path, under 0.3% of the least R at ss_cold} 2900 200 0 0 0.25 0.25 {}
+T {W 48u: seven in the path at code -32 stay under 0.3% of R at ss_cold_bcs} 2900 200 0 0 0.25 0.25 {}
 T {MSH5 takes TRIMH5 itself: the sign bit is the MSB inverted} 2900 225 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4900 100 0 0 {name=MSBH
 l=0.13u
-w=4u
+w=6u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=1.36p
-ad=1.36p
-ps=8.68u
-pd=8.68u
+as=2.04p
+ad=2.04p
+ps=12.68u
+pd=12.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 N 4920 70 4920 50 {lab=h6}
 C {lab_pin.sym} 4920 50 0 1 {name=lt1044 sig_type=std_logic lab=h6}
@@ -697,15 +697,15 @@ C {lab_pin.sym} 4800 550 0 1 {name=lt1067 sig_type=std_logic lab=h0}
 T {Bit 5: four 79.26u pieces, 0.4 LSB short as RH5} 4160 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 800 0 0 {name=MSL0
 l=0.13u
-w=4u
+w=6u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=1.36p
-ad=1.36p
-ps=8.68u
-pd=8.68u
+as=2.04p
+ad=2.04p
+ps=12.68u
+pd=12.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 N 3020 770 3020 750 {lab=l1}
 C {lab_pin.sym} 3020 750 0 1 {name=lt1068 sig_type=std_logic lab=l1}
@@ -716,15 +716,15 @@ N 3020 800 3060 800 {lab=VSS}
 C {lab_pin.sym} 3060 800 0 1 {name=lt1071 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 800 0 0 {name=MSL1
 l=0.13u
-w=4u
+w=6u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=1.36p
-ad=1.36p
-ps=8.68u
-pd=8.68u
+as=2.04p
+ad=2.04p
+ps=12.68u
+pd=12.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 N 3320 770 3320 750 {lab=l2}
 C {lab_pin.sym} 3320 750 0 1 {name=lt1072 sig_type=std_logic lab=l2}
@@ -735,15 +735,15 @@ N 3320 800 3360 800 {lab=VSS}
 C {lab_pin.sym} 3360 800 0 1 {name=lt1075 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 800 0 0 {name=MSL2
 l=0.13u
-w=4u
+w=6u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=1.36p
-ad=1.36p
-ps=8.68u
-pd=8.68u
+as=2.04p
+ad=2.04p
+ps=12.68u
+pd=12.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 N 3620 770 3620 750 {lab=l3}
 C {lab_pin.sym} 3620 750 0 1 {name=lt1076 sig_type=std_logic lab=l3}
@@ -754,15 +754,15 @@ N 3620 800 3660 800 {lab=VSS}
 C {lab_pin.sym} 3660 800 0 1 {name=lt1079 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3900 800 0 0 {name=MSL3
 l=0.13u
-w=4u
+w=6u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=1.36p
-ad=1.36p
-ps=8.68u
-pd=8.68u
+as=2.04p
+ad=2.04p
+ps=12.68u
+pd=12.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 N 3920 770 3920 750 {lab=l4}
 C {lab_pin.sym} 3920 750 0 1 {name=lt1080 sig_type=std_logic lab=l4}
@@ -773,15 +773,15 @@ N 3920 800 3960 800 {lab=VSS}
 C {lab_pin.sym} 3960 800 0 1 {name=lt1083 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 800 0 0 {name=MSL4
 l=0.13u
-w=4u
+w=6u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=1.36p
-ad=1.36p
-ps=8.68u
-pd=8.68u
+as=2.04p
+ad=2.04p
+ps=12.68u
+pd=12.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 N 4220 770 4220 750 {lab=l5}
 C {lab_pin.sym} 4220 750 0 1 {name=lt1084 sig_type=std_logic lab=l5}
@@ -792,15 +792,15 @@ N 4220 800 4260 800 {lab=VSS}
 C {lab_pin.sym} 4260 800 0 1 {name=lt1087 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4500 800 0 0 {name=MSL5
 l=0.13u
-w=4u
+w=6u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=1.36p
-ad=1.36p
-ps=8.68u
-pd=8.68u
+as=2.04p
+ad=2.04p
+ps=12.68u
+pd=12.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 N 4520 770 4520 750 {lab=h0}
 C {lab_pin.sym} 4520 750 0 1 {name=lt1088 sig_type=std_logic lab=h0}
@@ -809,18 +809,18 @@ C {lab_pin.sym} 4520 850 0 1 {name=lt1089 sig_type=std_logic lab=l5}
 C {lab_pin.sym} 4480 800 0 0 {name=lt1090 sig_type=std_logic lab=tl5}
 N 4520 800 4560 800 {lab=VSS}
 C {lab_pin.sym} 4560 800 0 1 {name=lt1091 sig_type=std_logic lab=VSS}
-T {W 4u: 0.5 uA through at most 7, far under 0.3% of 0.73M} 2900 900 0 0 0.25 0.25 {}
+T {W 6u: seven in the path at code -32 stay under 0.3% of R at ss_cold_bcs} 2900 900 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4900 800 0 0 {name=MSBL
 l=0.13u
-w=30u
-ng=6
+w=48u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=5.95p
-ad=5.95p
-ps=60.68u
-pd=60.68u
+as=9.18p
+ad=9.18p
+ps=96.68u
+pd=96.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 N 4920 770 4920 750 {lab=h0}
 C {lab_pin.sym} 4920 750 0 1 {name=lt1092 sig_type=std_logic lab=h0}

@@ -440,7 +440,7 @@ T {Bit 5: 31.6 steps, 0.4 short to ease the top steps} 4760 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 100 0 0 {name=MSH0
 l=0.13u
 w=48u
-ng=8
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -459,7 +459,7 @@ C {lab_pin.sym} 3060 100 0 1 {name=lt1023 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 100 0 0 {name=MSH1
 l=0.13u
 w=48u
-ng=8
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -478,7 +478,7 @@ C {lab_pin.sym} 3360 100 0 1 {name=lt1027 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 100 0 0 {name=MSH2
 l=0.13u
 w=48u
-ng=8
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -497,7 +497,7 @@ C {lab_pin.sym} 3660 100 0 1 {name=lt1031 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3900 100 0 0 {name=MSH3
 l=0.13u
 w=48u
-ng=8
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -516,7 +516,7 @@ C {lab_pin.sym} 3960 100 0 1 {name=lt1035 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 100 0 0 {name=MSH4
 l=0.13u
 w=48u
-ng=8
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -535,7 +535,7 @@ C {lab_pin.sym} 4260 100 0 1 {name=lt1039 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4500 100 0 0 {name=MSH5
 l=0.13u
 w=48u
-ng=8
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -813,7 +813,7 @@ T {W 6u: seven in the path at code -32 stay under 0.3% of R at ss_cold_bcs} 2900
 C {sg13g2_pr/sg13_lv_nmos.sym} 4900 800 0 0 {name=MSBL
 l=0.13u
 w=48u
-ng=8
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

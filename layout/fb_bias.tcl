@@ -3,10 +3,12 @@
 
 # Device sizes in um: MOS {w l nf} with w the total width over nf fingers, rhigh {w l},
 # MIM {w l}. The three rhigh resistors are folded into series segments of one length
-# each (RL six of 45 um, RD four of 37 um, RT five of 37 um), as in the schematic.
+# each (RL six of 45 um, RD four of 37 um, RT five of 37 um), as in the schematic. RT's
+# trim segments continue the fold at its grounded end.
 set rl   {0.5 45}
 set rd   {0.5 37}
 set rt   {0.5 37}
+set trim {RTT4 {0.5 37} RTT3 {0.5 18.22} RTT2 {0.5 9.06}}
 set caps {CT {6 6}}
 set dev {
   MTAP {2.8 3.2 1} MTAP2 {2.8 3.2 1} MPRM {0.7 3.2 1} MPRC {4 1 1} MPB {20 1 1} MPD {1 1 1}
@@ -18,6 +20,7 @@ set dev {
   MNCE {1 8 1} MNCEH {9 8 9} MNTD {6 8 6}
   MNRF {1 0.13 1} MNKF {1 0.13 1} MNY {1 0.13 1} MYN {0.5 0.13 1} MNHY {1 0.13 1}
   MNCEHSW {1 0.13 1} MNCEF {1 0.13 1} MNTF {1 0.13 1}
+  MTS {2 0.13 1} MIN {0.5 0.13 1} MIP {1 0.13 1}
 }
 
 source [file join [file dirname [info script]] rows.tcl]
@@ -41,14 +44,56 @@ proc folded {name first last count size} {
   return $elements
 }
 
+# Boost target trim below the resistors: the inverter PMOS in their own well, then the
+# inverter NMOS and the shorting pairs against the top of the row. The tall ties give the
+# row the height of the 2 um switches. Each pair is its range switch and its bit switch,
+# mirrored pair by pair so that neighbours share a string node. Inverter inputs and the
+# string nodes take the channel above, inverter outputs and the pair gates the one below.
+proc trim_row {} {
+  set inverters {
+    IH 2 th2 sh2  IH 3 th3 sh3  IH 4 th4 sh4
+    IL 2 tl2 sl2  IL 3 tl3 sl3  IL 4 tl4 sl4
+    IR {} rng rng_b
+  }
+  set tie [tap nsubdiff VDD d 4.2]
+  set pmos [list $tie]
+  set nmos {}
+  foreach {name bit input output} $inverters {
+    lappend pmos [pmos XM${name}P$bit [d MIP] [list VDD:d $output:d] [list $input:u]]
+    lappend nmos [nmos XM${name}N$bit [d MIN] [list VSS:d $output:d] [list $input:u]]
+  }
+  lappend pmos $tie
+  row trim nwell_trim 0 $pmos
+
+  set pairs {
+    MTH5R {rt3 q5h} rng   MTH5S {q5h g5} th5   MTL5S {g5 q5l} tl5   MTL5R {q5l rt3} rng_b
+    MTH4R {g5 q4h} rng    MTH4S {q4h g4} sh4   MTL4S {g4 q4l} sl4   MTL4R {q4l g5} rng_b
+    MTH3R {g4 q3h} rng    MTH3S {q3h g3} sh3   MTL3S {g3 q3l} sl3   MTL3R {q3l g4} rng_b
+    MTH2R {g3 q2h} rng    MTH2S {q2h VSS} sh2  MTL2S {VSS q2l} sl2  MTL2R {q2l g3} rng_b
+  }
+  set switches {}
+  foreach {name cols gate} $pairs {
+    lappend switches [nmos X$name [d MTS] [lmap net $cols {string cat $net :u}] [list $gate:d]]
+  }
+
+  # the first tie clears the well by half a micron
+  set vss [tap psubdiff VSS d]
+  overlay trimn trim [concat [list [at XMIRP] [skip 3.2] $vss] $nmos [list $vss] \
+    [lrange $switches 0 7] [list $vss] [lrange $switches 8 end] [list $vss]]
+}
+
 # Resistors between their dummies, CT, and the bias sinks and comparator logic against the
-# top of the row. Short devices branch their gates away from their columns.
+# top of the row. Short devices branch their gates away from their columns. A jumper
+# beside the dummy takes g4 down to the trim switches. The row starts one skip in, so that
+# the dummy stays out of the column of the t jumper in the target row.
 proc resistor_row {} {
-  global rl rd rt
+  global rl rd rt trim
   set tall [tap psubdiff VSS u 40]
-  row res {} 0 [concat [list [res XRDUM1 VSS VSS $rl]] \
-    [folded RL l1 nsu 6 $rl] [folded RD cb ct 4 $rd] [folded RT t VSS 5 $rt] \
-    [list [res XRDUM2 VSS VSS $rt] [skip 0.5] [cap CT t VSS] $tall \
+  row res {} 0 [concat [list [skip 0.2] [res XRDUM1 VSS VSS $rl]] \
+    [folded RL l1 nsu 6 $rl] [folded RD cb ct 4 $rd] [folded RT t g5 5 $rt] \
+    [list [res XRTT4 g4 g5 [dict get $trim RTT4]] [res XRTT3 g4 g3 [dict get $trim RTT3]] \
+      [res XRTT2 VSS g3 [dict get $trim RTT2]]] \
+    [list [res XRDUM2 VSS VSS $rt] [jump g4] [cap CT t VSS] $tall \
       [nmos XMND [d MND] {nb:u VSS:u} {nb:u}] \
       [nmos XMNR [d MNR] {pc:u rf:u} {nb:u}] \
       [nmos XMNRF [d MNRF] {rf:u VSS:u} {pd_b:d}] \
@@ -138,12 +183,13 @@ proc boost_pmos_row {} {
     [ntap u]]
 }
 
-set ports {gp pc nb nsu y yb vsense VREF rng pd pd_b VDD VSS}
+set ports {gp pc nb nsu y yb vsense VREF rng pd pd_b VDD VSS th2 th3 th4 th5 tl2 tl3 tl4 tl5}
 
-set order {VREF VSS vsense pd gp VDD nb pd_b pc rng nsu yb y}
+set order {VREF VSS vsense pd gp VDD nb pd_b pc rng nsu yb y th2 th3 th4 th5 tl2 tl3 tl4 tl5}
 
 set sensitive {gp pc nb nsu vsense VREF t vt ga nt ct cb}
 
+trim_row
 resistor_row
 target_row
 target_pmos_row

@@ -243,6 +243,10 @@ Once fb_bias had its layout key, the dc bench found no value for bias_high and b
 
 tail_tap_half_unit and cascode_bias_long changed one device size in fb_bias.sch only. With fb_bias drawn, such a patch makes the LVS check fail before any bench runs, so the fault would be caught by the wrong item. Both patches now change the size in layout/fb_bias.tcl as well, and a patched copy matches in LVS.
 
+### The RT dummy landed under the t jumper
+
+With RT's three trim segments added to its fold, the dummy at the end of the group moved to 0.26 um from the jumper that takes t through the target row. Its VSS branch from below met the jumper's t branch from above in one column, while at RT1 a VSS branch from above meets t from below, so again no tier order existed and the script stopped. The resistor row now starts with a narrow skip, which moves the whole row 1.1 um to the right and the dummy clear of the jumper. The RT group and its dummy keep their pitch.
+
 ## Port lanes run down to the blocks' bottom edges
 
 The first macro floor plan gave every port of every block a Metal3 lane in the block's left margin that ran down to its bottom edge, and joined the blocks in one channel below them. In the core that added 14 to 51 fF to each port net, counting capacitance to ground and to every other net (extracted with `signoff extract`): nb 51, y 39, yb 36, pc 28, vsense 23, gp 22 and nd 21 fF. With the core drawn this way, the wake bench read wake_peak_low_supply_ends 2.34 at ss_cold and 1.32 V (limit 2) against 1.69 with the earlier core, and the step bench read overshoot_high 4.74% at ff_hot, and 5.14% (limit 5%) once fb_bias was extracted as well, against 3.13% in the last whole run with the earlier core.

@@ -2,7 +2,7 @@
 # Run by `make layout` in build/layout; writes fb_core_magic.gds there.
 
 # The MIMs lie over the resistor row, except C_GP, which lies beside the array next to
-# its gp tracks.
+# its gp tracks. The trim switches and their inverters take two rows below it.
 
 # Device sizes in um: MOS {w l nf} with w the total width over nf fingers, rhigh {w l},
 # MIM {w l}. The input pair is drawn as cells of two 8 um fingers, one of each stacked
@@ -10,20 +10,36 @@
 # schematic's fingers, since the kit's model is width dependent: two load halves of
 # 0.725 um moved nd 12 mV and cost 4 dB of loop gain, and 8 um fingers of the pair carry
 # 13% less than one of 16 um at the same bias.
-set unit   {7 3.2 1}
-set casc   {20 1 2}
-set rhigh  {1 81.07}
-set rz     {1 20.2}
-set pair   {16 0.35 2}
-set load   {1.45 3.2 1}
-set caps   {CFH {34.2 34.2} CFL {7 7} CF2 {20.2 20.2} CCH {33.1 33.1} CCL {15.2 15.2} CGP {25.8 25.8}}
+set unit    {7 3.2 1}
+set casc    {20 1 2}
+set rhigh   {1 49.22}
+set rfilter {1 81.07}
+set rz      {1 20.2}
+set pair    {16 0.35 2}
+set load    {1.45 3.2 1}
+set caps {
+  CFH {23.49 23.49} CFL {13.16 13.16} CF2 {20.2 20.2} CCH {33.1 33.1} CCL {15.2 15.2}
+  CGP {25.8 25.8}
+  CTH0 {4.37 4.37} CTH1 {6.21 6.21} CTH2 {8.8 8.8} CTH3 {12.47 12.47} CTH4 {17.65 17.65}
+  CTH5 {24.83 24.83}
+  CTL0 {3.9 3.9} CTL1 {5.54 5.54} CTL2 {7.86 7.86} CTL3 {11.13 11.13} CTL4 {15.77 15.77}
+  CTL5 {22.18 22.18}
+}
 set ota {
   MT1 {2.4 2 1}  MT2 {0.3 2 1}   MT2SW {2 0.13 1} MLIM {10 2 1} MLIM2 {30 2 1}
   MLSW {4 0.13 1} MFT {4 0.13 1} MFBYPN {2 0.13 1} MFBYPP {10 0.2 2}
   MFBYPBN {1 0.13 1} MFBYPBP {2 0.13 1} MDCL {3 1 1}
   swn {0.5 0.13 1} swp {1 0.13 1} MCCSWN {1 0.13 1} MCCSWP {2 0.13 1}
+  MCB {4 0.13 4}
 }
-set rset {MN1 {2 0.13 1} MP1 {10 0.2 2} MN2 {0.5 0.13 1} MP2 {1 0.2 1} MN3 {0.5 0.13 1} MP3 {1 0.2 1}}
+set rset {
+  MN1 {2 0.13 1} MP1 {10 0.2 2} MN2 {0.5 0.13 1} MP2 {1 0.2 1} MN3 {0.5 0.13 1} MP3 {1 0.2 1}
+  MSH {30 0.13 6} MSBL {30 0.13 6} MSL {4 0.13 1} MSBH {4 0.13 1}
+}
+set segments {
+  XRH0 {1 3.91} XRH1 {1 3.91} XRH2 {1 3.91} XRH3 {1 7.93} XRH4 {1 15.96} XRH5 {1 31.64}
+  XRL0 {1 9.94} XRL1 {1 19.98} XRL2 {1 40.07} XRL3 {1 80.26} XRL4 {1 80.26} XRL5 {1 79.26}
+}
 
 source [file join [file dirname [info script]] rows.tcl]
 
@@ -31,29 +47,211 @@ set array_pitch 3.0
 
 proc ota {name} {dict get $::ota $name}
 proc rsw {name} {dict get $::rset $name}
+proc seg {name} {dict get $::segments $name}
 
-# Set resistor with XR1 at the centre of its units and RZ beside it, under C_CH; the VREF
-# filter string in order under C_FH. Both strings keep their dummies at their ends, and a
-# jumper beside each takes tap1 or f2 up through the row. The tail limiters keep their
-# single fingers of 10 and 30 um in the free column under C_FL. C_F2 lies under C_FH with
-# its pins down, where f2 already has a track.
+# Elements at the left edges given, padded with skips; an empty edge follows the element before
+proc placed {items} {
+  set x 0
+  set elements {}
+  foreach {left element} $items {
+    if {$left ne ""} {
+      if {$left < $x - 1e-6} {error "element at $left overlaps the one before, which ends at $x"}
+      if {$left > $x + 1e-6} {lappend elements [skip [expr {$left - $x - $::gap}]]}
+      set x $left
+    }
+    lappend elements $element
+    set x [expr {$x + [lindex $element 3] + $::gap}]
+  }
+  return $elements
+}
+
+# Trim MIMs stand in columns on the bottom edge of the resistor row with their pins down.
+# A column is {left lift name ...} from the bottom up. A MIM above another clears its plate
+# by 1 um, and its branches pass beside the pins below, so every pin of the band takes its
+# own place, clear of the row's pins, near a quarter of its MIM's width from its centre.
+# MIMs go into as many overlays as it takes for none to share one with a MIM it overlaps.
+proc free_place {x lo hi} {
+  for {set step 0} {$step < 400} {incr step} {
+    foreach sign {1 -1} {
+      set candidate [expr {round(($x + $sign * $step * 0.05) * 100) / 100.0}]
+      if {$candidate < $lo || $candidate > $hi} continue
+      set clear 1
+      foreach other $::taken {if {abs($other - $candidate) < 0.46} {set clear 0; break}}
+      foreach other $::placed_pins {if {abs($other - $candidate) < 0.42} {set clear 0; break}}
+      if {$clear} {
+        lappend ::placed_pins $candidate
+        return $candidate
+      }
+    }
+  }
+  error "no place for a pin near $x"
+}
+
+proc stacks {columns} {
+  set items {}
+  foreach column $columns {
+    set names [lassign $column left lift]
+    foreach name $names {
+      lassign [dict get $::caps $name] w l
+      lassign [dict get $::plates $name] top bottom
+      set element [cap $name $top $bottom d]
+      lset element 4 [expr {[lindex $element 4] + $lift}]
+      set cx [expr {$left + [lindex $element 3] / 2.0}]
+      set pins {}
+      foreach pin [lindex $element 5] reach [list [expr {$w / 2.0 + 0.2}] [expr {$w / 2.0 - 0.82}]] {
+        set x [free_place [expr {$cx + [lindex $pin 2]}] [expr {$cx - $reach}] [expr {$cx + $reach}]]
+        lappend pins [lreplace $pin 2 2 [expr {$x - $cx}]]
+      }
+      lset element 5 $pins
+      lappend items [list $left $element]
+      set lift [expr {$lift + $l + 4.44}]
+    }
+  }
+  set ends {}
+  foreach item [lsort -real -index 0 $items] {
+    lassign $item left element
+    set tier 0
+    while {$tier < [llength $ends] && [lindex $ends $tier] > $left + 1e-6} {incr tier}
+    if {$tier == [llength $ends]} {lappend ends 0}
+    lset ends $tier [expr {$left + [lindex $element 3] + $::gap}]
+    dict lappend tiers $tier $left $element
+  }
+  dict for {tier items} $tiers {overlay trimcap$tier res [placed $items] bottom}
+}
+
+set plates {CF2 {f2 VSS}}
+foreach bit {0 1 2 3 4 5} {
+  dict set plates CTH$bit [list vref_f cbh$bit]
+  dict set plates CTL$bit [list vref_f cbl$bit]
+}
+
+# Set resistor with XR1 at the centre of its units, then the trim segments from h6 down to
+# rret, between the dummies of the group: the 5 uA segments (four and two pieces in
+# parallel for the two least bits) and the 0.5 uA segments. Every node that a switch
+# reaches ends at the bottom edge; where two segments meet at the top a jumper takes the
+# node down. RZ and a tap1 jumper sit at the left end, under C_CL. The VREF filter string
+# follows in order between its dummies, with jumpers for f2 and for vref_f, which the trim
+# MIMs reach below the row. The tail limiters keep their single fingers of 10 and 30 um.
 proc resistor_row {} {
-  global caps rz
-  foreach name {CCL CCH CFH CFL} {dict set span $name [expr {[lindex [dict get $caps $name] 0] + 1.2}]}
-  row res {} 0 [concat [list [skip [dict get $span CCL]]] \
-    [centred [dict get $span CCH] [list [res XRZ gp gpc $rz {u u}] [jump tap1] \
-      [res XRD1 VSS VSS] [res XR10 dref tap9] [res XR9 tap8 tap9] [res XR8 tap8 tap7] \
-      [res XR7 tap6 tap7] [res XR6 tap6 tap5] [res XR1 rret tap1] [res XR2 tap2 tap1] \
-      [res XR3 tap2 tap3] [res XR4 tap4 tap3] [res XR5 tap4 tap5] [res XRD2 VSS VSS]]] \
-    [centred [dict get $span CFH] [list \
-      [res XRFD1 VSS VSS] [res XRF10 vref_f f10] [res XRF9 f9 f10] [res XRF8 f9 f8] \
-      [res XRF7 f7 f8] [res XRF6 f7 f6] [res XRF5 f5 f6] [res XRF4 f5 f4] [res XRF3 f3 f4] \
-      [res XRF2 f3 f2] [res XRF1 VREF f2] [res XRFD2 VSS VSS] [jump f2]]] \
-    [centred [dict get $span CFL] [list [nmos XMLIM [ota MLIM] {ft fl} {nsu:u}] \
-      [tap psubdiff VSS d 30] [nmos XMLIM2 [ota MLIM2] {ft fl2} {nsu:u}]]]]
+  global rz rfilter
+  set string [list [res XRD1 VSS VSS] [res XR10 dref tap9] [res XR9 tap8 tap9] [res XR8 tap8 tap7] \
+    [res XR7 tap6 tap7] [res XR6 tap6 tap5] [res XR1 tap1 h6] [res XR2 tap2 tap1] \
+    [res XR3 tap2 tap3] [res XR4 tap4 tap3] [res XR5 tap4 tap5]]
+  set high [list [res XRH5 h5 h6 [seg XRH5]] [jump h5] [res XRH4 h5 h4 [seg XRH4]] \
+    [res XRH3 h3 h4 [seg XRH3]] [jump h3] [res XRH2 h3 h2 [seg XRH2]] \
+    [res XRH1A h1 h2 [seg XRH1]] [res XRH1B h1 h2 [seg XRH1]] [jump h1]]
+  foreach piece {A B C D} {lappend high [res XRH0$piece h1 h0 [seg XRH0]]}
+  set low [list [res XRL5D l5c h0 [seg XRL5]] [res XRL5C l5c l5b [seg XRL5]] \
+    [res XRL5B l5a l5b [seg XRL5]] [res XRL5A l5a l5 [seg XRL5]] [res XRL4B l4a l5 [seg XRL4]] \
+    [res XRL4A l4a l4 [seg XRL4]] [res XRL3 l3 l4 [seg XRL3]] [jump l3] [res XRL2 l3 l2 [seg XRL2]] \
+    [res XRL1 l1 l2 [seg XRL1]] [jump l1] [res XRL0 l1 rret [seg XRL0]] [res XRD2 VSS VSS]]
+  set filter [list [jump vref_f] [res XRFD1 VSS VSS $rfilter] [res XRF10 vref_f f10 $rfilter] \
+    [res XRF9 f9 f10 $rfilter] [res XRF8 f9 f8 $rfilter] [res XRF7 f7 f8 $rfilter] \
+    [res XRF6 f7 f6 $rfilter] [res XRF5 f5 f6 $rfilter] [res XRF4 f5 f4 $rfilter] \
+    [res XRF3 f3 f4 $rfilter] [res XRF2 f3 f2 $rfilter] [res XRF1 VREF f2 $rfilter] \
+    [res XRFD2 VSS VSS $rfilter] [jump f2]]
+  set limiters [list [nmos XMLIM [ota MLIM] {ft fl} {nsu:u}] [tap psubdiff VSS d 30] \
+    [nmos XMLIM2 [ota MLIM2] {ft fl2} {nsu:u}]]
+  set elements [concat [list [res XRZ gp gpc $rz {u u}] [jump tap1]] $string $high $low $filter $limiters]
+  row res {} 0 $elements
   lappend ::topaligned XRZ
-  overlay mim res [list [cap CCL cc2 gpc] [cap CCH dref gpc] [cap CFH vref_f VSS] [cap CFL cf2 VSS]]
-  overlay mimlow res [list [at XRF7] [cap CF2 f2 VSS d]] bottom
+  set ::taken {}
+  set ::placed_pins {}
+  set x 0
+  foreach element $elements {
+    foreach pin [lindex $element 5] {lappend ::taken [expr {$x + [lindex $element 3] / 2.0 + [lindex $pin 2]}]}
+    set x [expr {$x + [lindex $element 3] + $::gap}]
+  }
+
+  # C_CL and C_CH over the set resistor and C_FH and C_FL over the filter, pins up; below
+  # them the trim MIMs and C_F2, which keeps its pins down on f2's track
+  set tops [placed [list 0 [cap CCL cc2 gpc] 17.3 [cap CCH dref gpc] 79.4 [cap CFH vref_f VSS] \
+    105.0 [cap CFL cf2 VSS]]]
+  overlay mim res $tops
+  stacks {
+    {42.54 0 CTL2}
+    {52.5 0 CTH5 CTL5 CTH4}
+    {79.5 0 CF2 CTL4}
+    {97.4 24.64 CTL1 CTL0 CTH0}
+    {105.1 0 CTH3 CTL3 CTH2 CTH1}
+  }
+}
+
+# Trim switches below their segments. The channel between the rows takes branches from both
+# sides, so a switch sits right of its own nodes, under nodes nearer rret than its own, and
+# clear of the dummies' VSS pins: any other order would need two branches of one column to
+# cross. The MIM switches are one stack a bit (cbh, rng, th, VSS, tl, rng_b, cbl). Each
+# inverter's output jumps through its row to the switch gates; its PMOS half lies in the
+# row below, under its partner, and the rows keep one pitch so that the gates line up.
+proc inverter {bank bit} {
+  set side [string toupper $bank]
+  if {$bit == 5} {return [list XMIU${side}N XMIU${side}P u$bank$bit t$bank$bit]}
+  list XMI${side}N$bit XMI${side}P$bit s$bank$bit t$bank$bit
+}
+
+proc trim_rows {} {
+  set items [list 0 [ptap]]
+  set left 2.0
+  foreach {bank bit} {h 4 h 3 h 2 h 1 h 0 l 4 l 3 l 2} {
+    lappend items $left @[inverter $bank $bit]
+    set left [expr {$left + 3.43}]
+  }
+  lappend items {} [ptap]
+
+  # 5 uA switches, with h0's range switch
+  set nodes {h6 h5 h4 h3 h2 h1 h0}
+  set left 31.7
+  for {set bit 5} {$bit >= 0} {incr bit -1} {
+    set drain [lindex $nodes [expr {5 - $bit}]]
+    set source [lindex $nodes [expr {6 - $bit}]]
+    set gate [expr {$bit == 5 ? "th5" : "sh$bit"}]
+    lappend items $left [nmos XMSH$bit [rsw MSH] [list $drain $source $drain $source $drain $source $drain] \
+      [list $gate]]
+    set left [expr {$left + 4.26}]
+  }
+  lappend items {} [nmos XMSBH [rsw MSBH] {h6 h0} {rng_b}] {} [ptap]
+
+  # 0.5 uA switches, each left edge the least that its column rule allows
+  lappend items 60.37 [nmos XMSL5 [rsw MSL] {h0 l5} {tl5}] 62.08 @[inverter l 1]
+  foreach {left bit drain source} {67.1 4 l5 l4 71.7 3 l4 l3 73.5 2 l3 l2 77.4 1 l2 l1 79.2 0 l1 rret} {
+    lappend items $left [nmos XMSL$bit [rsw MSL] [list $drain $source] [list sl$bit]]
+  }
+  lappend items 81.0 @[inverter l 0] {} [ptap] 86.5 [nmos XMSBL [rsw MSBL] {rret h0 rret h0 rret h0 rret} {rng}]
+
+  # MIM switch stacks, then the sign bits' inverters for the MIM banks
+  for {set bit 5} {$bit >= 0} {incr bit -1} {
+    set high [expr {$bit == 5 ? "uh5" : "th$bit"}]
+    set low [expr {$bit == 5 ? "ul5" : "tl$bit"}]
+    lappend items {} [nmos XMCB$bit [ota MCB] [list cbh$bit ch$bit VSS cl$bit cbl$bit] \
+      [list rng $high $low rng_b]]
+  }
+  lappend items {} [ptap] 112.0 @[inverter h 5] 115.43 @[inverter l 5] {} [ptap]
+
+  # Inverters: NMOS and output jump above, PMOS and its jump below, with a well tie at
+  # the ends of each group
+  set trim {}
+  set pmos {}
+  set last -1e9
+  foreach {left element} $items {
+    if {[string index $element 0] ne "@"} {
+      lappend trim $left $element
+      continue
+    }
+    lassign [string range $element 1 end] nmos pmos_inst out in
+    lappend trim $left [nmos $nmos [ota swn] [list $out VSS] [list $in]] \
+      [expr {$left + 2.02}] [jump $out]
+    if {$left - $last > 3.5} {
+      if {[llength $pmos]} {lappend pmos {} [ntap d]}
+      lappend pmos [expr {$left - 1.71}] [ntap d]
+    }
+    lappend pmos [expr {$left - 0.31}] [pmos $pmos_inst [ota swp] [list $out:d VDD:d] [list $in:u]] \
+      [expr {$left + 2.02}] [jump $out]
+    set last $left
+  }
+  lappend pmos {} [ntap d]
+
+  row tpmos nwell_trim 0 [placed $pmos]
+  row trim {} 0 [placed $trim]
 }
 
 proc ota_rows {} {
@@ -157,12 +355,15 @@ proc array_rows {} {
   overlay gpcap u2 [list [skip [expr {15 * $array_pitch}]] [cap CGP gp VDD d]] bottom
 }
 
-set ports {VREF iout1 iout2 iout3 iout4 gp pc nd nb nsu y yb vsense vfb rng rng_b pd_b VDD VSS rret}
+set ports {VREF iout1 iout2 iout3 iout4 gp pc nd nb nsu y yb vsense vfb rng rng_b pd_b VDD VSS rret
+  th0 th1 th2 th3 th4 th5 tl0 tl1 tl2 tl3 tl4 tl5}
 
-set order {VREF yb vref_f VSS dref rng gp VDD nd pd_b cc2 nb cf2 nsu vsense rng_b tap1 pc y}
+set order {VREF yb vref_f VSS dref rng gp VDD nd pd_b cc2 nb cf2 nsu vsense rng_b tap1 pc y iout1 iout2 iout3
+  iout4 rret vfb}
 
 set sensitive {gp gpc dref vref_f vsense nd vfb tap1 cc2 cf2 f2 VREF nsu}
 
+trim_rows
 resistor_row
 ota_rows
 array_rows

@@ -544,8 +544,10 @@ proc wells {} {
   for {set r 0} {$r < [llength $rows]} {incr r} {
     set well [lindex $rows $r 1]
     if {$well eq ""} continue
-    set x1 [expr {[lindex $content($r) 0 0] - 0.8}]
-    lassign [lindex $content($r) end] cx - e
+    # skips that lead or end a row stay out of its well
+    set drawn [lsearch -all -inline -not -index {2 0} $content($r) skip]
+    set x1 [expr {[lindex $drawn 0 0] - 0.8}]
+    lassign [lindex $drawn end] cx - e
     set x2 [expr {$cx + [lindex $e 3] / 2.0 + 0.8}]
     set y1 [expr {$rowy($r) - $half($r)}]
     set y2 [expr {$rowy($r) + $half($r)}]

@@ -20,10 +20,20 @@ set netmap {
   fb_bias {pd pdi}
   fb_pd {}
 }
+foreach bit {0 1 2 3 4 5} {
+  dict set netmap fb_core th$bit TRIMH$bit
+  dict set netmap fb_core tl$bit TRIML$bit
+  if {$bit >= 2} {
+    dict set netmap fb_bias th$bit TRIMH$bit
+    dict set netmap fb_bias tl$bit TRIML$bit
+  }
+}
+set trim {TRIMH0 TRIMH1 TRIMH2 TRIMH3 TRIMH4 TRIMH5 TRIML0 TRIML1 TRIML2 TRIML3 TRIML4 TRIML5}
 
-# Channel tracks from the core outwards: bias nets nearest the core, logic and ports beyond
-set order {VREF vsense nsu VSS nb y gp VDD pc yb nd rng_b pd_b rng pdi RANGE PD IOUT1 IOUT2 IOUT3 IOUT4}
-set ports {VDD VSS VREF PD RANGE IOUT1 IOUT2 IOUT3 IOUT4}
+# Channel tracks from the core outwards: bias nets nearest the core, logic and ports beyond,
+# the static trim codes outermost
+set order [concat {VREF vsense nsu VSS nb y gp VDD pc yb nd rng_b pd_b rng pdi RANGE PD IOUT1 IOUT2 IOUT3 IOUT4} $trim]
+set ports [concat {VDD VSS VREF PD RANGE IOUT1 IOUT2 IOUT3 IOUT4} $trim]
 set pitch 0.8
 set clearance 1.0
 set space 2.0
@@ -81,7 +91,8 @@ proc place_block {cell x y mirrored} {
 
 # A stub height on a lane: in a free band of its block, clear of every stub of another net,
 # and as near the wanted height as that allows. A block's free bands are its box less its
-# channel bands, and any free space given beside the box.
+# channel bands, and any free space given beside the box. Two stubs of one net land on the
+# same track, so they too keep stub_space apart, or their Via4 cuts break V4.b.
 proc stub_height {net cell want} {
   global bands blockbox stubs band_keepout stub_space extra
   lassign $blockbox($cell) - bottom - top
@@ -108,7 +119,7 @@ proc stub_height {net cell want} {
     set clear 1
     foreach stub $stubs {
       lassign $stub other oy
-      if {$other ne $net && abs($oy - $y) < $stub_space} {set clear 0; break}
+      if {abs($oy - $y) < $stub_space} {set clear 0; break}
     }
     if {$clear} {return [expr {round($y * 100) / 100.0}]}
   }
@@ -148,6 +159,9 @@ set extra(fb_pd) [list [expr {$pd_top + 0.5}] [expr {$core_top - 1.0}]]
 # nearest that, growing along its column when the height lies off its span
 set stubs {}
 set bottom $core_y1
+foreach net $ports {
+  if {![info exists lanes($net)]} {error "port $net reaches no block"}
+}
 foreach net [lsort [array names lanes]] {
   if {![info exists trackx($net)]} {error "net $net has no channel track"}
   set los {}

@@ -1,6 +1,6 @@
 # framebias
 
-framebias is a two-range, duty-cycled bias current generator for a biopotential front end on IHP SG13G2. It sources four equal currents of 5 uA (RANGE high) or 0.5 uA (RANGE low) and parks every gate at its rail when PD is high, so the front end can sleep between samples. Its main figure is wake-up: after PD falls, every output is within 1% of its final value in 2 us in the 5 uA range and in 10 us in the 0.5 uA range. All devices are sg13_lv, on a 1.08 to 1.32 V supply over -20 to 85 C, with a 0.6 V reference from the front end. It is delivered as one drawn macro of 243.0 x 197.3 um with its nine pins on Metal4 at the bottom edge and a LEF abstract.
+framebias is a two-range, duty-cycled bias current generator for a biopotential front end on IHP SG13G2. It sources four equal currents of 5 uA (RANGE high) or 0.5 uA (RANGE low) and parks every gate at its rail when PD is high, so the front end can sleep between samples. Its main figure is wake-up: after PD falls, every output is within 1% of its final value in 2 us in the 5 uA range and in 10 us in the 0.5 uA range. All devices are sg13_lv, on a 1.08 to 1.32 V supply over -20 to 85 C, with a 0.6 V reference from the front end. It is delivered as one drawn macro of 297.8 x 232.4 um with its 21 pins on Metal4 at the bottom edge and a LEF abstract.
 
 A two-stage Miller OTA forces VREF across an rhigh resistor of 120 kOhm or 1.2 MOhm. Its second stage is the reference unit of a cascoded PMOS array whose other four units are the outputs. The Miller capacitor is switched with the range (1.65 pF in the 0.5 uA range, 2.0 pF in the 5 uA range), so that the closed-loop Q stays between 0.5 and 0.707 in both ranges, and a 30 kOhm rhigh nulling resistor in series with it moves the Miller zero into the left half plane. A 1 pF MIM capacitor from gp to VDD lets the Miller capacitance stay large enough for phase margin in the 0.5 uA range at the Q that the range needs. The OTA tail is a copy of a small tap on the array gate, so the ratio g_md/g_mo holds over the corners. A limiter in series with the tail, biased from the comparator's rhigh-defined leg, caps the tail at about 5 times that leg, which removes a second DC state with the OTA pair in triode.
 
@@ -27,17 +27,19 @@ The wake is driven by a boost into the OTA bias. It is a current regulator rathe
 
 ![framebias macro](doc/framebias_layout.png)
 
-The macro is drawn by layout/framebias.tcl from the three drawn blocks: fb_core (OTA, mirror array and set resistor, 116.2 x 197.3 um) on the right, and fb_bias (107.8 x 120.2 um) with fb_pd (34.3 x 22.5 um) above it on the left, both mirrored. Each block brings its ports on Metal3 lanes in its margin, and the margins face one vertical channel between the blocks. There every net has one Metal4 track, and short Metal5 stubs reach its lanes. The loop is closed there (vfb on vsense) and the set resistor's return rret joins VSS. The macro's pins are the bottom ends of their tracks, and Magic writes its LEF (build/layout/framebias.lef) from the same run.
+The macro is drawn by layout/framebias.tcl from the three drawn blocks: fb_core (OTA, mirror array and set resistor, 155.0 x 232.4 um) on the right, and fb_bias (114.2 x 137.9 um) with fb_pd (34.3 x 22.5 um) above it on the left, both mirrored. Each block brings its ports on Metal3 lanes in its margin, and the margins face one vertical channel between the blocks. There every net has one Metal4 track, and short Metal5 stubs reach its lanes. The loop is closed there (vfb on vsense) and the set resistor's return rret joins VSS. The macro's pins are the bottom ends of their tracks, and Magic writes its LEF (build/layout/framebias.lef) from the same run.
 
 | Pin | Direction | Description | Pin on the bottom edge (um from the left edge) |
 |---|---|---|---|
-| VDD, VSS | supply | 1.08 to 1.32 V | 119.18, 122.38 |
-| VREF | input | 0.6 V reference, gate and filter load only | 124.78 |
-| PD | input | power-down, active high, CMOS level | 111.98 |
-| RANGE | input | 1 selects 5 uA, 0 selects 0.5 uA | 112.78 |
-| IOUT1 to IOUT4 | output | sourced current, compliance 0.2 to 0.7 V | 111.18, 110.38, 109.58, 108.78 |
+| VDD, VSS | supply | 1.08 to 1.32 V | 135.18, 138.38 |
+| VREF | input | 0.6 V reference, gate and filter load only | 140.78 |
+| PD | input | power-down, active high, CMOS level | 127.98 |
+| RANGE | input | 1 selects 5 uA, 0 selects 0.5 uA | 128.78 |
+| IOUT1 to IOUT4 | output | sourced current, compliance 0.2 to 0.7 V | 127.18, 126.38, 125.58, 124.78 |
+| TRIMH0 to TRIMH5 | input | 5 uA range trim code, two's complement with TRIMH5 the sign, static CMOS | 123.98, 123.18, 122.38, 121.58, 120.78, 119.98 |
+| TRIML0 to TRIML5 | input | 0.5 uA range trim code, the same form | 119.18, 118.38, 117.58, 116.78, 115.98, 115.18 |
 
-Every pin is a Metal4 track 0.2 um wide. `signoff run signoff/framebias_macro.toml` judges the macro extracted whole, with the wiring between its blocks: DRC clean, LVS matched, the LEF true of the layout, and every output within 1% of final 0.998, 1.464 and 0.729 us after PD falls in the 5 uA range at tt, ss_cold and ff_hot (row macro_wake_high, limit 2 us). It ends in SIGNOFF PASS. The macro carries 1,828 fF of extracted wiring. The top level adds 7 to 18 fF to each net between the blocks, for example gp 121 fF in all against 103 fF inside the blocks.
+Every pin is a Metal4 track 0.2 um wide. `signoff run signoff/framebias_macro.toml` judges the macro extracted whole, with the wiring between its blocks: DRC clean, LVS matched, the LEF true of the layout, and every output within 1% of final 0.995, 1.476 and 0.717 us after PD falls in the 5 uA range at tt, ss_cold and ff_hot (row macro_wake_high, limit 2 us). It ends in SIGNOFF PASS. The bench ties every trim pin low. The macro carries 3,330 fF of extracted wiring. The top level adds 5 to 31 fF to each net between the blocks, for example gp 122 fF in all against 101 fF inside the blocks.
 
 ## Results
 
@@ -170,7 +172,7 @@ The sizes sit in variables at the top of the script (`unit`, `casc`, `rhigh`, `r
 
 ### fb_bias and fb_pd
 
-fb_bias has five rows. From the bottom up, they hold the three rhigh resistors, each folded into equal series segments between dummies (RL six of 45 um, RD four of 37 um, RT five of 37 um, as the schematic shows them), with CT and the bias sinks against the top of the row; the comparator pair MA and MB and the target pair MNTA and MNTB, each between dummies; the target mirror between dummies with the comparator load; the boost sinks; and the boost source MPB beside its diode MPD, with the taps MTAP and MTAP2 on gp between dummies. fb_pd is two rows, the four inverters with each PMOS over its NMOS, and the six park switches. The short devices branch their gates away from their diffusion, so the gates share the channel between the rows. Neither block has estimated wire loads any more: the extraction supplies them.
+fb_bias has six rows. From the bottom up, they hold the boost target trim, with the PMOS halves of its seven inverters in their own well and beyond it their NMOS halves and the sixteen shorting pairs, each a range switch in series with a bit switch; the three rhigh resistors, each folded into equal series segments between dummies (RL six of 45 um, RD four of 37 um, RT five of 37 um, as the schematic shows them), with RT's trim segments of 37, 18.22 and 9.06 um continuing its fold at the grounded end, and CT and the bias sinks against the top of the row; the comparator pair MA and MB and the target pair MNTA and MNTB, each between dummies; the target mirror between dummies with the comparator load; the boost sinks; and the boost source MPB beside its diode MPD, with the taps MTAP and MTAP2 on gp between dummies. The trim's inverter inputs and the string nodes share the channel above the trim row, and the inverter outputs meet the pair gates in the channel below it, so the lanes of the eight trim ports stay at the bottom of the block. fb_pd is two rows, the four inverters with each PMOS over its NMOS, and the six park switches. The short devices branch their gates away from their diffusion, so the gates share the channel between the rows. Neither block has estimated wire loads any more: the extraction supplies them.
 
 ### Rules that signoff does not run
 

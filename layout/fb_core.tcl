@@ -66,9 +66,11 @@ proc placed {items} {
 }
 
 # Trim MIMs stand in columns on the bottom edge of the resistor row with their pins down.
-# A column is {left lift name ...} from the bottom up. A MIM above another clears its plate
-# by 1 um, and its branches pass beside the pins below, so every pin of the band takes its
-# own place, clear of the row's pins, near a quarter of its MIM's width from its centre.
+# A column is {left lift name ...} from the bottom up, and a name marked ^ takes its top
+# plate's pin up. A MIM above another clears its plate by 1 um, and its branches pass beside
+# the pins below, so every pin of the band takes its own place, clear of the row's pins, near
+# a quarter of its MIM's width from its centre. A floating bottom plate's wiring stays on
+# vref_f in series with its MIM, so the small MIMs take the low places.
 # MIMs go into as many overlays as it takes for none to share one with a MIM it overlaps.
 proc free_place {x lo hi} {
   for {set step 0} {$step < 400} {incr step} {
@@ -92,9 +94,15 @@ proc stacks {columns} {
   foreach column $columns {
     set names [lassign $column left lift]
     foreach name $names {
+      set up [string match *^ $name]
+      set name [string trimright $name ^]
       lassign [dict get $::caps $name] w l
       lassign [dict get $::plates $name] top bottom
       set element [cap $name $top $bottom d]
+      if {$up} {
+        lset element 5 1 1 u
+        lset element 5 1 3 [expr {-[lindex $element 5 1 3]}]
+      }
       lset element 4 [expr {[lindex $element 4] + $lift}]
       set cx [expr {$left + [lindex $element 3] / 2.0}]
       set pins {}
@@ -169,11 +177,13 @@ proc resistor_row {} {
     105.0 [cap CFL cf2 VSS]]]
   overlay mim res $tops
   stacks {
-    {42.54 0 CTL2}
-    {52.5 0 CTH5 CTL5 CTH4}
-    {79.5 0 CF2 CTL4}
-    {97.4 24.64 CTL1 CTL0 CTH0}
-    {105.1 0 CTH3 CTL3 CTH2 CTH1}
+    {37.93 0 CTH3}
+    {52.5 0 CTH5 CTL5 CTH4^}
+    {79.5 0 CTL0}
+    {85.5 0 CTH0}
+    {91.97 0 CTL1}
+    {79.5 9.98 CF2 CTL4}
+    {108.2 0 CTH1 CTL2 CTH2 CTL3}
   }
 }
 
@@ -219,7 +229,7 @@ proc trim_rows {} {
   lappend items 81.0 @[inverter l 0] {} [ptap] 86.5 [nmos XMSBL [rsw MSBL] {rret h0 rret h0 rret h0 rret} {rng}]
 
   # MIM switch stacks, then the sign bits' inverters for the MIM banks
-  for {set bit 5} {$bit >= 0} {incr bit -1} {
+  foreach bit {5 4 3 0 1 2} {
     set high [expr {$bit == 5 ? "uh5" : "th$bit"}]
     set low [expr {$bit == 5 ? "ul5" : "tl$bit"}]
     lappend items {} [nmos XMCB$bit [ota MCB] [list cbh$bit ch$bit VSS cl$bit cbl$bit] \

@@ -147,26 +147,31 @@ The core (fb_ota, fb_array and fb_rset) is also judged by its own configuration,
 
 | Row | Contents |
 |---|---|
-| res | set resistor with XR1 at the centre of its ten units, its return rret brought out as a port, and RZ beside it, VREF filter string in order, a dummy at each end of both, tail limiters MLIM and MLIM2; C_CL, C_CH, C_FH and C_FL (cap_cmim) lie against the top of this row, C_CH over the set resistor and C_FH over the filter, and C_F2 lies against its bottom under C_FH, with its pins down on the channel where f2 already runs |
+| tpmos | PMOS halves of the twelve trim inverters, each under its NMOS partner, with the jumpers of their outputs and NWell ties |
+| trim | 5 uA trim switches MSH0 to MSH5 (W 30u in six fingers) with the range switch MSBH, 0.5 uA trim switches MSL0 to MSL5 with the range switch MSBL (W 30u) beside rret, one four-finger stack for the two MIM switches of each bit of both banks, the NMOS halves of the inverters, substrate ties |
+| res | set resistor with XR1 at the centre of its ten units, then the 5 uA trim segments from h6 down to h0 and the 0.5 uA segments from h0 down to rret, all rhigh of w 1u, a dummy at each end of the group; RZ at the left end, VREF filter string in order between its dummies, tail limiters MLIM and MLIM2. C_CL, C_CH, C_FH and C_FL (cap_cmim) lie against the top of this row, C_CH over the set resistor and C_FH over the filter. The twelve trim MIMs and C_F2 stand in columns on its bottom edge, with their pins down |
 | nmos | Miller switches and their holds on gpc, the dref clamp MDCL, set-resistor switches, input pair as ABBA of stacks, filter switches with the boost bypass MFBYPBN, tail and limiter switches, substrate ties |
 | pmos | PMOS switches over their NMOS partners, load over the pair, NWell ties |
 | u0 to u3 | mirror array: unit halves common-centroid in u2 and u1, cascodes between them, dummies all round; C_GP lies beside the array, its pins down on the gp track of u2's gates, with gp on its top plate |
 
 C_GP rises from the bottom of u2 over the free space right of the array, where no row uses Metal5, so it costs the block no area. Each device keeps the schematic's fingers except the input pair, whose 16 um devices are drawn as two fingers of 8 um so that the four devices of a side interleave, because the kit's MOS model depends on the finger width.
 
-`signoff run signoff/framebias_core.toml` ends in SIGNOFF PASS: no DRC error, LVS matched, and the core alone regulates within 0.02%, 0.08% and 0.10% of VREF/R at tt, ss_cold and ff_hot (core bench, extracted). The block is 116.2 x 197.3 um (22,918 um^2) with 971 fF of extracted wiring capacitance. It is 12 um wider and 8 um taller than before the macro, for the lanes of the ports that no riser served and the longer trunks that reach them. The main nets carry the following, counting their capacitance to ground and to every other net (`signoff extract`, the same build).
+Every trim node that a switch reaches ends at the bottom of its segment, and where two segments meet at their tops a jumper takes the node down. The channel between the trim row and the resistor row takes branches from both sides, so each switch sits right of the segment nodes it shorts, under nodes nearer rret than its own, and clear of the dummies' VSS pins. In any other order two branches of one column would have to cross. Each 5 uA switch lies beside its own segment, so its source and drain tracks are a few um long, and MSBL, the grounded end of the 5 uA path, sits next to XRL0 at rret. A MIM column is stacked with a 1 um gap between plates. The small MIMs of bits 0 to 2 take the places on the row's edge next to their switches, because the wiring of a bottom plate that is switched off stays on vref_f in series with its MIM. The twelve trim ports have their lanes at the bottom of the margin, outside the earlier lanes, which keep their places.
+
+`signoff run signoff/framebias_core.toml` ends in SIGNOFF PASS: no DRC error, LVS matched (178 devices and 32 ports), and the core alone regulates within 0.05%, 0.15% and 0.02% of VREF/R at tt, ss_cold and ff_hot (core bench, extracted, trim pins at VSS). The block is 155.0 x 233.1 um (36,126 um^2) with 2060 fF of extracted wiring capacitance. The trim segments make the resistor row 27 um wider, the twelve trim lanes widen the margin by 10 um, and the two trim rows with their channels add 36 um of height. The main nets carry the following, counting their capacitance to ground and to every other net (`signoff extract`, the same build).
 
 | Net | Wiring (fF) |
 |---|---|
-| gp | 87.4, of which 54.1 to VDD |
-| dref | 51.9 |
-| vref_f | 37.0, of which 8.7 to f2 |
-| gpc | 38.2, of which 16.2 to VSS, mostly the Miller plates' bottom to the substrate |
-| tap1 | 29.8 |
-| vsense and vfb | 17.2 and 8.1 |
-| nd | 14.9 |
+| gp | 84.8, of which 56.9 to VDD |
+| dref | 50.9 |
+| vref_f | 104.7, of which 39.5 to VSS and 12.9 to f2, mostly the trim MIMs' top plate pins and their track |
+| gpc | 50.7, of which 17.7 to VSS, mostly the Miller plates' bottom to the substrate, and 9.9 to the 5 uA trim nodes under C_CH |
+| tap1 | 29.1 |
+| vsense and vfb | 19.0 and 8.2 |
+| nd | 15.0 |
+| cbh0 to cbh5, cbl0 to cbl5 | 8.5 to 15.3 for bits 0 to 2, 21.5 to 32.2 for bits 3 to 5 |
 
-The sizes sit in variables at the top of the script (`unit`, `casc`, `rhigh`, `rz`, `pair`, `load`, `caps` and the tables `ota` and `rset`), and the rows, channels, risers and wells follow them. Each device is one entry in its row's list.
+The sizes sit in variables at the top of the script (`unit`, `casc`, `rhigh`, `rfilter`, `rz`, `pair`, `load`, `caps` and the tables `ota`, `rset` and `segments`), and the rows, channels, risers and wells follow them. Each device is one entry in its row's list, and the trim MIMs' columns are one list.
 
 ### fb_bias and fb_pd
 

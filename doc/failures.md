@@ -254,3 +254,17 @@ The lanes now stay at the channels that each net uses in its block. The core sit
 ## The self-error row of the 5 uA range missed in a new draw
 
 With fb_bias and fb_pd drawn, the selferror bench reads self_error_high -2.22 to 2.16% at ss_cold (mean minus and plus 3 sigma of 30 fixed-seed samples, `signoff run signoff/framebias.toml`, every block extracted), against -1.53 to 1.68% in the last whole run before them. The array and the input pair did not change. The extraction of the new blocks adds and renumbers devices, so every sample draws other mismatch, and the sample values of the two runs are unrelated. One sample reads -2.11% (5 uA) and -3.90% (0.5 uA), and without it the bounds are -1.84 to 1.92%. In each sample the 0.5 uA error is about 1.9 times the 5 uA one, the ratio of the array units' gm/ID in the two ranges, so the array's output-to-reference mismatch sets both rows. The row is back in signoff/pending with the four attempts of doc/attempts, beside self_error_low, which reads -4.31% in the same run.
+
+## Layout of fb_core for the resistor trim
+
+### Trim switches under the segments crossed in both orders
+
+The first draw put the trim switches under their segments with the inverters between them, and the MIM switch stacks under the filter. The channel between the switch row and the resistor row then held, in one column, a branch of cbh0 from its MIM above and a branch of VSS from a stack below, and in another column the reverse. VSS also met the segment nodes in both orders (above l2, below h0 to h6), so no tier order existed and the script stopped. Each switch now sits right of its own nodes, under nodes nearer rret, so every crossing puts the node nearer h6 on the lower track, and the switches keep clear of the dummies' VSS pins. The inverters took the free places at the left end, between the 0.5 uA switches and at the right end, where only their outputs and VSS reach the channel.
+
+### Pins of stacked MIMs on one track
+
+MIMs stacked in a column of the resistor row had their plate pins within 0.3 um of each other, and the row's rule moved all of them into the middle of the same gap between resistor pins, so the script found three Metal3 conflicts among cbh1, cbh2 and cbh3. The stacking now gives every pin of the band its own place, at least 0.46 um from the row's pins and 0.42 um from the band's other pins.
+
+### Bottom-plate wiring of the small trim MIMs
+
+With the small MIMs lifted to the top of their columns, their bottom plates carried 16 to 21 fF of wiring (cbh0 16.5, cbl0 21.4 fF, extracted), against about 29 fF for C_TH0 itself. A switched-off plate keeps that wiring on vref_f in series with its MIM, so the least bit's step was a third short. The small MIMs now take the places on the row's edge next to their switch stacks, and bits 0 to 2 carry 8.5 to 15.3 fF.

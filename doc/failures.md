@@ -243,6 +243,10 @@ Once fb_bias had its layout key, the dc bench found no value for bias_high and b
 
 tail_tap_half_unit and cascode_bias_long changed one device size in fb_bias.sch only. With fb_bias drawn, such a patch makes the LVS check fail before any bench runs, so the fault would be caught by the wrong item. Both patches now change the size in layout/fb_bias.tcl as well, and a patched copy matches in LVS.
 
+### The RT dummy landed under the t jumper
+
+With RT's three trim segments added to its fold, the dummy at the end of the group moved to 0.26 um from the jumper that takes t through the target row. Its VSS branch from below met the jumper's t branch from above in one column, while at RT1 a VSS branch from above meets t from below, so again no tier order existed and the script stopped. The resistor row now starts with a narrow skip, which moves the whole row 1.1 um to the right and the dummy clear of the jumper. The RT group and its dummy keep their pitch.
+
 ## Port lanes run down to the blocks' bottom edges
 
 The first macro floor plan gave every port of every block a Metal3 lane in the block's left margin that ran down to its bottom edge, and joined the blocks in one channel below them. In the core that added 14 to 51 fF to each port net, counting capacitance to ground and to every other net (extracted with `signoff extract`): nb 51, y 39, yb 36, pc 28, vsense 23, gp 22 and nd 21 fF. With the core drawn this way, the wake bench read wake_peak_low_supply_ends 2.34 at ss_cold and 1.32 V (limit 2) against 1.69 with the earlier core, and the step bench read overshoot_high 4.74% at ff_hot, and 5.14% (limit 5%) once fb_bias was extracted as well, against 3.13% in the last whole run with the earlier core.
@@ -266,3 +270,17 @@ With a plain binary string the first step in current is one LSB over the resista
 ## The 0.5 uA range reached 1.3799 times its design value at code 31
 
 At ff_hot_lowvdd's process and passives (27 C, schematic), code 31 gave 1.3799 times the design resistance in the 0.5 uA range against at least 1.38, while the 5 uA range reached 1.3818 at worst. The 0.5 uA range's bits 0 to 4 are now 0.4% longer, which moves that end by about 0.0015 and the largest step by about 0.01%.
+
+## Layout of fb_core for the resistor trim
+
+### Trim switches under the segments crossed in both orders
+
+The first draw put the trim switches under their segments with the inverters between them, and the MIM switch stacks under the filter. The channel between the switch row and the resistor row then held, in one column, a branch of cbh0 from its MIM above and a branch of VSS from a stack below, and in another column the reverse. VSS also met the segment nodes in both orders (above l2, below h0 to h6), so no tier order existed and the script stopped. Each switch now sits right of its own nodes, under nodes nearer rret, so every crossing puts the node nearer h6 on the lower track, and the switches keep clear of the dummies' VSS pins. The inverters took the free places at the left end, between the 0.5 uA switches and at the right end, where only their outputs and VSS reach the channel.
+
+### Pins of stacked MIMs on one track
+
+MIMs stacked in a column of the resistor row had their plate pins within 0.3 um of each other, and the row's rule moved all of them into the middle of the same gap between resistor pins, so the script found three Metal3 conflicts among cbh1, cbh2 and cbh3. The stacking now gives every pin of the band its own place, at least 0.46 um from the row's pins and 0.42 um from the band's other pins.
+
+### Bottom-plate wiring of the small trim MIMs
+
+With the small MIMs lifted to the top of their columns, their bottom plates carried 16 to 21 fF of wiring (cbh0 16.5, cbl0 21.4 fF, extracted), against about 29 fF for C_TH0 itself. A switched-off plate keeps that wiring on vref_f in series with its MIM, so the least bit's step was a third short. The small MIMs now take the places on the row's edge next to their switch stacks, and bits 0 to 2 carry 8.5 to 15.3 fF.

@@ -19,6 +19,9 @@ vm3 out3 hold 0
 vm4 out4 hold 0
 vhold hold 0 0.45
 
+* KLU solves these operating points several times faster than Sparse on the extracted blocks
+.option klu
+
 .control
 * Switch share: the drop across the trim block's switches at code -32, where every segment is
 * shorted, over the whole set-resistor voltage; h6 is the top of the 5 uA trim, and below it every
@@ -27,11 +30,11 @@ foreach share_temp 27 -20 85
   option temp=$share_temp
   alter vrange dc = $&range_level
   dc vcode_high -32 -32 1
-  let share = v(xdut.xtop.xcore.xrset.h6)/v(xdut.vsense)*100
+  let share = v(xdut.xtop.xcore.xrset_h6)/v(xdut.vsense)*100
   set share_high_{$share_temp} = "$&share"
   alter vrange dc = 0
   dc vcode_low -32 -32 1
-  let share = v(xdut.xtop.xcore.xrset.h6)/v(xdut.vsense)*100
+  let share = v(xdut.xtop.xcore.xrset_h6)/v(xdut.vsense)*100
   set share_low_{$share_temp} = "$&share"
 end
 let at_room = $share_high_27

@@ -34,11 +34,11 @@ set ota {
 }
 set rset {
   MN1 {2 0.13 1} MP1 {10 0.2 2} MN2 {0.5 0.13 1} MP2 {1 0.2 1} MN3 {0.5 0.13 1} MP3 {1 0.2 1}
-  MSH {30 0.13 6} MSBL {30 0.13 6} MSL {4 0.13 1} MSBH {4 0.13 1}
+  MSH {48 0.13 6} MSBL {48 0.13 6} MSL {6 0.13 1} MSBH {6 0.13 1}
 }
 set segments {
   XRH0 {1 3.91} XRH1 {1 3.91} XRH2 {1 3.91} XRH3 {1 7.93} XRH4 {1 15.96} XRH5 {1 31.64}
-  XRL0 {1 9.94} XRL1 {1 19.98} XRL2 {1 40.07} XRL3 {1 80.26} XRL4 {1 80.26} XRL5 {1 79.26}
+  XRL0 {1 9.98} XRL1 {1 20.06} XRL2 {1 40.23} XRL3 {1 80.58} XRL4 {1 80.58} XRL5 {1 79.26}
 }
 
 source [file join [file dirname [info script]] rows.tcl]

@@ -46,14 +46,21 @@ let supply = @vdd[dc]
 op
 print v(vsense) i(vm1)
 let regulation_high = abs(v(vsense)/v(vref) - 1)
+set regulated_high = 0
+if regulation_high < 0.01
+  set regulated_high = 1
+end
 ac dec 20 10 1g
+if $regulated_high > 0
+  wrdata loop_high_v.txt v(vfb) i(vi)
+end
 alter vi acmag = 0
 alter ii acmag = 1
 ac dec 20 10 1g
-* an operating point out of regulation writes no data, so its figures fail
-if op1.regulation_high < 0.01
-  wrdata loop_high_v.txt ac1.v(vfb) ac1.i(vi)
-  wrdata loop_high_i.txt ac2.v(vfb) ac2.i(vi)
+* an operating point out of regulation writes no data, so its figures fail; each run is written
+* while its plot is current, because the search's plots come first and shift the plot names
+if $regulated_high > 0
+  wrdata loop_high_i.txt v(vfb) i(vi)
 else
   echo "high range not regulated at its operating point"
 end
@@ -66,13 +73,19 @@ alter vcode_low dc = $&trim_code_low
 op
 print v(vsense) i(vm1)
 let regulation_low = abs(v(vsense)/v(vref) - 1)
+set regulated_low = 0
+if regulation_low < 0.01
+  set regulated_low = 1
+end
 ac dec 20 10 1g
+if $regulated_low > 0
+  wrdata loop_low_v.txt v(vfb) i(vi)
+end
 alter vi acmag = 0
 alter ii acmag = 1
 ac dec 20 10 1g
-if op2.regulation_low < 0.01
-  wrdata loop_low_v.txt ac3.v(vfb) ac3.i(vi)
-  wrdata loop_low_i.txt ac4.v(vfb) ac4.i(vi)
+if $regulated_low > 0
+  wrdata loop_low_i.txt v(vfb) i(vi)
 else
   echo "low range not regulated at its operating point"
 end

@@ -61,6 +61,7 @@ def compose(folder, name, body, environment, parameters=None, extra=()):
              f".include {environment['header']}",
              f".include {environment['netlist']}"]
     lines += [f".include {path}" for path in extra]
+    lines.append(f".param trim_code={environment.get('trim_code', 0)}")
     lines += [f".include {ROOT / 'benches' / 'fixture.spice'}",
               f".include {environment['stdcells']}",
               f".include {MODEL_BENCHES / 'blocks.spice'}"]
@@ -385,6 +386,7 @@ def main():
         "vdd": float(os.environ["SIGNOFF_VDD"]),
         "temperature": float(os.environ["SIGNOFF_TEMP"]) + 273.15,
         "stdcells": Path(pdk_root) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+        "trim_code": int(float(os.environ.get("SIGNOFF_TRIM_CODE", "0"))),
     }
     environment["rz_size"] = nulling_resistor(environment["netlist"])
 

@@ -394,6 +394,19 @@ def main():
     for name in RANGES:
         simulate_range(folder, environment, name)
     parts = {name: read_range(folder, name, environment["vdd"]) for name in RANGES}
+
+    # at a trim code other than 0 only the loop is asked for: the noise and wake comparisons hold the design code
+    if environment["trim_code"]:
+        for name in RANGES:
+            loop = parts[name]["loop"]
+            q, f0 = loop.q_f0()
+            pm, ugf = loop.phase_margin()
+            print(f"q_{name} = {q:.4g}")
+            print(f"f0_{name}_mhz = {f0 / 1e6:.4g}")
+            print(f"pm_{name}_deg = {pm:.4g}")
+            print(f"ugf_{name}_mhz = {ugf / 1e6:.4g}")
+        return
+
     deck = compose(folder, "start", MODEL_BENCHES / "start.sp", environment, {"vdd": environment["vdd"]})
     run_ngspice(deck, folder)
     starts = {name: read_start(folder, name) for name in RANGES}

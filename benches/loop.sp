@@ -27,8 +27,7 @@ vi vfb vsense dc 0 ac 1
 ii 0 vfb dc 0 ac 0
 
 * the loop holds these at VREF with the boost off; the hint keeps the operating point out of ngspice's transient fallback
-* KLU reaches these operating points where Sparse needs its transient fallback at ss_cold;
-* it is kept out of the transient benches, where it is many times slower here
+* KLU reaches these operating points where Sparse needs its transient fallback at ss_cold
 * tap1 sits at VREF in the 5 uA range and at VREF/10 in the 0.5 uA range, gp and nd about 0.5 V below VDD
 * and the OTA tail about 0.2 V below VREF.
 * Without these hints the operating points at ss_cold_bcs and ff_hot_lowvdd fell back to transient ones,

@@ -25,6 +25,9 @@ vout4 out4 hold 0
 hsense sense 0 vout1 1
 
 
+
+* ngspice has no noise analysis under KLU, which the project's options select
+.option sparse
 .control
 set num_threads=1
 

@@ -11,6 +11,9 @@ vmr ref_bottom 0 0
 hideal ideal 0 vmr 1
 
 
+
+* ngspice has no noise analysis under KLU, which the project's options select
+.option sparse
 .control
 set num_threads=1
 op

@@ -23,9 +23,9 @@ vhold hold 0 0.45
 .option klu
 
 .control
-* Switch share: the drop across the trim block's switches at code -32, where every segment is
-* shorted, over the whole set-resistor voltage; h6 is the top of the 5 uA trim, and below it every
-* switch of the path in either range
+* Switch share: the drop across the switches in the set current's path at code -32, where every
+* segment is shorted, over the whole set-resistor voltage. h6 is the top of the 5 uA trim, which
+* the 0.5 uA range bypasses, and that range's own trim runs from tap1 up to l6.
 foreach share_temp 27 -20 85
   option temp=$share_temp
   alter vrange dc = $&range_level
@@ -34,7 +34,7 @@ foreach share_temp 27 -20 85
   set share_high_{$share_temp} = "$&share"
   alter vrange dc = 0
   dc vcode_low -32 -32 1
-  let share = v(xdut.xtop.xcore.xrset_h6)/v(xdut.vsense)*100
+  let share = (v(xdut.xtop.xcore.xrset_l6) - v(xdut.xtop.xcore.xrset_tap1) + v(xdut.xtop.xcore.xrset_h6))/v(xdut.vsense)*100
   set share_low_{$share_temp} = "$&share"
 end
 let at_room = $share_high_27

@@ -12,7 +12,7 @@ set trim {RTT4 {0.5 37} RTT3 {0.5 18.22} RTT2 {0.5 9.06}}
 set caps {CT {6 6}}
 set dev {
   MTAP {2.8 3.2 1} MTAP2 {2.8 3.2 1} MPRM {0.7 3.2 1} MPRC {4 1 1} MPB {20 1 1} MPD {1 1 1}
-  MPSW {1 0.13 1} MPBH {2 0.13 1} MPH {1 0.13 1} MPCH {2 0.13 1} MPTH {2 0.13 1}
+  MPSW {1 0.13 1} MPBH {2 0.13 1} MPH {1 0.13 1} MPCH {2 0.13 1} MPTH {2 0.13 1} MPTP {1 0.3 1}
   MPCA {1 1 1} MPCB {1 1 1} MYP {1 0.3 1} MPK {0.3 20 1}
   MPTA {2 4 1} MPTR {4 4 1} MPTT {3.6 4 1}
   MND {2 2 1} MNR {2 2 1} MNS {2 2 1} MNCT {2 2 1} MNK {4 2 1} MNTT {3 2 1}
@@ -146,6 +146,7 @@ proc target_pmos_row {} {
     [pmos XMPTR [d MPTR] {vt:d t:d} {ga:d}] \
     [pmos XMPTT [d MPTT] {nt:d vt:d} {ga:d}] \
     [pmos XMDPT [d MPTT] {VDD:u VDD:u} {VDD:u}] \
+    [pmos XMPTP [d MPTP] {ga:d VDD:d} {pd_b:u}] \
     [ntap u] [jump nt] \
     [pmos XMPK [d MPK] {yk:d VDD:u} {VSS:d}] \
     [ntap u]]

@@ -109,7 +109,8 @@ N 0 730 0 770 {lab=tap3}
 C {lab_pin.sym} 0 770 0 0 {name=l14 sig_type=std_logic lab=tap3}
 N 0 830 0 870 {lab=tap2}
 C {lab_pin.sym} 0 870 0 0 {name=l15 sig_type=std_logic lab=tap2}
-N 0 930 0 970 {lab=tap1}
+N 0 930 0 950 {lab=l6}
+C {lab_pin.sym} 0 950 0 1 {name=lt2000 sig_type=std_logic lab=l6}
 C {lab_pin.sym} 0 970 0 0 {name=l16 sig_type=std_logic lab=tap1}
 N 0 1030 0 1060 {lab=h6}
 C {lab_pin.sym} 0 1060 3 0 {name=l17 sig_type=std_logic lab=h6}
@@ -319,8 +320,8 @@ body=VSS
 spiceprefix=X
 b=0
 m=1}
-N 3000 -230 3000 -250 {lab=h0}
-C {lab_pin.sym} 3000 -250 0 1 {name=lt1000 sig_type=std_logic lab=h0}
+N 3000 -230 3000 -250 {lab=rret}
+C {lab_pin.sym} 3000 -250 0 1 {name=lt1000 sig_type=std_logic lab=rret}
 N 3000 -170 3000 -150 {lab=h1}
 C {lab_pin.sym} 3000 -150 0 1 {name=lt1001 sig_type=std_logic lab=h1}
 T {Bit 0: four pieces in parallel} 2960 -120 0 0 0.2 0.2 {}
@@ -332,8 +333,8 @@ body=VSS
 spiceprefix=X
 b=0
 m=1}
-N 3200 -230 3200 -250 {lab=h0}
-C {lab_pin.sym} 3200 -250 0 1 {name=lt1002 sig_type=std_logic lab=h0}
+N 3200 -230 3200 -250 {lab=rret}
+C {lab_pin.sym} 3200 -250 0 1 {name=lt1002 sig_type=std_logic lab=rret}
 N 3200 -170 3200 -150 {lab=h1}
 C {lab_pin.sym} 3200 -150 0 1 {name=lt1003 sig_type=std_logic lab=h1}
 C {sg13g2_pr/rhigh.sym} 3400 -200 0 0 {name=RH0C
@@ -344,8 +345,8 @@ body=VSS
 spiceprefix=X
 b=0
 m=1}
-N 3400 -230 3400 -250 {lab=h0}
-C {lab_pin.sym} 3400 -250 0 1 {name=lt1004 sig_type=std_logic lab=h0}
+N 3400 -230 3400 -250 {lab=rret}
+C {lab_pin.sym} 3400 -250 0 1 {name=lt1004 sig_type=std_logic lab=rret}
 N 3400 -170 3400 -150 {lab=h1}
 C {lab_pin.sym} 3400 -150 0 1 {name=lt1005 sig_type=std_logic lab=h1}
 C {sg13g2_pr/rhigh.sym} 3600 -200 0 0 {name=RH0D
@@ -356,8 +357,8 @@ body=VSS
 spiceprefix=X
 b=0
 m=1}
-N 3600 -230 3600 -250 {lab=h0}
-C {lab_pin.sym} 3600 -250 0 1 {name=lt1006 sig_type=std_logic lab=h0}
+N 3600 -230 3600 -250 {lab=rret}
+C {lab_pin.sym} 3600 -250 0 1 {name=lt1006 sig_type=std_logic lab=rret}
 N 3600 -170 3600 -150 {lab=h1}
 C {lab_pin.sym} 3600 -150 0 1 {name=lt1007 sig_type=std_logic lab=h1}
 C {sg13g2_pr/rhigh.sym} 3800 -200 0 0 {name=RH1A
@@ -451,8 +452,8 @@ pd=96.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 N 3020 70 3020 50 {lab=h1}
 C {lab_pin.sym} 3020 50 0 1 {name=lt1020 sig_type=std_logic lab=h1}
-N 3020 130 3020 150 {lab=h0}
-C {lab_pin.sym} 3020 150 0 1 {name=lt1021 sig_type=std_logic lab=h0}
+N 3020 130 3020 150 {lab=rret}
+C {lab_pin.sym} 3020 150 0 1 {name=lt1021 sig_type=std_logic lab=rret}
 C {lab_pin.sym} 2980 100 0 0 {name=lt1022 sig_type=std_logic lab=sh0}
 N 3020 100 3060 100 {lab=VSS}
 C {lab_pin.sym} 3060 100 0 1 {name=lt1023 sig_type=std_logic lab=VSS}
@@ -551,7 +552,7 @@ C {lab_pin.sym} 4520 150 0 1 {name=lt1041 sig_type=std_logic lab=h5}
 C {lab_pin.sym} 4480 100 0 0 {name=lt1042 sig_type=std_logic lab=th5}
 N 4520 100 4560 100 {lab=VSS}
 C {lab_pin.sym} 4560 100 0 1 {name=lt1043 sig_type=std_logic lab=VSS}
-T {W 48u: seven in the path at code -32 stay under 0.3% of R at ss_cold_bcs} 2900 200 0 0 0.25 0.25 {}
+T {W 48u: six in the path at code -32 stay under 0.3% of R at ss_cold_bcs} 2900 200 0 0 0.25 0.25 {}
 T {MSH5 takes TRIMH5 itself: the sign bit is the MSB inverted} 2900 225 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4900 100 0 0 {name=MSBH
 l=0.13u
@@ -567,13 +568,15 @@ pd=12.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 N 4920 70 4920 50 {lab=h6}
 C {lab_pin.sym} 4920 50 0 1 {name=lt1044 sig_type=std_logic lab=h6}
-N 4920 130 4920 150 {lab=h0}
-C {lab_pin.sym} 4920 150 0 1 {name=lt1045 sig_type=std_logic lab=h0}
+N 4920 130 4920 150 {lab=rret}
+C {lab_pin.sym} 4920 150 0 1 {name=lt1045 sig_type=std_logic lab=rret}
 C {lab_pin.sym} 4880 100 0 0 {name=lt1046 sig_type=std_logic lab=rng_b}
 N 4920 100 4960 100 {lab=VSS}
 C {lab_pin.sym} 4960 100 0 1 {name=lt1047 sig_type=std_logic lab=VSS}
 T {Shorts the 5 uA trim in the 0.5 uA range, so equal codes keep the ratio} 4860 200 0 0 0.25 0.25 {}
-T {0.5 uA trim: ten times the 5 uA steps, bits 0 to 4 0.4% long for the span at ff} 2900 300 0 0 0.3 0.3 {}
+T {0.5 uA trim: ten times the 5 uA steps, bits 0 to 4 0.4% long for the span at ff}
+T {Between the upper units and tap1, so the 5 uA range bypass at dref leaves it out: no switch of its own} 2900 330 0 0 0.25 0.25 {}
+T {to leak across it there, as a wide bypass at rret did at 85 C} 2900 355 0 0 0.25 0.25 {} 2900 300 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 3000 500 0 0 {name=RL0
 w=1e-6
 l=9.98e-6
@@ -582,8 +585,8 @@ body=VSS
 spiceprefix=X
 b=0
 m=1}
-N 3000 470 3000 450 {lab=rret}
-C {lab_pin.sym} 3000 450 0 1 {name=lt1048 sig_type=std_logic lab=rret}
+N 3000 470 3000 450 {lab=tap1}
+C {lab_pin.sym} 3000 450 0 1 {name=lt1048 sig_type=std_logic lab=tap1}
 N 3000 530 3000 550 {lab=l1}
 C {lab_pin.sym} 3000 550 0 1 {name=lt1049 sig_type=std_logic lab=l1}
 C {sg13g2_pr/rhigh.sym} 3200 500 0 0 {name=RL1
@@ -692,8 +695,8 @@ b=0
 m=1}
 N 4800 470 4800 450 {lab=l5c}
 C {lab_pin.sym} 4800 450 0 1 {name=lt1066 sig_type=std_logic lab=l5c}
-N 4800 530 4800 550 {lab=h0}
-C {lab_pin.sym} 4800 550 0 1 {name=lt1067 sig_type=std_logic lab=h0}
+N 4800 530 4800 550 {lab=l6}
+C {lab_pin.sym} 4800 550 0 1 {name=lt1067 sig_type=std_logic lab=l6}
 T {Bit 5: four 79.26u pieces, 0.4 LSB short as RH5} 4160 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 800 0 0 {name=MSL0
 l=0.13u
@@ -709,8 +712,8 @@ pd=12.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 N 3020 770 3020 750 {lab=l1}
 C {lab_pin.sym} 3020 750 0 1 {name=lt1068 sig_type=std_logic lab=l1}
-N 3020 830 3020 850 {lab=rret}
-C {lab_pin.sym} 3020 850 0 1 {name=lt1069 sig_type=std_logic lab=rret}
+N 3020 830 3020 850 {lab=tap1}
+C {lab_pin.sym} 3020 850 0 1 {name=lt1069 sig_type=std_logic lab=tap1}
 C {lab_pin.sym} 2980 800 0 0 {name=lt1070 sig_type=std_logic lab=sl0}
 N 3020 800 3060 800 {lab=VSS}
 C {lab_pin.sym} 3060 800 0 1 {name=lt1071 sig_type=std_logic lab=VSS}
@@ -802,34 +805,14 @@ ad=2.04p
 ps=12.68u
 pd=12.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-N 4520 770 4520 750 {lab=h0}
-C {lab_pin.sym} 4520 750 0 1 {name=lt1088 sig_type=std_logic lab=h0}
+N 4520 770 4520 750 {lab=l6}
+C {lab_pin.sym} 4520 750 0 1 {name=lt1088 sig_type=std_logic lab=l6}
 N 4520 830 4520 850 {lab=l5}
 C {lab_pin.sym} 4520 850 0 1 {name=lt1089 sig_type=std_logic lab=l5}
 C {lab_pin.sym} 4480 800 0 0 {name=lt1090 sig_type=std_logic lab=tl5}
 N 4520 800 4560 800 {lab=VSS}
 C {lab_pin.sym} 4560 800 0 1 {name=lt1091 sig_type=std_logic lab=VSS}
 T {W 6u: seven in the path at code -32 stay under 0.3% of R at ss_cold_bcs} 2900 900 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4900 800 0 0 {name=MSBL
-l=0.13u
-w=48u
-ng=6
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-as=9.18p
-ad=9.18p
-ps=96.68u
-pd=96.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-N 4920 770 4920 750 {lab=h0}
-C {lab_pin.sym} 4920 750 0 1 {name=lt1092 sig_type=std_logic lab=h0}
-N 4920 830 4920 850 {lab=rret}
-C {lab_pin.sym} 4920 850 0 1 {name=lt1093 sig_type=std_logic lab=rret}
-C {lab_pin.sym} 4880 800 0 0 {name=lt1094 sig_type=std_logic lab=rng}
-N 4920 800 4960 800 {lab=VSS}
-C {lab_pin.sym} 4960 800 0 1 {name=lt1095 sig_type=std_logic lab=VSS}
-T {Shorts the 0.5 uA trim in the 5 uA range, at the grounded end} 4860 900 0 0 0.25 0.25 {}
 T {Switch gates: bit inverted for bits 0 to 4, minimum inverters} 2900 1050 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1280 0 0 {name=MIHN0
 l=0.13u

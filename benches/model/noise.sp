@@ -30,6 +30,9 @@ hunit unit 0 vm1 1
 hgate gate 0 vgp 1
 hres resistor 0 vres 1
 
+
+* ngspice has no noise analysis under KLU, which the project's options select
+.option sparse
 .control
 set num_threads=1
 op

@@ -27,6 +27,9 @@ vout4 out4 hold 0
 * IOUT1 current as a voltage, 1 V per A
 hsense sense 0 vout1 1
 
+
+* ngspice has no noise analysis under KLU, which the project's options select
+.option sparse
 .control
 set num_threads=1
 let healthy = 0

@@ -284,3 +284,19 @@ MIMs stacked in a column of the resistor row had their plate pins within 0.3 um 
 ### Bottom-plate wiring of the small trim MIMs
 
 With the small MIMs lifted to the top of their columns, their bottom plates carried 16 to 21 fF of wiring (cbh0 16.5, cbl0 21.4 fF, extracted), against about 29 fF for C_TH0 itself. A switched-off plate keeps that wiring on vref_f in series with its MIM, so the least bit's step was a third short. The small MIMs now take the places on the row's edge next to their switch stacks, and bits 0 to 2 carry 8.5 to 15.3 fF.
+
+## A wide bypass across the 0.5 uA trim leaked at 85 C
+
+The first string put the 0.5 uA trim at the grounded end, below the 5 uA trim, with a W 48u NMOS (gate rng) to short it in the 5 uA range. In the 0.5 uA range that switch was off with about 0.23 V across it, and at ff, 85 C a W 48u lv NMOS leaks about 58 nA there, against 0.5 uA in the string. With every block extracted, accuracy_low read 1.90% at ff_hot and 2.96% at ff_hot_lowvdd (0.18% before the trim), the range ratio 9.74 and line_low 1.03%. A longer channel does not help, because the lv NMOS leaks more at L 0.25u than at 0.13u. The 0.5 uA trim now sits between the upper units and tap1, where the 5 uA range's existing bypass at dref leaves it out, so it needs no switch of its own, and its segment switches stay at W 6u. The dc bench then read 0.36% in the 0.5 uA range at ff_hot_lowvdd (schematic).
+
+## The extracted blocks simulated 2.4 times slower after the trim
+
+With the trim drawn, one wake run at tt took 60 s against 25 s before, with the same number of time points. Sparse's factorisation time went from 5 s to 26 s, because the extracted core's coupling capacitors (2,213 against 978) fill the matrix in. KLU factors the same matrix in 2 s and gives the same wake figures to five digits (0.974954 against 0.974964 us), so the project's options now select KLU. The noise decks select Sparse again, because ngspice has no noise analysis under KLU.
+
+## The boost-target mirror floated with VREF at 0 V in power-down
+
+An operating point with VREF at 0 V and PD high failed at ss, -20 C, 1.32 V, wcs ("timestep too small"), and at 20 of 324 points of a grid over -40 to 20 C and 1.08 to 1.36 V. With VREF at 0 V the pair's input device is off as well as the header, the footer and the tail, so the mirror gate ga was held only by pA leakage, and it set exponentially the current that the mirror pushed into RT and nt. A PMOS (W 1u L 0.3u, gate pd_b) now parks ga at VDD in power-down. The grid then converged at every point, and the power-down current at ff_hot fell from 41.5 to 38.4 nA (schematic), because the mirror is fully off. The wake is 0.01 to 0.13 us slower, since ga must first fall from VDD.
+
+## Bench control blocks after the trim search
+
+The benches that run at a searched code include the search, whose control block runs first and makes three dc plots. Plot names such as op1 and ac1 then no longer name the bench's own analyses, and vectors made before the bench's first analysis sit in a search plot that later plots cannot see. The loop bench at the searched code writes each ac run while its plot is current, and the wake bench at the searched code prints each range's device voltages on their own.

@@ -34,7 +34,7 @@ set ota {
 }
 set rset {
   MN1 {2 0.13 1} MP1 {10 0.2 2} MN2 {0.5 0.13 1} MP2 {1 0.2 1} MN3 {0.5 0.13 1} MP3 {1 0.2 1}
-  MSH {48 0.13 6} MSBL {48 0.13 6} MSL {6 0.13 1} MSBH {6 0.13 1}
+  MSH {48 0.13 6} MSL {6 0.13 1} MSBH {6 0.13 1}
 }
 set segments {
   XRH0 {1 3.91} XRH1 {1 3.91} XRH2 {1 3.91} XRH3 {1 7.93} XRH4 {1 15.96} XRH5 {1 31.64}
@@ -133,9 +133,9 @@ foreach bit {0 1 2 3 4 5} {
   dict set plates CTL$bit [list vref_f cbl$bit]
 }
 
-# Set resistor with XR1 at the centre of its units, then the trim segments from h6 down to
-# rret, between the dummies of the group: the 5 uA segments (four and two pieces in
-# parallel for the two least bits) and the 0.5 uA segments. Every node that a switch
+# Set resistor with XR1 at the centre of its units, then the trim segments between the
+# dummies of the group: the 5 uA segments from h6 down to rret (four and two pieces in
+# parallel for the two least bits) and the 0.5 uA segments from l6 down to tap1. Every node that a switch
 # reaches ends at the bottom edge; where two segments meet at the top a jumper takes the
 # node down. RZ and a tap1 jumper sit at the left end, under C_CL. The VREF filter string
 # follows in order between its dummies, with jumpers for f2 and for vref_f, which the trim
@@ -143,16 +143,16 @@ foreach bit {0 1 2 3 4 5} {
 proc resistor_row {} {
   global rz rfilter
   set string [list [res XRD1 VSS VSS] [res XR10 dref tap9] [res XR9 tap8 tap9] [res XR8 tap8 tap7] \
-    [res XR7 tap6 tap7] [res XR6 tap6 tap5] [res XR1 tap1 h6] [res XR2 tap2 tap1] \
+    [res XR7 tap6 tap7] [res XR6 tap6 tap5] [res XR1 tap1 h6] [res XR2 tap2 l6] \
     [res XR3 tap2 tap3] [res XR4 tap4 tap3] [res XR5 tap4 tap5]]
   set high [list [res XRH5 h5 h6 [seg XRH5]] [jump h5] [res XRH4 h5 h4 [seg XRH4]] \
     [res XRH3 h3 h4 [seg XRH3]] [jump h3] [res XRH2 h3 h2 [seg XRH2]] \
     [res XRH1A h1 h2 [seg XRH1]] [res XRH1B h1 h2 [seg XRH1]] [jump h1]]
-  foreach piece {A B C D} {lappend high [res XRH0$piece h1 h0 [seg XRH0]]}
-  set low [list [res XRL5D l5c h0 [seg XRL5]] [res XRL5C l5c l5b [seg XRL5]] \
+  foreach piece {A B C D} {lappend high [res XRH0$piece h1 rret [seg XRH0]]}
+  set low [list [res XRL5D l5c l6 [seg XRL5]] [res XRL5C l5c l5b [seg XRL5]] \
     [res XRL5B l5a l5b [seg XRL5]] [res XRL5A l5a l5 [seg XRL5]] [res XRL4B l4a l5 [seg XRL4]] \
     [res XRL4A l4a l4 [seg XRL4]] [res XRL3 l3 l4 [seg XRL3]] [jump l3] [res XRL2 l3 l2 [seg XRL2]] \
-    [res XRL1 l1 l2 [seg XRL1]] [jump l1] [res XRL0 l1 rret [seg XRL0]] [res XRD2 VSS VSS]]
+    [res XRL1 l1 l2 [seg XRL1]] [jump l1] [res XRL0 l1 tap1 [seg XRL0]] [res XRD2 VSS VSS]]
   set filter [list [jump vref_f] [res XRFD1 VSS VSS $rfilter] [res XRF10 vref_f f10 $rfilter] \
     [res XRF9 f9 f10 $rfilter] [res XRF8 f9 f8 $rfilter] [res XRF7 f7 f8 $rfilter] \
     [res XRF6 f7 f6 $rfilter] [res XRF5 f5 f6 $rfilter] [res XRF4 f5 f4 $rfilter] \
@@ -208,8 +208,8 @@ proc trim_rows {} {
   }
   lappend items {} [ptap]
 
-  # 5 uA switches, with h0's range switch
-  set nodes {h6 h5 h4 h3 h2 h1 h0}
+  # 5 uA switches and their range switch
+  set nodes {h6 h5 h4 h3 h2 h1 rret}
   set left 31.7
   for {set bit 5} {$bit >= 0} {incr bit -1} {
     set drain [lindex $nodes [expr {5 - $bit}]]
@@ -219,21 +219,23 @@ proc trim_rows {} {
       [list $gate]]
     set left [expr {$left + 4.26}]
   }
-  lappend items {} [nmos XMSBH [rsw MSBH] {h6 h0} {rng_b}] {} [ptap]
+  lappend items {} [nmos XMSBH [rsw MSBH] {h6 rret} {rng_b}] {} [ptap]
 
   # 0.5 uA switches, each left edge the least that its column rule allows
-  lappend items 60.37 [nmos XMSL5 [rsw MSL] {h0 l5} {tl5}] 62.08 @[inverter l 1]
-  foreach {left bit drain source} {67.1 4 l5 l4 71.7 3 l4 l3 73.5 2 l3 l2 77.4 1 l2 l1 79.2 0 l1 rret} {
+  lappend items 60.37 [nmos XMSL5 [rsw MSL] {l6 l5} {tl5}] 62.08 @[inverter l 1]
+  foreach {left bit drain source} {67.1 4 l5 l4 71.7 3 l4 l3 73.5 2 l3 l2 77.4 1 l2 l1 79.2 0 l1 tap1} {
     lappend items $left [nmos XMSL$bit [rsw MSL] [list $drain $source] [list sl$bit]]
   }
-  lappend items 81.0 @[inverter l 0] {} [ptap] 86.5 [nmos XMSBL [rsw MSBL] {rret h0 rret h0 rret h0 rret} {rng}]
+  lappend items 81.0 @[inverter l 0] {} [ptap]
 
   # MIM switch stacks, then the sign bits' inverters for the MIM banks
+  set left 90.76
   foreach bit {5 4 3 0 1 2} {
     set high [expr {$bit == 5 ? "uh5" : "th$bit"}]
     set low [expr {$bit == 5 ? "ul5" : "tl$bit"}]
-    lappend items {} [nmos XMCB$bit [ota MCB] [list cbh$bit ch$bit VSS cl$bit cbl$bit] \
+    lappend items $left [nmos XMCB$bit [ota MCB] [list cbh$bit ch$bit VSS cl$bit cbl$bit] \
       [list rng $high $low rng_b]]
+    set left {}
   }
   lappend items {} [ptap] 112.0 @[inverter h 5] 115.43 @[inverter l 5] {} [ptap]
 

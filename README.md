@@ -1,6 +1,6 @@
 # framebias
 
-framebias is a two-range, duty-cycled bias current generator for a biopotential front end on IHP SG13G2. It sources four equal currents of 5 uA (RANGE high) or 0.5 uA (RANGE low) and parks every gate at its rail when PD is high, so the front end can sleep between samples. Its main figure is wake-up: after PD falls, every output is within 1% of its final value in 2 us in the 5 uA range and in 10 us in the 0.5 uA range. All devices are sg13_lv, on a 1.08 to 1.32 V supply over -20 to 85 C, with a 0.6 V reference from the front end. It is delivered as one drawn macro of 297.8 x 233.1 um with its 21 pins on Metal4 at the bottom edge and a LEF abstract.
+framebias is a two-range, duty-cycled bias current generator for a biopotential front end on IHP SG13G2. It sources four equal currents of 5 uA (RANGE high) or 0.5 uA (RANGE low) and parks every gate at its rail when PD is high, so the front end can sleep between samples. Its main figure is wake-up: after PD falls, every output is within 1% of its final value in 2 us in the 5 uA range and in 10 us in the 0.5 uA range. All devices are sg13_lv, on a 1.08 to 1.32 V supply over -20 to 85 C, with a 0.6 V reference from the front end. It is delivered as one drawn macro of 297.8 x 235.6 um with its 21 pins on Metal4 at the bottom edge and a LEF abstract.
 
 A two-stage Miller OTA forces VREF across an rhigh resistor of 120 kOhm or 1.2 MOhm. Its second stage is the reference unit of a cascoded PMOS array whose other four units are the outputs. The Miller capacitor is switched with the range (1.65 pF in the 0.5 uA range, 2.0 pF in the 5 uA range), so that the closed-loop Q stays between 0.5 and 0.707 in both ranges, and a 30 kOhm rhigh nulling resistor in series with it moves the Miller zero into the left half plane. A 1 pF MIM capacitor from gp to VDD lets the Miller capacitance stay large enough for phase margin in the 0.5 uA range at the Q that the range needs. The OTA tail is a copy of a small tap on the array gate, so the ratio g_md/g_mo holds over the corners. A limiter in series with the tail, biased from the comparator's rhigh-defined leg, caps the tail at about 5 times that leg, which removes a second DC state with the OTA pair in triode.
 
@@ -27,7 +27,7 @@ The wake is driven by a boost into the OTA bias. It is a current regulator rathe
 
 ![framebias macro](doc/framebias_layout.png)
 
-The macro is drawn by layout/framebias.tcl from the three drawn blocks: fb_core (OTA, mirror array and set resistor, 155.0 x 233.1 um) on the right, and fb_bias (114.2 x 137.9 um) with fb_pd (34.3 x 22.5 um) above it on the left, both mirrored. Each block brings its ports on Metal3 lanes in its margin, and the margins face one vertical channel between the blocks. There every net has one Metal4 track, and short Metal5 stubs reach its lanes. The loop is closed there (vfb on vsense) and the set resistor's return rret joins VSS. The macro's pins are the bottom ends of their tracks, and Magic writes its LEF (build/layout/framebias.lef) from the same run.
+The macro is drawn by layout/framebias.tcl from the three drawn blocks: fb_core (OTA, mirror array and set resistor, 155.0 x 235.6 um) on the right, and fb_bias (114.2 x 138.4 um) with fb_pd (34.3 x 22.5 um) above it on the left, both mirrored. Each block brings its ports on Metal3 lanes in its margin, and the margins face one vertical channel between the blocks. There every net has one Metal4 track, and short Metal5 stubs reach its lanes. The loop is closed there (vfb on vsense) and the set resistor's return rret joins VSS. The macro's pins are the bottom ends of their tracks, and Magic writes its LEF (build/layout/framebias.lef) from the same run.
 
 | Pin | Direction | Description | Pin on the bottom edge (um from the left edge) |
 |---|---|---|---|
@@ -39,7 +39,7 @@ The macro is drawn by layout/framebias.tcl from the three drawn blocks: fb_core 
 | TRIMH0 to TRIMH5 | input | 5 uA range trim code, two's complement with TRIMH5 the sign, static CMOS | 123.98, 123.18, 122.38, 121.58, 120.78, 119.98 |
 | TRIML0 to TRIML5 | input | 0.5 uA range trim code, the same form | 119.18, 118.38, 117.58, 116.78, 115.98, 115.18 |
 
-Every pin is a Metal4 track 0.2 um wide. `signoff run signoff/framebias_macro.toml` judges the macro extracted whole, with the wiring between its blocks: DRC clean, LVS matched, the LEF true of the layout, and every output within 1% of final 0.995, 1.477 and 0.718 us after PD falls in the 5 uA range at tt, ss_cold and ff_hot (row macro_wake_high, limit 2 us). It ends in SIGNOFF PASS. The bench ties every trim pin low. The macro carries 3,309 fF of extracted wiring. The top level adds 5 to 31 fF to each net between the blocks, for example gp 122 fF in all against 101 fF inside the blocks.
+Every pin is a Metal4 track 0.2 um wide. `signoff run signoff/framebias_macro.toml` judges the macro extracted whole, with the wiring between its blocks: DRC clean, LVS matched, the LEF true of the layout, and every output within 1% of final 1.101, 1.657 and 0.770 us after PD falls in the 5 uA range at tt, ss_cold and ff_hot (row macro_wake_high, limit 2 us). It ends in SIGNOFF PASS. The bench ties every trim pin low. The macro carries 3,352 fF of extracted wiring. The top level adds 5 to 31 fF to each net between the blocks, for example gp 122 fF in all against 101 fF inside the blocks.
 
 ## Results
 
@@ -150,17 +150,17 @@ The core (fb_ota, fb_array and fb_rset) is also judged by its own configuration,
 | Row | Contents |
 |---|---|
 | tpmos | PMOS halves of the twelve trim inverters, each under its NMOS partner, with the jumpers of their outputs and NWell ties |
-| trim | 5 uA trim switches MSH0 to MSH5 (W 30u in six fingers) with the range switch MSBH, 0.5 uA trim switches MSL0 to MSL5 with the range switch MSBL (W 30u) beside rret, one four-finger stack for the two MIM switches of each bit of both banks, the NMOS halves of the inverters, substrate ties |
-| res | set resistor with XR1 at the centre of its ten units, then the 5 uA trim segments from h6 down to h0 and the 0.5 uA segments from h0 down to rret, all rhigh of w 1u, a dummy at each end of the group; RZ at the left end, VREF filter string in order between its dummies, tail limiters MLIM and MLIM2. C_CL, C_CH, C_FH and C_FL (cap_cmim) lie against the top of this row, C_CH over the set resistor and C_FH over the filter. The twelve trim MIMs and C_F2 stand in columns on its bottom edge, with their pins down |
+| trim | 5 uA trim switches MSH0 to MSH5 (W 48u in six fingers) with the range switch MSBH, 0.5 uA trim switches MSL0 to MSL5, one four-finger stack for the two MIM switches of each bit of both banks, the NMOS halves of the inverters, substrate ties |
+| res | set resistor with XR1 at the centre of its ten units, then the 5 uA trim segments from h6 down to rret and the 0.5 uA segments from l6 down to tap1, all rhigh of w 1u, a dummy at each end of the group; RZ at the left end, VREF filter string in order between its dummies, tail limiters MLIM and MLIM2. C_CL, C_CH, C_FH and C_FL (cap_cmim) lie against the top of this row, C_CH over the set resistor and C_FH over the filter. The twelve trim MIMs and C_F2 stand in columns on its bottom edge, with their pins down |
 | nmos | Miller switches and their holds on gpc, the dref clamp MDCL, set-resistor switches, input pair as ABBA of stacks, filter switches with the boost bypass MFBYPBN, tail and limiter switches, substrate ties |
 | pmos | PMOS switches over their NMOS partners, load over the pair, NWell ties |
 | u0 to u3 | mirror array: unit halves common-centroid in u2 and u1, cascodes between them, dummies all round; C_GP lies beside the array, its pins down on the gp track of u2's gates, with gp on its top plate |
 
 C_GP rises from the bottom of u2 over the free space right of the array, where no row uses Metal5, so it costs the block no area. Each device keeps the schematic's fingers except the input pair, whose 16 um devices are drawn as two fingers of 8 um so that the four devices of a side interleave, because the kit's MOS model depends on the finger width.
 
-Every trim node that a switch reaches ends at the bottom of its segment, and where two segments meet at their tops a jumper takes the node down. The channel between the trim row and the resistor row takes branches from both sides, so each switch sits right of the segment nodes it shorts, under nodes nearer rret than its own, and clear of the dummies' VSS pins. In any other order two branches of one column would have to cross. Each 5 uA switch lies beside its own segment, so its source and drain tracks are a few um long, and MSBL, the grounded end of the 5 uA path, sits next to XRL0 at rret. A MIM column is stacked with a 1 um gap between plates. The small MIMs of bits 0 to 2 take the places on the row's edge next to their switches, because the wiring of a bottom plate that is switched off stays on vref_f in series with its MIM. The twelve trim ports have their lanes at the bottom of the margin, outside the earlier lanes, which keep their places.
+Every trim node that a switch reaches ends at the bottom of its segment, and where two segments meet at their tops a jumper takes the node down. The channel between the trim row and the resistor row takes branches from both sides, so each switch sits right of the segment nodes it shorts, under nodes nearer rret than its own, and clear of the dummies' VSS pins. In any other order two branches of one column would have to cross. Each 5 uA switch lies beside its own segment, so its source and drain tracks are a few um long, and MSH0 and MSBH end on rret next to the four pieces of bit 0. The 0.5 uA segments kept their places in the resistor row when that trim moved between the upper units and tap1. Their ends now reach l6 on XR2's track and tap1 on the track of the tap1 jumper at the left end. The place of the old wide range switch of the 0.5 uA trim is left empty, so the MIM switch stacks stay under their MIMs. A MIM column is stacked with a 1 um gap between plates. The small MIMs of bits 0 to 2 take the places on the row's edge next to their switches, because the wiring of a bottom plate that is switched off stays on vref_f in series with its MIM. The twelve trim ports have their lanes at the bottom of the margin, outside the earlier lanes, which keep their places.
 
-`signoff run signoff/framebias_core.toml` ends in SIGNOFF PASS: no DRC error, LVS matched (178 devices and 32 ports), and the core alone regulates within 0.05%, 0.15% and 0.02% of VREF/R at tt, ss_cold and ff_hot (core bench, extracted, trim pins at VSS). The block is 155.0 x 233.1 um (36,126 um^2) with 2060 fF of extracted wiring capacitance. The trim segments make the resistor row 27 um wider, the twelve trim lanes widen the margin by 10 um, and the two trim rows with their channels add 36 um of height. The main nets carry the following, counting their capacitance to ground and to every other net (`signoff extract`, the same build).
+`signoff run signoff/framebias_core.toml` ends in SIGNOFF PASS: no DRC error, LVS matched (177 devices and 32 ports), and the core alone regulates within 0.10%, 0.19% and 0.21% of VREF/R at tt, ss_cold and ff_hot (core bench, extracted, trim pins at VSS). The block is 155.0 x 235.6 um (36,519 um^2) with 2085 fF of extracted wiring capacitance. The trim segments make the resistor row 27 um wider, the twelve trim lanes widen the margin by 10 um, and the two trim rows with their channels add 36 um of height. The main nets carry the following, counting their capacitance to ground and to every other net (`signoff extract`, the same build).
 
 | Net | Wiring (fF) |
 |---|---|

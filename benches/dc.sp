@@ -30,6 +30,10 @@ vrep_high rep_high 0 0.6
 vrep_low rep_low 0 0.6
 xrep rep_high rep_low fb_replica
 
+
+* Sparse: these held-output transients run about three times longer under KLU, which the
+* project's options select
+.option sparse
 .control
 set num_threads=1
 

@@ -26,6 +26,10 @@ vout2 out2 hold 0
 vout3 out3 hold 0
 vout4 out4 hold 0
 
+
+* Sparse: these held-output transients run about three times longer under KLU, which the
+* project's options select
+.option sparse
 .control
 set num_threads=1
 

@@ -27,6 +27,8 @@ BENCHES = {
     "wake": "main figure",
     "supply": "boost while awake",
     "range": "range change",
+    "coldstart": "first operating point with VREF at 0 V",
+    "trim": "trim search at 27 C",
 }
 
 

@@ -303,7 +303,13 @@ class Wake:
         """Time from PD release until the output stays within band of its final value."""
         times, states = self.simulate(t_end, dt)
         current = self.output(states[:, 0])
-        final = float(self.output(self.v_gp0))
+
+        # The final value is the model's own: its small-signal g_d can set dref's balance a little
+        # off the gp where the block bench's tap crosses VREF. The last fifth must be flat.
+        last = current[int(0.8 * len(current)):]
+        final = float(last[-1])
+        if np.ptp(last) > 0.1 * band * abs(final):
+            raise ValueError("the model's wake has not settled by the end of its window")
         return measure.settling_time(times, current, 0.0, band=band, final=final), times, current
 
 

@@ -422,3 +422,9 @@ def test_trim_segments_fails_on_a_missing_bit():
         trim_segments(NETLIST.replace("XRH3 ", "XQH3 "), "RH")
     with pytest.raises(ValueError):
         trim_string(NETLIST, "R1,R2")
+
+
+def test_wake_time_refuses_a_window_too_short_to_settle():
+    model = loop()
+    with pytest.raises(ValueError):
+        slow_wake(model).wake_time(0.3e-6, 1e-9)

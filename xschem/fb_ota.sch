@@ -195,8 +195,8 @@ C {lab_pin.sym} 800 -310 0 0 {name=l47 sig_type=std_logic lab=cf2}
 C {lab_pin.sym} 800 -250 0 0 {name=l48 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 620 -580 0 0 {name=CF2
 model=cap_cmim
-w=20.2e-6
-l=20.2e-6
+w=25.3e-6
+l=25.3e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 620 -610 0 0 {name=lf1 sig_type=std_logic lab=f2}
@@ -574,7 +574,8 @@ T {Sized as the fb_rset bypass so that Ron tracks} 0 -425 0 0 0.3 0.3 {}
 T {C_fH: the filter at the least-R code, shared by both ranges} 560 -450 0 0 0.3 0.3 {}
 T {C_fL: what the 0.5 uA range needs beyond C_fH and C_F2/10} 560 -425 0 0 0.3 0.3 {}
 T {C_fL to vref_f in low range} 980 -450 0 0 0.3 0.3 {}
-T {C_F2 on f2: part of C_f behind the bypass in high range} 560 -700 0 0 0.3 0.3 {}
+T {C_F2 on f2: part of C_f behind the bypass in high range, 25.3 um: it also carries}
+T {the capacitance of the 0.5 uA string, which the 5 uA bypass puts on dref} 560 -650 0 0 0.3 0.3 {} 560 -700 0 0 0.3 0.3 {}
 T {In low range it sits behind one unit of ten and adds little} 560 -675 0 0 0.3 0.3 {}
 T {C_fL held at VREF in high range} 1460 -450 0 0 0.3 0.3 {}
 T {PMOS load W 1.45u: the array unit's current density} 1980 -710 0 0 0.3 0.3 {}

@@ -18,7 +18,7 @@ set rz      {1 20.2}
 set pair    {16 0.35 2}
 set load    {1.45 3.2 1}
 set caps {
-  CFH {23.49 23.49} CFL {13.16 13.16} CF2 {25.3 25.3} CCH {33.1 33.1} CCL {15.2 15.2}
+  CFH {23.49 23.49} CFL {13.16 13.16} CF2 {20.2 20.2} CCH {33.1 33.1} CCL {15.2 15.2}
   CGP {25.8 25.8}
   CTH0 {4.37 4.37} CTH1 {6.21 6.21} CTH2 {8.8 8.8} CTH3 {12.47 12.47} CTH4 {17.65 17.65}
   CTH5 {24.83 24.83}
@@ -294,8 +294,8 @@ proc ota_rows {} {
     [jump vref_f] [jump f2] \
     [nmos XMFBYPN [ota MFBYPN] {f2:d vref_f:d} {rng:u}] \
     [nmos XMFBYPBN [ota MFBYPBN] {f2:d vref_f:d} {yb:u}] \
-    [nmos XMCFSWN [ota swn] {cf2:d vref_f:d} {rng_b:u}] \
-    [nmos XMCFHOLDN [ota swn] {cf2:d VREF:d} {rng:u}] \
+    [nmos XMCFSWN [ota swn] {cf2:d vref_f:d} {VDD:u}] \
+    [nmos XMCFHOLDN [ota swn] {cf2:d VREF:d} {VSS:u}] \
     [jump cf2] [jump VREF] \
     [ptap] \
     [nmos XMT1 [ota MT1] {tail ft:d} {nb:u}] \
@@ -320,8 +320,8 @@ proc ota_rows {} {
     [at XMFBYPN] \
     [pmos XMFBYPP [ota MFBYPP] {f2:d vref_f:d f2:d} {rng_b:u}] \
     [pmos XMFBYPBP [ota MFBYPBP] {f2:d vref_f:d} {y:u}] \
-    [pmos XMCFSWP [ota swp] {cf2:d vref_f:d} {rng:u}] \
-    [pmos XMCFHOLDP [ota swp] {cf2:d VREF:d} {rng_b:u}] \
+    [pmos XMCFSWP [ota swp] {cf2:d vref_f:d} {VSS:u}] \
+    [pmos XMCFHOLDP [ota swp] {cf2:d VREF:d} {VDD:u}] \
     [ntap u]]
 }
 

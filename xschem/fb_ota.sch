@@ -195,8 +195,8 @@ C {lab_pin.sym} 800 -310 0 0 {name=l47 sig_type=std_logic lab=cf2}
 C {lab_pin.sym} 800 -250 0 0 {name=l48 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 620 -580 0 0 {name=CF2
 model=cap_cmim
-w=25.3e-6
-l=25.3e-6
+w=20.2e-6
+l=20.2e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 620 -610 0 0 {name=lf1 sig_type=std_logic lab=f2}
@@ -215,7 +215,7 @@ ps=1.68e-6
 pd=1.68e-6}
 N 1060 -330 1060 -350 {lab=cf2}
 C {lab_pin.sym} 1060 -350 0 1 {name=l49 sig_type=std_logic lab=cf2}
-C {lab_pin.sym} 1020 -300 0 0 {name=l50 sig_type=std_logic lab=rng_b}
+C {lab_pin.sym} 1020 -300 0 0 {name=l50 sig_type=std_logic lab=VDD}
 N 1060 -270 1060 -250 {lab=vref_f}
 C {lab_pin.sym} 1060 -250 0 1 {name=l51 sig_type=std_logic lab=vref_f}
 N 1060 -300 1140 -300 {lab=VSS}
@@ -234,7 +234,7 @@ ps=2.68e-6
 pd=2.68e-6}
 N 1300 -270 1300 -250 {lab=cf2}
 C {lab_pin.sym} 1300 -250 0 1 {name=l53 sig_type=std_logic lab=cf2}
-C {lab_pin.sym} 1260 -300 0 0 {name=l54 sig_type=std_logic lab=rng}
+C {lab_pin.sym} 1260 -300 0 0 {name=l54 sig_type=std_logic lab=VSS}
 N 1300 -330 1300 -350 {lab=vref_f}
 C {lab_pin.sym} 1300 -350 0 1 {name=l55 sig_type=std_logic lab=vref_f}
 N 1300 -300 1380 -300 {lab=VDD}
@@ -253,7 +253,7 @@ ps=1.68e-6
 pd=1.68e-6}
 N 1540 -330 1540 -350 {lab=cf2}
 C {lab_pin.sym} 1540 -350 0 1 {name=l57 sig_type=std_logic lab=cf2}
-C {lab_pin.sym} 1500 -300 0 0 {name=l58 sig_type=std_logic lab=rng}
+C {lab_pin.sym} 1500 -300 0 0 {name=l58 sig_type=std_logic lab=VSS}
 N 1540 -270 1540 -250 {lab=VREF}
 C {lab_pin.sym} 1540 -250 0 1 {name=l59 sig_type=std_logic lab=VREF}
 N 1540 -300 1620 -300 {lab=VSS}
@@ -272,7 +272,7 @@ ps=2.68e-6
 pd=2.68e-6}
 N 1780 -270 1780 -250 {lab=cf2}
 C {lab_pin.sym} 1780 -250 0 1 {name=l61 sig_type=std_logic lab=cf2}
-C {lab_pin.sym} 1740 -300 0 0 {name=l62 sig_type=std_logic lab=rng_b}
+C {lab_pin.sym} 1740 -300 0 0 {name=l62 sig_type=std_logic lab=VDD}
 N 1780 -330 1780 -350 {lab=VREF}
 C {lab_pin.sym} 1780 -350 0 1 {name=l63 sig_type=std_logic lab=VREF}
 N 1780 -300 1860 -300 {lab=VDD}
@@ -573,11 +573,12 @@ T {Shorts the nine upper units in high range} 0 -450 0 0 0.3 0.3 {}
 T {Sized as the fb_rset bypass so that Ron tracks} 0 -425 0 0 0.3 0.3 {}
 T {C_fH: the filter at the least-R code, shared by both ranges} 560 -450 0 0 0.3 0.3 {}
 T {C_fL: what the 0.5 uA range needs beyond C_fH and C_F2/10} 560 -425 0 0 0.3 0.3 {}
-T {C_fL to vref_f in low range} 980 -450 0 0 0.3 0.3 {}
-T {C_F2 on f2: part of C_f behind the bypass in high range, 25.3 um: it also carries}
+T {C_fL on vref_f in both ranges: in the 5 uA range it carries the 0.5 uA string,}
+T {which that range's bypass puts on dref. Its switch stays on and its hold off} 980 -400 0 0 0.3 0.3 {} 980 -450 0 0 0.3 0.3 {}
+T {C_F2 on f2: part of C_f behind the bypass in high range, 28 x 20.2 um: it also carries}
 T {the capacitance of the 0.5 uA string, which the 5 uA bypass puts on dref} 560 -650 0 0 0.3 0.3 {} 560 -700 0 0 0.3 0.3 {}
 T {In low range it sits behind one unit of ten and adds little} 560 -675 0 0 0.3 0.3 {}
-T {C_fL held at VREF in high range} 1460 -450 0 0 0.3 0.3 {}
+T {Hold off: C_fL stays on vref_f} 1460 -450 0 0 0.3 0.3 {}
 T {PMOS load W 1.45u: the array unit's current density} 1980 -710 0 0 0.3 0.3 {}
 T {at 0.26 and 0.33 of I_ref, so gp sits near nd} 1980 -685 0 0 0.3 0.3 {}
 T {Input pair: two W 16u L 0.35u in series a side} 1980 -470 0 0 0.3 0.3 {}

@@ -300,3 +300,7 @@ An operating point with VREF at 0 V and PD high failed at ss, -20 C, 1.32 V, wcs
 ## Bench control blocks after the trim search
 
 The benches that run at a searched code include the search, whose control block runs first and makes three dc plots. Plot names such as op1 and ac1 then no longer name the bench's own analyses, and vectors made before the bench's first analysis sit in a search plot that later plots cannot see. The loop bench at the searched code writes each ac run while its plot is current, and the wake bench at the searched code prints each range's device voltages on their own.
+
+## Overshoot in the 5 uA range after the 0.5 uA trim moved up
+
+With the 0.5 uA trim between the upper units and tap1, the 5 uA range's bypass from dref to tap1 put that string, its six switches and its long tap1 and l6 wires in parallel with dref. overshoot_high read 6.16% at ff_hot (1.23% in the run before the move) and 8.16% at the searched code, because the filter was now fast against R (C_L + C_C). Adding 200 fF on f2 in a copy of the extracted netlist brought the first to 2.86%. A larger C_F2 (25.3 um, then 28 x 20.2 um) did not fit the MIM columns: LVS found two MIMs merged and DRC a TopMetal1 spacing error. C_fL (0.26 pF) now stays on vref_f in both ranges instead, its switch tied on and its hold off, which adds what the 5 uA range needs without moving any drawn shape. The step bench then read 2.11% at ff_hot and 4.55% at the searched code (every block extracted), and the 0.5 uA range did not change.

@@ -41,6 +41,21 @@ The macro is drawn by layout/framebias.tcl from the three drawn blocks: fb_core 
 
 Every pin is a Metal4 track 0.2 um wide. `signoff run signoff/framebias_macro.toml` judges the macro extracted whole, with the wiring between its blocks: DRC clean, LVS matched, the LEF true of the layout, and every output within 1% of final 1.101, 1.657 and 0.770 us after PD falls in the 5 uA range at tt, ss_cold and ff_hot (row macro_wake_high, limit 2 us). It ends in SIGNOFF PASS. The bench ties every trim pin low. The macro carries 3,352 fF of extracted wiring. The top level adds 5 to 31 fF to each net between the blocks, for example gp 122 fF in all against 101 fF inside the blocks.
 
+## Trim
+
+Each range's set resistance has its own six-bit trim code, TRIMH0 to TRIMH5 for 5 uA and TRIML0 to TRIML5 for 0.5 uA, in two's complement. The offset code u = code + 32 is the code with its sign bit inverted, and segment k of the range's trim string is in the current's path when bit k of u is set. Code 0 leaves only the top segment in, so a cleared register or pins tied to VSS give the design value, and every locked bench ties the twelve pins to VSS. Each step is about 1.2% of the design current, and codes -32 and 31 give about 0.61 and 1.38 times the design resistance. The top segment is 0.4 LSB short, which holds the steps at the least-resistance end under 2.1%, and the step from code -1 to 0 is then 0.6 LSB.
+
+| Range | Fixed string | LSB | Segments, LSB first | Switches |
+|---|---|---|---|---|
+| 5 uA | one 49.22 um unit (XR1) | 1485 ohm | 3.91 um pieces (four, two and one in parallel), 7.93, 15.96 and 31.64 um | NMOS W 48u at the grounded end, one across each segment |
+| 0.5 uA | ten 49.22 um units | 14.85 kOhm | 9.98, 20.06, 40.23 um, one, two and four 80 um units | NMOS W 6u, between the upper units and tap1 |
+
+All segments are rhigh w 1 um like the string. The 5 uA trim is shorted in the 0.5 uA range by a W 6u switch, so equal codes keep the ratio at 10. The 0.5 uA trim lies between the upper units and tap1, where the 5 uA range's bypass from dref to tap1 leaves it out, so it needs no switch of its own. A wide switch there had leaked 58 nA at 85 C (doc/failures.md). Two things follow the active range's code. The VREF filter has a binary MIM bank for each range on vref_f, whose bottom plates go to VSS through a range switch and a bit switch in series, and the boost target's resistor RT has segments for bits 2 to 5 at its grounded end. The inverters that make the switch gates are static CMOS, with no path in power-down.
+
+The search runs at 27 C with the part awake and the outputs at 0.45 V (benches/trim_search.sp, which includes benches/trim.spice). It sweeps all 64 codes of the 5 uA range and keeps the one whose mean output is nearest 5.00 uA, then sweeps the 0.5 uA codes and keeps the one nearest a tenth of the trimmed 5 uA current. The wake, step, loop and code-change benches at a trimmed code (benches/trim_*.sp) run the same search in their own run and then run at the corner's temperature. framebias/model.py computes the current at every code from the segments in the schematic netlist, and the row model_trim compares it with the transistors' sweep. The datasheet has the curves.
+
+TRIM_TABLE
+
 ## Results
 
 The figures below are the worst over the five corners of signoff/framebias.limits.toml: tt, ss_cold (ss, 1.08 V, -20 C, wcs passives), ff_hot (ff, 1.32 V, 85 C, bcs), ss_cold_bcs (ss, 1.08 V, -20 C, bcs) and ff_hot_lowvdd (ff, 1.08 V, 85 C, bcs). They come from one `signoff run signoff/framebias.toml` in which fb_core, fb_bias and fb_pd are each simulated from their extracted layouts (capacitance only), joined by the top-level netlist, so only the wiring between the blocks is left out there. signoff labels such a run "schematic" in its table, because the benches' kit drivers (sg13g2_inv_1) have no layout. Rows with mismatch ran 30 fixed-seed samples at each corner named.
@@ -220,7 +235,7 @@ Run the tests:
 |---|---|
 | xschem/ | leaf schematics fb_ota, fb_array, fb_rset, fb_bias and fb_pd, with their symbols |
 | spice/ | fb_core.spice (OTA, array and set resistor, the drawn core) and framebias.spice (the top level, which closes the loop and joins rret to VSS), both hand-written |
-| benches/ | one ngspice deck a bench, fixture.spice with the drivers, loads and the VREF/R replica, and in benches/model/ the model's block benches |
+| benches/ | one ngspice deck a bench, fixture.spice with the drivers, loads and the VREF/R replica, trim.spice with the trim search that the benches at a trimmed code include, and in benches/model/ the model's block benches |
 | framebias/ | the Python measurement code that the benches call as post scripts, the model (model.py) and its command bench (model_bench.py), and the datasheet generator |
 | layout/ | rows.tcl (the row and channel procedures), fb_core.tcl, fb_bias.tcl and fb_pd.tcl (the blocks), framebias.tcl (the macro and its LEF), gds_fix.py (rhigh layers that Magic leaves out), check_rules.py (LU.b and wide-line spacing), antenna.py (the kit's antenna deck) and plot_layout.py |
 | signoff/ | the configurations, the copies of the locked limits and the pending list |
@@ -228,6 +243,8 @@ Run the tests:
 | tests/ | pytest files, in tests/cases/ the small ngspice decks and waveforms that they use, and in tests/faults/ the planted faults |
 | doc/ | design review, failures, crossings, the datasheet and its plots, layout plots; in doc/datasheet/ the datasheet's configuration and benches |
 
-The benches feed VREF through 2 kOhm and PD and RANGE through two sg13g2_inv_1 on their own supply. Each output is loaded by a diode-connected sg13_lv_nmos (W 2u L 2u) with 0.5 pF of cap_cmim, except where a bench holds the outputs by sources. Each DC figure is checked against the nb diode current in fb_bias, which the OTA tail copies, so a dead bias reads as a failed figure. Every block is simulated from its extraction, which renumbers its devices and names its inner nets after their leaf (xota_vref_f for vref_f in fb_ota), so the benches read no device inside a block and give their operating-point hints by those names. A bench that needs a device's current in fb_bias (the nb diode, the boost switch) reads it from a copy of that device in fixture.spice, whose terminals follow the device's own node voltages through voltage-controlled sources, and whose junction areas are the schematic's. The selferror and power benches read the set resistor's own current at its return rret. The latch bench starts the low range from that second state (gp low, vsense at VDD) at 1.08 V and at 1.32 V, and prints the output error it settles to. The startup bench reads a run as started only when it also ends with vsense within 2% of VREF and the boost off. It also prints the time for every output to settle within 1% after VREF becomes valid, or after a supply ramp ends, for each late-VREF and ramp case. The rhigh bench prints one set-resistor unit (w 1u l 81.07u) at each corner (120.0, 166.9, 78.7, 100.2 and 78.7 kOhm at tt, ss_cold, ff_hot, ss_cold_bcs and ff_hot_lowvdd) and the ratio of its unbiased noise to 4kT/R, which is 1.00 at all five.
+The benches feed VREF through 2 kOhm and PD and RANGE through two sg13g2_inv_1 on their own supply. Each output is loaded by a diode-connected sg13_lv_nmos (W 2u L 2u) with 0.5 pF of cap_cmim, except where a bench holds the outputs by sources. Each DC figure is checked against the nb diode current in fb_bias, which the OTA tail copies, so a dead bias reads as a failed figure. Every block is simulated from its extraction, which renumbers its devices and names its inner nets after their leaf (xota_vref_f for vref_f in fb_ota), so the benches read no device inside a block and give their operating-point hints by those names. A bench that needs a device's current in fb_bias (the nb diode, the boost switch) reads it from a copy of that device in fixture.spice, whose terminals follow the device's own node voltages through voltage-controlled sources, and whose junction areas are the schematic's. The selferror and power benches read the set resistor's own current at its return rret. The coldstart bench starts from an operating point with VREF at 0 V and PD high, as a chip-level simulation does before its reference is up, then releases PD and steps VREF. The latch bench starts the low range from that second state (gp low, vsense at VDD) at 1.08 V and at 1.32 V, and prints the output error it settles to. The startup bench reads a run as started only when it also ends with vsense within 2% of VREF and the boost off. It also prints the time for every output to settle within 1% after VREF becomes valid, or after a supply ramp ends, for each late-VREF and ramp case. The rhigh bench prints one set-resistor unit (w 1u l 81.07u) at each corner (120.0, 166.9, 78.7, 100.2 and 78.7 kOhm at tt, ss_cold, ff_hot, ss_cold_bcs and ff_hot_lowvdd) and the ratio of its unbiased noise to 4kT/R, which is 1.00 at all five.
+
+Every bench runs on KLU, except the noise decks, which ngspice runs only on Sparse, and the dc and selferror benches, whose held-output transients run about three times longer on KLU.
 
 Tools: ngspice, xschem and the IHP SG13G2 PDK under $PDK_ROOT, `signoff`, and Python 3 with numpy, pytest, klayout and matplotlib (`make setup` installs them), and Magic and KLayout for the layout.

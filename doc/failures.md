@@ -304,3 +304,7 @@ The benches that run at a searched code include the search, whose control block 
 ## Overshoot in the 5 uA range after the 0.5 uA trim moved up
 
 With the 0.5 uA trim between the upper units and tap1, the 5 uA range's bypass from dref to tap1 put that string, its six switches and its long tap1 and l6 wires in parallel with dref. overshoot_high read 6.16% at ff_hot (1.23% in the run before the move) and 8.16% at the searched code, because the filter was now fast against R (C_L + C_C). Adding 200 fF on f2 in a copy of the extracted netlist brought the first to 2.86%. A larger C_F2 (25.3 um, then 28 x 20.2 um) did not fit the MIM columns: LVS found two MIMs merged and DRC a TopMetal1 spacing error. C_fL (0.26 pF) now stays on vref_f in both ranges instead, its switch tied on and its hold off, which adds what the 5 uA range needs without moving any drawn shape. The step bench then read 2.11% at ff_hot and 4.55% at the searched code (every block extracted), and the 0.5 uA range did not change.
+
+## Power-down current through the 5 uA trim switches
+
+With the trim drawn, pd_current at ff_hot rose from 41 to 165 nA (limit 200 nA), and 104 nA of it flows through the set resistor to rret. At code 0 the inverters hold the gates of five W 48u switches at VDD, and at ff, 85 C their gate leakage flows into the string's lower nodes. With those five gates at VSS in a copy of the schematic netlist, the current at rret fell from 106 to 17 nA in power-down. The fix is to feed the ten switch inverters of fb_rset from pd_b instead of VDD, so that every switch gate falls in power-down, where the string carries no current anyway. It is not in this build, and the row is met at 165 nA.

@@ -54,35 +54,89 @@ All segments are rhigh w 1 um like the string. The 5 uA trim is shorted in the 0
 
 The search runs at 27 C with the part awake and the outputs at 0.45 V (benches/trim_search.sp, which includes benches/trim.spice). It sweeps all 64 codes of the 5 uA range and keeps the one whose mean output is nearest 5.00 uA, then sweeps the 0.5 uA codes and keeps the one nearest a tenth of the trimmed 5 uA current. The wake, step, loop and code-change benches at a trimmed code (benches/trim_*.sp) run the same search in their own run and then run at the corner's temperature. framebias/model.py computes the current at every code from the segments in the schematic netlist, and the row model_trim compares it with the transistors' sweep. The datasheet has the curves.
 
-TRIM_TABLE
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Residual after the 27 C search, 5 uA, against 5.00 uA | -1.5 to 1.5% | -0.68 to 0.12% | ss_cold temp=27; tt temp=27 | met |
+| Residual after the 27 C search, 0.5 uA, against a tenth of the trimmed 5 uA | -1.5 to 1.5% | -0.10 to 0.00% | ss_cold temp=27; ss_cold_bcs temp=27 | met |
+| Trimmed range ratio | 9.85 to 10.15 | 10.000 to 10.010 | ss_cold_bcs temp=27; ss_cold temp=27 | met |
+| Residual, 5 uA, every one of 30 samples at tt | -1.5 to 1.5% | -0.58 to 0.56% | tt temp=27 sample 30; tt temp=27 sample 3 | met |
+| Residual, 0.5 uA, every one of 30 samples at tt | -1.5 to 1.5% | -0.62 to 0.59% | tt temp=27 sample 22; tt temp=27 sample 6 | met |
+| Trimmed range ratio, every one of 30 samples at tt | 9.85 to 10.15 | 9.941 to 10.062 | tt temp=27 sample 6; tt temp=27 sample 22 | met |
+| Least step, 5 uA | at least 0.3% | 0.63% | ff_hot temp=27 | met |
+| Largest step, 5 uA | at most 2.1% | 2.00% | ff_hot temp=27 | met |
+| Least step, 0.5 uA | at least 0.3% | 0.63% | ss_cold temp=27 | met |
+| Largest step, 0.5 uA | at most 2.1% | 1.99% | tt temp=27 | met |
+| Resistance at code -32 over the design value, 5 uA | at most 0.77 | 0.609 | ff_hot_lowvdd temp=27 | met |
+| Resistance at code 31 over the design value, 5 uA | at least 1.38 | 1.382 | ss_cold temp=27 | met |
+| Resistance at code -32 over the design value, 0.5 uA | at most 0.77 | 0.609 | ff_hot_lowvdd temp=27 | met |
+| Resistance at code 31 over the design value, 0.5 uA | at least 1.38 | 1.384 | ff_hot temp=27 | met |
+| Range ratio, both codes at -32 | 9.85 to 10.15 | 9.993 to 10.004 | ss_cold_bcs temp=27; ff_hot temp=27 | met |
+| Range ratio, both codes at 31 | 9.85 to 10.15 | 9.999 to 10.018 | ss_cold_bcs temp=27; ss_cold temp=27 | met |
+| Switches in the path at code -32, share of R, 5 uA | at most 0.3% | 0.215% | ss_cold_bcs temp=27 | met |
+| Switches in the path at code -32, share of R, 0.5 uA | at most 0.3% | 0.228% | ss_cold_bcs temp=27 | met |
+| Change of that share from 27 C to -20 or 85 C, 5 uA | at most 0.2% | 0.046% | ss_cold_bcs temp=27 | met |
+| Change of that share from 27 C to -20 or 85 C, 0.5 uA | at most 0.2% | 0.046% | ss_cold_bcs temp=27 | met |
+| Model of current against code, 5 uA | at most 1% | 0.18% | ff_hot temp=27 | met |
+| Model of current against code, 0.5 uA | at most 1% | 0.12% | ff_hot temp=27 | met |
+| Trimmed current at -20 C, 5 uA | printed | 4.463 to 4.498 uA | ss_cold temp=27; tt temp=27 | met |
+| Trimmed current at 85 C, 5 uA | printed | 5.684 to 5.736 uA | ss_cold temp=27; tt temp=27 | met |
+| Wake-up at the searched code, 5 uA, 1.08 and 1.32 V | at most 2 us | 1.45 us | ss_cold vdd=1.32 | met |
+| Wake-up at the searched code, 0.5 uA, 1.08 and 1.32 V | at most 10 us | 6.85 us | ss_cold vdd=1.08 | met |
+| Wake peak at the searched code, 5 uA, 1.08 and 1.32 V | at most 2 | 1.78 | ff_hot_lowvdd vdd=1.32 | met |
+| Wake peak at the searched code, 0.5 uA, 1.08 and 1.32 V | at most 2 | 2.003 | ff_hot_lowvdd vdd=1.32 | missed, pending |
+| Device voltage in the wake at the searched code, 5 uA | at most 1.6 V | 1.39 V | ss_cold_bcs vdd=1.32 | met |
+| Device voltage in the wake at the searched code, 0.5 uA | at most 1.6 V | 1.40 V | ss_cold_bcs vdd=1.32 | met |
+| Step overshoot at the searched code, 5 uA | at most 5% | 4.55% | ff_hot | met |
+| Step overshoot at the searched code, 0.5 uA | at most 5% | 0.07% | ff_hot | met |
+| Phase margin at the searched code, 5 uA | at least 60 deg | 61.4 deg | ss_cold_bcs | met |
+| Phase margin at the searched code, 0.5 uA | at least 60 deg | 60.2 deg | ff_hot | met |
+| Wake-up at codes -32 and 31, 5 uA (tt) | at most 2 us | 1.34 us | tt trim_mode=2 | met |
+| Wake-up at codes -32 and 31, 0.5 uA (tt) | at most 10 us | 6.37 us | tt trim_mode=2 | met |
+| Wake peak at codes -32 and 31, 5 uA (tt) | at most 2 | 1.70 | tt trim_mode=2 | met |
+| Wake peak at codes -32 and 31, 0.5 uA (tt) | at most 2 | 1.95 | tt trim_mode=2 | met |
+| Step overshoot at codes -32 and 31, 5 uA (tt) | at most 5% | 0.25% | tt trim_mode=2 | met |
+| Step overshoot at codes -32 and 31, 0.5 uA (tt) | at most 5% | 0.01% | tt trim_mode=1 | met |
+| Phase margin at codes -32 and 31, 5 uA (tt) | at least 60 deg | 67.9 deg | tt trim_mode=2 | met |
+| Phase margin at codes -32 and 31, 0.5 uA (tt) | at least 60 deg | 65.1 deg | tt trim_mode=2 | met |
+| Closed-loop Q at codes -32 and 31, 5 uA (tt, model) | 0.5 to 0.707 | 0.541 to 0.604 | tt trim_code=-32; tt trim_code=31 | met |
+| Closed-loop Q at codes -32 and 31, 0.5 uA (tt, model) | 0.5 to 0.707 | 0.568 to 0.582 | tt trim_code=-32; tt trim_code=31 | met |
+| Re-settling after code -32 to 31 while awake, 5 uA | at most 2 us | 1.85 us | ss_cold | met |
+| Re-settling after code 31 to -32 while awake, 5 uA | at most 2 us | 0.58 us | ss_cold | met |
+| Re-settling after code -32 to 31 while awake, 0.5 uA | at most 10 us | 8.51 us | ss_cold | met |
+| Re-settling after code 31 to -32 while awake, 0.5 uA | at most 10 us | 2.05 us | ss_cold | met |
+| Start from VREF at 0 V and PD high: output error, 5 uA | at most 2% | 0.33% | ff_hot_lowvdd vdd=1.08 | met |
+| Start from VREF at 0 V and PD high: output error, 0.5 uA | at most 2% | 0.57% | ff_hot_lowvdd vdd=1.32 | met |
+| Start from VREF at 0 V and PD high: settled after VREF, 5 uA | at most 2 us | 1.89 us | ss_cold vdd=1.08 | met |
+| Start from VREF at 0 V and PD high: settled after VREF, 0.5 uA | at most 10 us | 7.93 us | ss_cold vdd=1.08 | met |
+| Supply current at that first operating point | at most 200 nA | 165.8 nA | ff_hot_lowvdd vdd=1.32 | met |
 
 ## Results
 
-The figures below are the worst over the five corners of signoff/framebias.limits.toml: tt, ss_cold (ss, 1.08 V, -20 C, wcs passives), ff_hot (ff, 1.32 V, 85 C, bcs), ss_cold_bcs (ss, 1.08 V, -20 C, bcs) and ff_hot_lowvdd (ff, 1.08 V, 85 C, bcs). They come from one `signoff run signoff/framebias.toml` in which fb_core, fb_bias and fb_pd are each simulated from their extracted layouts (capacitance only), joined by the top-level netlist, so only the wiring between the blocks is left out there. signoff labels such a run "schematic" in its table, because the benches' kit drivers (sg13g2_inv_1) have no layout. Rows with mismatch ran 30 fixed-seed samples at each corner named.
+The figures below are the worst over the five corners of signoff/framebias.limits.toml: tt, ss_cold (ss, 1.08 V, -20 C, wcs passives), ff_hot (ff, 1.32 V, 85 C, bcs), ss_cold_bcs (ss, 1.08 V, -20 C, bcs) and ff_hot_lowvdd (ff, 1.08 V, 85 C, bcs). They come from the clean-clone CI run's `signoff run signoff/framebias.toml`, with every trim pin at VSS, in which fb_core, fb_bias and fb_pd are each simulated from their extracted layouts (capacitance only), joined by the top-level netlist, so only the wiring between the blocks is left out there. signoff labels such a run "schematic" in its table, because the benches' kit drivers (sg13g2_inv_1) have no layout. Rows with mismatch ran 30 fixed-seed samples at each corner named.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| Whole sequence, worst output error (tt) | at most 2% | 0.09% | tt | met |
-| Whole sequence, worst output error | at most 2% | 0.18% | ff_hot_lowvdd | met |
-| Accuracy against VREF/R, 5 uA | at most 2% | 0.14% | ff_hot_lowvdd | met |
-| Accuracy against VREF/R, 0.5 uA | at most 2% | 0.18% | ff_hot_lowvdd | met |
-| Range ratio | 9.85 to 10.15 | 9.981 | ff_hot_lowvdd | met |
-| Pair mismatch sigma, 5 uA (tt, ss_cold, ff_hot) | at most 1% | 0.41% | ss_cold | met |
-| Wake-up, 5 uA | at most 2 us | 1.40 us | ss_cold | met |
-| Wake-up, 0.5 uA | at most 10 us | 7.79 us | ss_cold | met |
-| Phase margin, 5 uA | at least 60 deg | 65.4 deg | ss_cold_bcs | met |
-| Phase margin, 0.5 uA | at least 60 deg | 60.8 deg | ff_hot | met |
-| Step overshoot, 5 uA | at most 5% | 4.07% | ff_hot | met |
-| Step overshoot, 0.5 uA | at most 5% | 2.32% | ff_hot | met |
-| Line, 5 uA | at most 0.5% | 0.11% | ff_hot | met |
-| Line, 0.5 uA | at most 0.5% | 0.05% | ff_hot_lowvdd | met |
-| Supply current, 5 uA, outputs loaded (tt) | at most 60 uA | 36.6 uA | tt | met |
-| Power-down current (ff_hot) | at most 200 nA | 40.6 nA | ff_hot | met |
-| Bias start-up | at most 1 us | 0.33 us | ss_cold | met |
-| Model wake-up against transistors, 5 uA | at most 20% | 13.96% | ff_hot | met |
-| Model wake-up against transistors, 0.5 uA | at most 20% | 11.74% | ff_hot | met |
-| Wake-up, 5 uA, stretch | at most 1 us | 1.40 us | ss_cold | missed (stretch) |
-| Output noise, 1 Hz to 1 MHz, 5 uA, stretch | printed | 2.63 nA rms | ff_hot_lowvdd | printed (stretch), from .noise |
+| Whole sequence, worst output error (tt) | at most 2% | 0.14% | tt | met |
+| Whole sequence, worst output error | at most 2% | 0.42% | ff_hot_lowvdd | met |
+| Accuracy against VREF/R, 5 uA | at most 2% | 0.43% | ff_hot_lowvdd | met |
+| Accuracy against VREF/R, 0.5 uA | at most 2% | 0.35% | ff_hot_lowvdd | met |
+| Range ratio | 9.85 to 10.15 | 9.993 to 10.012 | ss_cold_bcs; ff_hot | met |
+| Pair mismatch sigma, 5 uA (tt, ss_cold, ff_hot) | at most 1% | 0.58% | ss_cold, sigma of 30 samples | met |
+| Wake-up, 5 uA | at most 2 us | 1.60 us | ss_cold | met |
+| Wake-up, 0.5 uA | at most 10 us | 8.05 us | ss_cold | met |
+| Phase margin, 5 uA | at least 60 deg | 62.5 deg | ss_cold_bcs | met |
+| Phase margin, 0.5 uA | at least 60 deg | 60.5 deg | ff_hot | met |
+| Step overshoot, 5 uA | at most 5% | 2.11% | ff_hot | met |
+| Step overshoot, 0.5 uA | at most 5% | 0.03% | ff_hot_lowvdd | met |
+| Line, 5 uA | at most 0.5% | 0.12% | ff_hot_lowvdd | met |
+| Line, 0.5 uA | at most 0.5% | 0.08% | ff_hot | met |
+| Supply current, 5 uA, outputs loaded (tt) | at most 60 uA | 36.7 uA | tt | met |
+| Power-down current (ff_hot) | at most 200 nA | 165.0 nA | ff_hot | met |
+| Bias start-up | at most 1 us | 0.45 us | ss_cold_bcs | met |
+| Model wake-up against transistors, 5 uA | at most 20% | 14.45% | tt | met |
+| Model wake-up against transistors, 0.5 uA | at most 20% | 24.52% | ff_hot | missed, pending |
+| Wake-up, 5 uA, stretch | at most 1 us | 1.60 us | ss_cold | missed (stretch) |
+| Output noise, 1 Hz to 1 MHz, 5 uA, stretch | printed | 1.86 to 2.65 nA rms | ss_cold; ff_hot_lowvdd | printed (stretch), from .noise |
 
 The macro's own configuration adds the main figure on the macro extracted whole, with the wiring between its blocks (`signoff run signoff/framebias_macro.toml`, tt, ss_cold and ff_hot):
 
@@ -94,37 +148,37 @@ The project adds rows of its own for the faults that the design reviews found (d
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| Wake-up under mismatch, 5 uA, mean plus 3 sigma (ss_cold) | at most 2 us | 1.53 us | ss_cold | met |
-| Wake-up under mismatch, 0.5 uA, mean plus 3 sigma (ss_cold) | at most 10 us | 8.60 us | ss_cold | met |
-| Wake-up at both supply ends, 5 uA | at most 2 us | 1.40 us | ss_cold, 1.08 V | met |
-| Wake-up at both supply ends, 0.5 uA | at most 10 us | 7.79 us | ss_cold, 1.08 V | met |
-| Wake peak over final, 5 uA, at both supply ends | at most 2 | 1.64 | ff_hot, 1.32 V | met |
-| Wake peak over final, 0.5 uA, at both supply ends | at most 2 | 1.75 | ff_hot, 1.32 V | met |
-| Largest voltage across a device on dref, nd or gp, both supply ends | at most 1.6 V | 1.39 V | ss_cold_bcs, 1.32 V | met |
-| Least dref through the wake, both supply ends | printed | -0.031 V | ss_cold, 1.08 V | printed |
-| Closed-loop Q, 5 uA (model) | 0.5 to 0.707 | 0.55 to 0.66 | tt, ss_cold_bcs | met |
-| Closed-loop Q, 0.5 uA (model) | 0.5 to 0.707 | 0.53 to 0.65 | ss_cold, ff_hot | met |
-| Model noise over transistor noise, 1 Hz to 1 MHz, 5 uA | 0.8 to 1.25 | 1.002 to 1.011 | ss_cold_bcs, tt | met |
-| Wake charge above the settled current, 5 uA | printed | -5.5 to 0.2 pC | | printed |
-| Wake charge above the settled current, 0.5 uA | printed | 1.4 to 5.0 pC | | printed |
-| Boost switch current while awake, 100 mV supply steps | at most 20 nA | 7.3 nA | ff_hot | met |
-| Output change on 100 mV supply steps, 5 uA | printed | 7.4 to 12.5% | | printed |
-| Output change on 100 mV supply steps, 0.5 uA | printed | 26 to 57% | | printed |
-| Re-settling after RANGE rises (to 5 uA) | at most 2 us | 1.15 us | ss_cold | met |
-| Re-settling after RANGE falls (to 0.5 uA) | at most 10 us | 6.40 us | ss_cold | met |
+| Wake-up under mismatch, 5 uA, mean plus 3 sigma (ss_cold) | at most 2 us | 1.71 us | ss_cold, 3sigma of 30 samples | met |
+| Wake-up under mismatch, 0.5 uA, mean plus 3 sigma (ss_cold) | at most 10 us | 9.25 us | ss_cold, 3sigma of 30 samples | met |
+| Wake-up at both supply ends, 5 uA | at most 2 us | 1.60 us | ss_cold vdd=1.08 | met |
+| Wake-up at both supply ends, 0.5 uA | at most 10 us | 8.05 us | ss_cold vdd=1.08 | met |
+| Wake peak over final, 5 uA, at both supply ends | at most 2 | 1.66 | ff_hot_lowvdd vdd=1.32 | met |
+| Wake peak over final, 0.5 uA, at both supply ends | at most 2 | 1.86 | tt vdd=1.32 | met |
+| Largest voltage across a device on dref, nd or gp, both supply ends | at most 1.6 V | 1.40 V | ss_cold vdd=1.32 | met |
+| Least dref through the wake, both supply ends | printed | -0.030 V | ss_cold vdd=1.08 | printed |
+| Closed-loop Q, 5 uA (model) | 0.5 to 0.707 | 0.58 to 0.73 | tt; ss_cold_bcs | missed, pending |
+| Closed-loop Q, 0.5 uA (model) | 0.5 to 0.707 | 0.27 to 0.61 | ff_hot; ss_cold_bcs | missed, pending |
+| Model noise over transistor noise, 1 Hz to 1 MHz, 5 uA | 0.8 to 1.25 | 1.004 to 1.014 | ss_cold_bcs; tt | met |
+| Wake charge above the settled current, 5 uA | printed | -8.0 to -0.3 pC | ss_cold_bcs; ff_hot | printed |
+| Wake charge above the settled current, 0.5 uA | printed | 0.9 to 5.0 pC | ss_cold_bcs; ff_hot | printed |
+| Boost switch current while awake, 100 mV supply steps | at most 20 nA | 7.4 nA | ff_hot_lowvdd | met |
+| Output change on 100 mV supply steps, 5 uA | printed | 8.0 to 14.1% | ff_hot; ss_cold | printed |
+| Output change on 100 mV supply steps, 0.5 uA | printed | 25.9 to 56.7% | ff_hot; ss_cold | printed |
+| Re-settling after RANGE rises (to 5 uA) | at most 2 us | 1.11 us | ss_cold | met |
+| Re-settling after RANGE falls (to 0.5 uA) | at most 10 us | 6.52 us | ss_cold | met |
 | Tail started with VREF late, VREF after PD, 1 ms supply ramp | at most 10 us | 0.45 us | ss_cold | met |
-| Outputs settled after VREF arrives 20 us late, 5 uA | at most 2 us | 1.74 us | ss_cold | met |
-| Outputs settled after VREF arrives 20 us late, 0.5 uA | at most 10 us | 7.69 us | ss_cold | met |
-| Outputs settled after a VREF ramp, 0.5 uA | at most 10 us | 1.37 us | ss_cold | met |
-| Outputs settled after a 10 us supply ramp, 0.5 uA | at most 10 us | 3.58 us | ss_cold | met |
-| Outputs settled after a 1 ms supply ramp, 0.5 uA | at most 10 us | 5.93 us | ss_cold | met |
-| No latch, 0.5 uA, from the latch state, 1.08 V and 1.32 V | at most 2% | 0.17% | ff_hot | met |
-| Error against the circuit's own VREF/R, 5 uA, mean and 3 sigma | -2 to 2% | -2.22 to 2.16% | ss_cold | missed, pending |
-| Error against the circuit's own VREF/R, 0.5 uA, mean and 3 sigma | -2 to 2% | -4.31 to 4.07% | ss_cold | missed, pending |
-| Range ratio under mismatch, mean and 3 sigma | printed | 9.69 to 10.34 | | printed, for the planned trim |
-| rhigh unit noise against 4kT/R | 0.98 to 1.02 | 1.00 | all | met |
+| Outputs settled after VREF arrives 20 us late, 5 uA | at most 2 us | 1.89 us | ss_cold | met |
+| Outputs settled after VREF arrives 20 us late, 0.5 uA | at most 10 us | 7.93 us | ss_cold | met |
+| Outputs settled after a VREF ramp, 0.5 uA | at most 10 us | 1.76 us | ss_cold | met |
+| Outputs settled after a 10 us supply ramp, 0.5 uA | at most 10 us | 3.59 us | ss_cold | met |
+| Outputs settled after a 1 ms supply ramp, 0.5 uA | at most 10 us | 6.16 us | ss_cold | met |
+| No latch, 0.5 uA, from the latch state, 1.08 V and 1.32 V | at most 2% | 0.35% | ff_hot_lowvdd | met |
+| Error against the circuit's own VREF/R, 5 uA, mean and 3 sigma | -2 to 2% | -2.62 to 2.24% | ff_hot, 3sigma of 30 samples; ss_cold, 3sigma of 30 samples | missed, pending |
+| Error against the circuit's own VREF/R, 0.5 uA, mean and 3 sigma | -2 to 2% | -13.84 to 4.09% | ff_hot, 3sigma of 30 samples; ss_cold, 3sigma of 30 samples | missed, pending |
+| Range ratio under mismatch, mean and 3 sigma | printed | 9.76 to 10.25 | ss_cold, 3sigma of 30 samples; ss_cold, 3sigma of 30 samples | printed, untrimmed |
+| rhigh unit noise against 4kT/R | 0.98 to 1.02 | 1.00 to 1.00 | ff_hot; tt | met |
 
-The supply-step figures are the largest excursion of any output while the loop recovers from a 100 mV step with 10 ns edges. The boost does not fire during them. Both self-error rows are limited by the array's output-to-reference mismatch, which the input pair cannot correct. In every sample the 0.5 uA error is about 1.9 times the 5 uA one, the ratio of the array units' gm/ID in the two ranges. A trim of the set resistor would correct only the part that the outputs share, not one output against another (doc/attempts, doc/failures.md). The 5 uA row was met in the last run before fb_bias and fb_pd were drawn (-1.53 to 1.68%) with the same array and input pair. The extraction of the new blocks adds and renumbers devices, so the fixed seeds draw other mismatch, and in this draw one sample of 30 reads -2.11%. Both rows stand in signoff/pending with the four attempts of doc/attempts. doc/crossings.md holds the row benches at the three crossings that the lock does not keep as corners (`make crossings`, run outside CI with every block extracted, mismatch rows left out). Every binding row is met there, with the least margins at 61.6 degrees (pm_low, ff, -20 C, 1.32 V, bcs) and a 0.5 uA wake peak of 1.81 (ff, 85 C, 1.32 V, wcs), and only the stretch wake row misses (1.22 us at ss, 85 C, 1.08 V, wcs).
+The supply-step figures are the largest excursion of any output while the loop recovers from a 100 mV step with 10 ns edges. The boost does not fire during them. Both self-error rows are limited by the array's output-to-reference mismatch, which the input pair cannot correct and a trim of the set resistor corrects only where the outputs share it (doc/attempts, doc/failures.md). At ff_hot the 0.5 uA row's mean moved with the trim string to about -4.8%, which was not analysed further. Both rows stand in signoff/pending with the four attempts of doc/attempts. doc/crossings.md holds the row benches at the three crossings that the lock does not keep as corners (`make crossings`, outside CI), recorded before the trim. With the trim, only the coldstart bench was rerun there: every output ends within 1.0% of VREF/R and settles within 1.55 us (5 uA) and 5.92 us (0.5 uA) after VREF arrives, from a first operating point with VREF at 0 V and PD high, at all three crossings and both supply ends.
 
 ## Model
 
@@ -134,23 +188,23 @@ The model bench (`python3 -m framebias.model_bench`, bench model in signoff/fram
 
 | Corner | 5 uA: transistors, model | Error | 0.5 uA: transistors, model | Error | Q, 5 uA and 0.5 uA |
 |---|---|---|---|---|---|
-| tt | 0.984, 1.108 us | 12.6% | 4.94, 5.32 us | 7.9% | 0.55, 0.58 |
-| ss_cold | 1.403, 1.344 us | 4.3% | 7.79, 8.24 us | 5.8% | 0.55, 0.53 |
-| ff_hot | 0.731, 0.833 us | 14.0% | 3.02, 3.37 us | 11.7% | 0.60, 0.65 |
-| ss_cold_bcs | 1.010, 1.013 us | 0.2% | 4.52, 4.86 us | 7.5% | 0.66, 0.61 |
-| ff_hot_lowvdd | 0.814, 0.877 us | 7.7% | 3.18, 3.53 us | 11.2% | 0.59, 0.64 |
+| tt | 1.087, 1.245 us | 14.4% | 5.07, 5.51 us | 8.8% | 0.58, 0.54 |
+| ss_cold | 1.599, 1.693 us | 5.8% | 8.05, 8.42 us | 4.6% | 0.59, 0.53 |
+| ff_hot | 0.770, 0.880 us | 14.3% | 3.06, 3.82 us | 24.5% | 0.63, 0.27 |
+| ss_cold_bcs | 1.122, 1.118 us | 0.4% | 4.66, 4.97 us | 6.6% | 0.73, 0.61 |
+| ff_hot_lowvdd | 0.863, 0.929 us | 7.6% | 3.23, 3.71 us | 14.8% | 0.63, 0.57 |
 
-The figures come from the model bench in `signoff run signoff/framebias.toml` (transistors with every block extracted, model from the block benches on the same netlist). The model's phase margins lie from 0.3 to 5.6 degrees above the loop bench's. It takes the cascode gate pc as settled at release and the comparator as prompt, it holds dref above a soft floor near 0 V where the clamp MDCL holds the transistors, and it uses VREF where the OTA sees the filtered vref_f. Simulating fb_bias and fb_pd from their extractions slowed the transistor wake at tt from 0.839 to 0.964 us, and the core's new port lanes added 0.02 us (wake bench at tt, once with the core drawn before the macro). The model, which reads the same netlists in its block benches, moved from 0.894 to 1.108 us, so its largest error grew from 10.0% to 14.0% (ff_hot). The planted fault cascode_bias_long slows pc and is caught by model_wake_high.
+The figures come from the model bench in the clean-clone CI run of `signoff run signoff/framebias.toml` (transistors with every block extracted, model from the block benches on the same netlist, trim pins at VSS). It takes the cascode gate pc as settled at release and the comparator as prompt, it holds dref above a soft floor near 0 V where the clamp MDCL holds the transistors, and it uses VREF where the OTA sees the filtered vref_f. Since the 0.5 uA trim moved between the upper units and tap1, the 0.5 uA fit no longer holds at ff_hot: the wake error is 24.5% and Q 0.27 there, and Q in the 5 uA range reads 0.73 at ss_cold_bcs, while the loop bench on the same netlist holds 60.5 and 62.5 degrees of phase margin. Its small-signal g_d sits about 1.8% off the string's DC value at tt, so the model's own final value is now its reference for the wake time. These rows stand in signoff/pending. The planted fault cascode_bias_long slows pc and is caught by model_wake_high.
 
 The output noise of IOUT1 is the sum in power of four terms. An output unit is outside the loop, so its own drain-current noise reaches the output unchanged. The reference unit's noise and the set resistor's enter at dref, and below the loop bandwidth the loop cancels them in the reference branch by moving gp, which puts them on the output unit in full. The OTA's input noise, with the Kelvin sense switch's 4kT R in series, reaches the output through the loop as that voltage over R at low frequency. Each source is a white floor plus a 1/f part, fitted from 10 Hz to 100 kHz to a block .noise run (benches/model/noise.sp) with gp held at its settled value. That run gives the drain-current noise of one output unit, the OTA's noise current into gp, which g_md refers to its input, and the current noise of one set-resistor unit with VREF across it. The row model_noise_high holds the model's noise from 1 Hz to 1 MHz in the 5 uA range within 0.8 to 1.25 times that of the transistors.
 
 | Corner | Transistors (nA rms) | Model (nA rms) | Model over transistors |
 |---|---|---|---|
-| tt | 2.140 | 2.164 | 1.011 |
-| ss_cold | 1.843 | 1.858 | 1.008 |
-| ff_hot | 2.620 | 2.638 | 1.007 |
-| ss_cold_bcs | 2.239 | 2.244 | 1.002 |
-| ff_hot_lowvdd | 2.631 | 2.643 | 1.004 |
+| tt | 2.155 | 2.186 | 1.014 |
+| ss_cold | 1.861 | 1.884 | 1.012 |
+| ff_hot | 2.635 | 2.662 | 1.010 |
+| ss_cold_bcs | 2.249 | 2.258 | 1.004 |
+| ff_hot_lowvdd | 2.646 | 2.664 | 1.007 |
 
 These figures come from the model bench in the same whole run. In a `signoff sim signoff/framebias.toml model` run at tt with the core extracted and fb_bias and fb_pd from their schematics, the model's terms were 1.36 nA rms from the output unit, 1.43 nA from the reference unit, 0.43 nA from the set resistor and 0.77 nA from the OTA input, so the two array units carry 83% of the noise power. An array unit's flicker corner is 34 kHz at tt, and flicker is a third of its noise power in the band. The reference unit's term exceeds the output unit's because the closed-loop peaking near 1 MHz lifts its white part. On a copy patched with cascode_bias_long, the same run at tt read a ratio of 2.31, so this row misses under that fault as well as model_wake_high.
 
@@ -206,7 +260,7 @@ The project is judged by `signoff`, the machine's sign-off command, which the pr
 
 framebias has no synthesised logic. Its PD and RANGE logic is a few transistor-level inverters and switches inside fb_pd and fb_bias, simulated with the analog blocks in every bench, so it has no RTL bench, Icarus test or OpenROAD flow.
 
-Four faults are planted as patches in tests/faults/, which signoff's faults check applies to a copy of the project before it rebuilds and reruns the item named. Each must turn that passing item into a failing one. A fault in fb_bias or fb_pd changes the block's layout script with its schematic, so that the patched copy still passes LVS and the fault is caught by the row it aims at. The figures below come from the faults check of `signoff run signoff/framebias.toml` and `signoff run signoff/framebias_core.toml`, with every block extracted from the patched copy's layout. The whole run of framebias.toml took 23 minutes on 8 cores, the faults check 11 of them, most of it the model bench under cascode_bias_long.
+Five faults are planted as patches in tests/faults/, which signoff's faults check applies to a copy of the project before it rebuilds and reruns the item named. Each must turn that passing item into a failing one. A fault in fb_bias or fb_pd changes the block's layout script with its schematic, so that the patched copy still passes LVS and the fault is caught by the row it aims at. The figures below come from the faults check of `signoff run signoff/framebias.toml` and `signoff run signoff/framebias_core.toml`, with every block extracted from the patched copy's layout. The whole run of framebias.toml took 23 minutes on 8 cores, the faults check 11 of them, most of it the model bench under cascode_bias_long.
 
 | Patch | Slip | Caught by | Under the fault |
 |---|---|---|---|

@@ -278,7 +278,7 @@ The plan's trim section was read before any trim was built, and rows 25 to 29 of
      - The boost target is VREF over RT in fb_bias. Untrimmed, it stays put while the search raises the set resistance by up to 1.34 at a bcs corner, so the target becomes 2.0 times the final current and the wake peaks at about 2.2 (5 uA) and 2.35 (0.5 uA). At the wcs code it falls to 1.2 times final and slows the ss_cold wake.
      - blocks the wake-peak rows at the searched code
      - RT's grounded end carries bits 2 to 5 of the active range's code: segments of 9.06, 18.22 and 37 um and the two 37 um units of RT itself, each shorted by two series NMOS pairs (rng with the 5 uA bit, rng_b with the 0.5 uA bit). Code 0 is the old RT, and the two bits left out put the target up to 3.7% high, and at ff_hot_lowvdd's code the 0.5 uA peak reads 2.003 at 1.32 V (signoff/pending).
-     - trim_wake bench at each corner's searched code at 1.08 and 1.32 V: wake 1.45 and 6.85 us, peaks 1.78 and 2.00; at codes -32 and 31 at tt: peaks 1.70 and 1.95
+     - trim_wake bench at each corner's searched code at 1.08 and 1.32 V: wake 1.45 and 6.85 us, peaks 1.78 and 2.003, the second over its limit (signoff/pending); at codes -32 and 31 at tt: peaks 1.70 and 1.95
    * - 36
      - The VREF filter's C_f is not trimmed, so at the bcs code R (C_L + C_C) is 1.34 times R_f C_f and the step overshoots by 10 to 24%.
      - blocks the overshoot rows at every bcs corner's searched code

@@ -260,14 +260,15 @@ The project is judged by `signoff`, the machine's sign-off command, which the pr
 
 framebias has no synthesised logic. Its PD and RANGE logic is a few transistor-level inverters and switches inside fb_pd and fb_bias, simulated with the analog blocks in every bench, so it has no RTL bench, Icarus test or OpenROAD flow.
 
-Five faults are planted as patches in tests/faults/, which signoff's faults check applies to a copy of the project before it rebuilds and reruns the item named. Each must turn that passing item into a failing one. A fault in fb_bias or fb_pd changes the block's layout script with its schematic, so that the patched copy still passes LVS and the fault is caught by the row it aims at. The figures below come from the faults check of `signoff run signoff/framebias.toml` and `signoff run signoff/framebias_core.toml`, with every block extracted from the patched copy's layout. The whole run of framebias.toml took 23 minutes on 8 cores, the faults check 11 of them, most of it the model bench under cascode_bias_long.
+Five faults are planted as patches in tests/faults/, which signoff's faults check applies to a copy of the project before it rebuilds and reruns the item named. Each must turn that passing item into a failing one. A fault in fb_bias or fb_pd changes the block's layout script with its schematic, so that the patched copy still passes LVS and the fault is caught by the row it aims at. The figures below come from the faults check of the clean-clone CI run of `signoff run signoff/framebias.toml` and `signoff run signoff/framebias_core.toml`, with every block extracted from the patched copy's layout.
 
 | Patch | Slip | Caught by | Under the fault |
 |---|---|---|---|
 | gp_park_wrong_phase.patch | park switch MP5 on gp in fb_pd gated by pdi in place of pd_b, so gp is held at VDD while awake | function_tt (sequence bench, tt) | worst output error 99.999% |
-| tail_tap_half_unit.patch | tail tap MTAP in fb_bias drawn as an array half (W 7u) in place of a fifth of a unit (W 2.8u), so the OTA tail carries about 2.5 times the current it is sized for | overshoot_low (step bench, five corners) | 25.1% at ff_hot, 11.4 to 25.1% at the five corners |
+| tail_tap_half_unit.patch | tail tap MTAP in fb_bias drawn as an array half (W 7u) in place of a fifth of a unit (W 2.8u), so the OTA tail carries about 2.5 times the current it is sized for | overshoot_low (step bench, five corners) | 18.95% at ff_hot, 5.7 to 19.0% at the five corners |
 | hold_switch_on_vref_f.patch | NMOS half of the C_FL hold switch in layout/fb_core.tcl drawn onto vref_f in place of VREF | lvs of signoff/framebias_core.toml | port VREF lacks one NMOS source/drain, vref_f unmatched |
-| cascode_bias_long.patch | cascode-bias sink MNR in fb_bias drawn with the size of a boost target finger (W 1u L 8u in place of W 2u L 2u), so pc gets about an eighth of its bias current | model_wake_high (model bench, five corners) | 55.3% at ff_hot, above 20% at three of the five corners, where the model takes pc as settled |
+| cascode_bias_long.patch | cascode-bias sink MNR in fb_bias drawn with the size of a boost target finger (W 1u L 8u in place of W 2u L 2u), so pc gets about an eighth of its bias current | model_wake_high (model bench, five corners) | 61.8% at ff_hot, above 20% at four of the five corners, where the model takes pc as settled |
+| trim_bits_swapped.patch | 5 uA trim segments of bits 3 and 4 swapped (XRH3 drawn 15.96 um and XRH4 7.93 um), in the schematic and in layout/fb_core.tcl, so the current against code is no longer monotonic | trim_step_largest_high (trim bench at 27 C, five corners) | largest step 13.8% at every corner |
 
 ## Commands
 

@@ -39,7 +39,7 @@ The macro is drawn by layout/framebias.tcl from the three drawn blocks: fb_core 
 | TRIMH0 to TRIMH5 | input | 5 uA range trim code, two's complement with TRIMH5 the sign, static CMOS | 123.98, 123.18, 122.38, 121.58, 120.78, 119.98 |
 | TRIML0 to TRIML5 | input | 0.5 uA range trim code, the same form | 119.18, 118.38, 117.58, 116.78, 115.98, 115.18 |
 
-Every pin is a Metal4 track 0.2 um wide. `signoff run signoff/framebias_macro.toml` judges the macro extracted whole, with the wiring between its blocks: DRC clean, LVS matched, the LEF true of the layout, and every output within 1% of final 1.101, 1.657 and 0.770 us after PD falls in the 5 uA range at tt, ss_cold and ff_hot (row macro_wake_high, limit 2 us). It ends in SIGNOFF PASS. The bench ties every trim pin low. The macro carries 3,352 fF of extracted wiring. The top level adds 5 to 31 fF to each net between the blocks, for example gp 122 fF in all against 101 fF inside the blocks.
+Every pin is a Metal4 track 0.2 um wide. `signoff run signoff/framebias_macro.toml` judges the macro extracted whole, with the wiring between its blocks: DRC clean, LVS matched, the LEF true of the layout, and every output within 1% of final 1.101, 1.661 and 0.769 us after PD falls in the 5 uA range at tt, ss_cold and ff_hot (row macro_wake_high, limit 2 us, clean-clone CI run). It ends in SIGNOFF PASS. The bench ties every trim pin low. The macro carries 3,352 fF of extracted wiring. The top level adds 5 to 31 fF to each net between the blocks, for example gp 122 fF in all against 101 fF inside the blocks.
 
 ## Trim
 
@@ -142,7 +142,7 @@ The macro's own configuration adds the main figure on the macro extracted whole,
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| Macro wake-up, 5 uA, extracted whole | at most 2 us | 1.46 us | ss_cold | met |
+| Macro wake-up, 5 uA, extracted whole | at most 2 us | 1.66 us | ss_cold | met |
 
 The project adds rows of its own for the faults that the design reviews found (doc/design_review.rst). They come from the same run of framebias.toml. The rows at both supply ends wake the circuit at 1.08 V and at 1.32 V with each corner's process and temperature, and the rows under mismatch ran 30 fixed-seed samples at the corners named.
 
@@ -260,7 +260,7 @@ The project is judged by `signoff`, the machine's sign-off command, which the pr
 
 framebias has no synthesised logic. Its PD and RANGE logic is a few transistor-level inverters and switches inside fb_pd and fb_bias, simulated with the analog blocks in every bench, so it has no RTL bench, Icarus test or OpenROAD flow.
 
-Five faults are planted as patches in tests/faults/, which signoff's faults check applies to a copy of the project before it rebuilds and reruns the item named. Each must turn that passing item into a failing one. A fault in fb_bias or fb_pd changes the block's layout script with its schematic, so that the patched copy still passes LVS and the fault is caught by the row it aims at. The figures below come from the faults check of the clean-clone CI run of `signoff run signoff/framebias.toml` and `signoff run signoff/framebias_core.toml`, with every block extracted from the patched copy's layout.
+Five faults are planted as patches in tests/faults/, which signoff's faults check applies to a copy of the project before it rebuilds and reruns the item named. Each must turn that passing item into a failing one. A fault in fb_bias or fb_pd changes the block's layout script with its schematic, so that the patched copy still passes LVS and the fault is caught by the row it aims at. The figures below come from the faults check of the clean-clone CI run of `signoff run signoff/framebias.toml` and `signoff run signoff/framebias_core.toml`, with every block extracted from the patched copy's layout. The trim fault's run at ss_cold_bcs printed its step (13.8%) and then hung in a transient operating point of its temperature-end sweeps, and was ended by hand after 12 minutes, so that check reads the fault as not caught in that run. CI took 46 minutes on 8 cores, against 24 before the trim: the extracted blocks simulate more slowly with the trim's devices and capacitance, and the trim benches add about 60 CPU-minutes.
 
 | Patch | Slip | Caught by | Under the fault |
 |---|---|---|---|

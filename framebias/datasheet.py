@@ -708,6 +708,14 @@ def _trim_sweep(corner, name):
         raise DatasheetError(str(error)) from None
 
 
+def _at_27(sheet, name, corner):
+    """A trim row's value at a corner, run at 27 C."""
+    try:
+        return runs.at_corner(sheet.row(name), f"{corner} temp=27")
+    except RunError as error:
+        raise DatasheetError(f"{name}: {error}") from None
+
+
 def trim(sheet):
     from framebias import model
 
@@ -731,12 +739,12 @@ def trim(sheet):
     figure, axis = _axes()
     for corner in (c["name"] for c in sheet.corners):
         for name in ("high", "low"):
-            cold = sheet.at(f"trimmed_cold_{name}", corner)
-            hot = sheet.at(f"trimmed_hot_{name}", corner)
+            cold = _at_27(sheet, f"trimmed_cold_{name}", corner)
+            hot = _at_27(sheet, f"trimmed_hot_{name}", corner)
             # at 27 C the low range is searched against a tenth of the trimmed high range
-            room = 5 * (1 + sheet.at("trim_error_high", corner) / 100)
+            room = 5 * (1 + _at_27(sheet, "trim_error_high", corner) / 100)
             if name == "low":
-                room = room / 10 * (1 + sheet.at("trim_error_low", corner) / 100)
+                room = room / 10 * (1 + _at_27(sheet, "trim_error_low", corner) / 100)
             scale = 1 if name == "high" else 10
             axis.plot([-20, 27, 85], np.array([cold, room, hot]) * scale, RANGE_STYLES[name], marker="o", markersize=2,
                       color=FIVE_COLOURS.get(corner, "0.5"),

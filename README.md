@@ -282,7 +282,7 @@ Run the tests:
 
 `make` alone netlists the five leaf schematics with xschem into build/xschem/, writes the LVS schematics of the core and of the macro to build/core/fb_core.spice and build/macro/framebias.spice, and draws the three blocks and the macro into build/layout/ (`make layout`), with the macro's LEF, its rule figures and its antenna run. `make plot` renders doc/fb_core_layout.png and doc/framebias_layout.png from those GDS files. `bash .ci/run` does all of it from a clean tree and prints signoff/pending.
 
-`make datasheet` writes doc/datasheet.md and its plots (doc/datasheet_*.png) with framebias/datasheet.py, outside CI. Its table comes from the last whole runs of signoff/framebias.toml, signoff/framebias_core.toml and signoff/framebias_macro.toml (`make signoff`), which it refuses when they are missing, incomplete or older than their sources. Its curves come from `signoff sim` runs, one at a time, of the configuration doc/datasheet/framebias_datasheet.toml, which adds three datasheet benches (an output sweep, an .ac run on VDD and a noise density run) to the project's own and gates nothing. It takes about four minutes, the model bench at the five corners among its runs.
+The committed doc/datasheet.md and its plots were made before the trim and describe the untrimmed part. `make datasheet` on the clean-clone CI run stopped at its model run, which exits 1 while the model's rows in signoff/pending miss, so they were not remade. `make datasheet` writes doc/datasheet.md and its plots (doc/datasheet_*.png) with framebias/datasheet.py, outside CI. Its table comes from the last whole runs of signoff/framebias.toml, signoff/framebias_core.toml and signoff/framebias_macro.toml (`make signoff`), which it refuses when they are missing, incomplete or older than their sources. Its curves come from `signoff sim` runs, one at a time, of the configuration doc/datasheet/framebias_datasheet.toml, which adds three datasheet benches (an output sweep, an .ac run on VDD and a noise density run) to the project's own and gates nothing. It takes about four minutes, the model bench at the five corners among its runs.
 
 ## Tree
 

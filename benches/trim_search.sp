@@ -19,51 +19,77 @@ vm3 out3 hold 0
 vm4 out4 hold 0
 vhold hold 0 0.45
 
-* KLU solves these operating points several times faster than Sparse on the extracted blocks
-.option klu
+* Sparse: each sweep's first point is solved from scratch, and there KLU's transient fallback
+* can hang for many minutes, while Sparse's finishes. The hint on the loop's nodes spares most of
+* those fallbacks.
+.option sparse
+.nodeset v(xdut.xtop.gp)={vdd-0.58} v(xdut.xtop.nd)={vdd-0.58} v(xdut.xtop.nb)=0.345
+.nodeset v(xdut.xtop.pc)=0.31 v(xdut.xtop.nsu)=0.33 v(xdut.xtop.y)={vdd}
 
 .control
 * Switch share: the drop across the switches in the set current's path at code -32, where every
 * segment is shorted, over the whole set-resistor voltage. h6 is the top of the 5 uA trim, which
-* the 0.5 uA range bypasses, and that range's own trim runs from tap1 up to l6.
-foreach share_temp 27 -20 85
-  option temp=$share_temp
-  alter vrange dc = $&range_level
-  dc vcode_high -32 -32 1
-  let share = v(xdut.xtop.xcore.xrset_h6)/v(xdut.vsense)*100
-  set share_high_{$share_temp} = "$&share"
-  alter vrange dc = 0
-  dc vcode_low -32 -32 1
-  let share = (v(xdut.xtop.xcore.xrset_l6) - v(xdut.xtop.xcore.xrset_tap1) + v(xdut.xtop.xcore.xrset_h6))/v(xdut.vsense)*100
-  set share_low_{$share_temp} = "$&share"
-end
-let at_room = $share_high_27
-let largest = max(at_room, max($share_high_-20, $share_high_85))
-let drift = max(abs($share_high_-20 - at_room), abs($share_high_85 - at_room))
+* the 0.5 uA range bypasses, and that range's own trim runs from tap1 up to l6. The 5 uA code
+* stays at its searched value while the 0.5 uA share is read.
+* Each temperature end is reached by a temperature sweep from 27 C, because an operating point
+* solved from scratch at -20 C or 85 C can hang in ngspice's transient fallback under KLU.
+alter vcode_high dc = -32
+alter vcode_low dc = -32
+alter vrange dc = $&range_level
+dc temp 27 -20 -11.75
+let share = v(xdut.xtop.xcore.xrset_h6)/v(xdut.vsense)*100
+let element = share[0]
+set share_high_room = "$&element"
+let element = share[4]
+set share_high_cold = "$&element"
+dc temp 27 85 14.5
+let share = v(xdut.xtop.xcore.xrset_h6)/v(xdut.vsense)*100
+let element = share[4]
+set share_high_hot = "$&element"
+alter vcode_high dc = $&trim_code_high
+alter vrange dc = 0
+dc temp 27 -20 -11.75
+let share = (v(xdut.xtop.xcore.xrset_l6) - v(xdut.xtop.xcore.xrset_tap1) + v(xdut.xtop.xcore.xrset_h6))/v(xdut.vsense)*100
+let element = share[0]
+set share_low_room = "$&element"
+let element = share[4]
+set share_low_cold = "$&element"
+dc temp 27 85 14.5
+let share = (v(xdut.xtop.xcore.xrset_l6) - v(xdut.xtop.xcore.xrset_tap1) + v(xdut.xtop.xcore.xrset_h6))/v(xdut.vsense)*100
+let element = share[4]
+set share_low_hot = "$&element"
+
+let at_room = $share_high_room
+let largest = max(at_room, max($share_high_cold, $share_high_hot))
+let drift = max(abs($share_high_cold - at_room), abs($share_high_hot - at_room))
 echo "switch_share_high_pct = $&largest"
 echo "switch_drift_high_pct = $&drift"
-let at_room = $share_low_27
-let largest = max(at_room, max($share_low_-20, $share_low_85))
-let drift = max(abs($share_low_-20 - at_room), abs($share_low_85 - at_room))
+let at_room = $share_low_room
+let largest = max(at_room, max($share_low_cold, $share_low_hot))
+let drift = max(abs($share_low_cold - at_room), abs($share_low_hot - at_room))
 echo "switch_share_low_pct = $&largest"
 echo "switch_drift_low_pct = $&drift"
 
-* the trimmed current at the temperature ends, for the datasheet
-foreach end_temp -20 85
-  option temp=$end_temp
-  if $end_temp < 0
-    set name = cold
-  else
-    set name = hot
-  end
-  alter vrange dc = $&range_level
-  dc vcode_high $&trim_code_high $&trim_code_high 1
-  let high_ua = (i(vm1) + i(vm2) + i(vm3) + i(vm4))/4*1e6
-  echo "trimmed_{$name}_high_ua = $&high_ua"
-  alter vrange dc = 0
-  dc vcode_low $&trim_code_low $&trim_code_low 1
-  let low_ua = (i(vm1) + i(vm2) + i(vm3) + i(vm4))/4*1e6
-  echo "trimmed_{$name}_low_ua = $&low_ua"
-end
+* trimmed current at the temperature ends, for the datasheet
+alter vcode_high dc = $&trim_code_high
+alter vcode_low dc = $&trim_code_low
+alter vrange dc = $&range_level
+dc temp 27 -20 -11.75
+let high_ua = (i(vm1) + i(vm2) + i(vm3) + i(vm4))/4*1e6
+let element = high_ua[4]
+echo "trimmed_cold_high_ua = $&element"
+dc temp 27 85 14.5
+let high_ua = (i(vm1) + i(vm2) + i(vm3) + i(vm4))/4*1e6
+let element = high_ua[4]
+echo "trimmed_hot_high_ua = $&element"
+alter vrange dc = 0
+dc temp 27 -20 -11.75
+let low_ua = (i(vm1) + i(vm2) + i(vm3) + i(vm4))/4*1e6
+let element = low_ua[4]
+echo "trimmed_cold_low_ua = $&element"
+dc temp 27 85 14.5
+let low_ua = (i(vm1) + i(vm2) + i(vm3) + i(vm4))/4*1e6
+let element = low_ua[4]
+echo "trimmed_hot_low_ua = $&element"
 .endc
 .end

@@ -308,3 +308,7 @@ With the 0.5 uA trim between the upper units and tap1, the 5 uA range's bypass f
 ## Power-down current through the 5 uA trim switches
 
 With the trim drawn, pd_current at ff_hot rose from 41 to 165 nA (limit 200 nA), and 104 nA of it flows through the set resistor to rret. At code 0 the inverters hold the gates of five W 48u switches at VDD, and at ff, 85 C their gate leakage flows into the string's lower nodes. With those five gates at VSS in a copy of the schematic netlist, the current at rret fell from 106 to 17 nA in power-down. The fix is to feed the ten switch inverters of fb_rset from pd_b instead of VDD, so that every switch gate falls in power-down, where the string carries no current anyway. It is not in this build, and the row is met at 165 nA.
+
+## The trim search hung in KLU's transient fallback under the planted trim fault
+
+The faults check of the clean-clone CI run stopped the trim bench of the patched copy (bits 3 and 4 swapped) at ss_cold_bcs after its 30 minutes. Every dc sweep starts with an operating point solved from scratch, and there the patched netlist fell through gmin and source stepping into ngspice's transient fallback, which under KLU did not finish, at a different sweep in each attempt: the first point at 27 C, the search from code -32, and the point at -20 C (signoff sim, trim bench, ss_cold_bcs, patched copy, every block extracted). Under Sparse the same run finished in 2.5 minutes and read a largest step of 13.8%. The search deck now runs under Sparse, gives the loop's nodes (gp, nd, nb, pc, nsu, y) a nodeset at their awake values, and reaches each temperature end by a temperature sweep from 27 C instead of a fresh operating point there. The unpatched part reads the same codes, steps, switch shares and end currents as before, in 2.6 minutes against 1 minute under KLU (ss_cold_bcs).

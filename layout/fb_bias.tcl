@@ -4,10 +4,11 @@
 # Device sizes in um: MOS {w l nf} with w the total width over nf fingers, rhigh {w l},
 # MIM {w l}. The three rhigh resistors are folded into series segments of one length
 # each (RL six of 45 um, RD four of 37 um, RT five of 37 um), as in the schematic. RT's
-# trim segments continue the fold at its grounded end.
+# trim segments and its fixed 1.5 LSB piece RTF continue the fold at its grounded end.
 set rl   {0.5 45}
 set rd   {0.5 37}
 set rt   {0.5 37}
+set rtf  {0.5 3.34}
 set trim {RTT4 {0.5 37} RTT3 {0.5 18.22} RTT2 {0.5 9.06}}
 set caps {CT {6 6}}
 set dev {
@@ -69,7 +70,7 @@ proc trim_row {} {
     MTH5R {rt3 q5h} rng   MTH5S {q5h g5} th5   MTL5S {g5 q5l} tl5   MTL5R {q5l rt3} rng_b
     MTH4R {g5 q4h} rng    MTH4S {q4h g4} sh4   MTL4S {g4 q4l} sl4   MTL4R {q4l g5} rng_b
     MTH3R {g4 q3h} rng    MTH3S {q3h g3} sh3   MTL3S {g3 q3l} sl3   MTL3R {q3l g4} rng_b
-    MTH2R {g3 q2h} rng    MTH2S {q2h VSS} sh2  MTL2S {VSS q2l} sl2  MTL2R {q2l g3} rng_b
+    MTH2R {g3 q2h} rng    MTH2S {q2h g2} sh2   MTL2S {g2 q2l} sl2   MTL2R {q2l g3} rng_b
   }
   set switches {}
   foreach {name cols gate} $pairs {
@@ -83,17 +84,18 @@ proc trim_row {} {
 }
 
 # Resistors between their dummies, CT, and the bias sinks and comparator logic against the
-# top of the row. Short devices branch their gates away from their columns. A jumper
-# beside the dummy takes g4 down to the trim switches. The row starts one skip in, so that
-# the dummy stays out of the column of the t jumper in the target row.
+# top of the row. Short devices branch their gates away from their columns. Jumpers
+# beside the dummy take g4 and g2 down to the trim switches. The row starts one skip in,
+# so that the dummy stays out of the column of the t jumper in the target row. A skip
+# before the RT dummy keeps its VSS pin out of the nsu column of MNTT above.
 proc resistor_row {} {
-  global rl rd rt trim
+  global rl rd rt rtf trim
   set tall [tap psubdiff VSS u 40]
   row res {} 0 [concat [list [skip 0.2] [res XRDUM1 VSS VSS $rl]] \
     [folded RL l1 nsu 6 $rl] [folded RD cb ct 4 $rd] [folded RT t g5 5 $rt] \
     [list [res XRTT4 g4 g5 [dict get $trim RTT4]] [res XRTT3 g4 g3 [dict get $trim RTT3]] \
-      [res XRTT2 VSS g3 [dict get $trim RTT2]]] \
-    [list [res XRDUM2 VSS VSS $rt] [jump g4] [cap CT t VSS] $tall \
+      [res XRTT2 g2 g3 [dict get $trim RTT2]] [res XRTF g2 VSS $rtf]] \
+    [list [skip 0.3] [res XRDUM2 VSS VSS $rt] [jump g4] [jump g2] [cap CT t VSS] $tall \
       [nmos XMND [d MND] {nb:u VSS:u} {nb:u}] \
       [nmos XMNR [d MNR] {pc:u rf:u} {nb:u}] \
       [nmos XMNRF [d MNRF] {rf:u VSS:u} {pd_b:d}] \

@@ -27,7 +27,7 @@ The wake is driven by a boost into the OTA bias. It is a current regulator rathe
 
 ![framebias macro](doc/framebias_layout.png)
 
-The macro is drawn by layout/framebias.tcl from the three drawn blocks: fb_core (OTA, mirror array and set resistor, 155.0 x 235.6 um) on the right, and fb_bias (114.2 x 138.4 um) with fb_pd (34.3 x 22.5 um) above it on the left, both mirrored. Each block brings its ports on Metal3 lanes in its margin, and the margins face one vertical channel between the blocks. There every net has one Metal4 track, and short Metal5 stubs reach its lanes. The loop is closed there (vfb on vsense) and the set resistor's return rret joins VSS. The macro's pins are the bottom ends of their tracks, and Magic writes its LEF (build/layout/framebias.lef) from the same run.
+The macro is drawn by layout/framebias.tcl from the three drawn blocks: fb_core (OTA, mirror array and set resistor, 155.0 x 235.6 um) on the right, and fb_bias (114.2 x 139.5 um) with fb_pd (34.3 x 22.5 um) above it on the left, both mirrored. Each block brings its ports on Metal3 lanes in its margin, and the margins face one vertical channel between the blocks. There every net has one Metal4 track, and short Metal5 stubs reach its lanes. The loop is closed there (vfb on vsense) and the set resistor's return rret joins VSS. The macro's pins are the bottom ends of their tracks, and Magic writes its LEF (build/layout/framebias.lef) from the same run.
 
 | Pin | Direction | Description | Pin on the bottom edge (um from the left edge) |
 |---|---|---|---|
@@ -50,7 +50,7 @@ Each range's set resistance has its own six-bit trim code, TRIMH0 to TRIMH5 for 
 | 5 uA | one 49.22 um unit (XR1) | 1485 ohm | 3.91 um pieces (four, two and one in parallel), 7.93, 15.96 and 31.64 um | NMOS W 48u at the grounded end, one across each segment |
 | 0.5 uA | ten 49.22 um units | 14.85 kOhm | 9.98, 20.06, 40.23 um, one, two and four 80 um units | NMOS W 6u, between the upper units and tap1 |
 
-All segments are rhigh w 1 um like the string. The 5 uA trim is shorted in the 0.5 uA range by a W 6u switch, so equal codes keep the ratio at 10. The 0.5 uA trim lies between the upper units and tap1, where the 5 uA range's bypass from dref to tap1 leaves it out, so it needs no switch of its own. A wide switch there had leaked 58 nA at 85 C (doc/failures.md). Two things follow the active range's code. The VREF filter has a binary MIM bank for each range on vref_f, whose bottom plates go to VSS through a range switch and a bit switch in series, and the boost target's resistor RT has segments for bits 2 to 5 at its grounded end. The inverters that make the switch gates are static CMOS, with no path in power-down.
+All segments are rhigh w 1 um like the string. The 5 uA trim is shorted in the 0.5 uA range by a W 6u switch, so equal codes keep the ratio at 10. The 0.5 uA trim lies between the upper units and tap1, where the 5 uA range's bypass from dref to tap1 leaves it out, so it needs no switch of its own. A wide switch there had leaked 58 nA at 85 C (doc/failures.md). Two things follow the active range's code. The VREF filter has a binary MIM bank for each range on vref_f, whose bottom plates go to VSS through a range switch and a bit switch in series, and the boost target's resistor RT has segments for bits 2 to 5 at its grounded end, below which a fixed piece of 1.5 LSB centres the error of the two bits left out. The inverters that make the switch gates are static CMOS, with no path in power-down.
 
 The search runs at 27 C with the part awake and the outputs at 0.45 V (benches/trim_search.sp, which includes benches/trim.spice). It sweeps all 64 codes of the 5 uA range and keeps the one whose mean output is nearest 5.00 uA, then sweeps the 0.5 uA codes and keeps the one nearest a tenth of the trimmed 5 uA current. The wake, step, loop and code-change benches at a trimmed code (benches/trim_*.sp) run the same search in their own run and then run at the corner's temperature. framebias/model.py computes the current at every code from the segments in the schematic netlist, and the row model_trim compares it with the transistors' sweep. The datasheet has the curves.
 
@@ -83,7 +83,7 @@ The search runs at 27 C with the part awake and the outputs at 0.45 V (benches/t
 | Wake-up at the searched code, 5 uA, 1.08 and 1.32 V | at most 2 us | 1.45 us | ss_cold vdd=1.32 | met |
 | Wake-up at the searched code, 0.5 uA, 1.08 and 1.32 V | at most 10 us | 6.85 us | ss_cold vdd=1.08 | met |
 | Wake peak at the searched code, 5 uA, 1.08 and 1.32 V | at most 2 | 1.78 | ff_hot_lowvdd vdd=1.32 | met |
-| Wake peak at the searched code, 0.5 uA, 1.08 and 1.32 V | at most 2 | 2.003 | ff_hot_lowvdd vdd=1.32 | missed, pending |
+| Wake peak at the searched code, 0.5 uA, 1.08 and 1.32 V | at most 2 | 1.984 | ff_hot_lowvdd vdd=1.32 | met |
 | Device voltage in the wake at the searched code, 5 uA | at most 1.6 V | 1.39 V | ss_cold_bcs vdd=1.32 | met |
 | Device voltage in the wake at the searched code, 0.5 uA | at most 1.6 V | 1.40 V | ss_cold_bcs vdd=1.32 | met |
 | Step overshoot at the searched code, 5 uA | at most 5% | 4.55% | ff_hot | met |

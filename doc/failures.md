@@ -308,3 +308,7 @@ With the 0.5 uA trim between the upper units and tap1, the 5 uA range's bypass f
 ## Power-down current through the 5 uA trim switches
 
 With the trim drawn, pd_current at ff_hot rose from 41 to 165 nA (limit 200 nA), and 104 nA of it flows through the set resistor to rret. At code 0 the inverters hold the gates of five W 48u switches at VDD, and at ff, 85 C their gate leakage flows into the string's lower nodes. With those five gates at VSS in a copy of the schematic netlist, the current at rret fell from 106 to 17 nA in power-down. The fix is to feed the ten switch inverters of fb_rset from pd_b instead of VDD, so that every switch gate falls in power-down, where the string carries no current anyway. It is not in this build, and the row is met at 165 nA.
+
+## The boost target ran up to 3.7% high at trimmed codes
+
+RT follows the active range's code with bits 2 to 5 only, so at a code whose two low bits are set it was three set-resistor LSBs short and the boost target 3.7% high. At ff_hot_lowvdd the search picks code 27 in both ranges, and the trimmed 0.5 uA peak read 2.003 times its final value at 1.32 V against at most 2 (trim_wake bench, signoff sim, ff_hot_lowvdd, every block extracted). RT now ends in a fixed piece RTF of 1.5 LSB (rhigh w 0.5u l 3.34u, 11.1 kOhm at tt) below the bit 2 segment, and the bit 2 pairs short to its top node g2, so the two dropped bits leave -1.5 to +1.5 LSB and the target stays within 1.9%. The same run then reads 1.984, and 1.764 against 1.780 for the 5 uA peak. Bit 1 with a half-LSB piece would hold 0.6%, about 1.97 on the slope of this change, but needs two more switch pairs, two inverters and two pins, so it was left out. Code 0 carries the piece as well, so its target is 1.9% lower. The wake bench then reads 1.62 and 8.14 us at ss_cold against 1.60 and 8.05 us, and the 0.5 uA peak at 1.32 V falls from 1.86 to 1.83 at ss_cold and from 1.85 to 1.83 at ff_hot. The trim_wake bench at ss_cold reads 1.46 and 6.95 us against 1.45 and 6.85 us (signoff sim, one corner each, every block extracted). In the layout, RTF and the g2 jumper moved the RT dummy under the nsu gate branch of MNTT in the target row, where its VSS branch and nsu crossed in both orders and the script stopped, so a 0.3 um skip now precedes the dummy.

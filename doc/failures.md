@@ -312,3 +312,7 @@ With the trim drawn, pd_current at ff_hot rose from 41 to 165 nA (limit 200 nA),
 ## The trim search hung in KLU's transient fallback under the planted trim fault
 
 The faults check of the clean-clone CI run stopped the trim bench of the patched copy (bits 3 and 4 swapped) at ss_cold_bcs after its 30 minutes. Every dc sweep starts with an operating point solved from scratch, and there the patched netlist fell through gmin and source stepping into ngspice's transient fallback, which under KLU did not finish, at a different sweep in each attempt: the first point at 27 C, the search from code -32, and the point at -20 C (signoff sim, trim bench, ss_cold_bcs, patched copy, every block extracted). Under Sparse the same run finished in 2.5 minutes and read a largest step of 13.8%. The search deck now runs under Sparse, gives the loop's nodes (gp, nd, nb, pc, nsu, y) a nodeset at their awake values, and reaches each temperature end by a temperature sweep from 27 C instead of a fresh operating point there. The unpatched part reads the same codes, steps, switch shares and end currents as before, in 2.6 minutes against 1 minute under KLU (ss_cold_bcs).
+
+## The boost target ran up to 3.7% high at trimmed codes
+
+RT follows the active range's code with bits 2 to 5 only, so at a code whose two low bits are set it was three set-resistor LSBs short and the boost target 3.7% high. At ff_hot_lowvdd the search picks code 27 in both ranges, and the trimmed 0.5 uA peak read 2.003 times its final value at 1.32 V against at most 2 (trim_wake bench, signoff sim, ff_hot_lowvdd, every block extracted). RT now ends in a fixed piece RTF of 1.5 LSB (rhigh w 0.5u l 3.34u, 11.1 kOhm at tt) below the bit 2 segment, and the bit 2 pairs short to its top node g2, so the two dropped bits leave -1.5 to +1.5 LSB and the target stays within 1.9%. The same run then reads 1.984, and 1.764 against 1.780 for the 5 uA peak. Bit 1 with a half-LSB piece would hold 0.6%, about 1.97 on the slope of this change, but needs two more switch pairs, two inverters and two pins, so it was left out. Code 0 carries the piece as well, so its target is 1.9% lower. The wake bench then reads 1.62 and 8.14 us at ss_cold against 1.60 and 8.05 us, and the 0.5 uA peak at 1.32 V falls from 1.86 to 1.83 at ss_cold and from 1.85 to 1.83 at ff_hot. The trim_wake bench at ss_cold reads 1.46 and 6.95 us against 1.45 and 6.85 us (signoff sim, one corner each, every block extracted). In the layout, RTF and the g2 jumper moved the RT dummy under the nsu gate branch of MNTT in the target row, where its VSS branch and nsu crossed in both orders and the script stopped, so a 0.3 um skip now precedes the dummy.

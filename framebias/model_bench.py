@@ -162,17 +162,31 @@ def start_fraction(t, sink, release=RELEASE, window=EDGE_WINDOW):
     return np.concatenate(([0.0], time[1:])), np.maximum.accumulate(np.concatenate(([0.0], fraction[1:])))
 
 
-def sense_switch(f, y_tap_tap, r_set, conductance_f):
-    """Resistance between the tap source and the resistor node: the Kelvin sense switch.
+def sense_switch(f, i_tap_gp, i_ret_gp, i_tap_tap, i_ret_tap, conductance_f):
+    """Kelvin sense switch resistance and the set resistor's conductance, from the current at its return.
 
-    At low frequency the tap sees the switch in series with the set resistor alone.
+    i_tap_* is the current from the tap source into the switch and i_ret_* the set resistor's
+    current into ret, with gp driven (tap held) and with the tap driven by 1 V (gp held). The
+    resistor sees v = v_tap - r i_tap, so i_ret_gp = -g r i_tap_gp and i_ret_tap = g (1 - r i_tap_tap).
+    We avoid the DC current at ret because the gates of the trim switches held on leak into it.
     """
     f = np.asarray(f, float)
     k = int(np.argmin(abs(f - conductance_f)))
-    resistance = 1 / np.real(np.asarray(y_tap_tap)[k]) - r_set
-    if not 0 <= resistance < r_set:
+    if abs(f[k] - conductance_f) > 1e-6 * conductance_f:
+        raise ValueError(f"no ac point at {conductance_f} Hz")
+    i_tap_gp, i_ret_gp, i_tap_tap, i_ret_tap = (complex(np.asarray(value)[k])
+                                                for value in (i_tap_gp, i_ret_gp, i_tap_tap, i_ret_tap))
+    if i_tap_gp == 0:
+        raise ValueError("no current through the sense switch with gp driven")
+    product = -i_ret_gp / i_tap_gp
+    conductance = i_ret_tap + product * i_tap_tap
+    if not np.real(conductance) > 0:
+        raise ValueError(f"the set resistor comes out at {np.real(conductance):.4g} S, which is not a resistor")
+    resistance = float(np.real(product / conductance))
+    conductance = float(np.real(conductance))
+    if not 0 <= resistance < 1 / conductance:
         raise ValueError(f"the sense switch comes out at {resistance:.4g} ohm, which is not a switch")
-    return float(resistance)
+    return resistance, conductance
 
 
 def small_signal(f, y_gp_gp, y_tap_gp, y_gp_tap, y_tap_tap, y_gp_fb, r_switch, conductance_f, capacitance_f):
@@ -256,14 +270,14 @@ def read_range(folder, name, vdd):
     parts = read_sweeps(folder / f"dc_{name}")
     ac_folder = folder / f"ac_{name}"
     settled = read_printed(ac_folder / "settled.txt", ["v_dref", "i_set", "v_mirror"])
-    f, (i_gp_a, i_tap_a) = read_wrdata(ac_folder / "ac_gp.txt", complex_values=True)
-    _, (i_gp_b, i_tap_b) = read_wrdata(ac_folder / "ac_tap.txt", complex_values=True)
+    f, (i_gp_a, i_tap_a, i_ret_a) = read_wrdata(ac_folder / "ac_gp.txt", complex_values=True)
+    _, (i_gp_b, i_tap_b, i_ret_b) = read_wrdata(ac_folder / "ac_tap.txt", complex_values=True)
     _, (i_gp_c, _) = read_wrdata(ac_folder / "ac_fb.txt", complex_values=True)
 
-    # the current into the circuit from a source is -i
+    # the current into the circuit from a source is -i; vret carries the resistor's current out
     f = np.real(f)
-    r_switch = sense_switch(f, -i_tap_b, VREF / settled["i_set"], 1e3)
-    parts["r_switch"] = r_switch
+    r_switch, g_string = sense_switch(f, -i_tap_a, i_ret_a, -i_tap_b, i_ret_b, 1e3)
+    parts["r_switch"], parts["g_string"] = r_switch, g_string
     elements = small_signal(f, -i_gp_a, -i_tap_a, -i_gp_b, -i_tap_b, -i_gp_c, r_switch, 1e3, 1e5)
     f_gate, (i_gp_a, i_tap_a, v_gate) = read_wrdata(ac_folder / "ac_gate_gp.txt", complex_values=True)
     f_tap, (i_gp_b, i_tap_b) = read_wrdata(ac_folder / "ac_gate_tap.txt", complex_values=True)
@@ -283,8 +297,9 @@ def read_range(folder, name, vdd):
 
     # The tail copies a tap on gp, so the conductance seen at gp can come out slightly
     # negative at 1 kHz; it only sets the loop gain below 1 kHz, and the model takes it as zero.
+    # The resistor's conductance is referred to dref through the 5 uA bypass, as beta is.
     parts["loop"] = Loop(g_md=elements["g_md"], g_o=max(elements["g_o"], 0.0), g_mo=elements["g_mo"],
-                         g_d=i_set0 / v_dref0, C_1=elements["C_1"], C_L=elements["C_L"],
+                         g_d=g_string * VREF / v_dref0, C_1=elements["C_1"], C_L=elements["C_L"],
                          C_C=elements["C_C"], R_Z=parts["R_Z"], beta=VREF / v_dref0)
     parts["v_dref0"] = v_dref0
 

@@ -106,10 +106,42 @@ def test_small_signal_fails_without_its_frequencies():
         small_signal(f, *y, 12e3, 1e3, 1e5)
 
 
-def test_sense_switch_from_the_low_frequency_admittance():
-    assert sense_switch([1e3], [1 / (120e3 + 12e3)], 120e3, 1e3) == pytest.approx(12e3, rel=1e-9)
+def through_switch(f, elements, r_switch, g_string):
+    """Tap currents and the resistor's return current with gp driven, then with the tap driven."""
+    s = 2j * np.pi * np.asarray(f)
+    y_c = s * elements["C_C"] / (1 + s * elements["R_Z"] * elements["C_C"])
+    y_dref_gp = elements["g_mo"] - y_c
+    y_dref = elements["g_d"] + s * elements["C_L"] + y_c
+    runs = []
+    for v_gp, v_tap in ((1.0, 0.0), (0.0, 1.0)):
+        v_dref = (v_tap / r_switch - y_dref_gp * v_gp) / (y_dref + 1 / r_switch)
+        runs += [(v_tap - v_dref) / r_switch, g_string * v_dref]
+    return runs
+
+
+def test_sense_switch_and_resistor_from_the_return_current():
+    f = np.array([1e3, 1e4, 1e5])
+
+    # 20 nS of the conductance at dref is not the resistor's, so the resistor is read at ret alone
+    for r_switch in (12e3, 40e3):
+        runs = through_switch(f, ELEMENTS, r_switch, ELEMENTS["g_d"] - 20e-9)
+        resistance, conductance = sense_switch(f, *runs, 1e3)
+        assert resistance == pytest.approx(r_switch, rel=1e-6)
+        assert conductance == pytest.approx(ELEMENTS["g_d"] - 20e-9, rel=1e-6)
+
+
+def test_sense_switch_needs_its_frequency_and_a_plausible_result():
+    f = np.array([1e3, 1e4, 1e5])
+    runs = through_switch(f, ELEMENTS, 12e3, ELEMENTS["g_d"])
     with pytest.raises(ValueError):
-        sense_switch([1e3], [1 / 100e3], 120e3, 1e3)
+        sense_switch(f, *runs, 2e3)
+    i_tap_gp, i_ret_gp, i_tap_tap, i_ret_tap = runs
+    with pytest.raises(ValueError):
+        sense_switch(f, i_tap_gp, i_ret_gp, i_tap_tap, -i_ret_tap, 1e3)
+    with pytest.raises(ValueError):
+        sense_switch(f, i_tap_gp, -i_ret_gp, i_tap_tap, i_ret_tap, 1e3)
+    with pytest.raises(ValueError):
+        sense_switch(f, 0 * i_tap_gp, i_ret_gp, i_tap_tap, i_ret_tap, 1e3)
 
 
 def test_gate_capacitance_is_the_common_mode_current():

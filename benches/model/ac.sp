@@ -36,14 +36,14 @@ let i_set = i(vret)
 let v_mirror = v(nd)
 print v_dref i_set v_mirror > settled.txt
 
-* admittances at 1 kHz and 100 kHz, one source at a time
+* admittances at 1 kHz and 100 kHz, one source at a time, with the set resistor's current at ret
 alter vgp acmag = 1
 ac dec 1 1k 100k
-wrdata ac_gp.txt i(vgp) i(vtap)
+wrdata ac_gp.txt i(vgp) i(vtap) i(vret)
 alter vgp acmag = 0
 alter vtap acmag = 1
 ac dec 1 1k 100k
-wrdata ac_tap.txt i(vgp) i(vtap)
+wrdata ac_tap.txt i(vgp) i(vtap) i(vret)
 alter vtap acmag = 0
 alter vfbs acmag = 1
 ac dec 1 1k 100k

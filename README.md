@@ -133,8 +133,8 @@ The figures below are the worst over the five corners of signoff/framebias.limit
 | Supply current, 5 uA, outputs loaded (tt) | at most 60 uA | 36.7 uA | tt | met |
 | Power-down current (ff_hot) | at most 200 nA | 165.0 nA | ff_hot | met |
 | Bias start-up | at most 1 us | 0.45 us | ss_cold_bcs | met |
-| Model wake-up against transistors, 5 uA | at most 20% | 14.45% | tt | met |
-| Model wake-up against transistors, 0.5 uA | at most 20% | 24.52% | ff_hot | missed, pending |
+| Model wake-up against transistors, 5 uA | at most 20% | 14.39% | tt | met |
+| Model wake-up against transistors, 0.5 uA | at most 20% | 11.15% | ff_hot | met |
 | Wake-up, 5 uA, stretch | at most 1 us | 1.60 us | ss_cold | missed (stretch) |
 | Output noise, 1 Hz to 1 MHz, 5 uA, stretch | printed | 1.86 to 2.65 nA rms | ss_cold; ff_hot_lowvdd | printed (stretch), from .noise |
 
@@ -157,7 +157,7 @@ The project adds rows of its own for the faults that the design reviews found (d
 | Largest voltage across a device on dref, nd or gp, both supply ends | at most 1.6 V | 1.40 V | ss_cold vdd=1.32 | met |
 | Least dref through the wake, both supply ends | printed | -0.030 V | ss_cold vdd=1.08 | printed |
 | Closed-loop Q, 5 uA (model) | 0.5 to 0.707 | 0.58 to 0.73 | tt; ss_cold_bcs | missed, pending |
-| Closed-loop Q, 0.5 uA (model) | 0.5 to 0.707 | 0.27 to 0.61 | ff_hot; ss_cold_bcs | missed, pending |
+| Closed-loop Q, 0.5 uA (model) | 0.5 to 0.707 | 0.54 to 0.66 | ss_cold; ff_hot | met |
 | Model noise over transistor noise, 1 Hz to 1 MHz, 5 uA | 0.8 to 1.25 | 1.004 to 1.014 | ss_cold_bcs; tt | met |
 | Wake charge above the settled current, 5 uA | printed | -8.0 to -0.3 pC | ss_cold_bcs; ff_hot | printed |
 | Wake charge above the settled current, 0.5 uA | printed | 0.9 to 5.0 pC | ss_cold_bcs; ff_hot | printed |
@@ -188,13 +188,13 @@ The model bench (`python3 -m framebias.model_bench`, bench model in signoff/fram
 
 | Corner | 5 uA: transistors, model | Error | 0.5 uA: transistors, model | Error | Q, 5 uA and 0.5 uA |
 |---|---|---|---|---|---|
-| tt | 1.087, 1.245 us | 14.4% | 5.07, 5.51 us | 8.8% | 0.58, 0.54 |
-| ss_cold | 1.599, 1.693 us | 5.8% | 8.05, 8.42 us | 4.6% | 0.59, 0.53 |
-| ff_hot | 0.770, 0.880 us | 14.3% | 3.06, 3.82 us | 24.5% | 0.63, 0.27 |
-| ss_cold_bcs | 1.122, 1.118 us | 0.4% | 4.66, 4.97 us | 6.6% | 0.73, 0.61 |
-| ff_hot_lowvdd | 0.863, 0.929 us | 7.6% | 3.23, 3.71 us | 14.8% | 0.63, 0.57 |
+| tt | 1.087, 1.244 us | 14.4% | 5.07, 5.41 us | 6.8% | 0.58, 0.59 |
+| ss_cold | 1.599, 1.694 us | 5.9% | 8.05, 8.40 us | 4.4% | 0.59, 0.54 |
+| ff_hot | 0.770, 0.875 us | 13.6% | 3.06, 3.41 us | 11.2% | 0.65, 0.66 |
+| ss_cold_bcs | 1.122, 1.119 us | 0.3% | 4.66, 4.97 us | 6.6% | 0.73, 0.61 |
+| ff_hot_lowvdd | 0.863, 0.928 us | 7.6% | 3.23, 3.57 us | 10.6% | 0.63, 0.65 |
 
-The figures come from the model bench in the clean-clone CI run of `signoff run signoff/framebias.toml` (transistors with every block extracted, model from the block benches on the same netlist, trim pins at VSS). It takes the cascode gate pc as settled at release and the comparator as prompt, it holds dref above a soft floor near 0 V where the clamp MDCL holds the transistors, and it uses VREF where the OTA sees the filtered vref_f. Since the 0.5 uA trim moved between the upper units and tap1, the 0.5 uA fit no longer holds at ff_hot: the wake error is 24.5% and Q 0.27 there, and Q in the 5 uA range reads 0.73 at ss_cold_bcs, while the loop bench on the same netlist holds 60.5 and 62.5 degrees of phase margin. Its small-signal g_d sits about 1.8% off the string's DC value at tt, so the model's own final value is now its reference for the wake time. These rows stand in signoff/pending. The planted fault cascode_bias_long slows pc and is caught by model_wake_high.
+The figures come from `signoff sim signoff/framebias.toml model` at each corner (transistors with every block extracted, model from the block benches on the same netlist, trim pins at VSS). It takes the cascode gate pc as settled at release and the comparator as prompt, it holds dref above a soft floor near 0 V where the clamp MDCL holds the transistors, and it uses VREF where the OTA sees the filtered vref_f. The set resistor's conductance and the sense switch are read from the resistor's ac current at rret, not from its DC current, because at code 0 the gates of five 5 uA trim switches sit at VDD and leak into the string (about 100 nA at ff_hot). The model leaves out the OTA mirror and the cascode, so its Q reads up to 0.09 below that of the transistor loop. Q in the 5 uA range is 0.73 at ss_cold_bcs, above the window, and the transistor loop's slowest pole pair lies there too, so that row stands in signoff/pending (doc/failures.md). The planted fault cascode_bias_long slows pc and is caught by model_wake_high.
 
 The output noise of IOUT1 is the sum in power of four terms. An output unit is outside the loop, so its own drain-current noise reaches the output unchanged. The reference unit's noise and the set resistor's enter at dref, and below the loop bandwidth the loop cancels them in the reference branch by moving gp, which puts them on the output unit in full. The OTA's input noise, with the Kelvin sense switch's 4kT R in series, reaches the output through the loop as that voltage over R at low frequency. Each source is a white floor plus a 1/f part, fitted from 10 Hz to 100 kHz to a block .noise run (benches/model/noise.sp) with gp held at its settled value. That run gives the drain-current noise of one output unit, the OTA's noise current into gp, which g_md refers to its input, and the current noise of one set-resistor unit with VREF across it. The row model_noise_high holds the model's noise from 1 Hz to 1 MHz in the 5 uA range within 0.8 to 1.25 times that of the transistors.
 

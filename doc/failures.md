@@ -308,3 +308,11 @@ With the 0.5 uA trim between the upper units and tap1, the 5 uA range's bypass f
 ## Power-down current through the 5 uA trim switches
 
 With the trim drawn, pd_current at ff_hot rose from 41 to 165 nA (limit 200 nA), and 104 nA of it flows through the set resistor to rret. At code 0 the inverters hold the gates of five W 48u switches at VDD, and at ff, 85 C their gate leakage flows into the string's lower nodes. With those five gates at VSS in a copy of the schematic netlist, the current at rret fell from 106 to 17 nA in power-down. The fix is to feed the ten switch inverters of fb_rset from pd_b instead of VDD, so that every switch gate falls in power-down, where the string carries no current anyway. It is not in this build, and the row is met at 165 nA.
+
+## The model bench counted the trim switches' gate current as set-resistor current
+
+At code 0 the gates of five W 48u switches of the 5 uA trim sit at VDD, and their gate current leaves the string at rret beside the string's own current. The model bench took the set resistance as VREF over the DC current at rret, and derived from it both g_d and the Kelvin sense switch that it takes out of the two-port. At ff_hot the gate current is about 100 nA, 12% of the 0.5 uA string's current, so g_d read 12% high and the sense switch 95 kOhm instead of 14 kOhm. Taking out the wrong switch left C_1 at 0.07 pF in the 0.5 uA range, and q_low read 0.273 and model_wake_low 24.5% (model bench, signoff sim, ff_hot, every block extracted). The same current made the 1.9% between g_d and the string at tt. The ac runs of the model bench now also write the current at rret, which carries no gate current in ac. With gp driven the resistor sees only the drop on the switch, and with the tap driven it sees the rest, so the two runs give both the switch and the resistor's conductance. q_low is now 0.54 to 0.66 and model_wake_low 4.4 to 11.2% over the five corners, and at tt the model's final current lies within 0.05% of the block bench's (model bench, signoff sim, five corners, every block extracted).
+
+## q_high at ss_cold_bcs follows the transistors
+
+With the fit corrected, q_high still reads 0.727 at ss_cold_bcs, and the transistors agree. We closed the loop of the model bench's block circuit through Tian's probe at the tap and fitted a rational function to its loop gain. The slowest complex pole pair of 1 + T came out at Q 0.734 there, against 0.69 on the blocks drawn before the trim (exploration runs, every block extracted), and the schematic loop bench's loop gain gives 0.74. Of the fitted elements only C_L moved, from 0.22 to 0.43 pF (model bench, ss_cold_bcs, before and after the trim), because the 5 uA bypass now puts the 0.5 uA trim with its switches and wires on dref. The window is therefore missed by the circuit, not by the model, and the row stays in signoff/pending. The model leaves out the OTA mirror and the cascode, and at the other corners it reads up to 0.09 below the same fit of the transistors. In the 0.5 uA range the transistors give 0.71 at ff_hot_lowvdd and 0.72 at ff_hot, as they did at ff_hot before the trim.

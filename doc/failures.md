@@ -316,3 +316,11 @@ The faults check of the clean-clone CI run stopped the trim bench of the patched
 ## The boost target ran up to 3.7% high at trimmed codes
 
 RT follows the active range's code with bits 2 to 5 only, so at a code whose two low bits are set it was three set-resistor LSBs short and the boost target 3.7% high. At ff_hot_lowvdd the search picks code 27 in both ranges, and the trimmed 0.5 uA peak read 2.003 times its final value at 1.32 V against at most 2 (trim_wake bench, signoff sim, ff_hot_lowvdd, every block extracted). RT now ends in a fixed piece RTF of 1.5 LSB (rhigh w 0.5u l 3.34u, 11.1 kOhm at tt) below the bit 2 segment, and the bit 2 pairs short to its top node g2, so the two dropped bits leave -1.5 to +1.5 LSB and the target stays within 1.9%. The same run then reads 1.984, and 1.764 against 1.780 for the 5 uA peak. Bit 1 with a half-LSB piece would hold 0.6%, about 1.97 on the slope of this change, but needs two more switch pairs, two inverters and two pins, so it was left out. Code 0 carries the piece as well, so its target is 1.9% lower. The wake bench then reads 1.62 and 8.14 us at ss_cold against 1.60 and 8.05 us, and the 0.5 uA peak at 1.32 V falls from 1.86 to 1.83 at ss_cold and from 1.85 to 1.83 at ff_hot. The trim_wake bench at ss_cold reads 1.46 and 6.95 us against 1.45 and 6.85 us (signoff sim, one corner each, every block extracted). In the layout, RTF and the g2 jumper moved the RT dummy under the nsu gate branch of MNTT in the target row, where its VSS branch and nsu crossed in both orders and the script stopped, so a 0.3 um skip now precedes the dummy.
+
+## The model bench counted the trim switches' gate current as set-resistor current
+
+At code 0 the gates of five W 48u switches of the 5 uA trim sit at VDD, and their gate current leaves the string at rret beside the string's own current. The model bench took the set resistance as VREF over the DC current at rret, and derived from it both g_d and the Kelvin sense switch that it takes out of the two-port. At ff_hot the gate current is about 100 nA, 12% of the 0.5 uA string's current, so g_d read 12% high and the sense switch 95 kOhm instead of 14 kOhm. Taking out the wrong switch left C_1 at 0.07 pF in the 0.5 uA range, and q_low read 0.273 and model_wake_low 24.5% (model bench, signoff sim, ff_hot, every block extracted). The same current made the 1.9% between g_d and the string at tt. The ac runs of the model bench now also write the current at rret, which carries no gate current in ac. With gp driven the resistor sees only the drop on the switch, and with the tap driven it sees the rest, so the two runs give both the switch and the resistor's conductance. q_low is now 0.54 to 0.66 and model_wake_low 4.4 to 11.2% over the five corners, and at tt the model's final current lies within 0.05% of the block bench's (model bench, signoff sim, five corners, every block extracted).
+
+## q_high at ss_cold_bcs follows the transistors
+
+With the fit corrected, q_high still reads 0.727 at ss_cold_bcs, and the transistors agree. We closed the loop of the model bench's block circuit through Tian's probe at the tap and fitted a rational function to its loop gain. The slowest complex pole pair of 1 + T came out at Q 0.734 there, against 0.69 on the blocks drawn before the trim (exploration runs, every block extracted), and the schematic loop bench's loop gain gives 0.74. Of the fitted elements only C_L moved, from 0.22 to 0.43 pF (model bench, ss_cold_bcs, before and after the trim), because the 5 uA bypass now puts the 0.5 uA trim with its switches and wires on dref. The window is therefore missed by the circuit, not by the model, and the row stays in signoff/pending. The model leaves out the OTA mirror and the cascode, and at the other corners it reads up to 0.09 below the same fit of the transistors. In the 0.5 uA range the transistors give 0.71 at ff_hot_lowvdd and 0.72 at ff_hot, as they did at ff_hot before the trim.

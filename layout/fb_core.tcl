@@ -2,7 +2,7 @@
 # Run by `make layout` in build/layout; writes fb_core_magic.gds there.
 
 # The MIMs lie over the resistor row, except C_GP, which lies beside the array next to
-# its gp tracks. The trim switches and their inverters take two rows below it.
+# its gp tracks. The trim switches and their drivers take two rows below it.
 
 # Device sizes in um: MOS {w l nf} with w the total width over nf fingers, rhigh {w l},
 # MIM {w l}. The input pair is drawn as cells of two 8 um fingers, one of each stacked
@@ -34,6 +34,7 @@ set ota {
 }
 set rset {
   MN1 {2 0.13 1} MP1 {10 0.2 2} MN2 {0.5 0.13 1} MP2 {1 0.2 1} MN3 {0.5 0.13 1} MP3 {1 0.2 1}
+  MIN {1 0.13 2} MEN {1 0.13 2} MEP {2 0.13 2} MGP {1 0.3 1}
   MSH {48 0.13 6} MSL {6 0.13 1} MSBH {6 0.13 1}
 }
 set segments {
@@ -191,20 +192,66 @@ proc resistor_row {} {
 # sides, so a switch sits right of its own nodes, under nodes nearer rret than its own, and
 # clear of the dummies' VSS pins: any other order would need two branches of one column to
 # cross. The MIM switches are one stack a bit (cbh, rng, th, VSS, tl, rng_b, cbl). Each
-# inverter's output jumps through its row to the switch gates; its PMOS half lies in the
-# row below, under its partner, and the rows keep one pitch so that the gates line up.
-proc inverter {bank bit} {
+# gate's output jumps through its row to the switch gates; its PMOS lies in the row below,
+# centred so that its first gate lines up with the NMOS's, and the rows keep one pitch.
+
+# Switch drivers: NOR of the bit and the range's disable, the PMOS sources on the range's header
+proc driver {bank bit} {
   set side [string toupper $bank]
-  if {$bit == 5} {return [list XMIU${side}N XMIU${side}P u$bank$bit t$bank$bit]}
-  list XMI${side}N$bit XMI${side}P$bit s$bank$bit t$bank$bit
+  set in [expr {$bit == 5 ? "u${bank}5" : "t$bank$bit"}]
+  set out s$bank$bit
+  list [nmos XMI${side}N$bit [rsw MIN] [list VSS $out VSS] [list $in disable_$bank]] \
+    [pmos XMI${side}P$bit [ota swp] [list $out:d v$bank:d] [list $in:u]] $out
+}
+
+# Sign bits for the MIM banks and the switch drivers of bit 5
+proc inverter {bank} {
+  set side [string toupper $bank]
+  list [nmos XMIU${side}N [ota swn] [list u${bank}5 VSS] [list t${bank}5]] \
+    [pmos XMIU${side}P [ota swp] [list u${bank}5:d VDD:d] [list t${bank}5:u]] u${bank}5
+}
+
+# disable_h and disable_l; the node between the series NMOS takes no pin
+proc nand {bank} {
+  set side [string toupper $bank]
+  set range [expr {$bank eq "h" ? "rng" : "rng_b"}]
+  set out disable_$bank
+  set lower [nmos XME${side}N [rsw MEN] [list $out e$bank VSS] [list pd_b $range]]
+  lset lower 5 [lsearch -all -inline -not -index 0 [lindex $lower 5] e$bank]
+  list $lower [pmos XME${side}P [rsw MEP] [list $out:d VDD:d $out:d] [list pd_b:u $range:u]] $out
+}
+
+proc header {bank} {
+  pmos XMG[string toupper $bank]P [rsw MGP] [list v$bank:d VDD:d] [list disable_$bank:u]
+}
+
+proc first_gate {element} {
+  lindex [lsearch -inline -index 4 [lindex $element 5] gate] 2
+}
+
+# Next free left edge after a gate placed at left; every gate's PMOS starts the same way
+# left of its NMOS
+proc after_gate {left gate} {
+  lassign [gate_place $left $gate] pleft jump
+  expr {$jump + 0.2 + $::gap + $left - $pleft}
+}
+
+# NMOS left, PMOS left and jump left of a gate whose NMOS starts at left
+proc gate_place {left gate} {
+  lassign $gate lower upper
+  set centre [expr {$left + [lindex $lower 3] / 2.0}]
+  set pleft [expr {$centre + [first_gate $lower] - [first_gate $upper] - [lindex $upper 3] / 2.0}]
+  set jump [expr {max($left + [lindex $lower 3], $pleft + [lindex $upper 3]) + $::gap}]
+  list $pleft $jump
 }
 
 proc trim_rows {} {
   set items [list 0 [ptap]]
   set left 2.0
-  foreach {bank bit} {h 4 h 3 h 2 h 1 h 0 l 4 l 3 l 2} {
-    lappend items $left @[inverter $bank $bit]
-    set left [expr {$left + 3.43}]
+  foreach {bank bit} {h 4 h 3 h 2 h 1 h 0 l 4 l 3} {
+    set gate [driver $bank $bit]
+    lappend items $left @$gate
+    set left [after_gate $left $gate]
   }
   lappend items {} [ptap]
 
@@ -214,21 +261,21 @@ proc trim_rows {} {
   for {set bit 5} {$bit >= 0} {incr bit -1} {
     set drain [lindex $nodes [expr {5 - $bit}]]
     set source [lindex $nodes [expr {6 - $bit}]]
-    set gate [expr {$bit == 5 ? "th5" : "sh$bit"}]
     lappend items $left [nmos XMSH$bit [rsw MSH] [list $drain $source $drain $source $drain $source $drain] \
-      [list $gate]]
+      [list sh$bit]]
     set left [expr {$left + 4.26}]
   }
   lappend items {} [nmos XMSBH [rsw MSBH] {h6 rret} {rng_b}] {} [ptap]
 
   # 0.5 uA switches, each left edge the least that its column rule allows
-  lappend items 60.37 [nmos XMSL5 [rsw MSL] {l6 l5} {tl5}] 62.08 @[inverter l 1]
+  lappend items 60.37 [nmos XMSL5 [rsw MSL] {l6 l5} {sl5}] 62.08 @[driver l 1]
   foreach {left bit drain source} {67.1 4 l5 l4 71.7 3 l4 l3 73.5 2 l3 l2 77.4 1 l2 l1 79.2 0 l1 tap1} {
     lappend items $left [nmos XMSL$bit [rsw MSL] [list $drain $source] [list sl$bit]]
   }
-  lappend items 81.0 @[inverter l 0] {} [ptap]
+  set gate [driver l 0]
+  lappend items 81.0 @$gate [after_gate 81.0 $gate] @[driver l 2] {} [ptap]
 
-  # MIM switch stacks, then the sign bits' inverters for the MIM banks
+  # MIM switch stacks, then the sign bits' inverters, the drivers of bit 5 and the range disables
   set left 90.76
   foreach bit {5 4 3 0 1 2} {
     set high [expr {$bit == 5 ? "uh5" : "th$bit"}]
@@ -237,32 +284,40 @@ proc trim_rows {} {
       [list rng $high $low rng_b]]
     set left {}
   }
-  lappend items {} [ptap] 112.0 @[inverter h 5] 115.43 @[inverter l 5] {} [ptap]
+  lappend items {} [ptap]
+  set left 112.0
+  foreach gate [list [inverter h] [inverter l] [driver h 5] [driver l 5] [nand h] [nand l]] {
+    lappend items $left @$gate
+    set left [after_gate $left $gate]
+  }
+  lappend items {} [ptap]
 
-  # Inverters: NMOS and output jump above, PMOS and its jump below, with a well tie at
-  # the ends of each group
+  # Range headers in the PMOS row, under the 5 uA switches
+  set pmos [list 34.0 [ntap d] 35.4 [header h] 38.0 [ntap d] 39.4 [header l] 42.0 [ntap d]]
+
+  # Gates: NMOS and output jump above, PMOS and its jump below, with a well tie at the ends
+  # of each group
   set trim {}
-  set pmos {}
   set last -1e9
   foreach {left element} $items {
     if {[string index $element 0] ne "@"} {
       lappend trim $left $element
       continue
     }
-    lassign [string range $element 1 end] nmos pmos_inst out in
-    lappend trim $left [nmos $nmos [ota swn] [list $out VSS] [list $in]] \
-      [expr {$left + 2.02}] [jump $out]
-    if {$left - $last > 3.5} {
-      if {[llength $pmos]} {lappend pmos {} [ntap d]}
-      lappend pmos [expr {$left - 1.71}] [ntap d]
+    set gate [string range $element 1 end]
+    lassign $gate lower upper out
+    lassign [gate_place $left $gate] pleft jump
+    lappend trim $left $lower $jump [jump $out]
+    if {$pleft > $last + $::gap + 1e-6} {
+      if {$last > -1e9} {lappend pmos [expr {$last + $::gap}] [ntap d]}
+      lappend pmos [expr {$pleft - 0.5 - $::gap}] [ntap d]
     }
-    lappend pmos [expr {$left - 0.31}] [pmos $pmos_inst [ota swp] [list $out:d VDD:d] [list $in:u]] \
-      [expr {$left + 2.02}] [jump $out]
-    set last $left
+    lappend pmos $pleft $upper $jump [jump $out]
+    set last [expr {$jump + 0.2}]
   }
-  lappend pmos {} [ntap d]
+  lappend pmos [expr {$last + $::gap}] [ntap d]
 
-  row tpmos nwell_trim 0 [placed $pmos]
+  row tpmos nwell_trim 0 [placed [concat {*}[lsort -real -index 0 [lmap {x e} $pmos {list $x $e}]]]]
   row trim {} 0 [placed $trim]
 }
 

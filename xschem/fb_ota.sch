@@ -10,6 +10,8 @@ C {ipin.sym} -300 -200 0 0 {name=p2 lab=vfb}
 C {opin.sym} 3500 -320 0 0 {name=p3 lab=gp}
 C {iopin.sym} 3500 -290 0 0 {name=p4 lab=dref}
 C {iopin.sym} 3500 -260 0 0 {name=p5 lab=nd}
+C {opin.sym} 3500 -230 0 0 {name=p15 lab=uh5}
+C {opin.sym} 3500 -200 0 0 {name=p16 lab=ul5}
 C {ipin.sym} -300 -170 0 0 {name=p6 lab=nb}
 C {ipin.sym} -300 -140 0 0 {name=p9 lab=nsu}
 C {ipin.sym} -300 -60 0 0 {name=p14 lab=y}

@@ -92,3 +92,9 @@ B 5 97.5 177.5 102.5 182.5 {name=tl4 dir=in}
 L 4 80 200 100 200 {}
 T {tl5} 75 194 0 1 0.2 0.2 {}
 B 5 97.5 197.5 102.5 202.5 {name=tl5 dir=in}
+L 4 -100 100 -80 100 {}
+T {uh5} -75 94 0 0 0.2 0.2 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=uh5 dir=out}
+L 4 -100 120 -80 120 {}
+T {ul5} -75 114 0 0 0.2 0.2 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=ul5 dir=out}

@@ -70,3 +70,12 @@ B 5 -122.5 277.5 -117.5 282.5 {name=tl4 dir=in}
 L 4 -120 300 -100 300 {}
 T {tl5} -95 294 0 0 0.2 0.2 {}
 B 5 -122.5 297.5 -117.5 302.5 {name=tl5 dir=in}
+L 4 100 60 120 60 {}
+T {pd_b} 95 54 0 1 0.2 0.2 {}
+B 5 117.5 57.5 122.5 62.5 {name=pd_b dir=in}
+L 4 100 80 120 80 {}
+T {uh5} 95 74 0 1 0.2 0.2 {}
+B 5 117.5 77.5 122.5 82.5 {name=uh5 dir=in}
+L 4 100 100 120 100 {}
+T {ul5} 95 94 0 1 0.2 0.2 {}
+B 5 117.5 97.5 122.5 102.5 {name=ul5 dir=in}

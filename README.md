@@ -50,7 +50,7 @@ Each range's set resistance has its own six-bit trim code, TRIMH0 to TRIMH5 for 
 | 5 uA | one 49.22 um unit (XR1) | 1485 ohm | 3.91 um pieces (four, two and one in parallel), 7.93, 15.96 and 31.64 um | NMOS W 48u at the grounded end, one across each segment |
 | 0.5 uA | ten 49.22 um units | 14.85 kOhm | 9.98, 20.06, 40.23 um, one, two and four 80 um units | NMOS W 6u, between the upper units and tap1 |
 
-All segments are rhigh w 1 um like the string. The 5 uA trim is shorted in the 0.5 uA range by a W 6u switch, so equal codes keep the ratio at 10. The 0.5 uA trim lies between the upper units and tap1, where the 5 uA range's bypass from dref to tap1 leaves it out, so it needs no switch of its own. A wide switch there had leaked 58 nA at 85 C (doc/failures.md). Two things follow the active range's code. The VREF filter has a binary MIM bank for each range on vref_f, whose bottom plates go to VSS through a range switch and a bit switch in series, and the boost target's resistor RT has segments for bits 2 to 5 at its grounded end. The inverters that make the switch gates are static CMOS, with no path in power-down.
+All segments are rhigh w 1 um like the string. The 5 uA trim is shorted in the 0.5 uA range by a W 6u switch, so equal codes keep the ratio at 10. The 0.5 uA trim lies between the upper units and tap1, where the 5 uA range's bypass from dref to tap1 leaves it out, so it needs no switch of its own. A wide switch there had leaked 58 nA at 85 C (doc/failures.md). Two things follow the active range's code. The VREF filter has a binary MIM bank for each range on vref_f, whose bottom plates go to VSS through a range switch and a bit switch in series, and the boost target's resistor RT has segments for bits 2 to 5 at its grounded end. Each switch gate comes from a static CMOS NOR of its bit and its range's disable, a NAND of pd_b and the range select, so a range's switch gates sit at VSS in power-down and while the other range is active. An on gate of a W 48u switch leaks about 17 nA into the string at ff, 85 C, which had put about 100 nA through rret in power-down (doc/failures.md).
 
 The search runs at 27 C with the part awake and the outputs at 0.45 V (benches/trim_search.sp, which includes benches/trim.spice). It sweeps all 64 codes of the 5 uA range and keeps the one whose mean output is nearest 5.00 uA, then sweeps the 0.5 uA codes and keeps the one nearest a tenth of the trimmed 5 uA current. The wake, step, loop and code-change benches at a trimmed code (benches/trim_*.sp) run the same search in their own run and then run at the corner's temperature. framebias/model.py computes the current at every code from the segments in the schematic netlist, and the row model_trim compares it with the transistors' sweep. The datasheet has the curves.
 
@@ -218,8 +218,8 @@ The core (fb_ota, fb_array and fb_rset) is also judged by its own configuration,
 
 | Row | Contents |
 |---|---|
-| tpmos | PMOS halves of the twelve trim inverters, each under its NMOS partner, with the jumpers of their outputs and NWell ties |
-| trim | 5 uA trim switches MSH0 to MSH5 (W 48u in six fingers) with the range switch MSBH, 0.5 uA trim switches MSL0 to MSL5, one four-finger stack for the two MIM switches of each bit of both banks, the NMOS halves of the inverters, substrate ties |
+| tpmos | PMOS of the twelve switch drivers, the two sign inverters and the two disable NAND gates, each under its NMOS partner, with the jumpers of their outputs and NWell ties; the two range headers of the drivers under the 5 uA switches |
+| trim | 5 uA trim switches MSH0 to MSH5 (W 48u in six fingers) with the range switch MSBH, 0.5 uA trim switches MSL0 to MSL5, one four-finger stack for the two MIM switches of each bit of both banks, the NMOS of the drivers, sign inverters and NAND gates, substrate ties |
 | res | set resistor with XR1 at the centre of its ten units, then the 5 uA trim segments from h6 down to rret and the 0.5 uA segments from l6 down to tap1, all rhigh of w 1u, a dummy at each end of the group; RZ at the left end, VREF filter string in order between its dummies, tail limiters MLIM and MLIM2. C_CL, C_CH, C_FH and C_FL (cap_cmim) lie against the top of this row, C_CH over the set resistor and C_FH over the filter. The twelve trim MIMs and C_F2 stand in columns on its bottom edge, with their pins down |
 | nmos | Miller switches and their holds on gpc, the dref clamp MDCL, set-resistor switches, input pair as ABBA of stacks, filter switches with the boost bypass MFBYPBN, tail and limiter switches, substrate ties |
 | pmos | PMOS switches over their NMOS partners, load over the pair, NWell ties |

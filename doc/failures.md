@@ -307,4 +307,17 @@ With the 0.5 uA trim between the upper units and tap1, the 5 uA range's bypass f
 
 ## Power-down current through the 5 uA trim switches
 
-With the trim drawn, pd_current at ff_hot rose from 41 to 165 nA (limit 200 nA), and 104 nA of it flows through the set resistor to rret. At code 0 the inverters hold the gates of five W 48u switches at VDD, and at ff, 85 C their gate leakage flows into the string's lower nodes. With those five gates at VSS in a copy of the schematic netlist, the current at rret fell from 106 to 17 nA in power-down. The fix is to feed the ten switch inverters of fb_rset from pd_b instead of VDD, so that every switch gate falls in power-down, where the string carries no current anyway. It is not in this build, and the row is met at 165 nA.
+With the trim drawn, pd_current at ff_hot rose from 41 to 165 nA (limit 200 nA), and 104 nA of it flowed through the set resistor to rret (power bench, signoff sim, ff_hot, every block extracted). At code 0 the inverters of fb_rset held the gates of five W 48u switches at VDD, and at ff, 85 C their gate current flowed into the string's lower nodes, in power-down and also in the 0.5 uA range, where MSBH already shorts the 5 uA trim. That current left through rret, where the selferror bench reads the string's current, and self_error_low read -11.3% at ff_hot (selferror bench, signoff sim, ff_hot, every block extracted).
+
+Each switch driver is now a NOR of its bit and its range's disable, where disable_h = NAND(pd_b, rng) and disable_l = NAND(pd_b, rng_b), so a range's switch gates sit at VSS in power-down and while the other range is active. Bit 5 takes uh5 and ul5 from the sign inverters of fb_ota. The first version had a full NOR gate for each bit and read 101 nA in power-down (power bench, schematic), because each of the twelve NOR gates then had one off PMOS of L 0.13u from VDD, and such a PMOS leaks 4.3 nA at ff, 85 C, 1.32 V (one device, operating point). A range's six NOR gates now share one PMOS header (W 1u L 0.3u, 0.5 nA off), and an NMOS on the disable holds each gate low, so no switch gate floats. Code 0 keeps the same switches on in the active range, with their gates at VDD.
+
+| Figure at ff_hot | Before | After |
+|---|---|---|
+| pd_current | 165.0 nA | 62.6 nA |
+| Power-down current at rret | 104.0 nA | 7.0 nA |
+| self_error_low | -11.30% | -1.38% |
+| self_error_high | -1.05% | -1.04% |
+
+Every figure in the table comes from signoff sim with every block extracted and no mismatch. Over 30 mismatch samples, self_error_low now reads -3.94 to 1.32% at ff_hot (mean minus and plus 3 sigma), against -13.8% before, and -3.79 to 4.06% at ss_cold, so the row stays in signoff/pending with the array's own error.
+
+In the layout the drivers take the places of the inverters in the two trim rows, each a two-finger NMOS above its PMOS. The two headers lie in the PMOS row under the 5 uA switches, and the two bit-5 drivers and the two NAND gates follow the sign inverters at the right end of the rows. fb_core is 7.9 um wider and 2.1 um taller than before (162.9 x 238.2 um in Magic's bounding box), and the macro assembles without other changes.

@@ -33,7 +33,10 @@ ii 0 vfb dc 0 ac 0
 * and the OTA tail about 0.2 V below VREF.
 * Without these hints the operating points at ss_cold_bcs and ff_hot_lowvdd fell back to transient ones,
 * which can leave the VREF filter unsettled.
-.option klu
+* The trim MIMs' off bottom plates float in DC, so 1 TOhm to ground at every node gives them a path
+* at 1 pA a volt; without it the operating point at the searched code fell back at ff_hot and
+* came out of regulation.
+.option klu rshunt=1e12
 .nodeset v(vsense)=0.6 v(vfb)=0.6 v(xdut.xcore.dref)=0.6 v(xdut.xcore.xota_vref_f)=0.6 v(xdut.y)={vdd} v(xdut.yb)=0
 + v(xdut.xcore.xrset_tap1)={0.06 + 0.54*high_range} v(xdut.gp)={vdd - 0.5} v(xdut.nd)={vdd - 0.5} v(xdut.xcore.xota_tail)=0.4
 

@@ -19,10 +19,10 @@ vm3 out3 hold 0
 vm4 out4 hold 0
 vhold hold 0 0.45
 
-* Sparse: each sweep's first point is solved from scratch, and there KLU's transient fallback
-* can hang for many minutes, while Sparse's finishes. The hint on the loop's nodes spares most of
-* those fallbacks.
-.option sparse
+* The trim MIMs' off bottom plates float in DC, and without a path there KLU's gmin stepping fails
+* and its transient fallback can hang. 1 TOhm to ground at every node gives them one at 1 pA a
+* volt, and the nodeset gives the loop its awake state for each sweep's first point.
+.option klu rshunt=1e12
 .nodeset v(xdut.xtop.gp)={vdd-0.58} v(xdut.xtop.nd)={vdd-0.58} v(xdut.xtop.nb)=0.345
 .nodeset v(xdut.xtop.pc)=0.31 v(xdut.xtop.nsu)=0.33 v(xdut.xtop.y)={vdd}
 

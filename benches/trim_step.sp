@@ -23,6 +23,12 @@ xload2 load2 fb_load
 xload3 load3 fb_load
 xload4 load4 fb_load
 
+* The trim MIMs' off bottom plates float in DC, and without a path there KLU's gmin stepping fails
+* and its transient fallback can fail or hang. 1 TOhm to ground at every node gives them one at
+* 1 pA a volt, and the nodeset gives the loop its awake state for each sweep's first point.
+.option rshunt=1e12
+.nodeset v(xdut.xtop.gp)={vdd-0.58} v(xdut.xtop.nd)={vdd-0.58} v(xdut.xtop.nb)=0.345
+.nodeset v(xdut.xtop.pc)=0.31 v(xdut.xtop.nsu)=0.33 v(xdut.xtop.y)={vdd}
 .control
 set num_threads=1
 save i(vm1) i(vm2) i(vm3) i(vm4)

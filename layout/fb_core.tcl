@@ -14,7 +14,7 @@ set unit    {7 3.2 1}
 set casc    {20 1 2}
 set rhigh   {1 49.22}
 set rfilter {1 81.07}
-set rz      {1 20.2}
+set rz      {1 23.0}
 set pair    {16 0.35 2}
 set load    {1.45 3.2 1}
 set caps {

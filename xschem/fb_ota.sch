@@ -677,7 +677,7 @@ C {lab_pin.sym} 2620 -860 0 1 {name=ls8 sig_type=std_logic lab=VSS}
 T {Lower halves of the input pair stacks} 1980 -990 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 3400 -540 0 0 {name=RZ
 w=1e-6
-l=20.2e-6
+l=23.0e-6
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -695,7 +695,7 @@ C {lab_pin.sym} 3600 -510 0 0 {name=lg2 sig_type=std_logic lab=VDD}
 T {C_GP 1 pF: more C_C at the same Q, for phase margin in the 0.5 uA range} 3300 -440 0 0 0.3 0.3 {}
 T {A MIM like C_C, so the Q spread over the cap corners shrinks} 3300 -415 0 0 0.3 0.3 {}
 C {lab_pin.sym} 3400 -510 0 0 {name=lz2 sig_type=std_logic lab=gpc}
-T {RZ 30 kOhm: moves the Miller zero into the left half plane} 3300 -640 0 0 0.3 0.3 {}
+T {RZ 34 kOhm: Miller zero in the left half plane, holds Q under 0.707 at ss_cold_bcs} 3300 -640 0 0 0.3 0.3 {}
 T {above 1/g_mo at every corner of the 5 uA range} 3300 -615 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 -650 0 0 {name=MFBYPBN
 l=0.13u

@@ -2,7 +2,7 @@
 
 framebias is a two-range, duty-cycled bias current generator for a biopotential front end on IHP SG13G2. It sources four equal currents of 5 uA (RANGE high) or 0.5 uA (RANGE low) and parks every gate at its rail when PD is high, so the front end can sleep between samples. Its main figure is wake-up: after PD falls, every output is within 1% of its final value in 2 us in the 5 uA range and in 10 us in the 0.5 uA range. All devices are sg13_lv, on a 1.08 to 1.32 V supply over -20 to 85 C, with a 0.6 V reference from the front end. It is delivered as one drawn macro of 297.8 x 235.6 um with its 21 pins on Metal4 at the bottom edge and a LEF abstract.
 
-A two-stage Miller OTA forces VREF across an rhigh resistor of 120 kOhm or 1.2 MOhm. Its second stage is the reference unit of a cascoded PMOS array whose other four units are the outputs. The Miller capacitor is switched with the range (1.65 pF in the 0.5 uA range, 2.0 pF in the 5 uA range), so that the closed-loop Q stays between 0.5 and 0.707 in both ranges, and a 30 kOhm rhigh nulling resistor in series with it moves the Miller zero into the left half plane. A 1 pF MIM capacitor from gp to VDD lets the Miller capacitance stay large enough for phase margin in the 0.5 uA range at the Q that the range needs. The OTA tail is a copy of a small tap on the array gate, so the ratio g_md/g_mo holds over the corners. A limiter in series with the tail, biased from the comparator's rhigh-defined leg, caps the tail at about 5 times that leg, which removes a second DC state with the OTA pair in triode.
+A two-stage Miller OTA forces VREF across an rhigh resistor of 120 kOhm or 1.2 MOhm. Its second stage is the reference unit of a cascoded PMOS array whose other four units are the outputs. The Miller capacitor is switched with the range (1.65 pF in the 0.5 uA range, 2.0 pF in the 5 uA range), so that the closed-loop Q stays between 0.5 and 0.707 in both ranges, and a 34 kOhm rhigh nulling resistor in series with it moves the Miller zero into the left half plane. A 1 pF MIM capacitor from gp to VDD lets the Miller capacitance stay large enough for phase margin in the 0.5 uA range at the Q that the range needs. The OTA tail is a copy of a small tap on the array gate, so the ratio g_md/g_mo holds over the corners. A limiter in series with the tail, biased from the comparator's rhigh-defined leg, caps the tail at about 5 times that leg, which removes a second DC state with the OTA pair in triode.
 
 The wake is driven by a boost into the OTA bias. It is a current regulator rather than a fixed current: a second tap on gp senses the output current, and while the boost is enabled a PMOS source feeds nb twenty times the amount by which that sensed current falls short of a target. The target is a copy of VREF over an rhigh leg, held there by a small NMOS pair, so it scales with the outputs and not with the supply. The outputs therefore stop near 1.5 times their final value, however strong the boost. A comparator on vsense enables the boost. It has hysteresis from a degeneration resistor that is shorted while the boost runs, so the boost ends at about 0.9 VREF and fires again only below 0.4 to 0.6 VREF, which no awake supply step reaches. There is no latch, so a late VREF, a slow supply ramp or PD released before VREF still starts the loop. While the boost runs, a second limiter finger lifts the tail limit to 20 times the comparator leg, so the limiter does not slow the wake. A second bypass shorts units 2 to 10 of the VREF filter while the boost runs, so a late VREF reaches the OTA through one unit, and the full filter returns at the trip. An NMOS clamp with its gate on the comparator leg holds dref near 0 V while gp falls at release, where the Miller bank would otherwise pull it below ground.
 

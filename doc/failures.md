@@ -324,7 +324,9 @@ In the layout the drivers take the places of the inverters in the two trim rows,
 
 ## The trim search hung in KLU's transient fallback under the planted trim fault
 
-The faults check of the clean-clone CI run stopped the trim bench of the patched copy (bits 3 and 4 swapped) at ss_cold_bcs after its 30 minutes. Every dc sweep starts with an operating point solved from scratch, and there the patched netlist fell through gmin and source stepping into ngspice's transient fallback, which under KLU did not finish, at a different sweep in each attempt: the first point at 27 C, the search from code -32, and the point at -20 C (signoff sim, trim bench, ss_cold_bcs, patched copy, every block extracted). Under Sparse the same run finished in 2.5 minutes and read a largest step of 13.8%. The search deck now runs under Sparse, gives the loop's nodes (gp, nd, nb, pc, nsu, y) a nodeset at their awake values, and reaches each temperature end by a temperature sweep from 27 C instead of a fresh operating point there. The unpatched part reads the same codes, steps, switch shares and end currents as before, in 2.6 minutes against 1 minute under KLU (ss_cold_bcs).
+The faults check of the clean-clone CI run stopped the trim bench of the patched copy (bits 3 and 4 swapped) at ss_cold_bcs after its 30 minutes. Every dc sweep starts with an operating point solved from scratch, and there the patched netlist fell through gmin and source stepping into ngspice's transient fallback, which under KLU did not finish, at a different sweep in each attempt: the first point at 27 C, the search from code -32, and the point at -20 C (signoff sim, trim bench, ss_cold_bcs, patched copy, every block extracted). The logs named the bottom plates of the trim MIMs as singular. An off plate is held only by its switch's leakage, so the DC matrix is nearly singular there. Under Sparse the run finished in 2.5 minutes and read a largest step of 13.8%, but the same fallbacks later failed the search of the step and loop benches at ff_hot (timestep too small, and an operating point 1.25% out of regulation).
+
+The search deck and the step, wake and loop benches at a searched code now set rshunt to 1 TOhm, which ties every node to ground at 1 pA a volt, and give the loop's nodes (gp, nd, nb, pc, nsu, y) a nodeset at their awake values. The search reaches each temperature end by a temperature sweep from 27 C instead of a fresh operating point there. The patched copy's search then took 38 s under KLU with no transient fallback, and the unpatched part reads the same codes, steps and switch shares as before (signoff sim, trim bench, ss_cold_bcs).
 
 ## The boost target ran up to 3.7% high at trimmed codes
 
@@ -337,3 +339,5 @@ At code 0 the gates of five W 48u switches of the 5 uA trim sit at VDD, and thei
 ## q_high at ss_cold_bcs follows the transistors
 
 With the fit corrected, q_high still reads 0.727 at ss_cold_bcs, and the transistors agree. We closed the loop of the model bench's block circuit through Tian's probe at the tap and fitted a rational function to its loop gain. The slowest complex pole pair of 1 + T came out at Q 0.734 there, against 0.69 on the blocks drawn before the trim (exploration runs, every block extracted), and the schematic loop bench's loop gain gives 0.74. Of the fitted elements only C_L moved, from 0.22 to 0.43 pF (model bench, ss_cold_bcs, before and after the trim), because the 5 uA bypass now puts the 0.5 uA trim with its switches and wires on dref. The window is therefore missed by the circuit, not by the model, and the row stays in signoff/pending. The model leaves out the OTA mirror and the cascode, and at the other corners it reads up to 0.09 below the same fit of the transistors. In the 0.5 uA range the transistors give 0.71 at ff_hot_lowvdd and 0.72 at ff_hot, as they did at ff_hot before the trim.
+
+The nulling resistor RZ is now 34.2 kOhm (rhigh w 1u l 23.0u) against 30.0 kOhm. A larger R_Z moves the Miller zero down and adds phase lead near the unity-gain frequency without slowing it, so Q falls in the 5 uA range and a little in the 0.5 uA range, and the VREF filter, matched to R (C_L + C_C), stays as it is. A larger C_CL did the same for Q (0.695 with 0.58 pF) but doubled overshoot_high at ff_hot to 4.16%, because the filter then ran fast against the loop. With RZ at 34.2 kOhm the model bench reads q_high 0.696 at ss_cold_bcs and 0.509 at code -32 at tt, the two ends of the window, and q_low 0.606 and 0.582 there. The step bench reads overshoot_high 1.39% at ff_hot with RZ at 37.9 kOhm against 2.11%, and the loop bench pm_high 65.4 degrees at ss_cold_bcs (signoff sim, one corner each, every block extracted).

@@ -340,4 +340,4 @@ At code 0 the gates of five W 48u switches of the 5 uA trim sit at VDD, and thei
 
 With the fit corrected, q_high still reads 0.727 at ss_cold_bcs, and the transistors agree. We closed the loop of the model bench's block circuit through Tian's probe at the tap and fitted a rational function to its loop gain. The slowest complex pole pair of 1 + T came out at Q 0.734 there, against 0.69 on the blocks drawn before the trim (exploration runs, every block extracted), and the schematic loop bench's loop gain gives 0.74. Of the fitted elements only C_L moved, from 0.22 to 0.43 pF (model bench, ss_cold_bcs, before and after the trim), because the 5 uA bypass now puts the 0.5 uA trim with its switches and wires on dref. The window is therefore missed by the circuit, not by the model, and the row stays in signoff/pending. The model leaves out the OTA mirror and the cascode, and at the other corners it reads up to 0.09 below the same fit of the transistors. In the 0.5 uA range the transistors give 0.71 at ff_hot_lowvdd and 0.72 at ff_hot, as they did at ff_hot before the trim.
 
-The nulling resistor RZ is now 34.2 kOhm (rhigh w 1u l 23.0u) against 30.0 kOhm. A larger R_Z moves the Miller zero down and adds phase lead near the unity-gain frequency without slowing it, so Q falls in the 5 uA range and a little in the 0.5 uA range, and the VREF filter, matched to R (C_L + C_C), stays as it is. A larger C_CL did the same for Q (0.695 with 0.58 pF) but doubled overshoot_high at ff_hot to 4.16%, because the filter then ran fast against the loop. With RZ at 34.2 kOhm the model bench reads q_high 0.696 at ss_cold_bcs and 0.509 at code -32 at tt, the two ends of the window, and q_low 0.606 and 0.582 there. The step bench reads overshoot_high 1.39% at ff_hot with RZ at 37.9 kOhm against 2.11%, and the loop bench pm_high 65.4 degrees at ss_cold_bcs (signoff sim, one corner each, every block extracted).
+The nulling resistor RZ is now 34.2 kOhm (rhigh w 1u l 23.0u) against 30.0 kOhm. A larger R_Z moves the Miller zero down and adds phase lead near the unity-gain frequency without slowing it, so Q falls in the 5 uA range and a little in the 0.5 uA range, and the VREF filter, matched to R (C_L + C_C), stays as it is. A larger C_CL did the same for Q (0.695 with 0.58 pF) but doubled overshoot_high at ff_hot to 4.16%, because the filter then ran fast against the loop. With RZ at 34.2 kOhm the model bench reads q_high 0.696 at ss_cold_bcs and 0.509 at code -32 at tt, the two ends of the window, and q_low 0.606 and 0.582 there. The loop bench reads pm_high 65.4 degrees at ss_cold_bcs, and the step bench at the searched code 4.04% overshoot at ff_hot against 4.55% (signoff sim, one corner each, every block extracted).

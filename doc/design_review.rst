@@ -263,7 +263,7 @@ The review of the drawn core found two gaps that only the whole macro closes: th
 Resistor trim
 -------------
 
-The plan's trim section was read before any trim was built, and rows 25 to 29 of that reading are cases 35 to 39 here. Case 40 came from a run of the landed design outside CI. The figures in the last column come from `signoff run signoff/framebias.toml` with every block extracted, the trim rows at 27 C (at = {temp = 27}) at each corner's process, supply and passives.
+The plan's trim section was read before any trim was built, and rows 25 to 29 of that reading are cases 35 to 39 here. Case 40 came from a run of the landed design outside CI. The figures in the last column come from the clean-clone CI run's `signoff run signoff/framebias.toml` with every block extracted and the trim pins at VSS unless a bench runs at a searched code. The trim rows run at 27 C (at = {temp = 27}) with each corner's process, supply and passives.
 
 .. list-table::
    :header-rows: 1
@@ -277,31 +277,31 @@ The plan's trim section was read before any trim was built, and rows 25 to 29 of
    * - 35
      - The boost target is VREF over RT in fb_bias. Untrimmed, it stays put while the search raises the set resistance by up to 1.34 at a bcs corner, so the target becomes 2.0 times the final current and the wake peaks at about 2.2 (5 uA) and 2.35 (0.5 uA). At the wcs code it falls to 1.2 times final and slows the ss_cold wake.
      - blocks the wake-peak rows at the searched code
-     - RT's grounded end carries bits 2 to 5 of the active range's code: segments of 9.06, 18.22 and 37 um and the two 37 um units of RT itself, each shorted by two series NMOS pairs (rng with the 5 uA bit, rng_b with the 0.5 uA bit). Code 0 is the old RT, and the two bits left out put the target up to 3.7% high, and at ff_hot_lowvdd's code the 0.5 uA peak reads 2.003 at 1.32 V (signoff/pending).
-     - trim_wake bench at each corner's searched code at 1.08 and 1.32 V: wake 1.45 and 6.85 us, peaks 1.78 and 2.003, the second over its limit (signoff/pending); at codes -32 and 31 at tt: peaks 1.70 and 1.95
+     - RT's grounded end carries bits 2 to 5 of the active range's code: segments of 9.06, 18.22 and 37 um and the two 37 um units of RT itself, each shorted by two series NMOS pairs (rng with the 5 uA bit, rng_b with the 0.5 uA bit). The two bits left out put the target up to 3.7% high, and at ff_hot_lowvdd's code the 0.5 uA peak read 2.003 at 1.32 V. A fixed piece RTF of 1.5 LSB below the bit 2 segment now centres that error, so the target stays within 1.9%. Code 0 is the old RT with RTF added, so its target is 1.9% lower.
+     - trim_wake bench at each corner's searched code at 1.08 and 1.32 V: wake 1.62 and 6.91 us, peaks 1.76 and 1.984 (limit 2); at codes -32 and 31 at tt: peaks 1.69 and 1.93
    * - 36
      - The VREF filter's C_f is not trimmed, so at the bcs code R (C_L + C_C) is 1.34 times R_f C_f and the step overshoots by 10 to 24%.
      - blocks the overshoot rows at every bcs corner's searched code
      - A binary MIM bank for each range on vref_f, bottom plates to VSS through a range switch and a bit switch in series, LSB 1.24% of that range's C_f. An off plate floats and keeps its charge, so a code change does not kick vref_f. One shared bank moved the 0.5 uA range's C_f 25% too far (5.25% overshoot at code -32, doc/failures.md).
-     - trim_step bench at each corner's searched code: overshoot 4.55% and 0.07%; at the code ends at tt 0.25% and 0.01%; trim_change bench: re-settling after a -32 to 31 step while awake 1.85 us (5 uA) and 8.51 us (0.5 uA)
+     - trim_step bench at each corner's searched code: overshoot 4.04% and 0.03%; at the code ends at tt 0.13% and 0.003%; trim_change bench: re-settling after a -32 to 31 step while awake 1.83 us (5 uA) and 8.55 us (0.5 uA)
    * - 37
      - Five bits of about 2% leave a residual that a 3-sigma row reads at 1.53 to 1.70% although no sample is beyond 1%.
      - fails the trimmed-accuracy row when the trim works as designed
      - Six bits a range. The LSB is 1485 ohm (5 uA) and 14.85 kOhm (0.5 uA), and bits 0 to 2 of the 5 uA range are pieces of one 3.91 um unit so that their ends scale as the string's. The top segment is 0.4 LSB short, which keeps the steps at the least-resistance end under 2.1%. The rows hold every sample.
-     - trim bench: residual -0.68 to 0.12% and -0.10 to 0.00% at the five corners, -0.58 to 0.56% and -0.62 to 0.59% over 30 samples at tt; steps 0.63 to 2.00 % (5 uA) and 0.63 to 1.99 % (0.5 uA); codes -32 and 31 give 0.609 and 1.382 times the design resistance
+     - trim bench: residual -0.68 to 0.12% and -0.10 to 0.00% at the five corners, -0.56 to 0.98% and -0.63 to 0.60% over 30 samples at tt; steps 0.63 to 2.00 % (5 uA) and 0.63 to 1.99 % (0.5 uA); codes -32 and 31 give 0.609 and 1.382 times the design resistance
    * - 38
      - Two independent searches lose the range ratio by up to a whole step, and with the 5 uA segments left in the 0.5 uA path, equal end codes give 9.70 and 10.28.
-     - leaves the ratio spread that case 14 handed to the trim
+     - leaves the ratio spread that case 20 handed to the trim
      - The 5 uA trim is shorted in the 0.5 uA range (a W 6u switch at its ends), and the 0.5 uA trim lies between the upper units and tap1, where the 5 uA range's bypass leaves it out. The 0.5 uA code is searched against a tenth of the trimmed 5 uA current.
-     - trim bench: trimmed ratio 10.000 to 10.010 at the five corners and 9.941 to 10.062 over 30 samples at tt; equal end codes 9.993 to 10.018
+     - trim bench: trimmed ratio 10.000 to 10.010 at the five corners and 9.941 to 10.063 over 30 samples at tt; equal end codes 9.993 to 10.018
    * - 39
      - With the pins at 0 the 5 uA range ran at 0.77 of R, 30% high.
      - an unprogrammed part runs 30% high
      - Two's complement with the sign bit as the inverted MSB: at code 0 only the top segment is in, and the string is the design value. Every locked bench ties the twelve pins to VSS.
-     - dc and sequence benches with the pins at VSS: accuracy 0.43% and 0.35%, range ratio 9.993 to 10.012, whole sequence 0.42%
+     - dc and sequence benches with the pins at VSS: accuracy 0.43% and 0.35%, range ratio 9.993 to 10.013, whole sequence 0.42%
    * - 40
      - A first operating point with VREF at 0 V and PD high stopped with "timestep too small" at ss, -20 C, 1.32 V, wcs, and at 20 of 324 points of a grid around it.
      - blocks a user's top-level simulation at one corner
      - In that state the boost-target mirror gate ga had no path but leakage. A PMOS (W 1u L 0.3u, gate pd_b) parks it at VDD in power-down, which also turns the mirror fully off.
-     - coldstart bench at the five corners at 1.08 and 1.32 V: outputs within 0.57% of VREF/R, settled 1.89 us and 7.93 us after VREF arrives, 165.8 nA at that first operating point; pd_current 165.0 nA at ff_hot
+     - coldstart bench at the five corners at 1.08 and 1.32 V: outputs within 0.56% of VREF/R, settled 1.93 us and 8.00 us after VREF arrives, 63.3 nA at that first operating point; pd_current 62.6 nA at ff_hot. Both read about 165 nA while the trim switch gates of code 0 sat at VDD in power-down. Each gate is now a NOR of its bit and its range's disable, so it sits at VSS in power-down and in the other range (doc/failures.md)
 

@@ -1,6 +1,6 @@
 # framebias
 
-framebias is a two-range, duty-cycled bias current generator for a biopotential front end on IHP SG13G2. It sources four equal currents of 5 uA (RANGE high) or 0.5 uA (RANGE low) and parks every gate at its rail when PD is high, so the front end can sleep between samples. Its main figure is wake-up: after PD falls, every output is within 1% of its final value in 2 us in the 5 uA range and in 10 us in the 0.5 uA range. All devices are sg13_lv, on a 1.08 to 1.32 V supply over -20 to 85 C, with a 0.6 V reference from the front end. It is delivered as one drawn macro of 297.8 x 235.6 um with its 21 pins on Metal4 at the bottom edge and a LEF abstract.
+framebias is a two-range, duty-cycled bias current generator for a biopotential front end on IHP SG13G2. It sources four equal currents of 5 uA (RANGE high) or 0.5 uA (RANGE low) and parks every gate at its rail when PD is high, so the front end can sleep between samples. Its main figure is wake-up: after PD falls, every output is within 1% of its final value in 2 us in the 5 uA range and in 10 us in the 0.5 uA range. All devices are sg13_lv, on a 1.08 to 1.32 V supply over -20 to 85 C, with a 0.6 V reference from the front end. It is delivered as one drawn macro of 305.7 x 238.2 um with its 21 pins on Metal4 at the bottom edge and a LEF abstract.
 
 A two-stage Miller OTA forces VREF across an rhigh resistor of 120 kOhm or 1.2 MOhm. Its second stage is the reference unit of a cascoded PMOS array whose other four units are the outputs. The Miller capacitor is switched with the range (1.65 pF in the 0.5 uA range, 2.0 pF in the 5 uA range), so that the closed-loop Q stays between 0.5 and 0.707 in both ranges, and a 34 kOhm rhigh nulling resistor in series with it moves the Miller zero into the left half plane. A 1 pF MIM capacitor from gp to VDD lets the Miller capacitance stay large enough for phase margin in the 0.5 uA range at the Q that the range needs. The OTA tail is a copy of a small tap on the array gate, so the ratio g_md/g_mo holds over the corners. A limiter in series with the tail, biased from the comparator's rhigh-defined leg, caps the tail at about 5 times that leg, which removes a second DC state with the OTA pair in triode.
 
@@ -27,7 +27,7 @@ The wake is driven by a boost into the OTA bias. It is a current regulator rathe
 
 ![framebias macro](doc/framebias_layout.png)
 
-The macro is drawn by layout/framebias.tcl from the three drawn blocks: fb_core (OTA, mirror array and set resistor, 155.0 x 235.6 um) on the right, and fb_bias (114.2 x 139.5 um) with fb_pd (34.3 x 22.5 um) above it on the left, both mirrored. Each block brings its ports on Metal3 lanes in its margin, and the margins face one vertical channel between the blocks. There every net has one Metal4 track, and short Metal5 stubs reach its lanes. The loop is closed there (vfb on vsense) and the set resistor's return rret joins VSS. The macro's pins are the bottom ends of their tracks, and Magic writes its LEF (build/layout/framebias.lef) from the same run.
+The macro is drawn by layout/framebias.tcl from the three drawn blocks: fb_core (OTA, mirror array and set resistor, 162.9 x 238.2 um) on the right, and fb_bias (114.2 x 139.5 um) with fb_pd (34.3 x 22.5 um) above it on the left, both mirrored. Each block brings its ports on Metal3 lanes in its margin, and the margins face one vertical channel between the blocks. There every net has one Metal4 track, and short Metal5 stubs reach its lanes. The loop is closed there (vfb on vsense) and the set resistor's return rret joins VSS. The macro's pins are the bottom ends of their tracks, and Magic writes its LEF (build/layout/framebias.lef) from the same run.
 
 | Pin | Direction | Description | Pin on the bottom edge (um from the left edge) |
 |---|---|---|---|
@@ -39,7 +39,7 @@ The macro is drawn by layout/framebias.tcl from the three drawn blocks: fb_core 
 | TRIMH0 to TRIMH5 | input | 5 uA range trim code, two's complement with TRIMH5 the sign, static CMOS | 123.98, 123.18, 122.38, 121.58, 120.78, 119.98 |
 | TRIML0 to TRIML5 | input | 0.5 uA range trim code, the same form | 119.18, 118.38, 117.58, 116.78, 115.98, 115.18 |
 
-Every pin is a Metal4 track 0.2 um wide. `signoff run signoff/framebias_macro.toml` judges the macro extracted whole, with the wiring between its blocks: DRC clean, LVS matched, the LEF true of the layout, and every output within 1% of final 1.101, 1.661 and 0.769 us after PD falls in the 5 uA range at tt, ss_cold and ff_hot (row macro_wake_high, limit 2 us, clean-clone CI run). It ends in SIGNOFF PASS. The bench ties every trim pin low. The macro carries 3,352 fF of extracted wiring. The top level adds 5 to 31 fF to each net between the blocks, for example gp 122 fF in all against 101 fF inside the blocks.
+Every pin is a Metal4 track 0.2 um wide. `signoff run signoff/framebias_macro.toml` judges the macro extracted whole, with the wiring between its blocks: DRC clean, LVS matched, the LEF true of the layout, and every output within 1% of final 1.077, 1.635 and 0.769 us after PD falls in the 5 uA range at tt, ss_cold and ff_hot (row macro_wake_high, limit 2 us, clean-clone CI run). It ends in SIGNOFF PASS. The bench ties every trim pin low. The macro carries 3,609 fF of extracted wiring. The top level adds 10 to 32 fF to each net between the blocks, for example gp 124 fF in all against 101 fF inside the blocks.
 
 ## Trim
 
@@ -52,16 +52,16 @@ Each range's set resistance has its own six-bit trim code, TRIMH0 to TRIMH5 for 
 
 All segments are rhigh w 1 um like the string. The 5 uA trim is shorted in the 0.5 uA range by a W 6u switch, so equal codes keep the ratio at 10. The 0.5 uA trim lies between the upper units and tap1, where the 5 uA range's bypass from dref to tap1 leaves it out, so it needs no switch of its own. A wide switch there had leaked 58 nA at 85 C (doc/failures.md). Two things follow the active range's code. The VREF filter has a binary MIM bank for each range on vref_f, whose bottom plates go to VSS through a range switch and a bit switch in series, and the boost target's resistor RT has segments for bits 2 to 5 at its grounded end, below which a fixed piece of 1.5 LSB centres the error of the two bits left out. Each switch gate comes from a static CMOS NOR of its bit and its range's disable, a NAND of pd_b and the range select, so a range's switch gates sit at VSS in power-down and while the other range is active. An on gate of a W 48u switch leaks about 17 nA into the string at ff, 85 C, which had put about 100 nA through rret in power-down (doc/failures.md).
 
-The search runs at 27 C with the part awake and the outputs at 0.45 V (benches/trim_search.sp, which includes benches/trim.spice). It sweeps all 64 codes of the 5 uA range and keeps the one whose mean output is nearest 5.00 uA, then sweeps the 0.5 uA codes and keeps the one nearest a tenth of the trimmed 5 uA current. The wake, step, loop and code-change benches at a trimmed code (benches/trim_*.sp) run the same search in their own run and then run at the corner's temperature. framebias/model.py computes the current at every code from the segments in the schematic netlist, and the row model_trim compares it with the transistors' sweep. The datasheet has the curves.
+The search runs at 27 C with the part awake and the outputs at 0.45 V (benches/trim_search.sp, which includes benches/trim.spice). It sweeps all 64 codes of the 5 uA range and keeps the one whose mean output is nearest 5.00 uA, then sweeps the 0.5 uA codes and keeps the one nearest a tenth of the trimmed 5 uA current. The wake, step, loop and code-change benches at a trimmed code (benches/trim_*.sp) run the same search in their own run and then run at the corner's temperature. The search deck and the step, wake and loop benches at a searched code set `.option rshunt=1e12` and a nodeset on the loop's nodes (gp, nd, nb, pc, nsu, y). An off bottom plate of a trim MIM is held only by its switch's leakage, and without the shunts the operating point could fall into ngspice's transient fallback and hang there. The search reaches -20 and 85 C by temperature sweeps from 27 C rather than by a fresh operating point at each end. framebias/model.py computes the current at every code from the segments in the schematic netlist, and the row model_trim compares it with the transistors' sweep. The datasheet has the curves.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Residual after the 27 C search, 5 uA, against 5.00 uA | -1.5 to 1.5% | -0.68 to 0.12% | ss_cold temp=27; tt temp=27 | met |
 | Residual after the 27 C search, 0.5 uA, against a tenth of the trimmed 5 uA | -1.5 to 1.5% | -0.10 to 0.00% | ss_cold temp=27; ss_cold_bcs temp=27 | met |
 | Trimmed range ratio | 9.85 to 10.15 | 10.000 to 10.010 | ss_cold_bcs temp=27; ss_cold temp=27 | met |
-| Residual, 5 uA, every one of 30 samples at tt | -1.5 to 1.5% | -0.58 to 0.56% | tt temp=27 sample 30; tt temp=27 sample 3 | met |
-| Residual, 0.5 uA, every one of 30 samples at tt | -1.5 to 1.5% | -0.62 to 0.59% | tt temp=27 sample 22; tt temp=27 sample 6 | met |
-| Trimmed range ratio, every one of 30 samples at tt | 9.85 to 10.15 | 9.941 to 10.062 | tt temp=27 sample 6; tt temp=27 sample 22 | met |
+| Residual, 5 uA, every one of 30 samples at tt | -1.5 to 1.5% | -0.56 to 0.98% | tt temp=27 sample 29; tt temp=27 sample 17 | met |
+| Residual, 0.5 uA, every one of 30 samples at tt | -1.5 to 1.5% | -0.63 to 0.60% | tt temp=27 sample 1; tt temp=27 sample 24 | met |
+| Trimmed range ratio, every one of 30 samples at tt | 9.85 to 10.15 | 9.941 to 10.063 | tt temp=27 sample 24; tt temp=27 sample 1 | met |
 | Least step, 5 uA | at least 0.3% | 0.63% | ff_hot temp=27 | met |
 | Largest step, 5 uA | at most 2.1% | 2.00% | ff_hot temp=27 | met |
 | Least step, 0.5 uA | at least 0.3% | 0.63% | ss_cold temp=27 | met |
@@ -80,35 +80,35 @@ The search runs at 27 C with the part awake and the outputs at 0.45 V (benches/t
 | Model of current against code, 0.5 uA | at most 1% | 0.12% | ff_hot temp=27 | met |
 | Trimmed current at -20 C, 5 uA | printed | 4.463 to 4.498 uA | ss_cold temp=27; tt temp=27 | met |
 | Trimmed current at 85 C, 5 uA | printed | 5.684 to 5.736 uA | ss_cold temp=27; tt temp=27 | met |
-| Wake-up at the searched code, 5 uA, 1.08 and 1.32 V | at most 2 us | 1.45 us | ss_cold vdd=1.32 | met |
-| Wake-up at the searched code, 0.5 uA, 1.08 and 1.32 V | at most 10 us | 6.85 us | ss_cold vdd=1.08 | met |
-| Wake peak at the searched code, 5 uA, 1.08 and 1.32 V | at most 2 | 1.78 | ff_hot_lowvdd vdd=1.32 | met |
-| Wake peak at the searched code, 0.5 uA, 1.08 and 1.32 V | at most 2 | 1.984 | ff_hot_lowvdd vdd=1.32 | met |
-| Device voltage in the wake at the searched code, 5 uA | at most 1.6 V | 1.39 V | ss_cold_bcs vdd=1.32 | met |
-| Device voltage in the wake at the searched code, 0.5 uA | at most 1.6 V | 1.40 V | ss_cold_bcs vdd=1.32 | met |
-| Step overshoot at the searched code, 5 uA | at most 5% | 4.55% | ff_hot | met |
-| Step overshoot at the searched code, 0.5 uA | at most 5% | 0.07% | ff_hot | met |
-| Phase margin at the searched code, 5 uA | at least 60 deg | 61.4 deg | ss_cold_bcs | met |
-| Phase margin at the searched code, 0.5 uA | at least 60 deg | 60.2 deg | ff_hot | met |
-| Wake-up at codes -32 and 31, 5 uA (tt) | at most 2 us | 1.34 us | tt trim_mode=2 | met |
-| Wake-up at codes -32 and 31, 0.5 uA (tt) | at most 10 us | 6.37 us | tt trim_mode=2 | met |
-| Wake peak at codes -32 and 31, 5 uA (tt) | at most 2 | 1.70 | tt trim_mode=2 | met |
-| Wake peak at codes -32 and 31, 0.5 uA (tt) | at most 2 | 1.95 | tt trim_mode=2 | met |
-| Step overshoot at codes -32 and 31, 5 uA (tt) | at most 5% | 0.25% | tt trim_mode=2 | met |
-| Step overshoot at codes -32 and 31, 0.5 uA (tt) | at most 5% | 0.01% | tt trim_mode=1 | met |
-| Phase margin at codes -32 and 31, 5 uA (tt) | at least 60 deg | 67.9 deg | tt trim_mode=2 | met |
-| Phase margin at codes -32 and 31, 0.5 uA (tt) | at least 60 deg | 65.1 deg | tt trim_mode=2 | met |
-| Closed-loop Q at codes -32 and 31, 5 uA (tt, model) | 0.5 to 0.707 | 0.541 to 0.604 | tt trim_code=-32; tt trim_code=31 | met |
-| Closed-loop Q at codes -32 and 31, 0.5 uA (tt, model) | 0.5 to 0.707 | 0.568 to 0.582 | tt trim_code=-32; tt trim_code=31 | met |
-| Re-settling after code -32 to 31 while awake, 5 uA | at most 2 us | 1.85 us | ss_cold | met |
-| Re-settling after code 31 to -32 while awake, 5 uA | at most 2 us | 0.58 us | ss_cold | met |
-| Re-settling after code -32 to 31 while awake, 0.5 uA | at most 10 us | 8.51 us | ss_cold | met |
-| Re-settling after code 31 to -32 while awake, 0.5 uA | at most 10 us | 2.05 us | ss_cold | met |
-| Start from VREF at 0 V and PD high: output error, 5 uA | at most 2% | 0.33% | ff_hot_lowvdd vdd=1.08 | met |
-| Start from VREF at 0 V and PD high: output error, 0.5 uA | at most 2% | 0.57% | ff_hot_lowvdd vdd=1.32 | met |
-| Start from VREF at 0 V and PD high: settled after VREF, 5 uA | at most 2 us | 1.89 us | ss_cold vdd=1.08 | met |
-| Start from VREF at 0 V and PD high: settled after VREF, 0.5 uA | at most 10 us | 7.93 us | ss_cold vdd=1.08 | met |
-| Supply current at that first operating point | at most 200 nA | 165.8 nA | ff_hot_lowvdd vdd=1.32 | met |
+| Wake-up at the searched code, 5 uA, 1.08 and 1.32 V | at most 2 us | 1.62 us | ss_cold vdd=1.08 | met |
+| Wake-up at the searched code, 0.5 uA, 1.08 and 1.32 V | at most 10 us | 6.91 us | ss_cold vdd=1.08 | met |
+| Wake peak at the searched code, 5 uA, 1.08 and 1.32 V | at most 2 | 1.76 | ff_hot vdd=1.32 | met |
+| Wake peak at the searched code, 0.5 uA, 1.08 and 1.32 V | at most 2 | 1.984 | ff_hot vdd=1.32 | met |
+| Device voltage in the wake at the searched code, 5 uA | at most 1.6 V | 1.38 V | ss_cold_bcs vdd=1.32 | met |
+| Device voltage in the wake at the searched code, 0.5 uA | at most 1.6 V | 1.39 V | ss_cold_bcs vdd=1.32 | met |
+| Step overshoot at the searched code, 5 uA | at most 5% | 4.04% | ff_hot | met |
+| Step overshoot at the searched code, 0.5 uA | at most 5% | 0.03% | ff_hot_lowvdd | met |
+| Phase margin at the searched code, 5 uA | at least 60 deg | 63.7 deg | ss_cold_bcs | met |
+| Phase margin at the searched code, 0.5 uA | at least 60 deg | 60.6 deg | ff_hot | met |
+| Wake-up at codes -32 and 31, 5 uA (tt) | at most 2 us | 1.30 us | tt trim_mode=2 | met |
+| Wake-up at codes -32 and 31, 0.5 uA (tt) | at most 10 us | 6.39 us | tt trim_mode=2 | met |
+| Wake peak at codes -32 and 31, 5 uA (tt) | at most 2 | 1.69 | tt trim_mode=2 | met |
+| Wake peak at codes -32 and 31, 0.5 uA (tt) | at most 2 | 1.93 | tt trim_mode=2 | met |
+| Step overshoot at codes -32 and 31, 5 uA (tt) | at most 5% | 0.13% | tt trim_mode=2 | met |
+| Step overshoot at codes -32 and 31, 0.5 uA (tt) | at most 5% | 0.003% | tt trim_mode=2 | met |
+| Phase margin at codes -32 and 31, 5 uA (tt) | at least 60 deg | 69.9 deg | tt trim_mode=2 | met |
+| Phase margin at codes -32 and 31, 0.5 uA (tt) | at least 60 deg | 65.4 deg | tt trim_mode=2 | met |
+| Closed-loop Q at codes -32 and 31, 5 uA (tt, model) | 0.5 to 0.707 | 0.509 to 0.580 | tt trim_code=-32; tt trim_code=31 | met |
+| Closed-loop Q at codes -32 and 31, 0.5 uA (tt, model) | 0.5 to 0.707 | 0.579 to 0.589 | tt trim_code=31; tt trim_code=-32 | met |
+| Re-settling after code -32 to 31 while awake, 5 uA | at most 2 us | 1.83 us | ss_cold | met |
+| Re-settling after code 31 to -32 while awake, 5 uA | at most 2 us | 0.61 us | ss_cold | met |
+| Re-settling after code -32 to 31 while awake, 0.5 uA | at most 10 us | 8.55 us | ss_cold | met |
+| Re-settling after code 31 to -32 while awake, 0.5 uA | at most 10 us | 2.07 us | ss_cold | met |
+| Start from VREF at 0 V and PD high: output error, 5 uA | at most 2% | 0.33% | ff_hot vdd=1.08 | met |
+| Start from VREF at 0 V and PD high: output error, 0.5 uA | at most 2% | 0.56% | ff_hot vdd=1.32 | met |
+| Start from VREF at 0 V and PD high: settled after VREF, 5 uA | at most 2 us | 1.93 us | ss_cold vdd=1.08 | met |
+| Start from VREF at 0 V and PD high: settled after VREF, 0.5 uA | at most 10 us | 8.00 us | ss_cold vdd=1.08 | met |
+| Supply current at that first operating point | at most 200 nA | 63.3 nA | ff_hot vdd=1.32 | met |
 
 ## Results
 
@@ -120,65 +120,65 @@ The figures below are the worst over the five corners of signoff/framebias.limit
 | Whole sequence, worst output error | at most 2% | 0.42% | ff_hot_lowvdd | met |
 | Accuracy against VREF/R, 5 uA | at most 2% | 0.43% | ff_hot_lowvdd | met |
 | Accuracy against VREF/R, 0.5 uA | at most 2% | 0.35% | ff_hot_lowvdd | met |
-| Range ratio | 9.85 to 10.15 | 9.993 to 10.012 | ss_cold_bcs; ff_hot | met |
-| Pair mismatch sigma, 5 uA (tt, ss_cold, ff_hot) | at most 1% | 0.58% | ss_cold, sigma of 30 samples | met |
-| Wake-up, 5 uA | at most 2 us | 1.60 us | ss_cold | met |
-| Wake-up, 0.5 uA | at most 10 us | 8.05 us | ss_cold | met |
-| Phase margin, 5 uA | at least 60 deg | 62.5 deg | ss_cold_bcs | met |
-| Phase margin, 0.5 uA | at least 60 deg | 60.5 deg | ff_hot | met |
-| Step overshoot, 5 uA | at most 5% | 2.11% | ff_hot | met |
+| Range ratio | 9.85 to 10.15 | 9.993 to 10.013 | ss_cold_bcs; ff_hot | met |
+| Pair mismatch sigma, 5 uA (tt, ss_cold, ff_hot) | at most 1% | 0.60% | ss_cold, sigma of 30 samples | met |
+| Wake-up, 5 uA | at most 2 us | 1.51 us | ss_cold | met |
+| Wake-up, 0.5 uA | at most 10 us | 8.12 us | ss_cold | met |
+| Phase margin, 5 uA | at least 60 deg | 65.4 deg | ss_cold_bcs | met |
+| Phase margin, 0.5 uA | at least 60 deg | 60.9 deg | ff_hot | met |
+| Step overshoot, 5 uA | at most 5% | 1.62% | ff_hot | met |
 | Step overshoot, 0.5 uA | at most 5% | 0.03% | ff_hot_lowvdd | met |
-| Line, 5 uA | at most 0.5% | 0.12% | ff_hot_lowvdd | met |
-| Line, 0.5 uA | at most 0.5% | 0.08% | ff_hot | met |
-| Supply current, 5 uA, outputs loaded (tt) | at most 60 uA | 36.7 uA | tt | met |
-| Power-down current (ff_hot) | at most 200 nA | 165.0 nA | ff_hot | met |
-| Bias start-up | at most 1 us | 0.45 us | ss_cold_bcs | met |
-| Model wake-up against transistors, 5 uA | at most 20% | 14.39% | tt | met |
-| Model wake-up against transistors, 0.5 uA | at most 20% | 11.15% | ff_hot | met |
-| Wake-up, 5 uA, stretch | at most 1 us | 1.60 us | ss_cold | missed (stretch) |
-| Output noise, 1 Hz to 1 MHz, 5 uA, stretch | printed | 1.86 to 2.65 nA rms | ss_cold; ff_hot_lowvdd | printed (stretch), from .noise |
+| Line, 5 uA | at most 0.5% | 0.12% | ff_hot | met |
+| Line, 0.5 uA | at most 0.5% | 0.08% | ff_hot_lowvdd | met |
+| Supply current, 5 uA, outputs loaded (tt) | at most 60 uA | 36.6 uA | tt | met |
+| Power-down current (ff_hot) | at most 200 nA | 62.6 nA | ff_hot | met |
+| Bias start-up | at most 1 us | 0.46 us | ss_cold_bcs | met |
+| Model wake-up against transistors, 5 uA | at most 20% | 13.65% | tt | met |
+| Model wake-up against transistors, 0.5 uA | at most 20% | 11.34% | ff_hot | met |
+| Wake-up, 5 uA, stretch | at most 1 us | 1.51 us | ss_cold | missed (stretch) |
+| Output noise, 1 Hz to 1 MHz, 5 uA, stretch | printed | 1.86 to 2.64 nA rms | ss_cold; ff_hot_lowvdd | printed (stretch), from .noise |
 
 The macro's own configuration adds the main figure on the macro extracted whole, with the wiring between its blocks (`signoff run signoff/framebias_macro.toml`, tt, ss_cold and ff_hot):
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| Macro wake-up, 5 uA, extracted whole | at most 2 us | 1.66 us | ss_cold | met |
+| Macro wake-up, 5 uA, extracted whole | at most 2 us | 1.64 us | ss_cold | met |
 
 The project adds rows of its own for the faults that the design reviews found (doc/design_review.rst). They come from the same run of framebias.toml. The rows at both supply ends wake the circuit at 1.08 V and at 1.32 V with each corner's process and temperature, and the rows under mismatch ran 30 fixed-seed samples at the corners named.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| Wake-up under mismatch, 5 uA, mean plus 3 sigma (ss_cold) | at most 2 us | 1.71 us | ss_cold, 3sigma of 30 samples | met |
-| Wake-up under mismatch, 0.5 uA, mean plus 3 sigma (ss_cold) | at most 10 us | 9.25 us | ss_cold, 3sigma of 30 samples | met |
-| Wake-up at both supply ends, 5 uA | at most 2 us | 1.60 us | ss_cold vdd=1.08 | met |
-| Wake-up at both supply ends, 0.5 uA | at most 10 us | 8.05 us | ss_cold vdd=1.08 | met |
-| Wake peak over final, 5 uA, at both supply ends | at most 2 | 1.66 | ff_hot_lowvdd vdd=1.32 | met |
-| Wake peak over final, 0.5 uA, at both supply ends | at most 2 | 1.86 | tt vdd=1.32 | met |
-| Largest voltage across a device on dref, nd or gp, both supply ends | at most 1.6 V | 1.40 V | ss_cold vdd=1.32 | met |
-| Least dref through the wake, both supply ends | printed | -0.030 V | ss_cold vdd=1.08 | printed |
-| Closed-loop Q, 5 uA (model) | 0.5 to 0.707 | 0.58 to 0.73 | tt; ss_cold_bcs | missed, pending |
-| Closed-loop Q, 0.5 uA (model) | 0.5 to 0.707 | 0.54 to 0.66 | ss_cold; ff_hot | met |
+| Wake-up under mismatch, 5 uA, mean plus 3 sigma (ss_cold) | at most 2 us | 1.67 us | ss_cold, 3sigma of 30 samples | met |
+| Wake-up under mismatch, 0.5 uA, mean plus 3 sigma (ss_cold) | at most 10 us | 9.34 us | ss_cold, 3sigma of 30 samples | met |
+| Wake-up at both supply ends, 5 uA | at most 2 us | 1.60 us | ss_cold vdd=1.32 | met |
+| Wake-up at both supply ends, 0.5 uA | at most 10 us | 8.12 us | ss_cold vdd=1.08 | met |
+| Wake peak over final, 5 uA, at both supply ends | at most 2 | 1.64 | ff_hot vdd=1.32 | met |
+| Wake peak over final, 0.5 uA, at both supply ends | at most 2 | 1.84 | tt vdd=1.32 | met |
+| Largest voltage across a device on dref, nd or gp, both supply ends | at most 1.6 V | 1.39 V | ss_cold vdd=1.32 | met |
+| Least dref through the wake, both supply ends | printed | -0.028 V | ss_cold vdd=1.08 | printed |
+| Closed-loop Q, 5 uA (model) | 0.5 to 0.707 | 0.555 to 0.696 | tt; ss_cold_bcs | met |
+| Closed-loop Q, 0.5 uA (model) | 0.5 to 0.707 | 0.531 to 0.657 | ss_cold; ff_hot | met |
 | Model noise over transistor noise, 1 Hz to 1 MHz, 5 uA | 0.8 to 1.25 | 1.004 to 1.014 | ss_cold_bcs; tt | met |
-| Wake charge above the settled current, 5 uA | printed | -8.0 to -0.3 pC | ss_cold_bcs; ff_hot | printed |
-| Wake charge above the settled current, 0.5 uA | printed | 0.9 to 5.0 pC | ss_cold_bcs; ff_hot | printed |
-| Boost switch current while awake, 100 mV supply steps | at most 20 nA | 7.4 nA | ff_hot_lowvdd | met |
-| Output change on 100 mV supply steps, 5 uA | printed | 8.0 to 14.1% | ff_hot; ss_cold | printed |
+| Wake charge above the settled current, 5 uA | printed | -7.7 to 0.3 pC | ss_cold_bcs; ff_hot | printed |
+| Wake charge above the settled current, 0.5 uA | printed | 0.9 to 5.3 pC | ss_cold_bcs; ff_hot | printed |
+| Boost switch current while awake, 100 mV supply steps | at most 20 nA | 7.4 nA | ff_hot | met |
+| Output change on 100 mV supply steps, 5 uA | printed | 7.4 to 13.2% | ff_hot; ss_cold | printed |
 | Output change on 100 mV supply steps, 0.5 uA | printed | 25.9 to 56.7% | ff_hot; ss_cold | printed |
-| Re-settling after RANGE rises (to 5 uA) | at most 2 us | 1.11 us | ss_cold | met |
-| Re-settling after RANGE falls (to 0.5 uA) | at most 10 us | 6.52 us | ss_cold | met |
-| Tail started with VREF late, VREF after PD, 1 ms supply ramp | at most 10 us | 0.45 us | ss_cold | met |
-| Outputs settled after VREF arrives 20 us late, 5 uA | at most 2 us | 1.89 us | ss_cold | met |
-| Outputs settled after VREF arrives 20 us late, 0.5 uA | at most 10 us | 7.93 us | ss_cold | met |
-| Outputs settled after a VREF ramp, 0.5 uA | at most 10 us | 1.76 us | ss_cold | met |
-| Outputs settled after a 10 us supply ramp, 0.5 uA | at most 10 us | 3.59 us | ss_cold | met |
-| Outputs settled after a 1 ms supply ramp, 0.5 uA | at most 10 us | 6.16 us | ss_cold | met |
-| No latch, 0.5 uA, from the latch state, 1.08 V and 1.32 V | at most 2% | 0.35% | ff_hot_lowvdd | met |
-| Error against the circuit's own VREF/R, 5 uA, mean and 3 sigma | -2 to 2% | -2.62 to 2.24% | ff_hot, 3sigma of 30 samples; ss_cold, 3sigma of 30 samples | missed, pending |
-| Error against the circuit's own VREF/R, 0.5 uA, mean and 3 sigma | -2 to 2% | -13.84 to 4.09% | ff_hot, 3sigma of 30 samples; ss_cold, 3sigma of 30 samples | missed, pending |
-| Range ratio under mismatch, mean and 3 sigma | printed | 9.76 to 10.25 | ss_cold, 3sigma of 30 samples; ss_cold, 3sigma of 30 samples | printed, untrimmed |
+| Re-settling after RANGE rises (to 5 uA) | at most 2 us | 1.15 us | ss_cold | met |
+| Re-settling after RANGE falls (to 0.5 uA) | at most 10 us | 6.54 us | ss_cold | met |
+| Tail started with VREF late, VREF after PD, 1 ms supply ramp | at most 10 us | 0.46 us | ss_cold | met |
+| Outputs settled after VREF arrives 20 us late, 5 uA | at most 2 us | 1.93 us | ss_cold | met |
+| Outputs settled after VREF arrives 20 us late, 0.5 uA | at most 10 us | 7.99 us | ss_cold | met |
+| Outputs settled after a VREF ramp, 0.5 uA | at most 10 us | 1.80 us | ss_cold | met |
+| Outputs settled after a 10 us supply ramp, 0.5 uA | at most 10 us | 3.56 us | ss_cold | met |
+| Outputs settled after a 1 ms supply ramp, 0.5 uA | at most 10 us | 6.19 us | ss_cold | met |
+| No latch, 0.5 uA, from the latch state, 1.08 V and 1.32 V | at most 2% | 0.35% | ff_hot | met |
+| Error against the circuit's own VREF/R, 5 uA, mean and 3 sigma | -2 to 2% | -2.57 to 2.51% | ff_hot, 3sigma of 30 samples; ss_cold, 3sigma of 30 samples | missed, pending |
+| Error against the circuit's own VREF/R, 0.5 uA, mean and 3 sigma | -2 to 2% | -4.64 to 4.83% | ss_cold, 3sigma of 30 samples; ss_cold, 3sigma of 30 samples | missed, pending |
+| Range ratio under mismatch, mean and 3 sigma | printed | 9.73 to 10.24 | ss_cold, 3sigma of 30 samples; ss_cold, 3sigma of 30 samples | printed, untrimmed |
 | rhigh unit noise against 4kT/R | 0.98 to 1.02 | 1.00 to 1.00 | ff_hot; tt | met |
 
-The supply-step figures are the largest excursion of any output while the loop recovers from a 100 mV step with 10 ns edges. The boost does not fire during them. Both self-error rows are limited by the array's output-to-reference mismatch, which the input pair cannot correct and a trim of the set resistor corrects only where the outputs share it (doc/attempts, doc/failures.md). At ff_hot the 0.5 uA row's mean moved with the trim string to about -4.8%, which was not analysed further. Both rows stand in signoff/pending with the four attempts of doc/attempts. doc/crossings.md holds the row benches at the three crossings that the lock does not keep as corners (`make crossings`, outside CI), recorded before the trim. With the trim, only the coldstart bench was rerun there: every output ends within 1.0% of VREF/R and settles within 1.55 us (5 uA) and 5.92 us (0.5 uA) after VREF arrives, from a first operating point with VREF at 0 V and PD high, at all three crossings and both supply ends.
+The supply-step figures are the largest excursion of any output while the loop recovers from a 100 mV step with 10 ns edges. The boost does not fire during them. Both self-error rows are limited by the array's output-to-reference mismatch, which the input pair cannot correct and a trim of the set resistor corrects only where the outputs share it (doc/attempts, doc/failures.md). At ff_hot the means are -0.96% (5 uA) and -1.31% (0.5 uA). In the 5 uA range that offset is the gate current of the active trim switches, which leaves at rret with the string's own current. Both rows stand in signoff/pending with the four attempts of doc/attempts. doc/crossings.md holds the row benches at the three crossings that the lock does not keep as corners (`make crossings`, outside CI), recorded before the trim. With the trim, only the coldstart bench was rerun there: every output ends within 1.0% of VREF/R and settles within 1.55 us (5 uA) and 5.92 us (0.5 uA) after VREF arrives, from a first operating point with VREF at 0 V and PD high, at all three crossings and both supply ends.
 
 ## Model
 
@@ -188,23 +188,23 @@ The model bench (`python3 -m framebias.model_bench`, bench model in signoff/fram
 
 | Corner | 5 uA: transistors, model | Error | 0.5 uA: transistors, model | Error | Q, 5 uA and 0.5 uA |
 |---|---|---|---|---|---|
-| tt | 1.087, 1.244 us | 14.4% | 5.07, 5.41 us | 6.8% | 0.58, 0.59 |
-| ss_cold | 1.599, 1.694 us | 5.9% | 8.05, 8.40 us | 4.4% | 0.59, 0.54 |
-| ff_hot | 0.770, 0.875 us | 13.6% | 3.06, 3.41 us | 11.2% | 0.65, 0.66 |
-| ss_cold_bcs | 1.122, 1.119 us | 0.3% | 4.66, 4.97 us | 6.6% | 0.73, 0.61 |
-| ff_hot_lowvdd | 0.863, 0.928 us | 7.6% | 3.23, 3.57 us | 10.6% | 0.63, 0.65 |
+| tt | 1.039, 1.181 us | 13.6% | 5.10, 5.45 us | 6.8% | 0.555, 0.582 |
+| ss_cold | 1.510, 1.500 us | 0.6% | 8.12, 8.47 us | 4.4% | 0.558, 0.530 |
+| ff_hot | 0.768, 0.869 us | 13.2% | 3.08, 3.43 us | 11.3% | 0.619, 0.657 |
+| ss_cold_bcs | 1.115, 1.119 us | 0.4% | 4.71, 5.02 us | 6.7% | 0.696, 0.606 |
+| ff_hot_lowvdd | 0.857, 0.920 us | 7.4% | 3.25, 3.60 us | 10.7% | 0.611, 0.647 |
 
-The figures come from `signoff sim signoff/framebias.toml model` at each corner (transistors with every block extracted, model from the block benches on the same netlist, trim pins at VSS). It takes the cascode gate pc as settled at release and the comparator as prompt, it holds dref above a soft floor near 0 V where the clamp MDCL holds the transistors, and it uses VREF where the OTA sees the filtered vref_f. The set resistor's conductance and the sense switch are read from the resistor's ac current at rret, not from its DC current, because at code 0 the gates of five 5 uA trim switches sit at VDD and leak into the string (about 100 nA at ff_hot). The model leaves out the OTA mirror and the cascode, so its Q reads up to 0.09 below that of the transistor loop. Q in the 5 uA range is 0.73 at ss_cold_bcs, above the window, and the transistor loop's slowest pole pair lies there too, so that row stands in signoff/pending (doc/failures.md). The planted fault cascode_bias_long slows pc and is caught by model_wake_high.
+The figures come from the model bench of the clean-clone CI run's `signoff run signoff/framebias.toml` (transistors with every block extracted, model from the block benches on the same netlist, trim pins at VSS). It takes the cascode gate pc as settled at release and the comparator as prompt, it holds dref above a soft floor near 0 V where the clamp MDCL holds the transistors, and it uses VREF where the OTA sees the filtered vref_f. The set resistor's conductance and the sense switch are read from the resistor's ac current at rret, not from its DC current, because at code 0 the gates of five 5 uA trim switches sit at VDD and leak into the string (about 100 nA at ff_hot). The model leaves out the OTA mirror and the cascode, so its Q reads up to 0.09 below that of the transistor loop. Q in the 5 uA range is highest at ss_cold_bcs, where it reads 0.696 against at most 0.707 with RZ at 34.2 kOhm (doc/failures.md). The planted fault cascode_bias_long slows pc and is caught by model_wake_high.
 
 The output noise of IOUT1 is the sum in power of four terms. An output unit is outside the loop, so its own drain-current noise reaches the output unchanged. The reference unit's noise and the set resistor's enter at dref, and below the loop bandwidth the loop cancels them in the reference branch by moving gp, which puts them on the output unit in full. The OTA's input noise, with the Kelvin sense switch's 4kT R in series, reaches the output through the loop as that voltage over R at low frequency. Each source is a white floor plus a 1/f part, fitted from 10 Hz to 100 kHz to a block .noise run (benches/model/noise.sp) with gp held at its settled value. That run gives the drain-current noise of one output unit, the OTA's noise current into gp, which g_md refers to its input, and the current noise of one set-resistor unit with VREF across it. The row model_noise_high holds the model's noise from 1 Hz to 1 MHz in the 5 uA range within 0.8 to 1.25 times that of the transistors.
 
 | Corner | Transistors (nA rms) | Model (nA rms) | Model over transistors |
 |---|---|---|---|
-| tt | 2.155 | 2.186 | 1.014 |
-| ss_cold | 1.861 | 1.884 | 1.012 |
-| ff_hot | 2.635 | 2.662 | 1.010 |
-| ss_cold_bcs | 2.249 | 2.258 | 1.004 |
-| ff_hot_lowvdd | 2.646 | 2.664 | 1.007 |
+| tt | 2.151 | 2.182 | 1.014 |
+| ss_cold | 1.855 | 1.878 | 1.012 |
+| ff_hot | 2.633 | 2.655 | 1.008 |
+| ss_cold_bcs | 2.248 | 2.257 | 1.004 |
+| ff_hot_lowvdd | 2.645 | 2.661 | 1.006 |
 
 These figures come from the model bench in the same whole run. In a `signoff sim signoff/framebias.toml model` run at tt with the core extracted and fb_bias and fb_pd from their schematics, the model's terms were 1.36 nA rms from the output unit, 1.43 nA from the reference unit, 0.43 nA from the set resistor and 0.77 nA from the OTA input, so the two array units carry 83% of the noise power. An array unit's flicker corner is 34 kHz at tt, and flicker is a third of its noise power in the band. The reference unit's term exceeds the output unit's because the closed-loop peaking near 1 MHz lifts its white part. On a copy patched with cascode_bias_long, the same run at tt read a ratio of 2.31, so this row misses under that fault as well as model_wake_high.
 
@@ -229,18 +229,18 @@ C_GP rises from the bottom of u2 over the free space right of the array, where n
 
 Every trim node that a switch reaches ends at the bottom of its segment, and where two segments meet at their tops a jumper takes the node down. The channel between the trim row and the resistor row takes branches from both sides, so each switch sits right of the segment nodes it shorts, under nodes nearer rret than its own, and clear of the dummies' VSS pins. In any other order two branches of one column would have to cross. Each 5 uA switch lies beside its own segment, so its source and drain tracks are a few um long, and MSH0 and MSBH end on rret next to the four pieces of bit 0. The 0.5 uA segments kept their places in the resistor row when that trim moved between the upper units and tap1. Their ends now reach l6 on XR2's track and tap1 on the track of the tap1 jumper at the left end. The place of the old wide range switch of the 0.5 uA trim is left empty, so the MIM switch stacks stay under their MIMs. A MIM column is stacked with a 1 um gap between plates. The small MIMs of bits 0 to 2 take the places on the row's edge next to their switches, because the wiring of a bottom plate that is switched off stays on vref_f in series with its MIM. The twelve trim ports have their lanes at the bottom of the margin, outside the earlier lanes, which keep their places.
 
-`signoff run signoff/framebias_core.toml` ends in SIGNOFF PASS: no DRC error, LVS matched (177 devices and 32 ports), and the core alone regulates within 0.10%, 0.19% and 0.21% of VREF/R at tt, ss_cold and ff_hot (core bench, extracted, trim pins at VSS). The block is 155.0 x 235.6 um (36,519 um^2) with 2085 fF of extracted wiring capacitance. The trim segments make the resistor row 27 um wider, the twelve trim lanes widen the margin by 10 um, and the two trim rows with their channels add 36 um of height. The main nets carry the following, counting their capacitance to ground and to every other net (`signoff extract`, the same build).
+`signoff run signoff/framebias_core.toml` ends in SIGNOFF PASS: no DRC error, LVS matched (203 devices and 32 ports), and the core alone regulates within 0.10%, 0.19% and 0.21% of VREF/R at tt, ss_cold and ff_hot (core bench, extracted, trim pins at VSS). The block is 162.9 x 238.2 um (38,796 um^2) with 2,323 fF of extracted wiring capacitance. The trim segments make the resistor row 27 um wider, the twelve trim lanes widen the margin by 10 um, and the two trim rows with their channels add 36 um of height. The gated switch drivers with their headers and NAND gates add another 7.9 um of width and 2.1 um of height. The main nets carry the following, counting their capacitance to ground and to every other net (the core's extracted netlist from the same run).
 
 | Net | Wiring (fF) |
 |---|---|
-| gp | 84.8, of which 56.9 to VDD |
-| dref | 50.9 |
-| vref_f | 104.7, of which 39.5 to VSS and 12.9 to f2, mostly the trim MIMs' top plate pins and their track |
-| gpc | 50.7, of which 17.7 to VSS, mostly the Miller plates' bottom to the substrate, and 9.9 to the 5 uA trim nodes under C_CH |
-| tap1 | 29.1 |
+| gp | 84.9, of which 57.0 to VDD |
+| dref | 51.8 |
+| vref_f | 104.6, of which 39.5 to VSS and 12.9 to f2, mostly the trim MIMs' top plate pins and their track |
+| gpc | 50.9, of which 17.8 to VSS, mostly the Miller plates' bottom to the substrate, and 9.9 to the 5 uA trim nodes under C_CH |
+| tap1 | 46.9 |
 | vsense and vfb | 19.0 and 8.2 |
-| nd | 15.0 |
-| cbh0 to cbh5, cbl0 to cbl5 | 8.5 to 15.3 for bits 0 to 2, 21.5 to 32.2 for bits 3 to 5 |
+| nd | 15.2 |
+| cbh0 to cbh5, cbl0 to cbl5 | 8.1 to 15.4 for bits 0 to 2, 21.4 to 31.8 for bits 3 to 5 |
 
 The sizes sit in variables at the top of the script (`unit`, `casc`, `rhigh`, `rfilter`, `rz`, `pair`, `load`, `caps` and the tables `ota`, `rset` and `segments`), and the rows, channels, risers and wells follow them. Each device is one entry in its row's list, and the trim MIMs' columns are one list.
 
@@ -250,7 +250,7 @@ fb_bias has six rows. From the bottom up, they hold the boost target trim, with 
 
 ### Rules that signoff does not run
 
-`make layout` runs layout/check_rules.py on every block and on the macro, and the kit's own antenna deck (the KLayout DRC's run_drc.py with --antenna_only, one thread) on the macro through layout/antenna.py, which fails the build on any violation. On the macro every N+ area outside NWell lies within 8.5 um of a substrate tie (LU.b allows 20 um), no metal breaks the wide-line spacing (the least margin is 0.16 um beside a wide Metal5 line and 0.36 um beside a wide Metal4 line), and the antenna deck finds no violation. tests/cases/rule_layouts.py writes small layouts that hold and break each rule, and tests/test_layout_rules.py runs the scripts on them, the antenna deck among them on a gate with a small and a large poly pad.
+`make layout` runs layout/check_rules.py on every block and on the macro, and the kit's own antenna deck (the KLayout DRC's run_drc.py with --antenna_only, one thread) on the macro through layout/antenna.py, which fails the build on any violation. On the macro in the clean-clone CI run every N+ area outside NWell lies within 14.0 um of a substrate tie (LU.b allows 20 um), no metal breaks the wide-line spacing (the least margin is 0.15 um beside a wide Metal5 line and 0.36 um beside a wide Metal4 line), and the antenna deck finds no violation. tests/cases/rule_layouts.py writes small layouts that hold and break each rule, and tests/test_layout_rules.py runs the scripts on them, the antenna deck among them on a gate with a small and a large poly pad.
 
 What is still open, with its figure and reason, stands in signoff/pending, and doc/failures.md records the failures met on the way.
 
@@ -260,15 +260,15 @@ The project is judged by `signoff`, the machine's sign-off command, which the pr
 
 framebias has no synthesised logic. Its PD and RANGE logic is a few transistor-level inverters and switches inside fb_pd and fb_bias, simulated with the analog blocks in every bench, so it has no RTL bench, Icarus test or OpenROAD flow.
 
-Five faults are planted as patches in tests/faults/, which signoff's faults check applies to a copy of the project before it rebuilds and reruns the item named. Each must turn that passing item into a failing one. A fault in fb_bias or fb_pd changes the block's layout script with its schematic, so that the patched copy still passes LVS and the fault is caught by the row it aims at. The figures below come from the faults check of the clean-clone CI run of `signoff run signoff/framebias.toml` and `signoff run signoff/framebias_core.toml`, with every block extracted from the patched copy's layout. The trim fault's run at ss_cold_bcs printed its step (13.8%) and then hung in a transient operating point of its temperature-end sweeps, and was ended by hand after 12 minutes, so that check reads the fault as not caught in that run. CI took 46 minutes on 8 cores, against 24 before the trim: the extracted blocks simulate more slowly with the trim's devices and capacitance, and the trim benches add about 60 CPU-minutes.
+Five faults are planted as patches in tests/faults/, which signoff's faults check applies to a copy of the project before it rebuilds and reruns the item named. Each must turn that passing item into a failing one. A fault in fb_bias or fb_pd changes the block's layout script with its schematic, so that the patched copy still passes LVS and the fault is caught by the row it aims at. The figures below come from the faults check of the clean-clone CI run of `signoff run signoff/framebias.toml` and `signoff run signoff/framebias_core.toml`, with every block extracted from the patched copy's layout. The faults check of signoff/framebias.toml caught its four faults in 830 s, the trim fault among them in 426 s at the five corners, now that the trim decks carry the node shunts and the nodeset. CI took 58 minutes on 8 cores, against 24 before the trim. The extracted blocks simulate more slowly with the trim's devices and capacitance, and the trim benches add about 60 CPU-minutes.
 
 | Patch | Slip | Caught by | Under the fault |
 |---|---|---|---|
 | gp_park_wrong_phase.patch | park switch MP5 on gp in fb_pd gated by pdi in place of pd_b, so gp is held at VDD while awake | function_tt (sequence bench, tt) | worst output error 99.999% |
-| tail_tap_half_unit.patch | tail tap MTAP in fb_bias drawn as an array half (W 7u) in place of a fifth of a unit (W 2.8u), so the OTA tail carries about 2.5 times the current it is sized for | overshoot_low (step bench, five corners) | 18.95% at ff_hot, 5.7 to 19.0% at the five corners |
+| tail_tap_half_unit.patch | tail tap MTAP in fb_bias drawn as an array half (W 7u) in place of a fifth of a unit (W 2.8u), so the OTA tail carries about 2.5 times the current it is sized for | overshoot_low (step bench, five corners) | 17.9% at ff_hot, 4.6 to 17.9% at the five corners, over 5% at four |
 | hold_switch_on_vref_f.patch | NMOS half of the C_FL hold switch in layout/fb_core.tcl drawn onto vref_f in place of VREF | lvs of signoff/framebias_core.toml | port VREF lacks one NMOS source/drain, vref_f unmatched |
-| cascode_bias_long.patch | cascode-bias sink MNR in fb_bias drawn with the size of a boost target finger (W 1u L 8u in place of W 2u L 2u), so pc gets about an eighth of its bias current | model_wake_high (model bench, five corners) | 61.8% at ff_hot, above 20% at four of the five corners, where the model takes pc as settled |
-| trim_bits_swapped.patch | 5 uA trim segments of bits 3 and 4 swapped (XRH3 drawn 15.96 um and XRH4 7.93 um), in the schematic and in layout/fb_core.tcl, so the current against code is no longer monotonic | trim_step_largest_high (trim bench at 27 C, five corners) | largest step 13.8% at every corner |
+| cascode_bias_long.patch | cascode-bias sink MNR in fb_bias drawn with the size of a boost target finger (W 1u L 8u in place of W 2u L 2u), so pc gets about an eighth of its bias current | model_wake_high (model bench, five corners) | 57.1% at ff_hot, above 20% at three of the five corners, where the model takes pc as settled |
+| trim_bits_swapped.patch | 5 uA trim segments of bits 3 and 4 swapped (XRH3 drawn 15.96 um and XRH4 7.93 um), in the schematic and in layout/fb_core.tcl, so the current against code is no longer monotonic | trim_step_largest_high (trim bench at 27 C, five corners) | largest step 13.86% at ss_cold, 13.76 to 13.86% at the five corners |
 
 ## Commands
 

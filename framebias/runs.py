@@ -106,13 +106,17 @@ def summarize(values, side, typical_corner="tt"):
 
     side is "max" for a row with a max limit alone, "min" for a min limit alone,
     anything else otherwise. Where the typical corner has several values, a
-    one-sided row gives its worst there and any other row both ends. A row not
-    run at the typical corner has an empty typical.
+    one-sided row gives its worst there and any other row both ends. Runs at the
+    typical corner under a qualifier stand in where it has no plain run. A row
+    not run at the typical corner has an empty typical.
     """
     if not values:
         raise RunError("no values to summarize")
     numbers = [value.value for value in values]
     at_typical = [value.value for value in values if value.corner == typical_corner]
+    if not at_typical:
+        # runs at the typical corner with a qualifier (vdd=1.32, temp=27, trim_mode=2)
+        at_typical = [value.value for value in values if value.corner.split()[0] == typical_corner]
     if not at_typical:
         typical = ()
     elif len(at_typical) == 1:

@@ -110,6 +110,23 @@ def test_summarize_row_without_typical_corner():
     assert summary.typical == () and summary.least == summary.greatest == 30.69
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_summarize_qualified_typical_runs_in_either_order(order):
+    pairs = [("tt vdd=1.08", 1.21), ("tt vdd=1.32", 1.47), ("ss_cold vdd=1.08", 1.95)][::order]
+    summary = runs.summarize(values(*pairs), "max")
+    assert summary == runs.Summary(1.21, (1.47,), 1.95)
+
+
+def test_summarize_plain_typical_run_wins_over_qualified():
+    summary = runs.summarize(values(("tt trim_mode=2", 4.3), ("tt", 0.25), ("ff_hot", 2.1)), "max")
+    assert summary.typical == (0.25,)
+
+
+def test_summarize_other_corner_with_typical_prefix_is_not_typical():
+    summary = runs.summarize(values(("ttx", 3.0), ("ff_hot", 2.0)), "max")
+    assert summary.typical == ()
+
+
 def test_summarize_nothing_fails():
     with pytest.raises(RunError):
         runs.summarize([], "max")

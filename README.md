@@ -178,7 +178,7 @@ The project adds rows of its own for the faults that the design reviews found (d
 | Range ratio under mismatch, mean and 3 sigma | printed | 9.73 to 10.24 | ss_cold, 3sigma of 30 samples; ss_cold, 3sigma of 30 samples | printed, untrimmed |
 | rhigh unit noise against 4kT/R | 0.98 to 1.02 | 1.00 to 1.00 | ff_hot; tt | met |
 
-The supply-step figures are the largest excursion of any output while the loop recovers from a 100 mV step with 10 ns edges. The boost does not fire during them. Both self-error rows are limited by the array's output-to-reference mismatch, which the input pair cannot correct and a trim of the set resistor corrects only where the outputs share it (doc/attempts, doc/failures.md). At ff_hot the means are -0.96% (5 uA) and -1.31% (0.5 uA). In the 5 uA range that offset is the gate current of the active trim switches, which leaves at rret with the string's own current. Both rows stand in signoff/pending with the four attempts of doc/attempts. doc/crossings.md holds the row benches at the three crossings that the lock does not keep as corners (`make crossings`, outside CI), recorded before the trim. With the trim, only the coldstart bench was rerun there: every output ends within 1.0% of VREF/R and settles within 1.55 us (5 uA) and 5.92 us (0.5 uA) after VREF arrives, from a first operating point with VREF at 0 V and PD high, at all three crossings and both supply ends.
+The supply-step figures are the largest excursion of any output while the loop recovers from a 100 mV step with 10 ns edges. The boost does not fire during them. Both self-error rows are limited by the array's output-to-reference mismatch, which the input pair cannot correct and a trim of the set resistor corrects only where the outputs share it (doc/attempts, doc/failures.md). At ff_hot the means are -0.96% (5 uA) and -1.31% (0.5 uA). In the 5 uA range that offset is the gate current of the active trim switches, which leaves at rret with the string's own current. Both rows stand in signoff/pending with the four attempts of doc/attempts. doc/crossings.md holds the row benches at the three crossings that the lock does not keep as corners (`make crossings`, outside CI), run once on the clean-clone CI run's tree with every block extracted, the cold start from VREF at 0 V and PD high and the trim search among them. All 198 rows are met there except the stretch row of the 5 uA wake (1.18 us at ss_hot_wcs against 1 us), and the cold start settles within 1.57 us (5 uA) and 5.94 us (0.5 uA) after VREF arrives.
 
 ## Model
 
@@ -282,7 +282,7 @@ Run the tests:
 
 `make` alone netlists the five leaf schematics with xschem into build/xschem/, writes the LVS schematics of the core and of the macro to build/core/fb_core.spice and build/macro/framebias.spice, and draws the three blocks and the macro into build/layout/ (`make layout`), with the macro's LEF, its rule figures and its antenna run. `make plot` renders doc/fb_core_layout.png and doc/framebias_layout.png from those GDS files. `bash .ci/run` does all of it from a clean tree and prints signoff/pending.
 
-The committed doc/datasheet.md and its plots were made before the trim and describe the untrimmed part. `make datasheet` on the clean-clone CI run stopped at its model run, which exits 1 while the model's rows in signoff/pending miss, so they were not remade. `make datasheet` writes doc/datasheet.md and its plots (doc/datasheet_*.png) with framebias/datasheet.py, outside CI. Its table comes from the last whole runs of signoff/framebias.toml, signoff/framebias_core.toml and signoff/framebias_macro.toml (`make signoff`), which it refuses when they are missing, incomplete or older than their sources. Its curves come from `signoff sim` runs, one at a time, of the configuration doc/datasheet/framebias_datasheet.toml, which adds three datasheet benches (an output sweep, an .ac run on VDD and a noise density run) to the project's own and gates nothing. It takes about four minutes, the model bench at the five corners among its runs.
+The committed doc/datasheet.md and its plots were made by `make datasheet` in the clean-clone CI run's tree, after its whole runs, so its table carries that run's figures. `make datasheet` writes doc/datasheet.md and its plots (doc/datasheet_*.png) with framebias/datasheet.py, outside CI. Its table comes from the last whole runs of signoff/framebias.toml, signoff/framebias_core.toml and signoff/framebias_macro.toml (`make signoff`), which it refuses when they are missing, incomplete or older than their sources. Its curves come from `signoff sim` runs, one at a time, of the configuration doc/datasheet/framebias_datasheet.toml, which adds three datasheet benches (an output sweep, an .ac run on VDD and a noise density run) to the project's own and gates nothing. It took 12 minutes there (14 runs), the model bench at the five corners among them.
 
 ## Tree
 

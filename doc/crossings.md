@@ -11,117 +11,201 @@ These runs cover the crossings of the specification's ranges that signoff/frameb
 
 | Bench | Corner | Row | Limit | Value | Unit | Status |
 |---|---|---|---|---|---|---|
-| loop | ff_hot_wcs | Loop phase margin, 5 uA range | at least 60 | 73.466 | deg | met on the schematic |
-| loop | ff_hot_wcs | Loop phase margin, 0.5 uA range | at least 60 | 64.346 | deg | met on the schematic |
-| loop | ff_cold_bcs | Loop phase margin, 5 uA range | at least 60 | 67.69 | deg | met on the schematic |
-| loop | ff_cold_bcs | Loop phase margin, 0.5 uA range | at least 60 | 61.572 | deg | met on the schematic |
-| loop | ss_hot_wcs | Loop phase margin, 5 uA range | at least 60 | 74.217 | deg | met on the schematic |
-| loop | ss_hot_wcs | Loop phase margin, 0.5 uA range | at least 60 | 67.216 | deg | met on the schematic |
-| dc | ff_hot_wcs | Output current error against VREF/R at that corner, 5 uA range, before trim | at most 2 | 0.08241 | % | met on the schematic |
-| dc | ff_hot_wcs | Output current error against VREF/R at that corner, 0.5 uA range, before trim | at most 2 | 0.17541 | % | met on the schematic |
-| dc | ff_hot_wcs | Ratio of the 5 uA range to the 0.5 uA range on each output | at least 9.85, at most 10.15 | 9.9907 |  | met on the schematic |
-| dc | ff_cold_bcs | Output current error against VREF/R at that corner, 5 uA range, before trim | at most 2 | 0.046156 | % | met on the schematic |
-| dc | ff_cold_bcs | Output current error against VREF/R at that corner, 0.5 uA range, before trim | at most 2 | 0.034249 | % | met on the schematic |
-| dc | ff_cold_bcs | Ratio of the 5 uA range to the 0.5 uA range on each output | at least 9.85, at most 10.15 | 10.001 |  | met on the schematic |
-| dc | ss_hot_wcs | Output current error against VREF/R at that corner, 5 uA range, before trim | at most 2 | 0.076558 | % | met on the schematic |
-| dc | ss_hot_wcs | Output current error against VREF/R at that corner, 0.5 uA range, before trim | at most 2 | 0.1163 | % | met on the schematic |
-| dc | ss_hot_wcs | Ratio of the 5 uA range to the 0.5 uA range on each output | at least 9.85, at most 10.15 | 9.9929 |  | met on the schematic |
+| loop | ff_hot_wcs | Loop phase margin, 5 uA range | at least 60 | 74.16 | deg | met on the schematic |
+| loop | ff_hot_wcs | Loop phase margin, 0.5 uA range | at least 60 | 64.552 | deg | met on the schematic |
+| loop | ff_cold_bcs | Loop phase margin, 5 uA range | at least 60 | 68.235 | deg | met on the schematic |
+| loop | ff_cold_bcs | Loop phase margin, 0.5 uA range | at least 60 | 61.832 | deg | met on the schematic |
+| loop | ss_hot_wcs | Loop phase margin, 5 uA range | at least 60 | 74.609 | deg | met on the schematic |
+| loop | ss_hot_wcs | Loop phase margin, 0.5 uA range | at least 60 | 67.382 | deg | met on the schematic |
+| dc | ff_hot_wcs | Output current error against VREF/R at that corner, 5 uA range, before trim | at most 2 | 0.713 | % | met on the schematic |
+| dc | ff_hot_wcs | Output current error against VREF/R at that corner, 0.5 uA range, before trim | at most 2 | 0.44684 | % | met on the schematic |
+| dc | ff_hot_wcs | Ratio of the 5 uA range to the 0.5 uA range on each output | at least 9.85, at most 10.15 | 10.027 |  | met on the schematic |
+| dc | ff_cold_bcs | Output current error against VREF/R at that corner, 5 uA range, before trim | at most 2 | 0.078284 | % | met on the schematic |
+| dc | ff_cold_bcs | Output current error against VREF/R at that corner, 0.5 uA range, before trim | at most 2 | 0.043501 | % | met on the schematic |
+| dc | ff_cold_bcs | Ratio of the 5 uA range to the 0.5 uA range on each output | at least 9.85, at most 10.15 | 10.004 |  | met on the schematic |
+| dc | ss_hot_wcs | Output current error against VREF/R at that corner, 5 uA range, before trim | at most 2 | 0.17524 | % | met on the schematic |
+| dc | ss_hot_wcs | Output current error against VREF/R at that corner, 0.5 uA range, before trim | at most 2 | 0.18998 | % | met on the schematic |
+| dc | ss_hot_wcs | Ratio of the 5 uA range to the 0.5 uA range on each output | at least 9.85, at most 10.15 | 9.9954 |  | met on the schematic |
 | rhigh | ff_hot_wcs | Noise of one unbiased rhigh unit against 4kT/R of its value at the corner | at least 0.98, at most 1.02 | 1 |  | met |
 | rhigh | ff_cold_bcs | Noise of one unbiased rhigh unit against 4kT/R of its value at the corner | at least 0.98, at most 1.02 | 1 |  | met |
 | rhigh | ss_hot_wcs | Noise of one unbiased rhigh unit against 4kT/R of its value at the corner | at least 0.98, at most 1.02 | 1 |  | met |
-| startup | ff_hot_wcs | Self-biased OTA bias leaves its zero-current state: the tail reaches 90% of its final current after PD release in either range and after a slow supply ramp | at most 1 | 0.19517 | us | met on the schematic |
-| startup | ff_hot_wcs | Tail at 90% of final after VREF arrives 20 us after PD release (both ranges), after VREF ramps in after PD release, and after a 1 ms supply ramp with VREF at 0 V; a run that ends out of regulation or with the boost on reads as its whole length | at most 10 | 0.111 | us | met on the schematic |
-| startup | ff_hot_wcs | Every output within 1% of final after VREF arrives 20 us after PD release, 5 uA range | at most 2 | 1.2064 | us | met on the schematic |
-| startup | ff_hot_wcs | Every output within 1% of final after VREF arrives 20 us after PD release, 0.5 uA range | at most 10 | 4.9428 | us | met on the schematic |
-| startup | ff_hot_wcs | Every output within 1% of final after VREF ends a 20 us ramp that starts after PD release, 0.5 uA range | at most 10 | 0.96008 | us | met on the schematic |
-| startup | ff_hot_wcs | Every output within 1% of final after a 10 us supply ramp from 0 V with PD low, 0.5 uA range | at most 10 | 4.3935 | us | met on the schematic |
-| startup | ff_hot_wcs | Every output within 1% of final after a 1 ms supply ramp with PD low and VREF arriving at its end, 0.5 uA range | at most 10 | 4.9329 | us | met on the schematic |
-| startup | ff_cold_bcs | Self-biased OTA bias leaves its zero-current state: the tail reaches 90% of its final current after PD release in either range and after a slow supply ramp | at most 1 | 0.17653 | us | met on the schematic |
-| startup | ff_cold_bcs | Tail at 90% of final after VREF arrives 20 us after PD release (both ranges), after VREF ramps in after PD release, and after a 1 ms supply ramp with VREF at 0 V; a run that ends out of regulation or with the boost on reads as its whole length | at most 10 | 0.201 | us | met on the schematic |
-| startup | ff_cold_bcs | Every output within 1% of final after VREF arrives 20 us after PD release, 5 uA range | at most 2 | 1.0083 | us | met on the schematic |
-| startup | ff_cold_bcs | Every output within 1% of final after VREF arrives 20 us after PD release, 0.5 uA range | at most 10 | 3.5586 | us | met on the schematic |
-| startup | ff_cold_bcs | Every output within 1% of final after VREF ends a 20 us ramp that starts after PD release, 0.5 uA range | at most 10 | 0.38664 | us | met on the schematic |
-| startup | ff_cold_bcs | Every output within 1% of final after a 10 us supply ramp from 0 V with PD low, 0.5 uA range | at most 10 | 1.8516 | us | met on the schematic |
-| startup | ff_cold_bcs | Every output within 1% of final after a 1 ms supply ramp with PD low and VREF arriving at its end, 0.5 uA range | at most 10 | 3.2506 | us | met on the schematic |
-| startup | ss_hot_wcs | Self-biased OTA bias leaves its zero-current state: the tail reaches 90% of its final current after PD release in either range and after a slow supply ramp | at most 1 | 0.29726 | us | met on the schematic |
-| startup | ss_hot_wcs | Tail at 90% of final after VREF arrives 20 us after PD release (both ranges), after VREF ramps in after PD release, and after a 1 ms supply ramp with VREF at 0 V; a run that ends out of regulation or with the boost on reads as its whole length | at most 10 | 0.195 | us | met on the schematic |
-| startup | ss_hot_wcs | Every output within 1% of final after VREF arrives 20 us after PD release, 5 uA range | at most 2 | 1.4227 | us | met on the schematic |
-| startup | ss_hot_wcs | Every output within 1% of final after VREF arrives 20 us after PD release, 0.5 uA range | at most 10 | 5.6748 | us | met on the schematic |
-| startup | ss_hot_wcs | Every output within 1% of final after VREF ends a 20 us ramp that starts after PD release, 0.5 uA range | at most 10 | 1.1572 | us | met on the schematic |
-| startup | ss_hot_wcs | Every output within 1% of final after a 10 us supply ramp from 0 V with PD low, 0.5 uA range | at most 10 | 3.7616 | us | met on the schematic |
-| startup | ss_hot_wcs | Every output within 1% of final after a 1 ms supply ramp with PD low and VREF arriving at its end, 0.5 uA range | at most 10 | 5.3186 | us | met on the schematic |
-| power | ff_hot_wcs | Supply current, 5 uA range, outputs loaded | at most 60 | 35.113 | uA | met on the schematic |
-| power | ff_hot_wcs | Supply current in power-down | at most 200 | 40.282 | nA | met on the schematic |
-| power | ff_cold_bcs | Supply current, 5 uA range, outputs loaded | at most 60 | 44.974 | uA | met on the schematic |
-| power | ff_cold_bcs | Supply current in power-down | at most 200 | 5.4047 | nA | met on the schematic |
-| power | ss_hot_wcs | Supply current, 5 uA range, outputs loaded | at most 60 | 32.682 | uA | met on the schematic |
-| power | ss_hot_wcs | Supply current in power-down | at most 200 | 3.3627 | nA | met on the schematic |
-| step | ff_hot_wcs | Output current overshoot on a small reference step, 5 uA range | at most 5 | 1.2051 | % | met on the schematic |
-| step | ff_hot_wcs | Output current overshoot on a small reference step, 0.5 uA range | at most 5 | 0.00042827 | % | met on the schematic |
-| step | ff_cold_bcs | Output current overshoot on a small reference step, 5 uA range | at most 5 | 3.9616 | % | met on the schematic |
-| step | ff_cold_bcs | Output current overshoot on a small reference step, 0.5 uA range | at most 5 | 1.475 | % | met on the schematic |
-| step | ss_hot_wcs | Output current overshoot on a small reference step, 5 uA range | at most 5 | 0.00017818 | % | met on the schematic |
-| step | ss_hot_wcs | Output current overshoot on a small reference step, 0.5 uA range | at most 5 | 0.00080679 | % | met on the schematic |
-| line | ff_hot_wcs | Output current change over the 1.08 to 1.32 V supply range, 5 uA range | at most 0.5 | 0.049792 | % | met on the schematic |
-| line | ff_hot_wcs | Output current change over the 1.08 to 1.32 V supply range, 0.5 uA range | at most 0.5 | 0.049929 | % | met on the schematic |
-| line | ff_cold_bcs | Output current change over the 1.08 to 1.32 V supply range, 5 uA range | at most 0.5 | 0.027185 | % | met on the schematic |
-| line | ff_cold_bcs | Output current change over the 1.08 to 1.32 V supply range, 0.5 uA range | at most 0.5 | 0.024169 | % | met on the schematic |
-| line | ss_hot_wcs | Output current change over the 1.08 to 1.32 V supply range, 5 uA range | at most 0.5 | 0.025016 | % | met on the schematic |
-| line | ss_hot_wcs | Output current change over the 1.08 to 1.32 V supply range, 0.5 uA range | at most 0.5 | 0.046054 | % | met on the schematic |
-| latch | ff_hot_wcs | Output current error in the 0.5 uA range from an operating point started in the latch candidate (gp low, vsense at VDD), at 1.08 V and 1.32 V | at most 2 | 0.20972 | % | met on the schematic |
-| latch | ff_cold_bcs | Output current error in the 0.5 uA range from an operating point started in the latch candidate (gp low, vsense at VDD), at 1.08 V and 1.32 V | at most 2 | 0.044569 | % | met on the schematic |
-| latch | ss_hot_wcs | Output current error in the 0.5 uA range from an operating point started in the latch candidate (gp low, vsense at VDD), at 1.08 V and 1.32 V | at most 2 | 0.10156 | % | met on the schematic |
-| wake | ff_hot_wcs | Wake-up to within 1% of final, 5 uA range, with the core extracted | at most 2 | 0.98054 | us | met on the schematic |
-| wake | ff_hot_wcs | Wake-up to within 1% of final, 0.5 uA range, with the core extracted | at most 10 | 5.1008 | us | met on the schematic |
-| wake | ff_hot_wcs | Wake-up to within 1% of final, 5 uA range, stretch goal | at most 1 | 0.98054 | us | met on the schematic (stretch) |
-| wake | ff_hot_wcs | Peak output current over its final value after PD release, 5 uA range | at most 2 | 1.7175 |  | met on the schematic |
-| wake | ff_hot_wcs | Peak output current over its final value after PD release, 0.5 uA range | at most 2 | 1.8087 |  | met on the schematic |
-| wake | ff_hot_wcs | Supply charge from PD release until the outputs settle, above the settled supply current, 5 uA range | no limit | 4.4242 | pC | measured on the schematic (stretch) |
-| wake | ff_hot_wcs | Supply charge from PD release until the outputs settle, above the settled supply current, 0.5 uA range | no limit | 7.9218 | pC | measured on the schematic (stretch) |
-| wake | ff_hot_wcs | Wake-up of every output to within 1% of final, 5 uA range, at 1.08 V and 1.32 V | at most 2 | 0.98054 | us | met on the schematic |
-| wake | ff_hot_wcs | Wake-up of every output to within 1% of final, 0.5 uA range, at 1.08 V and 1.32 V | at most 10 | 5.3384 | us | met on the schematic |
-| wake | ff_hot_wcs | Peak output current over its final value after PD release, 5 uA range, at 1.08 V and 1.32 V | at most 2 | 1.7175 |  | met on the schematic |
-| wake | ff_hot_wcs | Peak output current over its final value after PD release, 0.5 uA range, at 1.08 V and 1.32 V | at most 2 | 1.8087 |  | met on the schematic |
-| wake | ff_hot_wcs | Largest voltage between two terminals of the MOS devices on dref, nd and gp from power-down through the wake, both ranges, at 1.08 V and 1.32 V | at most 1.6 | 1.3705 | V | met on the schematic |
-| wake | ff_hot_wcs | Least voltage on dref from power-down through the wake, both ranges, at 1.08 V and 1.32 V | no limit | -0.011493 | V | measured on the schematic (stretch) |
-| wake | ff_cold_bcs | Wake-up to within 1% of final, 5 uA range, with the core extracted | at most 2 | 0.74461 | us | met on the schematic |
-| wake | ff_cold_bcs | Wake-up to within 1% of final, 0.5 uA range, with the core extracted | at most 10 | 3.6955 | us | met on the schematic |
-| wake | ff_cold_bcs | Wake-up to within 1% of final, 5 uA range, stretch goal | at most 1 | 0.74461 | us | met on the schematic (stretch) |
-| wake | ff_cold_bcs | Peak output current over its final value after PD release, 5 uA range | at most 2 | 1.6257 |  | met on the schematic |
-| wake | ff_cold_bcs | Peak output current over its final value after PD release, 0.5 uA range | at most 2 | 1.6852 |  | met on the schematic |
-| wake | ff_cold_bcs | Supply charge from PD release until the outputs settle, above the settled supply current, 5 uA range | no limit | 0.55707 | pC | measured on the schematic (stretch) |
-| wake | ff_cold_bcs | Supply charge from PD release until the outputs settle, above the settled supply current, 0.5 uA range | no limit | 3.7571 | pC | measured on the schematic (stretch) |
-| wake | ff_cold_bcs | Wake-up of every output to within 1% of final, 5 uA range, at 1.08 V and 1.32 V | at most 2 | 0.85229 | us | met on the schematic |
-| wake | ff_cold_bcs | Wake-up of every output to within 1% of final, 0.5 uA range, at 1.08 V and 1.32 V | at most 10 | 3.9689 | us | met on the schematic |
-| wake | ff_cold_bcs | Peak output current over its final value after PD release, 5 uA range, at 1.08 V and 1.32 V | at most 2 | 1.6257 |  | met on the schematic |
-| wake | ff_cold_bcs | Peak output current over its final value after PD release, 0.5 uA range, at 1.08 V and 1.32 V | at most 2 | 1.6852 |  | met on the schematic |
-| wake | ff_cold_bcs | Largest voltage between two terminals of the MOS devices on dref, nd and gp from power-down through the wake, both ranges, at 1.08 V and 1.32 V | at most 1.6 | 1.3934 | V | met on the schematic |
-| wake | ff_cold_bcs | Least voltage on dref from power-down through the wake, both ranges, at 1.08 V and 1.32 V | no limit | -0.01847 | V | measured on the schematic (stretch) |
-| wake | ss_hot_wcs | Wake-up to within 1% of final, 5 uA range, with the core extracted | at most 2 | 1.2247 | us | met on the schematic |
-| wake | ss_hot_wcs | Wake-up to within 1% of final, 0.5 uA range, with the core extracted | at most 10 | 6.0478 | us | met on the schematic |
-| wake | ss_hot_wcs | Wake-up to within 1% of final, 5 uA range, stretch goal | at most 1 | 1.2247 | us | missed on the schematic (stretch) |
-| wake | ss_hot_wcs | Peak output current over its final value after PD release, 5 uA range | at most 2 | 1.5091 |  | met on the schematic |
-| wake | ss_hot_wcs | Peak output current over its final value after PD release, 0.5 uA range | at most 2 | 1.6308 |  | met on the schematic |
-| wake | ss_hot_wcs | Supply charge from PD release until the outputs settle, above the settled supply current, 5 uA range | no limit | -2.4073 | pC | measured on the schematic (stretch) |
-| wake | ss_hot_wcs | Supply charge from PD release until the outputs settle, above the settled supply current, 0.5 uA range | no limit | 3.2496 | pC | measured on the schematic (stretch) |
-| wake | ss_hot_wcs | Wake-up of every output to within 1% of final, 5 uA range, at 1.08 V and 1.32 V | at most 2 | 1.2247 | us | met on the schematic |
-| wake | ss_hot_wcs | Wake-up of every output to within 1% of final, 0.5 uA range, at 1.08 V and 1.32 V | at most 10 | 6.0478 | us | met on the schematic |
-| wake | ss_hot_wcs | Peak output current over its final value after PD release, 5 uA range, at 1.08 V and 1.32 V | at most 2 | 1.627 |  | met on the schematic |
-| wake | ss_hot_wcs | Peak output current over its final value after PD release, 0.5 uA range, at 1.08 V and 1.32 V | at most 2 | 1.7423 |  | met on the schematic |
-| wake | ss_hot_wcs | Largest voltage between two terminals of the MOS devices on dref, nd and gp from power-down through the wake, both ranges, at 1.08 V and 1.32 V | at most 1.6 | 1.3801 | V | met on the schematic |
-| wake | ss_hot_wcs | Least voltage on dref from power-down through the wake, both ranges, at 1.08 V and 1.32 V | no limit | -0.026006 | V | measured on the schematic (stretch) |
-| supply | ff_hot_wcs | Peak current of the boost switch while awake, through 100 mV supply steps with 10 ns edges at both supply ends, both ranges | at most 20 | 7.2261 | nA | met on the schematic |
-| supply | ff_hot_wcs | Largest output change through 100 mV supply steps with 10 ns edges, 5 uA range | no limit | 9.2061 | % | measured on the schematic (stretch) |
-| supply | ff_hot_wcs | Largest output change through 100 mV supply steps with 10 ns edges, 0.5 uA range | no limit | 41.388 | % | measured on the schematic (stretch) |
-| supply | ff_cold_bcs | Peak current of the boost switch while awake, through 100 mV supply steps with 10 ns edges at both supply ends, both ranges | at most 20 | 2.1719 | nA | met on the schematic |
-| supply | ff_cold_bcs | Largest output change through 100 mV supply steps with 10 ns edges, 5 uA range | no limit | 12.519 | % | measured on the schematic (stretch) |
-| supply | ff_cold_bcs | Largest output change through 100 mV supply steps with 10 ns edges, 0.5 uA range | no limit | 33.643 | % | measured on the schematic (stretch) |
-| supply | ss_hot_wcs | Peak current of the boost switch while awake, through 100 mV supply steps with 10 ns edges at both supply ends, both ranges | at most 20 | 1.8869 | nA | met on the schematic |
-| supply | ss_hot_wcs | Largest output change through 100 mV supply steps with 10 ns edges, 5 uA range | no limit | 7.5533 | % | measured on the schematic (stretch) |
-| supply | ss_hot_wcs | Largest output change through 100 mV supply steps with 10 ns edges, 0.5 uA range | no limit | 43.86 | % | measured on the schematic (stretch) |
-| range | ff_hot_wcs | Re-settling of every output to 1% after RANGE rises while awake (to 5 uA) | at most 2 | 0.94721 | us | met on the schematic |
-| range | ff_hot_wcs | Re-settling of every output to 1% after RANGE falls while awake (to 0.5 uA) | at most 10 | 5.3144 | us | met on the schematic |
-| range | ff_cold_bcs | Re-settling of every output to 1% after RANGE rises while awake (to 5 uA) | at most 2 | 0.5767 | us | met on the schematic |
-| range | ff_cold_bcs | Re-settling of every output to 1% after RANGE falls while awake (to 0.5 uA) | at most 10 | 3.334 | us | met on the schematic |
-| range | ss_hot_wcs | Re-settling of every output to 1% after RANGE rises while awake (to 5 uA) | at most 2 | 1.2492 | us | met on the schematic |
-| range | ss_hot_wcs | Re-settling of every output to 1% after RANGE falls while awake (to 0.5 uA) | at most 10 | 6.205 | us | met on the schematic |
+| startup | ff_hot_wcs | Self-biased OTA bias leaves its zero-current state: the tail reaches 90% of its final current after PD release in either range and after a slow supply ramp | at most 1 | 0.20667 | us | met on the schematic |
+| startup | ff_hot_wcs | Tail at 90% of final after VREF arrives 20 us after PD release (both ranges), after VREF ramps in after PD release, and after a 1 ms supply ramp with VREF at 0 V; a run that ends out of regulation or with the boost on reads as its whole length | at most 10 | 0.11144 | us | met on the schematic |
+| startup | ff_hot_wcs | Every output within 1% of final after VREF arrives 20 us after PD release, 5 uA range | at most 2 | 1.3624 | us | met on the schematic |
+| startup | ff_hot_wcs | Every output within 1% of final after VREF arrives 20 us after PD release, 0.5 uA range | at most 10 | 5.2067 | us | met on the schematic |
+| startup | ff_hot_wcs | Every output within 1% of final after VREF ends a 20 us ramp that starts after PD release, 0.5 uA range | at most 10 | 1.4425 | us | met on the schematic |
+| startup | ff_hot_wcs | Every output within 1% of final after a 10 us supply ramp from 0 V with PD low, 0.5 uA range | at most 10 | 4.4345 | us | met on the schematic |
+| startup | ff_hot_wcs | Every output within 1% of final after a 1 ms supply ramp with PD low and VREF arriving at its end, 0.5 uA range | at most 10 | 5.1921 | us | met on the schematic |
+| startup | ff_cold_bcs | Self-biased OTA bias leaves its zero-current state: the tail reaches 90% of its final current after PD release in either range and after a slow supply ramp | at most 1 | 0.21304 | us | met on the schematic |
+| startup | ff_cold_bcs | Tail at 90% of final after VREF arrives 20 us after PD release (both ranges), after VREF ramps in after PD release, and after a 1 ms supply ramp with VREF at 0 V; a run that ends out of regulation or with the boost on reads as its whole length | at most 10 | 0.2 | us | met on the schematic |
+| startup | ff_cold_bcs | Every output within 1% of final after VREF arrives 20 us after PD release, 5 uA range | at most 2 | 1.1056 | us | met on the schematic |
+| startup | ff_cold_bcs | Every output within 1% of final after VREF arrives 20 us after PD release, 0.5 uA range | at most 10 | 3.6595 | us | met on the schematic |
+| startup | ff_cold_bcs | Every output within 1% of final after VREF ends a 20 us ramp that starts after PD release, 0.5 uA range | at most 10 | 0.61086 | us | met on the schematic |
+| startup | ff_cold_bcs | Every output within 1% of final after a 10 us supply ramp from 0 V with PD low, 0.5 uA range | at most 10 | 1.8813 | us | met on the schematic |
+| startup | ff_cold_bcs | Every output within 1% of final after a 1 ms supply ramp with PD low and VREF arriving at its end, 0.5 uA range | at most 10 | 3.3355 | us | met on the schematic |
+| startup | ss_hot_wcs | Self-biased OTA bias leaves its zero-current state: the tail reaches 90% of its final current after PD release in either range and after a slow supply ramp | at most 1 | 0.47528 | us | met on the schematic |
+| startup | ss_hot_wcs | Tail at 90% of final after VREF arrives 20 us after PD release (both ranges), after VREF ramps in after PD release, and after a 1 ms supply ramp with VREF at 0 V; a run that ends out of regulation or with the boost on reads as its whole length | at most 10 | 0.194 | us | met on the schematic |
+| startup | ss_hot_wcs | Every output within 1% of final after VREF arrives 20 us after PD release, 5 uA range | at most 2 | 1.5629 | us | met on the schematic |
+| startup | ss_hot_wcs | Every output within 1% of final after VREF arrives 20 us after PD release, 0.5 uA range | at most 10 | 5.8431 | us | met on the schematic |
+| startup | ss_hot_wcs | Every output within 1% of final after VREF ends a 20 us ramp that starts after PD release, 0.5 uA range | at most 10 | 1.5264 | us | met on the schematic |
+| startup | ss_hot_wcs | Every output within 1% of final after a 10 us supply ramp from 0 V with PD low, 0.5 uA range | at most 10 | 3.7961 | us | met on the schematic |
+| startup | ss_hot_wcs | Every output within 1% of final after a 1 ms supply ramp with PD low and VREF arriving at its end, 0.5 uA range | at most 10 | 5.4958 | us | met on the schematic |
+| power | ff_hot_wcs | Supply current, 5 uA range, outputs loaded | at most 60 | 35.345 | uA | met on the schematic |
+| power | ff_hot_wcs | Supply current in power-down | at most 200 | 62.563 | nA | met on the schematic |
+| power | ff_cold_bcs | Supply current, 5 uA range, outputs loaded | at most 60 | 44.953 | uA | met on the schematic |
+| power | ff_cold_bcs | Supply current in power-down | at most 200 | 11.185 | nA | met on the schematic |
+| power | ss_hot_wcs | Supply current, 5 uA range, outputs loaded | at most 60 | 32.65 | uA | met on the schematic |
+| power | ss_hot_wcs | Supply current in power-down | at most 200 | 3.9288 | nA | met on the schematic |
+| step | ff_hot_wcs | Output current overshoot on a small reference step, 5 uA range | at most 5 | 0.0034658 | % | met on the schematic |
+| step | ff_hot_wcs | Output current overshoot on a small reference step, 0.5 uA range | at most 5 | 0.049071 | % | met on the schematic |
+| step | ff_cold_bcs | Output current overshoot on a small reference step, 5 uA range | at most 5 | 0.34303 | % | met on the schematic |
+| step | ff_cold_bcs | Output current overshoot on a small reference step, 0.5 uA range | at most 5 | 0.0002419 | % | met on the schematic |
+| step | ss_hot_wcs | Output current overshoot on a small reference step, 5 uA range | at most 5 | 0.00021876 | % | met on the schematic |
+| step | ss_hot_wcs | Output current overshoot on a small reference step, 0.5 uA range | at most 5 | 0.0025659 | % | met on the schematic |
+| line | ff_hot_wcs | Output current change over the 1.08 to 1.32 V supply range, 5 uA range | at most 0.5 | 0.038009 | % | met on the schematic |
+| line | ff_hot_wcs | Output current change over the 1.08 to 1.32 V supply range, 0.5 uA range | at most 0.5 | 0.12828 | % | met on the schematic |
+| line | ff_cold_bcs | Output current change over the 1.08 to 1.32 V supply range, 5 uA range | at most 0.5 | 0.022758 | % | met on the schematic |
+| line | ff_cold_bcs | Output current change over the 1.08 to 1.32 V supply range, 0.5 uA range | at most 0.5 | 0.043988 | % | met on the schematic |
+| line | ss_hot_wcs | Output current change over the 1.08 to 1.32 V supply range, 5 uA range | at most 0.5 | 0.037959 | % | met on the schematic |
+| line | ss_hot_wcs | Output current change over the 1.08 to 1.32 V supply range, 0.5 uA range | at most 0.5 | 0.03305 | % | met on the schematic |
+| latch | ff_hot_wcs | Output current error in the 0.5 uA range from an operating point started in the latch candidate (gp low, vsense at VDD), at 1.08 V and 1.32 V | at most 2 | 0.57165 | % | met on the schematic |
+| latch | ff_cold_bcs | Output current error in the 0.5 uA range from an operating point started in the latch candidate (gp low, vsense at VDD), at 1.08 V and 1.32 V | at most 2 | 0.073625 | % | met on the schematic |
+| latch | ss_hot_wcs | Output current error in the 0.5 uA range from an operating point started in the latch candidate (gp low, vsense at VDD), at 1.08 V and 1.32 V | at most 2 | 0.17508 | % | met on the schematic |
+| wake | ff_hot_wcs | Wake-up to within 1% of final, 5 uA range, with the core extracted | at most 2 | 0.86708 | us | met on the schematic |
+| wake | ff_hot_wcs | Wake-up to within 1% of final, 0.5 uA range, with the core extracted | at most 10 | 5.2155 | us | met on the schematic |
+| wake | ff_hot_wcs | Wake-up to within 1% of final, 5 uA range, stretch goal | at most 1 | 0.86708 | us | met on the schematic (stretch) |
+| wake | ff_hot_wcs | Peak output current over its final value after PD release, 5 uA range | at most 2 | 1.7052 |  | met on the schematic |
+| wake | ff_hot_wcs | Peak output current over its final value after PD release, 0.5 uA range | at most 2 | 1.903 |  | met on the schematic |
+| wake | ff_hot_wcs | Supply charge from PD release until the outputs settle, above the settled supply current, 5 uA range | no limit | 5.3036 | pC | measured on the schematic (stretch) |
+| wake | ff_hot_wcs | Supply charge from PD release until the outputs settle, above the settled supply current, 0.5 uA range | no limit | 8.3531 | pC | measured on the schematic (stretch) |
+| wake | ff_hot_wcs | Wake-up of every output to within 1% of final, 5 uA range, at 1.08 V and 1.32 V | at most 2 | 0.98303 | us | met on the schematic |
+| wake | ff_hot_wcs | Wake-up of every output to within 1% of final, 0.5 uA range, at 1.08 V and 1.32 V | at most 10 | 5.4623 | us | met on the schematic |
+| wake | ff_hot_wcs | Peak output current over its final value after PD release, 5 uA range, at 1.08 V and 1.32 V | at most 2 | 1.7052 |  | met on the schematic |
+| wake | ff_hot_wcs | Peak output current over its final value after PD release, 0.5 uA range, at 1.08 V and 1.32 V | at most 2 | 1.903 |  | met on the schematic |
+| wake | ff_hot_wcs | Largest voltage between two terminals of the MOS devices on dref, nd and gp from power-down through the wake, both ranges, at 1.08 V and 1.32 V | at most 1.6 | 1.3713 | V | met on the schematic |
+| wake | ff_hot_wcs | Least voltage on dref from power-down through the wake, both ranges, at 1.08 V and 1.32 V | no limit | -0.007065 | V | measured on the schematic (stretch) |
+| wake | ff_cold_bcs | Wake-up to within 1% of final, 5 uA range, with the core extracted | at most 2 | 0.80397 | us | met on the schematic |
+| wake | ff_cold_bcs | Wake-up to within 1% of final, 0.5 uA range, with the core extracted | at most 10 | 3.8215 | us | met on the schematic |
+| wake | ff_cold_bcs | Wake-up to within 1% of final, 5 uA range, stretch goal | at most 1 | 0.80397 | us | met on the schematic (stretch) |
+| wake | ff_cold_bcs | Peak output current over its final value after PD release, 5 uA range | at most 2 | 1.6216 |  | met on the schematic |
+| wake | ff_cold_bcs | Peak output current over its final value after PD release, 0.5 uA range | at most 2 | 1.8132 |  | met on the schematic |
+| wake | ff_cold_bcs | Supply charge from PD release until the outputs settle, above the settled supply current, 5 uA range | no limit | 0.033585 | pC | measured on the schematic (stretch) |
+| wake | ff_cold_bcs | Supply charge from PD release until the outputs settle, above the settled supply current, 0.5 uA range | no limit | 3.7539 | pC | measured on the schematic (stretch) |
+| wake | ff_cold_bcs | Wake-up of every output to within 1% of final, 5 uA range, at 1.08 V and 1.32 V | at most 2 | 0.91182 | us | met on the schematic |
+| wake | ff_cold_bcs | Wake-up of every output to within 1% of final, 0.5 uA range, at 1.08 V and 1.32 V | at most 10 | 4.0984 | us | met on the schematic |
+| wake | ff_cold_bcs | Peak output current over its final value after PD release, 5 uA range, at 1.08 V and 1.32 V | at most 2 | 1.6216 |  | met on the schematic |
+| wake | ff_cold_bcs | Peak output current over its final value after PD release, 0.5 uA range, at 1.08 V and 1.32 V | at most 2 | 1.8132 |  | met on the schematic |
+| wake | ff_cold_bcs | Largest voltage between two terminals of the MOS devices on dref, nd and gp from power-down through the wake, both ranges, at 1.08 V and 1.32 V | at most 1.6 | 1.3968 | V | met on the schematic |
+| wake | ff_cold_bcs | Least voltage on dref from power-down through the wake, both ranges, at 1.08 V and 1.32 V | no limit | -0.01449 | V | measured on the schematic (stretch) |
+| wake | ss_hot_wcs | Wake-up to within 1% of final, 5 uA range, with the core extracted | at most 2 | 1.1804 | us | met on the schematic |
+| wake | ss_hot_wcs | Wake-up to within 1% of final, 0.5 uA range, with the core extracted | at most 10 | 6.2152 | us | met on the schematic |
+| wake | ss_hot_wcs | Wake-up to within 1% of final, 5 uA range, stretch goal | at most 1 | 1.1804 | us | missed on the schematic (stretch) |
+| wake | ss_hot_wcs | Peak output current over its final value after PD release, 5 uA range | at most 2 | 1.5038 |  | met on the schematic |
+| wake | ss_hot_wcs | Peak output current over its final value after PD release, 0.5 uA range | at most 2 | 1.705 |  | met on the schematic |
+| wake | ss_hot_wcs | Supply charge from PD release until the outputs settle, above the settled supply current, 5 uA range | no limit | -2.1008 | pC | measured on the schematic (stretch) |
+| wake | ss_hot_wcs | Supply charge from PD release until the outputs settle, above the settled supply current, 0.5 uA range | no limit | 3.3073 | pC | measured on the schematic (stretch) |
+| wake | ss_hot_wcs | Wake-up of every output to within 1% of final, 5 uA range, at 1.08 V and 1.32 V | at most 2 | 1.1804 | us | met on the schematic |
+| wake | ss_hot_wcs | Wake-up of every output to within 1% of final, 0.5 uA range, at 1.08 V and 1.32 V | at most 10 | 6.2152 | us | met on the schematic |
+| wake | ss_hot_wcs | Peak output current over its final value after PD release, 5 uA range, at 1.08 V and 1.32 V | at most 2 | 1.6202 |  | met on the schematic |
+| wake | ss_hot_wcs | Peak output current over its final value after PD release, 0.5 uA range, at 1.08 V and 1.32 V | at most 2 | 1.8491 |  | met on the schematic |
+| wake | ss_hot_wcs | Largest voltage between two terminals of the MOS devices on dref, nd and gp from power-down through the wake, both ranges, at 1.08 V and 1.32 V | at most 1.6 | 1.3815 | V | met on the schematic |
+| wake | ss_hot_wcs | Least voltage on dref from power-down through the wake, both ranges, at 1.08 V and 1.32 V | no limit | -0.021513 | V | measured on the schematic (stretch) |
+| supply | ff_hot_wcs | Peak current of the boost switch while awake, through 100 mV supply steps with 10 ns edges at both supply ends, both ranges | at most 20 | 7.3569 | nA | met on the schematic |
+| supply | ff_hot_wcs | Largest output change through 100 mV supply steps with 10 ns edges, 5 uA range | no limit | 9.1695 | % | measured on the schematic (stretch) |
+| supply | ff_hot_wcs | Largest output change through 100 mV supply steps with 10 ns edges, 0.5 uA range | no limit | 41.198 | % | measured on the schematic (stretch) |
+| supply | ff_cold_bcs | Peak current of the boost switch while awake, through 100 mV supply steps with 10 ns edges at both supply ends, both ranges | at most 20 | 2.0019 | nA | met on the schematic |
+| supply | ff_cold_bcs | Largest output change through 100 mV supply steps with 10 ns edges, 5 uA range | no limit | 12.528 | % | measured on the schematic (stretch) |
+| supply | ff_cold_bcs | Largest output change through 100 mV supply steps with 10 ns edges, 0.5 uA range | no limit | 33.525 | % | measured on the schematic (stretch) |
+| supply | ss_hot_wcs | Peak current of the boost switch while awake, through 100 mV supply steps with 10 ns edges at both supply ends, both ranges | at most 20 | 1.9833 | nA | met on the schematic |
+| supply | ss_hot_wcs | Largest output change through 100 mV supply steps with 10 ns edges, 5 uA range | no limit | 7.7062 | % | measured on the schematic (stretch) |
+| supply | ss_hot_wcs | Largest output change through 100 mV supply steps with 10 ns edges, 0.5 uA range | no limit | 43.777 | % | measured on the schematic (stretch) |
+| range | ff_hot_wcs | Re-settling of every output to 1% after RANGE rises while awake (to 5 uA) | at most 2 | 0.92893 | us | met on the schematic |
+| range | ff_hot_wcs | Re-settling of every output to 1% after RANGE falls while awake (to 0.5 uA) | at most 10 | 5.4115 | us | met on the schematic |
+| range | ff_cold_bcs | Re-settling of every output to 1% after RANGE rises while awake (to 5 uA) | at most 2 | 0.5611 | us | met on the schematic |
+| range | ff_cold_bcs | Re-settling of every output to 1% after RANGE falls while awake (to 0.5 uA) | at most 10 | 3.4124 | us | met on the schematic |
+| range | ss_hot_wcs | Re-settling of every output to 1% after RANGE rises while awake (to 5 uA) | at most 2 | 1.2427 | us | met on the schematic |
+| range | ss_hot_wcs | Re-settling of every output to 1% after RANGE falls while awake (to 0.5 uA) | at most 10 | 6.3158 | us | met on the schematic |
+| coldstart | ff_hot_wcs | Worst output error against VREF/R after a start from VREF at 0 V and PD high, PD release and VREF arrival, 5 uA range, at 1.08 V and 1.32 V | at most 2 | 0.58719 | % | met on the schematic |
+| coldstart | ff_hot_wcs | Worst output error against VREF/R after a start from VREF at 0 V and PD high, 0.5 uA range, at 1.08 V and 1.32 V | at most 2 | 0.99474 | % | met on the schematic |
+| coldstart | ff_hot_wcs | Settling of every output to 1% after VREF arrives, from that start, 5 uA range, at 1.08 V and 1.32 V | at most 2 | 1.4034 | us | met on the schematic |
+| coldstart | ff_hot_wcs | Settling of every output to 1% after VREF arrives, from that start, 0.5 uA range, at 1.08 V and 1.32 V | at most 10 | 5.2892 | us | met on the schematic |
+| coldstart | ff_hot_wcs | Supply current at that first operating point, VREF at 0 V and PD high, at 1.08 V and 1.32 V | at most 200 | 63.271 | nA | met on the schematic |
+| coldstart | ff_cold_bcs | Worst output error against VREF/R after a start from VREF at 0 V and PD high, PD release and VREF arrival, 5 uA range, at 1.08 V and 1.32 V | at most 2 | 0.078051 | % | met on the schematic |
+| coldstart | ff_cold_bcs | Worst output error against VREF/R after a start from VREF at 0 V and PD high, 0.5 uA range, at 1.08 V and 1.32 V | at most 2 | 0.073029 | % | met on the schematic |
+| coldstart | ff_cold_bcs | Settling of every output to 1% after VREF arrives, from that start, 5 uA range, at 1.08 V and 1.32 V | at most 2 | 1.1055 | us | met on the schematic |
+| coldstart | ff_cold_bcs | Settling of every output to 1% after VREF arrives, from that start, 0.5 uA range, at 1.08 V and 1.32 V | at most 10 | 4.0022 | us | met on the schematic |
+| coldstart | ff_cold_bcs | Supply current at that first operating point, VREF at 0 V and PD high, at 1.08 V and 1.32 V | at most 200 | 10.027 | nA | met on the schematic |
+| coldstart | ss_hot_wcs | Worst output error against VREF/R after a start from VREF at 0 V and PD high, PD release and VREF arrival, 5 uA range, at 1.08 V and 1.32 V | at most 2 | 0.16001 | % | met on the schematic |
+| coldstart | ss_hot_wcs | Worst output error against VREF/R after a start from VREF at 0 V and PD high, 0.5 uA range, at 1.08 V and 1.32 V | at most 2 | 0.16164 | % | met on the schematic |
+| coldstart | ss_hot_wcs | Settling of every output to 1% after VREF arrives, from that start, 5 uA range, at 1.08 V and 1.32 V | at most 2 | 1.5693 | us | met on the schematic |
+| coldstart | ss_hot_wcs | Settling of every output to 1% after VREF arrives, from that start, 0.5 uA range, at 1.08 V and 1.32 V | at most 10 | 5.9429 | us | met on the schematic |
+| coldstart | ss_hot_wcs | Supply current at that first operating point, VREF at 0 V and PD high, at 1.08 V and 1.32 V | at most 200 | 4.0677 | nA | met on the schematic |
+| trim | ff_hot_wcs | Mean output after the 27 C search against 5.00 uA | at least -1.5, at most 1.5 | -0.6411 | % | met on the schematic |
+| trim | ff_hot_wcs | Mean output after the 27 C search against a tenth of the trimmed 5 uA current | at least -1.5, at most 1.5 | -0.23021 | % | met on the schematic |
+| trim | ff_hot_wcs | Range ratio at the two searched codes | at least 9.85, at most 10.15 | 10.023 |  | met on the schematic |
+| trim | ff_hot_wcs | Least current step between neighbouring codes of all 64, 5 uA range | at least 0.3 | 0.77037 | % | met on the schematic |
+| trim | ff_hot_wcs | Largest current step between neighbouring codes of all 64, 5 uA range | at most 2.1 | 1.9894 | % | met on the schematic |
+| trim | ff_hot_wcs | Set resistance at code -32 over the design value, 5 uA range | at most 0.77 | 0.6092 |  | met on the schematic |
+| trim | ff_hot_wcs | Set resistance at code 31 over the design value, 5 uA range | at least 1.38 | 1.3832 |  | met on the schematic |
+| trim | ff_hot_wcs | Least current step between neighbouring codes of all 64, 0.5 uA range | at least 0.3 | 0.66305 | % | met on the schematic |
+| trim | ff_hot_wcs | Largest current step between neighbouring codes of all 64, 0.5 uA range | at most 2.1 | 1.9838 | % | met on the schematic |
+| trim | ff_hot_wcs | Set resistance at code -32 over the design value, 0.5 uA range | at most 0.77 | 0.60886 |  | met on the schematic |
+| trim | ff_hot_wcs | Set resistance at code 31 over the design value, 0.5 uA range | at least 1.38 | 1.3837 |  | met on the schematic |
+| trim | ff_hot_wcs | Range ratio with both codes at -32 | at least 9.85, at most 10.15 | 10.009 |  | met on the schematic |
+| trim | ff_hot_wcs | Range ratio with both codes at 31 | at least 9.85, at most 10.15 | 10.019 |  | met on the schematic |
+| trim | ff_hot_wcs | Trimmed mean output at -20 C, 5 uA range, printed for the datasheet | no limit | 4.4637 | uA | measured on the schematic (stretch) |
+| trim | ff_hot_wcs | Trimmed mean output at -20 C, 0.5 uA range, printed for the datasheet | no limit | 0.44543 | uA | measured on the schematic (stretch) |
+| trim | ff_hot_wcs | Trimmed mean output at 85 C, 5 uA range, printed for the datasheet | no limit | 5.6977 | uA | measured on the schematic (stretch) |
+| trim | ff_hot_wcs | Trimmed mean output at 85 C, 0.5 uA range, printed for the datasheet | no limit | 0.56828 | uA | measured on the schematic (stretch) |
+| trim | ff_hot_wcs | Drop across the switches in the set current's path at code -32 over the set-resistor voltage, 5 uA range, worst of 27, -20 and 85 C | at most 0.3 | 0.098737 | % | met on the schematic |
+| trim | ff_hot_wcs | Drop across the switches in the set current's path at code -32 over the set-resistor voltage, 0.5 uA range, worst of 27, -20 and 85 C | at most 0.3 | 0.097264 | % | met on the schematic |
+| trim | ff_hot_wcs | Change of that switch share from 27 C to -20 C or 85 C, 5 uA range | at most 0.2 | 0.022403 | % | met on the schematic |
+| trim | ff_hot_wcs | Change of that switch share from 27 C to -20 C or 85 C, 0.5 uA range | at most 0.2 | 0.021826 | % | met on the schematic |
+| trim | ff_hot_wcs | Model of the current against trim code, from the segments, against the transistors, both normalised to code 0, 5 uA range | at most 1 | 0.12829 | % | met on the schematic |
+| trim | ff_hot_wcs | Model of the current against trim code, from the segments, against the transistors, both normalised to code 0, 0.5 uA range | at most 1 | 0.14063 | % | met on the schematic |
+| trim | ff_cold_bcs | Mean output after the 27 C search against 5.00 uA | at least -1.5, at most 1.5 | -0.066417 | % | met on the schematic |
+| trim | ff_cold_bcs | Mean output after the 27 C search against a tenth of the trimmed 5 uA current | at least -1.5, at most 1.5 | -0.034129 | % | met on the schematic |
+| trim | ff_cold_bcs | Range ratio at the two searched codes | at least 9.85, at most 10.15 | 10.003 |  | met on the schematic |
+| trim | ff_cold_bcs | Least current step between neighbouring codes of all 64, 5 uA range | at least 0.3 | 0.62568 | % | met on the schematic |
+| trim | ff_cold_bcs | Largest current step between neighbouring codes of all 64, 5 uA range | at most 2.1 | 1.9992 | % | met on the schematic |
+| trim | ff_cold_bcs | Set resistance at code -32 over the design value, 5 uA range | at most 0.77 | 0.6091 |  | met on the schematic |
+| trim | ff_cold_bcs | Set resistance at code 31 over the design value, 5 uA range | at least 1.38 | 1.3847 |  | met on the schematic |
+| trim | ff_cold_bcs | Least current step between neighbouring codes of all 64, 0.5 uA range | at least 0.3 | 0.64761 | % | met on the schematic |
+| trim | ff_cold_bcs | Largest current step between neighbouring codes of all 64, 0.5 uA range | at most 2.1 | 1.9875 | % | met on the schematic |
+| trim | ff_cold_bcs | Set resistance at code -32 over the design value, 0.5 uA range | at most 0.77 | 0.60902 |  | met on the schematic |
+| trim | ff_cold_bcs | Set resistance at code 31 over the design value, 0.5 uA range | at least 1.38 | 1.384 |  | met on the schematic |
+| trim | ff_cold_bcs | Range ratio with both codes at -32 | at least 9.85, at most 10.15 | 10.004 |  | met on the schematic |
+| trim | ff_cold_bcs | Range ratio with both codes at 31 | at least 9.85, at most 10.15 | 10.001 |  | met on the schematic |
+| trim | ff_cold_bcs | Trimmed mean output at -20 C, 5 uA range, printed for the datasheet | no limit | 4.4893 | uA | measured on the schematic (stretch) |
+| trim | ff_cold_bcs | Trimmed mean output at -20 C, 0.5 uA range, printed for the datasheet | no limit | 0.44876 | uA | measured on the schematic (stretch) |
+| trim | ff_cold_bcs | Trimmed mean output at 85 C, 5 uA range, printed for the datasheet | no limit | 5.727 | uA | measured on the schematic (stretch) |
+| trim | ff_cold_bcs | Trimmed mean output at 85 C, 0.5 uA range, printed for the datasheet | no limit | 0.57312 | uA | measured on the schematic (stretch) |
+| trim | ff_cold_bcs | Drop across the switches in the set current's path at code -32 over the set-resistor voltage, 5 uA range, worst of 27, -20 and 85 C | at most 0.3 | 0.16356 | % | met on the schematic |
+| trim | ff_cold_bcs | Drop across the switches in the set current's path at code -32 over the set-resistor voltage, 0.5 uA range, worst of 27, -20 and 85 C | at most 0.3 | 0.16119 | % | met on the schematic |
+| trim | ff_cold_bcs | Change of that switch share from 27 C to -20 C or 85 C, 5 uA range | at most 0.2 | 0.036992 | % | met on the schematic |
+| trim | ff_cold_bcs | Change of that switch share from 27 C to -20 C or 85 C, 0.5 uA range | at most 0.2 | 0.036065 | % | met on the schematic |
+| trim | ff_cold_bcs | Model of the current against trim code, from the segments, against the transistors, both normalised to code 0, 5 uA range | at most 1 | 0.17625 | % | met on the schematic |
+| trim | ff_cold_bcs | Model of the current against trim code, from the segments, against the transistors, both normalised to code 0, 0.5 uA range | at most 1 | 0.11762 | % | met on the schematic |
+| trim | ss_hot_wcs | Mean output after the 27 C search against 5.00 uA | at least -1.5, at most 1.5 | -0.68227 | % | met on the schematic |
+| trim | ss_hot_wcs | Mean output after the 27 C search against a tenth of the trimmed 5 uA current | at least -1.5, at most 1.5 | -0.10071 | % | met on the schematic |
+| trim | ss_hot_wcs | Range ratio at the two searched codes | at least 9.85, at most 10.15 | 10.01 |  | met on the schematic |
+| trim | ss_hot_wcs | Least current step between neighbouring codes of all 64, 5 uA range | at least 0.3 | 0.85557 | % | met on the schematic |
+| trim | ss_hot_wcs | Largest current step between neighbouring codes of all 64, 5 uA range | at most 2.1 | 1.9679 | % | met on the schematic |
+| trim | ss_hot_wcs | Set resistance at code -32 over the design value, 5 uA range | at most 0.77 | 0.60905 |  | met on the schematic |
+| trim | ss_hot_wcs | Set resistance at code 31 over the design value, 5 uA range | at least 1.38 | 1.3823 |  | met on the schematic |
+| trim | ss_hot_wcs | Least current step between neighbouring codes of all 64, 0.5 uA range | at least 0.3 | 0.62584 | % | met on the schematic |
+| trim | ss_hot_wcs | Largest current step between neighbouring codes of all 64, 0.5 uA range | at most 2.1 | 1.9852 | % | met on the schematic |
+| trim | ss_hot_wcs | Set resistance at code -32 over the design value, 0.5 uA range | at most 0.77 | 0.60875 |  | met on the schematic |
+| trim | ss_hot_wcs | Set resistance at code 31 over the design value, 0.5 uA range | at least 1.38 | 1.3849 |  | met on the schematic |
+| trim | ss_hot_wcs | Range ratio with both codes at -32 | at least 9.85, at most 10.15 | 9.9945 |  | met on the schematic |
+| trim | ss_hot_wcs | Range ratio with both codes at 31 | at least 9.85, at most 10.15 | 10.018 |  | met on the schematic |
+| trim | ss_hot_wcs | Trimmed mean output at -20 C, 5 uA range, printed for the datasheet | no limit | 4.463 | uA | measured on the schematic (stretch) |
+| trim | ss_hot_wcs | Trimmed mean output at -20 C, 0.5 uA range, printed for the datasheet | no limit | 0.44578 | uA | measured on the schematic (stretch) |
+| trim | ss_hot_wcs | Trimmed mean output at 85 C, 5 uA range, printed for the datasheet | no limit | 5.6844 | uA | measured on the schematic (stretch) |
+| trim | ss_hot_wcs | Trimmed mean output at 85 C, 0.5 uA range, printed for the datasheet | no limit | 0.56798 | uA | measured on the schematic (stretch) |
+| trim | ss_hot_wcs | Drop across the switches in the set current's path at code -32 over the set-resistor voltage, 5 uA range, worst of 27, -20 and 85 C | at most 0.3 | 0.12957 | % | met on the schematic |
+| trim | ss_hot_wcs | Drop across the switches in the set current's path at code -32 over the set-resistor voltage, 0.5 uA range, worst of 27, -20 and 85 C | at most 0.3 | 0.13711 | % | met on the schematic |
+| trim | ss_hot_wcs | Change of that switch share from 27 C to -20 C or 85 C, 5 uA range | at most 0.2 | 0.027798 | % | met on the schematic |
+| trim | ss_hot_wcs | Change of that switch share from 27 C to -20 C or 85 C, 0.5 uA range | at most 0.2 | 0.028001 | % | met on the schematic |
+| trim | ss_hot_wcs | Model of the current against trim code, from the segments, against the transistors, both normalised to code 0, 5 uA range | at most 1 | 0.12553 | % | met on the schematic |
+| trim | ss_hot_wcs | Model of the current against trim code, from the segments, against the transistors, both normalised to code 0, 0.5 uA range | at most 1 | 0.054247 | % | met on the schematic |

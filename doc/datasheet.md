@@ -3,9 +3,11 @@
 
 ## Description
 
-framebias is a two-range bias current generator for a duty-cycled biopotential front end on IHP SG13G2, built from sg13_lv devices alone. It sources four equal currents of VREF/R, 5 uA with RANGE high and 0.5 uA with RANGE low. While PD is high every gate is parked at its rail and the block draws leakage only, so the front end can sleep between samples. After PD falls, every output is within 1% of its final value in 1.403 us (5 uA) and 7.785 us (0.5 uA) at the worst corner (ss_cold).
+framebias is a two-range bias current generator for a duty-cycled biopotential front end on IHP SG13G2, built from sg13_lv devices alone. It sources four equal currents of VREF/R, 5 uA with RANGE high and 0.5 uA with RANGE low. While PD is high every gate is parked at its rail and the block draws leakage only, so the front end can sleep between samples. After PD falls, every output is within 1% of its final value in 1.51 us (5 uA) and 8.117 us (0.5 uA) at the worst corner (ss_cold).
 
-A two-stage Miller OTA forces VREF across an rhigh set resistor of 120 kOhm (5 uA) or 1.2 MOhm (0.5 uA). Its second stage is the reference unit of a cascoded PMOS array whose other four units are the outputs. The Miller capacitor and the VREF filter are switched with RANGE, so the closed-loop Q stays between 0.5 and 0.707 in both ranges, and a 30 kOhm nulling resistor moves the Miller zero into the left half plane. The OTA tail copies a small tap on the array gate, so the ratio of the two stages' transconductances holds over the corners. At wake a boost feeds the OTA bias. It regulates on a second tap of the output current against a target held at VREF over its own rhigh leg, so it stops the outputs near 1.5 times their final value at either supply end, and a comparator with hysteresis on the sensed resistor voltage ends it. While it runs the VREF filter is bypassed, and a clamp holds dref near 0 V as gp falls at release. Nothing latches, so a late VREF or a slow supply ramp still starts the loop.
+A two-stage Miller OTA forces VREF across an rhigh set resistor of 120 kOhm (5 uA) or 1.2 MOhm (0.5 uA). Its second stage is the reference unit of a cascoded PMOS array whose other four units are the outputs. The Miller capacitor and the VREF filter are switched with RANGE, so the closed-loop Q stays between 0.5 and 0.707 in both ranges, and a 34 kOhm nulling resistor moves the Miller zero into the left half plane. The OTA tail copies a small tap on the array gate, so the ratio of the two stages' transconductances holds over the corners. At wake a boost feeds the OTA bias. It regulates on a second tap of the output current against a target held at VREF over its own rhigh leg, so it stops the outputs near 1.5 times their final value at either supply end, and a comparator with hysteresis on the sensed resistor voltage ends it. While it runs the VREF filter is bypassed, and a clamp holds dref near 0 V as gp falls at release. Nothing latches, so a late VREF or a slow supply ramp still starts the loop.
+
+Each range's set resistance has its own six-bit trim code (TRIMH0 to TRIMH5, TRIML0 to TRIML5), whose all-zero value is the design value. A search at 27 C brings the mean output within about half a step of 5.00 uA and the 0.5 uA range within half a step of a tenth of it, which removes the resistor's process spread and what the outputs share of the mismatch. The VREF filter and the boost target follow the active range's code.
 
 ## Pins
 
@@ -17,6 +19,8 @@ A two-stage Miller OTA forces VREF across an rhigh set resistor of 120 kOhm (5 u
 | PD | input | VSS to VDD, CMOS | power-down, active high |
 | RANGE | input | VSS to VDD, CMOS | 1 selects 5 uA, 0 selects 0.5 uA |
 | IOUT1 to IOUT4 | output | 0.2 to 0.7 V | sourced bias currents |
+| TRIMH0 to TRIMH5 | input | VSS to VDD, CMOS | 5 uA range trim code, two's complement, TRIMH5 the sign; all low is the design value |
+| TRIML0 to TRIML5 | input | VSS to VDD, CMOS | 0.5 uA range trim code, the same form |
 
 ## Default conditions
 
@@ -45,61 +49,116 @@ Every figure in this table comes from one whole `signoff run signoff/framebias.t
 | Parameter | Conditions | Least | Typical | Greatest | Unit | Limit | Status | Bench, netlist |
 |---|---|---|---|---|---|---|---|---|
 | **Accuracy** | | | | | | | | |
-| Output error against VREF/R, 5 uA | outputs held at 0.2, 0.45 and 0.7 V, worst output, before trim | 0.03736 | 0.05698 | 0.1397 | % | at most 2 | met | dc, extracted blocks |
-| Output error against VREF/R, 0.5 uA | outputs held at 0.2, 0.45 and 0.7 V, worst output, before trim | 0.05231 | 0.05818 | 0.184 | % | at most 2 | met | dc, extracted blocks |
-| Range ratio, 5 uA over 0.5 uA | each output, held at 0.2, 0.45 and 0.7 V | 9.9811 | 9.9986 to 9.9999 | 9.9999 |  | 9.85 to 10.15 | met | dc, extracted blocks |
-| Output-to-output mismatch sigma, 5 uA | IOUT1 against IOUT2 held at 0.45 V, 30 samples a corner, at tt, ss_cold and ff_hot only | 0.2673 | 0.3377 | 0.4148 | % | at most 1 | met | match, extracted blocks |
-| Error against the circuit's own VREF/R under mismatch, 5 uA | IOUT1 held at 0.45 V, mean minus and plus 3 sigma, 30 samples a corner | -2.225 | -1.827 to 1.851 | 2.162 | % | -2 to 2 | missed, pending | selferror, extracted blocks |
-| Error against the circuit's own VREF/R under mismatch, 0.5 uA | IOUT1 held at 0.45 V, mean minus and plus 3 sigma, 30 samples a corner | -4.311 | -3.589 to 3.439 | 4.068 | % | -2 to 2 | missed, pending | selferror, extracted blocks |
-| Range ratio under mismatch | IOUT1 held at 0.45 V, mean minus and plus 3 sigma, 30 samples a corner | 9.6929 | 9.7175 to 10.312 | 10.339 |  | none | printed | selferror, extracted blocks |
-| Output change over the supply range, 5 uA | VDD 1.08 to 1.32 V, outputs held at 0.2, 0.45 and 0.7 V | 0.01614 | 0.02451 | 0.1056 | % | at most 0.5 | met | line, extracted blocks |
-| Output change over the supply range, 0.5 uA | VDD 1.08 to 1.32 V, outputs held at 0.2, 0.45 and 0.7 V | 0.02312 | 0.03246 | 0.05074 | % | at most 0.5 | met | line, extracted blocks |
-| Error after a start from the latch candidate, 0.5 uA | gp low and vsense at VDD at the start, VDD 1.08 and 1.32 V | 0.03757 | 0.06648 | 0.1709 | % | at most 2 | met | latch, extracted blocks |
+| Output error against VREF/R, 5 uA | outputs held at 0.2, 0.45 and 0.7 V, worst output, before trim | 0.04616 | 0.138 | 0.4344 | % | at most 2 | met | dc, extracted blocks |
+| Output error against VREF/R, 0.5 uA | outputs held at 0.2, 0.45 and 0.7 V, worst output, before trim | 0.08463 | 0.1248 | 0.3549 | % | at most 2 | met | dc, extracted blocks |
+| Range ratio, 5 uA over 0.5 uA | each output, held at 0.2, 0.45 and 0.7 V | 9.9929 | 10 to 10.001 | 10.013 |  | 9.85 to 10.15 | met | dc, extracted blocks |
+| Output-to-output mismatch sigma, 5 uA | IOUT1 against IOUT2 held at 0.45 V, 30 samples a corner, at tt, ss_cold and ff_hot only | 0.375 | 0.4849 | 0.6031 | % | at most 1 | met | match, extracted blocks |
+| Error against the circuit's own VREF/R under mismatch, 5 uA | IOUT1 held at 0.45 V, mean minus and plus 3 sigma, 30 samples a corner | -2.569 | -2.027 to 1.962 | 2.511 | % | -2 to 2 | missed, pending | selferror, extracted blocks |
+| Error against the circuit's own VREF/R under mismatch, 0.5 uA | IOUT1 held at 0.45 V, mean minus and plus 3 sigma, 30 samples a corner | -4.644 | -4.011 to 3.832 | 4.831 | % | -2 to 2 | missed, pending | selferror, extracted blocks |
+| Range ratio under mismatch | IOUT1 held at 0.45 V, mean minus and plus 3 sigma, 30 samples a corner | 9.7253 | 9.7525 to 10.215 | 10.241 |  | none | printed | selferror, extracted blocks |
+| Output change over the supply range, 5 uA | VDD 1.08 to 1.32 V, outputs held at 0.2, 0.45 and 0.7 V | 0.02434 | 0.02434 | 0.1205 | % | at most 0.5 | met | line, extracted blocks |
+| Output change over the supply range, 0.5 uA | VDD 1.08 to 1.32 V, outputs held at 0.2, 0.45 and 0.7 V | 0.01282 | 0.03123 | 0.08373 | % | at most 0.5 | met | line, extracted blocks |
+| Error after a start from the latch candidate, 0.5 uA | gp low and vsense at VDD at the start, VDD 1.08 and 1.32 V | 0.07433 | 0.1287 | 0.3476 | % | at most 2 | met | latch, extracted blocks |
 | **Wake-up and transients** | | | | | | | | |
-| Wake-up to 1% of final, 5 uA | every output, from PD falling | 0.7307 | 0.9844 | 1.403 | us | at most 2 | met | wake, extracted blocks |
-| Wake-up to 1% of final, 0.5 uA | every output, from PD falling | 3.017 | 4.935 | 7.785 | us | at most 10 | met | wake, extracted blocks |
-| Wake-up to 1% of final, 5 uA, stretch goal | every output, from PD falling | 0.7307 | 0.9844 | 1.403 | us | at most 1 | stretch, missed | wake, extracted blocks |
-| Wake peak over final value, 5 uA | largest output sample after PD falls | 1.439 | 1.575 | 1.638 |  | at most 2 | met | wake, extracted blocks |
-| Wake peak over final value, 0.5 uA | largest output sample after PD falls | 1.504 | 1.669 | 1.745 |  | at most 2 | met | wake, extracted blocks |
-| Wake-up to 1% of final under mismatch, 5 uA | ss_cold, 30 samples, mean plus 3 sigma, 30 samples a corner, at ss_cold only | 1.248 | not run at tt | 1.526 | us | at most 2 | met | wake, extracted blocks |
-| Wake-up to 1% of final under mismatch, 0.5 uA | ss_cold, 30 samples, mean plus 3 sigma, 30 samples a corner, at ss_cold only | 7.111 | not run at tt | 8.598 | us | at most 10 | met | wake, extracted blocks |
-| Wake-up to 1% of final at both supply ends, 5 uA | VDD 1.08 and 1.32 V at each corner | 0.7307 | not run at tt | 1.403 | us | at most 2 | met | wake, extracted blocks |
-| Wake-up to 1% of final at both supply ends, 0.5 uA | VDD 1.08 and 1.32 V at each corner | 3.017 | not run at tt | 7.785 | us | at most 10 | met | wake, extracted blocks |
-| Wake peak over final value at both supply ends, 5 uA | VDD 1.08 and 1.32 V at each corner | 1.439 | not run at tt | 1.638 |  | at most 2 | met | wake, extracted blocks |
-| Wake peak over final value at both supply ends, 0.5 uA | VDD 1.08 and 1.32 V at each corner | 1.504 | not run at tt | 1.745 |  | at most 2 | met | wake, extracted blocks |
-| Largest voltage across a device on dref, nd or gp | power-down and wake, both ranges, VDD 1.08 and 1.32 V | 1.131 | not run at tt | 1.392 | V | at most 1.6 | met | wake, extracted blocks |
-| Least dref through the wake | power-down and wake, both ranges, VDD 1.08 and 1.32 V | -0.03105 | not run at tt | -3.201e-05 | V | none | printed | wake, extracted blocks |
-| Wake charge above the settled supply current, 5 uA | from PD falling until the outputs settle | -5.517 | 0.1893 | 0.1893 | pC | none | printed | wake, extracted blocks |
-| Wake charge above the settled supply current, 0.5 uA | from PD falling until the outputs settle | 1.358 | 3.619 | 4.964 | pC | none | printed | wake, extracted blocks |
-| Re-settling to 1% after RANGE rises (to 5 uA) | awake, every output | 0.6598 | 0.8817 | 1.153 | us | at most 2 | met | range, extracted blocks |
-| Re-settling to 1% after RANGE falls (to 0.5 uA) | awake, every output | 3.275 | 4.716 | 6.398 | us | at most 10 | met | range, extracted blocks |
-| Peak output change on a 100 mV supply step, 5 uA | 10 ns edges, 1.32 to 1.22 V and 1.08 to 1.18 V and back | 7.393 | 9.996 | 12.54 | % | none | printed | supply, extracted blocks |
-| Peak output change on a 100 mV supply step, 0.5 uA | 10 ns edges, 1.32 to 1.22 V and 1.08 to 1.18 V and back | 26 | 39.87 | 56.79 | % | none | printed | supply, extracted blocks |
-| Boost switch current during those supply steps | both ranges, peak | 1.962 | 2.072 | 7.311 | nA | at most 20 | met | supply, extracted blocks |
-| Overshoot on a VREF step, 5 uA | 6 mV step with 10 ns edges | 0.000171 | 1.124 | 4.073 | % | at most 5 | met | step, extracted blocks |
-| Overshoot on a VREF step, 0.5 uA | 6 mV step with 10 ns edges | 0.0002833 | 0.0007013 | 2.321 | % | at most 5 | met | step, extracted blocks |
-| Loop phase margin, 5 uA | loop broken at vsense | 65.45 | 72.41 | 77.06 | deg | at least 60 | met | loop, extracted blocks |
-| Loop phase margin, 0.5 uA | loop broken at vsense | 60.82 | 65.32 | 68.53 | deg | at least 60 | met | loop, extracted blocks |
-| Closed-loop pole Q, 5 uA | model with its parameters from the block benches | 0.5463 | 0.5463 | 0.6645 |  | 0.5 to 0.707 | met | model, extracted blocks |
-| Closed-loop pole Q, 0.5 uA | model with its parameters from the block benches | 0.534 | 0.5826 | 0.651 |  | 0.5 to 0.707 | met | model, extracted blocks |
-| Whole sequence, worst output error | PD, wake and RANGE sequence, every output, at tt only | 0.08866 | 0.08866 | 0.08866 | % | at most 2 | met | sequence, extracted blocks |
-| Whole sequence, worst output error | PD, wake and RANGE sequence, every output | 0.0614 | 0.08866 | 0.1844 | % | at most 2 | met | sequence, extracted blocks |
-| Bias start-up, OTA tail to 90% | PD release in either range, slow supply ramp | 0 | 0.2184 | 0.331 | us | at most 1 | met | startup, extracted blocks |
-| Start with VREF late or ramping, or on a 1 ms supply ramp | tail to 90% and the loop in regulation at the end | 0 | 0.244 | 0.451 | us | at most 10 | met | startup, extracted blocks |
-| Output settling after a late VREF, 5 uA | VREF 20 us after PD release, every output to 1% from VREF valid | 0.7457 | 1.099 | 1.737 | us | at most 2 | met | startup, extracted blocks |
-| Output settling after a late VREF, 0.5 uA | VREF 20 us after PD release, every output to 1% from VREF valid | 2.86 | 4.739 | 7.691 | us | at most 10 | met | startup, extracted blocks |
-| Output settling after a VREF ramp, 0.5 uA | 20 us ramp after PD release, every output to 1% from its end | 0.3756 | 0.7257 | 1.372 | us | at most 10 | met | startup, extracted blocks |
-| Output settling after a 10 us supply ramp, 0.5 uA | PD low, every output to 1% from the end of the ramp | 1.345 | 3.041 | 3.576 | us | at most 10 | met | startup, extracted blocks |
-| Output settling after a 1 ms supply ramp, 0.5 uA | PD low, VREF valid at the end of the ramp, every output to 1% from there | 2.857 | 4.328 | 5.926 | us | at most 10 | met | startup, extracted blocks |
+| Wake-up to 1% of final, 5 uA | every output, from PD falling | 0.7676 | 1.039 | 1.51 | us | at most 2 | met | wake, extracted blocks |
+| Wake-up to 1% of final, 0.5 uA | every output, from PD falling | 3.084 | 5.104 | 8.117 | us | at most 10 | met | wake, extracted blocks |
+| Wake-up to 1% of final, 5 uA, stretch goal | every output, from PD falling | 0.7676 | 1.039 | 1.51 | us | at most 1 | stretch, missed | wake, extracted blocks |
+| Wake peak over final value, 5 uA | largest output sample after PD falls | 1.44 | 1.57 | 1.638 |  | at most 2 | met | wake, extracted blocks |
+| Wake peak over final value, 0.5 uA | largest output sample after PD falls | 1.596 | 1.774 | 1.831 |  | at most 2 | met | wake, extracted blocks |
+| Wake-up to 1% of final under mismatch, 5 uA | ss_cold, 30 samples, mean plus 3 sigma, 30 samples a corner, at ss_cold only | 1.386 | not run at tt | 1.669 | us | at most 2 | met | wake, extracted blocks |
+| Wake-up to 1% of final under mismatch, 0.5 uA | ss_cold, 30 samples, mean plus 3 sigma, 30 samples a corner, at ss_cold only | 6.939 | not run at tt | 9.341 | us | at most 10 | met | wake, extracted blocks |
+| Wake-up to 1% of final at both supply ends, 5 uA | VDD 1.08 and 1.32 V at each corner | 0.7676 | 1.105 | 1.601 | us | at most 2 | met | wake, extracted blocks |
+| Wake-up to 1% of final at both supply ends, 0.5 uA | VDD 1.08 and 1.32 V at each corner | 3.084 | 5.278 | 8.117 | us | at most 10 | met | wake, extracted blocks |
+| Wake peak over final value at both supply ends, 5 uA | VDD 1.08 and 1.32 V at each corner | 1.44 | 1.624 | 1.638 |  | at most 2 | met | wake, extracted blocks |
+| Wake peak over final value at both supply ends, 0.5 uA | VDD 1.08 and 1.32 V at each corner | 1.596 | 1.841 | 1.841 |  | at most 2 | met | wake, extracted blocks |
+| Largest voltage across a device on dref, nd or gp | power-down and wake, both ranges, VDD 1.08 and 1.32 V | 1.131 | 1.391 | 1.394 | V | at most 1.6 | met | wake, extracted blocks |
+| Least dref through the wake | power-down and wake, both ranges, VDD 1.08 and 1.32 V | -0.02775 | -0.01884 to -0.00949 | 0.0003925 | V | none | printed | wake, extracted blocks |
+| Wake charge above the settled supply current, 5 uA | from PD falling until the outputs settle | -7.658 | -0.517 | 0.3192 | pC | none | printed | wake, extracted blocks |
+| Wake charge above the settled supply current, 0.5 uA | from PD falling until the outputs settle | 0.9273 | 3.522 | 5.289 | pC | none | printed | wake, extracted blocks |
+| Re-settling to 1% after RANGE rises (to 5 uA) | awake, every output | 0.6449 | 0.8697 | 1.148 | us | at most 2 | met | range, extracted blocks |
+| Re-settling to 1% after RANGE falls (to 0.5 uA) | awake, every output | 3.333 | 4.817 | 6.541 | us | at most 10 | met | range, extracted blocks |
+| Peak output change on a 100 mV supply step, 5 uA | 10 ns edges, 1.32 to 1.22 V and 1.08 to 1.18 V and back | 7.446 | 10.08 | 13.16 | % | none | printed | supply, extracted blocks |
+| Peak output change on a 100 mV supply step, 0.5 uA | 10 ns edges, 1.32 to 1.22 V and 1.08 to 1.18 V and back | 25.86 | 39.78 | 56.74 | % | none | printed | supply, extracted blocks |
+| Boost switch current during those supply steps | both ranges, peak | 1.887 | 2.022 | 7.414 | nA | at most 20 | met | supply, extracted blocks |
+| Overshoot on a VREF step, 5 uA | 6 mV step with 10 ns edges | 1.86e-05 | 1.86e-05 | 1.621 | % | at most 5 | met | step, extracted blocks |
+| Overshoot on a VREF step, 0.5 uA | 6 mV step with 10 ns edges | 0.0002189 | 0.001007 | 0.02976 | % | at most 5 | met | step, extracted blocks |
+| Loop phase margin, 5 uA | loop broken at vsense | 65.44 | 72.91 | 77.88 | deg | at least 60 | met | loop, extracted blocks |
+| Loop phase margin, 0.5 uA | loop broken at vsense | 60.91 | 65.54 | 68.84 | deg | at least 60 | met | loop, extracted blocks |
+| Closed-loop pole Q, 5 uA | model with its parameters from the block benches | 0.5546 | 0.5546 | 0.696 |  | 0.5 to 0.707 | met | model, extracted blocks |
+| Closed-loop pole Q, 0.5 uA | model with its parameters from the block benches | 0.5305 | 0.5824 | 0.6566 |  | 0.5 to 0.707 | met | model, extracted blocks |
+| Whole sequence, worst output error | PD, wake and RANGE sequence, every output, at tt only | 0.1422 | 0.1422 | 0.1422 | % | at most 2 | met | sequence, extracted blocks |
+| Whole sequence, worst output error | PD, wake and RANGE sequence, every output | 0.07978 | 0.1422 | 0.4237 | % | at most 2 | met | sequence, extracted blocks |
+| Bias start-up, OTA tail to 90% | PD release in either range, slow supply ramp | 0 | 0.2651 | 0.4567 | us | at most 1 | met | startup, extracted blocks |
+| Start with VREF late or ramping, or on a 1 ms supply ramp | tail to 90% and the loop in regulation at the end | 0 | 0.246 | 0.457 | us | at most 10 | met | startup, extracted blocks |
+| Output settling after a late VREF, 5 uA | VREF 20 us after PD release, every output to 1% from VREF valid | 0.8179 | 1.228 | 1.925 | us | at most 2 | met | startup, extracted blocks |
+| Output settling after a late VREF, 0.5 uA | VREF 20 us after PD release, every output to 1% from VREF valid | 2.981 | 4.862 | 7.994 | us | at most 10 | met | startup, extracted blocks |
+| Output settling after a VREF ramp, 0.5 uA | 20 us ramp after PD release, every output to 1% from its end | 0.6092 | 1.052 | 1.804 | us | at most 10 | met | startup, extracted blocks |
+| Output settling after a 10 us supply ramp, 0.5 uA | PD low, every output to 1% from the end of the ramp | 1.374 | 3.077 | 3.557 | us | at most 10 | met | startup, extracted blocks |
+| Output settling after a 1 ms supply ramp, 0.5 uA | PD low, VREF valid at the end of the ramp, every output to 1% from there | 2.975 | 4.45 | 6.189 | us | at most 10 | met | startup, extracted blocks |
 | **Supply and noise** | | | | | | | | |
-| Supply current, 5 uA | outputs loaded, at tt only | 36.63 | 36.63 | 36.63 | uA | at most 60 | met | power, extracted blocks |
-| Power-down current | PD high, at ff_hot only | 40.65 | not run at tt | 40.65 | nA | at most 200 | met | power, extracted blocks |
-| Output noise current, 1 Hz to 1 MHz, 5 uA | IOUT1 held at 0.45 V, from .noise | 1.843 | 2.14 | 2.631 | nA rms | none | printed | noise, extracted blocks |
+| Supply current, 5 uA | outputs loaded, at tt only | 36.6 | 36.6 | 36.6 | uA | at most 60 | met | power, extracted blocks |
+| Power-down current | PD high, at ff_hot only | 62.59 | not run at tt | 62.59 | nA | at most 200 | met | power, extracted blocks |
+| Output noise current, 1 Hz to 1 MHz, 5 uA | IOUT1 held at 0.45 V, from .noise | 1.855 | 2.151 | 2.645 | nA rms | none | printed | noise, extracted blocks |
 | rhigh unit noise over 4kT/R | one set-resistor unit, unbiased | 1 | 1 | 1 |  | 0.98 to 1.02 | met | rhigh, kit device |
 | **Other rows** | | | | | | | | |
-| Model wake-up time against the transistors, 5 uA range | as its description says | 0.2353 | 12.58 | 13.96 | % | at most 20 | met | model, extracted blocks |
-| Model wake-up time against the transistors, 0.5 uA range | as its description says | 5.825 | 7.879 | 11.74 | % | at most 20 | met | model, extracted blocks |
-| Model output noise of IOUT1 from 1 Hz to 1 MHz, 5 uA range, over that of a transistor .noise run at the same corner, with the flicker of the array units and the OTA from block noise runs | as its description says | 1.002 | 1.011 | 1.011 |  | 0.8 to 1.25 | met | model, extracted blocks |
+| Model wake-up time against the transistors, 5 uA range | as its description says | 0.3859 | 13.65 | 13.65 | % | at most 20 | met | model, extracted blocks |
+| Model wake-up time against the transistors, 0.5 uA range | as its description says | 4.383 | 6.847 | 11.34 | % | at most 20 | met | model, extracted blocks |
+| Model output noise of IOUT1 from 1 Hz to 1 MHz, 5 uA range, over that of a transistor .noise run at the same corner, with the flicker of the array units and the OTA from block noise runs | as its description says | 1.004 | 1.014 | 1.014 |  | 0.8 to 1.25 | met | model, extracted blocks |
+| Worst output error against VREF/R after a start from VREF at 0 V and PD high, PD release and VREF arrival, 5 uA range, at 1.08 V and 1.32 V | as its description says | 0.02205 | 0.1291 | 0.331 | % | at most 2 | met | coldstart, extracted blocks |
+| Worst output error against VREF/R after a start from VREF at 0 V and PD high, 0.5 uA range, at 1.08 V and 1.32 V | as its description says | 0.0755 | 0.1178 | 0.5613 | % | at most 2 | met | coldstart, extracted blocks |
+| Settling of every output to 1% after VREF arrives, from that start, 5 uA range, at 1.08 V and 1.32 V | as its description says | 0.8201 | 1.259 | 1.925 | us | at most 2 | met | coldstart, extracted blocks |
+| Settling of every output to 1% after VREF arrives, from that start, 0.5 uA range, at 1.08 V and 1.32 V | as its description says | 2.974 | 5.061 | 7.995 | us | at most 10 | met | coldstart, extracted blocks |
+| Supply current at that first operating point, VREF at 0 V and PD high, at 1.08 V and 1.32 V | as its description says | 0.2854 | 4.421 | 63.3 | nA | at most 200 | met | coldstart, extracted blocks |
+| Mean output after the 27 C search against 5.00 uA | as its description says | -0.6823 | 0.1241 | 0.1241 | % | -1.5 to 1.5 | met | trim, extracted blocks |
+| Mean output after the 27 C search against a tenth of the trimmed 5 uA current | as its description says | -0.1007 | -0.01026 | 0.00107 | % | -1.5 to 1.5 | met | trim, extracted blocks |
+| Range ratio at the two searched codes | as its description says | 10 | 10 | 10.01 |  | 9.85 to 10.15 | met | trim, extracted blocks |
+| Mean output after the 27 C search against 5.00 uA, every one of 30 samples | as its description says, 30 samples a corner, at tt only | -0.5621 | -0.5621 to 0.978 | 0.978 | % | -1.5 to 1.5 | met | trim, extracted blocks |
+| Mean output after the 27 C search against a tenth of the trimmed 5 uA current, every one of 30 samples | as its description says, 30 samples a corner, at tt only | -0.6303 | -0.6303 to 0.5972 | 0.5972 | % | -1.5 to 1.5 | met | trim, extracted blocks |
+| Range ratio at the two searched codes, every one of 30 samples | as its description says, 30 samples a corner, at tt only | 9.941 | 9.941 to 10.06 | 10.06 |  | 9.85 to 10.15 | met | trim, extracted blocks |
+| Least current step between neighbouring codes of all 64, 5 uA range | as its description says | 0.6257 | 0.778 | 0.8556 | % | at least 0.3 | met | trim, extracted blocks |
+| Largest current step between neighbouring codes of all 64, 5 uA range | as its description says | 1.968 | 1.979 | 1.999 | % | at most 2.1 | met | trim, extracted blocks |
+| Set resistance at code -32 over the design value, 5 uA range | as its description says | 0.609 | 0.609 | 0.6093 |  | at most 0.77 | met | trim, extracted blocks |
+| Set resistance at code 31 over the design value, 5 uA range | as its description says | 1.382 | 1.383 | 1.385 |  | at least 1.38 | met | trim, extracted blocks |
+| Least current step between neighbouring codes of all 64, 0.5 uA range | as its description says | 0.6258 | 0.6284 | 0.6476 | % | at least 0.3 | met | trim, extracted blocks |
+| Largest current step between neighbouring codes of all 64, 0.5 uA range | as its description says | 1.984 | 1.988 | 1.988 | % | at most 2.1 | met | trim, extracted blocks |
+| Set resistance at code -32 over the design value, 0.5 uA range | as its description says | 0.6087 | 0.6088 | 0.6091 |  | at most 0.77 | met | trim, extracted blocks |
+| Set resistance at code 31 over the design value, 0.5 uA range | as its description says | 1.384 | 1.385 | 1.385 |  | at least 1.38 | met | trim, extracted blocks |
+| Range ratio with both codes at -32 | as its description says | 9.993 | 9.998 | 10 |  | 9.85 to 10.15 | met | trim, extracted blocks |
+| Range ratio with both codes at 31 | as its description says | 9.999 | 10.01 | 10.02 |  | 9.85 to 10.15 | met | trim, extracted blocks |
+| Trimmed mean output at -20 C, 5 uA range, printed for the datasheet | as its description says | 4.463 | 4.498 | 4.498 | uA | none | printed | trim, extracted blocks |
+| Trimmed mean output at -20 C, 0.5 uA range, printed for the datasheet | as its description says | 0.4458 | 0.4498 | 0.4498 | uA | none | printed | trim, extracted blocks |
+| Trimmed mean output at 85 C, 5 uA range, printed for the datasheet | as its description says | 5.684 | 5.736 | 5.736 | uA | none | printed | trim, extracted blocks |
+| Trimmed mean output at 85 C, 0.5 uA range, printed for the datasheet | as its description says | 0.568 | 0.5734 | 0.5735 | uA | none | printed | trim, extracted blocks |
+| Drop across the switches in the set current's path at code -32 over the set-resistor voltage, 5 uA range, worst of 27, -20 and 85 C | as its description says | 0.1296 | 0.1329 | 0.2151 | % | at most 0.3 | met | trim, extracted blocks |
+| Drop across the switches in the set current's path at code -32 over the set-resistor voltage, 0.5 uA range, worst of 27, -20 and 85 C | as its description says | 0.1349 | 0.1349 | 0.2277 | % | at most 0.3 | met | trim, extracted blocks |
+| Change of that switch share from 27 C to -20 C or 85 C, 5 uA range | as its description says | 0.0278 | 0.02961 | 0.04605 | % | at most 0.2 | met | trim, extracted blocks |
+| Change of that switch share from 27 C to -20 C or 85 C, 0.5 uA range | as its description says | 0.028 | 0.02931 | 0.04641 | % | at most 0.2 | met | trim, extracted blocks |
+| Model of the current against trim code, from the segments, against the transistors, both normalised to code 0, 5 uA range | as its description says | 0.09511 | 0.09511 | 0.1763 | % | at most 1 | met | trim, extracted blocks |
+| Model of the current against trim code, from the segments, against the transistors, both normalised to code 0, 0.5 uA range | as its description says | 0.05425 | 0.06012 | 0.1176 | % | at most 1 | met | trim, extracted blocks |
+| Wake-up at the searched code, 5 uA range, at 1.08 V and 1.32 V | as its description says | 0.8859 | 1.104 | 1.618 | us | at most 2 | met | trim_wake, extracted blocks |
+| Wake-up at the searched code, 0.5 uA range, at 1.08 V and 1.32 V | as its description says | 3.716 | 5.272 | 6.913 | us | at most 10 | met | trim_wake, extracted blocks |
+| Wake peak at the searched code, 5 uA range, at 1.08 V and 1.32 V | as its description says | 1.442 | 1.624 | 1.763 |  | at most 2 | met | trim_wake, extracted blocks |
+| Wake peak at the searched code, 0.5 uA range, at 1.08 V and 1.32 V | as its description says | 1.611 | 1.841 | 1.984 |  | at most 2 | met | trim_wake, extracted blocks |
+| Step overshoot at the searched code, 5 uA range | as its description says | 1.21e-05 | 1.21e-05 | 4.038 | % | at most 5 | met | trim_step, extracted blocks |
+| Step overshoot at the searched code, 0.5 uA range | as its description says | 0.0006663 | 0.001017 | 0.02584 | % | at most 5 | met | trim_step, extracted blocks |
+| Loop phase margin at the searched code, 5 uA range | as its description says | 63.68 | 72.91 | 79.99 | deg | at least 60 | met | trim_loop, extracted blocks |
+| Loop phase margin at the searched code, 0.5 uA range | as its description says | 60.55 | 65.54 | 68.95 | deg | at least 60 | met | trim_loop, extracted blocks |
+| Largest voltage across any MOS device pair during the wake at the searched code, 5 uA range, at 1.08 V and 1.32 V | as its description says | 1.132 | 1.379 | 1.383 | V | at most 1.6 | met | trim_wake, extracted blocks |
+| Largest voltage across any MOS device pair during the wake at the searched code, 0.5 uA range, at 1.08 V and 1.32 V | as its description says | 1.131 | 1.39 | 1.392 | V | at most 1.6 | met | trim_wake, extracted blocks |
+| Wake-up at codes -32 and 31, 5 uA range | as its description says, at tt only | 0.7859 | 1.304 | 1.304 | us | at most 2 | met | trim_wake, extracted blocks |
+| Wake-up at codes -32 and 31, 0.5 uA range | as its description says, at tt only | 3.609 | 6.391 | 6.391 | us | at most 10 | met | trim_wake, extracted blocks |
+| Wake peak at codes -32 and 31, 5 uA range | as its description says, at tt only | 1.449 | 1.687 | 1.687 |  | at most 2 | met | trim_wake, extracted blocks |
+| Wake peak at codes -32 and 31, 0.5 uA range | as its description says, at tt only | 1.603 | 1.928 | 1.928 |  | at most 2 | met | trim_wake, extracted blocks |
+| Step overshoot at codes -32 and 31, 5 uA range | as its description says, at tt only | 0.0001979 | 0.126 | 0.126 | % | at most 5 | met | trim_step, extracted blocks |
+| Step overshoot at codes -32 and 31, 0.5 uA range | as its description says, at tt only | 0.0001941 | 0.00326 | 0.00326 | % | at most 5 | met | trim_step, extracted blocks |
+| Loop phase margin at codes -32 and 31, 5 uA range | as its description says, at tt only | 69.95 | 69.95 | 78.23 | deg | at least 60 | met | trim_loop, extracted blocks |
+| Loop phase margin at codes -32 and 31, 0.5 uA range | as its description says, at tt only | 65.42 | 65.42 | 65.88 | deg | at least 60 | met | trim_loop, extracted blocks |
+| Closed-loop Q of the model fitted to the block benches at codes -32 and 31, 5 uA range | as its description says, at tt only | 0.5092 | 0.5092 to 0.5802 | 0.5802 |  | 0.5 to 0.707 | met | model, extracted blocks |
+| Closed-loop Q of the model fitted to the block benches at codes -32 and 31, 0.5 uA range | as its description says, at tt only | 0.5789 | 0.5789 to 0.5894 | 0.5894 |  | 0.5 to 0.707 | met | model, extracted blocks |
+| Re-settling of every output after the code steps from -32 to 31 while awake, 5 uA range | as its description says | 0.5813 | 0.9102 | 1.832 | us | at most 2 | met | trim_change, extracted blocks |
+| Re-settling of every output after the code steps from 31 to -32 while awake, 5 uA range | as its description says | 0.3639 | 0.5011 | 0.6119 | us | at most 2 | met | trim_change, extracted blocks |
+| Re-settling of every output after the code steps from -32 to 31 while awake, 0.5 uA range | as its description says | 2.278 | 4.458 | 8.546 | us | at most 10 | met | trim_change, extracted blocks |
+| Re-settling of every output after the code steps from 31 to -32 while awake, 0.5 uA range | as its description says | 1.202 | 1.609 | 2.065 | us | at most 10 | met | trim_change, extracted blocks |
 
 The rows self_error_high and self_error_low miss their limits and stand in signoff/pending with their best figures and the attempts recorded in doc/attempts.
 
@@ -107,43 +166,74 @@ The rows self_error_high and self_error_low miss their limits and stand in signo
 
 ![Wake-up of IOUT1 in both ranges](datasheet_wake.png)
 
-IOUT1 after PD falls at tt, ss_cold and ff_hot, over its final value, each output into its bench load (wake bench, `signoff sim doc/datasheet/framebias_datasheet.toml wake --corner CORNER`, extracted blocks). The other three outputs never differ from IOUT1 by more than 22% of its final value, so they are not drawn.
+IOUT1 after PD falls at tt, ss_cold and ff_hot, over its final value, each output into its bench load (wake bench, `signoff sim doc/datasheet/framebias_datasheet.toml wake --corner CORNER`, extracted blocks). The other three outputs never differ from IOUT1 by more than 15% of its final value, so they are not drawn.
 
-The boost stops the outputs at 1.638 times their final value at most in the 5 uA range (ff_hot) and 1.745 times in the 0.5 uA range (ff_hot). The supply charge drawn from PD falling until the outputs settle, above the settled supply current, is -5.517 to 0.1893 pC in the 5 uA range and 1.358 to 4.964 pC in the 0.5 uA range over the five corners. A negative charge means that the wake drew less than the settled supply current over that time, because the outputs rise from zero. A RANGE edge while awake re-settles every output to 1% within 1.153 us when RANGE rises (ss_cold) and 6.398 us when it falls (ss_cold). A 100 mV supply step with 10 ns edges moves the outputs by 7.393 to 12.54% in the 5 uA range and 26 to 56.79% in the 0.5 uA range at the peak of the excursion, while the loop recovers without the boost. These figures come from the whole run (wake, range and supply benches, extracted blocks).
+The boost stops the outputs at 1.638 times their final value at most in the 5 uA range (ff_hot) and 1.831 times in the 0.5 uA range (ff_hot). The supply charge drawn from PD falling until the outputs settle, above the settled supply current, is -7.658 to 0.3192 pC in the 5 uA range and 0.9273 to 5.289 pC in the 0.5 uA range over the five corners. A negative charge means that the wake drew less than the settled supply current over that time, because the outputs rise from zero. A RANGE edge while awake re-settles every output to 1% within 1.148 us when RANGE rises (ss_cold) and 6.541 us when it falls (ss_cold). A 100 mV supply step with 10 ns edges moves the outputs by 7.446 to 13.16% in the 5 uA range and 25.86 to 56.74% in the 0.5 uA range at the peak of the excursion, while the loop recovers without the boost. These figures come from the whole run (wake, range and supply benches, extracted blocks).
 
 ## Loop gain
 
 ![Loop gain and phase in both ranges](datasheet_loop.png)
 
-Loop gain and phase at tt, from Tian's two injections at the break between the set-resistor tap and the OTA's feedback input, outputs loaded (loop bench, `signoff sim doc/datasheet/framebias_datasheet.toml loop --corner tt`, extracted blocks). The loop has 65.68 dB at 10 Hz and 72.41 degrees of phase margin at 1.048 MHz in the 5 uA range, and 86.3 dB at 10 Hz and 65.32 degrees of phase margin at 202.8 kHz in the 0.5 uA range. The least margin over the five corners is 65.45 degrees (ss_cold_bcs) in the 5 uA range and 60.82 degrees (ff_hot) in the 0.5 uA range (whole run).
+Loop gain and phase at tt, from Tian's two injections at the break between the set-resistor tap and the OTA's feedback input, outputs loaded (loop bench, `signoff sim doc/datasheet/framebias_datasheet.toml loop --corner tt`, extracted blocks). The loop has 65.67 dB at 10 Hz and 72.91 degrees of phase margin at 1.046 MHz in the 5 uA range, and 86.32 dB at 10 Hz and 65.54 degrees of phase margin at 202.6 kHz in the 0.5 uA range. The least margin over the five corners is 65.44 degrees (ss_cold_bcs) in the 5 uA range and 60.91 degrees (ff_hot) in the 0.5 uA range (whole run).
 
 ## Output compliance
 
 ![IOUT1 against its voltage in both ranges](datasheet_output_iv.png)
 
-IOUT1 swept by a source from 0.2 to 0.7 V in 10 mV steps while the other outputs drive their bench loads, against VREF/R of the corner's own set-resistor unit (output_iv bench, a DC sweep checked for regulation and a started bias at every point, `signoff sim doc/datasheet/framebias_datasheet.toml output_iv --corner CORNER` at tt, ss_cold and ff_hot, extracted blocks). Over the sweep IOUT1 changes by at most 0.06034% in the 5 uA range and 0.03708% in the 0.5 uA range.
+IOUT1 swept by a source from 0.2 to 0.7 V in 10 mV steps while the other outputs drive their bench loads, against VREF/R of the corner's own set-resistor unit (output_iv bench, a DC sweep checked for regulation and a started bias at every point, `signoff sim doc/datasheet/framebias_datasheet.toml output_iv --corner CORNER` at tt, ss_cold and ff_hot, extracted blocks). Over the sweep IOUT1 changes by at most 0.0604% in the 5 uA range and 0.0371% in the 0.5 uA range.
 
 ## Supply rejection
 
 ![Supply rejection of IOUT1 in both ranges](datasheet_supply_ac.png)
 
-The current of IOUT1 into its bench load for 1 V of ac on VDD, from 1 Hz to 10 MHz, in uA/V and over the output's own current (supply_ac bench, an .ac run from an operating point checked for regulation and a started bias, `signoff sim doc/datasheet/framebias_datasheet.toml supply_ac --corner CORNER` at tt, ss_cold and ff_hot, extracted blocks). At tt it is 4 nA/V (0.0799%/V) at 1 Hz in the 5 uA range, rising to 9.24 uA/V (185%/V) at 2.512 MHz, and 0.648 nA/V (0.13%/V) at 1 Hz in the 0.5 uA range, rising to 2.05 uA/V (411%/V) at 501.2 kHz.
+The current of IOUT1 into its bench load for 1 V of ac on VDD, from 1 Hz to 10 MHz, in uA/V and over the output's own current (supply_ac bench, an .ac run from an operating point checked for regulation and a started bias, `signoff sim doc/datasheet/framebias_datasheet.toml supply_ac --corner CORNER` at tt, ss_cold and ff_hot, extracted blocks). At tt it is 1.19 nA/V (0.0238%/V) at 1 Hz in the 5 uA range, rising to 9.08 uA/V (181%/V) at 2.512 MHz, and 0.62 nA/V (0.124%/V) at 1 Hz in the 0.5 uA range, rising to 2.05 uA/V (410%/V) at 501.2 kHz.
 
 ## Noise
 
 ![Output noise current density of IOUT1 in the 5 uA range](datasheet_noise.png)
 
-The noise current of IOUT1 in the 5 uA range with the outputs held at 0.45 V, from an ngspice .noise run at the awake operating point (noise_density bench, `signoff sim doc/datasheet/framebias_datasheet.toml noise_density --corner CORNER`, extracted blocks). At tt the density is 94.8 pA/sqrt(Hz) at 10 Hz, 9.65 pA/sqrt(Hz) at 1 kHz and 1.96 pA/sqrt(Hz) at 100 kHz. Integrated from 1 Hz to 1 MHz it is 1.843 to 2.631 nA rms over the five corners (noise bench, whole run). ngspice has no periodic noise analysis and its devices are silent in transient, so these figures are an estimate from .noise of the settled, awake circuit. They leave out the noise of the wake itself and whatever the PD duty cycle folds into the band.
+The noise current of IOUT1 in the 5 uA range with the outputs held at 0.45 V, from an ngspice .noise run at the awake operating point (noise_density bench, `signoff sim doc/datasheet/framebias_datasheet.toml noise_density --corner CORNER`, extracted blocks). At tt the density is 94.9 pA/sqrt(Hz) at 10 Hz, 9.65 pA/sqrt(Hz) at 1 kHz and 1.96 pA/sqrt(Hz) at 100 kHz. Integrated from 1 Hz to 1 MHz it is 1.855 to 2.645 nA rms over the five corners (noise bench, whole run). ngspice has no periodic noise analysis and its devices are silent in transient, so these figures are an estimate from .noise of the settled, awake circuit. They leave out the noise of the wake itself and whatever the PD duty cycle folds into the band.
 
-## Mismatch and trim
+## Mismatch
 
 ![Spread of the mismatch samples](datasheet_mismatch.png)
 
 Each panel stacks the 30 fixed-seed mismatch samples of every corner that its row names, from the whole run's per-sample logs (match and selferror benches, extracted blocks). The spread of the samples at each corner is checked against the run's own statistic.
 
-IOUT1 and IOUT2 differ with a sigma of at most 0.4148% in the 5 uA range (ss_cold). Against the circuit's own set resistor, read at its return, the output error spans -2.225 to 2.162% in the 5 uA range and -4.311 to 4.068% in the 0.5 uA range (mean minus and plus 3 sigma, over the five corners), which misses the specification's 2% before trim. The range ratio spreads over 9.693 to 10.34, because the 5 uA range uses one set-resistor unit against the ten of the other range.
+IOUT1 and IOUT2 differ with a sigma of at most 0.6031% in the 5 uA range (ss_cold). Against the circuit's own set resistor, read at its return, the output error spans -2.569 to 2.511% in the 5 uA range and -4.644 to 4.831% in the 0.5 uA range (mean minus and plus 3 sigma, over the five corners), which misses the specification's 2% before trim. The range ratio spreads over 9.725 to 10.24, because the 5 uA range uses one set-resistor unit against the ten of the other range.
 
-A trim of the set resistor in each range, set against a measured output current, corrects what is common to the outputs: the resistor's own value and mismatch, hence the ratio spread, the OTA offset and the reference unit's error. It cannot correct the outputs against one another, so what stays after trim is the output-to-output mismatch above, measured in the 5 uA range. The trim is planned and not part of this design.
+The trim below corrects what is common to the outputs: the resistor's own value and mismatch, hence the ratio spread, the OTA offset and the reference unit's error. It cannot correct the outputs against one another, so what stays after trim is the output-to-output mismatch above, measured in the 5 uA range.
+
+## Trim
+
+Each range has its own six-bit code, TRIMH0 to TRIMH5 for 5 uA and TRIML0 to TRIML5 for 0.5 uA, in two's complement. The all-zero code, which a cleared register or pins tied low give, is the design value, so every row of the characteristics table holds with the pins at VSS. A code scales only its own range's set resistance. The 5 uA segments sit at the string's grounded end, where the NMOS switches that short them have the whole supply as gate drive, and are shorted in the 0.5 uA range, so equal codes keep the ratio at 10. The 0.5 uA segments sit between the upper units and tap1, which the 5 uA range bypasses. Each switch gate is a NOR of its bit and its range's disable, so a range's gates sit at VSS in power-down and while the other range is active, and their gate current costs no power-down current. The VREF filter capacitance and the boost target's resistor follow the active range's code.
+
+![Mean output against trim code at 27 C](datasheet_trim.png)
+
+The mean output against code at 27 C at the typical, bcs (ff_hot) and wcs (ss_cold) passive corners, with the model's current computed from the segments at typical passives (trim bench, whole run, extracted blocks). Codes -32 and 31 give 0.6093 and 1.382 times the design resistance in the 5 uA range and 0.6091 and 1.384 in the 0.5 uA range, at the worst corner. The steps between neighbouring codes are 0.6257 to 1.999% (5 uA) and 0.6258 to 1.988% (0.5 uA), largest at the least-resistance end, so the LSB is about 1.2% of the design current. The step from code -1 to 0 is 0.6 of the others, because the top segment is 0.4 LSB short.
+
+The production search runs at 27 C with the part awake and the outputs at 0.45 V. It steps through all 64 codes of the 5 uA range and keeps the one whose mean output is nearest 5.00 uA, then steps through the 0.5 uA codes and keeps the one nearest a tenth of the trimmed 5 uA current, so the pair also holds the range ratio. At the five corners' process, supply and passives the residual is -0.6823 to 0.1241% (5 uA) and -0.1007 to 0.00107% (0.5 uA), and the trimmed ratio 10 to 10.01. Over 30 mismatch samples at tt every sample is within -0.5621 to 0.978% and -0.6303 to 0.5972%, with ratios of 9.941 to 10.06.
+
+![Trimmed output against temperature](datasheet_trim_temperature.png)
+
+The trimmed current still follows the resistor's temperature coefficient: 4.463 to 4.498 uA at -20 C and 5.684 to 5.736 uA at 85 C in the 5 uA range, and 0.4458 to 0.4498 and 0.568 to 0.5735 uA in the 0.5 uA range, over the five corners' process and passives with the code found at 27 C.
+
+Rows at the code that each run's own search finds, run at the corner's temperature, and a code change between the end codes while awake:
+
+| Row | Limit | Worst (where) |
+|---|---|---|
+| wake_high_trimmed_supply_ends | at most 2 | 1.618 (ss_cold vdd=1.08) |
+| wake_low_trimmed_supply_ends | at most 10 | 6.913 (ss_cold vdd=1.08) |
+| wake_peak_high_trimmed_supply_ends | at most 2 | 1.763 (ff_hot vdd=1.32) |
+| wake_peak_low_trimmed_supply_ends | at most 2 | 1.984 (ff_hot vdd=1.32) |
+| overshoot_high_trimmed | at most 5 | 4.038 (ff_hot) |
+| overshoot_low_trimmed | at most 5 | 0.02584 (ff_hot_lowvdd) |
+| pm_high_trimmed | at least 60 | 63.68 (ss_cold_bcs) |
+| pm_low_trimmed | at least 60 | 60.55 (ff_hot) |
+| trim_change_up_high | at most 2 | 1.832 (ss_cold) |
+| trim_change_down_high | at most 2 | 0.6119 (ss_cold) |
+| trim_change_up_low | at most 10 | 8.546 (ss_cold) |
+| trim_change_down_low | at most 10 | 2.065 (ss_cold) |
 
 ## Model
 
@@ -151,53 +241,53 @@ framebias/model.py is a behavioural model of the loop and of the wake. The loop 
 
 | Corner | Range | Transistors (us) | Model (us) | Error | Q | f0 (MHz) | Model phase margin | Loop bench phase margin |
 |---|---|---|---|---|---|---|---|---|
-| tt | 5 uA | 0.9844 | 1.108 | 13% | 0.546 | 1.77 | 76.5 deg | 72.4 deg |
-| tt | 0.5 uA | 4.935 | 5.324 | 7.9% | 0.583 | 0.407 | 68.7 deg | 65.3 deg |
-| ss_cold | 5 uA | 1.403 | 1.344 | 4.2% | 0.553 | 1.44 | 77.4 deg | 77.1 deg |
-| ss_cold | 0.5 uA | 7.785 | 8.239 | 5.8% | 0.534 | 0.323 | 71.5 deg | 68.5 deg |
-| ff_hot | 5 uA | 0.7307 | 0.8327 | 14% | 0.6 | 2.32 | 71.8 deg | 66.2 deg |
-| ff_hot | 0.5 uA | 3.017 | 3.371 | 12% | 0.651 | 0.557 | 65.1 deg | 60.8 deg |
-| ss_cold_bcs | 5 uA | 1.01 | 1.013 | 0.24% | 0.664 | 2.37 | 69.2 deg | 65.4 deg |
-| ss_cold_bcs | 0.5 uA | 4.519 | 4.86 | 7.5% | 0.607 | 0.545 | 67.9 deg | 63.7 deg |
-| ff_hot_lowvdd | 5 uA | 0.8139 | 0.8765 | 7.7% | 0.593 | 2.21 | 72.1 deg | 67.1 deg |
-| ff_hot_lowvdd | 0.5 uA | 3.178 | 3.534 | 11% | 0.642 | 0.548 | 65.5 deg | 61.3 deg |
+| tt | 5 uA | 1.039 | 1.181 | 14% | 0.555 | 1.74 | 76 deg | 72.9 deg |
+| tt | 0.5 uA | 5.104 | 5.454 | 6.8% | 0.582 | 0.405 | 69 deg | 65.5 deg |
+| ss_cold | 5 uA | 1.51 | 1.5 | 0.64% | 0.558 | 1.44 | 76.7 deg | 77.9 deg |
+| ss_cold | 0.5 uA | 8.117 | 8.473 | 4.4% | 0.53 | 0.323 | 71.9 deg | 68.8 deg |
+| ff_hot | 5 uA | 0.7676 | 0.8689 | 13% | 0.619 | 2.24 | 70.9 deg | 66.2 deg |
+| ff_hot | 0.5 uA | 3.084 | 3.434 | 11% | 0.657 | 0.55 | 65 deg | 60.9 deg |
+| ss_cold_bcs | 5 uA | 1.115 | 1.119 | 0.39% | 0.696 | 2.29 | 67.1 deg | 65.4 deg |
+| ss_cold_bcs | 0.5 uA | 4.707 | 5.021 | 6.7% | 0.606 | 0.543 | 68.1 deg | 63.9 deg |
+| ff_hot_lowvdd | 5 uA | 0.8566 | 0.92 | 7.4% | 0.611 | 2.14 | 71.3 deg | 67 deg |
+| ff_hot_lowvdd | 0.5 uA | 3.252 | 3.601 | 11% | 0.647 | 0.543 | 65.5 deg | 61.4 deg |
 
 Every figure in this table comes from one `signoff sim doc/datasheet/framebias_datasheet.toml model` at the five corners (extracted layout for the transistors, the model for the rest). The loop bench's phase margin comes from the whole run. The model takes the cascode gate pc as settled and the comparator as prompt, and its VREF is the pin's own, so a circuit that slows pc, the comparator or the VREF filter is what it does not follow. One planted fault (cascode_bias_long) is such a slip and is caught by this row.
 
-The model's output noise from 1 Hz to 1 MHz at tt, 5 uA range, is 2.16 nA rms, against 2.14 nA rms from the noise bench's .noise run inside the same model bench. Its terms are the output unit's own drain-current noise, the reference unit's and the set resistor's noise as the loop passes them, and the OTA's input noise with the sense switch in series, each a white floor plus a 1/f part fitted to block .noise runs at the corner. The ratio of model to transistors lies between 1 and 1.01 over the five corners.
+The model's output noise from 1 Hz to 1 MHz at tt, 5 uA range, is 2.18 nA rms, against 2.15 nA rms from the noise bench's .noise run inside the same model bench. Its terms are the output unit's own drain-current noise, the reference unit's and the set resistor's noise as the loop passes them, and the OTA's input noise with the sense switch in series, each a white floor plus a 1/f part fitted to block .noise runs at the corner. The ratio of model to transistors lies between 1 and 1.01 over the five corners.
 
 ### Average supply current
 
 ![Average supply current against sample rate](datasheet_average_current.png)
 
-The front end wakes framebias once a sample, holds the bias for 10 us after the outputs settle, and puts it back into power-down. Each sample then costs the wake's supply charge, the settled current over the on-time and power-down current for the rest of the period (`average_current` in framebias/model.py). At tt a wake draws 36.2 pC over 0.984 us, then 36.6 uA (5 uA) and 50.3 pC over 4.94 us, then 9.46 uA (0.5 uA), and power-down draws 1.4 nA. The charge, times and currents come from the transistor wakes of the same model bench runs (extracted layout). The on-time is an example, and the formula takes any.
+The front end wakes framebias once a sample, holds the bias for 10 us after the outputs settle, and puts it back into power-down. Each sample then costs the wake's supply charge, the settled current over the on-time and power-down current for the rest of the period (`average_current` in framebias/model.py). At tt a wake draws 37.5 pC over 1.04 us, then 36.6 uA (5 uA) and 51.6 pC over 5.1 us, then 9.42 uA (0.5 uA), and power-down draws 2.68 nA. The charge, times and currents come from the transistor wakes of the same model bench runs (extracted layout). The on-time is an example, and the formula takes any.
 
 | Sample rate | 5 uA, tt | 5 uA, ss_cold | 5 uA, ff_hot | 0.5 uA, tt | 0.5 uA, ss_cold | 0.5 uA, ff_hot |
 |---|---|---|---|---|---|---|
-| 100 Hz | 0.0417 uA | 0.0292 uA | 0.1 uA | 0.0159 uA | 0.0114 uA | 0.0625 uA |
-| 250 Hz | 0.102 uA | 0.0727 uA | 0.192 uA | 0.0376 uA | 0.0284 uA | 0.0933 uA |
-| 500 Hz | 0.203 uA | 0.145 uA | 0.344 uA | 0.0738 uA | 0.0566 uA | 0.145 uA |
-| 1 kHz | 0.404 uA | 0.29 uA | 0.65 uA | 0.146 uA | 0.113 uA | 0.247 uA |
-| 2 kHz | 0.807 uA | 0.58 uA | 1.26 uA | 0.291 uA | 0.226 uA | 0.452 uA |
-| 5 kHz | 2.01 uA | 1.45 uA | 3.09 uA | 0.726 uA | 0.565 uA | 1.07 uA |
-| 10 kHz | 4.03 uA | 2.9 uA | 6.15 uA | 1.45 uA | 1.13 uA | 2.09 uA |
-| 20 kHz | 8.05 uA | 5.8 uA | 12.3 uA | 2.9 uA | 2.26 uA | 4.15 uA |
+| 100 Hz | 0.043 uA | 0.0293 uA | 0.124 uA | 0.0174 uA | 0.0117 uA | 0.0846 uA |
+| 250 Hz | 0.104 uA | 0.0729 uA | 0.216 uA | 0.0393 uA | 0.0288 uA | 0.116 uA |
+| 500 Hz | 0.204 uA | 0.146 uA | 0.37 uA | 0.0758 uA | 0.0573 uA | 0.167 uA |
+| 1 kHz | 0.406 uA | 0.291 uA | 0.678 uA | 0.149 uA | 0.114 uA | 0.27 uA |
+| 2 kHz | 0.81 uA | 0.581 uA | 1.29 uA | 0.294 uA | 0.228 uA | 0.476 uA |
+| 5 kHz | 2.02 uA | 1.45 uA | 3.14 uA | 0.732 uA | 0.571 uA | 1.09 uA |
+| 10 kHz | 4.04 uA | 2.91 uA | 6.22 uA | 1.46 uA | 1.14 uA | 2.13 uA |
+| 20 kHz | 8.07 uA | 5.81 uA | 12.4 uA | 2.92 uA | 2.28 uA | 4.19 uA |
 
 ## Layout
 
 ![Macro layout](framebias_layout.png)
 
-The macro measures 243 x 197.3 um (47,926 um^2) and carries 1828 fF of extracted wiring capacitance. layout/framebias.tcl places the three drawn blocks (fb_core 116.2 x 197.3 um, fb_bias 107.8 x 120.2 um, fb_pd 34.3 x 22.52 um) with their margins facing one vertical channel, where each net has one Metal4 track and Metal5 stubs reach the blocks' port lanes. Every pin of the macro is the end of its Metal4 track on the bottom edge, and Magic writes the LEF abstract (build/layout/framebias.lef). `signoff run signoff/framebias_macro.toml` judges the macro extracted whole: DRC pass, LVS pass (153 devices and 9 ports match), extraction pass, LEF pass, and every output is within 1% of final 1.464 us after PD falls in the 5 uA range at worst (ss_cold, limit 2 us). The core alone reads DRC pass and LVS pass in `signoff run signoff/framebias_core.toml`.
+The macro measures 305.7 x 238.2 um (72,801 um^2) and carries 3609 fF of extracted wiring capacitance. layout/framebias.tcl places the three drawn blocks (fb_core 162.9 x 238.2 um, fb_bias 114.2 x 139.5 um, fb_pd 34.3 x 22.52 um) with their margins facing one vertical channel, where each net has one Metal4 track and Metal5 stubs reach the blocks' port lanes. Every pin of the macro is the end of its Metal4 track on the bottom edge, and Magic writes the LEF abstract (build/layout/framebias.lef). `signoff run signoff/framebias_macro.toml` judges the macro extracted whole: DRC pass, LVS pass (307 devices and 21 ports match), extraction pass, LEF pass, and every output is within 1% of final 1.635 us after PD falls in the 5 uA range at worst (ss_cold, limit 2 us). The core alone reads DRC pass and LVS pass in `signoff run signoff/framebias_core.toml`.
 
 The kit rules that the sign-off DRC leaves out are measured on the macro's GDS: LU.b and the wide-line spacing by layout/check_rules.py, and the antenna rules by the kit's own KLayout deck (layout/antenna.py). Their output is copied below.
 
 | Rule | Figure | Printed | Limit | Margin |
 |---|---|---|---|---|
-| LU.b, N+ outside NWell to a substrate tie | largest distance (um, 0.5 um steps) | 8.5 | at most 20 | 11.5 um |
+| LU.b, N+ outside NWell to a substrate tie | largest distance (um, 0.5 um steps) | 14 | at most 20 | 6 um |
 | wide-line spacing, Metal1 | edge pairs closer than the rule | 0 | 0 | no line wide enough for the rule |
 | wide-line spacing, Metal2 | edge pairs closer than the rule | 0 | 0 | at least 2 um |
 | wide-line spacing, Metal3 | edge pairs closer than the rule | 0 | 0 | no line wide enough for the rule |
 | wide-line spacing, Metal4 | edge pairs closer than the rule | 0 | 0 | 0.359 um |
-| wide-line spacing, Metal5 | edge pairs closer than the rule | 0 | 0 | 0.158 um |
+| wide-line spacing, Metal5 | edge pairs closer than the rule | 0 | 0 | 0.149 um |
 | wide-line spacing, TopMetal2 | edge pairs closer than the rule | 0 | 0 | no line wide enough for the rule |
 | antenna rules (Ant.a to Ant.i) | violations | 0 | 0 | |

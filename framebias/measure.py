@@ -1,4 +1,4 @@
-"""Settling, overshoot, peak and loop-gain figures from simulated data."""
+"""Settling, overshoot, peak, loop-gain and device-voltage figures from simulated data."""
 
 import numpy as np
 
@@ -249,3 +249,30 @@ def phase_margin(f, T):
     log_f = np.log10(f[k]) + fraction * (np.log10(f[k + 1]) - np.log10(f[k]))
     phase_at_unity = phase[k] + fraction * (phase[k + 1] - phase[k])
     return float(180 + phase_at_unity), float(10 ** log_f)
+
+
+# device voltages
+
+MOS_PAIRS = (("d", "g"), ("d", "s"), ("d", "b"), ("g", "s"), ("g", "b"), ("s", "b"))
+
+
+def largest_terminal_voltage(devices, voltage):
+    """Largest voltage between two terminals of any device over a run, as (volts, device, pair).
+
+    devices maps a device name to its four nodes (drain, gate, source, bulk); voltage(node) gives
+    that node's samples over the run. Each of the six terminal pairs counts in both directions,
+    since the kit's limits hold for either sign.
+    """
+    if not devices:
+        raise ValueError("no devices given")
+    worst = None
+    for name, nodes in devices.items():
+        if len(nodes) != 4:
+            raise ValueError(f"{name}: {len(nodes)} nodes, expected drain, gate, source and bulk")
+        terminals = dict(zip("dgsb", nodes))
+        for a, b in MOS_PAIRS:
+            difference = _vector(voltage(terminals[a]), f"{name} {a}") - _vector(voltage(terminals[b]), f"{name} {b}")
+            value = float(np.max(np.abs(difference)))
+            if worst is None or value > worst[0]:
+                worst = (value, name, a + b)
+    return worst

@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -78,6 +79,63 @@ def read_wrdata(path, complex_values=False):
     if complex_values:
         return scale, [data[:, k + 1] + 1j * data[:, k + 2] for k in range(0, columns, 3)]
     return scale, [data[:, k + 1] for k in range(0, columns, 2)]
+
+
+def read_raw(path):
+    """Vector names and a (points, vectors) array of an ngspice binary raw file of real data.
+
+    The header is text up to the line 'Binary:', then the points follow as float64 values.
+    Only the first plot is read.
+    """
+    with open(path, "rb") as file:
+        head = file.read(1 << 20)
+        end = head.find(b"Binary:\n")
+        if end < 0:
+            raise ValueError(f"{path}: no 'Binary:' line, so not a binary ngspice raw file")
+        header = head[:end].decode("ascii", errors="replace")
+    fields = {}
+    lines = header.splitlines()
+    for number, line in enumerate(lines):
+        if line.startswith("Variables:"):
+            names = [entry.split()[1] for entry in lines[number + 1:] if entry.strip()]
+            break
+        key, _, value = line.partition(":")
+        fields[key.strip()] = value.strip()
+    else:
+        raise ValueError(f"{path}: no 'Variables:' list")
+    if "complex" in fields.get("Flags", ""):
+        raise ValueError(f"{path}: complex data, expected a real (transient) plot")
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise ValueError(f"{path}: no readable 'No. Variables' and 'No. Points' lines") from None
+    if len(names) != count:
+        raise ValueError(f"{path}: {len(names)} variables listed, the header says {count}")
+    start = end + len("Binary:\n")
+    if Path(path).stat().st_size < start + 8 * count * points:
+        raise ValueError(f"{path}: shorter than {points} points of {count} variables")
+    data = np.memmap(path, dtype="<f8", mode="r", offset=start, shape=(points, count))
+    return names, data
+
+
+def read_mos_listing(path, prefix):
+    """MOS devices under an instance prefix, as name -> (drain, gate, source, bulk), from the
+    expanded netlist that ngspice's 'listing e' writes. A device line there reads
+    'NUMBER : NAME D G S B INSTANCE:MODEL ...', with a kit MOS model sg13g2_*_[np]mos_*.
+    """
+    devices = {}
+    with open(path) as file:
+        for line in file:
+            fields = line.split()
+            if len(fields) < 8 or fields[1] != ":" or not fields[2].startswith("n." + prefix):
+                continue
+            model = fields[7].rpartition(":")[2]
+            if re.fullmatch(r"sg13g2_\w+_[np]mos_\w+", model):
+                devices[fields[2]] = tuple(fields[3:7])
+    if not devices:
+        raise ValueError(f"{path}: no kit MOS device under {prefix}")
+    return devices
 
 
 # figures
@@ -185,6 +243,27 @@ def trim_model(arguments):
     return [(arguments.name, float(np.max(abs(misfit))) * 100)]
 
 
+def device_voltage(arguments):
+    """Largest voltage between two terminals of any MOS device under the prefix over a run."""
+    names, data = read_raw(find_file(arguments.raw))
+    devices = read_mos_listing(find_file(arguments.listing), arguments.prefix)
+    column = {name.lower(): k for k, name in enumerate(names)}
+
+    def voltage(node):
+        if node == "0":
+            return np.zeros(data.shape[0])
+        key = f"v({node})".lower()
+        if key not in column:
+            key = node.lower()
+        if key not in column:
+            raise ValueError(f"{arguments.raw}: no voltage of node {node}")
+        return np.asarray(data[:, column[key]])
+
+    value, device, pair = measure.largest_terminal_voltage(devices, voltage)
+    print(f"{arguments.name}: {device} {pair}", file=sys.stderr)
+    return [(arguments.name, value)]
+
+
 # command line
 
 def _settling_options(command, printed):
@@ -239,6 +318,14 @@ def _parser():
     trim_command.add_argument("--segments", required=True, help="name prefix of the trim pieces, RH or RL")
     trim_command.add_argument("--name", required=True, help="figure name (percent)")
     trim_command.set_defaults(measure=trim_model)
+
+    device_command = commands.add_parser(
+        "devices", help="largest voltage between two terminals of any MOS device over a transient")
+    device_command.add_argument("raw", help="ngspice binary raw file of the run with every node voltage")
+    device_command.add_argument("listing", help="ngspice's expanded netlist of the run ('listing e')")
+    device_command.add_argument("--prefix", required=True, help="instance prefix of the devices judged, as xdut.")
+    device_command.add_argument("--name", required=True, help="figure name (volts)")
+    device_command.set_defaults(measure=device_voltage)
     return parser
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from framebias import post
+from framebias import measure, post
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -485,3 +485,110 @@ def test_trim_model_fails_on_a_short_sweep(tmp_path):
     _trim_sweep(sweep, np.full(63, 5e-6))
     assert post.main(["trim", str(sweep), "--netlist", str(netlist), "--fixed", "R1", "--segments", "RH",
                       "--name", "misfit"]) == 1
+
+
+# device voltages
+
+MODELS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/ngspice"
+
+
+@pytest.fixture(scope="session")
+def device_run(tmp_path_factory):
+    """device_voltage.cir run on the kit's MOS models: a binary raw file and the expanded netlist."""
+    folder = tmp_path_factory.mktemp("devices")
+    osdi = MODELS / "osdi/psp103.osdi"
+    assert osdi.is_file(), f"the kit's PSP model is not at {osdi}; PDK_ROOT must name the kit's root"
+    (folder / ".spiceinit").write_text(f"set ng_nomodcheck\nosdi {osdi}\n")
+    deck = (CASES / "device_voltage.cir").read_text().replace("MODELS", str(MODELS / "models"))
+    (folder / "device_voltage.cir").write_text(deck)
+    subprocess.run(["ngspice", "-b", "device_voltage.cir"], cwd=folder, check=True, capture_output=True)
+    return folder
+
+
+def test_read_raw_ngspice_case(device_run):
+    names, data = post.read_raw(device_run / "run.raw")
+    assert names[0] == "time" and data.shape[1] == len(names)
+    assert not any("#" in name for name in names)
+    drain = data[:, names.index("v(d2)")]
+    assert np.min(drain) == pytest.approx(-0.3, abs=1e-6)
+
+
+def test_mos_listing_ngspice_case(device_run):
+    devices = post.read_mos_listing(device_run / "devices.txt", "xdut.")
+    assert sorted(devices) == ["n.xdut.xn.nsg13_lv_nmos", "n.xdut.xp.nsg13_lv_pmos"]
+    assert devices["n.xdut.xn.nsg13_lv_nmos"] == ("d1", "g1", "0", "0")
+
+
+def test_device_voltage_known_answer(capsys, device_run):
+    code, figures, err = run(capsys, "devices", device_run / "run.raw", device_run / "devices.txt",
+                             "--prefix", "xdut.", "--name", "device_max_v")
+    assert code == 0, err
+    # the PMOS drain at -0.3 V against its gate, source and bulk at 1.2 V; the 3 V device is outside
+    assert figures["device_max_v"] == pytest.approx(1.5, abs=1e-3)
+    assert "n.xdut.xp.nsg13_lv_pmos" in err
+
+
+def test_device_voltage_whole_run_takes_every_device(capsys, device_run):
+    code, figures, err = run(capsys, "devices", device_run / "run.raw", device_run / "devices.txt",
+                             "--prefix", "", "--name", "device_max_v")
+    assert code == 0, err
+    assert figures["device_max_v"] == pytest.approx(3.0, abs=1e-3)
+
+
+def test_largest_terminal_voltage_picks_worst_in_both_orders():
+    volts = {"a": np.array([0, 0.2, 1.4, 0.2, 0]), "b": np.array([0, -0.1, -0.6, 0, 0]),
+             "c": np.full(5, 0.4), "0": np.zeros(5)}
+    low = ("a", "c", "0", "0")       # largest a to source: 1.4 V
+    high = ("c", "c", "b", "0")      # largest c to b: 1.0 V; b to bulk: 0.6 V
+    for devices in ({"m1": low, "m2": high}, {"m2": high, "m1": low}):
+        value, name, pair = measure.largest_terminal_voltage(devices, volts.__getitem__)
+        assert (value, name, pair) == (pytest.approx(1.4), "m1", "ds")
+    # a rail kicked the other way counts by its size
+    value, name, pair = measure.largest_terminal_voltage({"m2": high}, volts.__getitem__)
+    assert (value, name, pair) == (pytest.approx(1.0), "m2", "ds")
+
+
+def test_largest_terminal_voltage_not_halved_or_signed():
+    volts = {"d": np.array([0.0, -0.8]), "g": np.array([0.0, 0.8]), "0": np.zeros(2)}
+    value, _, pair = measure.largest_terminal_voltage({"m": ("d", "g", "0", "0")}, volts.__getitem__)
+    assert value == pytest.approx(1.6) and pair == "dg"
+
+
+def test_largest_terminal_voltage_fails_without_devices():
+    with pytest.raises(ValueError, match="no devices"):
+        measure.largest_terminal_voltage({}, lambda node: np.zeros(2))
+    with pytest.raises(ValueError, match="expected drain, gate, source and bulk"):
+        measure.largest_terminal_voltage({"m": ("d", "g", "s")}, lambda node: np.zeros(2))
+
+
+def test_device_voltage_missing_node_fails(tmp_path, capsys, device_run):
+    listing = tmp_path / "devices.txt"
+    listing.write_text((device_run / "devices.txt").read_text().replace(" d2 ", " nowhere "))
+    code, _, err = run(capsys, "devices", device_run / "run.raw", listing, "--prefix", "xdut.", "--name", "v")
+    assert code == 1 and "no voltage of node nowhere" in err
+
+
+def test_device_voltage_prefix_with_no_device_fails(capsys, device_run):
+    code, _, err = run(capsys, "devices", device_run / "run.raw", device_run / "devices.txt",
+                       "--prefix", "xnone.", "--name", "v")
+    assert code == 1 and "no kit MOS device under xnone." in err
+
+
+def test_device_voltage_truncated_raw_fails(tmp_path, capsys, device_run):
+    raw = tmp_path / "run.raw"
+    raw.write_bytes((device_run / "run.raw").read_bytes()[:-8])
+    code, _, err = run(capsys, "devices", raw, device_run / "devices.txt", "--prefix", "xdut.", "--name", "v")
+    assert code == 1 and "shorter than" in err
+
+
+def test_device_voltage_text_raw_fails(tmp_path, capsys, device_run):
+    raw = tmp_path / "run.raw"
+    raw.write_text("Title: x\nNo. Variables: 1\nNo. Points: 1\nVariables:\n\t0\ttime\ttime\nValues:\n0 0\n")
+    code, _, err = run(capsys, "devices", raw, device_run / "devices.txt", "--prefix", "xdut.", "--name", "v")
+    assert code == 1 and "not a binary ngspice raw file" in err
+
+
+def test_device_voltage_missing_listing_fails(tmp_path, capsys, device_run):
+    code, _, err = run(capsys, "devices", device_run / "run.raw", tmp_path / "none.txt",
+                       "--prefix", "xdut.", "--name", "v")
+    assert code == 1 and "no file" in err

@@ -305,3 +305,8 @@ The plan's trim section was read before any trim was built, and rows 25 to 29 of
      - In that state the boost-target mirror gate ga had no path but leakage. A PMOS (W 1u L 0.3u, gate pd_b) parks it at VDD in power-down, which also turns the mirror fully off.
      - coldstart bench at the five corners at 1.08 and 1.32 V: outputs within 0.56% of VREF/R, settled 1.93 us and 8.00 us after VREF arrives, 63.3 nA at that first operating point; pd_current 62.6 nA at ff_hot. Both read about 165 nA while the trim switch gates of code 0 sat at VDD in power-down. Each gate is now a NOR of its bit and its range's disable, so it sits at VSS in power-down and in the other range (doc/failures.md)
 
+   * - 41
+     - At PD rising while awake, the inactive range's floating trim-driver header fell 0.56 V below VSS through 19 fF: 1.88 V on sg13_lv devices.
+     - exceeds 1.6 V
+     - Pull-down NMOS on each header; fb_bias's vt header removed.
+     - duty bench

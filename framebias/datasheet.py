@@ -22,6 +22,8 @@ CORE_CONFIG = "signoff/framebias_core.toml"
 CORE_RUN = "build/signoff/framebias_core"
 MACRO_CONFIG = "signoff/framebias_macro.toml"
 MACRO_RUN = "build/signoff/framebias_macro"
+DUTY_CONFIG = "signoff/framebias_duty.toml"
+DUTY_RUN = "build/signoff/framebias_duty"
 SHEET_CONFIG = "doc/datasheet/framebias_datasheet.toml"
 SHEET_NAME = "framebias_datasheet"
 CORE_LAYOUT = "build/layout/fb_core.gds"
@@ -41,6 +43,9 @@ CORE_SOURCES = ["signoff/framebias_core.toml", "signoff/framebias_core.limits.to
                 "layout/rows.tcl", "layout/gds_fix.py"]
 MACRO_SOURCES = ["signoff/framebias_macro.toml", "signoff/framebias_macro.limits.toml", "benches/macro.sp",
                  "xschem/*.sch", "spice/*.spice", "layout/*.tcl", "layout/gds_fix.py"]
+DUTY_SOURCES = ["signoff/framebias_duty.toml", "benches/duty.sp", "benches/fixture.spice", "framebias/post.py",
+                "framebias/measure.py", "xschem/*.sch", "spice/*.spice", "layout/*.tcl", "layout/gds_fix.py"]
+DUTY_ROWS = {"duty_device_voltage_high": "5 uA", "duty_device_voltage_low": "0.5 uA"}
 
 TYPICAL = "tt"
 PLOT_CORNERS = ["tt", "ss_cold", "ff_hot"]
@@ -152,6 +157,7 @@ class Sheet:
     netlist: str
     core_report: dict
     macro_report: dict
+    duty_report: dict
     stale: list
     sims: dict = field(default_factory=dict)
     plots: list = field(default_factory=list)
@@ -239,13 +245,16 @@ def load(root=None, allow_stale=False):
     report_path = root / MAIN_RUN / "report.json"
     core_path = root / CORE_RUN / "report.json"
     macro_path = root / MACRO_RUN / "report.json"
+    duty_path = root / DUTY_RUN / "report.json"
     try:
         report = runs.read_report(report_path, "framebias")
         core_report = runs.read_report(core_path, "framebias_core")
         macro_report = runs.read_report(macro_path, "framebias_macro")
+        duty_report = runs.read_report(duty_path, "framebias_duty")
         stale = [(MAIN_RUN, path, reason) for path, reason in runs.stale_inputs(report_path, report, root, MAIN_SOURCES)]
         stale += [(CORE_RUN, path, reason) for path, reason in runs.stale_inputs(core_path, core_report, root, CORE_SOURCES)]
         stale += [(MACRO_RUN, path, reason) for path, reason in runs.stale_inputs(macro_path, macro_report, root, MACRO_SOURCES)]
+        stale += [(DUTY_RUN, path, reason) for path, reason in runs.stale_inputs(duty_path, duty_report, root, DUTY_SOURCES)]
         values = runs.read_values(root / MAIN_RUN / "spec" / "values.csv")
         corners, rows, benches = runs.read_config(MAIN_CONFIG, root)
     except RunError as error:
@@ -256,7 +265,7 @@ def load(root=None, allow_stale=False):
     if report["inputs"].get(CORE_LAYOUT) != core_report["inputs"].get(CORE_LAYOUT):
         raise DatasheetError(f"{MAIN_RUN} and {CORE_RUN} were run on different builds of {CORE_LAYOUT}")
     netlist = runs.netlist_words("schematic", runs.schematic_cells_of_report(report))
-    return Sheet(report, values, corners, rows, benches, netlist, core_report, macro_report, stale)
+    return Sheet(report, values, corners, rows, benches, netlist, core_report, macro_report, duty_report, stale)
 
 
 # sections
@@ -803,6 +812,7 @@ def layout(sheet):
         checks = {name: runs.check_status(sheet.macro_report, name) for name in ("drc", "lvs", "pex", "lef", "spec")}
         core_checks = {name: runs.check_status(sheet.core_report, name) for name in ("drc", "lvs")}
         wake_rows = runs.read_values(ROOT / MACRO_RUN / "spec" / "values.csv")
+        duty_rows = runs.read_values(ROOT / DUTY_RUN / "spec" / "values.csv")
     except RunError as error:
         raise DatasheetError(str(error)) from None
     if (ROOT / RULES).stat().st_mtime < (ROOT / LAYOUT).stat().st_mtime:
@@ -819,6 +829,11 @@ def layout(sheet):
     if "macro_wake_high" not in wake_rows:
         raise DatasheetError(f"{MACRO_RUN} has no values for macro_wake_high")
     wake = runs.worst(wake_rows["macro_wake_high"], "max")
+    for name in DUTY_ROWS:
+        if name not in duty_rows:
+            raise DatasheetError(f"{DUTY_RUN} has no values for {name}")
+    duty = [(words, runs.worst(duty_rows[name], "max")) for name, words in DUTY_ROWS.items()]
+    duty_words = " and ".join(f"{number(value)} V in the {words} range ({corner})" for words, (value, corner) in duty)
     box = _box(LAYOUT)
     blocks = ", ".join(f"{cell} {number(_box(path).width())} x {number(_box(path).height())} um"
                        for cell, path in BLOCK_LAYOUTS.items())
@@ -836,6 +851,11 @@ def layout(sheet):
         f"`signoff run {MACRO_CONFIG}` judges the macro extracted whole: DRC {checks['drc']}, LVS {checks['lvs']} ({lvs_words}), "
         f"extraction {checks['pex']}, LEF {checks['lef']}, and every output is within 1% of final {number(wake[0])} us after PD falls in the 5 uA range "
         f"at worst ({wake[1]}, limit 2 us). The core alone reads DRC {core_checks['drc']} and LVS {core_checks['lvs']} in `signoff run {CORE_CONFIG}`.",
+        "",
+        f"`signoff run {DUTY_CONFIG}` runs the macro extracted whole through a duty cycle in each range: it wakes, settles, PD rises while "
+        "it is awake, it sleeps 10 us and wakes again. The largest voltage between two terminals of any of its MOS devices over that cycle, "
+        "at the five corners and at ff, -20 C, 1.32 V, bcs, each at VDD 1.08 and 1.32 V, is "
+        f"{duty_words}, against the kit's 1.6 V. That run ends in SIGNOFF {sheet.duty_report['verdict']}.",
         "",
         "The kit rules that the sign-off DRC leaves out are measured on the macro's GDS: LU.b and the wide-line spacing by layout/check_rules.py, "
         "and the antenna rules by the kit's own KLayout deck (layout/antenna.py). Their output is copied below.",
@@ -1009,7 +1029,7 @@ def stale_note(sheet):
 
 
 def write(sheet, output):
-    parts = [f"<!-- generated by {GENERATOR} from {MAIN_RUN}, {CORE_RUN}, {MACRO_RUN} and the runs of {SHEET_CONFIG}; do not edit -->",
+    parts = [f"<!-- generated by {GENERATOR} from {MAIN_RUN}, {CORE_RUN}, {MACRO_RUN}, {DUTY_RUN} and the runs of {SHEET_CONFIG}; do not edit -->",
              "# framebias datasheet", ""]
     note = stale_note(sheet)
     if note:

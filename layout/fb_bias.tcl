@@ -13,7 +13,7 @@ set trim {RTT4 {0.5 37} RTT3 {0.5 18.22} RTT2 {0.5 9.06}}
 set caps {CT {6 6}}
 set dev {
   MTAP {2.8 3.2 1} MTAP2 {2.8 3.2 1} MPRM {0.7 3.2 1} MPRC {4 1 1} MPB {20 1 1} MPD {1 1 1}
-  MPSW {1 0.13 1} MPBH {2 0.13 1} MPH {1 0.13 1} MPCH {2 0.13 1} MPTH {2 0.13 1} MPTP {1 0.3 1}
+  MPSW {1 0.13 1} MPBH {2 0.13 1} MPH {1 0.13 1} MPCH {2 0.13 1} MPTP {1 0.3 1}
   MPCA {1 1 1} MPCB {1 1 1} MYP {1 0.3 1} MPK {0.3 20 1}
   MPTA {2 4 1} MPTR {4 4 1} MPTT {3.6 4 1}
   MND {2 2 1} MNR {2 2 1} MNS {2 2 1} MNCT {2 2 1} MNK {4 2 1} MNTT {3 2 1}
@@ -123,7 +123,7 @@ proc target_row {} {
     [ptap] \
     [nmos XMDTA [d MNTA] {VSS:d VSS:d} {VSS:d}] \
     [nmos XMNTA [d MNTA] {ga:u ts:d} {VREF:d}] \
-    [nmos XMNTB [d MNTB] {ts:d vt:u} {t:d}] \
+    [nmos XMNTB [d MNTB] {ts:d VDD:d} {t:d}] \
     [nmos XMDTB [d MNTB] {VSS:d VSS:d} {VSS:d}] \
     [jump t] \
     [nmos XMNTT [d MNTT] {ts:d tf:d} {nsu:d}] \
@@ -142,11 +142,10 @@ proc target_pmos_row {} {
     [pmos XMPCB [d MPCB] {vc:d y:d} {ca:d}] \
     [pmos XMPCH [d MPCH] {vc:d VDD:d} {pd:u}] \
     [ntap u] [skip 1.0] \
-    [pmos XMPTH [d MPTH] {VDD:d vt:d} {pd:u}] \
     [pmos XMDPA [d MPTA] {VDD:u VDD:u} {VDD:u}] \
-    [pmos XMPTA [d MPTA] {ga:d vt:d} {ga:d}] \
-    [pmos XMPTR [d MPTR] {vt:d t:d} {ga:d}] \
-    [pmos XMPTT [d MPTT] {nt:d vt:d} {ga:d}] \
+    [pmos XMPTA [d MPTA] {ga:d VDD:d} {ga:d}] \
+    [pmos XMPTR [d MPTR] {VDD:d t:d} {ga:d}] \
+    [pmos XMPTT [d MPTT] {nt:d VDD:d} {ga:d}] \
     [pmos XMDPT [d MPTT] {VDD:u VDD:u} {VDD:u}] \
     [pmos XMPTP [d MPTP] {ga:d VDD:d} {pd_b:u}] \
     [ntap u] [jump nt] \
@@ -190,7 +189,7 @@ set ports {gp pc nb nsu y yb vsense VREF rng pd pd_b VDD VSS th2 th3 th4 th5 tl2
 
 set order {VREF VSS vsense pd gp VDD nb pd_b pc rng nsu yb y th2 th3 th4 th5 tl2 tl3 tl4 tl5}
 
-set sensitive {gp pc nb nsu vsense VREF t vt ga nt ct cb}
+set sensitive {gp pc nb nsu vsense VREF t ga nt ct cb}
 
 trim_row
 resistor_row

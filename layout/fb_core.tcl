@@ -34,7 +34,7 @@ set ota {
 }
 set rset {
   MN1 {2 0.13 1} MP1 {10 0.2 2} MN2 {0.5 0.13 1} MP2 {1 0.2 1} MN3 {0.5 0.13 1} MP3 {1 0.2 1}
-  MIN {1 0.13 2} MEN {1 0.13 2} MEP {2 0.13 2} MGP {1 0.3 1}
+  MIN {1 0.13 2} MEN {1 0.13 2} MEP {2 0.13 2} MGP {1 0.3 1} MGD {0.5 0.13 1}
   MSH {48 0.13 6} MSL {6 0.13 1} MSBH {6 0.13 1}
 }
 set segments {
@@ -290,6 +290,20 @@ proc trim_rows {} {
     lappend items $left @$gate
     set left [after_gate $left $gate]
   }
+
+  # Header pull-downs after the disables; their drains jump through both rows, right of
+  # both devices, to the headers' channel below the PMOS row
+  foreach bank {h l} {
+    set pull [nmos XMG[string toupper $bank]D [rsw MGD] [list VSS v$bank] [list disable_$bank]]
+    lappend items $left $pull
+    set left [expr {$left + [lindex $pull 3] + $::gap}]
+  }
+  set pulls {}
+  foreach bank {h l} {
+    lappend items $left [jump v$bank]
+    lappend pulls $left [jump v$bank]
+    set left [expr {$left + 0.2 + $::gap}]
+  }
   lappend items {} [ptap]
 
   # Range headers in the PMOS row, under the 5 uA switches
@@ -316,6 +330,12 @@ proc trim_rows {} {
     set last [expr {$jump + 0.2}]
   }
   lappend pmos [expr {$last + $::gap}] [ntap d]
+  set last [expr {$last + 2 * $::gap + 0.5}]
+  foreach {left element} $pulls {
+    set left [expr {max($left, $last)}]
+    lappend pmos $left $element
+    set last [expr {$left + 0.2 + $::gap}]
+  }
 
   row tpmos nwell_trim 0 [placed [concat {*}[lsort -real -index 0 [lmap {x e} $pmos {list $x $e}]]]]
   row trim {} 0 [placed $trim]

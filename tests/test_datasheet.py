@@ -109,7 +109,7 @@ def test_main_fails_plainly_without_a_whole_run(tmp_path, monkeypatch, capsys):
 
 def test_a_row_the_run_lacks_fails():
     sheet = datasheet.Sheet(report={}, values={}, corners=[], rows={}, benches={}, netlist="extracted blocks",
-                            core_report={}, macro_report={}, stale=[])
+                            core_report={}, macro_report={}, duty_report={}, stale=[])
     with pytest.raises(DatasheetError, match="wake_high"):
         sheet.row("wake_high")
 
@@ -119,7 +119,7 @@ def test_a_datasheet_run_must_agree_with_the_whole_run():
 
     whole = {"wake_high": [Value("tt", 0.828036, "us", "schematic"), Value("ss_cold", 1.21807, "us", "schematic")]}
     sheet = datasheet.Sheet(report={}, values=whole, corners=[], rows={}, benches={}, netlist="extracted blocks",
-                            core_report={}, macro_report={}, stale=[])
+                            core_report={}, macro_report={}, duty_report={}, stale=[])
     same = datasheet.Sim("wake", "tt", "extracted core", {}, {"wake_high": [Value("tt", 0.828036, "us", "schematic")]}, {})
     sheet.agree(same)
     moved = datasheet.Sim("wake", "tt", "extracted core", {}, {"wake_high": [Value("tt", 0.8312, "us", "schematic")]}, {})

@@ -341,3 +341,11 @@ At code 0 the gates of five W 48u switches of the 5 uA trim sit at VDD, and thei
 With the fit corrected, q_high still reads 0.727 at ss_cold_bcs, and the transistors agree. We closed the loop of the model bench's block circuit through Tian's probe at the tap and fitted a rational function to its loop gain. The slowest complex pole pair of 1 + T came out at Q 0.734 there, against 0.69 on the blocks drawn before the trim (exploration runs, every block extracted), and the schematic loop bench's loop gain gives 0.74. Of the fitted elements only C_L moved, from 0.22 to 0.43 pF (model bench, ss_cold_bcs, before and after the trim), because the 5 uA bypass now puts the 0.5 uA trim with its switches and wires on dref. The window is therefore missed by the circuit, not by the model, and the row stays in signoff/pending. The model leaves out the OTA mirror and the cascode, and at the other corners it reads up to 0.09 below the same fit of the transistors. In the 0.5 uA range the transistors give 0.71 at ff_hot_lowvdd and 0.72 at ff_hot, as they did at ff_hot before the trim.
 
 The nulling resistor RZ is now 34.2 kOhm (rhigh w 1u l 23.0u) against 30.0 kOhm. A larger R_Z moves the Miller zero down and adds phase lead near the unity-gain frequency without slowing it, so Q falls in the 5 uA range and a little in the 0.5 uA range, and the VREF filter, matched to R (C_L + C_C), stays as it is. A larger C_CL did the same for Q (0.695 with 0.58 pF) but doubled overshoot_high at ff_hot to 4.16%, because the filter then ran fast against the loop. With RZ at 34.2 kOhm the model bench reads q_high 0.696 at ss_cold_bcs and 0.509 at code -32 at tt, the two ends of the window, and q_low 0.606 and 0.582 there. The loop bench reads pm_high 65.4 degrees at ss_cold_bcs, and the step bench at the searched code 4.04% overshoot at ff_hot against 4.55% (signoff sim, one corner each, every block extracted).
+
+## Power-down from awake pulled the inactive trim header below VSS
+
+The duty bench (signoff/framebias_duty.toml) wakes the macro extracted whole, raises PD while it is awake, holds it asleep for 10 us and wakes it again, and reads the largest voltage between two terminals of every MOS device. It read 1.883 V (5 uA range) and 1.830 V (0.5 uA range) at ff_hot, and 1.740 V and 1.726 V at tt, all at 1.32 V, against the kit's 1.6 V (signoff sim, duty bench, macro extracted whole). A range's six NOR switch drivers share one PMOS header, and while that header was off, in power-down and while the other range is active, its node (vh or vl) touched only p+ diffusions in the NWell at VDD, so nothing held it. The drawn fb_core couples vh and vl by 19 fF. At PD rising the active range's header node fell from VDD and pulled the other range's floating one to about -0.56 V, where it stayed until leakage restored it, in the cold for most of a sleep. The header and driver PMOS then saw VDD plus that from drain or source to bulk. The schematic has no such coupling, and the device-voltage rows of the wake and trim_wake benches begin each wake from the power-down operating point, where the node has settled, so none of them showed it.
+
+Each header node now has an NMOS to VSS on its range's disable (MGHD and MGLD, W 0.5u L 0.13u), so the header and its pull-down form an inverter and the node is driven in both states. The lowest header node is then -0.107 V in the 5 uA range and -0.126 V in the 0.5 uA range at ff_hot, 1.32 V (same bench). In the layout the two NMOS follow the disable NAND gates at the right end of the NMOS trim row, and their drains jump through both trim rows to the headers' channel, which makes fb_core 5.2 um wider (168.1 x 238.2 um).
+
+With the headers held, the largest pair moved to fb_bias: source vt to bulk of the target pair's MNTB, 1.556 V at ff_hot and 1.5997 V at ff, -20 C, 1.32 V, bcs (same bench). In power-down the park MPTP pulled the target mirror's gate ga from about 0.86 V to VDD just as the header MPTH opened vt, and through the gate capacitance of the three L 4u mirror devices ga's edge pushed the floating vt up to 0.28 V above VDD. Parking ga on vt instead of VDD held vt at VDD at that edge, but then vt and ga sagged together to 0.83 V within a 10 us sleep at ff, -20 C, so the mirror would have woken from a different state than before. MPTH is gone: the mirror's sources and MNTB's drain sit on VDD, the park still holds ga at VDD in power-down so the mirror is off, and the footer MNTF still cuts the pair's tail. pd_current at ff_hot reads 62.8 nA against 62.6 nA before (power bench, signoff sim, ff_hot, every block extracted), and the duty bench reads 1.495 V and 1.518 V at ff_hot and 1.536 V and 1.538 V at ff, -20 C, 1.32 V, bcs, where the largest pairs are now the gates of two VREF filter switches at VDD against a source kicked a little below VSS.

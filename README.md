@@ -1,6 +1,6 @@
 # framebias
 
-framebias is a two-range, duty-cycled bias current generator for a biopotential front end on IHP SG13G2. It sources four equal currents of 5 uA (RANGE high) or 0.5 uA (RANGE low) and parks every gate at its rail when PD is high, so the front end can sleep between samples. Its main figure is wake-up: after PD falls, every output is within 1% of its final value in 2 us in the 5 uA range and in 10 us in the 0.5 uA range. All devices are sg13_lv, on a 1.08 to 1.32 V supply over -20 to 85 C, with a 0.6 V reference from the front end. It is delivered as one drawn macro of 305.7 x 238.2 um with its 21 pins on Metal4 at the bottom edge and a LEF abstract.
+framebias is a two-range, duty-cycled bias current generator for a biopotential front end on IHP SG13G2. It sources four equal currents of 5 uA (RANGE high) or 0.5 uA (RANGE low) and parks every gate at its rail when PD is high, so the front end can sleep between samples. Its main figure is wake-up: after PD falls, every output is within 1% of its final value in 2 us in the 5 uA range and in 10 us in the 0.5 uA range. All devices are sg13_lv, on a 1.08 to 1.32 V supply over -20 to 85 C, with a 0.6 V reference from the front end. It is delivered as one drawn macro of 310.9 x 238.2 um with its 21 pins on Metal4 at the bottom edge and a LEF abstract.
 
 A two-stage Miller OTA forces VREF across an rhigh resistor of 120 kOhm or 1.2 MOhm. Its second stage is the reference unit of a cascoded PMOS array whose other four units are the outputs. The Miller capacitor is switched with the range (1.65 pF in the 0.5 uA range, 2.0 pF in the 5 uA range), so that the closed-loop Q stays between 0.5 and 0.707 in both ranges, and a 34 kOhm rhigh nulling resistor in series with it moves the Miller zero into the left half plane. A 1 pF MIM capacitor from gp to VDD lets the Miller capacitance stay large enough for phase margin in the 0.5 uA range at the Q that the range needs. The OTA tail is a copy of a small tap on the array gate, so the ratio g_md/g_mo holds over the corners. A limiter in series with the tail, biased from the comparator's rhigh-defined leg, caps the tail at about 5 times that leg, which removes a second DC state with the OTA pair in triode.
 
@@ -27,7 +27,7 @@ The wake is driven by a boost into the OTA bias. It is a current regulator rathe
 
 ![framebias macro](doc/framebias_layout.png)
 
-The macro is drawn by layout/framebias.tcl from the three drawn blocks: fb_core (OTA, mirror array and set resistor, 162.9 x 238.2 um) on the right, and fb_bias (114.2 x 139.5 um) with fb_pd (34.3 x 22.5 um) above it on the left, both mirrored. Each block brings its ports on Metal3 lanes in its margin, and the margins face one vertical channel between the blocks. There every net has one Metal4 track, and short Metal5 stubs reach its lanes. The loop is closed there (vfb on vsense) and the set resistor's return rret joins VSS. The macro's pins are the bottom ends of their tracks, and Magic writes its LEF (build/layout/framebias.lef) from the same run.
+The macro is drawn by layout/framebias.tcl from the three drawn blocks: fb_core (OTA, mirror array and set resistor, 168.1 x 238.2 um) on the right, and fb_bias (114.2 x 139.3 um) with fb_pd (34.3 x 22.5 um) above it on the left, both mirrored. Each block brings its ports on Metal3 lanes in its margin, and the margins face one vertical channel between the blocks. There every net has one Metal4 track, and short Metal5 stubs reach its lanes. The loop is closed there (vfb on vsense) and the set resistor's return rret joins VSS. The macro's pins are the bottom ends of their tracks, and Magic writes its LEF (build/layout/framebias.lef) from the same run.
 
 | Pin | Direction | Description | Pin on the bottom edge (um from the left edge) |
 |---|---|---|---|
@@ -39,7 +39,7 @@ The macro is drawn by layout/framebias.tcl from the three drawn blocks: fb_core 
 | TRIMH0 to TRIMH5 | input | 5 uA range trim code, two's complement with TRIMH5 the sign, static CMOS | 123.98, 123.18, 122.38, 121.58, 120.78, 119.98 |
 | TRIML0 to TRIML5 | input | 0.5 uA range trim code, the same form | 119.18, 118.38, 117.58, 116.78, 115.98, 115.18 |
 
-Every pin is a Metal4 track 0.2 um wide. `signoff run signoff/framebias_macro.toml` judges the macro extracted whole, with the wiring between its blocks: DRC clean, LVS matched, the LEF true of the layout, and every output within 1% of final 1.077, 1.635 and 0.769 us after PD falls in the 5 uA range at tt, ss_cold and ff_hot (row macro_wake_high, limit 2 us, clean-clone CI run). It ends in SIGNOFF PASS. The bench ties every trim pin low. The macro carries 3,609 fF of extracted wiring. The top level adds 10 to 32 fF to each net between the blocks, for example gp 124 fF in all against 101 fF inside the blocks.
+Every pin is a Metal4 track 0.2 um wide. `signoff run signoff/framebias_macro.toml` judges the macro extracted whole, with the wiring between its blocks: DRC clean, LVS matched, the LEF true of the layout, and every output within 1% of final 1.077, 1.635 and 0.769 us after PD falls in the 5 uA range at tt, ss_cold and ff_hot (row macro_wake_high, limit 2 us, clean-clone CI run). It ends in SIGNOFF PASS. The bench ties every trim pin low. The macro carries 3,626 fF of extracted wiring. The top level adds 10 to 32 fF to each net between the blocks, for example gp 124 fF in all against 101 fF inside the blocks.
 
 ## Trim
 
@@ -126,15 +126,15 @@ The figures below are the worst over the five corners of signoff/framebias.limit
 | Wake-up, 0.5 uA | at most 10 us | 8.12 us | ss_cold | met |
 | Phase margin, 5 uA | at least 60 deg | 65.4 deg | ss_cold_bcs | met |
 | Phase margin, 0.5 uA | at least 60 deg | 60.9 deg | ff_hot | met |
-| Step overshoot, 5 uA | at most 5% | 1.62% | ff_hot | met |
+| Step overshoot, 5 uA | at most 5% | 1.68% | ff_hot | met |
 | Step overshoot, 0.5 uA | at most 5% | 0.03% | ff_hot_lowvdd | met |
-| Line, 5 uA | at most 0.5% | 0.12% | ff_hot | met |
-| Line, 0.5 uA | at most 0.5% | 0.08% | ff_hot_lowvdd | met |
+| Line, 5 uA | at most 0.5% | 0.12% | ff_hot_lowvdd | met |
+| Line, 0.5 uA | at most 0.5% | 0.08% | ff_hot | met |
 | Supply current, 5 uA, outputs loaded (tt) | at most 60 uA | 36.6 uA | tt | met |
-| Power-down current (ff_hot) | at most 200 nA | 62.6 nA | ff_hot | met |
+| Power-down current (ff_hot) | at most 200 nA | 62.8 nA | ff_hot | met |
 | Bias start-up | at most 1 us | 0.46 us | ss_cold_bcs | met |
-| Model wake-up against transistors, 5 uA | at most 20% | 13.65% | tt | met |
-| Model wake-up against transistors, 0.5 uA | at most 20% | 11.34% | ff_hot | met |
+| Model wake-up against transistors, 5 uA | at most 20% | 13.46% | tt | met |
+| Model wake-up against transistors, 0.5 uA | at most 20% | 11.22% | ff_hot | met |
 | Wake-up, 5 uA, stretch | at most 1 us | 1.51 us | ss_cold | missed (stretch) |
 | Output noise, 1 Hz to 1 MHz, 5 uA, stretch | printed | 1.86 to 2.64 nA rms | ss_cold; ff_hot_lowvdd | printed (stretch), from .noise |
 
@@ -144,41 +144,50 @@ The macro's own configuration adds the main figure on the macro extracted whole,
 |---|---|---|---|---|
 | Macro wake-up, 5 uA, extracted whole | at most 2 us | 1.64 us | ss_cold | met |
 
+The duty configuration (`signoff run signoff/framebias_duty.toml`) runs the macro extracted whole through one duty cycle in each range: it wakes from power-down, settles, PD rises while it is awake, it sleeps for 10 us and wakes again. The duty bench (benches/duty.sp) writes every circuit node and ngspice's expanded netlist, and `python3 -m framebias.post devices` reads from them the largest voltage between two terminals of every MOS device of the macro over the whole cycle. It runs at the five corners and at ff_cold_bcs (ff, -20 C, bcs), where a node kicked past a rail goes furthest, each at 1.08 V and 1.32 V:
+
+| Row | Limit | Worst | Corner | Status |
+|---|---|---|---|---|
+| Largest device voltage through the duty cycle, 5 uA | at most 1.6 V | 1.6014 V | ss_cold_bcs vdd=1.32 | missed, pending |
+| Largest device voltage through the duty cycle, 0.5 uA | at most 1.6 V | 1.6009 V | ss_cold_bcs vdd=1.32 | missed, pending |
+
+Both rows are met at every other corner and supply end (1.584 V at ss_cold, 1.539 V at tt and 1.518 V at ff_hot, all at 1.32 V). At ss_cold_bcs and 1.32 V the OTA tail's footer MFT turns off at PD rising about 2 ns before the park switches bring nb and nsu to VSS, and the channel charge of the tail devices then drives the isolated tail nodes ft and fl to -0.28 V, where they stay through the sleep while the gates of MT2SW (rng) and MLSW (yb) sit at VDD. Both rows stand in signoff/pending with that cause. The floating trim-driver headers, which read 1.883 V at ff_hot, and the target mirror's header in fb_bias, which read 1.5997 V at ff_cold_bcs, are mended (doc/failures.md).
+
 The project adds rows of its own for the faults that the design reviews found (doc/design_review.rst). They come from the same run of framebias.toml. The rows at both supply ends wake the circuit at 1.08 V and at 1.32 V with each corner's process and temperature, and the rows under mismatch ran 30 fixed-seed samples at the corners named.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| Wake-up under mismatch, 5 uA, mean plus 3 sigma (ss_cold) | at most 2 us | 1.67 us | ss_cold, 3sigma of 30 samples | met |
-| Wake-up under mismatch, 0.5 uA, mean plus 3 sigma (ss_cold) | at most 10 us | 9.34 us | ss_cold, 3sigma of 30 samples | met |
+| Wake-up under mismatch, 5 uA, mean plus 3 sigma (ss_cold) | at most 2 us | 1.73 us | ss_cold, 3sigma of 30 samples | met |
+| Wake-up under mismatch, 0.5 uA, mean plus 3 sigma (ss_cold) | at most 10 us | 9.15 us | ss_cold, 3sigma of 30 samples | met |
 | Wake-up at both supply ends, 5 uA | at most 2 us | 1.60 us | ss_cold vdd=1.32 | met |
 | Wake-up at both supply ends, 0.5 uA | at most 10 us | 8.12 us | ss_cold vdd=1.08 | met |
-| Wake peak over final, 5 uA, at both supply ends | at most 2 | 1.64 | ff_hot vdd=1.32 | met |
+| Wake peak over final, 5 uA, at both supply ends | at most 2 | 1.64 | ff_hot_lowvdd vdd=1.32 | met |
 | Wake peak over final, 0.5 uA, at both supply ends | at most 2 | 1.84 | tt vdd=1.32 | met |
 | Largest voltage across a device on dref, nd or gp, both supply ends | at most 1.6 V | 1.39 V | ss_cold vdd=1.32 | met |
 | Least dref through the wake, both supply ends | printed | -0.028 V | ss_cold vdd=1.08 | printed |
 | Closed-loop Q, 5 uA (model) | 0.5 to 0.707 | 0.555 to 0.696 | tt; ss_cold_bcs | met |
 | Closed-loop Q, 0.5 uA (model) | 0.5 to 0.707 | 0.531 to 0.657 | ss_cold; ff_hot | met |
 | Model noise over transistor noise, 1 Hz to 1 MHz, 5 uA | 0.8 to 1.25 | 1.004 to 1.014 | ss_cold_bcs; tt | met |
-| Wake charge above the settled current, 5 uA | printed | -7.7 to 0.3 pC | ss_cold_bcs; ff_hot | printed |
+| Wake charge above the settled current, 5 uA | printed | -7.6 to 0.3 pC | ss_cold_bcs; ff_hot | printed |
 | Wake charge above the settled current, 0.5 uA | printed | 0.9 to 5.3 pC | ss_cold_bcs; ff_hot | printed |
-| Boost switch current while awake, 100 mV supply steps | at most 20 nA | 7.4 nA | ff_hot | met |
-| Output change on 100 mV supply steps, 5 uA | printed | 7.4 to 13.2% | ff_hot; ss_cold | printed |
-| Output change on 100 mV supply steps, 0.5 uA | printed | 25.9 to 56.7% | ff_hot; ss_cold | printed |
+| Boost switch current while awake, 100 mV supply steps | at most 20 nA | 7.4 nA | ff_hot_lowvdd | met |
+| Output change on 100 mV supply steps, 5 uA | printed | 7.5 to 13.2% | ff_hot; ss_cold | printed |
+| Output change on 100 mV supply steps, 0.5 uA | printed | 25.9 to 56.8% | ff_hot; ss_cold | printed |
 | Re-settling after RANGE rises (to 5 uA) | at most 2 us | 1.15 us | ss_cold | met |
 | Re-settling after RANGE falls (to 0.5 uA) | at most 10 us | 6.54 us | ss_cold | met |
 | Tail started with VREF late, VREF after PD, 1 ms supply ramp | at most 10 us | 0.46 us | ss_cold | met |
-| Outputs settled after VREF arrives 20 us late, 5 uA | at most 2 us | 1.93 us | ss_cold | met |
-| Outputs settled after VREF arrives 20 us late, 0.5 uA | at most 10 us | 7.99 us | ss_cold | met |
-| Outputs settled after a VREF ramp, 0.5 uA | at most 10 us | 1.80 us | ss_cold | met |
-| Outputs settled after a 10 us supply ramp, 0.5 uA | at most 10 us | 3.56 us | ss_cold | met |
-| Outputs settled after a 1 ms supply ramp, 0.5 uA | at most 10 us | 6.19 us | ss_cold | met |
-| No latch, 0.5 uA, from the latch state, 1.08 V and 1.32 V | at most 2% | 0.35% | ff_hot | met |
-| Error against the circuit's own VREF/R, 5 uA, mean and 3 sigma | -2 to 2% | -2.57 to 2.51% | ff_hot, 3sigma of 30 samples; ss_cold, 3sigma of 30 samples | missed, pending |
-| Error against the circuit's own VREF/R, 0.5 uA, mean and 3 sigma | -2 to 2% | -4.64 to 4.83% | ss_cold, 3sigma of 30 samples; ss_cold, 3sigma of 30 samples | missed, pending |
-| Range ratio under mismatch, mean and 3 sigma | printed | 9.73 to 10.24 | ss_cold, 3sigma of 30 samples; ss_cold, 3sigma of 30 samples | printed, untrimmed |
+| Outputs settled after VREF arrives 20 us late, 5 uA | at most 2 us | 1.92 us | ss_cold | met |
+| Outputs settled after VREF arrives 20 us late, 0.5 uA | at most 10 us | 8.00 us | ss_cold | met |
+| Outputs settled after a VREF ramp, 0.5 uA | at most 10 us | 1.79 us | ss_cold | met |
+| Outputs settled after a 10 us supply ramp, 0.5 uA | at most 10 us | 3.59 us | ss_cold | met |
+| Outputs settled after a 1 ms supply ramp, 0.5 uA | at most 10 us | 6.20 us | ss_cold | met |
+| No latch, 0.5 uA, from the latch state, 1.08 V and 1.32 V | at most 2% | 0.35% | ff_hot_lowvdd | met |
+| Error against the circuit's own VREF/R, 5 uA, mean and 3 sigma | -2 to 2% | -2.46 to 2.32% | ff_hot, 3sigma of 30 samples; ss_cold, 3sigma of 30 samples | missed, pending |
+| Error against the circuit's own VREF/R, 0.5 uA, mean and 3 sigma | -2 to 2% | -3.95 to 4.33% | ff_hot, 3sigma of 30 samples; ss_cold, 3sigma of 30 samples | missed, pending |
+| Range ratio under mismatch, mean and 3 sigma | printed | 9.66 to 10.25 | ss_cold, 3sigma of 30 samples; ss_cold, 3sigma of 30 samples | printed, untrimmed |
 | rhigh unit noise against 4kT/R | 0.98 to 1.02 | 1.00 to 1.00 | ff_hot; tt | met |
 
-The supply-step figures are the largest excursion of any output while the loop recovers from a 100 mV step with 10 ns edges. The boost does not fire during them. Both self-error rows are limited by the array's output-to-reference mismatch, which the input pair cannot correct and a trim of the set resistor corrects only where the outputs share it (doc/attempts, doc/failures.md). At ff_hot the means are -0.96% (5 uA) and -1.31% (0.5 uA). In the 5 uA range that offset is the gate current of the active trim switches, which leaves at rret with the string's own current. Both rows stand in signoff/pending with the four attempts of doc/attempts. doc/crossings.md holds the row benches at the three crossings that the lock does not keep as corners (`make crossings`, outside CI), run once on the clean-clone CI run's tree with every block extracted, the cold start from VREF at 0 V and PD high and the trim search among them. All 198 rows are met there except the stretch row of the 5 uA wake (1.18 us at ss_hot_wcs against 1 us), and the cold start settles within 1.57 us (5 uA) and 5.94 us (0.5 uA) after VREF arrives.
+The supply-step figures are the largest excursion of any output while the loop recovers from a 100 mV step with 10 ns edges. The boost does not fire during them. Both self-error rows are limited by the array's output-to-reference mismatch, which the input pair cannot correct and a trim of the set resistor corrects only where the outputs share it (doc/attempts, doc/failures.md). At ff_hot the means are -0.92% (5 uA) and -1.18% (0.5 uA). In the 5 uA range that offset is the gate current of the active trim switches, which leaves at rret with the string's own current. Both rows stand in signoff/pending with the four attempts of doc/attempts. doc/crossings.md holds the row benches at the three crossings that the lock does not keep as corners (`make crossings`, outside CI), run once on an earlier clean-clone CI run's tree with every block extracted, before the header pull-downs of fb_rset and the removal of MPTH from fb_bias, and not run since, the cold start from VREF at 0 V and PD high and the trim search among them. All 198 rows are met there except the stretch row of the 5 uA wake (1.18 us at ss_hot_wcs against 1 us), and the cold start settles within 1.57 us (5 uA) and 5.94 us (0.5 uA) after VREF arrives.
 
 ## Model
 
@@ -218,8 +227,8 @@ The core (fb_ota, fb_array and fb_rset) is also judged by its own configuration,
 
 | Row | Contents |
 |---|---|
-| tpmos | PMOS of the twelve switch drivers, the two sign inverters and the two disable NAND gates, each under its NMOS partner, with the jumpers of their outputs and NWell ties; the two range headers of the drivers under the 5 uA switches |
-| trim | 5 uA trim switches MSH0 to MSH5 (W 48u in six fingers) with the range switch MSBH, 0.5 uA trim switches MSL0 to MSL5, one four-finger stack for the two MIM switches of each bit of both banks, the NMOS of the drivers, sign inverters and NAND gates, substrate ties |
+| tpmos | PMOS of the twelve switch drivers, the two sign inverters and the two disable NAND gates, each under its NMOS partner, with the jumpers of their outputs and NWell ties; the two range headers of the drivers under the 5 uA switches; the jumpers of the header nodes vh and vl at the right end |
+| trim | 5 uA trim switches MSH0 to MSH5 (W 48u in six fingers) with the range switch MSBH, 0.5 uA trim switches MSL0 to MSL5, one four-finger stack for the two MIM switches of each bit of both banks, the NMOS of the drivers, sign inverters and NAND gates, the two header pull-downs MGHD and MGLD with the jumpers of their drains, substrate ties |
 | res | set resistor with XR1 at the centre of its ten units, then the 5 uA trim segments from h6 down to rret and the 0.5 uA segments from l6 down to tap1, all rhigh of w 1u, a dummy at each end of the group; RZ at the left end, VREF filter string in order between its dummies, tail limiters MLIM and MLIM2. C_CL, C_CH, C_FH and C_FL (cap_cmim) lie against the top of this row, C_CH over the set resistor and C_FH over the filter. The twelve trim MIMs and C_F2 stand in columns on its bottom edge, with their pins down |
 | nmos | Miller switches and their holds on gpc, the dref clamp MDCL, set-resistor switches, input pair as ABBA of stacks, filter switches with the boost bypass MFBYPBN, tail and limiter switches, substrate ties |
 | pmos | PMOS switches over their NMOS partners, load over the pair, NWell ties |
@@ -229,7 +238,7 @@ C_GP rises from the bottom of u2 over the free space right of the array, where n
 
 Every trim node that a switch reaches ends at the bottom of its segment, and where two segments meet at their tops a jumper takes the node down. The channel between the trim row and the resistor row takes branches from both sides, so each switch sits right of the segment nodes it shorts, under nodes nearer rret than its own, and clear of the dummies' VSS pins. In any other order two branches of one column would have to cross. Each 5 uA switch lies beside its own segment, so its source and drain tracks are a few um long, and MSH0 and MSBH end on rret next to the four pieces of bit 0. The 0.5 uA segments kept their places in the resistor row when that trim moved between the upper units and tap1. Their ends now reach l6 on XR2's track and tap1 on the track of the tap1 jumper at the left end. The place of the old wide range switch of the 0.5 uA trim is left empty, so the MIM switch stacks stay under their MIMs. A MIM column is stacked with a 1 um gap between plates. The small MIMs of bits 0 to 2 take the places on the row's edge next to their switches, because the wiring of a bottom plate that is switched off stays on vref_f in series with its MIM. The twelve trim ports have their lanes at the bottom of the margin, outside the earlier lanes, which keep their places.
 
-`signoff run signoff/framebias_core.toml` ends in SIGNOFF PASS: no DRC error, LVS matched (203 devices and 32 ports), and the core alone regulates within 0.10%, 0.19% and 0.21% of VREF/R at tt, ss_cold and ff_hot (core bench, extracted, trim pins at VSS). The block is 162.9 x 238.2 um (38,796 um^2) with 2,323 fF of extracted wiring capacitance. The trim segments make the resistor row 27 um wider, the twelve trim lanes widen the margin by 10 um, and the two trim rows with their channels add 36 um of height. The gated switch drivers with their headers and NAND gates add another 7.9 um of width and 2.1 um of height. The main nets carry the following, counting their capacitance to ground and to every other net (the core's extracted netlist from the same run).
+`signoff run signoff/framebias_core.toml` ends in SIGNOFF PASS: no DRC error, LVS matched (205 devices and 32 ports), and the core alone regulates within 0.10%, 0.19% and 0.21% of VREF/R at tt, ss_cold and ff_hot (core bench, extracted, trim pins at VSS). The block is 168.1 x 238.2 um (40,029 um^2) with 2,338 fF of extracted wiring capacitance. The trim segments make the resistor row 27 um wider, the twelve trim lanes widen the margin by 10 um, and the two trim rows with their channels add 36 um of height. The gated switch drivers with their headers and NAND gates add another 7.9 um of width and 2.1 um of height, and the two header pull-downs with the jumpers of their drains 5.2 um of width. The main nets carry the following, counting their capacitance to ground and to every other net (the core's extracted netlist from the same run).
 
 | Net | Wiring (fF) |
 |---|---|
@@ -256,7 +265,7 @@ What is still open, with its figure and reason, stands in signoff/pending, and d
 
 ## Sign-off
 
-The project is judged by `signoff`, the machine's sign-off command, which the project needs and does not contain. It simulates every bench at every corner of signoff/framebias.limits.toml (a copy of the locked specification) and holds each figure to its limit. There are three configurations: signoff/framebias.toml holds every row of the specification and the project's own rows with each block extracted, signoff/framebias_core.toml judges the drawn core alone, and signoff/framebias_macro.toml judges the macro extracted whole, with its DRC, LVS and LEF. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project is judged by `signoff`, the machine's sign-off command, which the project needs and does not contain. It simulates every bench at every corner of signoff/framebias.limits.toml (a copy of the locked specification) and holds each figure to its limit. There are four configurations: signoff/framebias.toml holds every row of the specification and the project's own rows with each block extracted, signoff/framebias_core.toml judges the drawn core alone, signoff/framebias_macro.toml judges the macro extracted whole, with its DRC, LVS and LEF, and signoff/framebias_duty.toml runs the macro extracted whole through a duty cycle and holds every MOS device to the kit's 1.6 V. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 framebias has no synthesised logic. Its PD and RANGE logic is a few transistor-level inverters and switches inside fb_pd and fb_bias, simulated with the analog blocks in every bench, so it has no RTL bench, Icarus test or OpenROAD flow.
 

@@ -349,3 +349,7 @@ The duty bench (signoff/framebias_duty.toml) wakes the macro extracted whole, ra
 Each header node now has an NMOS to VSS on its range's disable (MGHD and MGLD, W 0.5u L 0.13u), so the header and its pull-down form an inverter and the node is driven in both states. The lowest header node is then -0.107 V in the 5 uA range and -0.126 V in the 0.5 uA range at ff_hot, 1.32 V (same bench). In the layout the two NMOS follow the disable NAND gates at the right end of the NMOS trim row, and their drains jump through both trim rows to the headers' channel, which makes fb_core 5.2 um wider (168.1 x 238.2 um).
 
 With the headers held, the largest pair moved to fb_bias: source vt to bulk of the target pair's MNTB, 1.556 V at ff_hot and 1.5997 V at ff, -20 C, 1.32 V, bcs (same bench). In power-down the park MPTP pulled the target mirror's gate ga from about 0.86 V to VDD just as the header MPTH opened vt, and through the gate capacitance of the three L 4u mirror devices ga's edge pushed the floating vt up to 0.28 V above VDD. Parking ga on vt instead of VDD held vt at VDD at that edge, but then vt and ga sagged together to 0.83 V within a 10 us sleep at ff, -20 C, so the mirror would have woken from a different state than before. MPTH is gone: the mirror's sources and MNTB's drain sit on VDD, the park still holds ga at VDD in power-down so the mirror is off, and the footer MNTF still cuts the pair's tail. pd_current at ff_hot reads 62.8 nA against 62.6 nA before (power bench, signoff sim, ff_hot, every block extracted), and the duty bench reads 1.495 V and 1.518 V at ff_hot and 1.536 V and 1.538 V at ff, -20 C, 1.32 V, bcs, where the largest pairs are now the gates of two VREF filter switches at VDD against a source kicked a little below VSS.
+
+## The OTA tail's footer opens before its gates fall
+
+With both fixes above, the duty bench of the clean-clone CI run still reads 1.6014 V (5 uA range) and 1.6009 V (0.5 uA range) at ss_cold_bcs, 1.32 V, and meets 1.6 V at every other corner and supply end (1.584 V at ss_cold, 1.32 V). At PD rising pd_b turns the tail's footer MFT off at about 1.5 ns, while the parks in fb_pd take until about 4 ns to bring nb and nsu to VSS. The channel charge of MT1, MLIM and MLIM2 (W 30u L 2u) then has no path to VSS, and drives the isolated tail nodes ft and fl to -0.28 V, where they stay through the sleep. The gates of MT2SW (rng, in the 5 uA range) and MLSW (yb, which goes to VDD in power-down) then see VDD plus that from gate to drain. The fix is a footer that opens only after the tail's gates have fallen, for example its gate fed from pd_b through a resistor of a few ns with its own gate capacitance; it is not built yet, and both duty rows stand in signoff/pending.

@@ -81,8 +81,8 @@ signoff: all
 crossings: all
 	python3 crossings/record.py
 
-# doc/datasheet.md and its plots, outside CI: needs the whole runs of signoff/framebias.toml and
-# signoff/framebias_core.toml (make signoff) and runs the benches of doc/datasheet/framebias_datasheet.toml
+# doc/datasheet.md and its plots, outside CI: needs the whole runs of every configuration
+# (make signoff) and runs the benches of doc/datasheet/framebias_datasheet.toml
 datasheet: all plot build/layout/check_rules.txt
 	python3 -m framebias.datasheet
 

@@ -269,12 +269,12 @@ The project is judged by `signoff`, the machine's sign-off command, which the pr
 
 framebias has no synthesised logic. Its PD and RANGE logic is a few transistor-level inverters and switches inside fb_pd and fb_bias, simulated with the analog blocks in every bench, so it has no RTL bench, Icarus test or OpenROAD flow.
 
-Five faults are planted as patches in tests/faults/, which signoff's faults check applies to a copy of the project before it rebuilds and reruns the item named. Each must turn that passing item into a failing one. A fault in fb_bias or fb_pd changes the block's layout script with its schematic, so that the patched copy still passes LVS and the fault is caught by the row it aims at. The figures below come from the faults check of the clean-clone CI run of `signoff run signoff/framebias.toml` and `signoff run signoff/framebias_core.toml`, with every block extracted from the patched copy's layout. The faults check of signoff/framebias.toml caught its four faults in 830 s, the trim fault among them in 426 s at the five corners, now that the trim decks carry the node shunts and the nodeset. CI took 58 minutes on 8 cores, against 24 before the trim. The extracted blocks simulate more slowly with the trim's devices and capacitance, and the trim benches add about 60 CPU-minutes.
+Five faults are planted as patches in tests/faults/, which signoff's faults check applies to a copy of the project before it rebuilds and reruns the item named. Each must turn that passing item into a failing one. A fault in fb_bias or fb_pd changes the block's layout script with its schematic, so that the patched copy still passes LVS and the fault is caught by the row it aims at. The figures below come from the faults check of the clean-clone CI run of `signoff run signoff/framebias.toml` and `signoff run signoff/framebias_core.toml`, with every block extracted from the patched copy's layout. The faults check of signoff/framebias.toml caught its four faults in 1,210 s at the five corners, the trim fault among them, now that the trim decks carry the node shunts and the nodeset. CI took 110 minutes on 8 cores, against 24 before the trim: the spec stage of signoff/framebias.toml alone took 83 minutes, and the duty configuration 5. The extracted blocks simulate more slowly with the trim's devices and capacitance, and the trim benches add about 60 CPU-minutes.
 
 | Patch | Slip | Caught by | Under the fault |
 |---|---|---|---|
 | gp_park_wrong_phase.patch | park switch MP5 on gp in fb_pd gated by pdi in place of pd_b, so gp is held at VDD while awake | function_tt (sequence bench, tt) | worst output error 99.999% |
-| tail_tap_half_unit.patch | tail tap MTAP in fb_bias drawn as an array half (W 7u) in place of a fifth of a unit (W 2.8u), so the OTA tail carries about 2.5 times the current it is sized for | overshoot_low (step bench, five corners) | 17.9% at ff_hot, 4.6 to 17.9% at the five corners, over 5% at four |
+| tail_tap_half_unit.patch | tail tap MTAP in fb_bias drawn as an array half (W 7u) in place of a fifth of a unit (W 2.8u), so the OTA tail carries about 2.5 times the current it is sized for | overshoot_low (step bench, five corners) | 18.1% at ff_hot, 4.8 to 18.1% at the five corners, over 5% at four |
 | hold_switch_on_vref_f.patch | NMOS half of the C_FL hold switch in layout/fb_core.tcl drawn onto vref_f in place of VREF | lvs of signoff/framebias_core.toml | port VREF lacks one NMOS source/drain, vref_f unmatched |
 | cascode_bias_long.patch | cascode-bias sink MNR in fb_bias drawn with the size of a boost target finger (W 1u L 8u in place of W 2u L 2u), so pc gets about an eighth of its bias current | model_wake_high (model bench, five corners) | 57.1% at ff_hot, above 20% at three of the five corners, where the model takes pc as settled |
 | trim_bits_swapped.patch | 5 uA trim segments of bits 3 and 4 swapped (XRH3 drawn 15.96 um and XRH4 7.93 um), in the schematic and in layout/fb_core.tcl, so the current against code is no longer monotonic | trim_step_largest_high (trim bench at 27 C, five corners) | largest step 13.86% at ss_cold, 13.76 to 13.86% at the five corners |
@@ -291,7 +291,7 @@ Run the tests:
 
 `make` alone netlists the five leaf schematics with xschem into build/xschem/, writes the LVS schematics of the core and of the macro to build/core/fb_core.spice and build/macro/framebias.spice, and draws the three blocks and the macro into build/layout/ (`make layout`), with the macro's LEF, its rule figures and its antenna run. `make plot` renders doc/fb_core_layout.png and doc/framebias_layout.png from those GDS files. `bash .ci/run` does all of it from a clean tree and prints signoff/pending.
 
-The committed doc/datasheet.md and its plots were made by `make datasheet` in the clean-clone CI run's tree, after its whole runs, so its table carries that run's figures. `make datasheet` writes doc/datasheet.md and its plots (doc/datasheet_*.png) with framebias/datasheet.py, outside CI. Its table comes from the last whole runs of signoff/framebias.toml, signoff/framebias_core.toml and signoff/framebias_macro.toml (`make signoff`), which it refuses when they are missing, incomplete or older than their sources. Its curves come from `signoff sim` runs, one at a time, of the configuration doc/datasheet/framebias_datasheet.toml, which adds three datasheet benches (an output sweep, an .ac run on VDD and a noise density run) to the project's own and gates nothing. It took 12 minutes there (14 runs), the model bench at the five corners among them.
+The committed doc/datasheet.md and its plots were made by `make datasheet` in the clean-clone CI run's tree, after its whole runs, so its table carries that run's figures. `make datasheet` writes doc/datasheet.md and its plots (doc/datasheet_*.png) with framebias/datasheet.py, outside CI. Its table comes from the last whole runs of signoff/framebias.toml, signoff/framebias_core.toml, signoff/framebias_macro.toml and signoff/framebias_duty.toml (`make signoff`), which it refuses when they are missing, incomplete or older than their sources. Its curves come from `signoff sim` runs, one at a time, of the configuration doc/datasheet/framebias_datasheet.toml, which adds three datasheet benches (an output sweep, an .ac run on VDD and a noise density run) to the project's own and gates nothing. It took 17 minutes there (14 runs), the model bench at the five corners among them.
 
 ## Tree
 

@@ -310,3 +310,8 @@ The plan's trim section was read before any trim was built, and rows 25 to 29 of
      - exceeds 1.6 V
      - Pull-down NMOS on each header; fb_bias's vt header removed.
      - duty bench
+   * - 42
+     - A boost sink's N+ strip lay 25 um from a substrate tie; the kit's deck flags only an area wholly out of reach.
+     - breaks LU.b
+     - MNCEH drawn in three parts, each after a tie.
+     - layout/check_rules.py on every part of N+, in make layout; fault boost_sink_one_strip

@@ -857,8 +857,9 @@ def layout(sheet):
         "at the five corners and at ff, -20 C, 1.32 V, bcs, each at VDD 1.08 and 1.32 V, is "
         f"{duty_words}, against the kit's 1.6 V. That run ends in SIGNOFF {sheet.duty_report['verdict']}.",
         "",
-        "The kit rules that the sign-off DRC leaves out are measured on the macro's GDS: LU.b and the wide-line spacing by layout/check_rules.py, "
-        "and the antenna rules by the kit's own KLayout deck (layout/antenna.py). Their output is copied below.",
+        "The kit rules that the sign-off DRC leaves out or reads more loosely are measured on the macro's GDS: LU.b and the wide-line spacing by "
+        "layout/check_rules.py, and the antenna rules by the kit's own KLayout deck (layout/antenna.py). LU.b is measured to every part of each "
+        "N+ area, where the kit's deck flags only an area that lies wholly beyond 20 um of a tie. Their output is copied below.",
         "",
         "| Rule | Figure | Printed | Limit | Margin |",
         "|---|---|---|---|---|",
@@ -866,7 +867,7 @@ def layout(sheet):
     window = rules.get("wide_space_window_um")
     for name, value in rules.items():
         if name == "lu_b_um":
-            lines.append(f"| LU.b, N+ outside NWell to a substrate tie | largest distance (um, 0.5 um steps) | {number(value)} | at most {number(LU_B_UM)} | {number(LU_B_UM - value)} um |")
+            lines.append(f"| LU.b, any part of N+ outside NWell to a substrate tie | largest distance (um, 0.5 um steps) | {number(value)} | at most {number(LU_B_UM)} | {number(LU_B_UM - value)} um |")
         elif name == "antenna_violations":
             lines.append(f"| antenna rules (Ant.a to Ant.i) | violations | {number(value)} | 0 | |")
         elif name.startswith("wide_space_errors_"):

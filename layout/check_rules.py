@@ -1,8 +1,9 @@
 """Kit rules that the sign-off DRC run leaves out: substrate tie distance (LU.b) and
 the wide-line spacing of Metal1 to Metal5 and TopMetal2.
 
-Prints lu_b_um (the largest distance from an N+ area outside NWell to a substrate tie,
-in 0.5 um steps) and its margin, and per wide-line rule the errors and the worst margin;
+Prints lu_b_um (the largest distance from any part of an N+ area outside NWell to a
+substrate tie, in 0.5 um steps; the kit's deck flags only an area that lies wholly out of
+reach, so a long strip with a tie near one end passes there) and its margin, and per wide-line rule the errors and the worst margin;
 exits 1 when a rule is broken.
 """
 import math
@@ -27,7 +28,8 @@ def flat(layout, spec):
 
 
 def tie_distance(layout, limit_um=3 * LU_B_UM):
-    """Largest distance from an N+ area outside NWell to a substrate tie, rounded up to 0.5 um."""
+    """Largest distance from any part of an N+ area outside NWell to a substrate tie, rounded up
+    to 0.5 um."""
     activ, nwell, psd = (flat(layout, spec) for spec in (ACTIV, NWELL, PSD))
     nplus = activ - psd - nwell
     ties = (activ & psd) - nwell
@@ -38,7 +40,7 @@ def tie_distance(layout, limit_um=3 * LU_B_UM):
     step = round(STEP_UM / layout.dbu)
     reach, distance = ties, 0.0
     while distance <= limit_um:
-        if nplus.not_interacting(reach).is_empty():
+        if (nplus - reach).is_empty():
             return distance
         reach = reach.sized(step)
         distance += STEP_UM

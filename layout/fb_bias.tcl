@@ -153,13 +153,20 @@ proc target_pmos_row {} {
     [ntap u]]
 }
 
-# Boost sinks on the target mirror, with the range switch and the park switch
+# Boost sinks on the target mirror, with the range switch and the park switch. MNCEH is
+# drawn as three parallel parts of three fingers with a substrate tie before each part, so
+# that every part of the row's N+ lies within 20 um of a tie (LU.b); LVS merges them.
 proc boost_nmos_row {} {
-  set cols {}
-  for {set i 0} {$i <= 9} {incr i} {lappend cols [expr {$i % 2 ? "ch:d" : "pb:u"}]}
+  set part [list [expr {[lindex [d MNCEH] 0] / 3.0}] [lindex [d MNCEH] 1] 3]
+  set cols {pb:u ch:d pb:u ch:d}
   row boost {} 0 [list [ptap] \
     [nmos XMNCE [d MNCE] {pb:u cf:d} {nt:d}] \
-    [nmos XMNCEH [d MNCEH] $cols {nt:d}] \
+    [ptap] \
+    [nmos XMNCEH1 $part $cols {nt:d}] \
+    [ptap] \
+    [nmos XMNCEH2 $part $cols {nt:d}] \
+    [ptap] \
+    [nmos XMNCEH3 $part $cols {nt:d}] \
     [nmos XMNCEHSW [d MNCEHSW] {ch:d cf:d} {rng:u}] \
     [nmos XMNCEF [d MNCEF] {cf:d VSS:d} {pd_b:u}] \
     [ptap]]

@@ -14,6 +14,14 @@ source [file join [file dirname [info script]] rows.tcl]
 gds readonly true
 foreach cell {fb_pd fb_bias fb_core} {gds read $cell.gds}
 
+# Magic's own box of each block, which getcell aligns: it may reach past the GDS box that the
+# pin lists give, by the pwell that Magic reads around a substrate tie at the edge
+foreach cell {fb_pd fb_bias fb_core} {
+  load $cell
+  select top cell
+  set magicbox($cell) [box values]
+}
+
 # Nets that a block's port joins here; the loop closes on vsense and the set resistor returns to VSS
 set netmap {
   fb_core {vfb vsense rret VSS iout1 IOUT1 iout2 IOUT2 iout3 IOUT3 iout4 IOUT4}
@@ -62,19 +70,23 @@ proc read_pins {cell} {
 # Places a block with its bottom at y and its margin either at x (plain) or at its right
 # edge x (mirrored), and lists its lanes and channel bands in the macro's coordinates.
 proc place_block {cell x y mirrored} {
-  global lanes bands blockbox
+  global lanes bands blockbox magicbox
   lassign [read_pins $cell] bbox channels pins
   lassign $bbox x1 y1 x2 y2
+  lassign $magicbox($cell) mx1 my1 mx2 my2
   set width [expr {$x2 - $x1}]
   set dy [expr {$y - $y1}]
+  set by [s [expr {$dy + $my1}]]
   if {$mirrored} {
-    box values [s [expr {$x - $width}]] [s $y] [s [expr {$x - $width}]] [s $y]
+    set bx [s [expr {$x + $x1 - $mx2}]]
+    box values $bx $by $bx $by
     getcell $cell
     sideways
     set map "expr {$x + $x1 - \$lx}"
     set blockbox($cell) [list [expr {$x - $width}] $y $x [expr {$y2 + $dy}]]
   } else {
-    box values [s [expr {$x + $x1}]] [s $y] [s [expr {$x + $x1}]] [s $y]
+    set bx [s [expr {$x + $mx1}]]
+    box values $bx $by $bx $by
     getcell $cell
     set map "expr {$x + \$lx}"
     set blockbox($cell) [list [expr {$x + $x1}] $y [expr {$x + $x2}] [expr {$y2 + $dy}]]

@@ -30,16 +30,27 @@ def nplus(x):
     return [(rules.ACTIV, x, 0, x + 1, 1)]
 
 
-def test_tie_distance_is_the_gap_to_the_nearest_tie():
-    assert rules.tie_distance(layout_with(tie(0) + nplus(11))) == pytest.approx(10, abs=0.5)
+def test_tie_distance_is_the_gap_to_the_far_side_of_an_area():
+    # a 1 um area 10 um beyond a tie: its far side is 11 um away
+    assert rules.tie_distance(layout_with(tie(0) + nplus(11))) == pytest.approx(11, abs=0.5)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_tie_distance_takes_the_farthest_area(order):
     areas = [nplus(6), nplus(-26)][::order]
     distance = rules.tie_distance(layout_with(tie(0) + areas[0] + areas[1]))
-    assert distance == pytest.approx(25, abs=0.5)
+    assert distance == pytest.approx(26, abs=0.5)
     assert distance > rules.LU_B_UM
+
+
+def strip(x, length):
+    return [(rules.ACTIV, x, 0, x + length, 1)]
+
+
+@pytest.mark.parametrize("length, distance", [(20, 21), (40, 41)])
+def test_tie_distance_reaches_the_far_end_of_a_strip(length, distance):
+    # the strip's near end is 1 um from the tie; every part of it counts, not the nearest
+    assert rules.tie_distance(layout_with(tie(0) + strip(2, length))) == pytest.approx(distance, abs=0.5)
 
 
 def test_nplus_inside_nwell_needs_no_tie():

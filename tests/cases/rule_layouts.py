@@ -16,6 +16,10 @@ def nplus(x):
     return [(ACTIV, x, 0, x + 1, 1)]
 
 
+def nplus_strip(x, length):
+    return [(ACTIV, x, 0, x + length, 1)]
+
+
 def beside(layer, width, length, space):
     """A wide line and a narrow neighbour at space, running side by side over length."""
     return [(layer, 0, 0, length, width), (layer, 0, width + space, length, width + space + 0.5)]
@@ -25,6 +29,8 @@ def beside(layer, width, length, space):
 CASES = {
     "lu_b_holds": (tie(0) + nplus(19), "lu_b", True),
     "lu_b_breaks": (tie(0) + nplus(22), "lu_b", False),
+    "lu_b_strip_holds": (tie(0) + nplus_strip(2, 18), "lu_b", True),
+    "lu_b_strip_far_end_breaks": (tie(0) + nplus_strip(2, 30), "lu_b", False),
     "metal2_wide_holds": (beside(METAL2, 1.0, 5.0, 0.26), "Metal2", True),
     "metal2_wide_breaks": (beside(METAL2, 1.0, 5.0, 0.23), "Metal2", False),
     "metal5_ten_micron_holds": (beside(METAL5, 11.0, 12.0, 0.62), "Metal5", True),

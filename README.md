@@ -1,6 +1,6 @@
 # framebias
 
-framebias is a two-range, duty-cycled bias current generator for a biopotential front end on IHP SG13G2. It sources four equal currents of 5 uA (RANGE high) or 0.5 uA (RANGE low) and parks every gate at its rail when PD is high, so the front end can sleep between samples. Its main figure is wake-up: after PD falls, every output is within 1% of its final value in 2 us in the 5 uA range and in 10 us in the 0.5 uA range. All devices are sg13_lv, on a 1.08 to 1.32 V supply over -20 to 85 C, with a 0.6 V reference from the front end. It is delivered as one drawn macro of 310.9 x 238.2 um with its 21 pins on Metal4 at the bottom edge and a LEF abstract.
+framebias is a two-range, duty-cycled bias current generator for a biopotential front end on IHP SG13G2. It sources four equal currents of 5 uA (RANGE high) or 0.5 uA (RANGE low) and parks every gate at its rail when PD is high, so the front end can sleep between samples. Its main figure is wake-up: after PD falls, every output is within 1% of its final value in 2 us in the 5 uA range and in 10 us in the 0.5 uA range. All devices are sg13_lv, on a 1.08 to 1.32 V supply over -20 to 85 C, with a 0.6 V reference from the front end. It is delivered as one drawn macro of 313.1 x 238.2 um with its 21 pins on Metal4 at the bottom edge and a LEF abstract.
 
 A two-stage Miller OTA forces VREF across an rhigh resistor of 120 kOhm or 1.2 MOhm. Its second stage is the reference unit of a cascoded PMOS array whose other four units are the outputs. The Miller capacitor is switched with the range (1.65 pF in the 0.5 uA range, 2.0 pF in the 5 uA range), so that the closed-loop Q stays between 0.5 and 0.707 in both ranges, and a 34 kOhm rhigh nulling resistor in series with it moves the Miller zero into the left half plane. A 1 pF MIM capacitor from gp to VDD lets the Miller capacitance stay large enough for phase margin in the 0.5 uA range at the Q that the range needs. The OTA tail is a copy of a small tap on the array gate, so the ratio g_md/g_mo holds over the corners. A limiter in series with the tail, biased from the comparator's rhigh-defined leg, caps the tail at about 5 times that leg, which removes a second DC state with the OTA pair in triode.
 
@@ -27,7 +27,7 @@ The wake is driven by a boost into the OTA bias. It is a current regulator rathe
 
 ![framebias macro](doc/framebias_layout.png)
 
-The macro is drawn by layout/framebias.tcl from the three drawn blocks: fb_core (OTA, mirror array and set resistor, 168.1 x 238.2 um) on the right, and fb_bias (114.2 x 139.3 um) with fb_pd (34.3 x 22.5 um) above it on the left, both mirrored. Each block brings its ports on Metal3 lanes in its margin, and the margins face one vertical channel between the blocks. There every net has one Metal4 track, and short Metal5 stubs reach its lanes. The loop is closed there (vfb on vsense) and the set resistor's return rret joins VSS. The macro's pins are the bottom ends of their tracks, and Magic writes its LEF (build/layout/framebias.lef) from the same run.
+The macro is drawn by layout/framebias.tcl from the three drawn blocks: fb_core (OTA, mirror array and set resistor, 168.1 x 238.2 um) on the right, and fb_bias (116.5 x 139.3 um) with fb_pd (34.3 x 22.5 um) above it on the left, both mirrored. Each block brings its ports on Metal3 lanes in its margin, and the margins face one vertical channel between the blocks. There every net has one Metal4 track, and short Metal5 stubs reach its lanes. The loop is closed there (vfb on vsense) and the set resistor's return rret joins VSS. The macro's pins are the bottom ends of their tracks, and Magic writes its LEF (build/layout/framebias.lef) from the same run.
 
 | Pin | Direction | Description | Pin on the bottom edge (um from the left edge) |
 |---|---|---|---|
@@ -255,11 +255,11 @@ The sizes sit in variables at the top of the script (`unit`, `casc`, `rhigh`, `r
 
 ### fb_bias and fb_pd
 
-fb_bias has six rows. From the bottom up, they hold the boost target trim, with the PMOS halves of its seven inverters in their own well and beyond it their NMOS halves and the sixteen shorting pairs, each a range switch in series with a bit switch; the three rhigh resistors, each folded into equal series segments between dummies (RL six of 45 um, RD four of 37 um, RT five of 37 um, as the schematic shows them), with RT's trim segments of 37, 18.22 and 9.06 um continuing its fold at the grounded end, and CT and the bias sinks against the top of the row; the comparator pair MA and MB and the target pair MNTA and MNTB, each between dummies; the target mirror between dummies with the comparator load; the boost sinks; and the boost source MPB beside its diode MPD, with the taps MTAP and MTAP2 on gp between dummies. The trim's inverter inputs and the string nodes share the channel above the trim row, and the inverter outputs meet the pair gates in the channel below it, so the lanes of the eight trim ports stay at the bottom of the block. fb_pd is two rows, the four inverters with each PMOS over its NMOS, and the six park switches. The short devices branch their gates away from their diffusion, so the gates share the channel between the rows. Neither block has estimated wire loads any more: the extraction supplies them.
+fb_bias has six rows. From the bottom up, they hold the boost target trim, with the PMOS halves of its seven inverters in their own well and beyond it their NMOS halves and the sixteen shorting pairs, each a range switch in series with a bit switch; the three rhigh resistors, each folded into equal series segments between dummies (RL six of 45 um, RD four of 37 um, RT five of 37 um, as the schematic shows them), with RT's trim segments of 37, 18.22 and 9.06 um continuing its fold at the grounded end, and CT and the bias sinks against the top of the row; the comparator pair MA and MB and the target pair MNTA and MNTB, each between dummies; the target mirror between dummies with the comparator load; the boost sinks, with MNCEH drawn as three parallel parts of three fingers and a substrate tie before each part, which LVS merges into the schematic's one device of nine fingers; and the boost source MPB beside its diode MPD, with the taps MTAP and MTAP2 on gp between dummies. The trim's inverter inputs and the string nodes share the channel above the trim row, and the inverter outputs meet the pair gates in the channel below it, so the lanes of the eight trim ports stay at the bottom of the block. fb_pd is two rows, the four inverters with each PMOS over its NMOS, and the six park switches. The short devices branch their gates away from their diffusion, so the gates share the channel between the rows. Neither block has estimated wire loads any more: the extraction supplies them.
 
 ### Rules that signoff does not run
 
-`make layout` runs layout/check_rules.py on every block and on the macro, and the kit's own antenna deck (the KLayout DRC's run_drc.py with --antenna_only, one thread) on the macro through layout/antenna.py, which fails the build on any violation. On the macro in the clean-clone CI run every N+ area outside NWell lies within 14.0 um of a substrate tie (LU.b allows 20 um), no metal breaks the wide-line spacing (the least margin is 0.15 um beside a wide Metal5 line and 0.36 um beside a wide Metal4 line), and the antenna deck finds no violation. tests/cases/rule_layouts.py writes small layouts that hold and break each rule, and tests/test_layout_rules.py runs the scripts on them, the antenna deck among them on a gate with a small and a large poly pad.
+`make layout` runs layout/check_rules.py on every block and on the macro, and the kit's own antenna deck (the KLayout DRC's run_drc.py with --antenna_only, one thread) on the macro through layout/antenna.py, which fails the build on any violation. On the macro in the clean-clone CI run every part of every N+ area outside NWell lies within 17.0 um of a substrate tie (LU.b allows 20 um; the kit's deck, which the sign-off DRC runs, flags only an area that lies wholly beyond 20 um, and passes a long strip with a tie near one end), no metal breaks the wide-line spacing (the least margin is 0.15 um beside a wide Metal5 line and 0.36 um beside a wide Metal4 line), and the antenna deck finds no violation. tests/cases/rule_layouts.py writes small layouts that hold and break each rule, and tests/test_layout_rules.py runs the scripts on them, the antenna deck among them on a gate with a small and a large poly pad.
 
 What is still open, with its figure and reason, stands in signoff/pending, and doc/failures.md records the failures met on the way.
 
@@ -269,7 +269,7 @@ The project is judged by `signoff`, the machine's sign-off command, which the pr
 
 framebias has no synthesised logic. Its PD and RANGE logic is a few transistor-level inverters and switches inside fb_pd and fb_bias, simulated with the analog blocks in every bench, so it has no RTL bench, Icarus test or OpenROAD flow.
 
-Five faults are planted as patches in tests/faults/, which signoff's faults check applies to a copy of the project before it rebuilds and reruns the item named. Each must turn that passing item into a failing one. A fault in fb_bias or fb_pd changes the block's layout script with its schematic, so that the patched copy still passes LVS and the fault is caught by the row it aims at. The figures below come from the faults check of the clean-clone CI run of `signoff run signoff/framebias.toml` and `signoff run signoff/framebias_core.toml`, with every block extracted from the patched copy's layout. The faults check of signoff/framebias.toml caught its four faults in 1,210 s at the five corners, the trim fault among them, now that the trim decks carry the node shunts and the nodeset. CI took 110 minutes on 8 cores, against 24 before the trim: the spec stage of signoff/framebias.toml alone took 83 minutes, and the duty configuration 5. The extracted blocks simulate more slowly with the trim's devices and capacitance, and the trim benches add about 60 CPU-minutes.
+Six faults are planted as patches in tests/faults/, which signoff's faults check applies to a copy of the project before it rebuilds and reruns the item named, or runs the command named. Each must turn that passing item or command into a failing one. A fault in fb_bias or fb_pd changes the block's layout script with its schematic, so that the patched copy still passes LVS and the fault is caught by the row it aims at. The figures below come from the faults check of the clean-clone CI run of `signoff run signoff/framebias.toml`, `signoff run signoff/framebias_core.toml` and `signoff run signoff/framebias_macro.toml`, with every block extracted from the patched copy's layout. The faults check of signoff/framebias.toml caught its four faults in 1,210 s at the five corners, the trim fault among them, now that the trim decks carry the node shunts and the nodeset. CI took 110 minutes on 8 cores, against 24 before the trim: the spec stage of signoff/framebias.toml alone took 83 minutes, and the duty configuration 5. The extracted blocks simulate more slowly with the trim's devices and capacitance, and the trim benches add about 60 CPU-minutes.
 
 | Patch | Slip | Caught by | Under the fault |
 |---|---|---|---|
@@ -278,6 +278,7 @@ Five faults are planted as patches in tests/faults/, which signoff's faults chec
 | hold_switch_on_vref_f.patch | NMOS half of the C_FL hold switch in layout/fb_core.tcl drawn onto vref_f in place of VREF | lvs of signoff/framebias_core.toml | port VREF lacks one NMOS source/drain, vref_f unmatched |
 | cascode_bias_long.patch | cascode-bias sink MNR in fb_bias drawn with the size of a boost target finger (W 1u L 8u in place of W 2u L 2u), so pc gets about an eighth of its bias current | model_wake_high (model bench, five corners) | 57.1% at ff_hot, above 20% at three of the five corners, where the model takes pc as settled |
 | trim_bits_swapped.patch | 5 uA trim segments of bits 3 and 4 swapped (XRH3 drawn 15.96 um and XRH4 7.93 um), in the schematic and in layout/fb_core.tcl, so the current against code is no longer monotonic | trim_step_largest_high (trim bench at 27 C, five corners) | largest step 13.86% at ss_cold, 13.76 to 13.86% at the five corners |
+| boost_sink_one_strip.patch | boost sink MNCEH in layout/fb_bias.tcl drawn as one strip of nine fingers with substrate ties only at the ends of its row | `make layout` in signoff/framebias_macro.toml (layout/check_rules.py on fb_bias) | LU.b margin -5.0 um: the middle of the strip lies 25 um from a tie |
 
 ## Commands
 

@@ -353,3 +353,7 @@ With the headers held, the largest pair moved to fb_bias: source vt to bulk of t
 ## The OTA tail's footer opens before its gates fall
 
 With both fixes above, the duty bench of the clean-clone CI run still reads 1.6014 V (5 uA range) and 1.6009 V (0.5 uA range) at ss_cold_bcs, 1.32 V, and meets 1.6 V at every other corner and supply end (1.584 V at ss_cold, 1.32 V). At PD rising pd_b turns the tail's footer MFT off at about 1.5 ns, while the parks in fb_pd take until about 4 ns to bring nb and nsu to VSS. The channel charge of MT1, MLIM and MLIM2 (W 30u L 2u) then has no path to VSS, and drives the isolated tail nodes ft and fl to -0.28 V, where they stay through the sleep. The gates of MT2SW (rng, in the 5 uA range) and MLSW (yb, which goes to VDD in power-down) then see VDD plus that from gate to drain. The fix is a footer that opens only after the tail's gates have fallen, for example its gate fed from pd_b through a resistor of a few ns with its own gate capacitance; it is not built yet, and both duty rows stand in signoff/pending.
+
+## A boost sink's N+ lay 25 um from a substrate tie
+
+The boost sink MNCEH in fb_bias (nine fingers of W 1u L 8u, 76 um long) shared its row with MNCE, MNCEHSW and MNCEF, and the row had substrate ties only at its ends, because the rows above and below it are NWell. Its middle lay about 25 um from a tie, against the 20 um of LU.b. The kit's deck, which the sign-off DRC runs, flags only an N+ area that lies wholly out of reach, and layout/check_rules.py used the same reading, so both passed the 89 um strip whose ends lie near ties. check_rules.py now measures to every part of each N+ area, and read 25.0 um on that fb_bias (make layout). MNCEH is now drawn as three parallel parts of three fingers with a substrate tie before each part, which LVS merges into the schematic's one device. The macro then reads 17.0 um, set by the target row, and fb_bias is 2.3 um wider. Magic reads a pwell around a tie at the edge of a block that reaches 0.08 um past the block's GDS box, so the macro script now aligns each block by Magic's own box; aligned by the GDS box, fb_bias sat 0.08 um off its lanes and the channel's Metal3 broke M3.a and V3.c1.

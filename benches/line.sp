@@ -28,7 +28,10 @@ vout4 out4 hold 0
 * tap1 sits at VREF in the 5 uA range and at VREF/10 in the 0.5 uA range, gp and nd about 0.5 V below the
 * first supply point and the OTA tail about 0.2 V below VREF. Without these hints the low-range operating
 * point at ss_cold_bcs failed with 'timestep too small'.
-.option klu
+* rshunt ties every node to ground at 1 pA a volt, so that a node held only by leakage
+* leaves the DC matrix solvable; without it the high-range operating point at ss_cold failed
+* with 'timestep too small' after gmin and source stepping. 1 pA is 2e-6 of a 0.5 uA output.
+.option klu rshunt=1e12
 .nodeset v(xdut.vsense)=0.6 v(xdut.xtop.xcore.dref)=0.6 v(xdut.xtop.xcore.xota_vref_f)=0.6 v(xdut.xtop.y)={vdd} v(xdut.xtop.yb)=0
 + v(xdut.xtop.xcore.xrset_tap1)={0.06 + 0.54*high_range} v(xdut.xtop.gp)=0.82 v(xdut.xtop.nd)=0.82 v(xdut.xtop.xcore.xota_tail)=0.4
 

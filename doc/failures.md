@@ -357,3 +357,5 @@ With both fixes above, the duty bench of the clean-clone CI run still reads 1.60
 ## A boost sink's N+ lay 25 um from a substrate tie
 
 The boost sink MNCEH in fb_bias (nine fingers of W 1u L 8u, 76 um long) shared its row with MNCE, MNCEHSW and MNCEF, and the row had substrate ties only at its ends, because the rows above and below it are NWell. Its middle lay about 25 um from a tie, against the 20 um of LU.b. The kit's deck, which the sign-off DRC runs, flags only an N+ area that lies wholly out of reach, and layout/check_rules.py used the same reading, so both passed the 89 um strip whose ends lie near ties. check_rules.py now measures to every part of each N+ area, and read 25.0 um on that fb_bias (make layout). MNCEH is now drawn as three parallel parts of three fingers with a substrate tie before each part, which LVS merges into the schematic's one device. The macro then reads 17.0 um, set by the target row, and fb_bias is 2.3 um wider. Magic reads a pwell around a tie at the edge of a block that reaches 0.08 um past the block's GDS box, so the macro script now aligns each block by Magic's own box; aligned by the GDS box, fb_bias sat 0.08 um off its lanes and the channel's Metal3 broke M3.a and V3.c1.
+
+With MNCEH in three parts the extracted fb_bias changed, and in the clean-clone CI run the line bench's first high-range operating point at ss_cold failed with 'timestep too small' after gmin stepping, source stepping and the transient fallback; ngspice named floating inner nodes of the extracted rhigh segments as singular. The line bench now sets rshunt to 1 TOhm, as the trim decks do, which ties every node to ground at 1 pA a volt. It then reads 0.028% (5 uA) and 0.013% (0.5 uA) at ss_cold (signoff sim, line bench, every block extracted).

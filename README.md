@@ -39,7 +39,7 @@ The macro is drawn by layout/framebias.tcl from the three drawn blocks: fb_core 
 | TRIMH0 to TRIMH5 | input | 5 uA range trim code, two's complement with TRIMH5 the sign, static CMOS | 123.98, 123.18, 122.38, 121.58, 120.78, 119.98 |
 | TRIML0 to TRIML5 | input | 0.5 uA range trim code, the same form | 119.18, 118.38, 117.58, 116.78, 115.98, 115.18 |
 
-Every pin is a Metal4 track 0.2 um wide. `signoff run signoff/framebias_macro.toml` judges the macro extracted whole, with the wiring between its blocks: DRC clean, LVS matched, the LEF true of the layout, and every output within 1% of final 1.077, 1.635 and 0.769 us after PD falls in the 5 uA range at tt, ss_cold and ff_hot (row macro_wake_high, limit 2 us, clean-clone CI run). It ends in SIGNOFF PASS. The bench ties every trim pin low. The macro carries 3,626 fF of extracted wiring. The top level adds 10 to 32 fF to each net between the blocks, for example gp 124 fF in all against 101 fF inside the blocks.
+Every pin is a Metal4 track 0.2 um wide. `signoff run signoff/framebias_macro.toml` judges the macro extracted whole, with the wiring between its blocks: DRC clean, LVS matched, the LEF true of the layout, and every output within 1% of final 1.078, 1.636 and 0.769 us after PD falls in the 5 uA range at tt, ss_cold and ff_hot (row macro_wake_high, limit 2 us, clean-clone CI run). It ends in SIGNOFF PASS. The bench ties every trim pin low. The macro carries 3,626 fF of extracted wiring. The top level adds 10 to 32 fF to each net between the blocks, for example gp 124 fF in all against 101 fF inside the blocks.
 
 ## Trim
 
@@ -59,9 +59,9 @@ The search runs at 27 C with the part awake and the outputs at 0.45 V (benches/t
 | Residual after the 27 C search, 5 uA, against 5.00 uA | -1.5 to 1.5% | -0.68 to 0.12% | ss_cold temp=27; tt temp=27 | met |
 | Residual after the 27 C search, 0.5 uA, against a tenth of the trimmed 5 uA | -1.5 to 1.5% | -0.10 to 0.00% | ss_cold temp=27; ss_cold_bcs temp=27 | met |
 | Trimmed range ratio | 9.85 to 10.15 | 10.000 to 10.010 | ss_cold_bcs temp=27; ss_cold temp=27 | met |
-| Residual, 5 uA, every one of 30 samples at tt | -1.5 to 1.5% | -0.56 to 0.98% | tt temp=27 sample 29; tt temp=27 sample 17 | met |
-| Residual, 0.5 uA, every one of 30 samples at tt | -1.5 to 1.5% | -0.63 to 0.60% | tt temp=27 sample 1; tt temp=27 sample 24 | met |
-| Trimmed range ratio, every one of 30 samples at tt | 9.85 to 10.15 | 9.941 to 10.063 | tt temp=27 sample 24; tt temp=27 sample 1 | met |
+| Residual, 5 uA, every one of 30 samples at tt | -1.5 to 1.5% | -0.58 to 0.59% | tt temp=27 sample 6 | met |
+| Residual, 0.5 uA, every one of 30 samples at tt | -1.5 to 1.5% | -0.63 to 0.59% | tt temp=27 sample 17 | met |
+| Trimmed range ratio, every one of 30 samples at tt | 9.85 to 10.15 | 9.941 to 10.064 | tt temp=27 sample 17 | met |
 | Least step, 5 uA | at least 0.3% | 0.63% | ff_hot temp=27 | met |
 | Largest step, 5 uA | at most 2.1% | 2.00% | ff_hot temp=27 | met |
 | Least step, 0.5 uA | at least 0.3% | 0.63% | ss_cold temp=27 | met |
@@ -83,18 +83,18 @@ The search runs at 27 C with the part awake and the outputs at 0.45 V (benches/t
 | Wake-up at the searched code, 5 uA, 1.08 and 1.32 V | at most 2 us | 1.62 us | ss_cold vdd=1.08 | met |
 | Wake-up at the searched code, 0.5 uA, 1.08 and 1.32 V | at most 10 us | 6.91 us | ss_cold vdd=1.08 | met |
 | Wake peak at the searched code, 5 uA, 1.08 and 1.32 V | at most 2 | 1.76 | ff_hot vdd=1.32 | met |
-| Wake peak at the searched code, 0.5 uA, 1.08 and 1.32 V | at most 2 | 1.984 | ff_hot vdd=1.32 | met |
+| Wake peak at the searched code, 0.5 uA, 1.08 and 1.32 V | at most 2 | 1.986 | ff_hot vdd=1.32 | met |
 | Device voltage in the wake at the searched code, 5 uA | at most 1.6 V | 1.38 V | ss_cold_bcs vdd=1.32 | met |
 | Device voltage in the wake at the searched code, 0.5 uA | at most 1.6 V | 1.39 V | ss_cold_bcs vdd=1.32 | met |
-| Step overshoot at the searched code, 5 uA | at most 5% | 4.04% | ff_hot | met |
+| Step overshoot at the searched code, 5 uA | at most 5% | 4.12% | ff_hot | met |
 | Step overshoot at the searched code, 0.5 uA | at most 5% | 0.03% | ff_hot_lowvdd | met |
 | Phase margin at the searched code, 5 uA | at least 60 deg | 63.7 deg | ss_cold_bcs | met |
-| Phase margin at the searched code, 0.5 uA | at least 60 deg | 60.6 deg | ff_hot | met |
+| Phase margin at the searched code, 0.5 uA | at least 60 deg | 60.5 deg | ff_hot | met |
 | Wake-up at codes -32 and 31, 5 uA (tt) | at most 2 us | 1.30 us | tt trim_mode=2 | met |
-| Wake-up at codes -32 and 31, 0.5 uA (tt) | at most 10 us | 6.39 us | tt trim_mode=2 | met |
+| Wake-up at codes -32 and 31, 0.5 uA (tt) | at most 10 us | 6.40 us | tt trim_mode=2 | met |
 | Wake peak at codes -32 and 31, 5 uA (tt) | at most 2 | 1.69 | tt trim_mode=2 | met |
 | Wake peak at codes -32 and 31, 0.5 uA (tt) | at most 2 | 1.93 | tt trim_mode=2 | met |
-| Step overshoot at codes -32 and 31, 5 uA (tt) | at most 5% | 0.13% | tt trim_mode=2 | met |
+| Step overshoot at codes -32 and 31, 5 uA (tt) | at most 5% | 0.18% | tt trim_mode=2 | met |
 | Step overshoot at codes -32 and 31, 0.5 uA (tt) | at most 5% | 0.003% | tt trim_mode=2 | met |
 | Phase margin at codes -32 and 31, 5 uA (tt) | at least 60 deg | 69.9 deg | tt trim_mode=2 | met |
 | Phase margin at codes -32 and 31, 0.5 uA (tt) | at least 60 deg | 65.4 deg | tt trim_mode=2 | met |
@@ -102,7 +102,7 @@ The search runs at 27 C with the part awake and the outputs at 0.45 V (benches/t
 | Closed-loop Q at codes -32 and 31, 0.5 uA (tt, model) | 0.5 to 0.707 | 0.579 to 0.589 | tt trim_code=31; tt trim_code=-32 | met |
 | Re-settling after code -32 to 31 while awake, 5 uA | at most 2 us | 1.83 us | ss_cold | met |
 | Re-settling after code 31 to -32 while awake, 5 uA | at most 2 us | 0.61 us | ss_cold | met |
-| Re-settling after code -32 to 31 while awake, 0.5 uA | at most 10 us | 8.55 us | ss_cold | met |
+| Re-settling after code -32 to 31 while awake, 0.5 uA | at most 10 us | 8.54 us | ss_cold | met |
 | Re-settling after code 31 to -32 while awake, 0.5 uA | at most 10 us | 2.07 us | ss_cold | met |
 | Start from VREF at 0 V and PD high: output error, 5 uA | at most 2% | 0.33% | ff_hot vdd=1.08 | met |
 | Start from VREF at 0 V and PD high: output error, 0.5 uA | at most 2% | 0.56% | ff_hot vdd=1.32 | met |
@@ -129,12 +129,12 @@ The figures below are the worst over the five corners of signoff/framebias.limit
 | Step overshoot, 5 uA | at most 5% | 1.68% | ff_hot | met |
 | Step overshoot, 0.5 uA | at most 5% | 0.03% | ff_hot_lowvdd | met |
 | Line, 5 uA | at most 0.5% | 0.12% | ff_hot_lowvdd | met |
-| Line, 0.5 uA | at most 0.5% | 0.08% | ff_hot | met |
+| Line, 0.5 uA | at most 0.5% | 0.08% | ff_hot_lowvdd | met |
 | Supply current, 5 uA, outputs loaded (tt) | at most 60 uA | 36.6 uA | tt | met |
 | Power-down current (ff_hot) | at most 200 nA | 62.8 nA | ff_hot | met |
 | Bias start-up | at most 1 us | 0.46 us | ss_cold_bcs | met |
-| Model wake-up against transistors, 5 uA | at most 20% | 13.46% | tt | met |
-| Model wake-up against transistors, 0.5 uA | at most 20% | 11.22% | ff_hot | met |
+| Model wake-up against transistors, 5 uA | at most 20% | 13.51% | tt | met |
+| Model wake-up against transistors, 0.5 uA | at most 20% | 11.26% | ff_hot | met |
 | Wake-up, 5 uA, stretch | at most 1 us | 1.51 us | ss_cold | missed (stretch) |
 | Output noise, 1 Hz to 1 MHz, 5 uA, stretch | printed | 1.86 to 2.64 nA rms | ss_cold; ff_hot_lowvdd | printed (stretch), from .noise |
 
@@ -148,7 +148,7 @@ The duty configuration (`signoff run signoff/framebias_duty.toml`) runs the macr
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| Largest device voltage through the duty cycle, 5 uA | at most 1.6 V | 1.6014 V | ss_cold_bcs vdd=1.32 | missed, pending |
+| Largest device voltage through the duty cycle, 5 uA | at most 1.6 V | 1.6013 V | ss_cold_bcs vdd=1.32 | missed, pending |
 | Largest device voltage through the duty cycle, 0.5 uA | at most 1.6 V | 1.6009 V | ss_cold_bcs vdd=1.32 | missed, pending |
 
 Both rows are met at every other corner and supply end (1.584 V at ss_cold, 1.539 V at tt and 1.518 V at ff_hot, all at 1.32 V). At ss_cold_bcs and 1.32 V the OTA tail's footer MFT turns off at PD rising about 2 ns before the park switches bring nb and nsu to VSS, and the channel charge of the tail devices then drives the isolated tail nodes ft and fl to -0.28 V, where they stay through the sleep while the gates of MT2SW (rng) and MLSW (yb) sit at VDD. Both rows stand in signoff/pending with that cause. The floating trim-driver headers, which read 1.883 V at ff_hot, and the target mirror's header in fb_bias, which read 1.5997 V at ff_cold_bcs, are mended (doc/failures.md).
@@ -157,11 +157,11 @@ The project adds rows of its own for the faults that the design reviews found (d
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| Wake-up under mismatch, 5 uA, mean plus 3 sigma (ss_cold) | at most 2 us | 1.73 us | ss_cold, 3sigma of 30 samples | met |
+| Wake-up under mismatch, 5 uA, mean plus 3 sigma (ss_cold) | at most 2 us | 1.72 us | ss_cold, 3sigma of 30 samples | met |
 | Wake-up under mismatch, 0.5 uA, mean plus 3 sigma (ss_cold) | at most 10 us | 9.15 us | ss_cold, 3sigma of 30 samples | met |
 | Wake-up at both supply ends, 5 uA | at most 2 us | 1.60 us | ss_cold vdd=1.32 | met |
 | Wake-up at both supply ends, 0.5 uA | at most 10 us | 8.12 us | ss_cold vdd=1.08 | met |
-| Wake peak over final, 5 uA, at both supply ends | at most 2 | 1.64 | ff_hot_lowvdd vdd=1.32 | met |
+| Wake peak over final, 5 uA, at both supply ends | at most 2 | 1.64 | ff_hot vdd=1.32 | met |
 | Wake peak over final, 0.5 uA, at both supply ends | at most 2 | 1.84 | tt vdd=1.32 | met |
 | Largest voltage across a device on dref, nd or gp, both supply ends | at most 1.6 V | 1.39 V | ss_cold vdd=1.32 | met |
 | Least dref through the wake, both supply ends | printed | -0.028 V | ss_cold vdd=1.08 | printed |
@@ -170,7 +170,7 @@ The project adds rows of its own for the faults that the design reviews found (d
 | Model noise over transistor noise, 1 Hz to 1 MHz, 5 uA | 0.8 to 1.25 | 1.004 to 1.014 | ss_cold_bcs; tt | met |
 | Wake charge above the settled current, 5 uA | printed | -7.6 to 0.3 pC | ss_cold_bcs; ff_hot | printed |
 | Wake charge above the settled current, 0.5 uA | printed | 0.9 to 5.3 pC | ss_cold_bcs; ff_hot | printed |
-| Boost switch current while awake, 100 mV supply steps | at most 20 nA | 7.4 nA | ff_hot_lowvdd | met |
+| Boost switch current while awake, 100 mV supply steps | at most 20 nA | 7.4 nA | ff_hot | met |
 | Output change on 100 mV supply steps, 5 uA | printed | 7.5 to 13.2% | ff_hot; ss_cold | printed |
 | Output change on 100 mV supply steps, 0.5 uA | printed | 25.9 to 56.8% | ff_hot; ss_cold | printed |
 | Re-settling after RANGE rises (to 5 uA) | at most 2 us | 1.15 us | ss_cold | met |
@@ -179,11 +179,11 @@ The project adds rows of its own for the faults that the design reviews found (d
 | Outputs settled after VREF arrives 20 us late, 5 uA | at most 2 us | 1.92 us | ss_cold | met |
 | Outputs settled after VREF arrives 20 us late, 0.5 uA | at most 10 us | 8.00 us | ss_cold | met |
 | Outputs settled after a VREF ramp, 0.5 uA | at most 10 us | 1.79 us | ss_cold | met |
-| Outputs settled after a 10 us supply ramp, 0.5 uA | at most 10 us | 3.59 us | ss_cold | met |
+| Outputs settled after a 10 us supply ramp, 0.5 uA | at most 10 us | 3.60 us | ss_cold | met |
 | Outputs settled after a 1 ms supply ramp, 0.5 uA | at most 10 us | 6.20 us | ss_cold | met |
-| No latch, 0.5 uA, from the latch state, 1.08 V and 1.32 V | at most 2% | 0.35% | ff_hot_lowvdd | met |
-| Error against the circuit's own VREF/R, 5 uA, mean and 3 sigma | -2 to 2% | -2.46 to 2.32% | ff_hot, 3sigma of 30 samples; ss_cold, 3sigma of 30 samples | missed, pending |
-| Error against the circuit's own VREF/R, 0.5 uA, mean and 3 sigma | -2 to 2% | -3.95 to 4.33% | ff_hot, 3sigma of 30 samples; ss_cold, 3sigma of 30 samples | missed, pending |
+| No latch, 0.5 uA, from the latch state, 1.08 V and 1.32 V | at most 2% | 0.35% | ff_hot | met |
+| Error against the circuit's own VREF/R, 5 uA, mean and 3 sigma | -2 to 2% | -2.48 to 2.33% | ff_hot, 3sigma of 30 samples; ss_cold, 3sigma of 30 samples | missed, pending |
+| Error against the circuit's own VREF/R, 0.5 uA, mean and 3 sigma | -2 to 2% | -3.96 to 4.35% | ff_hot, 3sigma of 30 samples; ss_cold, 3sigma of 30 samples | missed, pending |
 | Range ratio under mismatch, mean and 3 sigma | printed | 9.66 to 10.25 | ss_cold, 3sigma of 30 samples; ss_cold, 3sigma of 30 samples | printed, untrimmed |
 | rhigh unit noise against 4kT/R | 0.98 to 1.02 | 1.00 to 1.00 | ff_hot; tt | met |
 
@@ -269,7 +269,7 @@ The project is judged by `signoff`, the machine's sign-off command, which the pr
 
 framebias has no synthesised logic. Its PD and RANGE logic is a few transistor-level inverters and switches inside fb_pd and fb_bias, simulated with the analog blocks in every bench, so it has no RTL bench, Icarus test or OpenROAD flow.
 
-Six faults are planted as patches in tests/faults/, which signoff's faults check applies to a copy of the project before it rebuilds and reruns the item named, or runs the command named. Each must turn that passing item or command into a failing one. A fault in fb_bias or fb_pd changes the block's layout script with its schematic, so that the patched copy still passes LVS and the fault is caught by the row it aims at. The figures below come from the faults check of the clean-clone CI run of `signoff run signoff/framebias.toml`, `signoff run signoff/framebias_core.toml` and `signoff run signoff/framebias_macro.toml`, with every block extracted from the patched copy's layout. The faults check of signoff/framebias.toml caught its four faults in 1,210 s at the five corners, the trim fault among them, now that the trim decks carry the node shunts and the nodeset. CI took 110 minutes on 8 cores, against 24 before the trim: the spec stage of signoff/framebias.toml alone took 83 minutes, and the duty configuration 5. The extracted blocks simulate more slowly with the trim's devices and capacitance, and the trim benches add about 60 CPU-minutes.
+Six faults are planted as patches in tests/faults/, which signoff's faults check applies to a copy of the project before it rebuilds and reruns the item named, or runs the command named. Each must turn that passing item or command into a failing one. A fault in fb_bias or fb_pd changes the block's layout script with its schematic, so that the patched copy still passes LVS and the fault is caught by the row it aims at. The figures below come from the faults check of the clean-clone CI run of `signoff run signoff/framebias.toml`, `signoff run signoff/framebias_core.toml` and `signoff run signoff/framebias_macro.toml`, with every block extracted from the patched copy's layout. The faults check of signoff/framebias.toml caught its four faults in 896 s at the five corners, the trim fault among them, now that the trim decks carry the node shunts and the nodeset. CI took 87 minutes on 8 cores, against 24 before the trim: the spec stage of signoff/framebias.toml alone took 66 minutes, and the duty configuration 5. The extracted blocks simulate more slowly with the trim's devices and capacitance, and the trim benches add about 60 CPU-minutes.
 
 | Patch | Slip | Caught by | Under the fault |
 |---|---|---|---|

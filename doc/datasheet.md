@@ -3,7 +3,7 @@
 
 ## Description
 
-framebias is a two-range bias current generator for a duty-cycled biopotential front end on IHP SG13G2, built from sg13_lv devices alone. It sources four equal currents of VREF/R, 5 uA with RANGE high and 0.5 uA with RANGE low. While PD is high every gate is parked at its rail and the block draws leakage only, so the front end can sleep between samples. After PD falls, every output is within 1% of its final value in 1.51 us (5 uA) and 8.125 us (0.5 uA) at the worst corner (ss_cold).
+framebias is a two-range bias current generator for a duty-cycled biopotential front end on IHP SG13G2, built from sg13_lv devices alone. It sources four equal currents of VREF/R, 5 uA with RANGE high and 0.5 uA with RANGE low. While PD is high every gate is parked at its rail and the block draws leakage only, so the front end can sleep between samples. After PD falls, every output is within 1% of its final value in 1.512 us (5 uA) and 8.129 us (0.5 uA) at the worst corner (ss_cold).
 
 A two-stage Miller OTA forces VREF across an rhigh set resistor of 120 kOhm (5 uA) or 1.2 MOhm (0.5 uA). Its second stage is the reference unit of a cascoded PMOS array whose other four units are the outputs. The Miller capacitor and the VREF filter are switched with RANGE, so the closed-loop Q stays between 0.5 and 0.707 in both ranges, and a 34 kOhm nulling resistor moves the Miller zero into the left half plane. The OTA tail copies a small tap on the array gate, so the ratio of the two stages' transconductances holds over the corners. At wake a boost feeds the OTA bias. It regulates on a second tap of the output current against a target held at VREF over its own rhigh leg, so it stops the outputs near 1.5 times their final value at either supply end, and a comparator with hysteresis on the sensed resistor voltage ends it. While it runs the VREF filter is bypassed, and a clamp holds dref near 0 V as gp falls at release. Nothing latches, so a late VREF or a slow supply ramp still starts the loop.
 
@@ -52,70 +52,70 @@ Every figure in this table comes from one whole `signoff run signoff/framebias.t
 | Output error against VREF/R, 5 uA | outputs held at 0.2, 0.45 and 0.7 V, worst output, before trim | 0.04616 | 0.138 | 0.4344 | % | at most 2 | met | dc, extracted blocks |
 | Output error against VREF/R, 0.5 uA | outputs held at 0.2, 0.45 and 0.7 V, worst output, before trim | 0.08463 | 0.1248 | 0.3549 | % | at most 2 | met | dc, extracted blocks |
 | Range ratio, 5 uA over 0.5 uA | each output, held at 0.2, 0.45 and 0.7 V | 9.9929 | 10 to 10.001 | 10.013 |  | 9.85 to 10.15 | met | dc, extracted blocks |
-| Output-to-output mismatch sigma, 5 uA | IOUT1 against IOUT2 held at 0.45 V, 30 samples a corner, at tt, ss_cold and ff_hot only | 0.3727 | 0.4805 | 0.5967 | % | at most 1 | met | match, extracted blocks |
-| Error against the circuit's own VREF/R under mismatch, 5 uA | IOUT1 held at 0.45 V, mean minus and plus 3 sigma, 30 samples a corner | -2.464 | -1.779 to 1.852 | 2.317 | % | -2 to 2 | missed, pending | selferror, extracted blocks |
-| Error against the circuit's own VREF/R under mismatch, 0.5 uA | IOUT1 held at 0.45 V, mean minus and plus 3 sigma, 30 samples a corner | -3.954 | -3.268 to 3.462 | 4.328 | % | -2 to 2 | missed, pending | selferror, extracted blocks |
-| Range ratio under mismatch | IOUT1 held at 0.45 V, mean minus and plus 3 sigma, 30 samples a corner | 9.6564 | 9.6817 to 10.232 | 10.251 |  | none | printed | selferror, extracted blocks |
-| Output change over the supply range, 5 uA | VDD 1.08 to 1.32 V, outputs held at 0.2, 0.45 and 0.7 V | 0.02436 | 0.02436 | 0.1205 | % | at most 0.5 | met | line, extracted blocks |
-| Output change over the supply range, 0.5 uA | VDD 1.08 to 1.32 V, outputs held at 0.2, 0.45 and 0.7 V | 0.01282 | 0.03124 | 0.08375 | % | at most 0.5 | met | line, extracted blocks |
+| Output-to-output mismatch sigma, 5 uA | IOUT1 against IOUT2 held at 0.45 V, 30 samples a corner, at tt, ss_cold and ff_hot only | 0.3727 | 0.4806 | 0.597 | % | at most 1 | met | match, extracted blocks |
+| Error against the circuit's own VREF/R under mismatch, 5 uA | IOUT1 held at 0.45 V, mean minus and plus 3 sigma, 30 samples a corner | -2.476 | -1.789 to 1.871 | 2.335 | % | -2 to 2 | missed, pending | selferror, extracted blocks |
+| Error against the circuit's own VREF/R under mismatch, 0.5 uA | IOUT1 held at 0.45 V, mean minus and plus 3 sigma, 30 samples a corner | -3.964 | -3.277 to 3.48 | 4.348 | % | -2 to 2 | missed, pending | selferror, extracted blocks |
+| Range ratio under mismatch | IOUT1 held at 0.45 V, mean minus and plus 3 sigma, 30 samples a corner | 9.6564 | 9.6819 to 10.232 | 10.251 |  | none | printed | selferror, extracted blocks |
+| Output change over the supply range, 5 uA | VDD 1.08 to 1.32 V, outputs held at 0.2, 0.45 and 0.7 V | 0.02438 | 0.02438 | 0.1206 | % | at most 0.5 | met | line, extracted blocks |
+| Output change over the supply range, 0.5 uA | VDD 1.08 to 1.32 V, outputs held at 0.2, 0.45 and 0.7 V | 0.01251 | 0.03101 | 0.08358 | % | at most 0.5 | met | line, extracted blocks |
 | Error after a start from the latch candidate, 0.5 uA | gp low and vsense at VDD at the start, VDD 1.08 and 1.32 V | 0.07434 | 0.1287 | 0.3476 | % | at most 2 | met | latch, extracted blocks |
 | **Wake-up and transients** | | | | | | | | |
-| Wake-up to 1% of final, 5 uA | every output, from PD falling | 0.7691 | 1.041 | 1.51 | us | at most 2 | met | wake, extracted blocks |
-| Wake-up to 1% of final, 0.5 uA | every output, from PD falling | 3.088 | 5.11 | 8.125 | us | at most 10 | met | wake, extracted blocks |
-| Wake-up to 1% of final, 5 uA, stretch goal | every output, from PD falling | 0.7691 | 1.041 | 1.51 | us | at most 1 | stretch, missed | wake, extracted blocks |
-| Wake peak over final value, 5 uA | largest output sample after PD falls | 1.441 | 1.57 | 1.638 |  | at most 2 | met | wake, extracted blocks |
-| Wake peak over final value, 0.5 uA | largest output sample after PD falls | 1.597 | 1.775 | 1.831 |  | at most 2 | met | wake, extracted blocks |
-| Wake-up to 1% of final under mismatch, 5 uA | ss_cold, 30 samples, mean plus 3 sigma, 30 samples a corner, at ss_cold only | 1.377 | not run at tt | 1.732 | us | at most 2 | met | wake, extracted blocks |
-| Wake-up to 1% of final under mismatch, 0.5 uA | ss_cold, 30 samples, mean plus 3 sigma, 30 samples a corner, at ss_cold only | 7.11 | not run at tt | 9.151 | us | at most 10 | met | wake, extracted blocks |
-| Wake-up to 1% of final at both supply ends, 5 uA | VDD 1.08 and 1.32 V at each corner | 0.7691 | 1.108 | 1.602 | us | at most 2 | met | wake, extracted blocks |
-| Wake-up to 1% of final at both supply ends, 0.5 uA | VDD 1.08 and 1.32 V at each corner | 3.088 | 5.284 | 8.125 | us | at most 10 | met | wake, extracted blocks |
+| Wake-up to 1% of final, 5 uA | every output, from PD falling | 0.7695 | 1.042 | 1.512 | us | at most 2 | met | wake, extracted blocks |
+| Wake-up to 1% of final, 0.5 uA | every output, from PD falling | 3.088 | 5.112 | 8.129 | us | at most 10 | met | wake, extracted blocks |
+| Wake-up to 1% of final, 5 uA, stretch goal | every output, from PD falling | 0.7695 | 1.042 | 1.512 | us | at most 1 | stretch, missed | wake, extracted blocks |
+| Wake peak over final value, 5 uA | largest output sample after PD falls | 1.441 | 1.571 | 1.638 |  | at most 2 | met | wake, extracted blocks |
+| Wake peak over final value, 0.5 uA | largest output sample after PD falls | 1.597 | 1.775 | 1.832 |  | at most 2 | met | wake, extracted blocks |
+| Wake-up to 1% of final under mismatch, 5 uA | ss_cold, 30 samples, mean plus 3 sigma, 30 samples a corner, at ss_cold only | 1.387 | not run at tt | 1.725 | us | at most 2 | met | wake, extracted blocks |
+| Wake-up to 1% of final under mismatch, 0.5 uA | ss_cold, 30 samples, mean plus 3 sigma, 30 samples a corner, at ss_cold only | 7.088 | not run at tt | 9.151 | us | at most 10 | met | wake, extracted blocks |
+| Wake-up to 1% of final at both supply ends, 5 uA | VDD 1.08 and 1.32 V at each corner | 0.7695 | 1.109 | 1.603 | us | at most 2 | met | wake, extracted blocks |
+| Wake-up to 1% of final at both supply ends, 0.5 uA | VDD 1.08 and 1.32 V at each corner | 3.088 | 5.286 | 8.129 | us | at most 10 | met | wake, extracted blocks |
 | Wake peak over final value at both supply ends, 5 uA | VDD 1.08 and 1.32 V at each corner | 1.441 | 1.624 | 1.638 |  | at most 2 | met | wake, extracted blocks |
 | Wake peak over final value at both supply ends, 0.5 uA | VDD 1.08 and 1.32 V at each corner | 1.597 | 1.842 | 1.842 |  | at most 2 | met | wake, extracted blocks |
-| Largest voltage across a device on dref, nd or gp | power-down and wake, both ranges, VDD 1.08 and 1.32 V | 1.131 | 1.391 | 1.394 | V | at most 1.6 | met | wake, extracted blocks |
-| Least dref through the wake | power-down and wake, both ranges, VDD 1.08 and 1.32 V | -0.02771 | -0.01885 to -0.009421 | 0.0003934 | V | none | printed | wake, extracted blocks |
-| Wake charge above the settled supply current, 5 uA | from PD falling until the outputs settle | -7.645 | -0.5373 | 0.2978 | pC | none | printed | wake, extracted blocks |
-| Wake charge above the settled supply current, 0.5 uA | from PD falling until the outputs settle | 0.9484 | 3.535 | 5.302 | pC | none | printed | wake, extracted blocks |
-| Re-settling to 1% after RANGE rises (to 5 uA) | awake, every output | 0.6449 | 0.8696 | 1.147 | us | at most 2 | met | range, extracted blocks |
+| Largest voltage across a device on dref, nd or gp | power-down and wake, both ranges, VDD 1.08 and 1.32 V | 1.131 | 1.39 | 1.394 | V | at most 1.6 | met | wake, extracted blocks |
+| Least dref through the wake | power-down and wake, both ranges, VDD 1.08 and 1.32 V | -0.0277 | -0.01887 to -0.009429 | 0.0003936 | V | none | printed | wake, extracted blocks |
+| Wake charge above the settled supply current, 5 uA | from PD falling until the outputs settle | -7.678 | -0.56 | 0.28 | pC | none | printed | wake, extracted blocks |
+| Wake charge above the settled supply current, 0.5 uA | from PD falling until the outputs settle | 0.939 | 3.529 | 5.3 | pC | none | printed | wake, extracted blocks |
+| Re-settling to 1% after RANGE rises (to 5 uA) | awake, every output | 0.6449 | 0.8695 | 1.147 | us | at most 2 | met | range, extracted blocks |
 | Re-settling to 1% after RANGE falls (to 0.5 uA) | awake, every output | 3.334 | 4.818 | 6.542 | us | at most 10 | met | range, extracted blocks |
 | Peak output change on a 100 mV supply step, 5 uA | 10 ns edges, 1.32 to 1.22 V and 1.08 to 1.18 V and back | 7.466 | 10.1 | 13.21 | % | none | printed | supply, extracted blocks |
-| Peak output change on a 100 mV supply step, 0.5 uA | 10 ns edges, 1.32 to 1.22 V and 1.08 to 1.18 V and back | 25.85 | 39.79 | 56.76 | % | none | printed | supply, extracted blocks |
-| Boost switch current during those supply steps | both ranges, peak | 1.895 | 1.958 | 7.427 | nA | at most 20 | met | supply, extracted blocks |
-| Overshoot on a VREF step, 5 uA | 6 mV step with 10 ns edges | 2.128e-05 | 2.128e-05 | 1.679 | % | at most 5 | met | step, extracted blocks |
-| Overshoot on a VREF step, 0.5 uA | 6 mV step with 10 ns edges | 0.0002831 | 0.0008819 | 0.02974 | % | at most 5 | met | step, extracted blocks |
+| Peak output change on a 100 mV supply step, 0.5 uA | 10 ns edges, 1.32 to 1.22 V and 1.08 to 1.18 V and back | 25.85 | 39.79 | 56.78 | % | none | printed | supply, extracted blocks |
+| Boost switch current during those supply steps | both ranges, peak | 1.936 | 1.959 | 7.411 | nA | at most 20 | met | supply, extracted blocks |
+| Overshoot on a VREF step, 5 uA | 6 mV step with 10 ns edges | 9.71e-06 | 9.71e-06 | 1.679 | % | at most 5 | met | step, extracted blocks |
+| Overshoot on a VREF step, 0.5 uA | 6 mV step with 10 ns edges | 0.000225 | 0.001308 | 0.02986 | % | at most 5 | met | step, extracted blocks |
 | Loop phase margin, 5 uA | loop broken at vsense | 65.31 | 72.86 | 77.8 | deg | at least 60 | met | loop, extracted blocks |
 | Loop phase margin, 0.5 uA | loop broken at vsense | 60.87 | 65.5 | 68.8 | deg | at least 60 | met | loop, extracted blocks |
 | Closed-loop pole Q, 5 uA | model with its parameters from the block benches | 0.5546 | 0.5546 | 0.696 |  | 0.5 to 0.707 | met | model, extracted blocks |
 | Closed-loop pole Q, 0.5 uA | model with its parameters from the block benches | 0.5305 | 0.5824 | 0.6566 |  | 0.5 to 0.707 | met | model, extracted blocks |
 | Whole sequence, worst output error | PD, wake and RANGE sequence, every output, at tt only | 0.1422 | 0.1422 | 0.1422 | % | at most 2 | met | sequence, extracted blocks |
 | Whole sequence, worst output error | PD, wake and RANGE sequence, every output | 0.07978 | 0.1422 | 0.4237 | % | at most 2 | met | sequence, extracted blocks |
-| Bias start-up, OTA tail to 90% | PD release in either range, slow supply ramp | 0 | 0.2658 | 0.4567 | us | at most 1 | met | startup, extracted blocks |
-| Start with VREF late or ramping, or on a 1 ms supply ramp | tail to 90% and the loop in regulation at the end | 0 | 0.245 | 0.458 | us | at most 10 | met | startup, extracted blocks |
-| Output settling after a late VREF, 5 uA | VREF 20 us after PD release, every output to 1% from VREF valid | 0.8178 | 1.228 | 1.924 | us | at most 2 | met | startup, extracted blocks |
-| Output settling after a late VREF, 0.5 uA | VREF 20 us after PD release, every output to 1% from VREF valid | 2.984 | 4.867 | 8.002 | us | at most 10 | met | startup, extracted blocks |
+| Bias start-up, OTA tail to 90% | PD release in either range, slow supply ramp | 0 | 0.2665 | 0.4601 | us | at most 1 | met | startup, extracted blocks |
+| Start with VREF late or ramping, or on a 1 ms supply ramp | tail to 90% and the loop in regulation at the end | 0 | 0.248 | 0.464 | us | at most 10 | met | startup, extracted blocks |
+| Output settling after a late VREF, 5 uA | VREF 20 us after PD release, every output to 1% from VREF valid | 0.8177 | 1.228 | 1.925 | us | at most 2 | met | startup, extracted blocks |
+| Output settling after a late VREF, 0.5 uA | VREF 20 us after PD release, every output to 1% from VREF valid | 2.983 | 4.868 | 8.004 | us | at most 10 | met | startup, extracted blocks |
 | Output settling after a VREF ramp, 0.5 uA | 20 us ramp after PD release, every output to 1% from its end | 0.6038 | 1.042 | 1.787 | us | at most 10 | met | startup, extracted blocks |
-| Output settling after a 10 us supply ramp, 0.5 uA | PD low, every output to 1% from the end of the ramp | 1.386 | 3.089 | 3.594 | us | at most 10 | met | startup, extracted blocks |
-| Output settling after a 1 ms supply ramp, 0.5 uA | PD low, VREF valid at the end of the ramp, every output to 1% from there | 2.979 | 4.455 | 6.196 | us | at most 10 | met | startup, extracted blocks |
+| Output settling after a 10 us supply ramp, 0.5 uA | PD low, every output to 1% from the end of the ramp | 1.387 | 3.091 | 3.603 | us | at most 10 | met | startup, extracted blocks |
+| Output settling after a 1 ms supply ramp, 0.5 uA | PD low, VREF valid at the end of the ramp, every output to 1% from there | 2.977 | 4.456 | 6.198 | us | at most 10 | met | startup, extracted blocks |
 | **Supply and noise** | | | | | | | | |
 | Supply current, 5 uA | outputs loaded, at tt only | 36.6 | 36.6 | 36.6 | uA | at most 60 | met | power, extracted blocks |
-| Power-down current | PD high, at ff_hot only | 62.84 | not run at tt | 62.84 | nA | at most 200 | met | power, extracted blocks |
+| Power-down current | PD high, at ff_hot only | 62.86 | not run at tt | 62.86 | nA | at most 200 | met | power, extracted blocks |
 | Output noise current, 1 Hz to 1 MHz, 5 uA | IOUT1 held at 0.45 V, from .noise | 1.856 | 2.152 | 2.645 | nA rms | none | printed | noise, extracted blocks |
 | rhigh unit noise over 4kT/R | one set-resistor unit, unbiased | 1 | 1 | 1 |  | 0.98 to 1.02 | met | rhigh, kit device |
 | **Other rows** | | | | | | | | |
-| Model wake-up time against the transistors, 5 uA range | as its description says | 0.2578 | 13.46 | 13.46 | % | at most 20 | met | model, extracted blocks |
-| Model wake-up time against the transistors, 0.5 uA range | as its description says | 4.28 | 6.737 | 11.22 | % | at most 20 | met | model, extracted blocks |
+| Model wake-up time against the transistors, 5 uA range | as its description says | 0.2747 | 13.51 | 13.51 | % | at most 20 | met | model, extracted blocks |
+| Model wake-up time against the transistors, 0.5 uA range | as its description says | 4.295 | 6.762 | 11.26 | % | at most 20 | met | model, extracted blocks |
 | Model output noise of IOUT1 from 1 Hz to 1 MHz, 5 uA range, over that of a transistor .noise run at the same corner, with the flicker of the array units and the OTA from block noise runs | as its description says | 1.004 | 1.014 | 1.014 |  | 0.8 to 1.25 | met | model, extracted blocks |
 | Worst output error against VREF/R after a start from VREF at 0 V and PD high, PD release and VREF arrival, 5 uA range, at 1.08 V and 1.32 V | as its description says | 0.02205 | 0.1291 | 0.331 | % | at most 2 | met | coldstart, extracted blocks |
 | Worst output error against VREF/R after a start from VREF at 0 V and PD high, 0.5 uA range, at 1.08 V and 1.32 V | as its description says | 0.0755 | 0.1178 | 0.5613 | % | at most 2 | met | coldstart, extracted blocks |
-| Settling of every output to 1% after VREF arrives, from that start, 5 uA range, at 1.08 V and 1.32 V | as its description says | 0.8201 | 1.259 | 1.924 | us | at most 2 | met | coldstart, extracted blocks |
-| Settling of every output to 1% after VREF arrives, from that start, 0.5 uA range, at 1.08 V and 1.32 V | as its description says | 2.977 | 5.067 | 8.003 | us | at most 10 | met | coldstart, extracted blocks |
-| Supply current at that first operating point, VREF at 0 V and PD high, at 1.08 V and 1.32 V | as its description says | 0.2884 | 4.47 | 63.62 | nA | at most 200 | met | coldstart, extracted blocks |
+| Settling of every output to 1% after VREF arrives, from that start, 5 uA range, at 1.08 V and 1.32 V | as its description says | 0.8199 | 1.259 | 1.925 | us | at most 2 | met | coldstart, extracted blocks |
+| Settling of every output to 1% after VREF arrives, from that start, 0.5 uA range, at 1.08 V and 1.32 V | as its description says | 2.976 | 5.069 | 8.005 | us | at most 10 | met | coldstart, extracted blocks |
+| Supply current at that first operating point, VREF at 0 V and PD high, at 1.08 V and 1.32 V | as its description says | 0.2884 | 4.471 | 63.62 | nA | at most 200 | met | coldstart, extracted blocks |
 | Mean output after the 27 C search against 5.00 uA | as its description says | -0.6823 | 0.1244 | 0.1244 | % | -1.5 to 1.5 | met | trim, extracted blocks |
-| Mean output after the 27 C search against a tenth of the trimmed 5 uA current | as its description says | -0.1007 | -0.01058 | 0.00108 | % | -1.5 to 1.5 | met | trim, extracted blocks |
+| Mean output after the 27 C search against a tenth of the trimmed 5 uA current | as its description says | -0.1007 | -0.01057 | 0.001069 | % | -1.5 to 1.5 | met | trim, extracted blocks |
 | Range ratio at the two searched codes | as its description says | 10 | 10 | 10.01 |  | 9.85 to 10.15 | met | trim, extracted blocks |
-| Mean output after the 27 C search against 5.00 uA, every one of 30 samples | as its description says, 30 samples a corner, at tt only | -0.5889 | -0.5889 to 0.5853 | 0.5853 | % | -1.5 to 1.5 | met | trim, extracted blocks |
-| Mean output after the 27 C search against a tenth of the trimmed 5 uA current, every one of 30 samples | as its description says, 30 samples a corner, at tt only | -0.63 | -0.63 to 0.591 | 0.591 | % | -1.5 to 1.5 | met | trim, extracted blocks |
+| Mean output after the 27 C search against 5.00 uA, every one of 30 samples | as its description says, 30 samples a corner, at tt only | -0.5835 | -0.5835 to 0.592 | 0.592 | % | -1.5 to 1.5 | met | trim, extracted blocks |
+| Mean output after the 27 C search against a tenth of the trimmed 5 uA current, every one of 30 samples | as its description says, 30 samples a corner, at tt only | -0.6313 | -0.6313 to 0.5935 | 0.5935 | % | -1.5 to 1.5 | met | trim, extracted blocks |
 | Range ratio at the two searched codes, every one of 30 samples | as its description says, 30 samples a corner, at tt only | 9.941 | 9.941 to 10.06 | 10.06 |  | 9.85 to 10.15 | met | trim, extracted blocks |
-| Least current step between neighbouring codes of all 64, 5 uA range | as its description says | 0.6259 | 0.778 | 0.8556 | % | at least 0.3 | met | trim, extracted blocks |
+| Least current step between neighbouring codes of all 64, 5 uA range | as its description says | 0.6257 | 0.778 | 0.8556 | % | at least 0.3 | met | trim, extracted blocks |
 | Largest current step between neighbouring codes of all 64, 5 uA range | as its description says | 1.968 | 1.979 | 1.999 | % | at most 2.1 | met | trim, extracted blocks |
 | Set resistance at code -32 over the design value, 5 uA range | as its description says | 0.609 | 0.609 | 0.6093 |  | at most 0.77 | met | trim, extracted blocks |
 | Set resistance at code 31 over the design value, 5 uA range | as its description says | 1.382 | 1.383 | 1.385 |  | at least 1.38 | met | trim, extracted blocks |
@@ -133,24 +133,24 @@ Every figure in this table comes from one whole `signoff run signoff/framebias.t
 | Drop across the switches in the set current's path at code -32 over the set-resistor voltage, 0.5 uA range, worst of 27, -20 and 85 C | as its description says | 0.1349 | 0.1349 | 0.2277 | % | at most 0.3 | met | trim, extracted blocks |
 | Change of that switch share from 27 C to -20 C or 85 C, 5 uA range | as its description says | 0.0278 | 0.02961 | 0.04605 | % | at most 0.2 | met | trim, extracted blocks |
 | Change of that switch share from 27 C to -20 C or 85 C, 0.5 uA range | as its description says | 0.028 | 0.02931 | 0.04641 | % | at most 0.2 | met | trim, extracted blocks |
-| Model of the current against trim code, from the segments, against the transistors, both normalised to code 0, 5 uA range | as its description says | 0.09542 | 0.09542 | 0.1762 | % | at most 1 | met | trim, extracted blocks |
-| Model of the current against trim code, from the segments, against the transistors, both normalised to code 0, 0.5 uA range | as its description says | 0.05425 | 0.06012 | 0.1176 | % | at most 1 | met | trim, extracted blocks |
-| Wake-up at the searched code, 5 uA range, at 1.08 V and 1.32 V | as its description says | 0.8876 | 1.107 | 1.616 | us | at most 2 | met | trim_wake, extracted blocks |
-| Wake-up at the searched code, 0.5 uA range, at 1.08 V and 1.32 V | as its description says | 3.721 | 5.278 | 6.917 | us | at most 10 | met | trim_wake, extracted blocks |
+| Model of the current against trim code, from the segments, against the transistors, both normalised to code 0, 5 uA range | as its description says | 0.09541 | 0.09541 | 0.1763 | % | at most 1 | met | trim, extracted blocks |
+| Model of the current against trim code, from the segments, against the transistors, both normalised to code 0, 0.5 uA range | as its description says | 0.05425 | 0.06013 | 0.1176 | % | at most 1 | met | trim, extracted blocks |
+| Wake-up at the searched code, 5 uA range, at 1.08 V and 1.32 V | as its description says | 0.8881 | 1.107 | 1.616 | us | at most 2 | met | trim_wake, extracted blocks |
+| Wake-up at the searched code, 0.5 uA range, at 1.08 V and 1.32 V | as its description says | 3.722 | 5.28 | 6.918 | us | at most 10 | met | trim_wake, extracted blocks |
 | Wake peak at the searched code, 5 uA range, at 1.08 V and 1.32 V | as its description says | 1.442 | 1.624 | 1.764 |  | at most 2 | met | trim_wake, extracted blocks |
-| Wake peak at the searched code, 0.5 uA range, at 1.08 V and 1.32 V | as its description says | 1.611 | 1.842 | 1.985 |  | at most 2 | met | trim_wake, extracted blocks |
-| Step overshoot at the searched code, 5 uA range | as its description says | 1.514e-05 | 1.514e-05 | 4.115 | % | at most 5 | met | trim_step, extracted blocks |
-| Step overshoot at the searched code, 0.5 uA range | as its description says | 0.0005326 | 0.0009353 | 0.02614 | % | at most 5 | met | trim_step, extracted blocks |
+| Wake peak at the searched code, 0.5 uA range, at 1.08 V and 1.32 V | as its description says | 1.611 | 1.842 | 1.986 |  | at most 2 | met | trim_wake, extracted blocks |
+| Step overshoot at the searched code, 5 uA range | as its description says | 1.964e-05 | 1.964e-05 | 4.115 | % | at most 5 | met | trim_step, extracted blocks |
+| Step overshoot at the searched code, 0.5 uA range | as its description says | 0.000515 | 0.001089 | 0.02619 | % | at most 5 | met | trim_step, extracted blocks |
 | Loop phase margin at the searched code, 5 uA range | as its description says | 63.57 | 72.86 | 79.88 | deg | at least 60 | met | trim_loop, extracted blocks |
 | Loop phase margin at the searched code, 0.5 uA range | as its description says | 60.51 | 65.5 | 68.91 | deg | at least 60 | met | trim_loop, extracted blocks |
 | Largest voltage across any MOS device pair during the wake at the searched code, 5 uA range, at 1.08 V and 1.32 V | as its description says | 1.132 | 1.379 | 1.383 | V | at most 1.6 | met | trim_wake, extracted blocks |
 | Largest voltage across any MOS device pair during the wake at the searched code, 0.5 uA range, at 1.08 V and 1.32 V | as its description says | 1.131 | 1.39 | 1.392 | V | at most 1.6 | met | trim_wake, extracted blocks |
-| Wake-up at codes -32 and 31, 5 uA range | as its description says, at tt only | 0.7865 | 1.307 | 1.307 | us | at most 2 | met | trim_wake, extracted blocks |
-| Wake-up at codes -32 and 31, 0.5 uA range | as its description says, at tt only | 3.613 | 6.398 | 6.398 | us | at most 10 | met | trim_wake, extracted blocks |
-| Wake peak at codes -32 and 31, 5 uA range | as its description says, at tt only | 1.449 | 1.687 | 1.687 |  | at most 2 | met | trim_wake, extracted blocks |
+| Wake-up at codes -32 and 31, 5 uA range | as its description says, at tt only | 0.7871 | 1.308 | 1.308 | us | at most 2 | met | trim_wake, extracted blocks |
+| Wake-up at codes -32 and 31, 0.5 uA range | as its description says, at tt only | 3.614 | 6.4 | 6.4 | us | at most 10 | met | trim_wake, extracted blocks |
+| Wake peak at codes -32 and 31, 5 uA range | as its description says, at tt only | 1.45 | 1.688 | 1.688 |  | at most 2 | met | trim_wake, extracted blocks |
 | Wake peak at codes -32 and 31, 0.5 uA range | as its description says, at tt only | 1.604 | 1.929 | 1.929 |  | at most 2 | met | trim_wake, extracted blocks |
-| Step overshoot at codes -32 and 31, 5 uA range | as its description says, at tt only | 0.0002014 | 0.1783 | 0.1783 | % | at most 5 | met | trim_step, extracted blocks |
-| Step overshoot at codes -32 and 31, 0.5 uA range | as its description says, at tt only | 0.0001809 | 0.003305 | 0.003305 | % | at most 5 | met | trim_step, extracted blocks |
+| Step overshoot at codes -32 and 31, 5 uA range | as its description says, at tt only | 0.0001939 | 0.1783 | 0.1783 | % | at most 5 | met | trim_step, extracted blocks |
+| Step overshoot at codes -32 and 31, 0.5 uA range | as its description says, at tt only | 0.0003152 | 0.003434 | 0.003434 | % | at most 5 | met | trim_step, extracted blocks |
 | Loop phase margin at codes -32 and 31, 5 uA range | as its description says, at tt only | 69.9 | 69.9 | 78.17 | deg | at least 60 | met | trim_loop, extracted blocks |
 | Loop phase margin at codes -32 and 31, 0.5 uA range | as its description says, at tt only | 65.39 | 65.39 | 65.84 | deg | at least 60 | met | trim_loop, extracted blocks |
 | Closed-loop Q of the model fitted to the block benches at codes -32 and 31, 5 uA range | as its description says, at tt only | 0.5092 | 0.5092 to 0.5802 | 0.5802 |  | 0.5 to 0.707 | met | model, extracted blocks |
@@ -168,13 +168,13 @@ The rows self_error_high and self_error_low miss their limits and stand in signo
 
 IOUT1 after PD falls at tt, ss_cold and ff_hot, over its final value, each output into its bench load (wake bench, `signoff sim doc/datasheet/framebias_datasheet.toml wake --corner CORNER`, extracted blocks). The other three outputs never differ from IOUT1 by more than 15% of its final value, so they are not drawn.
 
-The boost stops the outputs at 1.638 times their final value at most in the 5 uA range (ff_hot) and 1.831 times in the 0.5 uA range (ff_hot). The supply charge drawn from PD falling until the outputs settle, above the settled supply current, is -7.645 to 0.2978 pC in the 5 uA range and 0.9484 to 5.302 pC in the 0.5 uA range over the five corners. A negative charge means that the wake drew less than the settled supply current over that time, because the outputs rise from zero. A RANGE edge while awake re-settles every output to 1% within 1.147 us when RANGE rises (ss_cold) and 6.542 us when it falls (ss_cold). A 100 mV supply step with 10 ns edges moves the outputs by 7.466 to 13.21% in the 5 uA range and 25.85 to 56.76% in the 0.5 uA range at the peak of the excursion, while the loop recovers without the boost. These figures come from the whole run (wake, range and supply benches, extracted blocks).
+The boost stops the outputs at 1.638 times their final value at most in the 5 uA range (ff_hot) and 1.832 times in the 0.5 uA range (ff_hot). The supply charge drawn from PD falling until the outputs settle, above the settled supply current, is -7.678 to 0.28 pC in the 5 uA range and 0.939 to 5.3 pC in the 0.5 uA range over the five corners. A negative charge means that the wake drew less than the settled supply current over that time, because the outputs rise from zero. A RANGE edge while awake re-settles every output to 1% within 1.147 us when RANGE rises (ss_cold) and 6.542 us when it falls (ss_cold). A 100 mV supply step with 10 ns edges moves the outputs by 7.466 to 13.21% in the 5 uA range and 25.85 to 56.78% in the 0.5 uA range at the peak of the excursion, while the loop recovers without the boost. These figures come from the whole run (wake, range and supply benches, extracted blocks).
 
 ## Loop gain
 
 ![Loop gain and phase in both ranges](datasheet_loop.png)
 
-Loop gain and phase at tt, from Tian's two injections at the break between the set-resistor tap and the OTA's feedback input, outputs loaded (loop bench, `signoff sim doc/datasheet/framebias_datasheet.toml loop --corner tt`, extracted blocks). The loop has 65.67 dB at 10 Hz and 72.86 degrees of phase margin at 1.046 MHz in the 5 uA range, and 86.32 dB at 10 Hz and 65.5 degrees of phase margin at 202.6 kHz in the 0.5 uA range. The least margin over the five corners is 65.31 degrees (ss_cold_bcs) in the 5 uA range and 60.87 degrees (ff_hot) in the 0.5 uA range (whole run).
+Loop gain and phase at tt, from Tian's two injections at the break between the set-resistor tap and the OTA's feedback input, outputs loaded (loop bench, `signoff sim doc/datasheet/framebias_datasheet.toml loop --corner tt`, extracted blocks). The loop has 65.66 dB at 10 Hz and 72.86 degrees of phase margin at 1.046 MHz in the 5 uA range, and 86.32 dB at 10 Hz and 65.5 degrees of phase margin at 202.6 kHz in the 0.5 uA range. The least margin over the five corners is 65.31 degrees (ss_cold_bcs) in the 5 uA range and 60.87 degrees (ff_hot) in the 0.5 uA range (whole run).
 
 ## Output compliance
 
@@ -200,7 +200,7 @@ The noise current of IOUT1 in the 5 uA range with the outputs held at 0.45 V, fr
 
 Each panel stacks the 30 fixed-seed mismatch samples of every corner that its row names, from the whole run's per-sample logs (match and selferror benches, extracted blocks). The spread of the samples at each corner is checked against the run's own statistic.
 
-IOUT1 and IOUT2 differ with a sigma of at most 0.5967% in the 5 uA range (ss_cold). Against the circuit's own set resistor, read at its return, the output error spans -2.464 to 2.317% in the 5 uA range and -3.954 to 4.328% in the 0.5 uA range (mean minus and plus 3 sigma, over the five corners), which misses the specification's 2% before trim. The range ratio spreads over 9.656 to 10.25, because the 5 uA range uses one set-resistor unit against the ten of the other range.
+IOUT1 and IOUT2 differ with a sigma of at most 0.597% in the 5 uA range (ss_cold). Against the circuit's own set resistor, read at its return, the output error spans -2.476 to 2.335% in the 5 uA range and -3.964 to 4.348% in the 0.5 uA range (mean minus and plus 3 sigma, over the five corners), which misses the specification's 2% before trim. The range ratio spreads over 9.656 to 10.25, because the 5 uA range uses one set-resistor unit against the ten of the other range.
 
 The trim below corrects what is common to the outputs: the resistor's own value and mismatch, hence the ratio spread, the OTA offset and the reference unit's error. It cannot correct the outputs against one another, so what stays after trim is the output-to-output mismatch above, measured in the 5 uA range.
 
@@ -210,9 +210,9 @@ Each range has its own six-bit code, TRIMH0 to TRIMH5 for 5 uA and TRIML0 to TRI
 
 ![Mean output against trim code at 27 C](datasheet_trim.png)
 
-The mean output against code at 27 C at the typical, bcs (ff_hot) and wcs (ss_cold) passive corners, with the model's current computed from the segments at typical passives (trim bench, whole run, extracted blocks). Codes -32 and 31 give 0.6093 and 1.382 times the design resistance in the 5 uA range and 0.6091 and 1.384 in the 0.5 uA range, at the worst corner. The steps between neighbouring codes are 0.6259 to 1.999% (5 uA) and 0.6258 to 1.988% (0.5 uA), largest at the least-resistance end, so the LSB is about 1.2% of the design current. The step from code -1 to 0 is 0.6 of the others, because the top segment is 0.4 LSB short.
+The mean output against code at 27 C at the typical, bcs (ff_hot) and wcs (ss_cold) passive corners, with the model's current computed from the segments at typical passives (trim bench, whole run, extracted blocks). Codes -32 and 31 give 0.6093 and 1.382 times the design resistance in the 5 uA range and 0.6091 and 1.384 in the 0.5 uA range, at the worst corner. The steps between neighbouring codes are 0.6257 to 1.999% (5 uA) and 0.6258 to 1.988% (0.5 uA), largest at the least-resistance end, so the LSB is about 1.2% of the design current. The step from code -1 to 0 is 0.6 of the others, because the top segment is 0.4 LSB short.
 
-The production search runs at 27 C with the part awake and the outputs at 0.45 V. It steps through all 64 codes of the 5 uA range and keeps the one whose mean output is nearest 5.00 uA, then steps through the 0.5 uA codes and keeps the one nearest a tenth of the trimmed 5 uA current, so the pair also holds the range ratio. At the five corners' process, supply and passives the residual is -0.6823 to 0.1244% (5 uA) and -0.1007 to 0.00108% (0.5 uA), and the trimmed ratio 10 to 10.01. Over 30 mismatch samples at tt every sample is within -0.5889 to 0.5853% and -0.63 to 0.591%, with ratios of 9.941 to 10.06.
+The production search runs at 27 C with the part awake and the outputs at 0.45 V. It steps through all 64 codes of the 5 uA range and keeps the one whose mean output is nearest 5.00 uA, then steps through the 0.5 uA codes and keeps the one nearest a tenth of the trimmed 5 uA current, so the pair also holds the range ratio. At the five corners' process, supply and passives the residual is -0.6823 to 0.1244% (5 uA) and -0.1007 to 0.001069% (0.5 uA), and the trimmed ratio 10 to 10.01. Over 30 mismatch samples at tt every sample is within -0.5835 to 0.592% and -0.6313 to 0.5935%, with ratios of 9.941 to 10.06.
 
 ![Trimmed output against temperature](datasheet_trim_temperature.png)
 
@@ -223,11 +223,11 @@ Rows at the code that each run's own search finds, run at the corner's temperatu
 | Row | Limit | Worst (where) |
 |---|---|---|
 | wake_high_trimmed_supply_ends | at most 2 | 1.616 (ss_cold vdd=1.08) |
-| wake_low_trimmed_supply_ends | at most 10 | 6.917 (ss_cold vdd=1.08) |
+| wake_low_trimmed_supply_ends | at most 10 | 6.918 (ss_cold vdd=1.08) |
 | wake_peak_high_trimmed_supply_ends | at most 2 | 1.764 (ff_hot vdd=1.32) |
-| wake_peak_low_trimmed_supply_ends | at most 2 | 1.985 (ff_hot vdd=1.32) |
+| wake_peak_low_trimmed_supply_ends | at most 2 | 1.986 (ff_hot vdd=1.32) |
 | overshoot_high_trimmed | at most 5 | 4.115 (ff_hot) |
-| overshoot_low_trimmed | at most 5 | 0.02614 (ff_hot_lowvdd) |
+| overshoot_low_trimmed | at most 5 | 0.02619 (ff_hot_lowvdd) |
 | pm_high_trimmed | at least 60 | 63.57 (ss_cold_bcs) |
 | pm_low_trimmed | at least 60 | 60.51 (ff_hot) |
 | trim_change_up_high | at most 2 | 1.83 (ss_cold) |
@@ -241,16 +241,16 @@ framebias/model.py is a behavioural model of the loop and of the wake. The loop 
 
 | Corner | Range | Transistors (us) | Model (us) | Error | Q | f0 (MHz) | Model phase margin | Loop bench phase margin |
 |---|---|---|---|---|---|---|---|---|
-| tt | 5 uA | 1.041 | 1.181 | 13% | 0.555 | 1.74 | 76 deg | 72.9 deg |
-| tt | 0.5 uA | 5.11 | 5.454 | 6.7% | 0.582 | 0.405 | 69 deg | 65.5 deg |
-| ss_cold | 5 uA | 1.51 | 1.5 | 0.65% | 0.558 | 1.44 | 76.7 deg | 77.8 deg |
-| ss_cold | 0.5 uA | 8.125 | 8.473 | 4.3% | 0.53 | 0.323 | 71.9 deg | 68.8 deg |
-| ff_hot | 5 uA | 0.7691 | 0.8697 | 13% | 0.619 | 2.24 | 70.9 deg | 66.1 deg |
-| ff_hot | 0.5 uA | 3.088 | 3.434 | 11% | 0.657 | 0.55 | 65 deg | 60.9 deg |
-| ss_cold_bcs | 5 uA | 1.117 | 1.12 | 0.26% | 0.696 | 2.29 | 67.1 deg | 65.3 deg |
-| ss_cold_bcs | 0.5 uA | 4.712 | 5.021 | 6.6% | 0.606 | 0.543 | 68.1 deg | 63.9 deg |
-| ff_hot_lowvdd | 5 uA | 0.8579 | 0.9204 | 7.3% | 0.611 | 2.14 | 71.3 deg | 67 deg |
-| ff_hot_lowvdd | 0.5 uA | 3.256 | 3.601 | 11% | 0.647 | 0.543 | 65.5 deg | 61.4 deg |
+| tt | 5 uA | 1.042 | 1.182 | 14% | 0.555 | 1.74 | 76 deg | 72.9 deg |
+| tt | 0.5 uA | 5.112 | 5.458 | 6.8% | 0.582 | 0.405 | 69 deg | 65.5 deg |
+| ss_cold | 5 uA | 1.512 | 1.502 | 0.65% | 0.558 | 1.44 | 76.7 deg | 77.8 deg |
+| ss_cold | 0.5 uA | 8.129 | 8.478 | 4.3% | 0.53 | 0.323 | 71.9 deg | 68.8 deg |
+| ff_hot | 5 uA | 0.7695 | 0.8701 | 13% | 0.619 | 2.24 | 70.9 deg | 66.1 deg |
+| ff_hot | 0.5 uA | 3.088 | 3.436 | 11% | 0.657 | 0.55 | 65 deg | 60.9 deg |
+| ss_cold_bcs | 5 uA | 1.118 | 1.121 | 0.27% | 0.696 | 2.29 | 67.1 deg | 65.3 deg |
+| ss_cold_bcs | 0.5 uA | 4.714 | 5.024 | 6.6% | 0.606 | 0.543 | 68.1 deg | 63.9 deg |
+| ff_hot_lowvdd | 5 uA | 0.8582 | 0.921 | 7.3% | 0.611 | 2.14 | 71.3 deg | 67 deg |
+| ff_hot_lowvdd | 0.5 uA | 3.256 | 3.603 | 11% | 0.647 | 0.543 | 65.5 deg | 61.4 deg |
 
 Every figure in this table comes from one `signoff sim doc/datasheet/framebias_datasheet.toml model` at the five corners (extracted layout for the transistors, the model for the rest). The loop bench's phase margin comes from the whole run. The model takes the cascode gate pc as settled and the comparator as prompt, and its VREF is the pin's own, so a circuit that slows pc, the comparator or the VREF filter is what it does not follow. One planted fault (cascode_bias_long) is such a slip and is caught by this row.
 
@@ -277,15 +277,15 @@ The front end wakes framebias once a sample, holds the bias for 10 us after the 
 
 ![Macro layout](framebias_layout.png)
 
-The macro measures 310.9 x 238.2 um (74,035 um^2) and carries 3626 fF of extracted wiring capacitance. layout/framebias.tcl places the three drawn blocks (fb_core 168.1 x 238.2 um, fb_bias 114.2 x 139.3 um, fb_pd 34.3 x 22.52 um) with their margins facing one vertical channel, where each net has one Metal4 track and Metal5 stubs reach the blocks' port lanes. Every pin of the macro is the end of its Metal4 track on the bottom edge, and Magic writes the LEF abstract (build/layout/framebias.lef). `signoff run signoff/framebias_macro.toml` judges the macro extracted whole: DRC pass, LVS pass (308 devices and 21 ports match), extraction pass, LEF pass, and every output is within 1% of final 1.635 us after PD falls in the 5 uA range at worst (ss_cold, limit 2 us). The core alone reads DRC pass and LVS pass in `signoff run signoff/framebias_core.toml`.
+The macro measures 313.1 x 238.2 um (74,581 um^2) and carries 3634 fF of extracted wiring capacitance. layout/framebias.tcl places the three drawn blocks (fb_core 168.1 x 238.2 um, fb_bias 116.5 x 139.3 um, fb_pd 34.3 x 22.52 um) with their margins facing one vertical channel, where each net has one Metal4 track and Metal5 stubs reach the blocks' port lanes. Every pin of the macro is the end of its Metal4 track on the bottom edge, and Magic writes the LEF abstract (build/layout/framebias.lef). `signoff run signoff/framebias_macro.toml` judges the macro extracted whole: DRC pass, LVS pass (308 devices and 21 ports match), extraction pass, LEF pass, and every output is within 1% of final 1.636 us after PD falls in the 5 uA range at worst (ss_cold, limit 2 us). The core alone reads DRC pass and LVS pass in `signoff run signoff/framebias_core.toml`.
 
 `signoff run signoff/framebias_duty.toml` runs the macro extracted whole through a duty cycle in each range: it wakes, settles, PD rises while it is awake, it sleeps 10 us and wakes again. The largest voltage between two terminals of any of its MOS devices over that cycle, at the five corners and at ff, -20 C, 1.32 V, bcs, each at VDD 1.08 and 1.32 V, is 1.601 V in the 5 uA range (ss_cold_bcs vdd=1.32) and 1.601 V in the 0.5 uA range (ss_cold_bcs vdd=1.32), against the kit's 1.6 V. That run ends in SIGNOFF OPEN.
 
-The kit rules that the sign-off DRC leaves out are measured on the macro's GDS: LU.b and the wide-line spacing by layout/check_rules.py, and the antenna rules by the kit's own KLayout deck (layout/antenna.py). Their output is copied below.
+The kit rules that the sign-off DRC leaves out or reads more loosely are measured on the macro's GDS: LU.b and the wide-line spacing by layout/check_rules.py, and the antenna rules by the kit's own KLayout deck (layout/antenna.py). LU.b is measured to every part of each N+ area, where the kit's deck flags only an area that lies wholly beyond 20 um of a tie. Their output is copied below.
 
 | Rule | Figure | Printed | Limit | Margin |
 |---|---|---|---|---|
-| LU.b, N+ outside NWell to a substrate tie | largest distance (um, 0.5 um steps) | 14 | at most 20 | 6 um |
+| LU.b, any part of N+ outside NWell to a substrate tie | largest distance (um, 0.5 um steps) | 17 | at most 20 | 3 um |
 | wide-line spacing, Metal1 | edge pairs closer than the rule | 0 | 0 | no line wide enough for the rule |
 | wide-line spacing, Metal2 | edge pairs closer than the rule | 0 | 0 | at least 2 um |
 | wide-line spacing, Metal3 | edge pairs closer than the rule | 0 | 0 | no line wide enough for the rule |
